@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Loop benches of the TXPLL on the assembled netlist.
+
+Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and SIGNOFF_VDD. With --corner the same runs take a header written by
+benches/corner.py and the leaves from ip/, for work outside signoff.
+"""
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import corner  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+LEAVES = ["refbuf", "pfd", "cp", "lpf", "vco_core", "vco_bank", "vco_var", "vco_buf",
+          "qdiv", "c2c", "dcc", "dsense", "div4_tspc", "div4_static", "bias"]
+
+# the oscillator and dividers as transistors, or behavioural while the loop is closed
+STAGES = {
+    "transistor": ["ip/vco.sp", "ip/txpll_analog.sp"],
+    "div": ["ip/vco.sp", "benches/behavioural/osc_div.sp", "benches/behavioural/txpll_analog_div.sp"],
+    "osc": ["benches/behavioural/osc_div.sp", "benches/behavioural/txpll_analog_osc.sp"],
+}
+
+TARGET_HZ = 4.0e9
+RATIO = 32
+REF_PERIOD = 8e-9
+PRESET_TOLERANCE_HZ = 2e6
+BAND_BITS = 5
+BAND_START = 16
+VCTRL_MID = 0.85
+VCTRL_RANGE = (0.45, 1.25)
+VCTRL_STEP = 0.2
+OPEN_LOOP_STOP = 48e-9
+TANK_SKIP = 16e-9
+ALIGN_AFTER = 36e-9
+CLOSED_LOOP_LENGTH = 1.5e-6
+START_LATE = 0.5e-9
+WINDOW_CYCLES = 20
+SETTLE_THRESHOLD = 50e-12
+ICP_CODE = 8
+TRIM_CODE = 16
+MAX_RUNS = 8
+LPF_ZERO_NODE = "c1_top"
+
+LOAD = """
+.subckt clock_load in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwire in vss 25f
+cnext out vss 10f
+.ends clock_load
+"""
+
+PORTS = ("ref_in clk_ctl clk_fb tp tn vctrl band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 "
+         "bias_en cp_en force_en force_sel1 force_sel0 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
+         "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 dc_hi_i dc_hi_q clk_i clk_ib clk_q clk_qb vdd 0")
+
+SAVED = ["v(xdut.xanalog.ref)", "v(clk_fb)", "v(vctrl)", "v(tp)", "v(tn)", "i(vdd)"]
+
+
+class BenchError(Exception):
+    """A simulation or a measure of the bench failed."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def bits(code, width, prefix):
+    return {f"{prefix}{index}": (code >> index) & 1 for index in range(width)}
+
+
+class Corner:
+    """Header, leaf netlist, supply and run folder of one corner."""
+
+    def __init__(self, args):
+        if args.corner:
+            self.name = args.corner
+            self.dir = ROOT / "build" / "run" / f"{args.bench}-{args.stage}-{args.corner}"
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            self.header.write_text(corner.header(args.corner))
+            self.netlist = self.dir / "cells.spice"
+            self.netlist.write_text("".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+            self.vdd = corner.corner_table(args.corner)["vdd"]
+        else:
+            try:
+                self.name = os.environ["SIGNOFF_CORNER"]
+                self.dir = Path(os.environ["SIGNOFF_DIR"])
+                self.header = Path(os.environ["SIGNOFF_HEADER"])
+                self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+                self.vdd = float(os.environ["SIGNOFF_VDD"])
+            except KeyError as missing:
+                raise BenchError(f"{missing} is not set: run under signoff or give --corner") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+
+class LoopDeck:
+    """The assembled loop with its coil, reference, codes and output loads."""
+
+    def __init__(self, site, stage):
+        self.site = site
+        self.stage = stage
+        self.runs = 0
+        self.cpu = {}
+
+    def text(self, name, band, stop, ref_delay, vctrl=None, preset=None, enable_at=None):
+        vdd = self.site.vdd
+        lines = [f"* txpll {name}", f".include {self.site.header}", f".include {self.site.netlist}"]
+        lines += [f".include {ROOT / path}" for path in STAGES[self.stage]]
+        lines += [f".include {ROOT / 'ip' / 'txpll.sp'}", f".include {ROOT / 'coil' / 'coil.sp'}", LOAD]
+        lines += [f"vdd vdd 0 {vdd}", f"vload vdd_load 0 {vdd}"]
+
+        # reference through a 50 ohm source with 100 ps edges
+        high = REF_PERIOD / 2 - 100e-12
+        lines += [f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {high:.6e} {REF_PERIOD:.6e})",
+                  "rref ref_src ref_in 50"]
+
+        # static codes
+        codes = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
+        codes.update(bits(band, BAND_BITS, "band"))
+        codes.update(bits(ICP_CODE, 4, "icp"))
+        codes.update(bits(TRIM_CODE, 5, "trim_i"))
+        codes.update(bits(TRIM_CODE, 5, "trim_q"))
+        for pin, level in codes.items():
+            lines.append(f"v{pin} {pin} 0 {vdd * level}")
+
+        # pump enable, as the control logic would release it
+        if enable_at is None:
+            lines.append("vcp_en cp_en 0 0")
+        else:
+            lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 200e-12:.6e} {vdd})",
+                      "rcp_en cp_en_src cp_en 100"]
+
+        # start-up kick into one side of the tank
+        lines.append("ikick 0 tp pulse(0 1m 0 10p 10p 50p 1)")
+        lines.append(f"xdut {PORTS} txpll")
+        lines.append("xcoil tp tn 0 coil")
+        for output in ("clk_i", "clk_ib", "clk_q", "clk_qb"):
+            lines.append(f"xload_{output} {output} vdd_load 0 clock_load")
+
+        if vctrl is not None:
+            lines.append(f"vforce vctrl 0 {vctrl:.6f}")
+        if preset is not None:
+            lines.append(f".ic v(vctrl)={preset:.6f} v(xdut.xanalog.xlpf.{LPF_ZERO_NODE})={preset:.6f}")
+
+        data = self.site.dir / f"{name}.txt"
+        lines += [".option method=trap", ".control", "set num_threads=1", "save " + " ".join(SAVED),
+                  f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {data} " + " ".join(SAVED), "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n", data
+
+    def run(self, name, **settings):
+        if self.runs >= MAX_RUNS + 1:
+            raise BenchError("too many open-loop runs without reaching the target")
+        self.runs += 1
+        deck, data = self.text(name, **settings)
+        path = self.site.dir / f"{name}.sp"
+        path.write_text(deck)
+        if data.exists():
+            data.unlink()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        with open(self.site.dir / f"{name}.log", "w") as out:
+            status = subprocess.run(["ngspice", "-b", str(path)], cwd=self.site.dir,
+                                    stdout=out, stderr=subprocess.STDOUT).returncode
+        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        text = (self.site.dir / f"{name}.log").read_text(errors="replace")
+        for line in text.splitlines():
+            if line.lower().startswith("error") or "simulation(s) aborted" in line or "doanalyses" in line.lower():
+                raise BenchError(f"{name}: ngspice says: {line.strip()}")
+        if status != 0:
+            raise BenchError(f"{name}: ngspice exited with {status}")
+        if not data.is_file():
+            raise BenchError(f"{name}: ngspice wrote no data")
+        log(f"{name}: {self.cpu[name]:.0f} s CPU")
+        return measure.read_wrdata(data)
+
+
+def edges(waveform, node, vdd, start=0.0):
+    times = measure.crossings(waveform["time"], waveform[node], vdd / 2)
+    return times[times >= start]
+
+
+def oscillator_frequency(waveform, vdd):
+    """Tank frequency from v(tp)-v(tn), or 32 times the feedback's where there is no tank."""
+    tank = waveform["v(tp)"] - waveform["v(tn)"]
+    zero = measure.crossings(waveform["time"], tank, 0.0)
+    zero = zero[zero >= TANK_SKIP]
+    if len(zero) >= 40:
+        return measure.mean_frequency(zero)
+    feedback = edges(waveform, "v(clk_fb)", vdd, TANK_SKIP)
+    return RATIO * measure.mean_frequency(feedback)
+
+
+def open_loop(deck, band, vctrl):
+    waveform = deck.run(f"open_b{band}_v{vctrl:.4f}", band=band, stop=OPEN_LOOP_STOP,
+                        ref_delay=0.5e-9, vctrl=vctrl)
+    frequency = oscillator_frequency(waveform, deck.site.vdd)
+    log(f"band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz")
+    return frequency, waveform
+
+
+def find_band(deck):
+    """Band whose frequency at the mid control voltage lies nearest the target."""
+    seen = {}
+    band = BAND_START
+    step = None
+    while band not in seen:
+        seen[band] = open_loop(deck, band, VCTRL_MID)[0]
+        others = [b for b in seen if b != band]
+        if others:
+            previous = min(others, key=lambda b: abs(b - band))
+            step = (seen[band] - seen[previous]) / (band - previous)
+        if step is None or step == 0:
+            move = 1
+        else:
+            move = int(round((seen[band] - TARGET_HZ) / step))
+        if move == 0:
+            break
+        band = min(max(band - move, 0), 2 ** BAND_BITS - 1)
+    best = min(seen, key=lambda b: abs(seen[b] - TARGET_HZ))
+    return best, seen[best]
+
+
+def find_preset(deck, band, frequency):
+    """Control voltage that puts the open-loop oscillator within tolerance of the target."""
+    points = [(VCTRL_MID, frequency)]
+    waveform = None
+    while abs(points[-1][1] - TARGET_HZ) > PRESET_TOLERANCE_HZ or waveform is None:
+        if len(points) == 1:
+            guess = VCTRL_MID + (VCTRL_STEP if frequency < TARGET_HZ else -VCTRL_STEP)
+        else:
+            (v1, f1), (v2, f2) = points[-2], points[-1]
+            if f2 == f1:
+                raise BenchError("the frequency does not move with vctrl")
+            guess = v2 + (TARGET_HZ - f2) * (v2 - v1) / (f2 - f1)
+        guess = min(max(guess, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+        measured, waveform = open_loop(deck, band, guess)
+        points.append((guess, measured))
+        if len(points) > 1 + MAX_RUNS // 2:
+            raise BenchError(f"no control voltage within {PRESET_TOLERANCE_HZ / 1e6:.0f} MHz of the target")
+    return points[-1][0], points[-1][1], waveform
+
+
+def alignment(waveform, vdd):
+    """Reference delay that puts the reference late by START_LATE on a feedback edge after ALIGN_AFTER."""
+    feedback = edges(waveform, "v(clk_fb)", vdd, ALIGN_AFTER - 4e-9)
+    reference = edges(waveform, "v(xdut.xanalog.ref)", vdd)
+    if len(feedback) == 0 or len(reference) == 0:
+        raise BenchError("the open-loop run shows no feedback or reference edge to align on")
+    anchor = feedback[0]
+    nearest = reference[int(np.argmin(abs(reference - anchor)))]
+    delay = (0.5e-9 + anchor + START_LATE - nearest) % REF_PERIOD
+    return delay, anchor
+
+
+def lock(args):
+    site = Corner(args)
+    deck = LoopDeck(site, args.stage)
+    band, frequency = find_band(deck)
+    preset, frequency, waveform = find_preset(deck, band, frequency)
+    ref_delay, anchor = alignment(waveform, site.vdd)
+    enable_at = anchor - 2e-9
+    stop = enable_at + CLOSED_LOOP_LENGTH
+
+    closed = deck.run("closed", band=band, stop=stop, ref_delay=ref_delay, preset=preset, enable_at=enable_at)
+    reference = edges(closed, "v(xdut.xanalog.ref)", site.vdd, enable_at)
+    feedback = edges(closed, "v(clk_fb)", site.vdd, enable_at - REF_PERIOD / 2)
+    errors = measure.edge_errors(reference, feedback)
+    window = measure.last_cycles(reference, WINDOW_CYCLES + 1)
+    tail = errors[-WINDOW_CYCLES:]
+    last_feedback = measure.last_cycles(feedback[feedback <= reference[-1] + REF_PERIOD / 2], WINDOW_CYCLES + 1)
+    f_reference = measure.mean_frequency(window)
+    f_feedback = measure.mean_frequency(last_feedback)
+    power = measure.average_power(closed["time"], closed["i(vdd)"], site.vdd, window[0], window[-1])
+    settle = measure.settle_time(reference, errors, SETTLE_THRESHOLD)
+
+    figures = {
+        "band": band,
+        "preset_vctrl_v": preset,
+        "preset_error_mhz": (frequency - TARGET_HZ) / 1e6,
+        "start_error_ps": errors[0] * 1e12,
+        "phase_error_ps": measure.worst_error(tail) * 1e12,
+        "freq_error_ppm": (f_feedback - f_reference) / f_reference * 1e6,
+        "settle_ns": (settle - enable_at) * 1e9,
+        "vctrl_final_v": float(closed["v(vctrl)"][-1]),
+        "power_mw": power * 1e3,
+        "open_loop_runs": deck.runs - 1,
+        "open_loop_cpu_s": sum(value for key, value in deck.cpu.items() if key != "closed"),
+        "cpu_s": deck.cpu["closed"],
+    }
+    write_errors(site.dir / "lock_errors.csv", reference, errors, closed)
+    return figures
+
+
+def write_errors(path, reference, errors, waveform):
+    vctrl = np.interp(reference, waveform["time"], waveform["v(vctrl)"])
+    with open(path, "w") as out:
+        out.write("time_s,error_s,vctrl_v\n")
+        for time, error, level in zip(reference, errors, vctrl):
+            out.write(f"{time:.6e},{error:.6e},{level:.6f}\n")
+
+
+BENCHES = {"lock": lock}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
+    parser.add_argument("--stage", choices=sorted(STAGES), default="transistor",
+                        help="oscillator and dividers as transistors, or behavioural stand-ins")
+    args = parser.parse_args()
+    try:
+        figures = BENCHES[args.bench](args)
+    except (BenchError, MeasureError, OSError) as error:
+        log(f"{args.bench}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+
+if __name__ == "__main__":
+    sys.exit(main())

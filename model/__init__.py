@@ -1,0 +1,1 @@
+"""TXPLL loop model and the measurement code of its benches."""

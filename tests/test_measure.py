@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+
+def sampled_clock(frequency, stop, step=1e-12, delay=0.0, duty=0.5, vdd=1.8, edge=40e-12):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    period = 1.0 / frequency
+    position = phase * period
+    high = duty * period
+    rise = np.clip(position / edge, 0, 1)
+    fall = np.clip((position - high) / edge, 0, 1)
+    return time, vdd * (rise - fall)
+
+
+def test_rising_crossings_of_a_clock():
+    time, value = sampled_clock(125e6, 40e-9, delay=1e-9)
+    edges = measure.crossings(time, value, 0.9)
+    assert len(edges) == 5
+    assert edges == pytest.approx(1e-9 + 20e-12 + 8e-9 * np.arange(5), abs=0.05e-12)
+
+
+def test_falling_crossings_sit_half_a_period_later():
+    time, value = sampled_clock(125e6, 40e-9, delay=1e-9)
+    rising = measure.crossings(time, value, 0.9)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert falling[: len(rising)] - rising == pytest.approx(4e-9, abs=0.1e-12)
+
+
+def test_frequency_of_known_edges():
+    edges = 3e-9 + np.arange(50) / 4.0e9
+    assert measure.mean_frequency(edges) == pytest.approx(4.0e9, rel=1e-9)
+    assert measure.mean_frequency(edges[::2]) == pytest.approx(2.0e9, rel=1e-9)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.mean_frequency([1e-9, 2e-9])
+
+
+def test_late_reference_gives_positive_error():
+    feedback = 8e-9 * np.arange(10)
+    reference = feedback + 0.5e-9
+    assert measure.edge_errors(reference, feedback) == pytest.approx(np.full(10, 0.5e-9))
+    assert measure.edge_errors(feedback, reference)[1:] == pytest.approx(np.full(9, -0.5e-9))
+
+
+def test_missing_feedback_edge_is_an_error():
+    reference = 8e-9 * np.arange(10) + 0.1e-9
+    feedback = np.delete(8e-9 * np.arange(10), 5)
+    with pytest.raises(MeasureError):
+        measure.edge_errors(reference, feedback)
+
+
+def test_feedback_at_twice_the_period_is_an_error():
+    reference = 8e-9 * np.arange(10)
+    feedback = 16e-9 * np.arange(5)
+    with pytest.raises(MeasureError):
+        measure.edge_errors(reference, feedback)
+
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_error([3e-12, -5e-12]) == pytest.approx(5e-12)
+    assert measure.worst_error([-5e-12, 3e-12]) == pytest.approx(5e-12)
+    assert measure.worst_error([5e-12, -3e-12]) == pytest.approx(5e-12)
+    assert measure.worst_error([-3e-12, 5e-12]) == pytest.approx(5e-12)
+
+
+def test_worst_error_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_error([])
+
+
+def test_last_cycles_counts():
+    assert list(measure.last_cycles(np.arange(30), 20)) == list(range(10, 30))
+    with pytest.raises(MeasureError):
+        measure.last_cycles(np.arange(19), 20)
+
+
+def test_settle_time_of_a_decaying_error():
+    times = np.arange(100) * 8e-9
+    errors = 500e-12 * np.exp(-times / 100e-9)
+    expected = times[np.nonzero(errors <= 50e-12)[0][0]]
+    assert measure.settle_time(times, errors, 50e-12) == pytest.approx(expected)
+    assert measure.settle_time(times, -errors, 50e-12) == pytest.approx(expected)
+
+
+def test_unsettled_error_fails():
+    times = np.arange(10) * 8e-9
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, np.full(10, 1e-9), 50e-12)
+
+
+def test_power_of_a_constant_load():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, -10e-3)
+    assert measure.average_power(time, current, 1.8, 20e-9, 80e-9) == pytest.approx(18e-3)
+    current[time > 50e-9] = -20e-3
+    assert measure.average_power(time, current, 1.8, 0.0, 100e-9) == pytest.approx(27e-3, rel=1e-3)
+
+
+def test_power_with_the_wrong_sign_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.average_power(time, np.full_like(time, 10e-3), 1.8, 0.0, 100e-9)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.average_power(time, np.full_like(time, -1e-3), 1.8, 50e-9, 200e-9)
+
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a) i(vdd)\n0 0.0 -1e-3\n1e-12 0.5 -2e-3\n2e-12 1.0 -3e-3\n")
+    data = measure.read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "i(vdd)"]
+    assert data["v(a)"] == pytest.approx([0.0, 0.5, 1.0])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "v(a) i(b)\n0 1\n",
+    "time v(a)\n0 0.0\n1e-12 garbled\n",
+    "time v(a)\n0 0.0\n1e-12\n",
+    "time v(a)\n0 0.0\n0 1.0\n",
+    "time v(a)\n0 0.0\n1e-12 nan\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "absent.txt")
