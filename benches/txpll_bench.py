@@ -37,6 +37,7 @@ REF_PERIOD = 8e-9
 PRESET_TOLERANCE_HZ = 2e6
 BAND_BITS = 5
 BAND_START = 16
+BAND_STEP_GUESS = -28e6
 VCTRL_MID = 0.85
 VCTRL_RANGE = (0.45, 1.25)
 VCTRL_STEP = 0.2
@@ -48,6 +49,10 @@ START_LATE = 0.5e-9
 WINDOW_CYCLES = 20
 SETTLE_THRESHOLD = 50e-12
 ICP_CODE = 8
+ICP_BASE = 120e-6
+ICP_STEP = 10e-6
+ICP_NOMINAL = 200e-6
+KVCO_NOMINAL = 150e6
 TRIM_CODE = 16
 MAX_RUNS = 8
 LPF_ZERO_NODE = "c1_top"
@@ -115,6 +120,7 @@ class LoopDeck:
         self.stage = stage
         self.runs = 0
         self.cpu = {}
+        self.icp = ICP_CODE
 
     def text(self, name, band, stop, ref_delay, vctrl=None, preset=None, enable_at=None):
         vdd = self.site.vdd
@@ -131,7 +137,7 @@ class LoopDeck:
         # static codes
         codes = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
         codes.update(bits(band, BAND_BITS, "band"))
-        codes.update(bits(ICP_CODE, 4, "icp"))
+        codes.update(bits(self.icp, 4, "icp"))
         codes.update(bits(TRIM_CODE, 5, "trim_i"))
         codes.update(bits(TRIM_CODE, 5, "trim_q"))
         for pin, level in codes.items():
@@ -151,13 +157,17 @@ class LoopDeck:
         for output in ("clk_i", "clk_ib", "clk_q", "clk_qb"):
             lines.append(f"xload_{output} {output} vdd_load 0 clock_load")
 
+        if self.stage == "transistor":
+            # the divider's latch loop is symmetric: start one pair off balance
+            lines.append(f".ic v(xdut.xanalog.i_p)={vdd} v(xdut.xanalog.i_n)={vdd - 0.5:.3f} "
+                         f"v(xdut.xanalog.q_p)={vdd} v(xdut.xanalog.q_n)={vdd - 0.5:.3f}")
         if vctrl is not None:
             lines.append(f"vforce vctrl 0 {vctrl:.6f}")
         if preset is not None:
             lines.append(f".ic v(vctrl)={preset:.6f} v(xdut.xanalog.xlpf.{LPF_ZERO_NODE})={preset:.6f}")
 
         data = self.site.dir / f"{name}.txt"
-        lines += [".option method=trap", ".control", "set num_threads=1", "save " + " ".join(SAVED),
+        lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(SAVED),
                   f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {data} " + " ".join(SAVED), "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n", data
@@ -193,6 +203,14 @@ def edges(waveform, node, vdd, start=0.0):
     return times[times >= start]
 
 
+def mean_between(waveform, node, start, stop):
+    inside = (waveform["time"] >= start) & (waveform["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples of {node} between {start:.3e} and {stop:.3e} s")
+    return float(np.trapezoid(waveform[node][inside], waveform["time"][inside])
+                 / (waveform["time"][inside][-1] - waveform["time"][inside][0]))
+
+
 def oscillator_frequency(waveform, vdd):
     """Tank frequency from v(tp)-v(tn), or 32 times the feedback's where there is no tank."""
     tank = waveform["v(tp)"] - waveform["v(tn)"]
@@ -216,29 +234,31 @@ def find_band(deck):
     """Band whose frequency at the mid control voltage lies nearest the target."""
     seen = {}
     band = BAND_START
-    step = None
+    step = BAND_STEP_GUESS
     while band not in seen:
-        seen[band] = open_loop(deck, band, VCTRL_MID)[0]
+        seen[band] = open_loop(deck, band, VCTRL_MID)
         others = [b for b in seen if b != band]
         if others:
             previous = min(others, key=lambda b: abs(b - band))
-            step = (seen[band] - seen[previous]) / (band - previous)
-        if step is None or step == 0:
-            move = 1
-        else:
-            move = int(round((seen[band] - TARGET_HZ) / step))
+            step = (seen[band][0] - seen[previous][0]) / (band - previous)
+            if step == 0:
+                break
+        move = int(round((seen[band][0] - TARGET_HZ) / step))
         if move == 0:
             break
         band = min(max(band - move, 0), 2 ** BAND_BITS - 1)
-    best = min(seen, key=lambda b: abs(seen[b] - TARGET_HZ))
+    best = min(seen, key=lambda b: abs(seen[b][0] - TARGET_HZ))
     return best, seen[best]
 
 
-def find_preset(deck, band, frequency):
-    """Control voltage that puts the open-loop oscillator within tolerance of the target."""
+def find_preset(deck, band, frequency, waveform):
+    """Control voltage that puts the open-loop oscillator within tolerance of the target.
+
+    Returns the voltage, its frequency and waveform, and the local slope of the
+    tuning curve between the last two points (None when the first point served).
+    """
     points = [(VCTRL_MID, frequency)]
-    waveform = None
-    while abs(points[-1][1] - TARGET_HZ) > PRESET_TOLERANCE_HZ or waveform is None:
+    while abs(points[-1][1] - TARGET_HZ) > PRESET_TOLERANCE_HZ:
         if len(points) == 1:
             guess = VCTRL_MID + (VCTRL_STEP if frequency < TARGET_HZ else -VCTRL_STEP)
         else:
@@ -251,7 +271,19 @@ def find_preset(deck, band, frequency):
         points.append((guess, measured))
         if len(points) > 1 + MAX_RUNS // 2:
             raise BenchError(f"no control voltage within {PRESET_TOLERANCE_HZ / 1e6:.0f} MHz of the target")
-    return points[-1][0], points[-1][1], waveform
+    slope = None
+    if len(points) > 1:
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        slope = (f2 - f1) / (v2 - v1)
+    return points[-1][0], points[-1][1], waveform, slope
+
+
+def pump_code(kvco):
+    """Pump code that brings Icp times Kvco nearest its nominal product, as calibration sets it."""
+    if kvco is None or kvco <= 0:
+        return ICP_CODE
+    wanted = ICP_NOMINAL * KVCO_NOMINAL / kvco
+    return int(min(max(round((wanted - ICP_BASE) / ICP_STEP), 0), 15))
 
 
 def alignment(waveform, vdd):
@@ -269,8 +301,12 @@ def alignment(waveform, vdd):
 def lock(args):
     site = Corner(args)
     deck = LoopDeck(site, args.stage)
-    band, frequency = find_band(deck)
-    preset, frequency, waveform = find_preset(deck, band, frequency)
+    band, (frequency, waveform) = find_band(deck)
+    preset, frequency, waveform, kvco = find_preset(deck, band, frequency, waveform)
+    if kvco is None:
+        probe = VCTRL_MID + VCTRL_STEP / 2
+        kvco = (open_loop(deck, band, probe)[0] - frequency) / (probe - VCTRL_MID)
+    deck.icp = pump_code(kvco)
     ref_delay, anchor = alignment(waveform, site.vdd)
     enable_at = anchor - 2e-9
     stop = enable_at + CLOSED_LOOP_LENGTH
@@ -291,11 +327,13 @@ def lock(args):
         "band": band,
         "preset_vctrl_v": preset,
         "preset_error_mhz": (frequency - TARGET_HZ) / 1e6,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "icp_code": deck.icp,
         "start_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.worst_error(tail) * 1e12,
         "freq_error_ppm": (f_feedback - f_reference) / f_reference * 1e6,
         "settle_ns": (settle - enable_at) * 1e9,
-        "vctrl_final_v": float(closed["v(vctrl)"][-1]),
+        "vctrl_final_v": mean_between(closed, "v(vctrl)", window[0], window[-1]),
         "power_mw": power * 1e3,
         "open_loop_runs": deck.runs - 1,
         "open_loop_cpu_s": sum(value for key, value in deck.cpu.items() if key != "closed"),

@@ -30,8 +30,11 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints: keep the first sample
+    data = data[np.concatenate(([True], step > 0))]
     return {name: data[:, column] for column, name in enumerate(header)}
 
 

@@ -127,7 +127,7 @@ def test_wrdata_columns(tmp_path):
     "v(a) i(b)\n0 1\n",
     "time v(a)\n0 0.0\n1e-12 garbled\n",
     "time v(a)\n0 0.0\n1e-12\n",
-    "time v(a)\n0 0.0\n0 1.0\n",
+    "time v(a)\n1e-12 0.0\n0 1.0\n",
     "time v(a)\n0 0.0\n1e-12 nan\n",
 ])
 def test_garbled_wrdata_fails(tmp_path, text):
@@ -135,6 +135,14 @@ def test_garbled_wrdata_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_wrdata(path)
+
+
+def test_repeated_time_point_is_dropped(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 0.0\n1e-12 0.5\n1e-12 0.7\n2e-12 1.0\n")
+    data = measure.read_wrdata(path)
+    assert data["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert data["v(a)"] == pytest.approx([0.0, 0.5, 1.0])
 
 
 def test_missing_wrdata_fails(tmp_path):

@@ -1,0 +1,113 @@
+dcc bench: converter into corrector, duty cycle at trim codes 16, 0 and 31
+.include header.spice
+.include ../../ip/c2c.sp
+.include ../../ip/dcc.sp
+
+.param fin=2000
+.param code=16
+.option method=trap
+
+vdd vdd 0 {vdd}
+vmeas vdd vdd_dcc 0
+
+* cml source like the divider output, 0.5 V per side
+vgp gp 0 sin(1.1 0.4 {fin*1e6} 0 0 0)
+vgn gn 0 sin(1.1 0.4 {fin*1e6} 0 0 180)
+isrc vdd bsrc 50u
+xsrcd bsrc bsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrct stail bsrc 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xsrcp inn gp stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsrcn inp gn stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsrcrp vdd inp 0 sky130_fd_pr__res_high_po_2p85 l=2.0
+xsrcrn vdd inn 0 sky130_fd_pr__res_high_po_2p85 l=2.0
+cwinp inp 0 10f
+cwinn inn 0 10f
+
+* converter with the tspc gate load and wire
+ic2c vdd ib 25u
+xc2c inp inn cin cinb ib vdd 0 c2c
+xtn 0 cin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp vdd cin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwcin cin 0 10f
+cwcinb cinb 0 10f
+
+* trim code as static levels
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+
+* device under test
+xdut cin cinb trim4 trim3 trim2 trim1 trim0 out outb vdd_dcc 0 dcc
+
+* serializer clock inputs with wire
+xlan la out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlap la out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlbn lb outb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbp lb outb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwout out 0 25f
+cwoutb outb 0 25f
+
+.control
+set num_threads=1
+set failed = 0
+
+foreach c 16 0 31
+  alterparam code = $c
+  reset
+  tran 1p 4.5n 0 5p
+
+  let vsupply = v(vdd)[0]
+  let vci = v(cin) - vsupply/2
+  let vo = v(out) - vsupply/2
+  let vob = v(outb) - vsupply/2
+
+  * edges after the start-up
+  let r0 = -1
+  let f0 = -1
+  let r1 = -1
+  let b0 = -1
+  let b1 = -1
+  let b2 = -1
+  let ci = -1
+  let co = -1
+  meas tran r0 when vo=0 rise=1 td=3n
+  meas tran f0 when vo=0 fall=1 td=$&r0
+  meas tran r1 when vo=0 rise=1 td=$&f0
+  meas tran b0 when vob=0 rise=1 td=3n
+  meas tran b1 when vob=0 fall=1 td=$&b0
+  meas tran b2 when vob=0 rise=1 td=$&b1
+  meas tran ci when vci=0 rise=1 td=3n
+  meas tran co when vo=0 rise=1 td=$&ci
+  if r0 < 0 or f0 < 0 or r1 < 0 or b0 < 0 or b1 < 0 or b2 < 0 or ci < 0 or co < 0
+    echo "error: dcc edges at code $c not found"
+    set failed = 1
+  end
+  let duty = 100*(f0 - r0)/(r1 - r0)
+  let dutyb = 100*(b1 - b0)/(b2 - b0)
+  let delay = (co - ci)*1e12
+
+  * current over two cycles, output loads charged from the corrector supply
+  let tstart = 3n
+  let tend = 4n
+  let idd = -1
+  meas tran idd avg i(vmeas) from=$&tstart to=$&tend
+  if idd < 0
+    echo "error: dcc current at code $c not measured"
+    set failed = 1
+  end
+  let power = idd*vsupply*1e3
+
+  echo "duty_out_pct_$c = $&duty"
+  echo "duty_outb_pct_$c = $&dutyb"
+  echo "delay_rise_ps_$c = $&delay"
+  echo "power_mw_$c = $&power"
+end
+
+if $failed = 1
+  quit 1
+end
+quit 0
+.endc
+.end

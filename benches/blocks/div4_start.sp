@@ -1,0 +1,69 @@
+div4_start: divider chain from a supply ramp with its storage nodes at mid-supply
+.include header.spice
+.include ../../ip/div4_tspc.sp
+.include ../../ip/div4_static.sp
+
+.param fin_mhz=2300
+.option method=trap
+.csparam vsup={vdd}
+
+vdd vdd 0 {vdd}
+vramp vdd_div 0 pwl(0 0 200p 0 1.2n {vdd})
+
+* clock source, 40 ps edges through 100 ohm into a kit inverter
+vclk src 0 pulse(0 {vdd} 0 40p 40p {0.5e-6/fin_mhz-40p} {1e-6/fin_mhz})
+rclk src drv_in 100
+xdrv_n in drv_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_p in drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_in in 0 12f
+
+xtspc in div500 vdd_div 0 div4_tspc
+cw_div500 div500 0 10f
+xstatic div500 fb vdd_div 0 div4_static
+xload_n fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_fb fb 0 40f
+
+* every storage node starts half way, the least decided state
+.ic v(xtspc.xstage1.a)=0.9 v(xtspc.xstage1.b)=0.9 v(xtspc.q1b)=0.9
+.ic v(xtspc.xstage2.a)=0.9 v(xtspc.xstage2.b)=0.9 v(xtspc.q2b)=0.9
+.ic v(xstatic.xtoggle1.m1)=0.9 v(xstatic.xtoggle1.s1)=0.9
+.ic v(xstatic.xtoggle2.m1)=0.9 v(xstatic.xtoggle2.s1)=0.9
+
+.control
+set num_threads=1
+set failed=0
+save v(in) v(div500) v(fb)
+let vmid = vsup/2
+
+foreach mhz 2300 1700
+  alterparam fin_mhz=$mhz
+  reset
+  let tin = 1e-6/$mhz
+  let tstop = 4.5*16*tin + 3e-9
+  tran 1p $&tstop 0 5p uic
+  let t_fb2 = -1
+  let t_fb4 = -1
+  let t_m1 = -1
+  let t_m2 = -1
+  meas tran t_fb2 when v(fb)=$&vmid rise=2
+  meas tran t_fb4 when v(fb)=$&vmid rise=4
+  meas tran t_m1 when v(div500)=$&vmid rise=1 td=$&t_fb2
+  meas tran t_m2 when v(div500)=$&vmid rise=9 td=$&t_fb2
+  if t_fb2 < 0 | t_fb4 < 0 | t_m1 < 0 | t_m2 < 0
+    echo "error: a measure failed at $mhz MHz"
+    set failed=1
+  end
+  let ratio_total = (t_fb4 - t_fb2)/tin/2
+  let ratio_tspc = (t_m2 - t_m1)/tin/8
+  echo "start_ratio_tspc_f$mhz = $&ratio_tspc"
+  echo "start_ratio_total_f$mhz = $&ratio_total"
+  destroy all
+end
+
+if $failed = 1
+  quit 1
+end
+quit 0
+.endc
+.end

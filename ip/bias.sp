@@ -1,0 +1,187 @@
+.subckt bias en ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd vss
+
+* enable
+* minimum inverter
+Xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2x nfet width for equal drive
+Xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reference divider, vref is a fifth of the supply
+* about 400 ohm beside 200 kohm
+Xref_sw ref_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* unit of 40 kohm, keeps the divider near 9 ua
+Xref_r0 ref_top ref_1 vss sky130_fd_pr__res_high_po_0p35 l=40
+* unit of 40 kohm, keeps the divider near 9 ua
+Xref_r1 ref_1 ref_2 vss sky130_fd_pr__res_high_po_0p35 l=40
+* unit of 40 kohm, keeps the divider near 9 ua
+Xref_r2 ref_2 ref_3 vss sky130_fd_pr__res_high_po_0p35 l=40
+* unit of 40 kohm, keeps the divider near 9 ua
+Xref_r3 ref_3 vref vss sky130_fd_pr__res_high_po_0p35 l=40
+* same unit
+Xref_r4 vref vss vss sky130_fd_pr__res_high_po_0p35 l=40
+* largest single mim, filters the divider's noise above about 2.6 mhz
+Xref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* amplifier
+* one 5 ua unit of the mirror
+Xamp_tail amp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* normal-vt pfets, so the output reaches the core gate about 0.7 v above vref
+Xamp_p1 amp_a vref amp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matched to the other input
+Xamp_p2 vg vr amp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long load for gain
+Xamp_n1 amp_a amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched load
+Xamp_n2 vg amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 pf dominant pole on the core gate
+Xamp_cap vg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* holds the core off while disabled
+Xoff_vg vg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* v over r core, 20 ua at tt
+* wide, keeps the amplifier output low enough for its pair
+Xcore_n vbp vg vr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 17.8 kohm with both heads, sets 20 ua with the amplifier offset at tt
+Xrset vr vss vss sky130_fd_pr__res_high_po_0p35 l=16.91
+* 4 units of the mirror
+Xcore_bot core_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=1 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* same width as the source below it
+Xcore_cas vbp vbpc core_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* pulls the mirror off while disabled
+Xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode bias
+* one unit into the nfet diode
+Xbn_src bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long diode, 5 ua
+Xbn_d bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirrors the 5 ua into the cascode diode
+Xbpc_n vbpc bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak diode, leaves about 0.2 v across each mirror source
+Xbpc_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the cascodes off while disabled
+Xoff_vbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* long pull-up of under 1 ua, the only current left once running
+Xsu_pull kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* one unit, outruns the pull-up tenfold
+Xsu_sense kick bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clears the kick while disabled
+Xsu_off kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small, only has to pull the mirror gate below threshold
+Xsu_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs, cascoded mirror copies
+* 4 units, 20 ua
+Xcp_bot cp_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=1 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* same width as its source
+Xcp_cas ib_cp vbpc cp_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* 10 units, 50 ua
+Xbuf_bot buf_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=1 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* same width as its source
+Xbuf_cas ib_buf vbpc buf_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=0.5 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* 10 units, 50 ua
+Xdiv_bot div_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=1 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* same width as its source
+Xdiv_cas ib_div vbpc div_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=0.5 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* 5 units, 25 ua
+Xc2c1_bot c2c1_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* same width as its source
+Xc2c1_cas ib_c2c1 vbpc c2c1_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=0.5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* 5 units, 25 ua
+Xc2c0_bot c2c0_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* same width as its source
+Xc2c0_cas ib_c2c0 vbpc c2c0_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=0.5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+
+* force ladder, 36 equal units in 15, 4, 4 and 13
+* about 90 ohm beside 36 kohm
+Xlad_sw lad_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r0 lad_top lad_1 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r1 lad_1 lad_2 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r2 lad_2 lad_3 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r3 lad_3 lad_4 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r4 lad_4 lad_5 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r5 lad_5 lad_6 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r6 lad_6 lad_7 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r7 lad_7 lad_8 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r8 lad_8 lad_9 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r9 lad_9 lad_10 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r10 lad_10 lad_11 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r11 lad_11 lad_12 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r12 lad_12 lad_13 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r13 lad_13 lad_14 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r14 lad_14 vforce_hi vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r15 vforce_hi lad_16 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r16 lad_16 lad_17 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r17 lad_17 lad_18 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r18 lad_18 vforce_mid vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r19 vforce_mid lad_20 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r20 lad_20 lad_21 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r21 lad_21 lad_22 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r22 lad_22 vforce_lo vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r23 vforce_lo lad_24 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r24 lad_24 lad_25 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r25 lad_25 lad_26 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r26 lad_26 lad_27 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r27 lad_27 lad_28 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r28 lad_28 lad_29 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r29 lad_29 lad_30 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r30 lad_30 lad_31 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r31 lad_31 lad_32 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r32 lad_32 lad_33 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r33 lad_33 lad_34 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r34 lad_34 lad_35 vss sky130_fd_pr__res_high_po_0p69 l=1
+* 1 kohm unit, equal units keep the ratios whatever the heads do
+Xlad_r35 lad_35 vss vss sky130_fd_pr__res_high_po_0p69 l=1
+
+* wire loads
+C_wire_vbp vbp vss 10f
+C_wire_vbpc vbpc vss 10f
+C_wire_vg vg vss 5f
+C_wire_vref vref vss 5f
+C_wire_ib_cp ib_cp vss 20f
+C_wire_ib_buf ib_buf vss 20f
+C_wire_ib_div ib_div vss 20f
+C_wire_ib_c2c1 ib_c2c1 vss 20f
+C_wire_ib_c2c0 ib_c2c0 vss 20f
+C_wire_vforce_lo vforce_lo vss 15f
+C_wire_vforce_mid vforce_mid vss 15f
+C_wire_vforce_hi vforce_hi vss 15f
+
+.ends bias

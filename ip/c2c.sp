@@ -1,0 +1,75 @@
+.subckt c2c inp inn out outb ib_c2c vdd vss
+
+* bias mirror
+* long diode, 25 uA at low overdrive so the 8x copy sits well above its vdsat
+Xbias ib_c2c ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8x the diode, 200 uA tail
+Xtail tail ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair
+* 50 uA/um at balance, full steering with the 0.5 V per side input
+Xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matches the other half
+Xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3 kohm, 0.6 V per side at 200 uA
+Xloadp vdd dp vss sky130_fd_pr__res_high_po_0p69 l=5.25
+* matches the other half
+Xloadn vdd dn vss sky130_fd_pr__res_high_po_0p69 l=5.25
+
+* The pair output is ac coupled because its common mode sits near vdd-0.3 V, far above the
+* inverter trip point. Each first inverter is held at its own trip point by its feedback resistor.
+* 50 fF, five times the inverter gate so little swing is lost
+Xcoupp dp gp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* matches the other half
+Xcoupn dn gn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 40 kohm feedback, high-pass corner near 0.4 GHz with the inverter gain
+Xfbp gp ap vss sky130_fd_pr__res_high_po_0p35 l=39.5
+* matches the other half
+Xfbn gn an vss sky130_fd_pr__res_high_po_0p35 l=39.5
+
+* first inverters
+* 1 um nfet, about 35 uA standing at the trip point
+Xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.5x the nfet for a trip point near mid-supply
+Xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* matches the other half
+Xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matches the other half
+Xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* second inverters
+* twice the first stage
+Xn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.4x the nfet, equal rise and fall
+Xp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* matches the other half
+Xn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matches the other half
+Xp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* cross-coupled keepers
+* a quarter of the second stage, pulls the two paths into antiphase without a fight
+Xkn1 bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2.4x the keeper nfet
+Xkp1 bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* matches the other keeper
+Xkn2 bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* matches the other keeper
+Xkp2 bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* output inverters
+* fanout of 1.5, drives the corrector input, the tspc stage and wire
+Xn3p outb bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2.33x the nfet, near-equal rise and fall with the load
+Xp3p outb bp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* matches the other half
+Xn3n out bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches the other half
+Xp3n out bn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* wire load estimate
+Cwap ap vss 1f
+Cwan an vss 1f
+Cwbp bp vss 2f
+Cwbn bn vss 2f
+.ends

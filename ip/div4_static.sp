@@ -1,0 +1,85 @@
+* div4_static: two static master-slave toggle flip-flops from 500 MHz
+
+.subckt div4_static in out vdd vss
+
+* toggle flip-flops
+xtoggle1 in q1 vdd vss div4_static_toggle
+xtoggle2 q1 q2 vdd vss div4_static_toggle
+
+* output buffer
+* light load on the second flip-flop output
+xob1_n outb q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2x nfet width, balances rise and fall
+xob1_p outb q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives 40 fF of wire and 10 fF of detector and controller gates with 50 ps edges
+xob2_n out outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2x nfet width, balances rise and fall
+xob2_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads
+cw_q1 q1 vss 2f
+cw_q2 q2 vss 1f
+cw_outb outb vss 1f
+.ends div4_static
+
+* rising-edge master-slave flip-flop with q fed back to d through an inverter,
+* transmission gates and static feedback inverters throughout
+.subckt div4_static_toggle clk q vdd vss
+
+* local clocks
+* one small gate on the clock net
+xckb_n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2x nfet width, balances rise and fall
+xckb_p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* drives four transmission gate pairs
+xck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2x nfet width, balances rise and fall
+xck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* master, transparent while clk is low
+* pass gate pair, equal widths for a symmetric on resistance at mid supply
+xmi_n d ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* equal to the nfet of the pair
+xmi_p d ck m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* forward inverter, drives the slave pass gate
+xmf_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2x nfet width, balances rise and fall
+xmf_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* minimum keeper inverter, only holds m1
+xmk_n mk m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper inverter, only holds m1
+xmk_p mk m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper pass gate
+xmkg_n mk ck m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper pass gate
+xmkg_p mk ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, transparent while clk is high
+* pass gate pair, equal widths for a symmetric on resistance at mid supply
+xsi_n m2 ck s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* equal to the nfet of the pair
+xsi_p m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* forward inverter, drives the keeper, the toggle inverter and the next stage
+xsf_n q s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2x nfet width, balances rise and fall
+xsf_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum keeper inverter, only holds s1
+xsk_n sk q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper inverter, only holds s1
+xsk_p sk q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper pass gate
+xskg_n sk ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum keeper pass gate
+xskg_p sk ck s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* toggle feedback
+* drives only the master pass gate
+xt_n d q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2x nfet width, balances rise and fall
+xt_p d q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* wire loads
+cw_ck ck vss 1f
+cw_ckb ckb vss 1f
+cw_m2 m2 vss 0.5f
+.ends div4_static_toggle
