@@ -56,6 +56,7 @@ KVCO_NOMINAL = 150e6
 TRIM_CODE = 16
 MAX_RUNS = 8
 LPF_ZERO_NODE = "c1_top"
+FORCE_RESISTANCE = "1k"
 
 LOAD = """
 .subckt clock_load in vdd vss
@@ -91,7 +92,7 @@ class Corner:
     def __init__(self, args):
         if args.corner:
             self.name = args.corner
-            self.dir = ROOT / "build" / "run" / f"{args.bench}-{args.stage}-{args.corner}"
+            self.dir = ROOT / "build" / "run" / "-".join(filter(None, (args.bench, args.stage, args.corner, args.tag)))
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(corner.header(args.corner))
@@ -161,10 +162,11 @@ class LoopDeck:
             # the divider's latch loop is symmetric: start one pair off balance
             lines.append(f".ic v(xdut.xanalog.i_p)={vdd} v(xdut.xanalog.i_n)={vdd - 0.5:.3f} "
                          f"v(xdut.xanalog.q_p)={vdd} v(xdut.xanalog.q_n)={vdd - 0.5:.3f}")
+        # open loop: vctrl held through a resistor, so the filter still loads it at 2f0 as in lock
         if vctrl is not None:
-            lines.append(f"vforce vctrl 0 {vctrl:.6f}")
-        if preset is not None:
-            lines.append(f".ic v(vctrl)={preset:.6f} v(xdut.xanalog.xlpf.{LPF_ZERO_NODE})={preset:.6f}")
+            lines += [f"vforce force 0 {vctrl:.6f}", f"rforce force vctrl {FORCE_RESISTANCE}"]
+        start = vctrl if vctrl is not None else preset
+        lines.append(f".ic v(vctrl)={start:.6f} v(xdut.xanalog.xlpf.{LPF_ZERO_NODE})={start:.6f}")
 
         data = self.site.dir / f"{name}.txt"
         lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(SAVED),
@@ -344,7 +346,12 @@ def lock(args):
 
 
 def write_errors(path, reference, errors, waveform):
-    vctrl = np.interp(reference, waveform["time"], waveform["v(vctrl)"])
+    """Edge errors with the mean vctrl over the reference cycle that each edge starts."""
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(waveform["time"])
+                                              * 0.5 * (waveform["v(vctrl)"][1:] + waveform["v(vctrl)"][:-1]))))
+    ends = np.minimum(reference + REF_PERIOD, waveform["time"][-1])
+    starts = ends - REF_PERIOD
+    vctrl = (np.interp(ends, waveform["time"], charge) - np.interp(starts, waveform["time"], charge)) / REF_PERIOD
     with open(path, "w") as out:
         out.write("time_s,error_s,vctrl_v\n")
         for time, error, level in zip(reference, errors, vctrl):
@@ -360,6 +367,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
     parser.add_argument("--stage", choices=sorted(STAGES), default="transistor",
                         help="oscillator and dividers as transistors, or behavioural stand-ins")
+    parser.add_argument("--tag", help="suffix of the run folder outside signoff, to keep runs apart")
     args = parser.parse_args()
     try:
         figures = BENCHES[args.bench](args)
