@@ -43,9 +43,11 @@ VCTRL_RANGE = (0.45, 1.25)
 VCTRL_STEP = 0.2
 OPEN_LOOP_STOP = 48e-9
 TANK_SKIP = 16e-9
-ALIGN_AFTER = 36e-9
+ALIGN_AFTER = 120e-9
+ALIGN_STOP = 132e-9
 CLOSED_LOOP_LENGTH = 1.5e-6
 START_LATE = 0.5e-9
+REF_DELAY_OPEN = 0.5e-9
 WINDOW_CYCLES = 20
 SETTLE_THRESHOLD = 50e-12
 ICP_CODE = 8
@@ -175,7 +177,7 @@ class LoopDeck:
         return "\n".join(lines) + "\n", data
 
     def run(self, name, **settings):
-        if self.runs >= MAX_RUNS + 1:
+        if self.runs >= MAX_RUNS + 2:
             raise BenchError("too many open-loop runs without reaching the target")
         self.runs += 1
         deck, data = self.text(name, **settings)
@@ -213,20 +215,20 @@ def mean_between(waveform, node, start, stop):
                  / (waveform["time"][inside][-1] - waveform["time"][inside][0]))
 
 
-def oscillator_frequency(waveform, vdd):
-    """Tank frequency from v(tp)-v(tn), or 32 times the feedback's where there is no tank."""
+def oscillator_frequency(waveform, vdd, start=TANK_SKIP):
+    """Tank frequency from v(tp)-v(tn) after start, or 32 times the feedback's where there is no tank."""
     tank = waveform["v(tp)"] - waveform["v(tn)"]
     zero = measure.crossings(waveform["time"], tank, 0.0)
-    zero = zero[zero >= TANK_SKIP]
+    zero = zero[zero >= start]
     if len(zero) >= 40:
         return measure.mean_frequency(zero)
-    feedback = edges(waveform, "v(clk_fb)", vdd, TANK_SKIP)
+    feedback = edges(waveform, "v(clk_fb)", vdd, start)
     return RATIO * measure.mean_frequency(feedback)
 
 
 def open_loop(deck, band, vctrl):
     waveform = deck.run(f"open_b{band}_v{vctrl:.4f}", band=band, stop=OPEN_LOOP_STOP,
-                        ref_delay=0.5e-9, vctrl=vctrl)
+                        ref_delay=REF_DELAY_OPEN, vctrl=vctrl)
     frequency = oscillator_frequency(waveform, deck.site.vdd)
     log(f"band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz")
     return frequency, waveform
@@ -296,7 +298,7 @@ def alignment(waveform, vdd):
         raise BenchError("the open-loop run shows no feedback or reference edge to align on")
     anchor = feedback[0]
     nearest = reference[int(np.argmin(abs(reference - anchor)))]
-    delay = (0.5e-9 + anchor + START_LATE - nearest) % REF_PERIOD
+    delay = (REF_DELAY_OPEN + anchor + START_LATE - nearest) % REF_PERIOD
     return delay, anchor
 
 
@@ -309,7 +311,11 @@ def lock(args):
         probe = VCTRL_MID + VCTRL_STEP / 2
         kvco = (open_loop(deck, band, probe)[0] - frequency) / (probe - VCTRL_MID)
     deck.icp = pump_code(kvco)
-    ref_delay, anchor = alignment(waveform, site.vdd)
+
+    # the closed-loop deck with the pump held off: the filter settles from the oscillator's start-up kick
+    held = deck.run("held", band=band, stop=ALIGN_STOP, ref_delay=REF_DELAY_OPEN, preset=preset)
+    start_frequency = oscillator_frequency(held, site.vdd, ALIGN_STOP - 40e-9)
+    ref_delay, anchor = alignment(held, site.vdd)
     enable_at = anchor - 2e-9
     stop = enable_at + CLOSED_LOOP_LENGTH
 
@@ -317,30 +323,38 @@ def lock(args):
     reference = edges(closed, "v(xdut.xanalog.ref)", site.vdd, enable_at)
     feedback = edges(closed, "v(clk_fb)", site.vdd, enable_at - REF_PERIOD / 2)
     errors = measure.edge_errors(reference, feedback)
+    held_anchor = feedback[int(np.argmin(abs(feedback - anchor)))]
     window = measure.last_cycles(reference, WINDOW_CYCLES + 1)
     tail = errors[-WINDOW_CYCLES:]
     last_feedback = measure.last_cycles(feedback[feedback <= reference[-1] + REF_PERIOD / 2], WINDOW_CYCLES + 1)
     f_reference = measure.mean_frequency(window)
     f_feedback = measure.mean_frequency(last_feedback)
     power = measure.average_power(closed["time"], closed["i(vdd)"], site.vdd, window[0], window[-1])
-    settle = measure.settle_time(reference, errors, SETTLE_THRESHOLD)
+    try:
+        settle = measure.settle_time(reference, errors, SETTLE_THRESHOLD)
+    except MeasureError:
+        settle = None
 
     figures = {
         "band": band,
         "preset_vctrl_v": preset,
         "preset_error_mhz": (frequency - TARGET_HZ) / 1e6,
+        "start_freq_error_mhz": (start_frequency - TARGET_HZ) / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,
         "icp_code": deck.icp,
         "start_error_ps": errors[0] * 1e12,
+        "anchor_shift_ps": (held_anchor - anchor) * 1e12,
         "phase_error_ps": measure.worst_error(tail) * 1e12,
         "freq_error_ppm": (f_feedback - f_reference) / f_reference * 1e6,
-        "settle_ns": (settle - enable_at) * 1e9,
+        "settled": int(settle is not None),
         "vctrl_final_v": mean_between(closed, "v(vctrl)", window[0], window[-1]),
         "power_mw": power * 1e3,
         "open_loop_runs": deck.runs - 1,
         "open_loop_cpu_s": sum(value for key, value in deck.cpu.items() if key != "closed"),
         "cpu_s": deck.cpu["closed"],
     }
+    if settle is not None:
+        figures["settle_ns"] = (settle - enable_at) * 1e9
     write_errors(site.dir / "lock_errors.csv", reference, errors, closed)
     return figures
 

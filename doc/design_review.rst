@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan and the specification added the last two cases. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation. A second reading of the plan and the specification added the last two cases. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

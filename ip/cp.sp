@@ -147,29 +147,61 @@ Xcomp_do_n vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 Xcomp_do_p vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * replica amplifier, dummy follows vctrl
-* two 5-transistor halves share the output, so the input range is rail to rail
+* two 5-transistor halves give a rail-to-rail input, the nfet half drives gate_p and the pfet half gate_n
 * 2 units, 10 ua tail
 Xamp_ntail amp_ns ib_cp vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * lvt, weak inversion at 5 ua keeps the pair working down to vctrl 0.65 v
-Xamp_n1 amp_na vctrl amp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xamp_n1 amp_na dummy amp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matched to the other input
-Xamp_n2 dummy dummy amp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xamp_n2 gate_p vctrl amp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lvt load, leaves the pair drain high enough at vctrl 1.25 v
 Xamp_pl1 amp_na amp_na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched load
-Xamp_pl2 dummy amp_na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xamp_pl2 gate_p amp_na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2x the helper diode, 10 ua tail
 Xamp_ptail amp_ps vph vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lvt, weak inversion at 5 ua keeps the pair working up to vctrl 1.05 v
-Xamp_p1 amp_pa vctrl amp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xamp_p1 amp_pa dummy amp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matched to the other input
-Xamp_p2 dummy dummy amp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xamp_p2 gate_n vctrl amp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long nfet load, 5 ua
 Xamp_nl1 amp_pa amp_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched load
-Xamp_nl2 dummy amp_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 pf holds the dummy node through the few picoseconds the amplifier cannot follow
-Xamp_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xamp_nl2 gate_n amp_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* class-ab output stage
+* the floating pair holds the sum of the output gate voltages, so either half moves both gates
+* one unit from the helper mirror
+Xab_psrc gate_p vph vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit to vss
+Xab_nsrc gate_n ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one finger of the pfet bias diode, 2.5 ua
+Xab_p gate_n vbp_ab gate_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one finger of the nfet bias diode, 2.5 ua
+Xab_n gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one finger of the output pfet at 5 ua
+Xab_bp1 ab_bp ab_bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two fingers of the floating pfet
+Xab_bp2 vbp_ab vbp_ab ab_bp vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* one unit to vss
+Xab_bpsrc vbp_ab ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit from the helper mirror
+Xab_bnsrc vbn_ab vph vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers of the floating nfet
+Xab_bn2 vbn_ab vbn_ab ab_bn vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* one finger of the output nfet at 5 ua
+Xab_bn1 ab_bn ab_bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* six fingers, about 30 ua quiescent, and over 300 ua with the gate pulled 1 v down
+Xout_p dummy gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=6 l=0.15 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* eight 1 um fingers, because a total width of 5 to 7 um at 0.15 um selects a bin that fails the model check
+Xout_n dummy gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 nf=8 l=0.15 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* miller capacitors, 0.5 pf each
+Xcc_p dummy gate_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xcc_n dummy gate_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 3.6 pf holds the dummy node within about 40 mv through a 1 ns one-sided pulse, before the amplifier takes over
+Xamp_cap1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* second unit, a mim is limited to 30 um a side
+Xamp_cap2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * force switch and select
 * minimum inverter

@@ -110,6 +110,8 @@ foreach code 0 8 15
     end
     let iup = i(vhold) * 1e6
     set iup_value = $&iup
+    let dummy_up = (v(xstatic.dummy) - vheld) * 1e3
+    set dummy_up_value = $&dummy_up
     alter vua1 = $&hi
     alter vub1 = 0
     alter vda1 = 0
@@ -120,6 +122,7 @@ foreach code 0 8 15
       set failures = 1
     end
     let idn = -i(vhold) * 1e6
+    let dummy_dn = (v(xstatic.dummy) - vheld) * 1e3
     let iup = $iup_value
     let mismatch = 200 * (iup - idn) / (iup + idn)
     let worst = $worst
@@ -131,6 +134,8 @@ foreach code 0 8 15
     echo "iup_ua_$tag = $&iup"
     echo "idn_ua_$tag = $&idn"
     echo "mismatch_pct_$tag = $&mismatch"
+    echo "dummy_offset_mv_up_$tag = $dummy_up_value"
+    echo "dummy_offset_mv_dn_$tag = $&dummy_dn"
   end
 end
 echo "mismatch_pct_worst = $worst"

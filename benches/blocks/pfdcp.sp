@@ -10,10 +10,12 @@ pfdcp: detector driving the pump, charge per cycle, mean current against offset,
 vdd vdd 0 {vdd}
 
 * reference and feedback sources, 100 ps edges, the feedback delayed by the offset
-* the first edges come at 1.5 ns to clear the flip-flops, because the operating point can
-* leave one of them set and a long one-sided pulse pulls the dummy node down for 40 ns at ss
+* both clocks rise together once at 1.5 ns to clear the flip-flops, and the offset starts
+* with the second cycle, because the operating point can leave one flip-flop set and a
+* late feedback edge would then lock the bench 7 ns early instead of 1 ns late
 vref src_ref 0 pulse({vdd} 0 1.5n 100p 100p 3.9n 8n)
-vfb src_fb 0 pulse({vdd} 0 {1.5n+off_ps*1p} 100p 100p 3.9n 8n)
+vfb fb_cycles 0 pulse({vdd} 0 {9.5n+off_ps*1p} 100p 100p 3.9n 8n)
+vclear src_fb fb_cycles pulse(0 {-vdd} 1.5n 100p 100p 3.9n 100n)
 
 * one detector and pump with vctrl held at level, each with its own clock drivers
 .subckt slice src_ref src_fb level vdd
@@ -91,6 +93,18 @@ foreach off 0 100 -100 1000 -1000
       echo "error: current measure failed, vctrl $level$tag"
       set failed = 1
     end
+    let dummy_low = -1e30
+    let dummy_high = -1e30
+    meas tran dummy_low min v(x{$level}.xcp.dummy) from=5.5n to=45.5n
+    meas tran dummy_high max v(x{$level}.xcp.dummy) from=5.5n to=45.5n
+    if dummy_low < -1e20 | dummy_high < -1e20
+      echo "error: dummy measure failed, vctrl $level$tag"
+      set failed = 1
+    end
+    let low_mv = (dummy_low - $level / 100) * 1e3
+    let high_mv = (dummy_high - $level / 100) * 1e3
+    echo "dummy_low_mv_vctrl$level$tag = $&low_mv"
+    echo "dummy_high_mv_vctrl$level$tag = $&high_mv"
     if $mag = 0
       let q_cycle = i_mean * 40e-9 / 5 * 1e15
       echo "charge_per_cycle_fc_vctrl$level = $&q_cycle"

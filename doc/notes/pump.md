@@ -67,3 +67,39 @@ With the new switches, cp.sp at tt gives a worst mismatch of 0.51 % (unchanged) 
 The pump delivers less than Icp times the difference of the pulse widths. In pfdcp.sp at code 8 (201 µA static) the mean current at ±100 ps of offset corresponds to 165 to 170 µA and at ±1 ns to 142 to 145 µA at every corner, and a probe at ±20 ps at tt gave 186 µA. While only one switch points at vctrl, the other current is steered into the dummy node, which the replica amplifier cannot hold. At 1 ns late the dummy node fell from 0.85 to 0.62 V at tt, and up_node and dn_node give back their charge to vctrl when they are switched over. A 1 pF MIM on the dummy node raised the figure for 1 ns late from 152 to 165 µA at tt and the ±20 ps figure only to 189 µA, so it was not kept. The loop model should take the pump gain from the pulsed figures rather than from the static Icp (0.83 of it at ±100 ps), or the amplifier needs an output stage that carries Icp.
 
 The recovery is slow at ss. In the first pfdcp-ss run the operating point left one flip-flop set, up stayed on for 5 ns, the dummy node of the 0.85 V pump fell to 0.16 V and took about 40 ns to return, and the zero-offset charge read -67 fC a cycle. The bench now clears both flip-flops with a pair of edges at 1.5 ns. In the loop the same happens after every large phase step during acquisition.
+
+## Class-AB replica amplifier
+
+The dummy node is now held by a two-stage amplifier. The two five-transistor halves stay as the rail-to-rail input stage, with the inputs swapped so that the nFET half drives the gate of a pFET output device and the pFET half the gate of an nFET output device. A floating pair (one pFET and one nFET between the two gates, biased from two diode stacks) fixes the sum of the two gate voltages, so either half moves both gates and the stage keeps both sourcing and sinking at each end of the control range, where one input pair is off. The output devices idle at about 30 µA and source or sink over 300 µA. Two 0.5 pF Miller capacitors compensate the amplifier, and the dummy node carries 3.6 pF of MIM (two 30 µm units), which holds it during the first nanosecond of a one-sided pulse until the amplifier takes over. Every bias comes from the pump's own 5 µA unit gates (ib_cp and the helper diode), so no new reference branch is needed.
+
+The amplifier draws about 45 µA more than the old one (81 µW at tt), which puts the pfd, cp and bias budget of 1.4 mW about 0.04 mW over.
+
+### Results with the class-AB amplifier
+
+All figures are from the schematic. They replace the rows for pump power and charge per cycle in the results table above.
+
+| figure | bench | tt | ss | ff |
+|---|---|---|---|---|
+| pump gain from ±100 ps of offset, code 8, vctrl 0.65, 0.85, 1.05 V | pfdcp | 210.3, 210.3, 209.7 µA | 210.4, 210.5, 210.4 µA | 208.1, 208.5, 207.4 µA |
+| pump gain from ±1 ns of offset | pfdcp | 199.2, 199.0, 199.0 µA | 199.0, 198.9, 198.9 µA | 198.3, 198.0, 197.9 µA |
+| charge per cycle at zero offset, with the detector | pfdcp | -0.84, -1.32, -1.18 fC | -0.46, -0.48, -0.85 fC | -0.38, -0.54, -0.75 fC |
+| dummy node excursion at ±100 ps, worst | pfdcp | -6.5, +10.1 mV | -5.7, +11.0 mV | -7.9, +14.7 mV |
+| dummy node excursion at ±1 ns, worst | pfdcp | -47, +50 mV | -45, +51 mV | -51, +55 mV |
+| charge per cycle, 200 ps pulses, vctrl 0.65, 0.85, 1.05 V | cp | 0.14, 0.02, 0.81 fC | -0.43, 0.94, 2.02 fC | 0.48, -0.09, 0.15 fC |
+| worst up/down mismatch | cp | 0.51 % | 0.66 % | 0.51 % |
+| static dummy offset, code 15, one switch on vctrl, vctrl 0.45 to 1.25 V | cp | -11.0 to +12.6 mV | -26.8 to +21.6 mV | -7.6 to +9.5 mV |
+| pump supply power at code 8 | cp | 686 µW | 657 µW | 721 µW |
+| dummy node, 5 ns one-sided pulse at code 15, lowest and highest | cp_recover | -151, +48 mV | -178, +48 mV | -129, +45 mV |
+| back to -10 mV after the pulse, and the offset 14 ns after it | cp_recover | 2.3 ns, +31 mV | 4.1 ns, +46 mV | 1.3 ns, +13 mV |
+
+The static Icp at code 8 is 201 µA, so the gain at ±1 ns is 0.99 of it. The ±100 ps figure is 4.5 % high at every corner, and an ideal buffer on the dummy node gave the same 210 µA at tt, so that excess comes from the detector and the switches, not from the amplifier. The loop model can take the static Icp for large offsets.
+
+After a long one-sided pulse the dummy node returns within a few nanoseconds but then overshoots by about 50 mV, which decays over some 20 ns (longer at ss). The Miller capacitors must be recharged by the 10 µA input halves after the output gates have moved several hundred millivolts. Miller capacitors of 0.25 pF and 1 pF were tried in the same test at tt, and neither removed the tail. The old amplifier left the dummy node 0.78 V low and still 0.42 V low 14 ns after the same pulse.
+
+### Failures
+
+An output nFET of 6 µm (six fingers of 1 µm at 0.15 µm) stopped the first trial run at tt with a fatal parameter check (negative u0 and Pclm). The model picks its bin from the total width, and the 5 to 7 µm bin at 0.15 µm is broken. The device is now eight fingers of 1 µm.
+
+With the 1 pF dummy capacitor alone, the class-AB stage raised the pump gain at ±1 ns of offset only to 0.95 of the static Icp in a trial deck of the detector and the 0.85 V pump at tt (averaged over three cycles), because the dummy node still swung -90 and +97 mV before the amplifier responded. With 3.6 pF it swings about -45 and +50 mV and the gain is 0.99. Smaller Miller capacitors (0.25 pF) changed nothing there.
+
+The first pfdcp-tt run with the new pump read -174 µA at 1 ns late, because the operating point left the down flip-flop set, the first reference edge only cleared it, and the late feedback edge then started a 7 ns down pulse every cycle. Both clocks of the bench now rise together once at 1.5 ns, and the offset starts with the second cycle.
