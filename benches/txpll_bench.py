@@ -48,6 +48,7 @@ ALIGN_STOP = 132e-9
 CLOSED_LOOP_LENGTH = 1.5e-6
 START_LATE = 0.5e-9
 REF_DELAY_OPEN = 0.5e-9
+REF_SHIFT_AT = 60e-9
 WINDOW_CYCLES = 20
 SETTLE_THRESHOLD = 50e-12
 ICP_CODE = 8
@@ -82,6 +83,26 @@ class BenchError(Exception):
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def reference_pwl(vdd, stop, shift):
+    """125 MHz reference with 100 ps edges, whose edges from REF_SHIFT_AT on come later by shift.
+
+    Runs that differ only in shift are the same deck until REF_SHIFT_AT, so the
+    dividers leave their power-up state the same way in each.
+    """
+    if not 0 <= shift < REF_PERIOD:
+        raise BenchError(f"reference shift {shift:.3e} s lies outside one period")
+    points = ["0 0"]
+    start = REF_DELAY_OPEN
+    while start < stop:
+        edge = start + (shift if start >= REF_SHIFT_AT else 0.0)
+        for time, level in ((edge, 0), (edge + 100e-12, vdd), (edge + REF_PERIOD / 2, vdd),
+                            (edge + REF_PERIOD / 2 + 100e-12, 0)):
+            points.append(f"{time:.6e} {level}")
+        start += REF_PERIOD
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 def bits(code, width, prefix):
@@ -125,7 +146,7 @@ class LoopDeck:
         self.cpu = {}
         self.icp = ICP_CODE
 
-    def text(self, name, band, stop, ref_delay, vctrl=None, preset=None, enable_at=None):
+    def text(self, name, band, stop, ref_shift=0.0, vctrl=None, preset=None, enable_at=None):
         vdd = self.site.vdd
         lines = [f"* txpll {name}", f".include {self.site.header}", f".include {self.site.netlist}"]
         lines += [f".include {ROOT / path}" for path in STAGES[self.stage]]
@@ -133,9 +154,7 @@ class LoopDeck:
         lines += [f"vdd vdd 0 {vdd}", f"vload vdd_load 0 {vdd}"]
 
         # reference through a 50 ohm source with 100 ps edges
-        high = REF_PERIOD / 2 - 100e-12
-        lines += [f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {high:.6e} {REF_PERIOD:.6e})",
-                  "rref ref_src ref_in 50"]
+        lines += [f"vref ref_src 0 {reference_pwl(vdd, stop, ref_shift)}", "rref ref_src ref_in 50"]
 
         # static codes
         codes = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
@@ -146,12 +165,10 @@ class LoopDeck:
         for pin, level in codes.items():
             lines.append(f"v{pin} {pin} 0 {vdd * level}")
 
-        # pump enable, as the control logic would release it
-        if enable_at is None:
-            lines.append("vcp_en cp_en 0 0")
-        else:
-            lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 200e-12:.6e} {vdd})",
-                      "rcp_en cp_en_src cp_en 100"]
+        # pump enable, as the control logic would release it; held runs enable after their end
+        enable_at = stop + 1e-9 if enable_at is None else enable_at
+        lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 200e-12:.6e} {vdd})",
+                  "rcp_en cp_en_src cp_en 100"]
 
         # start-up kick into one side of the tank
         lines.append("ikick 0 tp pulse(0 1m 0 10p 10p 50p 1)")
@@ -228,7 +245,7 @@ def oscillator_frequency(waveform, vdd, start=TANK_SKIP):
 
 def open_loop(deck, band, vctrl):
     waveform = deck.run(f"open_b{band}_v{vctrl:.4f}", band=band, stop=OPEN_LOOP_STOP,
-                        ref_delay=REF_DELAY_OPEN, vctrl=vctrl)
+                        vctrl=vctrl)
     frequency = oscillator_frequency(waveform, deck.site.vdd)
     log(f"band {band}, vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz")
     return frequency, waveform
@@ -291,15 +308,14 @@ def pump_code(kvco):
 
 
 def alignment(waveform, vdd):
-    """Reference delay that puts the reference late by START_LATE on a feedback edge after ALIGN_AFTER."""
+    """Reference shift that puts the reference late by START_LATE on a feedback edge after ALIGN_AFTER."""
     feedback = edges(waveform, "v(clk_fb)", vdd, ALIGN_AFTER - 4e-9)
-    reference = edges(waveform, "v(xdut.xanalog.ref)", vdd)
+    reference = edges(waveform, "v(xdut.xanalog.ref)", vdd, REF_SHIFT_AT)
     if len(feedback) == 0 or len(reference) == 0:
-        raise BenchError("the open-loop run shows no feedback or reference edge to align on")
+        raise BenchError("the held run shows no feedback or reference edge to align on")
     anchor = feedback[0]
     nearest = reference[int(np.argmin(abs(reference - anchor)))]
-    delay = (REF_DELAY_OPEN + anchor + START_LATE - nearest) % REF_PERIOD
-    return delay, anchor
+    return (anchor + START_LATE - nearest) % REF_PERIOD, anchor
 
 
 def lock(args):
@@ -313,13 +329,13 @@ def lock(args):
     deck.icp = pump_code(kvco)
 
     # the closed-loop deck with the pump held off: the filter settles from the oscillator's start-up kick
-    held = deck.run("held", band=band, stop=ALIGN_STOP, ref_delay=REF_DELAY_OPEN, preset=preset)
+    held = deck.run("held", band=band, stop=ALIGN_STOP, preset=preset)
     start_frequency = oscillator_frequency(held, site.vdd, ALIGN_STOP - 40e-9)
-    ref_delay, anchor = alignment(held, site.vdd)
+    ref_shift, anchor = alignment(held, site.vdd)
     enable_at = anchor - 2e-9
-    stop = enable_at + CLOSED_LOOP_LENGTH
+    stop = enable_at + args.length * 1e-9
 
-    closed = deck.run("closed", band=band, stop=stop, ref_delay=ref_delay, preset=preset, enable_at=enable_at)
+    closed = deck.run("closed", band=band, stop=stop, ref_shift=ref_shift, preset=preset, enable_at=enable_at)
     reference = edges(closed, "v(xdut.xanalog.ref)", site.vdd, enable_at)
     feedback = edges(closed, "v(clk_fb)", site.vdd, enable_at - REF_PERIOD / 2)
     errors = measure.edge_errors(reference, feedback)
@@ -381,8 +397,12 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
     parser.add_argument("--stage", choices=sorted(STAGES), default="transistor",
                         help="oscillator and dividers as transistors, or behavioural stand-ins")
+    parser.add_argument("--length", type=float, default=CLOSED_LOOP_LENGTH * 1e9,
+                        help="closed-loop run after pump enable in ns, shortened only outside signoff")
     parser.add_argument("--tag", help="suffix of the run folder outside signoff, to keep runs apart")
     args = parser.parse_args()
+    if args.corner is None and args.length != CLOSED_LOOP_LENGTH * 1e9:
+        parser.error("--length is for runs outside signoff")
     try:
         figures = BENCHES[args.bench](args)
     except (BenchError, MeasureError, OSError) as error:

@@ -20,7 +20,18 @@ The band, pump code, enables and duty trims are pins of the analog top level (ip
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet. The lock figures name the run that made them. The model, the control logic and most benches of the specification are not built yet, and their rows stand in signoff/pending.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners: phase error over the last 20 reference cycles | 50 ps | 44.7 ps | 13.6 ps | not measured: a cycle slip | `make loop`, lock bench with a pulse reference (schematic) |
+| power, locked loop with loaded outputs | 36 mW | 21.8 mW | 17.8 mW |  | `make loop`, lock bench with a pulse reference (schematic) |
+| frequency error, last 20 cycles | | 3.3 ppm | 16.2 ppm |  | `make loop`, lock bench with a pulse reference (schematic) |
+| settling to within 50 ps after pump enable | | 115 ns | 235 ns |  | `make loop`, lock bench with a pulse reference (schematic) |
+| band, preset vctrl, pump code chosen | | 16, 0.827 V, 0 | 12, 0.896 V, 1 | 22, 0.804 V | `make loop`, lock bench with a pulse reference (schematic) |
+| CPU time of the closed-loop run (one thread) | | 2019 s | 1865 s | 2099 s | `make loop`, lock bench with a pulse reference (schematic) |
+
+The closed-loop run takes more than 30 CPU minutes a corner, so by the specification it should give way to the two-run form (a settling run with behavioural oscillator and dividers, and ten reference cycles on transistors); that form is not built yet and stands in signoff/pending. The loop at tt holds the reference about 45 ps late at the end of the run, which leaves little margin to the 50 ps limit; the cause is open (doc/notes/loop.md). At ff that run started with the reference half a period off, slipped a cycle and relocked after 1 us; the bench now aligns the reference on a held run of the same deck (doc/notes/loop.md). Block figures at each corner are in doc/datasheet.md.
 
 ## Sign-off
 

@@ -8,7 +8,19 @@ The loop was closed first around behavioural stand-ins and then with each part s
 | div | transistors | event-driven divide-by-32 | transistors | 11.1 ps | 211 ns | 1006 s |
 | transistor | transistors | transistors | transistors | TRANSISTOR_ROW |
 
-No swap broke the loop. Two findings came out of the swaps.
+The swap of the dividers and the output path to transistors broke the loop twice, and the two earlier swaps showed two more findings.
+
+## Start error lost on the way from the open loop
+
+The first transistor run started with 60 ps of error instead of 500 ps (lock bench, tt, first transistor run). The open-loop runs held vctrl through the bench, while the closed loop started vctrl and the filter's zero node from initial conditions and let them float. When the oscillator starts, the tank's common mode rises by about 40 mV, the varactors couple that step onto vctrl (+45 mV at 4 ns), and vctrl relaxes through R1 with a time constant of about 33 ns. The oscillator ran up to 10 MHz fast before the pump was enabled, and the divider's first edge also landed about two oscillator cycles later than in the open loop. The closed loop is now preceded by a held run of its own deck with the pump off for 132 ns. The reference is aligned on a feedback edge of that run after 120 ns, when the filter has settled, and the pump is enabled 2 ns before that edge. The frequency error at enable is printed from the held run (start_freq_error_mhz).
+
+## Divider power-up state differed between the held and the closed run
+
+At ff the closed loop started with the reference 4 ns early instead of 0.5 ns late, slipped a cycle with vctrl down to 0.14 V, and relocked only after 1 us (lock bench, ff, first run with the held deck). The held run had driven the pump enable from a plain source and the closed run through a resistor, and the reference had another delay from t=0. The operating point then resolved the static divider's latches to the other state, so its output moved by half a period. Both runs now have exactly the same deck until 60 ns: the reference is a PWL clock whose edges from 60 ns on are shifted by the alignment, and the held run's pump enable comes after its end. At tt the remaining difference between the held and the closed feedback edge is about 35 ps, because the detector still toggles the pump switches while the pump is off and their charge moves vctrl by a different amount when the reference phase changes.
+
+## Static phase offset of 54 ps
+
+With every block on transistors the loop locked in frequency but held the reference 54 ps late (lock bench, tt, two runs with the first and the refitted detector drivers), above the 50 ps of the lock_typical row. At the lowest pump code a 54 ps offset means about 6.5 fC a cycle of net charge from the pump while both switches conduct. The pump's replica amplifier could not hold the dummy node while only one switch pointed at vctrl, so the dummy wandered by up to 0.23 V and the steering branches shared charge with vctrl at every switching edge. The amplifier was given an output stage that sources and sinks the full pump current (pump notes).
 
 ## Control voltage ripple at twice the oscillator frequency
 
