@@ -58,6 +58,10 @@ ICP_NOMINAL = 200e-6
 KVCO_NOMINAL = 150e6
 TRIM_CODE = 16
 MAX_RUNS = 8
+
+# where iteration, gmin and source stepping all fail, a 1 ns transient of 100 steps gives the operating point;
+# ngspice's default of 10 us in 100 ns steps stalled for over 15 CPU minutes on one ff deck
+OPERATING_POINT = "optran 1 1 1 10p 1n 0"
 LPF_ZERO_NODE = "c1_top"
 FORCE_RESISTANCE = "1k"
 
@@ -122,6 +126,10 @@ class Corner:
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in LEAVES))
             self.vdd = corner.corner_table(args.corner)["vdd"]
+            # the kit's own ngspice settings, as every sky130 run should have them
+            kit_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+            (self.dir / ".spiceinit").write_text(kit_init.read_text() + "set num_threads=1\n")
+            os.environ["SPICE_USERINIT_DIR"] = str(self.dir)
         else:
             try:
                 self.name = os.environ["SIGNOFF_CORNER"]
@@ -189,7 +197,7 @@ class LoopDeck:
 
         data = self.site.dir / f"{name}.txt"
         lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(SAVED),
-                  f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
+                  OPERATING_POINT, f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {data} " + " ".join(SAVED), "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n", data
 

@@ -59,7 +59,7 @@ Corners are those of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 
 ## The lock bench
 
-benches/txpll_bench.py runs the assembled netlist of every leaf, the levels above and the coil model, with the reference through 50 Ω and 100 ps edges and each output loaded by a kit inverter (Wn 4 µm, Wp 8 µm) and 25 fF. Every run uses trap with a 5 ps maximum step. Open-loop runs with the pump off and vctrl held by the bench search the band whose frequency at 0.85 V lies nearest 4.0 GHz, then the control voltage that puts the oscillator within 2 MHz of it. The pump code is set from the local tuning slope so that Icp·Kvco lies nearest 200 µA × 150 MHz/V, as calibration would set it. The closed loop then starts from that band and preset (vctrl and the filter's zero node as initial conditions), with the reference 0.5 ns late on a feedback edge, and runs 1.5 µs after the pump is enabled. It prints:
+benches/txpll_bench.py runs the assembled netlist of every leaf, the levels above and the coil model, with the reference through 50 Ω and 100 ps edges and each output loaded by a kit inverter (Wn 4 µm, Wp 8 µm) and 25 fF. Every run uses trap with a 5 ps maximum step. Open-loop runs with the pump off and vctrl held through 1 kΩ search the band whose frequency at 0.85 V lies nearest 4.0 GHz, then the control voltage that puts the oscillator within 2 MHz of it. The pump code is set from the local tuning slope so that Icp·Kvco lies nearest 200 µA × 150 MHz/V, as calibration would set it. A held run of the closed-loop deck, with the pump off and vctrl and the filter's zero node started at the preset, lets the filter settle from the oscillator's start-up for 120 ns. The reference edges from 60 ns on are then shifted so that the reference arrives 0.5 ns after a feedback edge of that run, and the closed loop, the same deck until 60 ns, enables the pump 2 ns before that edge and runs 1.5 µs. It prints:
 
 | figure | meaning |
 |---|---|

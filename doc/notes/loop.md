@@ -29,3 +29,7 @@ In the div stage the loop settled 8 mV below the preset that the open-loop runs 
 ## Loop gain above the window at tt
 
 The transistor oscillator's Kvco at the lock point is about 310 MHz/V at tt, against the 150 MHz/V of the plan. The lowest pump code (120 µA) then gives a loop gain 1.26 times nominal, above the +22 % of the plan's window, and the div stage's phase error undershot to -250 ps after a 590 ps start. The loop settles, but the bandwidth row (model, not built yet) will see this. The fix belongs to the oscillator (a smaller varactor or one with a flatter C-V at ss) or to the pump's lowest code, and is open.
+
+## Operating point stalled at ff
+
+Under the kit's ngspice settings (ngbehavior hsa, which signoff applies to every run), one open-loop deck at ff (band 22, vctrl 0.809 V) failed iteration, gmin stepping and source stepping at the operating point, and ngspice's fallback, a 10 µs transient in 100 ns steps, ran for more than 15 CPU minutes without finishing (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps (`optran 1 1 1 10p 1n 0`), which finished the same deck's operating point in about 30 s. Runs outside signoff take the kit's own spinit (ngbehavior hsa, ng_nomodcheck), so they see the same models as the sign-off runs. The block benches in benches/blocks/ were run without those settings.
