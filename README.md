@@ -24,14 +24,15 @@ All figures come from the schematic with estimated wire loads; nothing is drawn 
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: phase error over the last 20 reference cycles | 50 ps | 44.7 ps | 13.6 ps | not measured: a cycle slip | `make loop`, lock bench with a pulse reference (schematic) |
-| power, locked loop with loaded outputs | 36 mW | 21.8 mW | 17.8 mW |  | `make loop`, lock bench with a pulse reference (schematic) |
-| frequency error, last 20 cycles | | 3.3 ppm | 16.2 ppm |  | `make loop`, lock bench with a pulse reference (schematic) |
-| settling to within 50 ps after pump enable | | 115 ns | 235 ns |  | `make loop`, lock bench with a pulse reference (schematic) |
-| band, preset vctrl, pump code chosen | | 16, 0.827 V, 0 | 12, 0.896 V, 1 | 22, 0.804 V | `make loop`, lock bench with a pulse reference (schematic) |
-| CPU time of the closed-loop run (one thread) | | 2019 s | 1865 s | 2099 s | `make loop`, lock bench with a pulse reference (schematic) |
+| lock_typical, lock_corners: phase error over the last 20 reference cycles | 50 ps | 46.1 ps | 14.9 ps | 89.6 ps, unmet | sign-off run of .ci/run on a clean clone (lock bench, schematic) |
+| power, locked loop with loaded outputs | 36 mW | 21.8 mW | 17.8 mW | 28.5 mW | same run |
+| frequency error, last 20 cycles | | 4.2 ppm | 11.8 ppm | 199 ppm | same run |
+| settling to within 50 ps after pump enable | | 107 ns | 107 ns | not settled | same run |
+| band, preset vctrl, pump code | | 16, 0.827 V, 0 | 12, 0.895 V, 1 | 22, 0.817 V, 0 | same run |
+| Kvco at the preset (local slope) | | 318 MHz/V | 233 MHz/V | 443 MHz/V | same run |
+| CPU time of the closed-loop run (one thread) | | 2616 s | 2556 s | 2678 s | same run |
 
-The closed-loop run takes more than 30 CPU minutes a corner, so by the specification it should give way to the two-run form (a settling run with behavioural oscillator and dividers, and ten reference cycles on transistors); that form is not built yet and stands in signoff/pending. The loop at tt holds the reference about 45 ps late at the end of the run, which leaves little margin to the 50 ps limit; the cause is open (doc/notes/loop.md). At ff that run started with the reference half a period off, slipped a cycle and relocked after 1 us; the bench now aligns the reference on a held run of the same deck (doc/notes/loop.md). Block figures at each corner are in doc/datasheet.md.
+At ff the held run's operating point needed ngspice's bounded transient fallback, and the oscillator stood 77 MHz below the preset when the pump was enabled, so the loop was still pulling in at the end of the run; lock_corners stands in signoff/pending with that reason. The closed-loop run takes more than 30 CPU minutes a corner, so by the specification it should give way to the two-run form (a settling run with behavioural oscillator and dividers, and ten reference cycles on transistors); that form is not built yet and stands in signoff/pending. The loop at tt holds the reference about 45 ps late at the end of the run, which leaves less than 10 % of margin to the 50 ps limit; the cause is open (doc/notes/loop.md). Block figures at each corner are in doc/datasheet.md.
 
 ## Sign-off
 

@@ -32,4 +32,4 @@ The transistor oscillator's Kvco at the lock point is about 310 MHz/V at tt, aga
 
 ## Operating point stalled at ff
 
-Under the kit's ngspice settings (ngbehavior hsa, which signoff applies to every run), one open-loop deck at ff (band 22, vctrl 0.809 V) failed iteration, gmin stepping and source stepping at the operating point, and ngspice's fallback, a 10 µs transient in 100 ns steps, ran for more than 15 CPU minutes without finishing (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps (`optran 1 1 1 10p 1n 0`), which finished the same deck's operating point in about 30 s. Runs outside signoff take the kit's own spinit (ngbehavior hsa, ng_nomodcheck), so they see the same models as the sign-off runs. The block benches in benches/blocks/ were run without those settings.
+Under the kit's ngspice settings (ngbehavior hsa, which signoff applies to every run), one open-loop deck at ff (band 22, vctrl 0.809 V) failed iteration, gmin stepping and source stepping at the operating point, and ngspice's fallback, a 10 µs transient in 100 ns steps, ran for more than 15 CPU minutes without finishing (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps (`optran 1 1 1 10p 1n 0`), which finished the same deck's operating point in about 30 s. In the next sign-off run the ff open-loop runs converged, but the held run needed the same fallback, and the oscillator then stood 77 MHz below the preset at pump enable (3.923 GHz against 4.002 GHz open loop). The loop was still pulling in after 1.5 µs, with 89.6 ps of error and 199 ppm of frequency error. A 1 ns transient is probably too short for the bank's switch bias nodes, which are fed through large resistors, to reach their operating point. The fix is open, and lock_corners stands in signoff/pending. Runs outside signoff take the kit's own spinit (ngbehavior hsa, ng_nomodcheck), so they see the same models as the sign-off runs. The block benches in benches/blocks/ were run without those settings.
