@@ -347,7 +347,7 @@ def lock(args):
     reference = edges(closed, "v(xdut.xanalog.ref)", site.vdd, enable_at)
     feedback = edges(closed, "v(clk_fb)", site.vdd, enable_at - REF_PERIOD / 2)
     errors = measure.edge_errors(reference, feedback)
-    held_anchor = feedback[int(np.argmin(abs(feedback - anchor)))]
+    closed_anchor = feedback[int(np.argmin(abs(feedback - anchor)))]
     window = measure.last_cycles(reference, WINDOW_CYCLES + 1)
     tail = errors[-WINDOW_CYCLES:]
     last_feedback = measure.last_cycles(feedback[feedback <= reference[-1] + REF_PERIOD / 2], WINDOW_CYCLES + 1)
@@ -359,6 +359,7 @@ def lock(args):
     except MeasureError:
         settle = None
 
+    open_runs = {key: value for key, value in deck.cpu.items() if key.startswith("open_")}
     figures = {
         "band": band,
         "preset_vctrl_v": preset,
@@ -367,14 +368,15 @@ def lock(args):
         "kvco_mhz_per_v": kvco / 1e6,
         "icp_code": deck.icp,
         "start_error_ps": errors[0] * 1e12,
-        "anchor_shift_ps": (held_anchor - anchor) * 1e12,
+        "anchor_shift_ps": (closed_anchor - anchor) * 1e12,
         "phase_error_ps": measure.worst_error(tail) * 1e12,
         "freq_error_ppm": (f_feedback - f_reference) / f_reference * 1e6,
         "settled": int(settle is not None),
         "vctrl_final_v": mean_between(closed, "v(vctrl)", window[0], window[-1]),
         "power_mw": power * 1e3,
-        "open_loop_runs": deck.runs - 1,
-        "open_loop_cpu_s": sum(value for key, value in deck.cpu.items() if key != "closed"),
+        "open_loop_runs": len(open_runs),
+        "open_loop_cpu_s": sum(open_runs.values()),
+        "held_cpu_s": deck.cpu["held"],
         "cpu_s": deck.cpu["closed"],
     }
     if settle is not None:
