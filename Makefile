@@ -3,6 +3,7 @@ STAGE ?= transistor
 BENCH ?= lock
 ROOT := $(CURDIR)
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: deps test signoff check sim loop block plots clean
 
@@ -33,7 +34,8 @@ block:
 	@test -n "$(BLOCK)" || { echo "set BLOCK"; exit 2; }
 	mkdir -p build/run/$(BLOCK)-$(CORNER)
 	$(PYTHON) benches/corner.py $(CORNER) > build/run/$(BLOCK)-$(CORNER)/header.spice
-	cd build/run/$(BLOCK)-$(CORNER) && ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp > run.log 2>&1; \
+	{ cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1"; } > build/run/$(BLOCK)-$(CORNER)/.spiceinit
+	cd build/run/$(BLOCK)-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|failed' run.log; exit $$status
 
 # plots of the last lock run at a corner, outside signoff

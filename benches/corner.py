@@ -22,14 +22,19 @@ def corner_table(name):
 
 def header(name, seed=1):
     corner = corner_table(name)
-    process = corner["process"]
+    return crossing_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res"), corner.get("cap"),
+                           seed, name)
+
+
+def crossing_header(process, vdd, temp, res=None, cap=None, seed=1, name=None):
+    """Header of any process, supply and temperature, for runs at crossings outside the limits."""
     if process not in FET_CORNERS:
         raise SystemExit(f"process {process} has no model section")
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    res = {"high": "high", "low": "low"}.get(res, "nom")
+    cap = {"high": "high", "low": "low"}.get(cap, "nom")
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    lines = [f"* {name}"]
+    lines = [f"* {name or f'{process}, {vdd} V, {temp} C'}"]
     lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
                                        "process_mc_factor=1", "mismatch_factor=1")]
     files = [f"continuous/parameters_fet_{process}.spice",
@@ -40,9 +45,14 @@ def header(name, seed=1):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
     lines += [f".include {kit / f}" for f in files]
-    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    sys.stdout.write(header(sys.argv[1]))
+    if len(sys.argv) == 2:
+        sys.stdout.write(header(sys.argv[1]))
+    elif len(sys.argv) in (4, 6):
+        sys.stdout.write(crossing_header(*sys.argv[1:]))
+    else:
+        raise SystemExit("usage: corner.py CORNER | corner.py PROCESS VDD TEMP [RES CAP]")

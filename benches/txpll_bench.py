@@ -74,7 +74,7 @@ cnext out vss 10f
 .ends clock_load
 """
 
-PORTS = ("ref_in clk_ctl clk_fb tp tn vctrl band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 "
+PORTS = ("ref_in clk_ctl clk_fb tp tn vctrl band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
          "bias_en cp_en force_en force_sel1 force_sel0 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
          "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 dc_hi_i dc_hi_q clk_i clk_ib clk_q clk_qb vdd 0")
 
@@ -167,7 +167,7 @@ class LoopDeck:
         # static codes
         codes = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
         codes.update(bits(band, BAND_BITS, "band"))
-        codes.update(bits(self.icp, 4, "icp"))
+        codes.update(bits(self.icp, 5, "icp"))
         codes.update(bits(TRIM_CODE, 5, "trim_i"))
         codes.update(bits(TRIM_CODE, 5, "trim_q"))
         for pin, level in codes.items():

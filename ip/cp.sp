@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb icp3 icp2 icp1 icp0 cp_en force_en force_sel1 force_sel0 vforce_lo vforce_mid vforce_hi ib_cp vctrl vdd vss
+.subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en force_en force_sel1 force_sel0 vforce_lo vforce_mid vforce_hi ib_cp vctrl vdd vss
 
 * reference from ib_cp
 * 4 units of 5 ua, the unit every bank below is built from

@@ -21,7 +21,7 @@ def test_pump_code_without_a_slope_keeps_the_default():
 
 def test_code_bits_are_lsb_at_index_zero():
     assert txpll_bench.bits(16, 5, "band") == {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "band4": 1}
-    assert txpll_bench.bits(1, 4, "icp") == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 0}
+    assert txpll_bench.bits(1, 5, "icp") == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 0, "icp4": 0}
 
 
 @pytest.mark.parametrize("name, temp, vdd", [("tt", 27, 1.8), ("ss", 125, 1.71), ("ff", -40, 1.89)])
