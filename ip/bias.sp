@@ -1,14 +1,22 @@
 .subckt bias en ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 * enable
 * minimum inverter
-Xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
++ ad={ad_of(0.42,1)} as={as_of(0.42,1)} pd={pd_of(0.42,1)} ps={ps_of(0.42,1)}
 * 2x nfet width for equal drive
-Xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 nf=1 l=0.15
++ ad={ad_of(0.84,1)} as={as_of(0.84,1)} pd={pd_of(0.84,1)} ps={ps_of(0.84,1)}
 
 * reference divider, vref is a fifth of the supply
 * about 400 ohm beside 200 kohm
-Xref_sw ref_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xref_sw ref_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 nf=3 l=0.15
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
 * unit of 40 kohm, keeps the divider near 9 ua
 Xref_r0 ref_top ref_1 vss sky130_fd_pr__res_high_po_0p35 l=40
 * unit of 40 kohm, keeps the divider near 9 ua
@@ -24,79 +32,109 @@ Xref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * amplifier
 * one 5 ua unit of the mirror
-Xamp_tail amp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xamp_tail amp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 * normal-vt pfets, so the output reaches the core gate about 0.7 v above vref
-Xamp_p1 amp_a vref amp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xamp_p1 amp_a vref amp_s vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 * matched to the other input
-Xamp_p2 vg vr amp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xamp_p2 vg vr amp_s vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 * long load for gain
-Xamp_n1 amp_a amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xamp_n1 amp_a amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=2
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * matched load
-Xamp_n2 vg amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xamp_n2 vg amp_a vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=2
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * 1 pf dominant pole on the core gate
 Xamp_cap vg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * holds the core off while disabled
-Xoff_vg vg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_vg vg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
++ ad={ad_of(0.42,1)} as={as_of(0.42,1)} pd={pd_of(0.42,1)} ps={ps_of(0.42,1)}
 
 * v over r core, 20 ua at tt
 * wide, keeps the amplifier output low enough for its pair
-Xcore_n vbp vg vr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcore_n vbp vg vr vss sky130_fd_pr__nfet_01v8 w=10 nf=3 l=1
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
 * about 17.8 kohm with both heads, sets 20 ua with the amplifier offset at tt
 Xrset vr vss vss sky130_fd_pr__res_high_po_0p35 l=16.91
 * 4 units of the mirror
-Xcore_bot core_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=1 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcore_bot core_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=1
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * same width as the source below it
-Xcore_cas vbp vbpc core_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcore_cas vbp vbpc core_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=0.5
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * pulls the mirror off while disabled
-Xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 
 * cascode bias
 * one unit into the nfet diode
-Xbn_src bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbn_src bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 * long diode, 5 ua
-Xbn_d bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn_d bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * mirrors the 5 ua into the cascode diode
-Xbpc_n vbpc bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpc_n vbpc bn vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * weak diode, leaves about 0.2 v across each mirror source
-Xbpc_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbpc_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=1
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * pulls the cascodes off while disabled
-Xoff_vbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_vbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 
 * start-up
 * long pull-up of under 1 ua, the only current left once running
-Xsu_pull kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsu_pull kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 nf=1 l=15
++ ad={ad_of(0.5,1)} as={as_of(0.5,1)} pd={pd_of(0.5,1)} ps={ps_of(0.5,1)}
 * one unit, outruns the pull-up tenfold
-Xsu_sense kick bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsu_sense kick bn vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * clears the kick while disabled
-Xsu_off kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsu_off kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
++ ad={ad_of(0.42,1)} as={as_of(0.42,1)} pd={pd_of(0.42,1)} ps={ps_of(0.42,1)}
 * small, only has to pull the mirror gate below threshold
-Xsu_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsu_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=1
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 
 * outputs, cascoded mirror copies
 * 4 units, 20 ua
-Xcp_bot cp_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=1 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcp_bot cp_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=1
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * same width as its source
-Xcp_cas ib_cp vbpc cp_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=4 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcp_cas ib_cp vbpc cp_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=0.5
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * 10 units, 50 ua
-Xbuf_bot buf_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=1 ad=11.6 as=13.92 pd=82.9 ps=99.48
+Xbuf_bot buf_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=20 l=1
++ ad={ad_of(80,20)} as={as_of(80,20)} pd={pd_of(80,20)} ps={ps_of(80,20)}
 * same width as its source
-Xbuf_cas ib_buf vbpc buf_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=0.5 ad=11.6 as=13.92 pd=82.9 ps=99.48
+Xbuf_cas ib_buf vbpc buf_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=20 l=0.5
++ ad={ad_of(80,20)} as={as_of(80,20)} pd={pd_of(80,20)} ps={ps_of(80,20)}
 * 10 units, 50 ua
-Xdiv_bot div_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=1 ad=11.6 as=13.92 pd=82.9 ps=99.48
+Xdiv_bot div_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=20 l=1
++ ad={ad_of(80,20)} as={as_of(80,20)} pd={pd_of(80,20)} ps={ps_of(80,20)}
 * same width as its source
-Xdiv_cas ib_div vbpc div_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=10 l=0.5 ad=11.6 as=13.92 pd=82.9 ps=99.48
+Xdiv_cas ib_div vbpc div_src vdd sky130_fd_pr__pfet_01v8 w=80 nf=20 l=0.5
++ ad={ad_of(80,20)} as={as_of(80,20)} pd={pd_of(80,20)} ps={ps_of(80,20)}
 * 5 units, 25 ua
-Xc2c1_bot c2c1_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74
+Xc2c1_bot c2c1_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=1
++ ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 * same width as its source
-Xc2c1_cas ib_c2c1 vbpc c2c1_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=0.5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+Xc2c1_cas ib_c2c1 vbpc c2c1_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=0.5
++ ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 * 5 units, 25 ua
-Xc2c0_bot c2c0_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74
+Xc2c0_bot c2c0_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=1
++ ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 * same width as its source
-Xc2c0_cas ib_c2c0 vbpc c2c0_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=5 l=0.5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+Xc2c0_cas ib_c2c0 vbpc c2c0_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=0.5
++ ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 
 * force ladder, 36 equal units in 15, 4, 4 and 13
 * about 90 ohm beside 36 kohm
-Xlad_sw lad_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xlad_sw lad_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=0.15
++ ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 * 1 kohm unit, equal units keep the ratios whatever the heads do
 Xlad_r0 lad_top lad_1 vss sky130_fd_pr__res_high_po_0p69 l=1
 * 1 kohm unit, equal units keep the ratios whatever the heads do

@@ -1,16 +1,25 @@
 .subckt c2c inp inn out outb ib_c2c vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 * bias mirror
 * long diode, 25 uA at low overdrive so the 8x copy sits well above its vdsat
-Xbias ib_c2c ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbias ib_c2c ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * 8x the diode, 200 uA tail
-Xtail tail ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtail tail ib_c2c vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 
 * input pair
 * 50 uA/um at balance, full steering with the 0.5 V per side input
-Xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 * matches the other half
-Xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 * 3 kohm, 0.6 V per side at 200 uA
 Xloadp vdd dp vss sky130_fd_pr__res_high_po_0p69 l=5.25
 * matches the other half
@@ -29,43 +38,59 @@ Xfbn gn an vss sky130_fd_pr__res_high_po_0p35 l=39.5
 
 * first inverters
 * 1 um nfet, about 35 uA standing at the trip point
-Xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * 2.5x the nfet for a trip point near mid-supply
-Xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
 * matches the other half
-Xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * matches the other half
-Xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
 
 * second inverters
 * twice the first stage
-Xn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * 2.4x the nfet, equal rise and fall
-Xp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=1 l=0.15
++ ad={ad_of(4.8,1)} as={as_of(4.8,1)} pd={pd_of(4.8,1)} ps={ps_of(4.8,1)}
 * matches the other half
-Xn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * matches the other half
-Xp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=1 l=0.15
++ ad={ad_of(4.8,1)} as={as_of(4.8,1)} pd={pd_of(4.8,1)} ps={ps_of(4.8,1)}
 
 * cross-coupled keepers
 * a quarter of the second stage, pulls the two paths into antiphase without a fight
-Xkn1 bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkn1 bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=0.15
++ ad={ad_of(0.5,1)} as={as_of(0.5,1)} pd={pd_of(0.5,1)} ps={ps_of(0.5,1)}
 * 2.4x the keeper nfet
-Xkp1 bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xkp1 bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 nf=1 l=0.15
++ ad={ad_of(1.2,1)} as={as_of(1.2,1)} pd={pd_of(1.2,1)} ps={ps_of(1.2,1)}
 * matches the other keeper
-Xkn2 bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkn2 bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=0.15
++ ad={ad_of(0.5,1)} as={as_of(0.5,1)} pd={pd_of(0.5,1)} ps={ps_of(0.5,1)}
 * matches the other keeper
-Xkp2 bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xkp2 bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 nf=1 l=0.15
++ ad={ad_of(1.2,1)} as={as_of(1.2,1)} pd={pd_of(1.2,1)} ps={ps_of(1.2,1)}
 
 * output inverters
 * fanout of 1.5, drives the corrector input, the tspc stage and wire
-Xn3p outb bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn3p outb bp vss vss sky130_fd_pr__nfet_01v8 w=3 nf=1 l=0.15
++ ad={ad_of(3,1)} as={as_of(3,1)} pd={pd_of(3,1)} ps={ps_of(3,1)}
 * 2.33x the nfet, near-equal rise and fall with the load
-Xp3p outb bp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xp3p outb bp vdd vdd sky130_fd_pr__pfet_01v8 w=7 nf=2 l=0.15
++ ad={ad_of(7,2)} as={as_of(7,2)} pd={pd_of(7,2)} ps={ps_of(7,2)}
 * matches the other half
-Xn3n out bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn3n out bn vss vss sky130_fd_pr__nfet_01v8 w=3 nf=1 l=0.15
++ ad={ad_of(3,1)} as={as_of(3,1)} pd={pd_of(3,1)} ps={ps_of(3,1)}
 * matches the other half
-Xp3n out bn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xp3n out bn vdd vdd sky130_fd_pr__pfet_01v8 w=7 nf=2 l=0.15
++ ad={ad_of(7,2)} as={as_of(7,2)} pd={pd_of(7,2)} ps={ps_of(7,2)}
 
 * wire load estimate
 Cwap ap vss 1f

@@ -2,15 +2,24 @@
 
 .subckt div4_tspc in out vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 * input buffer
 * small input gate, 1 um n and 2 um p
-xin_n inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_n inb in vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * 2x nfet width, balances rise and fall
-xin_p inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_p inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * drives the four clocked gates of the first stage with fast edges
-xck1_n clk1 inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck1_n clk1 inb vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * 2x nfet width, balances rise and fall
-xck1_p clk1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck1_p clk1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 
 * first toggle stage, 2 GHz in
 xstage1 clk1 q1b vdd vss div4_tspc_stage
@@ -18,22 +27,28 @@ xstage1 clk1 q1b vdd vss div4_tspc_stage
 * second stage clock
 * one inversion is enough because either edge of q1b can clock a toggle stage
 * light load on the first stage output
-xck2_n clk2 q1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck2_n clk2 q1b vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * 2x nfet width, balances rise and fall
-xck2_p clk2 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2_p clk2 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 
 * second toggle stage, 1 GHz in
 xstage2 clk2 q2b vdd vss div4_tspc_stage
 
 * output buffer
 * light load on the second stage output
-xob1_n outb q2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xob1_n outb q2b vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 * 2x nfet width, balances rise and fall
-xob1_p outb q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xob1_p outb q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * drives the static divider input and 10 fF of wire
-xob2_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xob2_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 * 2x nfet width, balances rise and fall
-xob2_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xob2_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 nf=1 l=0.15
++ ad={ad_of(3,1)} as={as_of(3,1)} pd={pd_of(3,1)} ps={ps_of(3,1)}
 
 * wire loads
 cw_clk1 clk1 vss 2f
@@ -46,29 +61,43 @@ cw_q2b q2b vss 1f
 * toggles on every rising clock edge and has no state it cannot leave
 .subckt div4_tspc_stage clk qb vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 * precharge stage, a follows not qb while clk is low
 * stacked pair, 2 um each to charge node a within a half period at ss
-xp1 s1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 s1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * same as the pfet above it in the stack
-xp2 a clk s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 a clk s1 vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * single nfet, half the stacked pfet width
-xn1 a qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 a qb vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 
 * evaluate stage
 * precharges node b in the low half period
-xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 * stacked pair, discharges node b soon after the rising edge
-xn2 b a s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn2 b a s2 vss sky130_fd_pr__nfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 * same as the nfet above it in the stack
-xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 
 * output stage
 * drives the feedback gates and the next buffer
-xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * stacked pair, about as strong as the single pfet
-xn4 qb clk s3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn4 qb clk s3 vss sky130_fd_pr__nfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 * same as the nfet above it in the stack
-xn5 s3 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn5 s3 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 nf=1 l=0.15
++ ad={ad_of(1.5,1)} as={as_of(1.5,1)} pd={pd_of(1.5,1)} ps={ps_of(1.5,1)}
 
 * wire loads
 cw_a a vss 0.5f

@@ -2,6 +2,11 @@ c2c bench: duty cycle, delay and current from 1.75 to 2.25 GHz
 .include header.spice
 .include ../../ip/c2c.sp
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 .param fin=2000
 .option method=trap
 
@@ -12,10 +17,14 @@ vmeas vdd vdd_c2c 0
 vgp gp 0 sin(1.1 0.4 {fin*1e6} 0 0 0)
 vgn gn 0 sin(1.1 0.4 {fin*1e6} 0 0 180)
 isrc vdd bsrc 50u
-xsrcd bsrc bsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrct stail bsrc 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xsrcp inn gp stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsrcn inp gn stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsrcd bsrc bsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xsrct stail bsrc 0 0 sky130_fd_pr__nfet_01v8 w=27 nf=7 l=0.5
++ ad={ad_of(27,7)} as={as_of(27,7)} pd={pd_of(27,7)} ps={ps_of(27,7)}
+xsrcp inn gp stail 0 sky130_fd_pr__nfet_01v8 w=10 nf=3 l=0.15
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
+xsrcn inp gn stail 0 sky130_fd_pr__nfet_01v8 w=10 nf=3 l=0.15
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
 xsrcrp vdd inp 0 sky130_fd_pr__res_high_po_2p85 l=2.0
 xsrcrn vdd inn 0 sky130_fd_pr__res_high_po_2p85 l=2.0
 cwinp inp 0 10f
@@ -26,18 +35,25 @@ ic2c vdd_c2c ib 25u
 xdut inp inn out outb ib vdd_c2c 0 c2c
 
 * corrector input, tspc gate and wire
-xl1 l1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2 l1 out vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xl3 l2 outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4 l2 outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xl5 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl6 vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1 l1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xl2 l1 out vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xl3 l2 outb 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xl4 l2 outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xl5 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xl6 vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 cwout out 0 10f
 cwoutb outb 0 10f
 
 .control
 set num_threads=1
 set failed = 0
+set switches = 1
 
 foreach f 1750 2000 2250
   alterparam fin = $f
@@ -88,12 +104,21 @@ foreach f 1750 2000 2250
   end
   let power = idd*vsupply*1e3
 
+  if duty < 40 or duty > 60 or dutyb < 40 or dutyb > 60
+    set switches = 0
+  end
+
   echo "duty_out_pct_$f = $&duty"
   echo "duty_outb_pct_$f = $&dutyb"
   echo "delay_rise_ps_$f = $&delay_rise"
   echo "delay_fall_ps_$f = $&delay_fall"
   echo "power_mw_$f = $&power"
 end
+
+if $failed = 1
+  set switches = 0
+end
+echo "switches = $switches"
 
 if $failed = 1
   quit 1

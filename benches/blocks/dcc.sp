@@ -1,7 +1,12 @@
-dcc bench: converter into corrector, duty cycle at trim codes 16, 0 and 31
+dcc bench: converter into corrector, duty cycle at trim codes 0, 16 and 31
 .include header.spice
 .include ../../ip/c2c.sp
 .include ../../ip/dcc.sp
+
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
 
 .param fin=2000
 .param code=16
@@ -14,10 +19,14 @@ vmeas vdd vdd_dcc 0
 vgp gp 0 sin(1.1 0.4 {fin*1e6} 0 0 0)
 vgn gn 0 sin(1.1 0.4 {fin*1e6} 0 0 180)
 isrc vdd bsrc 50u
-xsrcd bsrc bsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrct stail bsrc 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xsrcp inn gp stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsrcn inp gn stail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsrcd bsrc bsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xsrct stail bsrc 0 0 sky130_fd_pr__nfet_01v8 w=27 nf=7 l=0.5
++ ad={ad_of(27,7)} as={as_of(27,7)} pd={pd_of(27,7)} ps={ps_of(27,7)}
+xsrcp inn gp stail 0 sky130_fd_pr__nfet_01v8 w=10 nf=3 l=0.15
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
+xsrcn inp gn stail 0 sky130_fd_pr__nfet_01v8 w=10 nf=3 l=0.15
++ ad={ad_of(10,3)} as={as_of(10,3)} pd={pd_of(10,3)} ps={ps_of(10,3)}
 xsrcrp vdd inp 0 sky130_fd_pr__res_high_po_2p85 l=2.0
 xsrcrn vdd inn 0 sky130_fd_pr__res_high_po_2p85 l=2.0
 cwinp inp 0 10f
@@ -26,8 +35,10 @@ cwinn inn 0 10f
 * converter with the tspc gate load and wire
 ic2c vdd ib 25u
 xc2c inp inn cin cinb ib vdd 0 c2c
-xtn 0 cin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp vdd cin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn 0 cin 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xtp vdd cin vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 cwcin cin 0 10f
 cwcinb cinb 0 10f
 
@@ -42,18 +53,24 @@ vt0 trim0 0 {vdd*(code-2*floor(code/2))}
 xdut cin cinb trim4 trim3 trim2 trim1 trim0 out outb vdd_dcc 0 dcc
 
 * serializer clock inputs with wire
-xlan la out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlap la out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlbn lb outb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbp lb outb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlan la out 0 0 sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+xlap la out vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.15
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+xlbn lb outb 0 0 sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+xlbp lb outb vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.15
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
 cwout out 0 25f
 cwoutb outb 0 25f
 
 .control
 set num_threads=1
 set failed = 0
+set trims = 1
+set last = 0
 
-foreach c 16 0 31
+foreach c 0 16 31
   alterparam code = $c
   reset
   tran 1p 4.5n 0 5p
@@ -99,11 +116,22 @@ foreach c 16 0 31
   end
   let power = idd*vsupply*1e3
 
+  * out must rise and outb fall with the code
+  if duty < $last or duty > 95 or dutyb < 5
+    set trims = 0
+  end
+  set last = "$&duty"
+
   echo "duty_out_pct_$c = $&duty"
   echo "duty_outb_pct_$c = $&dutyb"
   echo "delay_rise_ps_$c = $&delay"
   echo "power_mw_$c = $&power"
 end
+
+if $failed = 1
+  set trims = 0
+end
+echo "trims = $trims"
 
 if $failed = 1
   quit 1

@@ -3,6 +3,11 @@ div4: tspc then static divide-by-four, driven at 1.7, 2.0 and 2.3 GHz
 .include ../../ip/div4_tspc.sp
 .include ../../ip/div4_static.sp
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 .param fin_mhz=2000
 .option method=trap
 .csparam vsup={vdd}
@@ -14,8 +19,10 @@ vam_static vdd vdd_static 0
 * clock source, 40 ps edges through 100 ohm into a kit inverter
 vclk src 0 pulse(0 {vdd} 0 40p 40p {0.5e-6/fin_mhz-40p} {1e-6/fin_mhz})
 rclk src drv_in 100
-xdrv_n in drv_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_p in drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv_n in drv_in 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xdrv_p in drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 cw_in in 0 12f
 
 * divider chain
@@ -24,13 +31,16 @@ cw_div500 div500 0 10f
 xstatic div500 fb vdd_static 0 div4_static
 
 * feedback load: detector and controller inputs as one kit inverter, and the wire
-xload_n fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 cw_fb fb 0 40f
 
 .control
 set num_threads=1
 set failed=0
+set divides=1
 save v(in) v(div500) v(fb) v(xtspc.clk2) i(vam_tspc) i(vam_static)
 let vmid = vsup/2
 
@@ -81,6 +91,9 @@ foreach mhz 1700 2000 2300
     echo "error: a measure failed at $mhz MHz"
     set failed=1
   end
+  if abs(ratio_total - 16) > 0.01 | abs(ratio_tspc - 4) > 0.01
+    set divides=0
+  end
   echo "ratio_tspc_f$mhz = $&ratio_tspc"
   echo "ratio_static_f$mhz = $&ratio_static"
   echo "ratio_total_f$mhz = $&ratio_total"
@@ -91,6 +104,11 @@ foreach mhz 1700 2000 2300
   echo "power_static_mw_f$mhz = $&p_static"
   destroy all
 end
+
+if $failed = 1
+  set divides=0
+end
+echo "divides = $divides"
 
 if $failed = 1
   quit 1

@@ -3,6 +3,11 @@ div4_start: divider chain from a supply ramp with its storage nodes at mid-suppl
 .include ../../ip/div4_tspc.sp
 .include ../../ip/div4_static.sp
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 .param fin_mhz=2300
 .option method=trap
 .csparam vsup={vdd}
@@ -13,15 +18,19 @@ vramp vdd_div 0 pwl(0 0 200p 0 1.2n {vdd})
 * clock source, 40 ps edges through 100 ohm into a kit inverter
 vclk src 0 pulse(0 {vdd} 0 40p 40p {0.5e-6/fin_mhz-40p} {1e-6/fin_mhz})
 rclk src drv_in 100
-xdrv_n in drv_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_p in drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv_n in drv_in 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xdrv_p in drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 cw_in in 0 12f
 
 xtspc in div500 vdd_div 0 div4_tspc
 cw_div500 div500 0 10f
 xstatic div500 fb vdd_div 0 div4_static
-xload_n fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 cw_fb fb 0 40f
 
 * every storage node starts half way, the least decided state
@@ -33,6 +42,7 @@ cw_fb fb 0 40f
 .control
 set num_threads=1
 set failed=0
+set starts=1
 save v(in) v(div500) v(fb)
 let vmid = vsup/2
 
@@ -56,10 +66,18 @@ foreach mhz 2300 1700
   end
   let ratio_total = (t_fb4 - t_fb2)/tin/2
   let ratio_tspc = (t_m2 - t_m1)/tin/8
+  if abs(ratio_total - 16) > 0.01 | abs(ratio_tspc - 4) > 0.01
+    set starts=0
+  end
   echo "start_ratio_tspc_f$mhz = $&ratio_tspc"
   echo "start_ratio_total_f$mhz = $&ratio_total"
   destroy all
 end
+
+if $failed = 1
+  set starts=0
+end
+echo "starts = $starts"
 
 if $failed = 1
   quit 1

@@ -2,6 +2,11 @@ dsense bench: decision for a 2 GHz clock at 49.5 % and 50.5 % duty cycle
 .include header.spice
 .include ../../ip/dsense.sp
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 .param duty=0.495
 .param period=500p
 .param edge=20p
@@ -17,8 +22,10 @@ cwout out 0 25f
 
 * control clock through a kit inverter
 vctl ctlb 0 pulse({vdd} 0 8n 100p 100p 7.9n 16n)
-xcn clk ctlb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp clk ctlb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcn clk ctlb 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xcp clk ctlb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 nf=1 l=0.15
++ ad={ad_of(2.4,1)} as={as_of(2.4,1)} pd={pd_of(2.4,1)} ps={ps_of(2.4,1)}
 
 * device under test
 xdut out clk hi vdd_sense 0 dsense
@@ -30,6 +37,7 @@ cwhi hi 0 5f
 .control
 set num_threads=1
 set failed = 0
+set decides = 1
 
 foreach d 495 505
   alterparam duty = $d/1000
@@ -71,6 +79,15 @@ foreach d 495 505
   let kick_mv = 1e3*(diffmax - diffmin)
   let power = idd*vsupply*1e6
 
+  * 49.5 % must read low and 50.5 % high, on both decisions
+  let expect = 0
+  if $d > 500
+    let expect = 1
+  end
+  if decision <> expect or decision1 <> expect
+    set decides = 0
+  end
+
   echo "duty_in_pct_$d = $&dmeas"
   echo "avg_minus_ref_mv_$d = $&offset_mv"
   echo "hi_first_$d = $&decision1"
@@ -78,6 +95,11 @@ foreach d 495 505
   echo "kickback_mv_$d = $&kick_mv"
   echo "power_uw_$d = $&power"
 end
+
+if $failed = 1
+  set decides = 0
+end
+echo "decides = $decides"
 
 if $failed = 1
   quit 1

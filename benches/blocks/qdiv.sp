@@ -1,7 +1,12 @@
-qdiv bench: divide, quadrature spacing, swing and current from 3.5 to 4.5 GHz
+qdiv bench: divide, quadrature spacing, swing and current from 3.5 to 5.2 GHz
 .include header.spice
 .include ../../ip/qdiv.sp
 .include ../../ip/c2c.sp
+
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
 
 .param fclk=4000
 .option method=trap
@@ -13,10 +18,14 @@ vmeas vdd vdd_div 0
 vgp gp 0 sin(1.1 0.4 {fclk*1e6} 0 0 0)
 vgn gn 0 sin(1.1 0.4 {fclk*1e6} 0 0 180)
 ibuf vdd bbuf 50u
-xbufd bbuf bbuf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuft btail bbuf 0 0 sky130_fd_pr__nfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xbufp cn gp btail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbufn cp gn btail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbufd bbuf bbuf 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xbuft btail bbuf 0 0 sky130_fd_pr__nfet_01v8 w=23 nf=6 l=0.5
++ ad={ad_of(23,6)} as={as_of(23,6)} pd={pd_of(23,6)} ps={ps_of(23,6)}
+xbufp cn gp btail 0 sky130_fd_pr__nfet_01v8 w=20 nf=5 l=0.15
++ ad={ad_of(20,5)} as={as_of(20,5)} pd={pd_of(20,5)} ps={ps_of(20,5)}
+xbufn cp gn btail 0 sky130_fd_pr__nfet_01v8 w=20 nf=5 l=0.15
++ ad={ad_of(20,5)} as={as_of(20,5)} pd={pd_of(20,5)} ps={ps_of(20,5)}
 xbufrp vdd cp 0 sky130_fd_pr__res_high_po_2p85 l=2.6
 xbufrn vdd cn 0 sky130_fd_pr__res_high_po_2p85 l=2.6
 cwcp cp 0 10f
@@ -31,18 +40,30 @@ ic2ci vdd ibci 25u
 ic2cq vdd ibcq 25u
 xc2ci ip in iout ioutb ibci vdd 0 c2c
 xc2cq qp qn qout qoutb ibcq vdd 0 c2c
-xli1 il1 iout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xli2 il1 iout vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xli3 il2 ioutb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xli4 il2 ioutb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xli5 0 iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xli6 vdd iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlq1 ql1 qout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlq2 ql1 qout vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xlq3 ql2 qoutb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlq4 ql2 qoutb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xlq5 0 qout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlq6 vdd qout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xli1 il1 iout 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xli2 il1 iout vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xli3 il2 ioutb 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xli4 il2 ioutb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xli5 0 iout 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xli6 vdd iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xlq1 ql1 qout 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xlq2 ql1 qout vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xlq3 ql2 qoutb 0 0 sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xlq4 ql2 qoutb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
++ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+xlq5 0 qout 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+xlq6 vdd qout vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 cwi1 iout 0 10f
 cwi2 ioutb 0 10f
 cwq1 qout 0 10f
@@ -58,8 +79,9 @@ cwqn qn 0 10f
 .control
 set num_threads=1
 set failed = 0
+set divides = 1
 
-foreach f 3500 4000 4500
+foreach f 3500 4000 4500 5200
   alterparam fclk = $f
   reset
   tran 1p 7n 0 4p
@@ -139,6 +161,11 @@ foreach f 3500 4000 4500
   meas tran c2 when vco=0 rise=1 td=$&c1
   let cduty = 100*(c1 - c0)/(c2 - c0)
 
+  * a divider stuck at balance still crosses zero now and then, so judge swing as well as ratio
+  if abs(ratio - 2) > 0.01 or swing < 0.2 or qswing < 0.2
+    set divides = 0
+  end
+
   echo "ratio_$f = $&ratio"
   echo "iq_error_ps_$f = $&iqps"
   echo "clock_swing_v_$f = $&clkswing"
@@ -149,6 +176,8 @@ foreach f 3500 4000 4500
   echo "power_mw_$f = $&power"
   echo "c2c_duty_pct_$f = $&cduty"
 end
+
+echo "divides = $divides"
 
 if $failed = 1
   quit 1
