@@ -137,8 +137,9 @@ class LoopParameters:
 
     @classmethod
     def nominal(cls):
+        # a higher band code switches in more capacitance
         vctrls = [round(0.45 + 0.1 * step, 2) for step in range(9)]
-        curves = {band: [(v, 4.0e9 + 28e6 * (band - 16) + 150e6 * (v - 0.85)) for v in vctrls] for band in BANDS}
+        curves = {band: [(v, 4.0e9 - 28e6 * (band - 16) + 150e6 * (v - 0.85)) for v in vctrls] for band in BANDS}
         return cls(curves=curves,
                    icp={code: 60e-6 + 10e-6 * code for code in CODES},
                    charge_zero={code: 0.0 for code in CODES},

@@ -91,7 +91,7 @@ def test_slope_is_taken_at_the_lock_point():
 def test_lock_voltage_outside_the_range_fails():
     params = LoopParameters.nominal()
     with pytest.raises(ModelError, match="does not reach"):
-        loop.lock_voltage(params, 31)
+        loop.lock_voltage(params, 0)
     with pytest.raises(ModelError, match="does not reach"):
         loop.lock_voltage(params, 16, 4.2e9)
 
@@ -114,6 +114,8 @@ def test_missing_band_is_interpolated_between_measured_ones():
     assert loop.frequency(params, 19, 0.85) == pytest.approx(bank(19, 0.85), rel=1e-6)
     with pytest.raises(ModelError, match="outside the measured bands"):
         loop.frequency(params, 21, 0.85)
+    with pytest.raises(ModelError, match="outside the measured bands"):
+        loop.frequency(params, 11, 0.85)
 
 
 def test_pump_current_is_interpolated_between_codes():

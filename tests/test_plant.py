@@ -62,7 +62,7 @@ def test_band_change_moves_the_frequency_at_once():
     plant.advance()
     plant.band = 17
     plant.advance()
-    assert plant.frequency_hz == pytest.approx(4.028e9, rel=1e-6)
+    assert plant.frequency_hz == pytest.approx(3.972e9, rel=1e-6)
 
 
 def test_pump_pulls_a_frequency_error_into_lock():
