@@ -44,5 +44,10 @@ plots:
 	$(PYTHON) doc/plots/lock_transient.py build/run/lock-$(STAGE)-$(CORNER) doc/plots/lock_transient_$(CORNER).png \
 	  "closed loop on transistors, $(CORNER) (schematic)"
 
+# the control logic's bench around the model and its reset test
+.PHONY: logic
+logic: deps
+	$(PYTHON) tb/run.py
+
 clean:
 	rm -rf build

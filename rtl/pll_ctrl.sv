@@ -1,0 +1,192 @@
+module pll_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clk_fb,
+  input  logic       dc_hi_i,
+  input  logic       dc_hi_q,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       bias_en,
+  output logic       cp_en,
+  output logic       force_en,
+  output logic [1:0] force_sel,
+  output logic [4:0] band,
+  output logic [4:0] icp,
+  output logic [4:0] trim_i,
+  output logic [4:0] trim_q,
+  output logic       locked,
+  output logic       cal_fail,
+  output logic       ready
+);
+
+  logic        rst_sync_n;
+  logic        rst_fb_n;
+  logic [15:0] fb_count;
+  logic        stale_fb;
+  logic        stale;
+  logic        duty_high_i;
+  logic        duty_high_q;
+
+  logic        manual_band;
+  logic        manual_icp;
+  logic        manual_trim;
+  logic        restart;
+  logic [4:0]  band_set;
+  logic [4:0]  icp_set;
+  logic [4:0]  trim_i_set;
+  logic [4:0]  trim_q_set;
+
+  logic        slip_enable;
+  logic        slip_locked;
+  logic        slip_loss;
+  logic        trim_run;
+  logic        trim_done_i;
+  logic        trim_done_q;
+  logic [4:0]  trim_code_i;
+  logic [4:0]  trim_code_q;
+  logic signed [16:0] kvco_difference;
+  logic [4:0]  pump_code;
+  logic        pump_in_window;
+  logic [4:0]  band_cal;
+  logic [4:0]  icp_cal;
+  logic        locked_cal;
+  logic        ready_cal;
+  logic [3:0]  state_code;
+  logic [4:0]  fail_cause;
+  logic [15:0] last_count;
+
+  // resets: asynchronous assertion, synchronous release in each domain
+  pll_ctrl_reset_sync reset_ctl (.clk(clk),    .rst_n(rst_n), .rst_sync_n(rst_sync_n));
+  pll_ctrl_reset_sync reset_fb  (.clk(clk_fb), .rst_n(rst_n), .rst_sync_n(rst_fb_n));
+
+  pll_ctrl_fb_counter fb_counter (
+    .clk_fb   (clk_fb),
+    .rst_fb_n (rst_fb_n),
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .count    (fb_count)
+  );
+
+  pll_ctrl_watchdog watchdog (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .clk_fb   (clk_fb),
+    .rst_fb_n (rst_fb_n),
+    .stale    (stale_fb)
+  );
+
+  // crossing: two-flop synchronisers for levels
+  pll_ctrl_sync2 stale_sync (.clk(clk), .rst_n(rst_sync_n), .d(stale_fb), .q(stale));
+  pll_ctrl_sync2 #(.WIDTH(2)) duty_sync (
+    .clk   (clk),
+    .rst_n (rst_sync_n),
+    .d     ({dc_hi_q, dc_hi_i}),
+    .q     ({duty_high_q, duty_high_i})
+  );
+
+  pll_ctrl_registers registers (
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_we          (reg_we),
+    .reg_rdata       (reg_rdata),
+    .manual_band     (manual_band),
+    .manual_icp      (manual_icp),
+    .manual_trim     (manual_trim),
+    .restart         (restart),
+    .band_set        (band_set),
+    .icp_set         (icp_set),
+    .trim_i_set      (trim_i_set),
+    .trim_q_set      (trim_q_set),
+    .locked          (locked),
+    .cal_fail        (cal_fail),
+    .ready           (ready),
+    .stale           (stale),
+    .state_code      (state_code),
+    .fail_cause      (fail_cause),
+    .band            (band),
+    .icp             (icp),
+    .trim_i          (trim_i),
+    .trim_q          (trim_q),
+    .last_count      (last_count),
+    .kvco_difference (kvco_difference)
+  );
+
+  pll_ctrl_pump_table pump_table (
+    .difference (kvco_difference),
+    .code       (pump_code),
+    .in_window  (pump_in_window)
+  );
+
+  pll_ctrl_sequencer sequencer (
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .fb_count        (fb_count),
+    .stale           (stale),
+    .restart         (restart),
+    .manual_band     (manual_band),
+    .manual_icp      (manual_icp),
+    .manual_trim     (manual_trim),
+    .slip_locked     (slip_locked),
+    .slip_loss       (slip_loss),
+    .trim_done       (trim_done_i && trim_done_q),
+    .pump_code       (pump_code),
+    .pump_in_window  (pump_in_window),
+    .kvco_difference (kvco_difference),
+    .slip_enable     (slip_enable),
+    .trim_run        (trim_run),
+    .bias_en         (bias_en),
+    .cp_en           (cp_en),
+    .force_en        (force_en),
+    .force_sel       (force_sel),
+    .band            (band_cal),
+    .icp             (icp_cal),
+    .locked          (locked_cal),
+    .ready           (ready_cal),
+    .cal_fail        (cal_fail),
+    .state_code      (state_code),
+    .fail_cause      (fail_cause),
+    .last_count      (last_count)
+  );
+
+  pll_ctrl_slip_detector slip_detector (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .enable   (slip_enable),
+    .fb_count (fb_count),
+    .locked   (slip_locked),
+    .loss     (slip_loss)
+  );
+
+  pll_ctrl_duty_trim duty_trim_i (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .run       (trim_run),
+    .duty_high (duty_high_i),
+    .code      (trim_code_i),
+    .done      (trim_done_i)
+  );
+
+  pll_ctrl_duty_trim duty_trim_q (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .run       (trim_run),
+    .duty_high (duty_high_q),
+    .code      (trim_code_q),
+    .done      (trim_done_q)
+  );
+
+  // register overrides
+  assign band   = manual_band ? band_set   : band_cal;
+  assign icp    = manual_icp  ? icp_set    : icp_cal;
+  assign trim_i = manual_trim ? trim_i_set : trim_code_i;
+  assign trim_q = manual_trim ? trim_q_set : trim_code_q;
+
+  // the watchdog flag gates the status outputs directly, because clk may have stopped
+  assign locked = locked_cal && !stale_fb;
+  assign ready  = ready_cal && !stale_fb;
+
+endmodule

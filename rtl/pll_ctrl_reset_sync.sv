@@ -1,0 +1,19 @@
+module pll_ctrl_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_sync_n
+);
+
+  logic meta_n;
+
+  // asserted at once, released through two flops
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta_n     <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      meta_n     <= 1'b1;
+      rst_sync_n <= meta_n;
+    end
+
+endmodule

@@ -1,0 +1,197 @@
+"""Closes the controller's loops around model.plant.Plant in a cocotb simulation."""
+import dataclasses
+import json
+import os
+import random
+from pathlib import Path
+
+from cocotb.triggers import Timer
+
+from model.loop import LoopParameters, frequency, kvco
+from model.plant import Plant
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+
+REFERENCE_PS = 8000
+LOCK_ERROR_S = 50e-12
+GAIN_WINDOW = (0.75, 1.22)
+NOMINAL_PRODUCT = 200e-6 * 150e6
+
+STATE_ACQUIRE = 8
+STATE_READY = 10
+STATE_FAIL = 11
+
+OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp", "trim_i", "trim_q")
+
+
+def corner_parameters(corner):
+    return LoopParameters.from_json(CASES / f"loop_params_{corner}.json")
+
+
+def scaled_parameters(params, *, shift_hz=0.0, step_scale=1.0, kvco_scale=1.0):
+    """A parameter set derived from another: bands shifted, spread and tuned harder or softer."""
+    curves = {}
+    for band, points in params.curves.items():
+        centre = frequency(params, 16, params.vforce[1])
+        middle = frequency(params, band, params.vforce[1])
+        offset = (middle - centre) * step_scale + shift_hz
+        curves[band] = [(volts, centre + offset + (hz - middle) * kvco_scale) for volts, hz in points]
+    return dataclasses.replace(params, curves=curves)
+
+
+def shaped_parameters(params, shape):
+    """Bands of params with each curve replaced by shape(band, centre_hz, volts) around its mid-voltage frequency."""
+    middle_volts = params.vforce[1]
+    curves = {}
+    for band, points in params.curves.items():
+        centre = frequency(params, band, middle_volts)
+        curves[band] = [(volts, shape(band, centre, volts)) for volts, _ in points]
+    return dataclasses.replace(params, curves=curves)
+
+
+def fine_curves(params, points=33):
+    """The same curves sampled more densely, so that shaped curves keep their corners."""
+    low, high = params.vctrl_range
+    volts = [low + (high - low) * index / (points - 1) for index in range(points)]
+    curves = {band: [(v, frequency(params, band, v)) for v in volts] for band in params.curves}
+    return dataclasses.replace(params, curves=curves)
+
+
+def expected_count(params, band, window_cycles=1024, offset_hz=0.0):
+    """Feedback edges over a window of control cycles at the mid force voltage."""
+    hz = frequency(params, band, params.vforce[1]) + offset_hz
+    return hz / params.ratio * window_cycles * 2 * params.ref_period
+
+
+def loop_gain_share(params, band, code, vctrl):
+    return params.icp[code] * kvco(params, band, vctrl) / NOMINAL_PRODUCT
+
+
+class Harness:
+    def __init__(self, dut, plant, seed=1):
+        self.dut = dut
+        self.plant = plant
+        self.random = random.Random(seed)
+        self.period = 0
+        self.fire = 0
+        self.clock = 0
+        self.reference_running = True
+        self.feedback_running = True
+        self.fb_edges = 0
+        self.history = {"locked": False, "ready": False, "cal_fail": False}
+        self.first = {}
+        self.outputs = {}
+        self.status = {}
+
+    def read(self):
+        dut = self.dut
+        self.outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+        self.status = {name: int(getattr(dut, name).value) for name in ("locked", "ready", "cal_fail")}
+        for name, value in self.status.items():
+            if value and not self.history[name]:
+                self.history[name] = True
+                self.first[name] = self.period
+        plant = self.plant
+        plant.bias_en = bool(self.outputs["bias_en"])
+        plant.cp_en = bool(self.outputs["cp_en"])
+        plant.force_en = bool(self.outputs["force_en"])
+        plant.force_sel = self.outputs["force_sel"]
+        plant.band = self.outputs["band"]
+        plant.icp = self.outputs["icp"]
+        plant.trim_i = self.outputs["trim_i"]
+        plant.trim_q = self.outputs["trim_q"]
+
+    def state(self):
+        return int(self.dut.dut.sequencer.state.value)
+
+    async def period_step(self, read=True):
+        dut = self.dut
+        if read:
+            self.read()
+            dut.dc_hi_i.value = int(self.plant.duty_high("i"))
+            dut.dc_hi_q.value = int(self.plant.duty_high("q"))
+        self.plant.reference_running = self.reference_running
+        edges = self.plant.advance()
+        if not self.feedback_running:
+            edges = []
+        self.fb_edges += len(edges)
+        if edges:
+            dut.edge_count.value = len(edges)
+            dut.edge_first.value = round(edges[0] * 1e12)
+            if len(edges) > 1:
+                dut.edge_second.value = round(edges[1] * 1e12)
+            self.fire ^= 1
+            dut.fire.value = self.fire
+        if self.reference_running:
+            self.clock ^= 1
+            dut.clk.value = self.clock
+        self.period += 1
+        await Timer(REFERENCE_PS, "ps")
+
+    async def run(self, periods, until=None, every=64):
+        """Runs up to periods reference periods, or until until(self) holds, checked every few periods."""
+        for index in range(periods):
+            # outputs move only on a rising clk, so read them after one
+            await self.period_step(read=self.clock == 1 or not self.reference_running)
+            if until is not None and index % every == 0 and until(self):
+                return True
+        return False
+
+    async def reset(self, periods=16):
+        self.dut.rst_n.value = 0
+        self.dut.reg_we.value = 0
+        for _ in range(periods + self.random.randrange(8)):
+            await self.period_step(read=False)
+        self.dut.rst_n.value = 1
+
+    async def write_register(self, address, data):
+        dut = self.dut
+        while self.clock != 1:
+            await self.period_step()
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await self.period_step()
+        await self.period_step()
+        dut.reg_we.value = 0
+
+    async def read_register(self, address):
+        dut = self.dut
+        while self.clock != 1:
+            await self.period_step()
+        dut.reg_addr.value = address
+        for _ in range(4):
+            await self.period_step()
+        return int(dut.reg_rdata.value)
+
+
+async def cold_start(dut, params, *, seed=1, periods=100_000, **plant_options):
+    """Reset, then run until ready or cal_fail; returns the harness."""
+    plant = Plant(params, **plant_options)
+    harness = Harness(dut, plant, seed)
+    await harness.reset()
+    await harness.run(periods, until=lambda h: h.status.get("ready") or h.status.get("cal_fail"))
+    return harness
+
+
+def summary(harness):
+    plant = harness.plant
+    return {
+        "ready": bool(harness.status.get("ready")),
+        "locked": bool(harness.status.get("locked")),
+        "cal_fail": bool(harness.status.get("cal_fail")),
+        "band": harness.outputs.get("band"),
+        "icp": harness.outputs.get("icp"),
+        "phase_error_s": float(plant.phase_error_s),
+        "cycles": harness.period // 2,
+    }
+
+
+def write_result(path, result):
+    Path(path).write_text(json.dumps(result, indent=1))
+
+
+def environment_seed():
+    return int(os.environ.get("COCOTB_RANDOM_SEED", "1"))

@@ -1,0 +1,221 @@
+import dataclasses
+import math
+
+import cocotb
+
+import harness
+from harness import Harness, cold_start, loop_gain_share
+from model import calibration
+from model.loop import LoopParameters, frequency, kvco
+from model.plant import Plant
+
+TARGET_HZ = 4.0e9
+SETTLE_PERIODS = 4000
+
+
+def architecture_parameters(step_hz=28e6, kvco_hz_per_v=150e6, shift_hz=0.0, points=None):
+    """The typical set of the architecture: band 16 at 4.0 GHz at 0.85 V, a higher band code lower in frequency."""
+    params = LoopParameters.nominal()
+    volts = points or [round(0.05 * step, 2) for step in range(37)]
+    middle = params.vforce[1]
+    curves = {band: [(v, TARGET_HZ + shift_hz - step_hz * (band - 16) + kvco_hz_per_v * (v - middle))
+                     for v in volts] for band in range(32)}
+    return dataclasses.replace(params, curves=curves, origin="architecture values, derived for the logic bench")
+
+
+def shaped_parameters(shape, step_hz, shift_hz=0.0):
+    """Bands step_hz apart around 4.0 GHz + shift_hz at the mid force voltage, each bent by shape(vctrl offset)."""
+    params = LoopParameters.nominal()
+    middle = params.vforce[1]
+    volts = [round(0.025 * step, 3) for step in range(73)]
+    curves = {band: [(v, TARGET_HZ + shift_hz - step_hz * (band - 16) + shape(v - middle)) for v in volts]
+              for band in range(32)}
+    return dataclasses.replace(params, curves=curves, origin="shaped curves of the logic bench")
+
+
+def corner_sets():
+    """The measured corner files where they exist, otherwise sets derived from the architecture."""
+    found = {corner: harness.CASES / f"loop_params_{corner}.json" for corner in harness.CORNERS}
+    found = {corner: path for corner, path in found.items() if path.exists()}
+    if found:
+        return {corner: (lambda path=path: LoopParameters.from_json(path)) for corner, path in found.items()}
+    return {
+        "nominal": lambda: architecture_parameters(),
+        "slow_derived": lambda: architecture_parameters(step_hz=31e6, kvco_hz_per_v=117e6, shift_hz=-100e6),
+        "fast_derived": lambda: architecture_parameters(step_hz=25e6, kvco_hz_per_v=443e6, shift_hz=150e6),
+    }
+
+
+def expected_band(params, offset_hz=0.0):
+    return calibration.choose_band(lambda band: round(harness.expected_count(params, band, offset_hz=offset_hz)))
+
+
+def fail_cause(dut):
+    return int(dut.dut.sequencer.fail_cause.value)
+
+
+async def check_lock(dut, bench, label):
+    """Runs on after ready and checks that lock holds with the true phase error inside 50 ps."""
+    assert bench.status.get("ready"), f"{label}: ready never rose (cal_fail {bench.status.get('cal_fail')}, " \
+                                      f"fail cause {fail_cause(dut):#x}, state {bench.state()})"
+    await bench.run(SETTLE_PERIODS)
+    error = bench.plant.phase_error_s
+    dut._log.info("%s: band %d, icp %d, vctrl %.3f V, phase error %.1f ps after %d cycles", label,
+                  bench.outputs["band"], bench.outputs["icp"], bench.plant.vctrl, error * 1e12, bench.period // 2)
+    assert bench.status["locked"] and bench.status["ready"], f"{label}: lock was lost after ready"
+    assert not bench.status["cal_fail"], f"{label}: cal_fail with ready"
+    assert math.isfinite(error) and abs(error) <= harness.LOCK_ERROR_S, \
+        f"{label}: phase error {error * 1e12:.1f} ps is beyond 50 ps"
+
+
+def coldstart_case(corner, make):
+    async def case(dut):
+        params = make()
+        bench = await cold_start(dut, params)
+        await check_lock(dut, bench, f"cold start {corner}")
+    case.__name__ = case.__qualname__ = f"coldstart_{corner}"
+    return cocotb.test(case)
+
+
+for _corner, _make in corner_sets().items():
+    globals()[f"coldstart_{_corner}"] = coldstart_case(_corner, _make)
+
+
+@cocotb.test()
+async def cal_fail_no_band_in_reach(dut):
+    # every band lies above 4.18 GHz at the mid force voltage
+    bench = await cold_start(dut, architecture_parameters(), frequency_offset_hz=600e6)
+    assert bench.status.get("cal_fail"), "cal_fail never rose"
+    assert fail_cause(dut) == 1 << 1, f"fail cause {fail_cause(dut):#x}, not band out of reach"
+    assert not bench.history["locked"] and not bench.history["ready"]
+
+
+@cocotb.test()
+async def cal_fail_no_feedback(dut):
+    plant = Plant(architecture_parameters())
+    bench = Harness(dut, plant)
+    bench.feedback_running = False
+    await bench.reset()
+    await bench.run(20_000, until=lambda h: h.status.get("cal_fail"))
+    assert bench.status.get("cal_fail"), "cal_fail never rose without feedback edges"
+    assert fail_cause(dut) == 1 << 0, f"fail cause {fail_cause(dut):#x}, not missing edges"
+
+
+@cocotb.test()
+async def offset_3p4mhz_no_lock(dut):
+    # the pump is dead, so the oscillator stays 3.4 MHz (850 ppm) above 4.0 GHz after the release
+    params = architecture_parameters()
+    plant = Plant(params, frequency_offset_hz=3.4e6, pump_dead=True)
+    bench = Harness(dut, plant)
+    await bench.reset()
+    entered = await bench.run(40_000, until=lambda h: h.state() == harness.STATE_ACQUIRE)
+    assert entered, "acquisition never began"
+    assert bench.outputs["band"] == 16, f"band {bench.outputs['band']}, not 16"
+    left = await bench.run(20_000, until=lambda h: h.state() != harness.STATE_ACQUIRE)
+    assert left, "acquisition neither locked nor timed out"
+    assert not bench.history["locked"], "lock was declared 3.4 MHz off"
+
+
+@cocotb.test()
+async def drift_loses_lock(dut):
+    bench = await cold_start(dut, architecture_parameters())
+    await check_lock(dut, bench, "drift")
+
+    # the plant takes its drift from construction, so it is started on its loop here with the offset
+    # that keeps the frequency continuous
+    rate = 2e12
+    loop = bench.plant._loop
+    loop.offset_hz -= rate * loop.time
+    loop.drift_hz_per_s = rate
+    lost = await bench.run(40_000, until=lambda h: not h.status["locked"], every=8)
+    assert lost, "lock held through 2 MHz/us of drift for 320 us"
+    assert not bench.status["ready"], "ready stayed high after the loss of lock"
+
+
+async def no_lock_ends_in_cal_fail(dut, bench, label):
+    await bench.reset()
+    await bench.run(120_000, until=lambda h: h.status.get("cal_fail"))
+    assert not bench.history["locked"], f"{label}: lock was declared"
+    assert bench.status.get("cal_fail"), f"{label}: the controller hung in state {bench.state()}"
+    assert fail_cause(dut) == 1 << 3, f"{label}: fail cause {fail_cause(dut):#x}, not the acquisition timeout"
+
+
+@cocotb.test()
+async def band_out_of_reach_15mhz(dut):
+    # bands 58 MHz apart that tune +-14 MHz only, so both neighbours of 4.0 GHz stop 15 MHz short
+    reach = 14e6
+    params = shaped_parameters(lambda dv: max(-reach, min(reach, 150e6 * dv)), step_hz=58e6, shift_hz=29e6)
+    await no_lock_ends_in_cal_fail(dut, Harness(dut, Plant(params)), "band out of reach")
+
+
+@cocotb.test()
+async def pump_disabled(dut):
+    plant = Plant(architecture_parameters(), frequency_offset_hz=10e6, pump_dead=True)
+    await no_lock_ends_in_cal_fail(dut, Harness(dut, plant), "pump disabled")
+
+
+@cocotb.test()
+async def reference_stop_watchdog(dut):
+    bench = await cold_start(dut, architecture_parameters())
+    await check_lock(dut, bench, "reference stop")
+    while bench.clock != 1:
+        await bench.period_step()
+    bench.reference_running = False
+    start = bench.fb_edges
+    cleared = await bench.run(200, until=lambda h: not h.status["locked"] and not h.status["ready"], every=1)
+    edges = bench.fb_edges - start
+    dut._log.info("locked and ready cleared %d feedback edges after the last clk edge", edges)
+    assert cleared, "locked or ready stayed high with the reference stopped"
+    assert 32 <= edges <= 40, f"cleared after {edges} feedback edges, not 32 to 40"
+
+
+@cocotb.test()
+async def band_step_nearer_neighbour(dut):
+    # 4.0 GHz sits 60 % of a step below band 16, so the search ends on 16 and band 17 is nearer
+    params = architecture_parameters()
+    offset = 0.6 * 28e6
+    assert expected_band(params, offset) == 17
+    bench = await cold_start(dut, params, frequency_offset_hz=offset)
+    await check_lock(dut, bench, "band step")
+    assert bench.outputs["band"] == 17, f"band {bench.outputs['band']}, not the nearer band 17"
+
+
+@cocotb.test()
+async def kvco_sets_pump_code(dut):
+    # Kvco falls from 406 to 55 MHz/V along vctrl, and the lock point lies above the mid voltage
+    knee = 2.5
+    slope = 150e6
+    params = shaped_parameters(lambda dv: slope / knee * (1 - math.exp(-knee * dv)), step_hz=28e6, shift_hz=-10e6)
+    low, middle, high = params.vforce
+    difference_high = round((frequency(params, 16, high) - frequency(params, 16, middle)) / 32 * 4096 * 16e-9)
+    difference_low = round((frequency(params, 16, middle) - frequency(params, 16, low)) / 32 * 4096 * 16e-9)
+    allowed = {calibration.pump_code(difference_high + step) for step in (-1, 0, 1)}
+
+    bench = await cold_start(dut, params)
+    await check_lock(dut, bench, "Kvco")
+    band, code, vctrl = bench.outputs["band"], bench.outputs["icp"], bench.plant.vctrl
+    share = loop_gain_share(params, band, code, vctrl)
+    wrong_side = loop_gain_share(params, band, calibration.pump_code(difference_low), vctrl)
+    dut._log.info("Kvco: code %d, Icp.Kvco %.3f of nominal at %.3f V (the other side's chord would give %.3f)",
+                  code, share, vctrl, wrong_side)
+    assert band == 16, f"band {band}, not 16"
+    assert code in allowed, f"pump code {code}, not one of {sorted(allowed)}"
+    assert harness.GAIN_WINDOW[0] <= share <= harness.GAIN_WINDOW[1], f"Icp.Kvco {share:.3f} of nominal"
+
+
+@cocotb.test()
+async def registers(dut):
+    bench = Harness(dut, Plant(architecture_parameters()))
+    await bench.reset()
+    assert await bench.read_register(0x0) == 0x32, "identification byte"
+    await bench.write_register(0x2, 0x07)
+    assert await bench.read_register(0x2) == 0x07, "band override read back"
+    await bench.write_register(0xF, 0xA5)
+    assert await bench.read_register(0xF) == 0x00, "unused address reads 0"
+    await bench.write_register(0x1, 0x01)
+    await bench.run(8)
+    assert bench.outputs["band"] == 7, f"manual band gives band {bench.outputs['band']}"
+    assert await bench.read_register(0x8) == 7, "applied band register"
+
+
+CASE_NAMES = [name for name, value in list(globals().items()) if isinstance(value, type(registers))]
