@@ -10,13 +10,17 @@ module pll_ctrl_slip_detector (
   localparam int LOCK_CYCLES = 16 * 256;
 
   logic [15:0]       previous;
+  logic [15:0]       advance;
   logic [3:0]        delta;
   logic signed [6:0] slip;
   logic signed [6:0] slip_next;
   logic [11:0]       clean_cycles;
 
   // feedback edges less two per control cycle
-  assign delta     = 4'(fb_count - previous);
+  assign advance   = fb_count - previous;
+
+  // the jump after a stopped clk saturates instead of wrapping
+  assign delta     = advance > 16'd15 ? 4'd15 : advance[3:0];
   assign slip_next = slip + $signed({3'b000, delta}) - 7'sd2;
 
   always_ff @(posedge clk or negedge rst_n)

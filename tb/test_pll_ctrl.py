@@ -168,6 +168,14 @@ async def reference_stop_watchdog(dut):
     assert cleared, "locked or ready stayed high with the reference stopped"
     assert 32 <= edges <= 40, f"cleared after {edges} feedback edges, not 32 to 40"
 
+    # a restarted reference finds the controller recalibrating
+    await bench.run(2000)
+    bench.reference_running = True
+    await bench.run(200)
+    assert bench.state() not in (harness.STATE_READY, harness.STATE_FAIL), \
+        f"state {bench.state()} after the reference came back"
+    assert not bench.status["ready"] and not bench.status["locked"]
+
 
 @cocotb.test()
 async def band_step_nearer_neighbour(dut):
@@ -201,6 +209,28 @@ async def kvco_sets_pump_code(dut):
     assert band == 16, f"band {band}, not 16"
     assert code in allowed, f"pump code {code}, not one of {sorted(allowed)}"
     assert harness.GAIN_WINDOW[0] <= share <= harness.GAIN_WINDOW[1], f"Icp.Kvco {share:.3f} of nominal"
+
+
+@cocotb.test()
+async def recalibration_limit(dut):
+    # manual band and pump code skip the searches, so each relock is short
+    bench = Harness(dut, Plant(architecture_parameters()))
+    await bench.reset()
+    await bench.write_register(0x2, 16)
+    await bench.write_register(0x3, 14)
+    await bench.write_register(0x1, 0x03)
+    for loss in range(4):
+        ready = await bench.run(30_000, until=lambda h: h.status["ready"] or h.status["cal_fail"])
+        assert ready and bench.status["ready"], f"no relock before loss {loss + 1}"
+        # four feedback edges go missing, a slip of -4
+        bench.feedback_running = False
+        await bench.run(4)
+        bench.feedback_running = True
+        await bench.run(64)
+        assert not bench.status["ready"], f"loss {loss + 1} was not seen"
+    await bench.run(200)
+    assert bench.status["cal_fail"], "no cal_fail after the fourth loss, three recalibrations in a row"
+    assert fail_cause(dut) == 1 << 4, f"fail cause {fail_cause(dut):#x}, not repeated recalibration"
 
 
 @cocotb.test()

@@ -1,0 +1,171 @@
+# Control logic
+
+pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delays, initial blocks or latches. It runs on clk, the reference divided by two (62.5 MHz), with an asynchronous active-low reset that is released synchronously in each clock domain. The divided oscillator clk_fb (125 MHz nominal, at most 150 MHz) clocks a 16-bit Gray counter and the reference watchdog. Every analog control is a flop output.
+
+| module | function |
+|---|---|
+| pll_ctrl | top level, register overrides on the outputs, watchdog gating of locked and ready |
+| pll_ctrl_sequencer | start-up sequence, bank search, Kvco count, acquisition timeout, recalibration |
+| pll_ctrl_pump_table | pump code from the Kvco count difference, and the loop-gain window |
+| pll_ctrl_slip_detector | accumulated cycle slips, lock and loss of lock |
+| pll_ctrl_duty_trim | successive approximation of one duty trim code (two instances) |
+| pll_ctrl_registers | register block |
+| pll_ctrl_fb_counter | feedback edge counter in the clk_fb domain, read in the clk domain |
+| pll_ctrl_watchdog | detects a stopped clk from the clk_fb domain |
+| pll_ctrl_reset_sync, pll_ctrl_sync2 | reset synchroniser and two-flop synchroniser |
+
+## Ports
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk | in | 1 | control clock, 62.5 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| clk_fb | in | 1 | divided oscillator |
+| dc_hi_i, dc_hi_q | in | 1 | duty sensor decisions, high when the duty cycle is above 50 % |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, synchronous to clk |
+| reg_rdata | out | 8 | read data, one cycle after reg_addr |
+| bias_en, cp_en, force_en | out | 1 | bias, pump and vctrl force enables |
+| force_sel | out | 2 | 1 low, 2 mid, 3 high force voltage |
+| band | out | 5 | oscillator band, a higher code being a lower frequency |
+| icp | out | 5 | pump code, Icp = 60 µA + 10 µA × code |
+| trim_i, trim_q | out | 5 | duty trims, offset binary with 16 neutral, a higher code raising the duty cycle |
+| locked, cal_fail, ready | out | 1 | status |
+
+## Clock-domain crossings
+
+| signal | from | to | scheme |
+|---|---|---|---|
+| feedback count | clk_fb | clk | Gray count straight from a flop, two-flop synchroniser, converted back to binary |
+| heartbeat (clk toggle) | clk | clk_fb | two-flop synchroniser for a level |
+| watchdog flag | clk_fb | clk | two-flop synchroniser for a level |
+| dc_hi_i, dc_hi_q | sensor | clk | two-flop synchronisers for levels |
+| rst_n | pad | clk, clk_fb | asserted asynchronously, released through two flops in each domain |
+
+The watchdog flag also gates locked and ready directly, without a synchroniser, because clk has stopped when it matters.
+
+## Sequence
+
+| state | code | force_en, force_sel | cp_en | length |
+|---|---|---|---|---|
+| bias settling | 1 | 1, mid | 0 | 256 cycles |
+| bank search | 2 | 1, mid | 0 | five windows of 16 + 1024 cycles |
+| neighbour band | 3 | 1, mid | 0 | one window of 16 + 1024 cycles |
+| Kvco, mid voltage | 4 | 1, mid | 0 | 16 + 4096 cycles |
+| Kvco, lock side | 5 | 1, low or high | 0 | 16 + 4096 cycles |
+| pump code | 6 | 1, mid | 0 | 1 cycle |
+| return to mid | 7 | 1, mid | 0 | 256 cycles |
+| acquisition | 8 | 0 | 1 | until lock, at most 32 windows of 256 cycles |
+| duty trim | 9 | 0 | 1 | 5 bits of 64 cycles |
+| ready | 10 | 0 | 1 | until loss of lock |
+| calibration failed | 11 | 1, mid | 0 | until reset or restart |
+
+bias_en is high from the first cycle after reset. The 16 cycles before each counting window let the band or the force voltage settle and cover the synchroniser's latency. The return to the mid force voltage before acquisition brings C1 back from the side voltage of the Kvco count, so that the pump starts near the lock point.
+
+## Bank search
+
+vctrl is held at the mid force voltage with the pump off. Each window counts feedback edges over 1024 cycles, and the target is 2048 (4.0 GHz). The search starts at band 16 and decides one bit a window from the top: the bit is kept while the count is 2048 or more, because a higher code lowers the frequency. The last trial and its neighbour across the target (one code up if the last trial was kept, one down if not) then straddle 4.0 GHz, and the sixth window counts that neighbour. The nearer of the two counts wins, and a tie keeps the last trial. When every trial is kept the search ends on band 31 without a sixth window.
+
+Calibration fails (fail cause bit 1) when the chosen count lies more than 16 counts (31 MHz) from 2048. Any window without a feedback edge fails it at once (bit 0).
+
+## Kvco count and pump code
+
+The chosen band is counted for 4096 cycles at the mid force voltage. A count below 8192 puts the lock point above the mid voltage, so the second 4096-cycle count is taken at the high force voltage, and otherwise at the low one. The difference d is taken in the direction of rising frequency, so a curve that falls with vctrl gives a negative d. A force step of 0.2 V at 150 MHz/V gives d = 61.44, and d × 2.44 MHz/V is the chord's slope.
+
+The pump code is the one whose Icp·d lies nearest 200 µA × 61.44, i.e. Icp·Kvco nearest 200 µA × 150 MHz/V. The table holds the smallest d that each code serves, and the lowest code whose bound d meets is applied. d from 25 to 249 keeps Icp·Kvco within -25 % to +22 % of nominal. Outside that range calibration fails (bit 2) and the code is never clamped.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| smallest d | 190 | 164 | 145 | 130 | 118 | 107 | 99 | 92 | 85 | 80 | 75 | 71 | 67 | 64 | 60 | 58 |
+
+| code | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| smallest d | 55 | 53 | 51 | 49 | 47 | 45 | 44 | 42 | 41 | 40 | 38 | 37 | 36 | 35 | 34 | 25 |
+
+model/calibration.py computes the same table and window from these rules, and tests/test_calibration.py compares them with the case statement and localparams of pll_ctrl_pump_table.sv.
+
+## Lock and loss of lock
+
+From acquisition on, every cycle adds the feedback edges of that cycle less two to a slip sum. Lock is declared when the sum stays within ±1 for 4096 consecutive cycles (16 windows of 256 cycles, an offset below 0.5 MHz at the oscillator). A cycle that takes it outside ±1 restarts the count from zero with the sum taken as the new reference. Once locked, a sum outside ±2 is a loss of lock. The ±1 absorbs the synchroniser, which sees a feedback edge that coincides with clk either in that cycle or in the next. An increment above 15 edges in one cycle, as after a stopped clk, saturates at 15 and so reads as a loss.
+
+Acquisition that has not locked within 32 windows (8192 cycles) tries the neighbouring band once, on the side where the band search's count lay from the target, with a new Kvco count. A second timeout raises cal_fail (bit 3). A loss of lock, or the watchdog's flag, during the duty trim or in ready clears locked and ready and starts a new bank search. The fourth loss of lock in a row raises cal_fail (bit 4) instead, after three recalibrations. The count of recalibrations is cleared after 65536 cycles (1.05 ms) in ready.
+
+## Reference watchdog
+
+A heartbeat flop toggles on every clk cycle and is synchronised into clk_fb. When it has not changed for 32 feedback cycles, the watchdog's flag clears locked and ready at the outputs. When clk comes back, the sequencer sees the flag or the jump of the feedback count and recalibrates.
+
+## Duty trim
+
+Both channels are trimmed at once after lock. Each trim starts at code 16 and decides one bit a step from the top. A step holds its trial code for 64 cycles and takes the majority of the synchronised sensor decision over its last three cycles. A majority above 50 % clears the trial bit. The result is the highest code whose duty cycle the sensor reads at or below 50 %.
+
+## Registers
+
+Writes to addresses not listed, and to read-only registers, are ignored. Reads of addresses not listed return 0. A register override acts on the output at once. A manual band or pump code also skips its search at the next calibration, and a manual band disables the neighbouring-band retry.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | ID | read | identification byte 0x32 | 0x32 |
+| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims, 3 restart (write 1, reads 0) | 0x00 |
+| 0x2 | BAND_SET | read, write | 4:0 manual band | 16 |
+| 0x3 | ICP_SET | read, write | 4:0 manual pump code | 14 |
+| 0x4 | TRIM_I_SET | read, write | 4:0 manual I trim | 16 |
+| 0x5 | TRIM_Q_SET | read, write | 4:0 manual Q trim | 16 |
+| 0x6 | STATUS | read | 0 locked, 1 cal_fail, 2 ready, 3 watchdog flag, 7:4 state code | 0x00 |
+| 0x7 | FAIL_CAUSE | read | 0 no feedback edge, 1 no band within reach, 2 Kvco outside the pump range, 3 acquisition timeout, 4 repeated loss of lock | 0x00 |
+| 0x8 | BAND | read | 4:0 applied band | 16 |
+| 0x9 | ICP | read | 4:0 applied pump code | 14 |
+| 0xA | TRIM_I | read | 4:0 applied I trim | 16 |
+| 0xB | TRIM_Q | read | 4:0 applied Q trim | 16 |
+| 0xC | COUNT_LOW | read | last window count, bits 7:0 | 0 |
+| 0xD | COUNT_HIGH | read | last window count, bits 15:8 | 0 |
+| 0xE | KVCO_DIFFERENCE | read | Kvco count difference d, clipped to 0 to 255 | 0 |
+
+A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling.
+
+## Verification
+
+`make logic` (or `python3 tb/run.py`) is the sign-off bench logic. It builds the cocotb bench (tb/test_pll_ctrl.py on Icarus, with tb/pll_ctrl_tb.sv and tb/harness.py) and the reset test (tb/reset_test.sv) under $SIGNOFF_DIR/logic, or build/logic outside signoff. It prints `failures = N`, the cases of the bench that failed or did not run, and `unknown_outputs = N`, the output ports that the reset test found unknown at any of its checks. Each case's result and the CPU seconds go to stderr. A simulation that cannot be built or does not finish ends the bench with a non-zero exit.
+
+The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i and dc_hi_q from the plant's duty sensor. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. The corner cases use tests/cases/loop_params_<corner>.json. Where none of those files exists they use three sets derived from the architecture, all with band 16 at 4.0 GHz at 0.85 V shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher).
+
+| case | set-up | passes when |
+|---|---|---|
+| coldstart_<set> | each parameter set | ready, locked and within 50 ps |
+| cal_fail_no_band_in_reach | every band 600 MHz above its curve | cal_fail with cause bit 1, never locked |
+| cal_fail_no_feedback | no clk_fb edge | cal_fail with cause bit 0 |
+| offset_3p4mhz_no_lock | oscillator 3.4 MHz above 4.0 GHz, pump dead | the first acquisition times out without lock |
+| drift_loses_lock | 2 MHz/µs of drift from 2000 cycles after ready | locked and ready fall within 320 µs |
+| band_out_of_reach_15mhz | bands 58 MHz apart that tune ±14 MHz, 4.0 GHz midway | cal_fail with cause bit 3, never locked |
+| pump_disabled | pump dead, oscillator 10 MHz above its curve | cal_fail with cause bit 3, never locked |
+| reference_stop_watchdog | reference and clk stopped in ready | locked and ready fall 32 to 40 feedback edges after the last rising clk, and a recalibration follows the restart |
+| band_step_nearer_neighbour | 4.0 GHz 60 % of a step below band 16 | band 17, ready and locked |
+| kvco_sets_pump_code | Kvco 406 to 55 MHz/V along vctrl, lock point above the mid voltage | the code of the high side's count (±1 count), Icp·Kvco at the lock point within -25 % to +22 % |
+| recalibration_limit | manual band and code, four feedback edges dropped in ready, four times | cal_fail with cause bit 4 after three recalibrations |
+| registers | identification, read back, unused address, manual band | the values written and 0 from address 0xF |
+
+tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, the plant's phase error and the cycle count. The seed moves the release of reset by up to seven reference periods.
+
+The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 1` (case kvco_sets_pump_code), with the other cases passing.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| failures | 0 of 14 cases | tb/run.py, derived parameter sets, model at commit 765b586 |
+| unknown_outputs | 0 | same run |
+| CPU time | 79 s | same run |
+| cold starts, nominal, slow_derived, fast_derived | band 16, 13, 22; code 14, 20, 1; ready after about 19500 cycles | same run |
+| Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
+| watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
+| fault kvco_wrong_side | failures = 1 | tb/run.py on a patched copy |
+
+The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
+
+## Design notes
+
+The first bench cycles read unknown outputs until the first clk edge, because the testbench declared rst_n low from time 0 and the asynchronous reset never saw a falling edge. rst_n now starts high in the testbench and falls under the bench's control. In the chip the reset input must fall after power-up for the same reason.
+
+The reset test first ran with a time unit of 1 s, because the RTL has no timescale directive and Icarus then takes its default. The test is compiled with a timescale of 1 ps from a command file, as the cocotb build is.
+
+Icarus rejects an enum state assigned from a conditional expression without a cast. The sequencer picks the state after the band search in a small combinational block instead.
+
+The model's first nominal set put higher band codes higher in frequency, against the bank. With the bands in that order the band search ends on band 31 with cal_fail (run_coldstart on the architecture set with its bands reversed). The bench builds its derived sets from the architecture's values itself, and the model's nominal set has been corrected since.
