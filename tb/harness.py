@@ -1,5 +1,4 @@
 """Closes the controller's loops around model.plant.Plant in a cocotb simulation."""
-import dataclasses
 import json
 import os
 import random
@@ -7,7 +6,7 @@ from pathlib import Path
 
 from cocotb.triggers import Timer
 
-from model.loop import LoopParameters, frequency, kvco
+from model.loop import frequency, kvco, pump_current
 from model.plant import Plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,39 +25,6 @@ STATE_FAIL = 11
 OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp", "trim_i", "trim_q")
 
 
-def corner_parameters(corner):
-    return LoopParameters.from_json(CASES / f"loop_params_{corner}.json")
-
-
-def scaled_parameters(params, *, shift_hz=0.0, step_scale=1.0, kvco_scale=1.0):
-    """A parameter set derived from another: bands shifted, spread and tuned harder or softer."""
-    curves = {}
-    for band, points in params.curves.items():
-        centre = frequency(params, 16, params.vforce[1])
-        middle = frequency(params, band, params.vforce[1])
-        offset = (middle - centre) * step_scale + shift_hz
-        curves[band] = [(volts, centre + offset + (hz - middle) * kvco_scale) for volts, hz in points]
-    return dataclasses.replace(params, curves=curves)
-
-
-def shaped_parameters(params, shape):
-    """Bands of params with each curve replaced by shape(band, centre_hz, volts) around its mid-voltage frequency."""
-    middle_volts = params.vforce[1]
-    curves = {}
-    for band, points in params.curves.items():
-        centre = frequency(params, band, middle_volts)
-        curves[band] = [(volts, shape(band, centre, volts)) for volts, _ in points]
-    return dataclasses.replace(params, curves=curves)
-
-
-def fine_curves(params, points=33):
-    """The same curves sampled more densely, so that shaped curves keep their corners."""
-    low, high = params.vctrl_range
-    volts = [low + (high - low) * index / (points - 1) for index in range(points)]
-    curves = {band: [(v, frequency(params, band, v)) for v in volts] for band in params.curves}
-    return dataclasses.replace(params, curves=curves)
-
-
 def expected_count(params, band, window_cycles=1024, offset_hz=0.0):
     """Feedback edges over a window of control cycles at the mid force voltage."""
     hz = frequency(params, band, params.vforce[1]) + offset_hz
@@ -66,7 +32,7 @@ def expected_count(params, band, window_cycles=1024, offset_hz=0.0):
 
 
 def loop_gain_share(params, band, code, vctrl):
-    return params.icp[code] * kvco(params, band, vctrl) / NOMINAL_PRODUCT
+    return pump_current(params, code) * kvco(params, band, vctrl) / NOMINAL_PRODUCT
 
 
 class Harness:

@@ -6,7 +6,7 @@ import cocotb
 import harness
 from harness import Harness, cold_start, loop_gain_share
 from model import calibration
-from model.loop import LoopParameters, frequency, kvco
+from model.loop import LoopParameters, frequency
 from model.plant import Plant
 
 TARGET_HZ = 4.0e9
@@ -20,7 +20,9 @@ def architecture_parameters(step_hz=28e6, kvco_hz_per_v=150e6, shift_hz=0.0, poi
     middle = params.vforce[1]
     curves = {band: [(v, TARGET_HZ + shift_hz - step_hz * (band - 16) + kvco_hz_per_v * (v - middle))
                      for v in volts] for band in range(32)}
-    return dataclasses.replace(params, curves=curves, origin="architecture values, derived for the logic bench")
+    # duty offsets that leave neither trim at its neutral code
+    duty = {"i": (47.3, 0.4), "q": (52.1, 0.38)}
+    return dataclasses.replace(params, curves=curves, duty=duty, origin="architecture values, derived for the logic bench")
 
 
 def shaped_parameters(shape, step_hz, shift_hz=0.0):
@@ -50,6 +52,17 @@ def expected_band(params, offset_hz=0.0):
     return calibration.choose_band(lambda band: round(harness.expected_count(params, band, offset_hz=offset_hz)))
 
 
+def expected_trim(params, channel):
+    """The code that a successive approximation from the top bit reaches against the plant's sensor."""
+    neutral, step = params.duty[channel]
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        if not neutral + step * (trial - 16) > 50.0:
+            code = trial
+    return code
+
+
 def fail_cause(dut):
     return int(dut.dut.sequencer.fail_cause.value)
 
@@ -66,6 +79,10 @@ async def check_lock(dut, bench, label):
     assert not bench.status["cal_fail"], f"{label}: cal_fail with ready"
     assert math.isfinite(error) and abs(error) <= harness.LOCK_ERROR_S, \
         f"{label}: phase error {error * 1e12:.1f} ps is beyond 50 ps"
+    for channel in ("i", "q"):
+        trim = bench.outputs[f"trim_{channel}"]
+        expected = expected_trim(bench.plant.params, channel)
+        assert trim == expected, f"{label}: trim_{channel} {trim}, not {expected}"
 
 
 def coldstart_case(corner, make):
