@@ -1,11 +1,13 @@
 CORNER ?= tt
-STAGE ?= transistor
+RUN ?= full
 BENCH ?= lock
 ROOT := $(CURDIR)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
+PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop block plots clean
+.PHONY: deps test signoff check sim loop lock-full block plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,9 +27,14 @@ check: test signoff
 sim:
 	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
 
-# the lock bench outside signoff, with behavioural stand-ins if asked: make loop STAGE=osc CORNER=tt
+# the settling run outside signoff: make loop CORNER=tt
 loop:
-	$(PYTHON) benches/txpll_bench.py lock --corner $(CORNER) --stage $(STAGE)
+	$(PYTHON) benches/txpll_bench.py lock --corner $(CORNER)
+
+# the whole transistor loop over 1.5 us and its error plot, about 45 CPU minutes: make lock-full CORNER=ff_hot
+lock-full:
+	$(PYTHON) benches/txpll_bench.py full --corner $(CORNER)
+	$(MAKE) plots RUN=full CORNER=$(CORNER)
 
 # one block bench at one corner: make block BLOCK=cp CORNER=tt
 block:
@@ -38,11 +45,11 @@ block:
 	cd build/run/$(BLOCK)-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|failed' run.log; exit $$status
 
-# plots of the last lock run at a corner, outside signoff
+# error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) at a corner
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots/lock_transient.py build/run/lock-$(STAGE)-$(CORNER) doc/plots/lock_transient_$(CORNER).png \
-	  "closed loop on transistors, $(CORNER) (schematic)"
+	$(PYTHON) doc/plots/lock_transient.py build/run/$(RUN)-$(CORNER) doc/plots/lock_$(RUN)_$(CORNER).png \
+	  "$(PLOT_TITLE_$(RUN)), $(CORNER), schematic"
 
 # the control logic's bench around the model and its reset test
 .PHONY: logic

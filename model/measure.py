@@ -1,4 +1,4 @@
-"""Edge times, phase error, frequency and power from ngspice waveforms."""
+"""Edges, phase errors, slips, windows, cycle counts and power from ngspice waveforms."""
 import math
 
 import numpy as np
@@ -6,6 +6,17 @@ import numpy as np
 
 class MeasureError(Exception):
     """A waveform lacks what a figure needs: an edge, a column, a number."""
+
+
+class CycleSlip(MeasureError):
+    """The feedback gained or lost a whole reference period against the reference."""
+
+    def __init__(self, times, directions):
+        self.times = list(times)
+        self.directions = list(directions)
+        words = ", ".join(f"{'feedback ahead' if d > 0 else 'feedback behind'} at {t:.4e} s"
+                          for t, d in zip(self.times, self.directions))
+        super().__init__(f"{len(self.times)} cycle slip{'s' if len(self.times) > 1 else ''}: {words}")
 
 
 def read_wrdata(path):
@@ -38,6 +49,12 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
+def column(waveform, name):
+    if name not in waveform:
+        raise MeasureError(f"no column {name} in the waveform")
+    return waveform[name]
+
+
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level, by linear interpolation."""
     time = np.asarray(time, dtype=float)
@@ -48,6 +65,11 @@ def crossings(time, value, level, rising=True):
         index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
     fraction = value[index] / (value[index] - value[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges_between(edges, start, stop=math.inf):
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges <= stop)]
 
 
 def mean_frequency(edges):
@@ -62,30 +84,58 @@ def mean_frequency(edges):
     return 1.0 / period
 
 
-def edge_errors(reference, feedback):
-    """Reference edge time less the nearest feedback edge, for each reference edge.
+def check_clock(edges, period, name="clock"):
+    """Fails where an interval between edges is not within half a period of the nominal period."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError(f"{name}: {len(edges)} edges, at least 2 needed")
+    intervals = np.diff(edges)
+    bad = np.nonzero(np.abs(intervals - period) > 0.5 * period)[0]
+    if bad.size:
+        first = bad[0]
+        kind = "missing" if intervals[first] > period else "extra"
+        raise MeasureError(f"{name}: {kind} edge after {edges[first]:.4e} s "
+                           f"(interval {intervals[first]:.4e} s against {period:.4e} s)")
 
-    A positive error means the reference is late. Every reference edge after the
-    first feedback edge must have a feedback edge within half a reference period,
-    each used once; otherwise an edge is missing and no error can be given.
+
+def pair_edges(reference, feedback, period):
+    """Pairs each reference edge with the nearest feedback edge.
+
+    Returns the errors (reference less feedback, positive when the reference is
+    late) and the cycle slips as (reference edge time, +1 when the feedback
+    gained a period, -1 when it lost one). Both clocks must run without a
+    missing or extra edge, and every reference edge must have feedback edges
+    on its both sides or within half a period.
     """
     reference = np.asarray(reference, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
-    if len(reference) < 2 or len(feedback) < 1:
-        raise MeasureError("too few edges to pair")
-    half_period = 0.5 * float(np.median(np.diff(reference)))
-    errors = []
-    used = set()
-    for edge in reference:
+    if len(reference) < 1:
+        raise MeasureError("no reference edge to pair")
+    check_clock(feedback, period, "feedback")
+    if len(reference) > 1:
+        check_clock(reference, period, "reference")
+    if reference[0] < feedback[0] - 0.5 * period or reference[-1] > feedback[-1] + 0.5 * period:
+        raise MeasureError("reference edges reach beyond the feedback edges: a feedback edge is missing")
+
+    errors = np.empty(len(reference))
+    slips = []
+    previous = None
+    for number, edge in enumerate(reference):
         nearest = int(np.argmin(np.abs(feedback - edge)))
-        error = edge - feedback[nearest]
-        if abs(error) > half_period:
-            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4e} s")
-        if nearest in used:
-            raise MeasureError(f"feedback edge at {feedback[nearest]:.4e} s pairs with two reference edges")
-        used.add(nearest)
-        errors.append(error)
-    return np.array(errors)
+        errors[number] = edge - feedback[nearest]
+        if previous is not None and nearest != previous + 1:
+            step = nearest - previous - 1
+            slips += [(float(edge), 1 if step > 0 else -1)] * abs(step)
+        previous = nearest
+    return errors, slips
+
+
+def edge_errors(reference, feedback, period):
+    """Phase errors of paired edges; a cycle slip fails with CycleSlip."""
+    errors, slips = pair_edges(reference, feedback, period)
+    if slips:
+        raise CycleSlip(*zip(*slips))
+    return errors
 
 
 def last_cycles(edges, count):
@@ -104,18 +154,65 @@ def worst_error(errors):
     return float(np.max(np.abs(errors)))
 
 
-def settle_time(times, errors, threshold):
-    """Time of the first edge after which every error stays within threshold."""
+def window_means(errors, cycles, windows=3):
+    """Means of the last few consecutive windows of errors, oldest first."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 1 or windows < 1:
+        raise MeasureError("windows need at least one cycle each")
+    if errors.size < cycles * windows:
+        raise MeasureError(f"{errors.size} errors, {cycles * windows} needed for {windows} windows")
+    tail = errors[errors.size - cycles * windows:]
+    return tail.reshape(windows, cycles).mean(axis=1)
+
+
+def drift(means):
+    """Largest absolute change between successive window means."""
+    means = np.asarray(means, dtype=float)
+    if means.size < 2:
+        raise MeasureError("a drift needs at least two windows")
+    return float(np.max(np.abs(np.diff(means))))
+
+
+def settle_time(times, errors, band, final):
+    """Time of the first edge after which every error stays within band of the final mean."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.size == 0 or times.size != errors.size:
         raise MeasureError("times and errors differ in length or are empty")
-    outside = np.nonzero(np.abs(errors) > threshold)[0]
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
     if outside.size == 0:
         return float(times[0])
     if outside[-1] == times.size - 1:
-        raise MeasureError("the error is still outside the threshold at the last edge")
+        raise MeasureError("the error is still outside the band at the last edge")
     return float(times[outside[-1] + 1])
+
+
+def cycle_counts(oscillator, feedback):
+    """Oscillator edges inside each feedback period, from one feedback edge up to the next."""
+    oscillator = np.asarray(oscillator, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(feedback) < 2:
+        raise MeasureError(f"{len(feedback)} feedback edges, at least 2 needed for a period")
+    if len(oscillator) == 0 or oscillator[0] > feedback[0] or oscillator[-1] < feedback[-1]:
+        raise MeasureError("oscillator edges do not cover the feedback periods")
+    counts = np.searchsorted(oscillator, feedback[1:]) - np.searchsorted(oscillator, feedback[:-1])
+    return counts.astype(int)
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(grid, time, value)
+    return float(np.trapezoid(level, grid) / (stop - start))
+
+
+def cycle_means(time, value, starts, period):
+    """Time average of value over one period from each start."""
+    return np.array([mean_between(time, value, start, start + period) for start in starts])
 
 
 def average_power(time, current, supply, start, stop):
@@ -124,15 +221,7 @@ def average_power(time, current, supply, start, stop):
     ngspice gives a source's current flowing into its positive terminal, so a
     supply that delivers power reads negative current.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than two samples in the power window")
-    delivered = -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    power = supply * delivered
+    power = -supply * mean_between(time, current, start, stop)
     if not power > 0 or not math.isfinite(power):
         raise MeasureError(f"supply delivers {power:.3e} W, not a positive power")
     return power

@@ -1,40 +1,34 @@
+import math
+
 import numpy as np
 import pytest
 
-from benches import corner, txpll_bench
+from benches import corner, loop_setup, txpll_bench
+from benches.loop_setup import REF_PERIOD, BenchError
 from model import measure
 
 
-def test_pump_code_at_nominal_kvco():
-    assert txpll_bench.pump_code(150e6) == 8
-
-
-@pytest.mark.parametrize("kvco, code", [(100e6, 15), (125e6, 12), (200e6, 3), (300e6, 0)])
-def test_pump_code_follows_kvco(kvco, code):
-    assert txpll_bench.pump_code(kvco) == code
-
-
-def test_pump_code_without_a_slope_keeps_the_default():
-    assert txpll_bench.pump_code(None) == txpll_bench.ICP_CODE
-    assert txpll_bench.pump_code(-150e6) == txpll_bench.ICP_CODE
-
-
 def test_code_bits_are_lsb_at_index_zero():
-    assert txpll_bench.bits(16, 5, "band") == {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "band4": 1}
-    assert txpll_bench.bits(1, 5, "icp") == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 0, "icp4": 0}
+    assert loop_setup.bits(16, 5, "band") == {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "band4": 1}
+    assert loop_setup.bits(1, 5, "icp") == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 0, "icp4": 0}
 
 
-@pytest.mark.parametrize("name, temp, vdd", [("tt", 27, 1.8), ("ss", 125, 1.71), ("ff", -40, 1.89)])
+@pytest.mark.parametrize("name, temp, vdd", [("tt", 27, 1.8), ("ss", 125, 1.71), ("ff", -40, 1.89),
+                                             ("ss_cold", -40, 1.71), ("ff_hot", 125, 1.71)])
 def test_corner_header(name, temp, vdd):
     text = corner.header(name)
     assert f".temp {temp}\n" in text
     assert f".param vdd={vdd}\n" in text
-    assert f"parameters_fet_{name}.spice" in text
 
 
 def test_unknown_corner_fails():
     with pytest.raises(SystemExit):
         corner.header("nokit")
+
+
+def test_initial_condition_levels():
+    line = loop_setup.ic_line({"a": 1, "b": 0, "c": -0.5}, 1.8, "xdut.")
+    assert line == ".ic v(xdut.a)=1.8 v(xdut.b)=0 v(xdut.c)=1.3"
 
 
 def pwl_points(text):
@@ -43,21 +37,129 @@ def pwl_points(text):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-@pytest.mark.parametrize("shift", [0.0, 0.3e-9, 7.9e-9])
-def test_reference_edges_move_only_after_the_shift_point(shift):
-    time, level = pwl_points(txpll_bench.reference_pwl(1.8, 200e-9, shift))
+def test_reference_edges_cross_mid_swing_where_asked():
+    edges = [3e-9, 11e-9, 19.025e-9]
+    time, level = pwl_points(loop_setup.pwl(loop_setup.reference_points(1.8, edges, 30e-9)))
     assert np.all(np.diff(time) > 0)
-    rising = measure.crossings(time, level, 0.9)
-    period = txpll_bench.REF_PERIOD
-    expected = txpll_bench.REF_DELAY_OPEN + 50e-12 + period * np.arange(len(rising))
-    expected[expected - 50e-12 >= txpll_bench.REF_SHIFT_AT] += shift
-    assert rising == pytest.approx(expected, abs=1e-15)
+    assert measure.crossings(time, level, 0.9) == pytest.approx(edges, abs=1e-15)
     falling = measure.crossings(time, level, 0.9, rising=False)
-    assert falling[: len(rising)] - rising[: len(falling)] == pytest.approx(np.full(min(len(rising), len(falling)), period / 2))
+    assert falling - np.array(edges) == pytest.approx(np.full(3, REF_PERIOD / 2), abs=1e-15)
+    assert level[-1] == 0.0 and time[-1] == pytest.approx(30e-9)
 
 
-def test_reference_shift_outside_a_period_fails():
-    with pytest.raises(txpll_bench.BenchError):
-        txpll_bench.reference_pwl(1.8, 200e-9, 8e-9)
-    with pytest.raises(txpll_bench.BenchError):
-        txpll_bench.reference_pwl(1.8, 200e-9, -1e-12)
+def test_still_reference_stays_low():
+    time, level = pwl_points(loop_setup.pwl(loop_setup.reference_points(1.8, [], 30e-9)))
+    assert list(level) == [0.0, 0.0]
+
+
+def test_reference_edges_too_close_fail():
+    with pytest.raises(BenchError):
+        loop_setup.reference_points(1.8, [3e-9, 6e-9], 30e-9)
+    with pytest.raises(BenchError):
+        loop_setup.reference_points(1.8, [10e-12], 30e-9)
+
+
+def test_primer_and_aligned_edges_fit_together():
+    anchor = 30e-9
+    edges = [anchor - txpll_bench.PRIMER] + txpll_bench.reference_edges(anchor - 25e-12, 60e-9)
+    loop_setup.reference_points(1.8, edges, 60e-9)
+    assert txpll_bench.reference_edges(1e-9, 25e-9) == pytest.approx([1e-9, 9e-9, 17e-9])
+
+
+def test_counts_at_the_target():
+    assert loop_setup.count_in(4.0e9, 1024) == 2048
+    assert loop_setup.count_in(4.0e9, 4096) == 8192
+    assert loop_setup.count_in(3.999e9, 1024) == 2047
+    assert loop_setup.count_in(2.0e9, 1024) == 1024
+
+
+def test_local_fit_of_a_known_curve():
+    def curve(v):
+        return 4.0e9 + 300e6 * (v - 0.8) - 400e6 * (v - 0.8) ** 2
+
+    points = [(0.825, curve(0.825)), (0.775, curve(0.775)), (0.8, curve(0.8))]
+    middle, fit = loop_setup.local_fit(points)
+    assert middle == pytest.approx(0.8)
+    assert fit == pytest.approx((4.0e9, 300e6, -400e6), rel=1e-6)
+    assert loop_setup.solve_fit(middle, fit, curve(0.81)) == pytest.approx(0.81, abs=1e-9)
+    assert loop_setup.solve_fit(middle, (4.0e9, 300e6, 0.0), 4.003e9) == pytest.approx(0.81)
+
+
+def test_falling_or_coincident_fit_points_fail():
+    with pytest.raises(BenchError):
+        loop_setup.local_fit([(0.8, 4.0e9), (0.825, 3.99e9), (0.775, 4.01e9)])
+    with pytest.raises(BenchError):
+        loop_setup.local_fit([(0.8, 4.0e9), (0.8, 4.0e9), (0.825, 4.01e9)])
+    with pytest.raises(BenchError):
+        loop_setup.local_fit([(0.8, 4.0e9), (0.825, 4.01e9)])
+
+
+def filter_impedance(frequency, r1, c1, c2, hold):
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / hold)
+
+
+def test_filter_fit_recovers_its_values():
+    frequencies = (300e3, 1e9)
+    values = (15e3, 44e-12, 1.2e-12)
+    impedances = [filter_impedance(f, *values, 100e6) for f in frequencies]
+    assert loop_setup.fit_filter(frequencies, impedances, 100e6) == pytest.approx(values, rel=1e-3)
+    doubled = [filter_impedance(f, 30e3, 44e-12, 1.2e-12, 100e6) for f in frequencies]
+    assert loop_setup.fit_filter(frequencies, doubled, 100e6)[0] == pytest.approx(30e3, rel=1e-3)
+
+
+def test_filter_fit_of_a_garbled_impedance_fails():
+    with pytest.raises(BenchError):
+        loop_setup.fit_filter((300e3, 1e9), [complex(1e4, 1e4), complex(1, 200)], 100e6)
+
+
+def test_capacitance_from_charge_steps():
+    segments = [loop_setup.Segment(0, 10e-9, 0.8, vctrl=0.8, charge=0.0, current=0.0),
+                loop_setup.Segment(10e-9, 17e-9, 0.825, vctrl=0.825, charge=12.5e-15, current=0.0),
+                loop_setup.Segment(17e-9, 24e-9, 0.775, vctrl=0.775, charge=-12.5e-15, current=-2e-9)]
+    capacitance, current = loop_setup.capacitance_and_current(segments)
+    assert capacitance == pytest.approx(0.5e-12)
+    assert current == pytest.approx(-2e-9)
+    segments[1].vctrl = 0.8
+    with pytest.raises(BenchError):
+        loop_setup.capacitance_and_current(segments)
+
+
+def pulses(first, second, vdd=1.8, step=1e-12):
+    """Down pulse over first and up pulse over second, as (start, stop) pairs."""
+    time = np.arange(0, 20e-9, step)
+    waveform = {"time": time}
+    for node, (start, stop) in (("v(xdut.xanalog.dn)", first), ("v(xdut.xanalog.up)", second)):
+        waveform[node] = np.where((time >= start) & (time < stop), vdd, 0.0)
+    return waveform
+
+
+def test_first_pulse_is_positive_when_the_reference_is_late():
+    late = pulses((2e-9, 2.55e-9), (2.15e-9, 2.55e-9))
+    assert txpll_bench.first_pulse(late, 1.8, 1e-9) == pytest.approx(150e-12, abs=2e-12)
+    early = pulses((2.15e-9, 2.55e-9), (2e-9, 2.55e-9))
+    assert txpll_bench.first_pulse(early, 1.8, 1e-9) == pytest.approx(-150e-12, abs=2e-12)
+
+
+def test_first_pulse_of_the_wrong_pairing_fails():
+    wrong = pulses((2e-9, 2.4e-9), (2.15e-9, 10e-9))
+    pulse = txpll_bench.first_pulse(wrong, 1.8, 1e-9)
+    with pytest.raises(BenchError):
+        txpll_bench.check_first_pulse(pulse, 150e-12)
+    txpll_bench.check_first_pulse(150e-12 + 10e-12, 150e-12)
+
+
+def test_missing_pulse_fails():
+    waveform = pulses((2e-9, 2.4e-9), (30e-9, 31e-9))
+    with pytest.raises(BenchError):
+        txpll_bench.first_pulse(waveform, 1.8, 1e-9)
+
+
+def test_settling_windows_of_a_decaying_error():
+    reference = REF_PERIOD * np.arange(200)
+    errors = 10e-12 + 140e-12 * np.exp(-reference / 150e-9)
+    means, drift, worst, settle = txpll_bench.settling(reference, errors)
+    assert means[-1] == pytest.approx(10e-12, abs=0.01e-12)
+    assert drift < 0.05e-12
+    assert worst == pytest.approx(errors[-20])
+    assert settle == pytest.approx(reference[np.nonzero(errors - means[-1] <= 5e-12)[0][0]])

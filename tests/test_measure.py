@@ -41,25 +41,115 @@ def test_frequency_needs_edges():
         measure.mean_frequency([1e-9, 2e-9])
 
 
+PERIOD = 8e-9
+
+
 def test_late_reference_gives_positive_error():
-    feedback = 8e-9 * np.arange(10)
+    feedback = PERIOD * np.arange(10)
     reference = feedback + 0.5e-9
-    assert measure.edge_errors(reference, feedback) == pytest.approx(np.full(10, 0.5e-9))
-    assert measure.edge_errors(feedback, reference)[1:] == pytest.approx(np.full(9, -0.5e-9))
+    assert measure.edge_errors(reference[:-1], feedback, PERIOD) == pytest.approx(np.full(9, 0.5e-9))
+    assert measure.edge_errors(feedback[1:], reference, PERIOD) == pytest.approx(np.full(9, -0.5e-9))
 
 
 def test_missing_feedback_edge_is_an_error():
-    reference = 8e-9 * np.arange(10) + 0.1e-9
-    feedback = np.delete(8e-9 * np.arange(10), 5)
-    with pytest.raises(MeasureError):
-        measure.edge_errors(reference, feedback)
+    reference = PERIOD * np.arange(10) + 0.1e-9
+    feedback = np.delete(PERIOD * np.arange(11), 5)
+    with pytest.raises(measure.MeasureError, match="missing") as caught:
+        measure.edge_errors(reference, feedback, PERIOD)
+    assert not isinstance(caught.value, measure.CycleSlip)
+
+
+def test_extra_feedback_edge_is_an_error():
+    feedback = np.sort(np.append(PERIOD * np.arange(11), 20e-9))
+    with pytest.raises(measure.MeasureError, match="extra"):
+        measure.edge_errors(PERIOD * np.arange(10) + 0.1e-9, feedback, PERIOD)
+
+
+def test_feedback_ending_early_is_an_error():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.edge_errors(PERIOD * np.arange(10), PERIOD * np.arange(5), PERIOD)
 
 
 def test_feedback_at_twice_the_period_is_an_error():
-    reference = 8e-9 * np.arange(10)
-    feedback = 16e-9 * np.arange(5)
-    with pytest.raises(MeasureError):
-        measure.edge_errors(reference, feedback)
+    reference = PERIOD * np.arange(10)
+    feedback = 2 * PERIOD * np.arange(6)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors(reference, feedback, PERIOD)
+
+
+def slipping_feedback(step):
+    """Feedback whose period is off by step, so the error walks through half a period."""
+    reference = PERIOD * np.arange(1, 21)
+    feedback = np.arange(30) * (PERIOD + step)
+    return reference, feedback[feedback < reference[-1] + PERIOD]
+
+
+@pytest.mark.parametrize("step, direction", [(-0.3e-9, 1), (0.3e-9, -1)])
+def test_cycle_slip_is_named_a_slip(step, direction):
+    reference, feedback = slipping_feedback(step)
+    errors, slips = measure.pair_edges(reference, feedback, PERIOD)
+    assert len(slips) == 1
+    assert slips[0][1] == direction
+    assert np.all(np.abs(errors) <= (PERIOD + abs(step)) / 2)
+    with pytest.raises(measure.CycleSlip, match="1 cycle slip"):
+        measure.edge_errors(reference, feedback, PERIOD)
+
+
+def test_no_slip_without_one():
+    reference, feedback = slipping_feedback(0.01e-9)
+    errors, slips = measure.pair_edges(reference, feedback, PERIOD)
+    assert slips == []
+    assert np.diff(errors) == pytest.approx(np.full(len(errors) - 1, -0.01e-9))
+
+
+def test_window_means_take_the_last_windows():
+    errors = np.concatenate((np.full(5, 9.0), np.full(20, 1.0), np.full(20, 2.0), np.full(20, 4.0)))
+    assert measure.window_means(errors, 20) == pytest.approx([1.0, 2.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.window_means(errors[:59], 20)
+
+
+def test_drift_is_the_larger_change_in_both_orders():
+    assert measure.drift([1.0, 2.0, 4.0]) == pytest.approx(2.0)
+    assert measure.drift([4.0, 2.0, 1.0]) == pytest.approx(2.0)
+    assert measure.drift([1.0, 4.0, 2.0]) == pytest.approx(3.0)
+    assert measure.drift([2.0, 4.0, 1.0]) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.drift([1.0])
+
+
+def test_settle_time_against_the_final_mean():
+    times = np.arange(100) * PERIOD
+    errors = 30e-12 + 150e-12 * np.exp(-times / 100e-9)
+    expected = times[np.nonzero(errors - 30e-12 <= 2e-12)[0][0]]
+    assert measure.settle_time(times, errors, 2e-12, 30e-12) == pytest.approx(expected)
+    assert measure.settle_time(times, -errors, 2e-12, -30e-12) == pytest.approx(expected)
+    # against zero the same error never settles within 2 ps
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, errors, 2e-12, 0.0)
+
+
+def test_cycle_counts_of_a_divided_clock():
+    oscillator = np.arange(400) * 0.25e-9 + 0.01e-9
+    feedback = oscillator[3::32][:10] + 0.6e-9
+    counts = measure.cycle_counts(oscillator, feedback)
+    assert list(counts) == [32] * 9
+    shifted = np.delete(oscillator, 100)
+    assert list(measure.cycle_counts(shifted, feedback)) == [32, 32, 31] + [32] * 6
+
+
+def test_cycle_counts_need_covering_edges():
+    oscillator = np.arange(100) * 0.25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(oscillator, [1e-9, 9e-9, 17e-9, 30e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(oscillator, [1e-9])
+
+
+def test_cycle_means_of_a_ramp():
+    time = np.linspace(0, 100e-9, 10001)
+    means = measure.cycle_means(time, time / 100e-9, [0.0, 8e-9], 8e-9)
+    assert means == pytest.approx([0.04, 0.12])
 
 
 def test_worst_error_in_both_orders():
@@ -80,18 +170,10 @@ def test_last_cycles_counts():
         measure.last_cycles(np.arange(19), 20)
 
 
-def test_settle_time_of_a_decaying_error():
-    times = np.arange(100) * 8e-9
-    errors = 500e-12 * np.exp(-times / 100e-9)
-    expected = times[np.nonzero(errors <= 50e-12)[0][0]]
-    assert measure.settle_time(times, errors, 50e-12) == pytest.approx(expected)
-    assert measure.settle_time(times, -errors, 50e-12) == pytest.approx(expected)
-
-
 def test_unsettled_error_fails():
     times = np.arange(10) * 8e-9
     with pytest.raises(MeasureError):
-        measure.settle_time(times, np.full(10, 1e-9), 50e-12)
+        measure.settle_time(times, np.full(10, 1e-9), 50e-12, 0.0)
 
 
 def test_power_of_a_constant_load():

@@ -1,8 +1,6 @@
-"""Plot the phase error and vctrl of one closed-loop lock run.
+"""Phase error and cycle-mean vctrl of one closed-loop run, from the lock_errors.csv in its run folder.
 
-Reads lock_errors.csv, which benches/txpll_bench.py writes into the run folder,
-and writes doc/plots/lock_transient.png. Generated figures are committed with
-this script.
+Usage: lock_transient.py RUN_FOLDER OUTPUT.png TITLE
 """
 import sys
 from pathlib import Path
@@ -19,13 +17,13 @@ def main(run_folder, output, title):
     time = (data["time_s"] - data["time_s"][0]) * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
     top.plot(time, data["error_s"] * 1e12, ".-", markersize=3)
-    top.axhline(50, color="grey", linestyle=":")
-    top.axhline(-50, color="grey", linestyle=":")
+    for limit in (50, -50):
+        top.axhline(limit, color="grey", linestyle=":")
     top.set_ylabel("ref - fb (ps)")
-    top.set_title(title)
+    top.set_title(title, fontsize=10)
     bottom.plot(time, data["vctrl_v"], ".-", markersize=3)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time from pump enable (ns)")
+    bottom.set_ylabel("vctrl, cycle mean (V)")
+    bottom.set_xlabel("time from the first aligned reference edge (ns)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -33,4 +31,6 @@ def main(run_folder, output, title):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 4:
+        raise SystemExit(__doc__.splitlines()[-1])
+    main(*sys.argv[1:])

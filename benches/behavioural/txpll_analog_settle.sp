@@ -1,0 +1,71 @@
+* txpll_analog for the settling run: the oscillator and dividers are a phase integrator fitted to the
+* transistor open-loop runs, and the detector, pump, filter, bias and reference buffer are transistors
+
+* feedback clock from the oscillator's phase; only the feedback edge is produced, so that the time
+* step can grow between edges. the parameters come from the deck as global .param values.
+.subckt phase_integrator vctrl fb vdd vss
+
+* the oscillator's own load on vctrl
+cosc vctrl vss {osc_c}
+iosc vctrl vss {osc_i}
+
+* a first-order lag stands in for the divider chain's delay
+blag lag_in vss v = v(vctrl, vss)
+rlag lag_in lag 1k
+clag lag vss {osc_delay / 1k}
+
+* phase beyond the nominal 125 MHz in reference cycles, as volts on 1 nF
+bphase vss phase i = 1n / {osc_ratio} * ({osc_f} - {osc_ratio} * {osc_f_ref}
++ + {osc_slope} * (v(lag, vss) - {osc_v}) + {osc_curve} * (v(lag, vss) - {osc_v}) * (v(lag, vss) - {osc_v}))
+cphase phase vss 1n
+
+* the edge rises where the total phase crosses a whole cycle, about 50 ps from 10 to 90 %
+bfb fb_int vss v = v(vdd, vss) * 0.5 * (1 + tanh(60 * sin(6.283185307179586
++ * ({osc_f_ref} * time + v(phase, vss) + {osc_phase}))))
+rfb fb_int fb 200
+.ends phase_integrator
+
+.subckt txpll_analog ref_in clk_ctl clk_fb tp tn vctrl
++ band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
++ bias_en cp_en force_en force_sel1 force_sel0
++ trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++ dc_hi_i dc_hi_q clk_i clk_ib clk_q clk_qb vdd vss
+
+* reference and detector
+xrefbuf ref_in ref clk_ctl vdd vss refbuf
+xpfd ref clk_fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en force_en force_sel1 force_sel0
++ vforce_lo vforce_mid vforce_hi ib_cp vctrl vdd vss cp
+xlpf vctrl vss lpf
+
+* oscillator and dividers
+xosc vctrl clk_fb vdd vss phase_integrator
+
+* bias, with its other outputs in diode loads like their consumers'
+xbias bias_en ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd vss bias
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_div ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_c2c1 ib_c2c1 ib_c2c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_c2c0 ib_c2c0 ib_c2c0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* outputs left to the bench
+rtank_p tp vss 10k
+rtank_n tn vss 10k
+rclk_i clk_i vss 10k
+rclk_ib clk_ib vss 10k
+rclk_q clk_q vss 10k
+rclk_qb clk_qb vss 10k
+rhi_i dc_hi_i vss 10k
+rhi_q dc_hi_q vss 10k
+
+* wire loads
+cw_ref ref vss 15f
+cw_fb clk_fb vss 40f
+cw_up up vss 3f
+cw_upb upb vss 3f
+cw_dn dn vss 3f
+cw_dnb dnb vss 3f
+cw_vctrl vctrl vss 20f
+cw_clk_ctl clk_ctl vss 30f
+cw_ib_cp ib_cp vss 20f
+.ends txpll_analog
