@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full block plots clean
+.PHONY: deps test signoff check sim loop lock-full loop-params block plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,6 +35,10 @@ loop:
 lock-full:
 	$(PYTHON) benches/txpll_bench.py full --corner $(CORNER)
 	$(MAKE) plots RUN=full CORNER=$(CORNER)
+
+# loop model parameters of a corner from its block runs, outside signoff: make loop-params CORNER=ss
+loop-params:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --params tests/cases/loop_params_$(CORNER).json
 
 # one block bench at one corner: make block BLOCK=cp CORNER=tt
 block:
