@@ -58,12 +58,34 @@ def run_bench(folder, module="test_pll_ctrl", extra_env=None, testcase=None, see
                     log_file=folder / f"{module}.log")
     except SystemExit as error:
         raise BenchError(f"the simulation of {module} did not run: {error}") from None
-    if not results.exists():
-        raise BenchError(f"the simulation of {module} wrote no results ({folder / (module + '.log')})")
+    return read_results(results)
+
+
+def read_results(path):
+    """{case: passed} from a cocotb results file."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"no readable results in {path}: {error}") from None
     outcome = {}
-    for case in ElementTree.parse(results).getroot().iter("testcase"):
-        outcome[case.get("name")] = case.find("failure") is None and case.find("error") is None
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"{path}: a test case without a name")
+        outcome[name] = all(case.find(mark) is None for mark in ("failure", "error", "skipped"))
     return outcome
+
+
+def count_failures(expected, outcome):
+    """Expected cases that failed or did not run."""
+    return sum(1 for name in expected if outcome.get(name) is not True)
+
+
+def read_unknowns(text):
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the reset test did not print its count once")
+    return int(found[0])
 
 
 def bench_failures(folder):
@@ -75,7 +97,7 @@ def bench_failures(folder):
         passed = outcome.get(name)
         state = "passed" if passed else ("failed" if passed is False else "did not run")
         print(f"logic bench: {name} {state}", file=sys.stderr)
-    return sum(1 for name in expected if not outcome.get(name))
+    return count_failures(expected, outcome)
 
 
 def reset_unknowns(folder):
@@ -89,10 +111,9 @@ def reset_unknowns(folder):
         raise BenchError(f"the reset test did not compile:\n{compile_run.stderr}")
     simulation = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(simulation.stdout + simulation.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", simulation.stdout, re.MULTILINE)
-    if simulation.returncode or len(found) != 1:
+    if simulation.returncode:
         raise BenchError(f"the reset test did not finish ({folder / 'reset_test.log'})")
-    return int(found[0])
+    return read_unknowns(simulation.stdout)
 
 
 def main():

@@ -36,11 +36,10 @@ def shaped_parameters(shape, step_hz, shift_hz=0.0):
 
 
 def corner_sets():
-    """The measured corner files where they exist, otherwise sets derived from the architecture."""
-    found = {corner: harness.CASES / f"loop_params_{corner}.json" for corner in harness.CORNERS}
-    found = {corner: path for corner, path in found.items() if path.exists()}
-    if found:
-        return {corner: (lambda path=path: LoopParameters.from_json(path)) for corner, path in found.items()}
+    """Every corner once any corner file exists, a missing file failing its case, otherwise sets derived from the architecture."""
+    paths = {corner: harness.CASES / f"loop_params_{corner}.json" for corner in harness.CORNERS}
+    if any(path.exists() for path in paths.values()):
+        return {corner: (lambda path=path: LoopParameters.from_json(path)) for corner, path in paths.items()}
     return {
         "nominal": lambda: architecture_parameters(),
         "slow_derived": lambda: architecture_parameters(step_hz=31e6, kvco_hz_per_v=117e6, shift_hz=-100e6),
