@@ -134,17 +134,23 @@ async def offset_3p4mhz_no_lock(dut):
 
 @cocotb.test()
 async def drift_loses_lock(dut):
-    bench = await cold_start(dut, architecture_parameters())
+    # band 16 locks at 0.863 V and stops tuning below 0.80 V, 9.5 MHz lower
+    params = shaped_parameters(lambda dv: 150e6 * max(dv, -0.05), step_hz=28e6, shift_hz=-2e6)
+    bench = await cold_start(dut, params)
     await check_lock(dut, bench, "drift")
 
     # the plant takes its drift from construction, so it is started on its loop here with the offset
     # that keeps the frequency continuous
-    rate = 2e12
+    rate = 2e11
     loop = bench.plant._loop
     loop.offset_hz -= rate * loop.time
     loop.drift_hz_per_s = rate
-    lost = await bench.run(40_000, until=lambda h: not h.status["locked"], every=8)
-    assert lost, "lock held through 2 MHz/us of drift for 320 us"
+    lost = await bench.run(40_000, until=lambda h: not h.status["locked"], every=2)
+    error = bench.plant.frequency_hz - TARGET_HZ
+    dut._log.info("drift: lock lost %.1f us after the drift began, %.2f MHz off",
+                  (bench.period - bench.first["ready"]) * 8e-3 - 32, error / 1e6)
+    assert lost, "lock held through 0.2 MHz/us of drift for 320 us"
+    assert abs(error) < 10e6, f"lock was lost only {error / 1e6:.1f} MHz off"
     assert not bench.status["ready"], "ready stayed high after the loss of lock"
 
 

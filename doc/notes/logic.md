@@ -133,7 +133,7 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 | cal_fail_no_band_in_reach | every band 600 MHz above its curve | cal_fail with cause bit 1, never locked |
 | cal_fail_no_feedback | no clk_fb edge | cal_fail with cause bit 0 |
 | offset_3p4mhz_no_lock | oscillator 3.4 MHz above 4.0 GHz, pump dead | the first acquisition times out without lock |
-| drift_loses_lock | 2 MHz/µs of drift from 2000 cycles after ready | locked and ready fall within 320 µs |
+| drift_loses_lock | band 16 locks at 0.863 V and stops tuning 9.5 MHz lower, 0.2 MHz/µs of rising drift from 2000 cycles after ready | locked and ready fall within 320 µs, less than 10 MHz off |
 | band_out_of_reach_15mhz | bands 58 MHz apart that tune ±14 MHz, 4.0 GHz midway | cal_fail with cause bit 3, never locked |
 | pump_disabled | pump dead, oscillator 10 MHz above its curve | cal_fail with cause bit 3, never locked |
 | reference_stop_watchdog | reference and clk stopped in ready | locked and ready fall 32 to 40 feedback edges after the last rising clk, and a recalibration follows the restart |
@@ -152,10 +152,11 @@ The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks t
 |---|---|---|
 | failures | 0 of 14 cases | tb/run.py, derived parameter sets, model at commit 765b586 |
 | unknown_outputs | 0 | same run |
-| CPU time | 84 s | same run |
+| CPU time | 87 s | same run |
 | cold starts, nominal, slow_derived, fast_derived | band 16, 13, 22; code 14, 20, 1; ready after about 19500 cycles | same run |
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
+| drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
 | fault kvco_wrong_side | failures = 1 | tb/run.py on a patched copy |
 
 The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
