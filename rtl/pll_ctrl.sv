@@ -57,7 +57,7 @@ module pll_ctrl (
   logic [4:0]  fail_cause;
   logic [15:0] last_count;
 
-  // resets: asynchronous assertion, synchronous release in each domain
+  // reset released synchronously in each domain
   pll_ctrl_reset_sync reset_ctl (.clk(clk),    .rst_n(rst_n), .rst_sync_n(rst_sync_n));
   pll_ctrl_reset_sync reset_fb  (.clk(clk_fb), .rst_n(rst_n), .rst_sync_n(rst_fb_n));
 
@@ -77,7 +77,7 @@ module pll_ctrl (
     .stale    (stale_fb)
   );
 
-  // crossing: two-flop synchronisers for levels
+  // clock crossing by two-flop synchronisers for levels
   pll_ctrl_sync2 stale_sync (.clk(clk), .rst_n(rst_sync_n), .d(stale_fb), .q(stale));
   pll_ctrl_sync2 #(.WIDTH(2)) duty_sync (
     .clk   (clk),

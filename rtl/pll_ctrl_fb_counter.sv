@@ -13,7 +13,7 @@ module pll_ctrl_fb_counter (
 
   assign binary_next = binary_fb + 16'd1;
 
-  // feedback domain: gray code straight from a flop
+  // gray code straight from a flop
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       binary_fb <= '0;
@@ -23,7 +23,7 @@ module pll_ctrl_fb_counter (
       gray_fb   <= binary_next ^ (binary_next >> 1);
     end
 
-  // crossing: gray count with two-flop synchroniser
+  // clock crossing by gray count and two-flop synchroniser
   pll_ctrl_sync2 #(.WIDTH(16)) gray_sync_flops (
     .clk   (clk),
     .rst_n (rst_n),

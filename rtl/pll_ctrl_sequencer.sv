@@ -193,7 +193,7 @@ module pll_ctrl_sequencer (
             end
           end
 
-        // binary search: keep a bit while the count still reaches the target
+        // binary search, a bit kept while the count reaches the target
         S_BAND:
           if (window_done) begin
             last_count  <= window_count;
@@ -223,7 +223,7 @@ module pll_ctrl_sequencer (
             end
           end
 
-        // sixth window: the band across the target, keep the nearer count
+        // sixth window on the band across the target
         S_NEIGHBOUR:
           if (window_done) begin
             last_count <= window_count;
@@ -243,7 +243,7 @@ module pll_ctrl_sequencer (
             end
           end
 
-        // Kvco: mid force voltage, then the side of the lock point
+        // Kvco count at mid, then on the lock point's side
         S_KVCO_MID:
           if (window_done) begin
             last_count <= window_count;

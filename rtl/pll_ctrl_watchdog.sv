@@ -16,7 +16,7 @@ module pll_ctrl_watchdog (
     if (!rst_n) heartbeat <= 1'b0;
     else        heartbeat <= ~heartbeat;
 
-  // crossing: two-flop synchroniser for a level
+  // clock crossing by two-flop synchroniser for a level
   pll_ctrl_sync2 heartbeat_sync_flops (
     .clk   (clk_fb),
     .rst_n (rst_fb_n),

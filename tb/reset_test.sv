@@ -24,9 +24,9 @@ module pll_ctrl_reset_test;
 
   pll_ctrl dut (.*);
 
-  // 62.5 MHz control clock and a 125 MHz feedback clock off its edges
+  // 62.5 MHz control clock and a 135 MHz feedback clock unrelated to it
   always #8000 clk = ~clk;
-  always #3000 if (fb_running) clk_fb = ~clk_fb;
+  always #3700 if (fb_running) clk_fb = ~clk_fb;
 
   logic [11:0] unknown;
   integer      count;

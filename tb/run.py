@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's sign-off bench: the self-checking bench around the model, then the reset test."""
+"""Sign-off bench of the control logic around the model, with its reset test."""
 import os
 import re
 import resource
