@@ -144,7 +144,7 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 
 tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, the plant's phase error and the cycle count. The seed moves the release of reset by up to seven reference periods.
 
-The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 1` (case kvco_sets_pump_code), with the other cases passing.
+The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 2`. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. The other cases passed.
 
 ## Results
 
@@ -157,7 +157,7 @@ The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks t
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
 | drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
-| fault kvco_wrong_side | failures = 1 | tb/run.py on a patched copy |
+| fault kvco_wrong_side | failures = 2 | tb/run.py on a patched copy |
 
 The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
 
