@@ -4,14 +4,12 @@ xcore tp tn vdd vss vco_core
 xbank tp tn band4 band3 band2 band1 band0 vdd vss vco_bank
 xbuf tp tn op on ib_buf vdd vss vco_buf
 
-* varactor, five units
-* five are needed for band 31 at ss to reach 31 mhz above 0.85 v, where its
-* c-v flattens. four would give about 25 mhz.
-xvar1 tp tn vctrl vco_var
-xvar2 tp tn vctrl vco_var
-xvar3 tp tn vctrl vco_var
-xvar4 tp tn vctrl vco_var
-xvar5 tp tn vctrl vco_var
+* varactor, five units, at least two steps of reach in every band and corner
+xvar1 tp tn vctrl vss vco_var
+xvar2 tp tn vctrl vss vco_var
+xvar3 tp tn vctrl vss vco_var
+xvar4 tp tn vctrl vss vco_var
+xvar5 tp tn vctrl vss vco_var
 
 * estimated wire loads
 cwtp tp vss 15f

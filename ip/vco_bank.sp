@@ -1,9 +1,16 @@
 .subckt vco_bank_unit tp tn gate bias vss
+
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wsw=14 nfsw=4
+
 * 37.8 ff a side gives 15 ff differential from off to on
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-* 14 um keeps the on unit at q 42 and the off unit near 4 ff
-xsw a gate b vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 14 um keeps the on unit at q 42 and the off unit near 4 ff, in 3.5 um fingers
+xsw a gate b vss sky130_fd_pr__nfet_01v8 w={wsw} nf={nfsw} l=0.15 ad={ad_of(wsw,nfsw)} as={as_of(wsw,nfsw)} pd={pd_of(wsw,nfsw)} ps={ps_of(wsw,nfsw)}
 * 81 kohm bias feeds, large against the off unit's 4 ghz impedance
 xra a bias vss sky130_fd_pr__res_high_po_0p35 l=80
 xrb b bias vss sky130_fd_pr__res_high_po_0p35 l=80
@@ -11,22 +18,28 @@ xrb b bias vss sky130_fd_pr__res_high_po_0p35 l=80
 
 .subckt vco_bank tp tn band4 band3 band2 band1 band0 vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wbn=0.42 wbp=0.84
+
 * fixed part of the tank, sets band 16 at 4.0 ghz
-xfix tp tn sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64
+xfix tp tn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * bias inverters, minimum size since they drive only the bias feeds
 * a set bit turns its units on and pulls their switch nodes to vss. a clear bit
 * lifts them to vdd so the off junctions stay reverse biased over the swing.
-xinvn4 bias4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp4 bias4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvn3 bias3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp3 bias3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvn2 bias2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp2 bias2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvn1 bias1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp1 bias1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvn0 bias0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp0 bias0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn4 bias4 band4 vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={ad_of(wbn,1)} as={as_of(wbn,1)} pd={pd_of(wbn,1)} ps={ps_of(wbn,1)}
+xinvp4 bias4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={ad_of(wbp,1)} as={as_of(wbp,1)} pd={pd_of(wbp,1)} ps={ps_of(wbp,1)}
+xinvn3 bias3 band3 vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={ad_of(wbn,1)} as={as_of(wbn,1)} pd={pd_of(wbn,1)} ps={ps_of(wbn,1)}
+xinvp3 bias3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={ad_of(wbp,1)} as={as_of(wbp,1)} pd={pd_of(wbp,1)} ps={ps_of(wbp,1)}
+xinvn2 bias2 band2 vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={ad_of(wbn,1)} as={as_of(wbn,1)} pd={pd_of(wbn,1)} ps={ps_of(wbn,1)}
+xinvp2 bias2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={ad_of(wbp,1)} as={as_of(wbp,1)} pd={pd_of(wbp,1)} ps={ps_of(wbp,1)}
+xinvn1 bias1 band1 vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={ad_of(wbn,1)} as={as_of(wbn,1)} pd={pd_of(wbn,1)} ps={ps_of(wbn,1)}
+xinvp1 bias1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={ad_of(wbp,1)} as={as_of(wbp,1)} pd={pd_of(wbp,1)} ps={ps_of(wbp,1)}
+xinvn0 bias0 band0 vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={ad_of(wbn,1)} as={as_of(wbn,1)} pd={pd_of(wbn,1)} ps={ps_of(wbn,1)}
+xinvp0 bias0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={ad_of(wbp,1)} as={as_of(wbp,1)} pd={pd_of(wbp,1)} ps={ps_of(wbp,1)}
 
 * bit 4, 16 units
 xb4u0 tp tn band4 bias4 vss vco_bank_unit

@@ -1,47 +1,48 @@
 .subckt vco_core tp tn vdd vss
 
-* supply feed, twelve 129 ohm legs (10.8 ohm) keep the drop under 30 mv
-xrfp1 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp2 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp3 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp4 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp5 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp6 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp7 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp8 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp9 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp10 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp11 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
-xrfp12 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wp=160 nfp=32 wn=80 nfn=16
 
-* supply return, one 129 ohm leg
-* the return is made ten times the feed on purpose. it lifts vssl to about
-* 0.18 v and the tank common mode to about 0.95 v, which keeps the upper end
-* of the control range clear of the inversion side of the varactor c-v at ss.
-xrfn1 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+* supply feed, five 129 ohm legs (26 ohm)
+* the feed and return also limit the core current at tt and ff, where it is ten
+* times that at ss_cold, so they cost little headroom where start-up is hardest.
+xrf1 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
+xrf2 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
+xrf3 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
+xrf4 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
+xrf5 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
 
-* local decoupling, 3.9 pf with 140 ohm of feed and return puts the pole near
-* 0.3 ghz, well below 2w0
+* supply return, the same as the feed
+xrr1 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+xrr2 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+xrr3 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+xrr4 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+xrr5 vssl vss vss sky130_fd_pr__res_high_po_5p73 l=1
+
+* local decoupling, 7.7 pf, pole near 0.4 ghz with 52 ohm in the loop
 xcf1 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcf2 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcf3 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcf4 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf5 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf6 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf7 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf8 vddl vssl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* pfet pair, twice the nfet width
-xmp1 dp1 tn vddl vddl sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xmp2 dp2 tp vddl vddl sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* pfet pair, twice the nfet width, 5 um fingers
+xmp1 dp1 tn vddl vddl sky130_fd_pr__pfet_01v8 w={wp} nf={nfp} l=0.15 ad={ad_of(wp,nfp)} as={as_of(wp,nfp)} pd={pd_of(wp,nfp)} ps={ps_of(wp,nfp)}
+xmp2 dp2 tp vddl vddl sky130_fd_pr__pfet_01v8 w={wp} nf={nfp} l=0.15 ad={ad_of(wp,nfp)} as={as_of(wp,nfp)} pd={pd_of(wp,nfp)} ps={ps_of(wp,nfp)}
 
-* nfet pair, 80 um so that band 31 at ss settles at 0.5 v differential peak
-* from a small kick, where 48 um barely started
-xmn1 dn1 tn vssl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmn2 dn2 tp vssl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* nfet pair, 80 um in 5 um fingers
+* low threshold, because the standard pair at ss_cold is left with too little
+* overdrive to start band 31 at 0.45 v
+xmn1 dn1 tn vssl vss sky130_fd_pr__nfet_01v8_lvt w={wn} nf={nfn} l=0.15 ad={ad_of(wn,nfn)} as={as_of(wn,nfn)} pd={pd_of(wn,nfn)} ps={ps_of(wn,nfn)}
+xmn2 dn2 tp vssl vss sky130_fd_pr__nfet_01v8_lvt w={wn} nf={nfn} l=0.15 ad={ad_of(wn,nfn)} as={as_of(wn,nfn)} pd={pd_of(wn,nfn)} ps={ps_of(wn,nfn)}
 
-* drain resistors, 100 ohm on the nfet side and two of them in parallel on the
-* pfet side
-* first value, to be replaced from the close-in noise sweep: the largest round
-* value that keeps band 31 above 0.5 v differential peak at ss. saturation at
-* balance does not bind, since vds exceeds vdsat by 0.57 v at ss with only
-* 70 mv across the resistor.
+* drain resistors, 100 ohm on the nfet side and two in parallel on the pfet side
 xrp1a dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xrp1b dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xrp2a dp2 tn vss sky130_fd_pr__res_high_po_5p73 l=0.5

@@ -1,8 +1,16 @@
-.subckt vco_var tp tn vctrl
+.subckt vco_var tp tn vctrl vss
 
-* one 20 um x 0.5 um accumulation device a side, 86 ff to 23 ff small signal
-* l of 0.5 um trades q (40 or more at 4 ghz) against tuning ratio
-xvp vctrl tp vctrl vctrl sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xvn vctrl tn vctrl vctrl sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wv=20 nfv=4
+
+* accumulation varactor, gate on the tank and well on vctrl
+* the p+ source and drain go to vss rather than vctrl. they stay reverse biased
+* to the well, and no channel can form while the gate sits above vss, so the
+* device never inverts over the control range.
+xvp vss tp vss vctrl sky130_fd_pr__pfet_01v8 w={wv} nf={nfv} l=0.5 ad={ad_of(wv,nfv)} as={as_of(wv,nfv)} pd={pd_of(wv,nfv)} ps={ps_of(wv,nfv)}
+xvn vss tn vss vctrl sky130_fd_pr__pfet_01v8 w={wv} nf={nfv} l=0.5 ad={ad_of(wv,nfv)} as={as_of(wv,nfv)} pd={pd_of(wv,nfv)} ps={ps_of(wv,nfv)}
 
 .ends vco_var

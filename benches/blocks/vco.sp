@@ -8,6 +8,27 @@ vco bench: tuning, amplitude and supply current of the oscillator with its coil
 .include ../../ip/vco_buf.sp
 .include ../../ip/vco.sp
 
+* divider clock input as the buffer's load
+.subckt clock_load cp cn vload vss
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+ibias vload nbias 50u
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp cp cpg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xccn cn cng sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrbp nbias cpg vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xrbn nbias cng vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrp1 vload dp1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrp2 vload dp2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn1 vload dn1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn2 vload dn2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+cwcpg cpg vss 3f
+cwcng cng vss 3f
+.ends clock_load
+
 .param vc=0.85 b4=1 b3=0 b2=0 b1=0 b0=0
 
 vdd vdd 0 {vdd}
@@ -22,20 +43,15 @@ vband2 band2 0 {b2*vdd}
 vband1 band1 0 {b1*vdd}
 vband0 band0 0 {b0*vdd}
 
-* buffer bias from its own supply so i(vdd) is the oscillator alone
-vbias vbias 0 {vdd}
-ibuf vbias ib_buf 50u
+* buffer bias and load from their own supply, so i(vdd) is the oscillator alone
+vaux aux 0 {vdd}
+ibuf aux ib_buf 50u
+xload op on aux 0 clock_load
+cwop op 0 15f
+cwon on 0 15f
 
 * start-up kick, 20 fc into tp
 ikick 0 tp pulse(0 200u 0 10p 10p 100p 1)
-
-* divider clock pair as load
-vload vload 0 {vdd}
-xq1 vload op qtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq2 vload on qtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iqtail qtail 0 1m
-cqp op 0 10f
-cqn on 0 10f
 
 .option method=trap
 .save v(tp) v(tn) v(op) v(on) v(vdd) i(vdd)
@@ -43,21 +59,23 @@ cqn on 0 10f
 
 .control
 set num_threads=1
-
-* cases in order: bands 0 15 16 17 31, each at vctrl 0.45 0.85 1.25
-let freq = vector(15)
-let amp = vector(15)
-let idd = vector(15)
-let icore = vector(15)
-let opswing = vector(15)
 let failures = 0
 let supply = 0
-let case = -1
+
+* named results of every case
+foreach band 0 15 16 17 31
+  foreach vtag 045 085 125
+    let f_b{$band}_v{$vtag} = 0
+    let amp_b{$band}_v{$vtag} = 0
+    let idd_b{$band}_v{$vtag} = 0
+    let icore_b{$band}_v{$vtag} = 0
+    let cm_b{$band}_v{$vtag} = 0
+    let swing_b{$band}_v{$vtag} = 0
+  end
+end
 
 foreach band 0 15 16 17 31
   foreach vtag 045 085 125
-    setplot const
-    let case = case + 1
     let bit4 = floor($band/16)
     let bit3 = floor($band/8) - 2*floor($band/16)
     let bit2 = floor($band/4) - 2*floor($band/8)
@@ -75,12 +93,14 @@ foreach band 0 15 16 17 31
 
     * mean period over 40 cycles after 15 ns of start-up
     let vd = v(tp) - v(tn)
+    let vcm = (v(tp) + v(tn))/2
     let ip = -(@m.xvco.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
     let t1 = -1
     let t41 = -1
     let vdmax = -1
     let ivdd = 1
     let ipavg = 1
+    let cmavg = -1
     let opmax = -1
     let opmin = 9
     meas tran t1 when vd=0 rise=1 td=15n > /dev/null
@@ -88,82 +108,78 @@ foreach band 0 15 16 17 31
     meas tran vdmax max vd from=15n to=28n > /dev/null
     meas tran ivdd avg i(vdd) from=15n to=28n > /dev/null
     meas tran ipavg avg ip from=15n to=28n > /dev/null
+    meas tran cmavg avg vcm from=15n to=28n > /dev/null
     meas tran opmax max v(op) from=15n to=28n > /dev/null
     meas tran opmin min v(op) from=15n to=28n > /dev/null
-    if t1 < 0 or t41 <= t1 or vdmax < 0 or ivdd > 0 or opmax < 0
+    if t1 < 0 or t41 <= t1 or vdmax < 0 or ivdd > 0 or opmax < 0 or cmavg < 0
       echo "error: measure failed or no oscillation in band $band at vctrl $&vcval"
       let failures = failures + 1
     else
-      let fval = 40/(t41 - t1)/1e9
-      let freq[case] = fval
-      let amp[case] = vdmax
-      let idd[case] = -ivdd
+      let f_b{$band}_v{$vtag} = 40/(t41 - t1)/1e9
+      let amp_b{$band}_v{$vtag} = vdmax
+      let idd_b{$band}_v{$vtag} = -ivdd
+      let icore_b{$band}_v{$vtag} = abs(ipavg)
+      let cm_b{$band}_v{$vtag} = cmavg
+      let swing_b{$band}_v{$vtag} = opmax - opmin
       let supply = v(vdd)[0]
-      let icore[case] = abs(ipavg)
-      let opswing[case] = opmax - opmin
+      let fval = f_b{$band}_v{$vtag}
       echo "f_ghz_b{$band}_v$vtag = $&fval"
     end
   end
 end
 
 setplot const
-
-* figures at band 16, vctrl 0.85
-let core_ma = icore[7]*1e3
-let buf_ma = (idd[7] - icore[7])*1e3
-let power_mw = idd[7]*supply*1e3
-let tank_amp = amp[7]
-let op_swing = opswing[7]
-echo "core_ma = $&core_ma"
-echo "buf_ma = $&buf_ma"
-echo "power_mw = $&power_mw"
-echo "tank_amp_v = $&tank_amp"
-echo "op_swing_v = $&op_swing"
-
-* over every case
-let tank_amp_min = vecmin(amp)
-let op_swing_min = vecmin(opswing)
-let f_low = freq[12]
-let f_high = freq[2]
-echo "tank_amp_min_v = $&tank_amp_min"
-echo "op_swing_min_v = $&op_swing_min"
-echo "f_low_ghz = $&f_low"
-echo "f_high_ghz = $&f_high"
-
-* gain and reach of band 16, steps and overlap of its neighbours
-let kvco = (freq[8] - freq[6])/0.8*1e3
-let kvco_lo = (freq[7] - freq[6])/0.4*1e3
-let kvco_hi = (freq[8] - freq[7])/0.4*1e3
-let step_up = (freq[4] - freq[7])*1e3
-let step_down = (freq[7] - freq[10])*1e3
-let reach_up = (freq[8] - freq[7])*1e3
-let reach_down = (freq[7] - freq[6])*1e3
-let reach_steps = min(reach_up/step_up, reach_down/step_down)
-let overlap_up = (freq[8] - freq[3])*1e3/step_up
-let overlap_down = (freq[11] - freq[6])*1e3/step_down
-let overlap_steps = min(overlap_up, overlap_down)
-echo "kvco_mhz_per_v = $&kvco"
-echo "kvco_low_mhz_per_v = $&kvco_lo"
-echo "kvco_high_mhz_per_v = $&kvco_hi"
-echo "step_up_mhz = $&step_up"
-echo "step_down_mhz = $&step_down"
-echo "reach_up_mhz = $&reach_up"
-echo "reach_down_mhz = $&reach_down"
-echo "reach_steps_b16 = $&reach_steps"
-echo "overlap_steps_b16 = $&overlap_steps"
-
-* smallest reach from 0.85 v of any band run, either side
-let reach = vector(5)
-foreach k 0 1 2 3 4
-  let reach[$k] = min(freq[3*$k+2] - freq[3*$k+1], freq[3*$k+1] - freq[3*$k])*1e3
-end
-let reach_min = vecmin(reach)
-echo "reach_min_mhz = $&reach_min"
-
 if failures > 0
   echo "error: $&failures case(s) failed"
   quit 1
 end
+
+* band 16 at 0.85 v
+let core_ma = icore_b16_v085*1e3
+let buf_ma = (idd_b16_v085 - icore_b16_v085)*1e3
+let power_mw = idd_b16_v085*supply*1e3
+echo "core_ma = $&core_ma"
+echo "buf_ma = $&buf_ma"
+echo "power_mw = $&power_mw"
+echo "tank_amp_v = $&amp_b16_v085"
+echo "tank_cm_v = $&cm_b16_v085"
+echo "op_swing_v = $&swing_b16_v085"
+
+* over every case
+let amps = vector(15)
+let swings = vector(15)
+let k = 0
+foreach band 0 15 16 17 31
+  foreach vtag 045 085 125
+    let amps[k] = amp_b{$band}_v{$vtag}
+    let swings[k] = swing_b{$band}_v{$vtag}
+    let k = k + 1
+  end
+end
+let tank_amp_min = vecmin(amps)
+let op_swing_min = vecmin(swings)
+echo "tank_amp_min_v = $&tank_amp_min"
+echo "op_swing_min_v = $&op_swing_min"
+echo "f_low_ghz = $&f_b31_v045"
+echo "f_high_ghz = $&f_b0_v125"
+
+* gain and reach of band 16, steps and overlap of its neighbours
+let kvco_low = (f_b16_v085 - f_b16_v045)/0.4*1e3
+let kvco_high = (f_b16_v125 - f_b16_v085)/0.4*1e3
+let step_up = (f_b15_v085 - f_b16_v085)*1e3
+let step_down = (f_b16_v085 - f_b17_v085)*1e3
+let reach_up = (f_b16_v125 - f_b16_v085)*1e3
+let reach_down = (f_b16_v085 - f_b16_v045)*1e3
+let reach_steps = min(reach_up/step_up, reach_down/step_down)
+let overlap_up = (f_b16_v125 - f_b15_v045)*1e3/step_up
+let overlap_down = (f_b17_v125 - f_b16_v045)*1e3/step_down
+let overlap_steps = min(overlap_up, overlap_down)
+echo "kvco_low_mhz_per_v = $&kvco_low"
+echo "kvco_high_mhz_per_v = $&kvco_high"
+echo "step_up_mhz = $&step_up"
+echo "step_down_mhz = $&step_down"
+echo "reach_steps_b16 = $&reach_steps"
+echo "overlap_steps_b16 = $&overlap_steps"
 quit 0
 .endc
 .end

@@ -8,13 +8,34 @@ vco start-up bench: every band at the low end of the control range
 .include ../../ip/vco_buf.sp
 .include ../../ip/vco.sp
 
+* divider clock input as the buffer's load
+.subckt clock_load cp cn vload vss
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+ibias vload nbias 50u
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp cp cpg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xccn cn cng sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrbp nbias cpg vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xrbn nbias cng vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrp1 vload dp1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrp2 vload dp2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn1 vload dn1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn2 vload dn2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+cwcpg cpg vss 3f
+cwcng cng vss 3f
+.ends clock_load
+
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
 vdd vdd 0 {vdd}
 xvco tp tn vctrl band4 band3 band2 band1 band0 op on ib_buf vdd 0 vco
 xcoil tp tn 0 coil
 
-* the varactors sit in accumulation at 0.45 v, where the tank loss is highest
+* the varactors hold their largest capacitance and lowest q at 0.45 v
 vctrl vctrl 0 0.45
 vband4 band4 0 {b4*vdd}
 vband3 band3 0 {b3*vdd}
@@ -22,19 +43,14 @@ vband2 band2 0 {b2*vdd}
 vband1 band1 0 {b1*vdd}
 vband0 band0 0 {b0*vdd}
 
-vbias vbias 0 {vdd}
-ibuf vbias ib_buf 50u
+vaux aux 0 {vdd}
+ibuf aux ib_buf 50u
+xload op on aux 0 clock_load
+cwop op 0 15f
+cwon on 0 15f
 
 * start-up kick, 20 fc into tp
 ikick 0 tp pulse(0 200u 0 10p 10p 100p 1)
-
-* divider clock pair as load
-vload vload 0 {vdd}
-xq1 vload op qtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq2 vload on qtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iqtail qtail 0 1m
-cqp op 0 10f
-cqn on 0 10f
 
 .option method=trap
 .save v(tp) v(tn) v(op)
@@ -46,6 +62,7 @@ set num_threads=1
 * buffer output 0.4 v peak to peak from 15 ns on
 let amp = vector(32)
 let swing = vector(32)
+let rise = vector(32)
 let failures = 0
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -67,13 +84,16 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let vdmax = -1
   let opmax = -1
   let opmin = 9
+  let t300 = 99n
   meas tran vdmin min vd from=15n to=20n > /dev/null
   meas tran vdmax max vd from=15n to=20n > /dev/null
   meas tran opmax max v(op) from=15n to=20n > /dev/null
   meas tran opmin min v(op) from=15n to=20n > /dev/null
+  meas tran t300 when vd=0.3 rise=1 > /dev/null
   let a = min(vdmax, -vdmin)
   let amp[$band] = a
   let swing[$band] = opmax - opmin
+  let rise[$band] = t300
   if a < 0.3 or opmax - opmin < 0.4
     echo "error: band $band did not start, tank $&a v, buffer $&swing[$band] v"
     let failures = failures + 1
@@ -82,11 +102,13 @@ end
 
 setplot const
 let amp_min = vecmin(amp)
-let swing_min = vecmin(swing)
 let amp_max = vecmax(amp)
+let swing_min = vecmin(swing)
+let rise_max = vecmax(rise)*1e9
 echo "startup_amp_min_v = $&amp_min"
 echo "startup_amp_max_v = $&amp_max"
 echo "startup_op_swing_min_v = $&swing_min"
+echo "startup_time_max_ns = $&rise_max"
 echo "startup_failures = $&failures"
 if failures > 0
   quit 1

@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+"""Oscillator sign-off bench: tuning curves of every band, amplitude, Kvco, supply pushing and power."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.site import BenchError, Site, log, print_figures  # noqa: E402
+from model import measure  # noqa: E402
+
+BANDS = tuple(range(32))
+BAND_BITS = 5
+CONTROL_LOW = 0.45
+CONTROL_HIGH = 1.25
+NOMINAL_VDD = 1.8
+FORCE_AT_NOMINAL = (0.65, 0.85, 1.05)
+TARGET_HZ = 4.0e9
+
+# trap at 5 ps, 50 steps a cycle at 4 GHz
+MAX_STEP = 5e-12
+
+# staircase of vctrl: the first level also holds the start-up
+START_UP = 20e-9
+RAMP = 0.5e-9
+SETTLE = 1.5e-9
+WINDOW = 5e-9
+
+# supply pushing
+PUSH_DELTA = 0.05
+PUSH_EDGE = 1e-9
+FAST_FROM = 5e-9
+FAST_TO = 30e-9
+
+# vctrl source resistance, and the pump's output while it is off
+VCTRL_SOURCE_OHMS = 100
+PUMP_OFF_OHMS = 1e9
+
+# buffer bias, as the bias block gives it
+IB_BUF = 50e-6
+
+# 20 fC into tp
+KICK = "pulse(0 200u 0 10p 10p 100p 1)"
+
+# the divider's clock input: coupling capacitor, bias feed and the two tails it drives on each side
+CLOCK_LOAD = """
+.subckt clock_load cp cn vload vss
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+ibias vload nbias 50u
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp cp cpg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xccn cn cng sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrbp nbias cpg vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xrbn nbias cng vss sky130_fd_pr__res_high_po_0p35 l=19.2
+xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrp1 vload dp1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrp2 vload dp2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn1 vload dn1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+xrn2 vload dn2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
+cwcpg cpg vss 3f
+cwcng cng vss 3f
+.ends clock_load
+"""
+
+
+def force_voltages(vdd):
+    """Low, mid and high force voltages of the bias block, which scale with the supply."""
+    return tuple(level * vdd / NOMINAL_VDD for level in FORCE_AT_NOMINAL)
+
+
+def control_points(vdd):
+    """vctrl levels of the staircase: both ends of the range, the force voltages and the points between them."""
+    low, mid, high = force_voltages(vdd)
+    return [CONTROL_LOW, low, (low + mid) / 2, mid, (mid + high) / 2, high, CONTROL_HIGH]
+
+
+def band_bits(band):
+    if not 0 <= band < 2 ** BAND_BITS:
+        raise BenchError(f"band {band} lies outside 0 to {2 ** BAND_BITS - 1}")
+    return [(band >> index) & 1 for index in range(BAND_BITS)]
+
+
+def staircase(levels):
+    """PWL points of a vctrl staircase and the measurement window of each level."""
+    points = [(0.0, levels[0])]
+    windows = [(START_UP - WINDOW, START_UP)]
+    moment = START_UP
+    for level in levels[1:]:
+        points += [(moment, points[-1][1]), (moment + RAMP, level)]
+        moment += RAMP + SETTLE + WINDOW
+        windows.append((moment - WINDOW, moment))
+    points.append((moment, levels[-1]))
+    return points, windows, moment
+
+
+def pwl(points):
+    pairs = [f"{moment:.6e} {value:.5f}" for moment, value in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def oscillator_lines(vdd_source, vctrl_lines):
+    lines = [f"vdd vdd 0 {vdd_source}",
+             "xvco tp tn vctrl band4 band3 band2 band1 band0 op on ib_buf vdd 0 vco",
+             "xcoil tp tn 0 coil",
+             "vaux aux 0 {vdd}",
+             f"ibuf aux ib_buf {IB_BUF:.3e}",
+             f"ikick 0 tp {KICK}",
+             "xload op on aux 0 clock_load",
+             "cwop op 0 15f",
+             "cwon on 0 15f"]
+    for index in range(BAND_BITS):
+        lines.append(f"vband{index} band{index} 0 {{b{index}*vdd}}")
+    return lines + vctrl_lines
+
+
+def deck_head(site, title, extra=()):
+    return [title] + site.includes("coil/coil.sp", "ip/vco.sp", *extra) + [CLOCK_LOAD]
+
+
+def window_figures(data, window):
+    """Frequency and differential peak amplitude of the tank over one window."""
+    time_axis = data["time"]
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"too few samples in the window from {window[0]:.3e} s")
+    swing = data["v(tp)"][inside] - data["v(tn)"][inside]
+    edges = measure.crossings(time_axis[inside], swing, 0.0)
+    try:
+        frequency = measure.mean_frequency(edges)
+    except measure.MeasureError as error:
+        raise BenchError(f"window from {window[0]:.3e} s: {error}") from None
+    return frequency, 0.5 * float(np.max(swing) - np.min(swing))
+
+
+def tuning_curves(site, bands, vctrls):
+    """Frequency and tank amplitude of each band at each vctrl, in one transient a band.
+
+    vctrl steps through vctrls in the order given, so the first level also carries
+    the start-up. Returns {band: [(vctrl_v, freq_hz, amplitude_v), ...]}.
+    """
+    vctrls = [float(level) for level in vctrls]
+    if not bands or not vctrls:
+        raise BenchError("tuning curves need at least one band and one vctrl")
+    points, windows, stop = staircase(vctrls)
+    lines = deck_head(site, "oscillator tuning curves")
+    lines += [".param " + " ".join(f"b{index}=0" for index in range(BAND_BITS))]
+    lines += oscillator_lines("{vdd}", [f"vstair stair 0 {pwl(points)}",
+                                        f"rstair stair vctrl {VCTRL_SOURCE_OHMS}"])
+    lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(tp) v(tn)"]
+    files = {}
+    for band in bands:
+        files[band] = site.dir / f"tuning_band{band}.txt"
+        if files[band].exists():
+            files[band].unlink()
+        lines += [f"alterparam b{index} = {level}" for index, level in enumerate(band_bits(band))]
+        lines += ["reset", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                  f"wrdata {files[band].name} v(tp) v(tn)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    # a second call on the same site must not overwrite the first one's CPU entry
+    name, count = "tuning", 1
+    while name in site.cpu:
+        count += 1
+        name = f"tuning{count}"
+    site.run(name, "\n".join(lines) + "\n")
+
+    curves = {}
+    for band in bands:
+        if not files[band].is_file():
+            raise BenchError(f"band {band}: ngspice wrote no data")
+        data = measure.read_wrdata(files[band])
+        curves[band] = [(level, *window_figures(data, window)) for level, window in zip(vctrls, windows)]
+        log(f"band {band}: " + ", ".join(f"{freq / 1e9:.4f}" for _, freq, _ in curves[band]) + " GHz")
+    return curves
+
+
+# arithmetic on the tuning curves
+
+def frequency_at(curve, vctrl):
+    """Frequency of one band at vctrl, interpolated between the measured points."""
+    levels = np.array([point[0] for point in curve], dtype=float)
+    freqs = np.array([point[1] for point in curve], dtype=float)
+    order = np.argsort(levels)
+    levels, freqs = levels[order], freqs[order]
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise BenchError("a tuning curve needs two or more distinct vctrl points")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError("a tuning curve holds a frequency that is not a positive number")
+    if not levels[0] - 1e-9 <= vctrl <= levels[-1] + 1e-9:
+        raise BenchError(f"vctrl {vctrl:.3f} V lies outside the measured {levels[0]:.3f} to {levels[-1]:.3f} V")
+    return float(np.interp(vctrl, levels, freqs))
+
+
+def band_order(curves):
+    """Bands in code order, each checked to lie below the previous one at every point they share."""
+    bands = sorted(curves)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise BenchError(f"bands {bands} are not two or more adjacent codes")
+    return bands
+
+
+def steps(curves, mid):
+    """Step from each band to the next code at the mid force voltage, which must be positive."""
+    bands = band_order(curves)
+    result = {}
+    for upper, lower in zip(bands, bands[1:]):
+        step = frequency_at(curves[upper], mid) - frequency_at(curves[lower], mid)
+        if step <= 0:
+            raise BenchError(f"band {lower} is not below band {upper} at {mid:.3f} V")
+        result[upper] = step
+    return result
+
+
+def overlap_steps(curves, mid, low=CONTROL_LOW, high=CONTROL_HIGH):
+    """Smallest overlap of two adjacent bands over the control range, as a share of the step between them."""
+    shares = []
+    for upper, step in steps(curves, mid).items():
+        overlap = frequency_at(curves[upper + 1], high) - frequency_at(curves[upper], low)
+        shares.append(overlap / step)
+    return min(shares)
+
+
+def reach_steps(curves, mid, low=CONTROL_LOW, high=CONTROL_HIGH):
+    """Smallest reach of any band from mid to either end, as a share of the step to the neighbour on that side.
+
+    The band above a code is the next higher frequency (one code lower). An end band
+    is judged against its only neighbour on both sides.
+    """
+    band_steps = steps(curves, mid)
+    bands = sorted(curves)
+    shares = []
+    for band in bands:
+        step_up = band_steps.get(band - 1, band_steps.get(band))
+        step_down = band_steps.get(band, band_steps.get(band - 1))
+        centre = frequency_at(curves[band], mid)
+        shares.append((frequency_at(curves[band], high) - centre) / step_up)
+        shares.append((centre - frequency_at(curves[band], low)) / step_down)
+    return min(shares)
+
+
+def local_kvco(curve, low, high):
+    """Slopes between neighbouring measured points of one band from low to high, in Hz/V."""
+    inside = sorted(point[:2] for point in curve if low - 1e-9 <= point[0] <= high + 1e-9)
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two points between {low:.3f} and {high:.3f} V")
+    slopes = []
+    for (v0, f0), (v1, f1) in zip(inside, inside[1:]):
+        if v1 - v0 <= 0:
+            raise BenchError("a tuning curve holds the same vctrl twice")
+        slopes.append((f1 - f0) / (v1 - v0))
+    return slopes
+
+
+def lock_point(curves, mid, target=TARGET_HZ):
+    """Band whose frequency at mid lies nearest the target, and the vctrl that gives the target in it."""
+    band = min(band_order(curves), key=lambda code: abs(frequency_at(curves[code], mid) - target))
+    curve = sorted(curves[band])
+    levels = [point[0] for point in curve]
+    freqs = [point[1] for point in curve]
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band} does not rise with vctrl")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+    return band, float(np.interp(target, freqs, levels))
+
+
+# supply pushing and power at the lock point
+
+def static_pushing(site, band, vctrl):
+    """Frequency at the supply less and plus PUSH_DELTA with vctrl forced, and the power at the supply itself."""
+    vdd = site.vdd
+    levels = [vdd, vdd - PUSH_DELTA, vdd + PUSH_DELTA]
+    points, windows, stop = staircase(levels)
+    lines = deck_head(site, "oscillator static pushing")
+    lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
+    lines += oscillator_lines(pwl(points), [f"vforce force 0 {vctrl:.5f}", f"rforce force vctrl {VCTRL_SOURCE_OHMS}"])
+    saved = "v(tp) v(tn) i(vdd) v(vdd)"
+    lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+              f"wrdata static.txt {saved}", "quit", ".endc", ".end"]
+    data = site.run("static", "\n".join(lines) + "\n", data="static.txt")
+    nominal, lower, upper = (window_figures(data, window)[0] for window in windows)
+    try:
+        power = measure.average_power(data["time"], data["i(vdd)"], vdd, *windows[0])
+    except measure.MeasureError as error:
+        raise BenchError(f"power: {error}") from None
+    return nominal, (upper - lower) / (2 * PUSH_DELTA), power
+
+
+def fast_deck(site, band, vctrl, step):
+    vdd = site.vdd
+    at = START_UP
+    supply = pwl([(0.0, vdd), (at, vdd), (at + PUSH_EDGE, vdd + step)])
+    lines = deck_head(site, "oscillator fast pushing", extra=("ip/lpf.sp",))
+    lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
+    lines += oscillator_lines(supply, [f"vhold hold 0 {vctrl:.5f}", f"rpump hold vctrl {PUMP_OFF_OHMS:.3e}",
+                                       "xlpf vctrl 0 lpf"])
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(xlpf.c1_top)={vctrl:.5f}"]
+    return lines, at + FAST_TO
+
+
+def fast_pushing(site, band, vctrl):
+    """Frequency 5 to 30 ns after a PUSH_DELTA supply step with 1 ns edges, vctrl on the filter and the pump off,
+    against the same deck without the step."""
+    freqs = []
+    for name, step in (("fast_held", 0.0), ("fast_step", PUSH_DELTA)):
+        lines, stop = fast_deck(site, band, vctrl, step)
+        lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "save v(tp) v(tn) v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                  f"wrdata {name}.txt v(tp) v(tn) v(vctrl)", "quit", ".endc", ".end"]
+        data = site.run(name, "\n".join(lines) + "\n", data=f"{name}.txt")
+        freqs.append(window_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO))[0])
+    return (freqs[1] - freqs[0]) / PUSH_DELTA
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the locked limits, outside signoff")
+    parser.add_argument("--bands", type=int, nargs="+", default=list(BANDS))
+    args = parser.parse_args()
+    started = time.time()
+    try:
+        site = Site("vco", args.corner)
+        low, mid, high = force_voltages(site.vdd)
+        curves = tuning_curves(site, args.bands, control_points(site.vdd))
+
+        amplitudes = [point[2] for curve in curves.values() for point in (curve[0], curve[-1])]
+        slopes = [slope for curve in curves.values() for slope in local_kvco(curve, low, high)]
+        freqs = [point[1] for curve in curves.values() for point in curve]
+        band, vctrl = lock_point(curves, mid)
+        log(f"lock point near {TARGET_HZ / 1e9:.1f} GHz: band {band}, vctrl {vctrl:.4f} V")
+        nominal, static, power = static_pushing(site, band, vctrl)
+        fast = fast_pushing(site, band, vctrl)
+        figures = {
+            "f_low_ghz": min(freqs) / 1e9,
+            "f_high_ghz": max(freqs) / 1e9,
+            "overlap_steps": overlap_steps(curves, mid),
+            "reach_steps": reach_steps(curves, mid),
+            "amplitude_min_v": min(amplitudes),
+            "kvco_min_mhz_per_v": min(slopes) / 1e6,
+            "kvco_max_mhz_per_v": max(slopes) / 1e6,
+            "lock_band": band,
+            "lock_vctrl_v": vctrl,
+            "lock_freq_ghz": nominal / 1e9,
+            "pushing_static_mhz_per_v": static / 1e6,
+            "pushing_fast_mhz_per_v": fast / 1e6,
+            "power_mw": power * 1e3,
+            "cpu_s": site.cpu_total(),
+        }
+    except (BenchError, measure.MeasureError) as error:
+        log(f"vco bench failed: {error}")
+        return 1
+    log(f"wall time {time.time() - started:.0f} s")
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from benches import vco
+from benches.site import BenchError
+
+MID = 0.85
+LEVELS = (0.45, 0.65, 0.75, 0.85, 0.95, 1.05, 1.25)
+
+
+def linear_curves(bands=4, top=4.1e9, step=30e6, kvco=200e6, amplitude=1.0):
+    """Straight tuning lines, each band one step below the last."""
+    return {band: [(level, top - band * step + kvco * (level - MID), amplitude) for level in LEVELS]
+            for band in range(bands)}
+
+
+def test_frequency_at_interpolates_between_points():
+    curve = [(0.45, 3.9e9, 1), (0.85, 4.0e9, 1), (1.25, 4.2e9, 1)]
+    assert vco.frequency_at(curve, 0.65) == pytest.approx(3.95e9)
+    assert vco.frequency_at(curve, 1.05) == pytest.approx(4.1e9)
+    assert vco.frequency_at(list(reversed(curve)), 0.65) == pytest.approx(3.95e9)
+
+
+@pytest.mark.parametrize("curve, level", [
+    ([(0.45, 3.9e9, 1), (0.85, 4.0e9, 1)], 1.25),
+    ([(0.45, 3.9e9, 1)], 0.45),
+    ([(0.45, 3.9e9, 1), (0.45, 4.0e9, 1)], 0.45),
+    ([(0.45, 3.9e9, 1), (0.85, float("nan"), 1)], 0.5),
+    ([(0.45, 3.9e9, 1), (0.85, -4.0e9, 1)], 0.5),
+])
+def test_frequency_at_refuses_bad_curves(curve, level):
+    with pytest.raises(BenchError):
+        vco.frequency_at(curve, level)
+
+
+def test_linear_bands_give_known_reach_and_overlap():
+    curves = linear_curves()
+    # 200 MHz/V over 0.4 V is 80 MHz, 30 MHz steps
+    assert vco.reach_steps(curves, MID) == pytest.approx(80 / 30)
+    # band k+1 at 1.25 V less band k at 0.45 V: 160 - 30 MHz
+    assert vco.overlap_steps(curves, MID) == pytest.approx(130 / 30)
+    assert vco.steps(curves, MID) == pytest.approx({0: 30e6, 1: 30e6, 2: 30e6})
+
+
+def test_reach_is_measured_from_the_mid_voltage():
+    curves = linear_curves()
+    # a low mid voltage leaves 0.2 V below it: 40 MHz
+    assert vco.reach_steps(curves, 0.65) == pytest.approx(40 / 30)
+
+
+@pytest.mark.parametrize("band", [0, 3])
+@pytest.mark.parametrize("side", ["up", "down"])
+def test_reach_picks_the_worst_band_and_side(band, side):
+    curves = linear_curves()
+    # flatten one side of one band to 60 MHz/V: 24 MHz of reach
+    flattened = []
+    for level, freq, amplitude in curves[band]:
+        if (side == "up" and level > MID) or (side == "down" and level < MID):
+            freq = curves[band][3][1] + 60e6 * (level - MID)
+        flattened.append((level, freq, amplitude))
+    curves[band] = flattened
+    assert vco.reach_steps(curves, MID) == pytest.approx(24 / 30)
+
+
+def test_reach_judges_each_side_against_its_own_step():
+    curves = linear_curves(bands=3)
+    # band 2 drops by 60 MHz, so band 1's reach down counts against 60 MHz and band 2 has only that step
+    curves[2] = [(level, freq - 30e6, amplitude) for level, freq, amplitude in curves[2]]
+    assert vco.steps(curves, MID)[1] == pytest.approx(60e6)
+    assert vco.reach_steps(curves, MID) == pytest.approx(80 / 60)
+
+
+@pytest.mark.parametrize("pair", [0, 2])
+def test_overlap_picks_the_worst_pair(pair):
+    curves = linear_curves()
+    # widen one step to 100 MHz by moving every band below it down
+    for band in range(pair + 1, 4):
+        curves[band] = [(level, freq - 70e6, amplitude) for level, freq, amplitude in curves[band]]
+    assert vco.overlap_steps(curves, MID) == pytest.approx(60 / 100)
+
+
+def test_overlap_can_be_negative():
+    curves = linear_curves(kvco=20e6)
+    # 16 MHz span against a 30 MHz step leaves a 14 MHz gap
+    assert vco.overlap_steps(curves, MID) == pytest.approx(-14 / 30)
+
+
+def test_bands_out_of_order_fail():
+    curves = linear_curves()
+    curves[1], curves[2] = curves[2], curves[1]
+    with pytest.raises(BenchError):
+        vco.steps(curves, MID)
+
+
+@pytest.mark.parametrize("bands", [[0], [0, 2, 3], []])
+def test_missing_bands_fail(bands):
+    curves = {band: linear_curves()[band] for band in bands}
+    with pytest.raises(BenchError):
+        vco.overlap_steps(curves, MID)
+
+
+def test_local_kvco_of_a_bent_curve():
+    curve = [(0.45, 3.90e9, 1), (0.65, 3.96e9, 1), (0.85, 4.00e9, 1), (1.05, 4.03e9, 1), (1.25, 4.04e9, 1)]
+    assert vco.local_kvco(curve, 0.65, 1.05) == pytest.approx([200e6, 150e6])
+    assert vco.local_kvco(list(reversed(curve)), 0.65, 1.05) == pytest.approx([200e6, 150e6])
+
+
+def test_local_kvco_keeps_the_sign():
+    curve = [(0.65, 4.00e9, 1), (0.85, 3.98e9, 1)]
+    assert vco.local_kvco(curve, 0.65, 0.85) == pytest.approx([-100e6])
+
+
+def test_local_kvco_needs_two_points():
+    with pytest.raises(BenchError):
+        vco.local_kvco([(0.45, 3.9e9, 1), (0.85, 4.0e9, 1)], 0.6, 0.9)
+
+
+def test_lock_point_is_the_nearest_band_at_mid():
+    curves = linear_curves(top=4.05e9)
+    # band 2 gives 3.99 GHz at 0.85 V and 4.0 GHz 50 mV higher
+    band, vctrl = vco.lock_point(curves, MID)
+    assert band == 2
+    assert vctrl == pytest.approx(0.90)
+
+
+def test_lock_point_out_of_reach_fails():
+    curves = linear_curves(top=4.5e9, kvco=10e6)
+    with pytest.raises(BenchError):
+        vco.lock_point(curves, MID)
+
+
+def test_force_voltages_scale_with_the_supply():
+    assert vco.force_voltages(1.8) == pytest.approx((0.65, 0.85, 1.05))
+    assert vco.force_voltages(1.71) == pytest.approx((0.6175, 0.8075, 0.9975))
+
+
+def test_band_bits_lsb_first():
+    assert vco.band_bits(16) == [0, 0, 0, 0, 1]
+    assert vco.band_bits(5) == [1, 0, 1, 0, 0]
+    with pytest.raises(BenchError):
+        vco.band_bits(32)
+
+
+def test_staircase_windows_follow_the_levels():
+    points, windows, stop = vco.staircase([0.45, 0.85, 1.25])
+    assert len(windows) == 3
+    assert windows[0] == pytest.approx((vco.START_UP - vco.WINDOW, vco.START_UP))
+    for (start, end), (moment, level) in zip(windows[1:], points[2::2]):
+        assert end - start == pytest.approx(vco.WINDOW)
+        assert start - moment == pytest.approx(vco.SETTLE)
+    assert stop == pytest.approx(windows[-1][1])
+    assert [level for _, level in points[::2]] == pytest.approx([0.45, 0.85, 1.25])
+
+
+def tank(frequency, amplitude, stop=10e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    swing = amplitude * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(tp)": 0.9 + swing / 2, "v(tn)": 0.9 - swing / 2}
+
+
+def test_window_figures_of_a_known_tank():
+    freq, amplitude = vco.window_figures(tank(4.0e9, 0.8), (2e-9, 9e-9))
+    assert freq == pytest.approx(4.0e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.8, rel=0.01)
+
+
+def test_window_figures_tell_octaves_apart():
+    assert vco.window_figures(tank(2.0e9, 0.8), (2e-9, 9e-9))[0] == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_window_without_oscillation_fails():
+    data = tank(4.0e9, 0.0)
+    data["v(tp)"] = data["v(tp)"] + 0.1
+    with pytest.raises(BenchError):
+        vco.window_figures(data, (2e-9, 9e-9))
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(BenchError):
+        vco.window_figures(tank(4.0e9, 0.8), (20e-9, 25e-9))
