@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params block plots clean
+.PHONY: deps test signoff check sim loop lock-full loop-params block plots crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,6 +48,10 @@ block:
 	{ cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1"; } > build/run/$(BLOCK)-$(CORNER)/.spiceinit
 	cd build/run/$(BLOCK)-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|failed' run.log; exit $$status
+
+# the shortest bench of every block at the crossings of the ranges, three runs at a time
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) at a corner
 plots:

@@ -23,11 +23,11 @@ VCO_SETTINGS = {"vco_lowest": (31, 0.45), "vco_highest": (0, 1.25)}
 # the chain has settled from its initial state
 FIRST_EDGE_CYCLES = 20
 FIRST_EDGE_EARLIEST = 3e-9
-CHAIN_DELAY_MAX = 2e-9
+CHAIN_DELAY_MAX = 1.6e-9
 # a short run of the oscillator alone sets the step and length of the chain run behind it
-TANK_RUN = 10e-9
-TANK_STEP_HZ = 5.5e9
-TANK_MARGIN = 1.01
+TANK_RUN = 8e-9
+TANK_STEP_HZ = 5.2e9
+TANK_MARGIN = 1.003
 
 # drive like the tank: 0.45 V a side about mid-supply, 50 ohm a side
 SOURCE_AMPLITUDE = 0.45
@@ -360,7 +360,7 @@ def tank_frequency(site, name, band, vctrl):
 
 def run_vco(site, name, band, vctrl, frequency):
     text = deck(site, f"divider chain behind the oscillator, band {band}, vctrl {vctrl} V",
-                vco_front(band, vctrl, site.vdd), frequency * TANK_MARGIN, stop_time(frequency / TANK_MARGIN),
+                vco_front(band, vctrl, site.vdd), frequency, stop_time(frequency / TANK_MARGIN),
                 f"{name}.txt", extra="ip/vco.sp coil/coil.sp")
     return run(site, name, text, f"{name}.txt")
 

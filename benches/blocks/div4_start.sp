@@ -1,4 +1,4 @@
-div4_start: divider chain from a supply ramp with its storage nodes at mid-supply
+div4_start: divider chain started with its storage nodes at mid-supply
 .include header.spice
 .include ../../ip/div4_tspc.sp
 .include ../../ip/div4_static.sp
@@ -13,7 +13,7 @@ div4_start: divider chain from a supply ramp with its storage nodes at mid-suppl
 .csparam vsup={vdd}
 
 vdd vdd 0 {vdd}
-vramp vdd_div 0 pwl(0 0 200p 0 1.2n {vdd})
+vsup_div vdd_div 0 {vdd}
 
 * clock source, 40 ps edges through 100 ohm into a kit inverter
 vclk src 0 pulse(0 {vdd} 0 40p 40p {0.5e-6/fin_mhz-40p} {1e-6/fin_mhz})
@@ -34,10 +34,10 @@ xload_p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15
 cw_fb fb 0 40f
 
 * every storage node starts half way, the least decided state
-.ic v(xtspc.xstage1.a)=0.9 v(xtspc.xstage1.b)=0.9 v(xtspc.q1b)=0.9
-.ic v(xtspc.xstage2.a)=0.9 v(xtspc.xstage2.b)=0.9 v(xtspc.q2b)=0.9
-.ic v(xstatic.xtoggle1.m1)=0.9 v(xstatic.xtoggle1.s1)=0.9
-.ic v(xstatic.xtoggle2.m1)=0.9 v(xstatic.xtoggle2.s1)=0.9
+.ic v(xtspc.xstage1.a)={vdd/2} v(xtspc.xstage1.b)={vdd/2} v(xtspc.q1b)={vdd/2}
+.ic v(xtspc.xstage2.a)={vdd/2} v(xtspc.xstage2.b)={vdd/2} v(xtspc.q2b)={vdd/2}
+.ic v(xstatic.xtoggle1.m1)={vdd/2} v(xstatic.xtoggle1.s1)={vdd/2}
+.ic v(xstatic.xtoggle2.m1)={vdd/2} v(xstatic.xtoggle2.s1)={vdd/2}
 
 .control
 set num_threads=1
