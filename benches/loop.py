@@ -21,6 +21,7 @@ from model.loop import LoopParameters, ModelError  # noqa: E402
 BANDS = (0, 8, 16, 24, 31)
 INTERPOLATION_LIMIT = 7e6
 VCTRLS = tuple(round(0.45 + 0.1 * step, 2) for step in range(9))
+
 # pulsed runs cost over a minute a code: a coarse set for the cold start, then the chosen code itself
 CODES = (0, 31)
 MID_CODE = 16
@@ -155,19 +156,19 @@ def fit_filter(frequency, admittance):
 
 
 def load_capacitance(frequency, admittance):
-    """Capacitance of the load on vctrl over the loop's band, which must look like a capacitor."""
+    """Median capacitance of the load on vctrl over the loop's band, and its largest departure from it."""
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     inside = (frequency >= LOAD_BAND[0]) & (frequency <= LOAD_BAND[1])
-    if np.count_nonzero(inside) < 3:
-        raise BenchError("too few points of the load on vctrl")
+    if np.count_nonzero(inside) < 3 or not np.all(np.isfinite(admittance[inside])):
+        raise BenchError("too few or garbled points of the load on vctrl")
     capacitance = admittance[inside].imag / (2 * np.pi * frequency[inside])
-    if not np.all(capacitance > 0):
+    median = float(np.median(capacitance))
+    if not median > 0:
         raise BenchError("the load on vctrl is not capacitive")
-    spread = np.ptp(capacitance) / np.mean(capacitance)
-    if spread > 0.1:
-        raise BenchError(f"the load on vctrl varies by {spread:.0%} over the loop's band")
-    return float(np.mean(capacitance))
+    departure = np.abs(capacitance / median - 1)
+    worst = int(np.argmax(departure))
+    return median, float(departure[worst]), float(frequency[inside][worst])
 
 
 def echoed(text, names):
@@ -193,7 +194,9 @@ def measure_filter(site):
     columns = read_columns(site.dir / data)
     frequency = columns["frequency"]
     r1, c1, c2 = fit_filter(frequency, columns["filter_re"] + 1j * columns["filter_im"])
-    load = load_capacitance(frequency, columns["load_re"] + 1j * columns["load_im"])
+    load, departure, where = load_capacitance(frequency, columns["load_re"] + 1j * columns["load_im"])
+    if departure > 0.1:
+        log(f"filter: the load on vctrl departs {departure:.0%} from {load * 1e12:.3f} pF at {where / 1e6:.2f} MHz")
     log(f"filter: R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF "
         f"and {load * 1e12:.3f} pF of oscillator, pump and wire")
     return r1, c1, c2 + load, (force["vforce_lo"], force["vforce_mid"], force["vforce_hi"])
@@ -355,7 +358,10 @@ def main():
             return 0
 
         run_coldstart = borrowed("tb.coldstart", "run_coldstart")
-        result = run_coldstart(str(path), str(site.dir / "coldstart"), seed=1)
+        try:
+            result = run_coldstart(str(path), str(site.dir / "coldstart"), seed=1)
+        except Exception as error:
+            raise BenchError(f"the cold start did not run: {error}") from error
         log(f"cold start: {result}")
         refine(site, params, result)
         params.to_json(path)

@@ -45,7 +45,19 @@ def test_filter_fit_refuses_a_poor_fit():
 
 def test_load_capacitance_of_a_capacitor():
     admittance = 1e-9 + 2j * np.pi * FREQUENCY * 0.62e-12
-    assert bench.load_capacitance(FREQUENCY, admittance) == pytest.approx(0.62e-12, rel=1e-6)
+    capacitance, departure, _ = bench.load_capacitance(FREQUENCY, admittance)
+    assert capacitance == pytest.approx(0.62e-12, rel=1e-6)
+    assert departure < 1e-6
+
+
+def test_load_capacitance_names_a_resonance_and_keeps_the_median():
+    admittance = 2j * np.pi * FREQUENCY * 1.16e-12
+    resonance = int(np.argmin(np.abs(FREQUENCY - 1e7)))
+    admittance[resonance] *= 0.78
+    capacitance, departure, where = bench.load_capacitance(FREQUENCY, admittance)
+    assert capacitance == pytest.approx(1.16e-12, rel=1e-6)
+    assert departure == pytest.approx(0.22, rel=1e-6)
+    assert where == pytest.approx(1e7)
 
 
 def test_load_that_is_not_a_capacitor_fails():
@@ -53,6 +65,10 @@ def test_load_that_is_not_a_capacitor_fails():
         bench.load_capacitance(FREQUENCY, np.full(FREQUENCY.size, 1e-3 + 0j))
     with pytest.raises(BenchError):
         bench.load_capacitance(FREQUENCY, -2j * np.pi * FREQUENCY * 1e-12)
+    garbled = 2j * np.pi * FREQUENCY * 1e-12
+    garbled[20] = np.nan
+    with pytest.raises(BenchError):
+        bench.load_capacitance(FREQUENCY, garbled)
 
 
 def detector_waveform(delay, edges=(1.0e-9,), rise=True):

@@ -1,0 +1,99 @@
+# Loop model
+
+The loop model (model/loop.py) follows the charge-pump loop one detector edge at a time. It keeps the filter's state, the oscillator's phase in feedback cycles and the edges on their way through the divider, and it advances exactly between edges because the pump current is constant there. The same engine serves three uses: the closed-loop transfer function behind the bandwidth and peaking rows, the phase-step response that the lock bench compares with the transistors, and the plant (model/plant.py) that the control logic's cocotb bench closes its loops around.
+
+## Equations
+
+The detector is a tri-state detector. A reference edge sets it up (or clears a down state), a feedback edge sets it down (or clears an up state), and further edges of the same kind leave it as it is, so large frequency errors are detected as in the circuit. While up or down, the pump drives ±Icp of the chosen code into vctrl. Each time the detector clears, the charge at zero phase error of that code is added to vctrl at once. In lock the charge per cycle is therefore
+
+q = Icp · (t_fb − t_ref) + Q0
+
+where Q0 is the measured charge at zero error. A positive phase error (reference edge less feedback edge) means the reference is late and pulls vctrl down. The static offset Q0/Icp follows from this directly.
+
+The filter is R1 in series with C1, with C2 across both, and C2 counts every capacitance on vctrl. Its state is held as the mean voltage u = (C1·v1 + C2·vctrl)/(C1 + C2) and the voltage across R1, d = vctrl − v1. For a constant current i over a time h,
+
+u(h) = u + i·h/(C1 + C2), d(h) = d·e^(−λh) + i/(C2·λ) · (1 − e^(−λh)), λ = (C1 + C2)/(R1·C1·C2)
+
+and vctrl = u + d·C1/(C1 + C2). The update is exact, so the pump's pulse of width |error| at the start of the cycle is followed without a time step.
+
+The oscillator's frequency is each band's measured f(vctrl) through a monotone piecewise cubic (Fritsch and Carlson), continued linearly beyond the measured points with the end slopes. Kvco is the local slope of that curve. Over each interval between edges the curve is linearised at the interval's start, and the phase is the integral of the linearised frequency over the analytic vctrl(t). A band that was not measured is interpolated between the nearest measured bands below and above, linearly in 1/f² at each vctrl, because the bank adds capacitance in equal steps. With bands 0, 8, 16, 24 and 31 of the oscillator bench at tt, this reproduced the other 27 measured bands within 0.14 MHz and their slopes within 0.4 % (oscillator bench's tuning_curves, tt, schematic, kit spinit).
+
+The divider and detector delay D is a fixed delay between the oscillator's phase reaching a multiple of the ratio and the feedback edge at the detector. The pump's charge then acts on the oscillator from the cycle's start, and the k-th later feedback edge moves by
+
+Δt_k = (Kvco·T/N) · q · [(kT − D)/(C1 + C2) + C1/((C1 + C2)·C2·λ) · (1 − e^(−λ(kT − D)))], k ≥ 1
+
+where T is the reference period and N the ratio. Summing over k gives the loop gain L(z) in closed form, with poles at z = 1 (twice) and z = e^(−λT). Bandwidth is the frequency where |L/(1 + L)| on the unit circle falls 3 dB below its low-frequency value, and peaking is its largest value in dB. Both are taken at the local Kvco of the band's own lock point, the vctrl at which the band gives N/T on a rising slope. A loop with a closed-loop pole on or outside the unit circle is refused. The model needs 0 ≤ D < T.
+
+## Parameters
+
+| field | unit | source in the loop bench |
+|---|---|---|
+| curves | V, Hz | tuning_curves of the oscillator bench, bands 0, 8, 16, 24 and 31 at 0.45 to 1.25 V in 0.1 V steps, and the band the controller chose |
+| icp | A | slope of charge against error from pulsed_current of the pump bench, codes 0 and 31 and the code the controller chose, linear between codes |
+| charge_zero | C | charge per cycle at zero error from the same runs |
+| r1, c1, c2 | Ω, F | fit of the filter's admittance, 10 kHz to 1 GHz, plus the median capacitance on vctrl of the oscillator in band 16, the idle pump at code 16 and 20 fF of wire, 0.1 to 10 MHz, all at the mid force voltage |
+| delay | s | chain_delay of the divider bench plus the detector's feedback-to-down delay with the pump as its load |
+| vforce | V | the bias block's three force voltages at the operating point |
+| ref_period, ratio, vctrl_range | s, –, V | 8 ns, 32, 0.45 to 1.25 V |
+| duty | %, % per code | 50 % at code 16 and 0.4 % a code for both channels (not measured by this bench) |
+| supply | V | the corner's supply, where the pump stops driving vctrl |
+
+validate() refuses a missing, non-finite or out-of-range field with ModelError, and every public function validates its parameters first. JSON files written by to_json() hold the same fields, with band and code keys as strings.
+
+## Plant
+
+The plant advances one reference period per call of advance() and returns the feedback rising edges that reached the detector in that period, in seconds from the reference edge that starts it. The controller's outputs are attributes that the bench sets before each call.
+
+| input | effect |
+|---|---|
+| bias_en | 0 stops the oscillator and the pump, so no feedback edge comes |
+| cp_en | 1 lets the pump act on the detector's decisions |
+| force_en, force_sel | 1 with 1, 2 or 3 pulls vctrl and C1 to the low, mid or high force voltage with a 2 ns time constant and keeps the pump off; force_sel 0 leaves vctrl floating |
+| band | new curve from the next period on |
+| icp | new Icp and charge at zero error from the next period on |
+| trim_i, trim_q | duty_high() compares the duty cycle at the code with 50 % |
+| reference_running | False removes the reference edges, so the detector stays down and vctrl falls to 0 V |
+
+| read-only | meaning |
+|---|---|
+| vctrl | control voltage now |
+| frequency_hz | oscillator frequency now, 0 with the bias off |
+| phase_error_s | last reference edge less the nearest feedback edge, NaN before the first pair |
+| time_s | start of the next period |
+
+The constructor takes a fixed frequency offset and a drift, which are added to every band's curve, and pump_dead, which keeps the pump and its charge at zero error off. The oscillator's first divided edge reaches the detector with the first reference edge. A pump that pushes vctrl against 0 V or the supply holds it there while C1 discharges through R1, as long as Icp exceeds the current through R1.
+
+## Loop bench
+
+benches/loop.py measures the blocks at the corner through the netlist that signoff gives it, writes the corner's parameters as loop_params.json in its run folder, runs the controller's cold start against the model with run_coldstart of tb/coldstart.py, and then measures the band and code that the controller chose if they were interpolated. It prints:
+
+| figure | meaning |
+|---|---|
+| bandwidth_mhz | closed-loop bandwidth at the chosen band and code (row bandwidth) |
+| peaking_db | closed-loop peaking at the chosen band and code (row peaking) |
+| coldstart_locked | 1 when the controller's ready rose and the model's phase error at the end was within 50 ps, else 0 (row coldstart) |
+| band, icp_code | the controller's choice |
+| kvco_mhz_per_v | local slope at the chosen band's lock point |
+| cpu_s | CPU seconds of the bench, its ngspice runs and the cold start |
+
+A function of another bench that does not exist, a run that fails or a measure that cannot be made ends the bench with a non-zero exit and no figure. The pulsed pump runs cost about 75 CPU seconds a code and the oscillator about 7 a band, so the bench measures a coarse set and then the two settings that the figures need. `make loop-params CORNER=<corner>` runs the same measurements outside signoff and writes tests/cases/loop_params_<corner>.json for the logic bench.
+
+## Known answers
+
+| check (tests/test_model.py) | expected | model |
+|---|---|---|
+| continuous type-II loop, Icp·Kvco = 200 µA × 150 MHz/V, N 32, R1 15 kΩ, C1 44 pF, C2 1.0 pF | 2.959 MHz, 0.724 dB, 72.4° by brute force on the s-domain loop (the architecture's 2.95 MHz, 0.7 dB, 72°) | 2.959 MHz, 0.724 dB, 72.4° with T/100 and no delay |
+| the same loop sampled at 8 ns | | 2.986 MHz without delay, 3.024 MHz, 0.731 dB and 71.5° with 1 ns |
+| loop gain 0.75, 1.22 and 2 times nominal, T/100 | continuous loop | within 0.5 % |
+| 100 ps phase step, either sign | step response of 1/(1 + L) | within 0.3 fs over 400 cycles |
+| 2 fC at zero error, Icp 200 µA | 10 ps static offset | 10.000 ps |
+
+## Design notes
+
+The stopped-reference case first let vctrl climb back to 0.1 V after it reached 0 V. The pump's current was simply clipped at the rail, so C1 discharged into C2 between feedback edges. A pump pushing against a rail now holds vctrl there and lets C1 discharge through R1.
+
+The detector delay was first read from the pump's current reaching half its plateau. The pump's switching spikes (+320 µA and −255 µA for about 50 ps at tt) crossed that level early, and a pump under revision responded over about a nanosecond, which the bench then counted as loop delay. The pump's own response is already in its pulsed charge, so the bench now takes the detector's delay alone, from the feedback pin to the rise of the down output, with the pump as its load.
+
+At ss_cold the load on vctrl first stopped the bench, because its capacitance varied by 22 % over 0.1 to 10 MHz (loop bench, `make loop-params CORNER=ss_cold`, schematic, kit spinit). Split runs showed the oscillator's share flat at 0.452 pF, while the idle pump's output admittance has a sharp resonance near 10 MHz (0.455 pF there against 0.713 pF below) and a small negative conductance from 80 kHz to 5 MHz (−0.2 µS at 5 MHz). That is a property of the pump at this corner, probably its replica amplifier's loop, and not something the model can follow. The bench now takes the median over the band and logs any point that departs from it by more than 10 %.
+
+The nominal parameters first put higher band codes higher in frequency. The bank switches in capacitance, so a higher code is lower in frequency, as the oscillator bench and the controller's search assume, and the nominal set now does the same.
