@@ -14,13 +14,13 @@ xreset qup qdn rstb vdd vss pfd_nand2
 * and both outputs stay high for about 400 ps at zero phase error (320 ps at ff),
 * well past the pump switching time, so the pump never sees a dead zone
 * light load on the reset gate
-xdl1_n dl1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl1_n dl1 rstb vss vss pfd_nfet w=0.42 l=0.15
 * 2x nfet width, balances rise and fall
-xdl1_p dl1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl1_p dl1 rstb vdd vdd pfd_pfet w=0.84 l=0.15
 * drives the six reset inputs of both flip-flops
-xdl2_n rstn dl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl2_n rstn dl1 vss vss pfd_nfet w=1 l=0.15
 * 2x nfet width, balances rise and fall
-xdl2_p rstn dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl2_p rstn dl1 vdd vdd pfd_pfet w=2 l=0.15
 
 * output drivers
 xout_up qup up upb vdd vss pfd_driver
@@ -50,64 +50,75 @@ xg6 q g3 rstn qn vdd vss pfd_nand3
 
 * true path
 * light load on the flip-flop output
-xt1_n t1 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt1_n t1 q vss vss pfd_nfet w=0.84 l=0.15
 * 2x nfet width, balances rise and fall
-xt1_p t1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xt1_p t1 q vdd vdd pfd_pfet w=1.68 l=0.15
 * fan-out of three into the next stage
-xt2_n t2 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_n t2 t1 vss vss pfd_nfet w=1 l=0.15
 * 2x nfet width, balances rise and fall
-xt2_p t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2_p t2 t1 vdd vdd pfd_pfet w=2 l=0.15
 * fan-out of three into the last stage
-xt3_n t3 t2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt3_n t3 t2 vss vss pfd_nfet w=3 l=0.15
 * 2x nfet width, balances rise and fall
-xt3_p t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3_p t3 t2 vdd vdd pfd_pfet w=6 l=0.15 nf=2
 * 42 um of pump switch gate, mostly 0.35 um pfet, in under 50 ps at ss
-xt4_n out t3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt4_n out t3 vss vss pfd_nfet w=10 l=0.15 nf=2
 * 2x nfet width, balances rise and fall
-xt4_p out t3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt4_p out t3 vdd vdd pfd_pfet w=20 l=0.15 nf=4
 
 * inverting path
 * always-on pass gate, width sets its delay to that of the first true inverter
-xc1_n q vdd c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1_n q vdd c1 vss pfd_nfet w=0.84 l=0.15
 * 2x nfet width, passes the rising edge as fast as the falling one
-xc1_p q vss c1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xc1_p q vss c1 vdd pfd_pfet w=1.68 l=0.15
 * trimmed with the next stage so that both crossings land within about 5 ps of the true output
-xc2_n c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xc2_n c2 c1 vss vss pfd_nfet w=1.3 l=0.15
 * trimmed, a weaker pfet let outb rise 15 ps late
-xc2_p c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xc2_p c2 c1 vdd vdd pfd_pfet w=2.4 l=0.15
 * trimmed, makes up the pass gate's delay
-xc3_n c3 c2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xc3_n c3 c2 vss vss pfd_nfet w=3.5 l=0.15
 * 2x nfet width, balances rise and fall
-xc3_p c3 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xc3_p c3 c2 vdd vdd pfd_pfet w=7 l=0.15 nf=2
 * same as the last true inverter, the smaller load of 33 um is trimmed out upstream
-xc4_n outb c3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc4_n outb c3 vss vss pfd_nfet w=10 l=0.15 nf=2
 * 2x nfet width, balances rise and fall
-xc4_p outb c3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc4_p outb c3 vdd vdd pfd_pfet w=20 l=0.15 nf=4
 .ends pfd_driver
 
 .subckt pfd_nand2 a b y vdd vss
 * two in series, 2x a single nfet
-xn1 y a s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 y a s1 vss pfd_nfet w=1 l=0.15
 * same as the nfet above it in the stack
-xn2 s1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 s1 b vss vss pfd_nfet w=1 l=0.15
 * single pfet pull-up, as strong as the nfet stack
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 y a vdd vdd pfd_pfet w=1 l=0.15
 * single pfet pull-up, as strong as the nfet stack
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y b vdd vdd pfd_pfet w=1 l=0.15
 .ends pfd_nand2
 
 .subckt pfd_nand3 a b c y vdd vss
 * input c is nearest the output and takes the latest signal
 * three in series, 3x a single nfet
-xn1 y c s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn1 y c s1 vss pfd_nfet w=1.5 l=0.15
 * same as the nfet above it in the stack
-xn2 s1 b s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn2 s1 b s2 vss pfd_nfet w=1.5 l=0.15
 * same as the nfet above it in the stack
-xn3 s2 a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3 s2 a vss vss pfd_nfet w=1.5 l=0.15
 * single pfet pull-up, as strong as the nfet stack
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 y a vdd vdd pfd_pfet w=1 l=0.15
 * single pfet pull-up, as strong as the nfet stack
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y b vdd vdd pfd_pfet w=1 l=0.15
 * single pfet pull-up, as strong as the nfet stack
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 y c vdd vdd pfd_pfet w=1 l=0.15
 .ends pfd_nand3
+
+* kit devices with junction areas from w and nf, drains shared between finger pairs
+.subckt pfd_nfet d g s b w=1 l=0.15 nf=1
+xdevice d g s b sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} ad={0.29*floor((nf+1)/2)*w/nf}
++ as={0.29*floor(nf/2+1)*w/nf} pd={2*floor((nf+1)/2)*(w/nf+0.29)} ps={2*floor(nf/2+1)*(w/nf+0.29)}
+.ends pfd_nfet
+
+.subckt pfd_pfet d g s b w=1 l=0.15 nf=1
+xdevice d g s b sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf} ad={0.29*floor((nf+1)/2)*w/nf}
++ as={0.29*floor(nf/2+1)*w/nf} pd={2*floor((nf+1)/2)*(w/nf+0.29)} ps={2*floor(nf/2+1)*(w/nf+0.29)}
+.ends pfd_pfet

@@ -7,8 +7,8 @@ cp and lpf block bench: pump currents, matching, force switch and charge per cyc
 vdd vdd 0 {vdd}
 
 .subckt driver in out vdd vss
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn out in vss vss cp_nfet w=2 l=0.15
+Xp out in vdd vdd cp_pfet w=4 l=0.15
 .ends driver
 
 * static instance, vctrl held by a source
@@ -23,7 +23,8 @@ Xdua1 ua1 up1 vdd 0 driver
 Xdub1 ub1 upb1 vdd 0 driver
 Xdda1 da1 dn1 vdd 0 driver
 Xddb1 db1 dnb1 vdd 0 driver
-vcode3 c3 0 {vdd}
+vcode4 c4 0 {vdd}
+vcode3 c3 0 0
 vcode2 c2 0 0
 vcode1 c1 0 0
 vcode0 c0 0 0
@@ -34,9 +35,9 @@ vfs0 fs0 0 0
 vflo flo 0 0.65
 vfmid fmid 0 0.85
 vfhi fhi 0 1.05
-Xstatic up1 upb1 dn1 dnb1 c3 c2 c1 c0 en1 fen1 fs1 fs0 flo fmid fhi ib1 vc1 vdd1 0 cp
+Xstatic up1 upb1 dn1 dnb1 c4 c3 c2 c1 c0 en1 fen1 fs1 fs0 flo fmid fhi ib1 vc1 vdd1 0 cp
 
-* pulsed instances on the filter, up and dn 200 ps wide and aligned, vctrl at 0.65, 0.85 and 1.05 v
+* pulsed instances at code 16 on the filter, up and dn 200 ps wide and aligned, vctrl at 0.65, 0.85 and 1.05 v
 vua2 ua2s 0 pulse({vdd} 0 2n 50p 50p 200p 8n)
 vub2 ub2s 0 pulse(0 {vdd} 2n 50p 50p 200p 8n)
 vda2 da2s 0 pulse({vdd} 0 2n 50p 50p 200p 8n)
@@ -53,14 +54,14 @@ Xdua ua up vdd 0 driver
 Xdub ub upb vdd 0 driver
 Xdda da dn vdd 0 driver
 Xddb db dnb vdd 0 driver
-Xpump up upb dn dnb vdd 0 0 0 vdd 0 0 0 flo fmid fhi ib vctrl_pump vdd 0 cp
+Xpump up upb dn dnb vdd 0 0 0 0 vdd 0 0 0 flo fmid fhi ib vctrl_pump vdd 0 cp
 vmeter vctrl_pump vctrl_filter 0
 Xfilter vctrl_filter 0 lpf
 * the operating point holds vctrl at the preset, the switch lets go at 1 ns
 spreset preset vctrl_filter release 0 preset_switch
 * varactor stand-ins, wells on vctrl and gates at the tank common mode
-Xvar1 vctrl_filter tank vctrl_filter vctrl_filter sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xvar2 vctrl_filter tank vctrl_filter vctrl_filter sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xvar1 vctrl_filter tank vctrl_filter vctrl_filter cp_pfet w=6 l=4
+Xvar2 vctrl_filter tank vctrl_filter vctrl_filter cp_pfet w=6 l=4
 .ends pulsed
 
 vrelease release 0 pwl(0 1 1n 1 1.1n 0)
@@ -81,16 +82,14 @@ let hi = vsup
 
 * pump currents against code and vctrl
 set worst = 0
-foreach code 0 8 15
+foreach code 0 16 31
   if $code = 0
-    alter vcode3 = 0
-    alter vcode0 = 0
+    alter vcode4 = 0
   end
-  if $code = 8
-    alter vcode3 = $&hi
-    alter vcode0 = 0
+  if $code = 16
+    alter vcode4 = $&hi
   end
-  if $code = 15
+  if $code = 31
     alter vcode3 = $&hi
     alter vcode2 = $&hi
     alter vcode1 = $&hi
@@ -140,7 +139,8 @@ foreach code 0 8 15
 end
 echo "mismatch_pct_worst = $worst"
 
-* code 8, both switches parked
+* code 16, both switches parked
+alter vcode3 = 0
 alter vcode2 = 0
 alter vcode1 = 0
 alter vcode0 = 0
@@ -164,7 +164,7 @@ end
 alter vhold = 0.85
 op
 let pump_uw = i(vsup1) * hi * 1e6
-echo "power_code8_uw = $&pump_uw"
+echo "power_code16_uw = $&pump_uw"
 let ib_pin = v(ib1)
 echo "ib_cp_pin_v = $&ib_pin"
 

@@ -1,6 +1,7 @@
 pfd: pulse widths against phase offset, frequency detection
 .include header.spice
 .include ../../ip/pfd.sp
+.include ../../ip/cp.sp
 
 .param off_ps=0 fb_per_ps=8000
 .option method=trap
@@ -12,13 +13,13 @@ vdd vdd 0 {vdd}
 * sized like the final inverters of the reference buffer and the static divider
 vref src_ref 0 pulse({vdd} 0 8n 100p 100p 3.9n 8n)
 rref src_ref drv_ref 100
-xdref_n ref drv_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdref_p ref drv_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdref_n ref drv_ref 0 0 pfd_nfet w=2 l=0.15
+xdref_p ref drv_ref vdd vdd pfd_pfet w=4 l=0.15
 cw_ref ref 0 15f
 vfb src_fb 0 pulse({vdd} 0 {8n+off_ps*1p} 100p 100p {fb_per_ps*0.5p-100p} {fb_per_ps*1p})
 rfb src_fb drv_fb 100
-xdfb_n fb drv_fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdfb_p fb drv_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdfb_n fb drv_fb 0 0 pfd_nfet w=2 l=0.15
+xdfb_p fb drv_fb vdd vdd pfd_pfet w=4 l=0.15
 cw_fb fb 0 15f
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -26,12 +27,12 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 * the pump's switch and cancellation gates on each pair, channels held near mid-range vctrl
 vchan chan 0 0.85
 .subckt switch_gates on onb chan vdd
-xon_n chan on chan 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xon_p chan on chan vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xon_c chan on chan vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xonb_p chan onb chan vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xonb_n chan onb chan 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xonb_c chan onb chan 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xon_n chan on chan 0 cp_nfet_lvt w=6 l=0.15
+xon_p chan on chan vdd cp_pfet_lvt w=24 l=0.35
+xon_c chan on chan vdd cp_pfet_lvt w=12 l=0.35
+xonb_p chan onb chan vdd cp_pfet_lvt w=24 l=0.35
+xonb_n chan onb chan 0 cp_nfet_lvt w=6 l=0.15
+xonb_c chan onb chan 0 cp_nfet_lvt w=3 l=0.15
 cw_on on 0 5f
 cw_onb onb 0 5f
 .ends switch_gates

@@ -20,12 +20,12 @@ vclear src_fb fb_cycles pulse(0 {-vdd} 1.5n 100p 100p 3.9n 100n)
 * one detector and pump with vctrl held at level, each with its own clock drivers
 .subckt slice src_ref src_fb level vdd
 rref src_ref drv_ref 100
-xdref_n ref drv_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdref_p ref drv_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdref_n ref drv_ref 0 0 cp_nfet w=2 l=0.15
+xdref_p ref drv_ref vdd vdd cp_pfet w=4 l=0.15
 cw_ref ref 0 15f
 rfb src_fb drv_fb 100
-xdfb_n fb drv_fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdfb_p fb drv_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdfb_n fb drv_fb 0 0 cp_nfet w=2 l=0.15
+xdfb_p fb drv_fb vdd vdd cp_pfet w=4 l=0.15
 cw_fb fb 0 15f
 
 vpfd vdd vdd_pfd 0
@@ -35,12 +35,12 @@ cw_upb upb 0 5f
 cw_dn dn 0 5f
 cw_dnb dnb 0 5f
 
-* code 8, pump enabled, force off
+* code 16, pump enabled, force off
 iref vdd ib 20u
 vflo flo 0 0.65
 vfmid fmid 0 0.85
 vfhi fhi 0 1.05
-xcp up upb dn dnb vdd 0 0 0 vdd 0 0 0 flo fmid fhi ib vctrl vdd 0 cp
+xcp up upb dn dnb vdd 0 0 0 0 vdd 0 0 0 flo fmid fhi ib vctrl vdd 0 cp
 
 * positive current is sourced by the pump into vctrl
 vhold vctrl level 0

@@ -16,13 +16,13 @@ cw_ref_in ref_in 0 10f
 xrefbuf ref_in ref clk_ctl vdd_ref 0 refbuf
 
 * detector input: two nand3 clock inputs as kit devices, and the wire
-xlref_n refl ref 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlref_p refl ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlref_n refl ref 0 0 refbuf_nfet w=3 l=0.15
+xlref_p refl ref vdd vdd refbuf_pfet w=2 l=0.15
 cw_ref ref 0 15f
 
 * controller and sensor clock inputs as one kit inverter, and the wire
-xlclk_n clkl clk_ctl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlclk_p clkl clk_ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlclk_n clkl clk_ctl 0 0 refbuf_nfet w=2 l=0.15
+xlclk_p clkl clk_ctl vdd vdd refbuf_pfet w=4 l=0.15
 cw_clk_ctl clk_ctl 0 30f
 
 .control
