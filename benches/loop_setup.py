@@ -51,11 +51,26 @@ REFERENCE_EDGE = 100e-12
 REFERENCE_RESISTANCE = 50
 ENABLE_RAMP = 200e-12
 
-LOAD = """
+AREAS = """.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}"""
+
+
+def fet(name, drain, gate, source, body, kind, width, length, fingers=1):
+    """A kit MOSFET line with its junction areas written from w and nf."""
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w={width:g} nf={fingers} l={length:g} "
+            f"ad={{ad_of({width:g},{fingers})}} as={{as_of({width:g},{fingers})}} "
+            f"pd={{pd_of({width:g},{fingers})}} ps={{ps_of({width:g},{fingers})}}")
+
+
+LOAD = f"""
 .subckt clock_load in vdd vss
-* serializer clock input, a kit inverter
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+{AREAS}
+* the serializer's clock input, Wn 4 um and Wp 8 um
+{fet("xn", "out", "in", "vss", "vss", "nfet", 4, 0.15)}
+* twice the nfet, as the serializer's inverter
+{fet("xp", "out", "in", "vdd", "vdd", "pfet", 8, 0.15)}
 cwire in vss 25f
 cnext out vss 10f
 .ends clock_load
@@ -71,8 +86,16 @@ OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 LATCHES = {"xpfd.xflop_up.q": 0, "xpfd.xflop_up.qn": 1, "xpfd.xflop_dn.q": 0, "xpfd.xflop_dn.qn": 1,
            "xrefbuf.xtoggle.m1": 1, "xrefbuf.xtoggle.s1": 0}
 
-# the quadrature divider's latch loop is symmetric, so one pair starts off balance
-DIVIDER_LATCHES = {"i_p": 1, "i_n": -0.5, "q_p": 1, "q_n": -0.5}
+# divider and sensor latches, and the sensors' averagers at mid-supply; the quadrature divider's
+# latch loop is symmetric, so one of its pairs starts off balance
+DIVIDER_LATCHES = {"i_p": 1, "i_n": -0.5, "q_p": 1, "q_n": -0.5,
+                   "xdiv4_tspc.xstage1.qb": 1, "xdiv4_tspc.xstage2.qb": 1,
+                   "xdiv4_dummy.xstage1.qb": 1, "xdiv4_dummy.xstage2.qb": 1,
+                   "xdiv4_static.xtoggle1.m1": 1, "xdiv4_static.xtoggle1.s1": 0,
+                   "xdiv4_static.xtoggle2.m1": 1, "xdiv4_static.xtoggle2.s1": 0}
+for channel in ("i", "q"):
+    DIVIDER_LATCHES.update({f"xdsense_{channel}.q": 0, f"xdsense_{channel}.qb": 1})
+    DIVIDER_LATCHES.update({f"xdsense_{channel}.{node}": 0.5 for node in ("a1", "avg", "r1", "ref")})
 
 
 def bits(code, width, prefix):
@@ -154,9 +177,10 @@ def force_voltages(site):
     lines = ["* bias force voltages"] + site.includes()
     lines += [f"vdd vdd 0 {site.vdd}", f"ven en 0 {site.vdd}",
               "xbias en ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd 0 bias"]
-    for node in ("ib_cp", "ib_buf", "ib_div", "ib_c2c1", "ib_c2c0"):
-        lines.append(f"xload_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-                     "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    lines.append(AREAS)
+    # each output in a diode like its consumer's bias input
+    lines += [fet(f"xload_{node}", node, node, "0", "0", "nfet", 4, 0.5)
+              for node in ("ib_cp", "ib_buf", "ib_div", "ib_c2c1", "ib_c2c0")]
     lines += [".control", "set num_threads=1", OPERATING_POINT, "op",
               "print v(vforce_lo) v(vforce_mid) v(vforce_hi)", "quit", ".endc", ".end"]
     text = site.run("force", "\n".join(lines) + "\n")
@@ -513,9 +537,9 @@ def filter_values(site, code, preset):
               "xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
               f"vhold hold 0 {preset:.6f}", f"rhold hold vctrl {HOLD_RESISTANCE:g}",
               "itest 0 vctrl dc 0 ac 1"]
-    for node in ("ib_buf", "ib_div", "ib_c2c1", "ib_c2c0"):
-        lines.append(f"xload_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-                     "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    lines.append(AREAS)
+    lines += [fet(f"xload_{node}", node, node, "0", "0", "nfet", 4, 0.5)
+              for node in ("ib_buf", "ib_div", "ib_c2c1", "ib_c2c0")]
     frequencies = (300e3, 1e9)
     lines += [".control", "set num_threads=1", OPERATING_POINT, "op"]
     for frequency in frequencies:

@@ -29,7 +29,7 @@ START_LATE = 150e-12
 FIRST_EDGE = 2e-9
 FIRST_PULSE_TOLERANCE = 50e-12
 SETTLE_LENGTHS = (1.0e-6, 2.0e-6)
-SETTLE_MAX_STEP = 50e-12
+SETTLE_MAX_STEP = 20e-12
 
 # ten-cycle runs and the whole transistor loop
 CYCLES = 10
@@ -114,13 +114,41 @@ def write_errors(path, reference, errors, waveform):
 
 # settling run
 
-def settle_deck(site, found, delay, stop):
-    vdd = site.vdd
+def integrator_values(found, phase):
     f0, slope, curve = found.fit
-    values = {"osc_f": f0, "osc_v": found.preset, "osc_slope": slope, "osc_curve": curve,
-              "osc_c": found.c_osc, "osc_i": found.i_osc, "osc_delay": found.delay,
-              "osc_ratio": RATIO, "osc_f_ref": 1 / REF_PERIOD, "osc_phase": -FIRST_EDGE / REF_PERIOD}
-    edges = reference_edges(FIRST_EDGE + START_LATE - delay, stop)
+    return {"osc_f": f0, "osc_v": found.preset, "osc_slope": slope, "osc_curve": curve,
+            "osc_c": found.c_osc, "osc_i": found.i_osc, "osc_delay": found.delay,
+            "osc_ratio": RATIO, "osc_f_ref": 1 / REF_PERIOD, "osc_phase": phase}
+
+
+def integrator_delay(site, found):
+    """Delay of the phase integrator's output inverters, from its phase crossing a whole cycle to the feedback edge."""
+    vdd = site.vdd
+    values = integrator_values(found, -FIRST_EDGE / REF_PERIOD)
+    values.update({"osc_f": RATIO / REF_PERIOD, "osc_slope": 0.0, "osc_curve": 0.0})
+    stop = FIRST_EDGE + 2 * REF_PERIOD
+    lines = ["* phase integrator delay"] + site.includes("benches/behavioural/txpll_analog_settle.sp")
+    lines += [f".param {name}={value:.12g}" for name, value in values.items()]
+    lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {found.preset:.6f}", "xosc vctrl fb vdd 0 phase_integrator",
+              "vref ref 0 0", "xpfd ref fb up upb dn dnb vdd 0 pfd", "cw_fb fb 0 40f",
+              setup.ic_line(setup.LATCHES, vdd), ".ic v(xosc.phase)=0"]
+    data = "integrator.txt"
+    deck = "\n".join(lines + setup.control_lines(["v(fb)"], data, stop, SETTLE_MAX_STEP)) + "\n"
+    waveform = setup.run(site, "integrator", deck, data)
+    edges = measure.crossings(waveform["time"], waveform["v(fb)"], vdd / 2)
+    if len(edges) < 2:
+        raise BenchError(f"the phase integrator gave {len(edges)} feedback edges, 2 expected")
+    delays = edges[:2] - (FIRST_EDGE + REF_PERIOD * np.arange(2))
+    if not np.all((delays > 0) & (delays < 1e-9)):
+        raise BenchError(f"phase integrator delays {delays} lie outside 0 to 1 ns")
+    return float(np.mean(delays))
+
+
+def settle_deck(site, found, delays, stop):
+    vdd = site.vdd
+    reference_delay, integrator = delays
+    values = integrator_values(found, -(FIRST_EDGE - integrator) / REF_PERIOD)
+    edges = reference_edges(FIRST_EDGE + START_LATE - reference_delay, stop)
     lines = ["* txpll settling run"]
     lines += site.includes("benches/behavioural/txpll_analog_settle.sp", "ip/txpll.sp") + [setup.LOAD]
     lines += [f".param {name}={value:.12g}" for name, value in values.items()]
@@ -134,12 +162,12 @@ def settle_deck(site, found, delay, stop):
 
 def lock(site):
     found = setup.open_loop(site)
-    delay = setup.refbuf_delay(site)
+    delays = (setup.refbuf_delay(site), integrator_delay(site, found))
     open_cpu = site.cpu_total()
 
     for length in SETTLE_LENGTHS:
         stop = FIRST_EDGE + length
-        waveform = setup.run(site, "settle", settle_deck(site, found, delay, stop), "settle.txt")
+        waveform = setup.run(site, "settle", settle_deck(site, found, delays, stop), "settle.txt")
         pulse = first_pulse(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 2)
         check_first_pulse(pulse, START_LATE)
         reference, feedback = loop_edges(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 4)

@@ -5,6 +5,11 @@
 * step can grow between edges. the parameters come from the deck as global .param values.
 .subckt phase_integrator vctrl fb vdd vss
 
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+
 * the oscillator's own load on vctrl
 cosc vctrl vss {osc_c}
 iosc vctrl vss {osc_i}
@@ -19,10 +24,20 @@ bphase vss phase i = 1n / {osc_ratio} * ({osc_f} - {osc_ratio} * {osc_f_ref}
 + + {osc_slope} * (v(lag, vss) - {osc_v}) + {osc_curve} * (v(lag, vss) - {osc_v}) * (v(lag, vss) - {osc_v}))
 cphase phase vss 1n
 
-* the edge rises where the total phase crosses a whole cycle, about 50 ps from 10 to 90 %
-bfb fb_int vss v = v(vdd, vss) * 0.5 * (1 + tanh(60 * sin(6.283185307179586
+* a slow edge where the total phase crosses a whole cycle, sharpened by two inverters like the
+* static divider's output stage, so that a time step of tens of picoseconds still follows it
+bslow slow vss v = v(vdd, vss) * 0.5 * (1 + tanh(8 * sin(6.283185307179586
 + * ({osc_f_ref} * time + v(phase, vss) + {osc_phase}))))
-rfb fb_int fb 200
+cslow slow vss 2f
+* as the static divider's output inverters
+xb1_n fbb slow vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15 ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+* 2x nfet width, balances rise and fall
+xb1_p fbb slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=1 l=0.15 ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+* drives the detector input and its wire, as the divider's last stage
+xb2_n fb fbb vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15 ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+* 2x nfet width, balances rise and fall
+xb2_p fb fbb vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.15 ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+cw_fbb fbb vss 1f
 .ends phase_integrator
 
 .subckt txpll_analog ref_in clk_ctl clk_fb tp tn vctrl
@@ -30,6 +45,11 @@ rfb fb_int fb 200
 + bias_en cp_en force_en force_sel1 force_sel0
 + trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + dc_hi_i dc_hi_q clk_i clk_ib clk_q clk_qb vdd vss
+
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
 
 * reference and detector
 xrefbuf ref_in ref clk_ctl vdd vss refbuf
@@ -41,12 +61,16 @@ xlpf vctrl vss lpf
 * oscillator and dividers
 xosc vctrl clk_fb vdd vss phase_integrator
 
-* bias, with its other outputs in diode loads like their consumers'
+* bias, with its other outputs in diode loads
 xbias bias_en ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd vss bias
-xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_div ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_c2c1 ib_c2c1 ib_c2c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_c2c0 ib_c2c0 ib_c2c0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same diode as each consumer's bias input
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+* the same diode as each consumer's bias input
+xload_div ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+* the same diode as each consumer's bias input
+xload_c2c1 ib_c2c1 ib_c2c1 vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+* the same diode as each consumer's bias input
+xload_c2c0 ib_c2c0 ib_c2c0 vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 
 * outputs left to the bench
 rtank_p tp vss 10k
