@@ -148,16 +148,26 @@ The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks t
 
 ## Results
 
+The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this table, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 98 CPU seconds.
+
+| cold start | band | pump code | vctrl | phase error | Icp·Kvco at the lock point |
+|---|---|---|---|---|---|
+| tt | 17 | 7 | 0.868 V | 8.3 ps | 0.89 of nominal |
+| ss | 12 | 13 | 0.862 V | 15.1 ps | 0.67 of nominal |
+| ff | 24 | 6 | 0.938 V | 37.3 ps | 0.78 of nominal |
+| ff_hot | 24 | 8 | 0.782 V | 14.9 ps | 0.71 of nominal |
+| ss_cold | | | | | no parameter file, failed |
+
+Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.56 to 0.85 of that (33.7 µA at code 0 and 219.7 µA at code 31 at ss), which leaves ss and ff_hot below the -25 % of the loop-gain window. That shortfall belongs to the pump's effective gain and not to the code choice, and the bandwidth row judges it.
+
 | figure | value | run |
 |---|---|---|
-| failures | 0 of 14 cases | tb/run.py, derived parameter sets, model at commit 765b586 |
-| unknown_outputs | 0 | same run |
-| CPU time | 87 s | same run |
-| cold starts, nominal, slow_derived, fast_derived | band 16, 13, 22; code 14, 20, 1; ready after about 19500 cycles | same run |
-| Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
 | drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
-| fault kvco_wrong_side | failures = 2 | tb/run.py on a patched copy |
+| Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
+| cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | tb/run.py before the corner files existed, `failures = 0` in 87 CPU seconds |
+| fault kvco_wrong_side | failures = 2 | tb/run.py on a patched copy, before the corner files existed |
+| signoff | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic`, before the corner files existed |
 
 The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
 
