@@ -1,6 +1,6 @@
 # Control logic
 
-pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delays, initial blocks or latches. It runs on clk, the reference divided by two (62.5 MHz), with an asynchronous active-low reset that is released synchronously in each clock domain. The divided oscillator clk_fb (125 MHz nominal, at most 150 MHz) clocks a 16-bit Gray counter and the reference watchdog. Every analog control is a flop output.
+pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delays, initial blocks or latches. It runs on clk, the reference divided by two (62.5 MHz), with an asynchronous active-low reset that is released synchronously in each clock domain. The divided oscillator clk_fb (125 MHz nominal, at most 150 MHz) clocks a 16-bit Gray counter and the reference watchdog. The enables and force_sel are flop outputs, and band, icp and the trims pass from flops through the register overrides' multiplexers.
 
 | module | function |
 |---|---|
@@ -63,7 +63,7 @@ bias_en is high from the first cycle after reset. The 16 cycles before each coun
 
 ## Bank search
 
-vctrl is held at the mid force voltage with the pump off. Each window counts feedback edges over 1024 cycles, and the target is 2048 (4.0 GHz). The search starts at band 16 and decides one bit a window from the top: the bit is kept while the count is 2048 or more, because a higher code lowers the frequency. The last trial and its neighbour across the target (one code up if the last trial was kept, one down if not) then straddle 4.0 GHz, and the sixth window counts that neighbour. The nearer of the two counts wins, and a tie keeps the last trial. When every trial is kept the search ends on band 31 without a sixth window.
+vctrl is held at the mid force voltage with the pump off. Each window counts feedback edges over 1024 cycles, and the target is 2048 (4.0 GHz). The search starts at band 16 and decides one bit a window from the top. A bit is kept while the count is 2048 or more, because a higher code lowers the frequency. The last trial and its neighbour across the target (one code up if the last trial was kept, one down if not) then straddle 4.0 GHz, and the sixth window counts that neighbour. The nearer of the two counts wins, and a tie keeps the last trial. When every trial is kept the search ends on band 31 without a sixth window.
 
 Calibration fails (fail cause bit 1) when the chosen count lies more than 16 counts (31 MHz) from 2048. Any window without a feedback edge fails it at once (bit 0).
 
