@@ -35,16 +35,21 @@ def shaped_parameters(shape, step_hz, shift_hz=0.0):
     return dataclasses.replace(params, curves=curves, origin="shaped curves of the logic bench")
 
 
-def corner_sets():
-    """Every corner once any corner file exists, a missing file failing its case, otherwise sets derived from the architecture."""
-    paths = {corner: harness.CASES / f"loop_params_{corner}.json" for corner in harness.CORNERS}
-    if any(path.exists() for path in paths.values()):
-        return {corner: (lambda path=path: LoopParameters.from_json(path)) for corner, path in paths.items()}
+def derived_sets():
+    """Sets derived from the architecture, at the ends of the Kvco that the pump table serves."""
     return {
         "nominal": lambda: architecture_parameters(),
         "slow_derived": lambda: architecture_parameters(step_hz=31e6, kvco_hz_per_v=117e6, shift_hz=-100e6),
         "fast_derived": lambda: architecture_parameters(step_hz=25e6, kvco_hz_per_v=443e6, shift_hz=150e6),
     }
+
+
+def corner_sets():
+    """Every corner once any corner file exists, a missing file failing its case."""
+    paths = {corner: harness.CASES / f"loop_params_{corner}.json" for corner in harness.CORNERS}
+    if not any(path.exists() for path in paths.values()):
+        return {}
+    return {corner: (lambda path=path: LoopParameters.from_json(path)) for corner, path in paths.items()}
 
 
 def expected_band(params, offset_hz=0.0):
@@ -93,7 +98,7 @@ def coldstart_case(corner, make):
     return cocotb.test(case)
 
 
-for _corner, _make in corner_sets().items():
+for _corner, _make in {**corner_sets(), **derived_sets()}.items():
     globals()[f"coldstart_{_corner}"] = coldstart_case(_corner, _make)
 
 

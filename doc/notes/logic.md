@@ -125,7 +125,7 @@ A restart clears cal_fail, the fail cause and the recalibration count and begins
 
 `make logic` (or `python3 tb/run.py`) is the sign-off bench logic. It builds the cocotb bench (tb/test_pll_ctrl.py on Icarus, with tb/pll_ctrl_tb.sv and tb/harness.py) and the reset test (tb/reset_test.sv) under $SIGNOFF_DIR/logic, or build/logic outside signoff. It prints `failures = N`, the cases of the bench that failed or did not run, and `unknown_outputs = N`, the output ports that the reset test found unknown at any of its checks. Each case's result and the CPU seconds go to stderr. A simulation that cannot be built or does not finish ends the bench with a non-zero exit.
 
-The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i and dc_hi_q from the plant's duty sensor. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. Both trims must then equal the code that the successive approximation reaches against the plant's duty sensor. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Until then the cold starts use three sets derived from the architecture, all with band 16 at 4.0 GHz at 0.85 V shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors read 47.3 % (I) and 52.1 % (Q) at code 16, with 0.4 and 0.38 % a code, so the trims end on 22 and 10.
+The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i and dc_hi_q from the plant's duty sensor. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. Both trims must then equal the code that the successive approximation reaches against the plant's duty sensor. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Three more cold starts use sets derived from the architecture, which reach both ends of the Kvco that the pump table serves. All have band 16 at 4.0 GHz at 0.85 V, shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors read 47.3 % (I) and 52.1 % (Q) at code 16, with 0.4 and 0.38 % a code, so the trims end on 22 and 10.
 
 | case | set-up | passes when |
 |---|---|---|
@@ -148,7 +148,7 @@ The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks t
 
 ## Results
 
-The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this table, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 98 CPU seconds.
+The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this sentence, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 120 CPU seconds, with 18 of the 19 cases passing.
 
 | cold start | band | pump code | vctrl | phase error | Icp·Kvco at the lock point |
 |---|---|---|---|---|---|
@@ -165,7 +165,7 @@ Icp·Kvco is the model's pump current at the code times its local slope at the b
 | watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
 | drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
-| cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | tb/run.py before the corner files existed, `failures = 0` in 87 CPU seconds |
+| cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | same run |
 | fault kvco_wrong_side | failures = 2 | tb/run.py on a patched copy, before the corner files existed |
 | signoff | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic`, before the corner files existed |
 
