@@ -144,7 +144,7 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 
 tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, the plant's phase error and the cycle count. The seed moves the release of reset by up to seven reference periods.
 
-The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 2`. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. The other cases passed.
+The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 3` against 1 without the patch. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. coldstart_ss_cold failed as without the patch, and the other cases passed.
 
 ## Results
 
@@ -166,7 +166,7 @@ Icp·Kvco is the model's pump current at the code times its local slope at the b
 | drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | same run |
-| fault kvco_wrong_side | failures = 2 | tb/run.py on a patched copy, before the corner files existed |
+| fault kvco_wrong_side | failures = 3 | tb/run.py on a patched copy of the same commit |
 | signoff | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic`, before the corner files existed |
 
 The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
