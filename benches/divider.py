@@ -19,11 +19,15 @@ TRIM_CODE = 16
 DELAY_HZ = 4.0e9
 DRIVEN_HZ = {"3g90": 3.90e9, "4g10": 4.10e9}
 VCO_SETTINGS = {"vco_lowest": (31, 0.45), "vco_highest": (0, 1.25)}
-# the first rising clk_fb edge follows 20 input cycles and the chain delay, and must not come before
-# the chain has settled from its initial state
+# The first rising clk_fb edge follows about 20 input cycles and the chain delay, and must not come
+# before the chain has settled from its initial state. The delay run comes first and allows for the
+# slowest corner. The other runs take its delay and its count of input cycles before the first edge,
+# with a cycle and a little time to spare.
 FIRST_EDGE_CYCLES = 20
 FIRST_EDGE_EARLIEST = 3e-9
-CHAIN_DELAY_MAX = 1.6e-9
+CHAIN_DELAY_MAX = 4e-9
+SPARE_CYCLES = 1
+STOP_MARGIN = 0.3e-9
 # a short run of the oscillator alone sets the step and length of the chain run behind it
 TANK_RUN = 8e-9
 TANK_STEP_HZ = 5.2e9
@@ -307,14 +311,23 @@ def run(site, name, text, data):
     return waves
 
 
-def stop_time(frequency, periods=OUTPUT_PERIODS):
-    """Room for the first clk_fb edge and periods more."""
-    return (FIRST_EDGE_CYCLES + periods * RATIO) / frequency + CHAIN_DELAY_MAX
+def stop_time(frequency, delay, periods=OUTPUT_PERIODS, cycles=FIRST_EDGE_CYCLES):
+    """Room for the first clk_fb edge, cycles input cycles and a delay from the start, and periods more."""
+    return (cycles + periods * RATIO) / frequency + delay
 
 
-def run_driven(site, name, frequency):
+def cycles_before(first_edge, delay, frequency):
+    """Whole input cycles from the start to the input edge that caused the first clk_fb edge."""
+    cycles = (first_edge - delay) * frequency
+    if cycles < 0:
+        raise MeasureError("the first clk_fb edge comes before its own delay")
+    return round(cycles)
+
+
+def run_driven(site, name, frequency, delay, cycles):
     text = deck(site, f"divider chain driven at {frequency / 1e9:.2f} GHz",
-                source_front(frequency, site.vdd), frequency, stop_time(frequency), f"{name}.txt")
+                source_front(frequency, site.vdd), frequency,
+                stop_time(frequency, delay + STOP_MARGIN, cycles=cycles + SPARE_CYCLES), f"{name}.txt")
     return run(site, name, text, f"{name}.txt")
 
 
@@ -358,16 +371,17 @@ def tank_frequency(site, name, band, vctrl):
     return measure.mean_frequency(found[found >= half]), amplitude
 
 
-def run_vco(site, name, band, vctrl, frequency):
+def run_vco(site, name, band, vctrl, frequency, delay, cycles):
     text = deck(site, f"divider chain behind the oscillator, band {band}, vctrl {vctrl} V",
-                vco_front(band, vctrl, site.vdd), frequency, stop_time(frequency / TANK_MARGIN),
+                vco_front(band, vctrl, site.vdd), frequency,
+                stop_time(frequency / TANK_MARGIN, delay + STOP_MARGIN, cycles=cycles + SPARE_CYCLES),
                 f"{name}.txt", extra="ip/vco.sp coil/coil.sp")
     return run(site, name, text, f"{name}.txt")
 
 
 def run_delay(site):
     text = deck(site, "divider chain delay at 4.0 GHz", source_front(DELAY_HZ, site.vdd), DELAY_HZ,
-                stop_time(DELAY_HZ, periods=0), "delay.txt")
+                stop_time(DELAY_HZ, CHAIN_DELAY_MAX, periods=0), "delay.txt")
     return run(site, "delay", text, "delay.txt")
 
 
@@ -384,24 +398,27 @@ def main():
         site = Site("divider", args.corner)
         figures = {}
 
+        waves = run_delay(site)
+        delay = chain_delay_from(waves)
+        cycles = cycles_before(output_window(feedback_edges(waves, site.vdd), 0)[0], delay, DELAY_HZ)
+        start = waves["time"][-1] / 2
+        power = measure.average_power(waves["time"], -waves["idiv"], site.vdd, start, waves["time"][-1])
+
         for tag, frequency in DRIVEN_HZ.items():
-            waves = run_driven(site, f"driven_{tag}", frequency)
+            waves = run_driven(site, f"driven_{tag}", frequency, delay, cycles)
             inputs = edges(waves["time"], waves["tank_diff"], 0.0, True)
             figures[f"ratio_{tag}"] = chain_ratio(inputs, feedback_edges(waves, site.vdd))
 
         for name, (band, vctrl) in VCO_SETTINGS.items():
             frequency, amplitude = tank_frequency(site, name, band, vctrl)
-            waves = run_vco(site, name, band, vctrl, frequency)
+            waves = run_vco(site, name, band, vctrl, frequency, delay, cycles)
             tank = edges(waves["time"], waves["tank_diff"], 0.0, True)
             figures[f"ratio_{name}"] = chain_ratio(tank, feedback_edges(waves, site.vdd))
             setting = name.removeprefix("vco_")
             figures[f"tank_ghz_{setting}"] = frequency / 1e9
             figures[f"tank_amp_v_{setting}"] = amplitude
 
-        waves = run_delay(site)
-        figures["delay_ps"] = chain_delay_from(waves) * 1e12
-        start = waves["time"][-1] / 2
-        power = measure.average_power(waves["time"], -waves["idiv"], site.vdd, start, waves["time"][-1])
+        figures["delay_ps"] = delay * 1e12
         figures["qdiv_power_mw"] = power * 1e3
         figures["cpu_s"] = site.cpu_total()
     except (BenchError, MeasureError) as error:

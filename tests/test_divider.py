@@ -173,13 +173,24 @@ def test_chain_delay_fails_on_a_dead_feedback_output():
         divider.chain_delay_from(waves)
 
 
-def test_stop_time_leaves_room_for_nine_edges():
+def test_stop_time_leaves_room_for_nine_edges_and_the_delay():
     frequency = 3.9e9
-    first = divider.FIRST_EDGE_CYCLES / frequency
-    assert divider.stop_time(frequency) > first + 8 * 32 / frequency
+    last = (divider.FIRST_EDGE_CYCLES + 8 * 32) / frequency + 1e-9
+    assert divider.stop_time(frequency, 1e-9) == pytest.approx(last)
+    assert divider.stop_time(frequency, 1e-9, periods=0) == pytest.approx(last - 8 * 32 / frequency)
 
 
 def test_trim_code_16_sets_only_the_top_bit():
     lines = divider.trim_sources(16, 1.8).splitlines()
     assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 0",
                      "vtrim4 trim4 0 1.8"]
+
+
+def test_cycles_before_the_first_edge():
+    assert divider.cycles_before(6.25e-9, 1.0e-9, 4e9) == 21
+    assert divider.cycles_before(7.03e-9, 1.28e-9, 4e9) == 23
+
+
+def test_cycles_before_fails_on_an_edge_earlier_than_its_delay():
+    with pytest.raises(MeasureError):
+        divider.cycles_before(0.5e-9, 1.0e-9, 4e9)
