@@ -78,6 +78,17 @@ benches/loop.py measures the blocks at the corner through the netlist that signo
 
 A function of another bench that does not exist, a run that fails or a measure that cannot be made ends the bench with a non-zero exit and no figure. The pulsed pump runs cost about 75 CPU seconds a code and the oscillator about 7 a band, so the bench measures a coarse set and then the two settings that the figures need. `make loop-params CORNER=<corner>` runs the same measurements outside signoff and writes tests/cases/loop_params_<corner>.json for the logic bench.
 
+## Circuit fault
+
+The pump's fault patch (tests/faults/cp_up_mirror.patch) doubles the up mirror's output device, so the up current is twice the down current at every code. Calibration still picks the code from the controller's table, while the model takes the pulsed current that the pump bench measures, so the bandwidth row should move. The loop bench was run with `signoff sim` on a copy of the tree at commit 19344b3 with the patch applied.
+
+| corner | bandwidth | peaking | coldstart_locked | band, code |
+|---|---|---|---|---|
+| tt | 5.19 MHz, outside 2 to 4 | 0.58 dB | 0 | 17, 7 |
+| ff_hot | 3.66 MHz, inside 2 to 4 | 0.82 dB | 0 | 24, 8 |
+
+At ff_hot the fault is not caught by the bandwidth row. The faulted pump's pulsed current at code 8 is 177.3 µA, about 1.5 times the unfaulted one, because the fit spans both signs of error. At that corner the controller's table already leaves the loop gain at 0.78 of nominal without the fault, so the product stays inside the window. The cold start fails at both corners, because the standing charge (50.8 fC a cycle at ff_hot) holds the reference 298 ps late.
+
 ## Known answers
 
 | check (tests/test_model.py) | expected | model |
