@@ -48,17 +48,22 @@ KICK = "pulse(0 200u 0 10p 10p 100p 1)"
 # the divider's clock input: coupling capacitor, bias feed and the two tails it drives on each side
 CLOCK_LOAD = """
 .subckt clock_load cp cn vload vss
-xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wbias=1.6 wtail=16
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={wbias} l=0.15 ad={ad_of(wbias,1)} as={as_of(wbias,1)} pd={pd_of(wbias,1)} ps={ps_of(wbias,1)}
 ibias vload nbias 50u
 xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccp cp cpg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xccn cn cng sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xrbp nbias cpg vss sky130_fd_pr__res_high_po_0p35 l=19.2
 xrbn nbias cng vss sky130_fd_pr__res_high_po_0p35 l=19.2
-xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
 xrp1 vload dp1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
 xrp2 vload dp2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
 xrn1 vload dn1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
@@ -124,6 +129,14 @@ def deck_head(site, title, extra=()):
     return [title] + site.includes("coil/coil.sp", "ip/vco.sp", *extra) + [CLOCK_LOAD]
 
 
+def run(site, name, deck, data=None):
+    """One ngspice run that must find its operating point without the transient fallback."""
+    result = site.run(name, deck, data=data)
+    if "Transient op started" in (site.dir / f"{name}.log").read_text(errors="replace"):
+        raise BenchError(f"{name}: the operating point came from ngspice's transient fallback")
+    return result
+
+
 def window_figures(data, window):
     """Frequency and differential peak amplitude of the tank over one window."""
     time_axis = data["time"]
@@ -169,7 +182,7 @@ def tuning_curves(site, bands, vctrls):
     while name in site.cpu:
         count += 1
         name = f"tuning{count}"
-    site.run(name, "\n".join(lines) + "\n")
+    run(site, name, "\n".join(lines) + "\n")
 
     curves = {}
     for band in bands:
@@ -285,7 +298,7 @@ def static_pushing(site, band, vctrl):
     lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               f"wrdata static.txt {saved}", "quit", ".endc", ".end"]
-    data = site.run("static", "\n".join(lines) + "\n", data="static.txt")
+    data = run(site, "static", "\n".join(lines) + "\n", data="static.txt")
     nominal, lower, upper = (window_figures(data, window)[0] for window in windows)
     try:
         power = measure.average_power(data["time"], data["i(vdd)"], vdd, *windows[0])
@@ -298,7 +311,9 @@ def fast_deck(site, band, vctrl, step):
     vdd = site.vdd
     at = START_UP
     supply = pwl([(0.0, vdd), (at, vdd), (at + PUSH_EDGE, vdd + step)])
-    lines = deck_head(site, "oscillator fast pushing", extra=("ip/lpf.sp",))
+    # the loop filter is not one of this bench's cells under signoff
+    has_filter = ".subckt lpf " in site.netlist.read_text().lower()
+    lines = deck_head(site, "oscillator fast pushing", extra=() if has_filter else ("ip/lpf.sp",))
     lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
     lines += oscillator_lines(supply, [f"vhold hold 0 {vctrl:.5f}", f"rpump hold vctrl {PUMP_OFF_OHMS:.3e}",
                                        "xlpf vctrl 0 lpf"])
@@ -315,7 +330,7 @@ def fast_pushing(site, band, vctrl):
         lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(tp) v(tn) v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                   f"wrdata {name}.txt v(tp) v(tn) v(vctrl)", "quit", ".endc", ".end"]
-        data = site.run(name, "\n".join(lines) + "\n", data=f"{name}.txt")
+        data = run(site, name, "\n".join(lines) + "\n", data=f"{name}.txt")
         freqs.append(window_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO))[0])
     return (freqs[1] - freqs[0]) / PUSH_DELTA
 

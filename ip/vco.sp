@@ -4,7 +4,8 @@ xcore tp tn vdd vss vco_core
 xbank tp tn band4 band3 band2 band1 band0 vdd vss vco_bank
 xbuf tp tn op on ib_buf vdd vss vco_buf
 
-* varactor, five units, at least two steps of reach in every band and corner
+* varactor, five units, for 1.8 steps of reach in every band at ss and kvco
+* within the pump's range at every corner
 xvar1 tp tn vctrl vss vco_var
 xvar2 tp tn vctrl vss vco_var
 xvar3 tp tn vctrl vss vco_var

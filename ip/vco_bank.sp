@@ -6,10 +6,11 @@
 .func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
 .param wsw=14 nfsw=4
 
-* 37.8 ff a side gives 15 ff differential from off to on
-xca tp a sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xcb tn b sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-* 14 um keeps the on unit at q 42 and the off unit near 4 ff, in 3.5 um fingers
+* 3.9 um square a side, 13 ff differential from off to on at tt, which keeps the
+* band 0 to band 31 frequency ratio, and with it the spread of kvco, small
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+* 14 um keeps the on unit near q 40 at tt and the off unit near 3 ff, 3.5 um fingers
 xsw a gate b vss sky130_fd_pr__nfet_01v8 w={wsw} nf={nfsw} l=0.15 ad={ad_of(wsw,nfsw)} as={as_of(wsw,nfsw)} pd={pd_of(wsw,nfsw)} ps={ps_of(wsw,nfsw)}
 * 81 kohm bias feeds, large against the off unit's 4 ghz impedance
 xra a bias vss sky130_fd_pr__res_high_po_0p35 l=80
@@ -24,8 +25,9 @@ xrb b bias vss sky130_fd_pr__res_high_po_0p35 l=80
 .func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
 .param wbn=0.42 wbp=0.84
 
-* fixed part of the tank, sets band 16 at 4.0 ghz
-xfix tp tn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+* fixed part of the tank, places band 0 above 4.1 ghz at ss and band 31 below
+* 3.9 ghz at ff_hot with kvco centred in the pump's range
+xfix tp tn sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 
 * bias inverters, minimum size since they drive only the bias feeds
 * a set bit turns its units on and pulls their switch nodes to vss. a clear bit

@@ -10,17 +10,22 @@ vco bench: tuning, amplitude and supply current of the oscillator with its coil
 
 * divider clock input as the buffer's load
 .subckt clock_load cp cn vload vss
-xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
+.func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
+.func pd_of(w, nf) {2*floor((nf+1)/2)*(w/nf+0.29)}
+.func ps_of(w, nf) {2*floor(nf/2+1)*(w/nf+0.29)}
+.param wbias=1.6 wtail=16
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={wbias} l=0.15 ad={ad_of(wbias,1)} as={as_of(wbias,1)} pd={pd_of(wbias,1)} ps={ps_of(wbias,1)}
 ibias vload nbias 50u
 xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccp cp cpg sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xccn cn cng sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xrbp nbias cpg vss sky130_fd_pr__res_high_po_0p35 l=19.2
 xrbn nbias cng vss sky130_fd_pr__res_high_po_0p35 l=19.2
-xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtp1 dp1 cpg vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtp2 dp2 cpg vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtn1 dn1 cng vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
+xtn2 dn2 cng vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={ad_of(wtail,1)} as={as_of(wtail,1)} pd={pd_of(wtail,1)} ps={ps_of(wtail,1)}
 xrp1 vload dp1 vss sky130_fd_pr__res_high_po_2p85 l=2.0
 xrp2 vload dp2 vss sky130_fd_pr__res_high_po_2p85 l=2.0
 xrn1 vload dn1 vss sky130_fd_pr__res_high_po_2p85 l=2.0

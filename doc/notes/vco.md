@@ -1,65 +1,155 @@
-# Oscillator design notes
+# Oscillator
 
-The oscillator is a tail-less complementary cross-coupled pair (nFET 80 µm, pFET 160 µm, both at 0.15 µm) with a res_high_po resistor in series with every drain (100 Ω on the nFET side, 50 Ω on the pFET side). The tank is the external 1.5 nH coil with a fixed MIM capacitor, a 5-bit binary bank of 31 switched MIM units (15 fF differential a unit), and five pfet_01v8 varactor units. A CML buffer, AC-coupled to the tank and biased at 1.26 V, drives the divider. Band code 0 is the highest frequency, since a set bit switches its capacitance in.
+The oscillator is a tail-less complementary cross-coupled LC core with a res_high_po resistor in series with every drain. The nFET pair is 80 µm of nfet_01v8_lvt and the pFET pair 160 µm of pfet_01v8, both at 0.15 µm in 5 µm fingers, with 100 Ω on each nFET drain and 50 Ω on each pFET drain. The core draws its supply through a symmetric RF-CF-RF filter of 26 Ω in the feed, 26 Ω in the return and 7.7 pF of MIM between them. The tank is the external 1.5 nH coil (Q 10), a fixed MIM capacitor, a 5-bit binary bank of 31 switched MIM units and five pfet_01v8 varactor units a side. A CML buffer, AC-coupled to the tank and biased at 1.26 V, drives the quadrature divider. Band code 0 is the highest frequency, since a set bit switches its units in.
 
-All figures below are schematic figures from benches/blocks/vco.sp and benches/blocks/vco_start.sp, run with `make block` at the corner named.
+Each varactor has its gate on the tank, its n-well on vctrl, and its p+ source and drain on vss. The source and drain junctions stay reverse biased to the well over the whole control range, and no channel can form while the gate stays above vss, so the device works between accumulation and depletion only. Its C-V falls monotonically with vctrl at every corner.
+
+| port | function |
+|---|---|
+| tp, tn | tank, to the coil |
+| vctrl | control voltage, the varactor wells |
+| band4 to band0 | bank code, a set bit adds its units |
+| op, on | buffer output to the divider's clock input |
+| ib_buf | 50 µA bias current of the buffer tail mirror |
+| vdd, vss | supply |
+
+| device | size | reason |
+|---|---|---|
+| core nFETs | nfet_01v8_lvt, 80 µm / 0.15 µm, 16 fingers | start-up in band 31 at ss_cold |
+| core pFETs | pfet_01v8, 160 µm / 0.15 µm, 32 fingers | twice the nFET width |
+| supply filter | 5 × 129 Ω feed, 5 × 129 Ω return, 8 × 0.97 pF | pole near 0.4 GHz, limits the core current at tt and ff |
+| varactor | 22 µm / 0.5 µm in 4 fingers, five units a side | reach and Kvco range over corners |
+| bank unit | 3.9 µm MIM a side, 14 µm switch in 4 fingers | 13 fF differential step at tt |
+| fixed capacitor | 13.6 µm MIM | centres Kvco in the pump's range |
+| buffer tail | 190 µm / 0.5 µm, 38 fingers, mirror ratio 38 | 1.9 mA within the buffer's 3.6 mW |
+
+## Sign-off bench
+
+benches/vco.py measures every band with one transient a band. vctrl is driven through 100 Ω by a staircase over 0.45 V, the low force voltage, the point halfway to mid, the mid force voltage, the point halfway to high, the high force voltage and 1.25 V. The force voltages are 0.65, 0.85 and 1.05 V scaled by vdd/1.8. The first level lasts 20 ns and includes the start-up from a 20 fC kick into tp. Each later level has a 0.5 ns ramp, 1.5 ns of settling and a 5 ns window. Frequency comes from a least-squares fit of the rising zero crossings of v(tp) − v(tn) in each window, and the amplitude is half the peak-to-peak differential swing there. The buffer drives a copy of the divider's clock input (150 fF coupling capacitors into two 16 µm tails a side) plus 15 fF of wire a side. Every run uses trap with a 5 ps maximum step.
+
+The lock point is the band whose frequency at the mid force voltage lies nearest 4.0 GHz, and the vctrl that gives 4.0 GHz in it. Static pushing holds vctrl there through 100 Ω and steps the supply by −50 mV and +50 mV. Fast pushing puts vctrl on the loop filter (ip/lpf.sp) with the pump off, modelled as 1 GΩ to the lock voltage, steps the supply by +50 mV with a 1 ns edge and compares the frequency from 5 to 30 ns after the step with an unstepped run of the same deck. Power is the supply power of core and buffer at the lock point.
+
+`tuning_curves(site, bands, vctrls)` returns `{band: [(vctrl_v, freq_hz, amplitude_v), ...]}` in the order of vctrls, so other benches can reuse the measurement.
+
+| figure | meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | lowest and highest frequency of any band within 0.45 to 1.25 V |
+| overlap_steps | smallest overlap of adjacent bands over the control range, as a share of their step at the mid force voltage |
+| reach_steps | smallest reach of any band from the mid force voltage to either end, as a share of the step to the neighbour on that side (an end band uses its only neighbour) |
+| amplitude_min_v | smallest differential peak amplitude at 0.45 V and 1.25 V over every band |
+| kvco_min_mhz_per_v, kvco_max_mhz_per_v | smallest and largest slope between neighbouring staircase points from the low to the high force voltage, over every band |
+| lock_band, lock_vctrl_v, lock_freq_ghz | lock point near 4.0 GHz, and the frequency measured there |
+| pushing_static_mhz_per_v, pushing_fast_mhz_per_v | supply pushing at the lock point |
+| power_mw | core and buffer supply power at the lock point |
+| cpu_s | CPU seconds of every ngspice run of the bench |
 
 ## Results
 
-Frequency in GHz, trap with a 5 ps maximum step, mean period over 40 cycles after 15 ns.
+The figures below come from the sign-off bench run outside signoff with `python3 benches/vco.py --corner NAME`, which applies the kit's spinit, on the schematic with estimated wire loads.
 
-| corner | band | 0.45 V | 0.85 V | 1.25 V |
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| lowest frequency, f_low_ghz (GHz) | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 |
+| highest frequency, f_high_ghz (GHz) | 4.542 | 4.372 | 4.699 | 4.421 | 4.695 |
+| smallest band overlap, overlap_steps | 6.69 | 4.53 | 8.22 | 6.42 | 6.25 |
+| smallest reach from mid, reach_steps | 3.16 | 1.82 | 3.90 | 3.09 | 2.74 |
+| smallest tank amplitude at 0.45 and 1.25 V (V) | 1.08 | 0.83 | 1.31 | 0.73 | 1.10 |
+| smallest local Kvco, low to high force voltage (MHz/V) | 172 | 95 | 220 | 171 | 137 |
+| largest local Kvco, low to high force voltage (MHz/V) | 381 | 352 | 386 | 404 | 384 |
+| band at 4.0 GHz | 15 | 9 | 22 | 9 | 23 |
+| vctrl at 4.0 GHz (V) | 0.886 | 0.826 | 0.876 | 0.827 | 0.785 |
+| static pushing (MHz/V) | −192 | −162 | −176 | −278 | −139 |
+| fast pushing (MHz/V) | −152 | −135 | −135 | −206 | −117 |
+| core and buffer power (mW) | 9.32 | 8.12 | 11.02 | 6.90 | 9.98 |
+| CPU time of the bench (s) | 223 | 217 | 202 | 195 | 240 |
+
+The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits and 226 CPU seconds. The other corners have not been run under signoff yet.
+
+Kvco is highest in band 0 between the low force voltage and mid at the cold corners, and lowest in band 31 above mid at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
+
+## Start-up
+
+benches/blocks/vco_start.sp kicks each of the 32 bands with 20 fC at vctrl 0.45 V, where the varactors are in accumulation and have their lowest Q. A band passes when the tank holds 0.3 V differential peak and the buffer output 0.4 V peak to peak from 15 ns on.
+
+| run | smallest tank amplitude (V) | smallest buffer swing (V peak to peak) | latest time to 0.3 V (ns) | bands that failed |
 |---|---|---|---|---|
-| tt | 0 | 4.413 | 4.573 | 4.718 |
-| tt | 15 | 3.917 | 4.034 | 4.138 |
-| tt | 16 | 3.890 | 4.004 | 4.107 |
-| tt | 17 | 3.863 | 3.975 | 4.076 |
-| tt | 31 | 3.536 | 3.627 | 3.704 |
-| ss | 0 | 4.292 | 4.462 | 4.538 |
-| ss | 16 | 3.733 | 3.855 | 3.902 |
-| ss | 31 | 3.366 | 3.463 | 3.494 |
-| ff | 0 | 4.553 | 4.698 | 4.862 |
-| ff | 16 | 4.063 | 4.167 | 4.287 |
-| ff | 31 | 3.722 | 3.803 | 3.898 |
+| ss_cold, `make block` | 0.73 | 0.65 | 11.2 | none |
+| ff_hot, `make block` | 1.10 | 0.55 | 1.1 | none |
+| sf, 1.71 V, −40 °C | 0.92 | 0.59 | 2.7 | none |
+| sf, 1.71 V, 125 °C | 0.97 | 0.62 | 1.5 | none |
+| fs, 1.71 V, −40 °C | 1.00 | 0.64 | 2.4 | none |
+| fs, 1.71 V, 125 °C | 0.97 | 0.63 | 1.5 | none |
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| core current, band 16 at 0.85 V (mA) | 2.27 | 1.95 | 2.75 |
-| buffer current with its bias divider (mA) | 2.04 | 1.94 | 2.10 |
-| oscillator power (mW) | 7.75 | 6.65 | 9.18 |
-| tank amplitude, differential peak, band 16 (V) | 0.95 | 0.71 | 1.20 |
-| smallest tank amplitude of the 15 cases (V) | 0.80 | 0.52 | 1.09 |
-| buffer output, peak to peak per side, smallest (V) | 0.70 | 0.62 | 0.68 |
-| Kvco of band 16, 0.45 to 0.85 V (MHz/V) | 286 | 306 | 261 |
-| Kvco of band 16, 0.85 to 1.25 V (MHz/V) | 256 | 117 | 299 |
-| step from band 16 to 17 (MHz) | 28.9 | 30.3 | 27.5 |
-| smallest reach from 0.85 V, bands 0, 15, 16, 17, 31 (MHz) | 77.8 | 30.8 | 81.3 |
-| smallest overlap of bands 15, 16, 17 (steps) | 6.4 | 4.5 | 7.0 |
+The four crossings used headers from `benches/corner.py PROCESS 1.71 TEMP` with nominal resistors and capacitors, and the kit's spinit. Start-up is slowest at ss_cold, where band 31 needs about 11 ns to reach 0.3 V, and the sign-off bench's first window therefore begins at 15 ns.
 
-The start-up bench kicks every one of the 32 bands with 20 fC at vctrl 0.45 V. Every band reaches at least 0.80 V (tt), 0.52 V (ss) and 1.09 V (ff) of differential peak by 15 ns.
+## Block benches
 
-The tank common mode sits near 0.95 V at tt. Kvco at tt is above the 150 to 200 MHz/V of the plan, and at ss it falls to about 120 MHz/V above 0.85 V. This is the price of keeping one step of reach at ss (see the varactor note below). A smaller varactor would bring tt into range but would leave band 31 at ss with less than 28 MHz of reach above 0.85 V.
+benches/blocks/varactor.sp gives the small-signal C and Q of one varactor unit at 4 GHz with its gates at 0.87 V, the tank common mode of band 16 at tt. benches/blocks/vco_unit.sp gives the differential C and Q of one bank unit at 4 GHz, on and off. Both were run with `make block` at each corner.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| varactor C at 0.45, 0.85 and 1.25 V (fF, differential) | 39.3, 18.0, 12.0 | 31.3, 15.0, 11.0 | 41.1, 21.4, 13.0 | 41.5, 22.9, 12.9 | 28.7, 14.8, 11.1 |
+| varactor Q, lowest (at 0.45 V) | 21.9 | 27.9 | 20.9 | 20.6 | 31.0 |
+| bank unit C on and off (fF, differential) | 16.4, 3.2 | 19.1, 3.5 | 13.9, 2.9 | 19.1, 3.5 | 13.9, 2.9 |
+| bank unit step (fF) | 13.2 | 15.6 | 11.1 | 15.6 | 11.0 |
+| bank unit Q on and off | 40, 20 | 28, 24 | 80, 15 | 44, 22 | 49, 17 |
+
+The varactor's C-V falls over the whole control range at every corner. Its transition lies about 0.1 V lower at 125 °C, which is why Kvco above mid is lowest at ss and ff_hot.
+
+benches/blocks/vco.sp runs bands 0, 15, 16, 17 and 31 at 0.45, 0.85 and 1.25 V and reports the core and buffer currents, the tank amplitude and common mode, and the Kvco, steps, reach and overlap of band 16.
+
+| figure, band 16 at 0.85 V | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| core current (mA) | 3.36 | 2.98 | 3.96 | 2.23 | 3.93 |
+| buffer current with its bias divider (mA) | 1.85 | 1.81 | 1.87 | 1.81 | 1.83 |
+| oscillator power (mW) | 9.39 | 8.20 | 11.03 | 6.92 | 9.85 |
+| tank amplitude, differential peak (V) | 1.19 | 0.97 | 1.40 | 0.93 | 1.20 |
+| tank common mode (V) | 0.87 | 0.85 | 0.90 | 0.76 | 0.87 |
+| buffer output, smallest of the 15 cases (V peak to peak a side) | 0.64 | 0.67 | 0.57 | 0.65 | 0.55 |
+| Kvco below and above 0.85 V (MHz/V) | 282, 210 | 256, 111 | 286, 266 | 298, 199 | 290, 152 |
+| step to band 15 and to band 17 (MHz) | 24.8, 24.3 | 26.1, 25.5 | 23.4, 23.0 | 26.0, 25.4 | 24.0, 23.6 |
+
+At tt the core takes 6.05 mW and the buffer 3.34 mW, against budgets of 6.3 and 3.6 mW.
+
+## Supply pushing
+
+The varactor gates sit at the tank common mode, which follows the supply, so a supply change acts like a change of vctrl in the opposite direction. Pushing is therefore negative and about two thirds of the local Kvco. The loop removes slow supply changes. A supply tone of amplitude A at an offset fm above the loop bandwidth gives a frequency deviation Kpush·A and a spur at 20·log10(Kpush·A / (2·fm)) relative to the carrier. With the worst fast pushing of 206 MHz/V (ss_cold), a tone at 10 MHz must stay below 0.10 mV for a −60 dBc spur and below 0.55 mV for −45 dBc. At tt (152 MHz/V) the same limits are 0.13 mV and 0.74 mV. The supply of the oscillator must be kept within these levels by its decoupling and by the rest of the chip.
 
 ## Design notes
 
-### Drain resistance sets the amplitude
+### Fingers
 
-With 257 Ω and 129 Ω drain resistors the tank reached only 0.91 V differential peak, and widening the pair from 40 µm to 60 µm did not raise it. The resistors, not the device width, limit the current peaks. A scratch core bench with an ideal tank capacitor at tt gave 1.68 V with the resistors shorted, 1.34 V at 100 Ω and 0.68 V at 400 Ω. The first value is 100 Ω, the largest round value that keeps band 31 above 0.5 V at ss. Saturation at balance does not bind, since the nFET has 0.57 V of Vds above Vdsat at ss with 70 mV across its resistor.
+The core's 80 µm and 160 µm devices were single fingers. With 5 µm fingers and shared-drain areas, the block bench at tt (as it stood before this rework, kit spinit) gave these figures, with everything else unchanged.
 
-### Buffer input common mode
+| figure at tt | single finger | 5 µm fingers |
+|---|---|---|
+| band 16 at 0.85 V (GHz) | 4.004 | 4.041 |
+| band 31 at 0.45 V, band 0 at 1.25 V (GHz) | 3.536, 4.718 | 3.565, 4.769 |
+| core current, band 16 at 0.85 V (mA) | 2.27 | 2.24 |
+| tank amplitude, band 16 (V) | 0.95 | 0.99 |
+| smallest tank amplitude of the 15 cases (V) | 0.80 | 0.83 |
+| Kvco of band 16, below and above 0.85 V (MHz/V) | 286, 256 | 287, 259 |
 
-The tank common mode near 0.9 V is too low for a DC-coupled nFET pair. A 16 µm pair needs its source at 0.21 V to carry 1 mA with its gate at 1.15 V, which leaves no room for the tail. The buffer is therefore AC-coupled through 100 fF and biased at 1.26 V from a res_high_po divider, which leaves the tail 0.33 V at tt and 0.26 V at ss.
+The smaller drain junctions raise every band by about 1 %. The buffer's tail and pair, the bank switches and the varactors are fingered as well.
 
-### Varactor reach collapses at ss
+### Start-up at ss_cold
 
-The first tank (tank common mode 0.88 V, six varactor units) reached only 27 MHz above 0.85 V in band 16 and 17 MHz in band 31 at ss (vco bench, ss). The C-V minimum of the pfet_01v8 varactor moves from a gate-to-well voltage of -0.45 V at tt to -0.3 V at 125 °C, so the top of the control range runs into the inversion side, where the capacitance rises again. Frequency then peaks near 1.1 V at ss and falls beyond it.
+The first core lifted its local ground with a 129 Ω return against a 10.8 Ω feed, to keep the old varactor out of inversion. With the varactor no longer depending on the tank common mode, the return was made equal to the feed (eight 129 Ω legs each side). With the standard nFET this still failed: at ss_cold the start-up bench left 30 of 32 bands below 0.3 V, band 31 at 32 µV, and only bands 0 and 1 started. At ss_cold the nFET and pFET thresholds add up to nearly the whole supply, so the pair sits in weak inversion at balance and its transconductance falls short of the tank loss in the low bands. The filter was not the cause, since the current before start-up is well under a milliamp and drops only a few millivolts across it.
 
-Three ways to raise the tank common mode were tried. A longer nFET moved it only 25 mV because the pair runs close to threshold. An lvt pFET raised the balance point by 0.14 V, but the oscillating common mode stayed at 0.92 V. The C-V of an hvt device showed the same inversion side. What worked is a supply return resistance ten times the feed (129 Ω against 10.8 Ω), which lifts the core's local ground to about 0.18 V and the tank common mode to 0.95 V at tt. Together with the wider pair this gives 31 MHz of reach in band 31 at ss with five varactor units.
+Widening both devices by half with the standard nFET still left band 31 dead at ss_cold. The low-threshold nFET at the same width started it with margin, but with eight legs each side it took more than the 6.3 mW budget at tt. The feed and return resistors now set that current, since their drop grows with it. At tt and ff they hold back a core that would otherwise draw more, while at ss_cold, where the current is several times smaller, they cost little headroom. Five legs each side (26 Ω) were chosen between eight (over budget at tt) and four (less start-up margin at ss_cold). The core now takes 3.36 mA (6.05 mW) at tt.
 
-### Start-up at ss in band 31
+### Varactor inversion
 
-With the raised local ground and a 48 µm nFET, band 31 at ss and 0.45 V had grown to only 0.05 V differential peak by 15 ns (vco bench, ss). Widening the pair to 80 µm and 160 µm brought it to 0.52 V. The core still draws 4.1 mW at tt against its 6.3 mW budget.
+The old varactor had source, drain and well on vctrl. Its gate, on the tank, fell below the well by more than a threshold near the top of the control range, an inversion layer formed from the source and drain, and the capacitance rose again. Moving the source and drain to vss removes the source of holes for that layer. The C-V then falls over the whole range at every corner (varactor bench, c_rises = 0), and no band flattens or turns back near 1.25 V.
+
+### Kvco spread
+
+Kvco grows with the cube of frequency, so band 0 has more than twice the Kvco of band 31, and at hot corners the C-V flattens above mid. The first version of this design (15 fF bank steps, 20 µm varactor units, 12.4 µm fixed capacitor) gave 83 to 409 MHz/V over corners, with 83 MHz/V in band 31 at ss (sign-off bench outside signoff, kit spinit). A 10 % larger varactor, a 13 fF bank step and a larger fixed capacitor lowered the frequency of the top bands and narrowed the bank's frequency ratio, which moved the range to the figures above.
+
+### Varactor gates coupled through MIM
+
+Coupling the varactor gates to the tank through MIM capacitors, with the gates fed from a reference through large resistors, was weighed and not built. The gates would follow the tank's common mode above the feed's corner frequency (about 0.13 MHz for 1 MΩ and 1 pF), so the fast pushing that sets spurs above the loop bandwidth would stay as it is. Static pushing is corrected by the loop. A 1 pF coupling capacitor keeps about two thirds of the varactor's span, which would cost reach and the low end of the Kvco range, and a feed small enough to hold the gate at 10 MHz loads the tank. The bias block gives only fractions of the supply, so the reference would have to be built here as well. A regulated core supply is outside the specification.
 
 ### Measures that fail
 
-A failed measure in this ngspice leaves no vector in the new plot, and an expression that names it then aborts. Both benches set every measured vector to an impossible value before the measure and test it afterwards. A failed case prints an error line and the deck exits with status 1.
+A failed measure in this ngspice leaves no vector in the new plot, and an expression that names it then aborts. The block benches set every measured vector to an impossible value before the measure and test it afterwards, and a failed case prints an error line and exits with status 1. In the sign-off bench a window without three rising crossings, or a supply that delivers no power, ends the bench with a non-zero exit and no figures.
