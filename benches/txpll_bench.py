@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Closed-loop benches of the TXPLL: the settling run, ten transistor cycles, and the whole transistor loop."""
 import argparse
+import math
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -34,9 +36,9 @@ SETTLE_MAX_STEP = 20e-12
 # ten-cycle runs and the whole transistor loop
 CYCLES = 10
 CYCLE_START = 25e-12
-HELD = 20e-9
-PRIMER = 0.6 * REF_PERIOD
-ENABLE_LEAD = 2e-9
+HELD = 12e-9
+LEAD_FROM = 1e-9
+JUMP_WINDOW = (2.5e-9, 4e-9)
 FULL_LENGTH = 1.5e-6
 ENABLE_RESISTANCE = 100
 
@@ -49,14 +51,13 @@ def reference_edges(first, stop):
     return [first + REF_PERIOD * index for index in range(count) if first + REF_PERIOD * index < stop]
 
 
-def stimulus(site, band, code, edges, enable_at, stop):
+def stimulus(site, band, code, edges, pump_on, stop):
     vdd = site.vdd
     lines = [f"vdd vdd 0 {vdd}", f"vload vdd_load 0 {vdd}",
              f"vref ref_src 0 {setup.pwl(setup.reference_points(vdd, edges, stop))}",
              f"rref ref_src ref_in {setup.REFERENCE_RESISTANCE}"]
     lines += setup.code_sources(vdd, band, code)
-    lines += [f"vcp_en cp_en_src 0 {setup.pwl(setup.enable_points(vdd, enable_at))}",
-              f"rcp_en cp_en_src cp_en {ENABLE_RESISTANCE}",
+    lines += [f"vcp_en cp_en_src 0 {vdd if pump_on else 0}", f"rcp_en cp_en_src cp_en {ENABLE_RESISTANCE}",
               f"xdut {setup.PORTS} txpll"]
     lines += [f"xload_{output} {output} vdd_load 0 clock_load" for output in setup.OUTPUTS]
     return lines
@@ -152,7 +153,7 @@ def settle_deck(site, found, delays, stop):
     lines = ["* txpll settling run"]
     lines += site.includes("benches/behavioural/txpll_analog_settle.sp", "ip/txpll.sp") + [setup.LOAD]
     lines += [f".param {name}={value:.12g}" for name, value in values.items()]
-    lines += stimulus(site, found.band, found.code, edges, 0.0, stop)
+    lines += stimulus(site, found.band, found.code, edges, True, stop)
     lines.append(setup.ic_line(setup.LATCHES, vdd, "xdut.xanalog."))
     lock = found.lock_vctrl
     lines.append(f".ic v(vctrl)={lock:.6f} v(xdut.xanalog.xlpf.c1_top)={lock:.6f} "
@@ -205,34 +206,61 @@ def lock(site):
 
 # whole transistor deck
 
-def whole_deck(site, found, name, edges, enable_at, stop):
+@dataclass
+class Start:
+    """How the whole deck is started: the vctrl step at start-up, the lead-in edges and the anchor."""
+    jump: float = 0.0
+    lead: list = field(default_factory=list)
+    anchor: float = math.nan
+    vctrl: float = math.nan
+
+
+def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0):
+    """The whole deck, with vctrl started low by the step that the tank's start-up couples onto it."""
     vdd = site.vdd
     lines = [f"* txpll {name}"]
     lines += site.includes("ip/vco.sp", "ip/txpll_analog.sp", "ip/txpll.sp", "coil/coil.sp") + [setup.LOAD]
-    lines += stimulus(site, found.band, found.code, edges, enable_at, stop)
+    lines += stimulus(site, found.band, found.code, edges, pump_on, stop)
     lines += [f"ikick 0 tp {setup.KICK}", "xcoil tp tn 0 coil"]
     lines.append(setup.ic_line(setup.LATCHES, vdd, "xdut.xanalog."))
     lines.append(setup.ic_line(setup.DIVIDER_LATCHES, vdd, "xdut.xanalog."))
-    lines.append(f".ic v(vctrl)={found.preset:.6f} v(xdut.xanalog.xlpf.c1_top)={found.preset:.6f}")
+    lines.append(f".ic v(vctrl)={found.preset - jump:.6f} v(xdut.xanalog.xlpf.c1_top)={found.preset:.6f}")
     return "\n".join(lines + setup.control_lines(WHOLE_SAVED, f"{name}.txt", stop)) + "\n"
 
 
-def anchor_edge(site, found):
-    """Feedback edge after the held stretch of the whole deck, with the pump off and the reference still."""
+def start_up(site, found):
+    """Start-up runs of the whole deck with the pump off and the reference still.
+
+    The first finds the step that the tank's common mode couples onto vctrl
+    through the varactors; the held run, started that much lower, gives the
+    feedback edges of the lead-in and the first edge after it (the anchor).
+    """
+    start = Start()
+    waveform = setup.run(site, "start", whole_deck(site, found, "start", [], False, JUMP_WINDOW[1]), "start.txt")
+    start.jump = measure.mean_between(waveform["time"], waveform["v(vctrl)"], *JUMP_WINDOW) - found.preset
+
     stop = HELD + REF_PERIOD + 1e-9
-    waveform = setup.run(site, "held", whole_deck(site, found, "held", [], stop + 1e-9, stop), "held.txt")
-    feedback = measure.edges_between(measure.crossings(waveform["time"], waveform["v(clk_fb)"], site.vdd / 2), HELD)
-    if feedback.size == 0:
+    waveform = setup.run(site, "held", whole_deck(site, found, "held", [], False, stop, start.jump), "held.txt")
+    feedback = measure.crossings(waveform["time"], waveform["v(clk_fb)"], site.vdd / 2)
+    after = feedback[feedback >= HELD]
+    if after.size == 0:
         raise BenchError(f"no feedback edge after {HELD * 1e9:.0f} ns of the held run")
-    return float(feedback[0])
+    start.anchor = float(after[0])
+    start.lead = [float(edge) for edge in feedback[(feedback < start.anchor) & (feedback > LEAD_FROM)]]
+    start.vctrl = measure.mean_between(waveform["time"], waveform["v(vctrl)"], start.anchor - REF_PERIOD,
+                                       start.anchor)
+    log(f"start-up step on vctrl {start.jump * 1e3:.1f} mV, anchor at {start.anchor * 1e9:.3f} ns, "
+        f"vctrl {start.vctrl:.4f} V before it")
+    return start
 
 
-def closed_run(site, found, name, anchor, error, delay, length):
-    """The whole deck from the held stretch: one primer edge clears the detector, then the reference runs at error."""
-    stop = anchor + length + 1e-9
-    edges = [anchor - PRIMER - delay] + reference_edges(anchor + error - delay, stop)
-    waveform = setup.run(site, name, whole_deck(site, found, name, edges, anchor - ENABLE_LEAD, stop), f"{name}.txt")
-    pulse = first_pulse(waveform, site.vdd, anchor - ENABLE_LEAD)
+def closed_run(site, found, name, start, error, delay, length):
+    """The whole deck with the pump on: the reference follows the held run's feedback edges, then steps to error."""
+    stop = start.anchor + length + 1e-9
+    edges = [edge - delay for edge in start.lead] + reference_edges(start.anchor + error - delay, stop)
+    deck = whole_deck(site, found, name, edges, True, stop, start.jump)
+    waveform = setup.run(site, name, deck, f"{name}.txt")
+    pulse = first_pulse(waveform, site.vdd, start.anchor - REF_PERIOD / 2)
     check_first_pulse(pulse, error)
     return waveform, pulse
 
@@ -277,11 +305,11 @@ def cycles(site):
     log(f"filter R1 {filter_values[0]:.0f} ohm, C1 {filter_values[1] * 1e12:.2f} pF, "
         f"C2 {filter_values[2] * 1e12:.3f} pF; pump {pump[0] * 1e6:.1f} uA, {pump[1] * 1e15:.3f} fC at zero error")
 
-    anchor = anchor_edge(site, found)
+    start = start_up(site, found)
     results = {}
     for name, error in (("late", CYCLE_START), ("early", -CYCLE_START)):
-        waveform, pulse = closed_run(site, found, name, anchor, error, delay, CYCLES * REF_PERIOD)
-        results[name] = (pulse,) + ten_cycles(site, waveform, anchor)
+        waveform, pulse = closed_run(site, found, name, start, error, delay, CYCLES * REF_PERIOD)
+        results[name] = (pulse,) + ten_cycles(site, waveform, start.anchor)
         log(f"{name}: first pulse {pulse * 1e12:.1f} ps, errors "
             + " ".join(f"{e * 1e12:.1f}" for e in results[name][1]) + " ps")
 
@@ -311,6 +339,7 @@ def cycles(site):
         "icp_code": found.code,
         "icp_ua": pump[0] * 1e6,
         "preset_vctrl_v": found.preset,
+        "start_vctrl_error_mv": (start.vctrl - found.preset) * 1e3,
         "kvco_mhz_per_v": found.kvco(found.preset) / 1e6,
         "cpu_s": site.cpu_total(),
     }
@@ -319,9 +348,9 @@ def cycles(site):
 def full(site):
     found = setup.open_loop(site)
     delay = setup.refbuf_delay(site)
-    anchor = anchor_edge(site, found)
-    waveform, pulse = closed_run(site, found, "full", anchor, START_LATE, delay, FULL_LENGTH)
-    reference, feedback = loop_edges(waveform, site.vdd, anchor - REF_PERIOD / 4)
+    start = start_up(site, found)
+    waveform, pulse = closed_run(site, found, "full", start, START_LATE, delay, FULL_LENGTH)
+    reference, feedback = loop_edges(waveform, site.vdd, start.anchor - REF_PERIOD / 4)
     reference = reference[reference < feedback[-1] - REF_PERIOD / 2]
     errors = measure.edge_errors(reference, feedback, REF_PERIOD)
     means, drift, worst, settle = settling(reference, errors)

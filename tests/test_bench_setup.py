@@ -59,10 +59,12 @@ def test_reference_edges_too_close_fail():
         loop_setup.reference_points(1.8, [10e-12], 30e-9)
 
 
-def test_primer_and_aligned_edges_fit_together():
+def test_lead_in_and_early_edges_fit_together():
     anchor = 30e-9
-    edges = [anchor - txpll_bench.PRIMER] + txpll_bench.reference_edges(anchor - 25e-12, 60e-9)
-    loop_setup.reference_points(1.8, edges, 60e-9)
+    lead = [anchor - REF_PERIOD * index for index in (3, 2, 1)]
+    edges = lead + txpll_bench.reference_edges(anchor - 25e-12, 60e-9)
+    time, level = pwl_points(loop_setup.pwl(loop_setup.reference_points(1.8, edges, 60e-9)))
+    assert measure.crossings(time, level, 0.9) == pytest.approx(edges, abs=1e-15)
     assert txpll_bench.reference_edges(1e-9, 25e-9) == pytest.approx([1e-9, 9e-9, 17e-9])
 
 
