@@ -97,4 +97,4 @@ Cwap ap vss 1f
 Cwan an vss 1f
 Cwbp bp vss 2f
 Cwbn bn vss 2f
-.ends
+.ends c2c

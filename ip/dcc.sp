@@ -186,4 +186,4 @@ Cwaz az vss 3f
 Cwbz bz vss 3f
 Cwout out vss 5f
 Cwoutb outb vss 5f
-.ends
+.ends dcc

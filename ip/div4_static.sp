@@ -1,5 +1,3 @@
-* div4_static: two static master-slave toggle flip-flops from 500 MHz
-
 .subckt div4_static in out vdd vss
 
 .func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}

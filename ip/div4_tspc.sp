@@ -1,5 +1,3 @@
-* div4_tspc: two tspc toggle stages from the 2 GHz i clock
-
 .subckt div4_tspc in out vdd vss
 
 .func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}

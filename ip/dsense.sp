@@ -129,4 +129,4 @@ Cwpm pm vss 1f
 Cwpp pp vss 1f
 Cwo1 o1 vss 1f
 Cwo2 o2 vss 1f
-.ends
+.ends dsense
