@@ -19,6 +19,7 @@ TRIM_CODE = 16
 DELAY_HZ = 4.0e9
 DRIVEN_HZ = {"3g90": 3.90e9, "4g10": 4.10e9}
 VCO_SETTINGS = {"vco_lowest": (31, 0.45), "vco_highest": (0, 1.25)}
+
 # The first rising clk_fb edge follows about 20 input cycles and the chain delay, and must not come
 # before the chain has settled from its initial state. The delay run comes first and allows for the
 # slowest corner. The other runs take its delay and its count of input cycles before the first edge,
@@ -28,19 +29,20 @@ FIRST_EDGE_EARLIEST = 3e-9
 CHAIN_DELAY_MAX = 4e-9
 SPARE_CYCLES = 1
 STOP_MARGIN = 0.3e-9
+
 # a short run of the oscillator alone sets the step and length of the chain run behind it
 TANK_RUN = 8e-9
 TANK_STEP_HZ = 5.2e9
 TANK_MARGIN = 1.003
 
-# drive like the tank: 0.45 V a side about mid-supply, 50 ohm a side
+# tank-like drive, 0.45 V a side about mid-supply through 50 ohm a side
 SOURCE_AMPLITUDE = 0.45
 SOURCE_OHMS = 50
 
 # a tank below this differential amplitude has not started
 TANK_MIN_AMPLITUDE = 0.2
 
-# causal chain of one clk_fb rising edge, output first: signal and edge sense
+# signal and edge sense of each stage that causes a rising clk_fb edge, output first
 CHAIN = [
     ("clk_fb", True),
     ("static_q1", True),
