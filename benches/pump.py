@@ -21,20 +21,23 @@ START = 2e-9
 ERRORS = tuple(1e-12 * step for step in range(-100, 101, 10))
 CODES = (0, 16, 31)
 CODE_BITS = 5
-SETTLE_CYCLES = 6
-CYCLES_PER_ERROR = 2
-MAX_STEP = 10e-12
+SETTLE_CYCLES = 1
+LEAD_STEPS = 6
+CYCLES_PER_ERROR = 1
+MAX_STEP = 6.25e-12
 
 # nominal pump current, 60 uA plus 10 uA a code step for 20 uA into ib_cp
 ICP_BASE = 60e-6
 ICP_STEP = 10e-6
 
-# the oscillator's varactor wells sit on vctrl and carry the tank's 2f0 current into it;
-# 1.5 mA peak gives about 30 mV peak on vctrl with the filter, the pump and both varactors there
+# the oscillator's varactor wells sit on vctrl and carry the tank's 2f0 current into it; 0.84 mA peak
+# gave 27 mV peak on vctrl with the earlier filter, whose 0.5 pF of c2 all sat on vctrl
 RIPPLE_HZ = 8e9
 RIPPLE_AMPS = 0.84e-3
 
+# filter values for the starting state, r1 and c2 with the varactors and the pump's output capacitor
 R1_NOMINAL = 15e3
+C2_NOMINAL = 1.2e-12
 
 # vctrl of the sweep, 0.85 V at 1.8 V and scaled with the supply
 VCTRL_SHARE = 0.85 / 1.8
@@ -50,50 +53,53 @@ def bits(code):
     return [(code >> index) & 1 for index in range(CODE_BITS)]
 
 
-def error_schedule(errors, cycles_per_error=CYCLES_PER_ERROR, settle=SETTLE_CYCLES):
-    """Phase error of every reference cycle: the first error held for settle cycles, then each in turn."""
-    if not len(errors) or cycles_per_error < 1:
-        raise BenchError("a sweep needs errors and at least one cycle of each")
-    return [errors[0]] * settle + [error for error in errors for _ in range(cycles_per_error)]
+def error_schedule(errors, cycles_per_error=CYCLES_PER_ERROR, settle=SETTLE_CYCLES, lead=LEAD_STEPS):
+    """Phase error of every reference cycle: lead steps below the first error, the first of them held
+    for settle cycles, then each error in turn.
+
+    The sweep is a ramp, and a ramp shifts every point's charge by about the same amount once it has
+    run for a step or two, so the lead steps keep that shift out of the first measured gain.
+    """
+    if len(errors) < 2 or cycles_per_error < 1:
+        raise BenchError("a sweep needs two errors and at least one cycle of each")
+    spacing = errors[1] - errors[0]
+    ahead = [errors[0] - spacing * step for step in range(lead, 0, -1)]
+    steps = ahead + list(errors)
+    return [steps[0]] * settle + [error for error in steps for _ in range(cycles_per_error)]
 
 
-def reference_pwl(vdd, schedule, skew):
-    """Reference clock whose rising edge k comes error k early at the pins, given the skew of the two clock paths."""
-    points = ["0 0"]
+def reference_pwl(vdd, schedule):
+    """Source of the reference: an inverter follows it, so the pin's rising edge k comes error k early."""
+    points = [f"0 {vdd:.4f}"]
     for index, error in enumerate(schedule):
-        edge = START + index * PERIOD - error + skew
-        for moment, level in ((edge, 0), (edge + EDGE, vdd), (edge + PERIOD / 2, vdd),
-                              (edge + PERIOD / 2 + EDGE, 0)):
+        edge = START + index * PERIOD - error
+        for moment, level in ((edge, vdd), (edge + EDGE, 0), (edge + PERIOD / 2, 0),
+                              (edge + PERIOD / 2 + EDGE, vdd)):
             points.append(f"{moment:.6e} {level:.4f}")
     rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 def clock_paths(vdd):
-    """Reference through 50 ohm into the reference buffer, feedback from a divider-like output stage."""
-    return [
-        "rref ref_src ref_in 50",
-        "xrefbuf ref_in ref clk_ctl vdd vss refbuf",
-        "xclk_n clk_load clk_ctl vss vss cp_nfet w=2 l=0.15",
-        "xclk_p clk_load clk_ctl vdd vdd cp_pfet w=4 l=0.15",
-        "cw_clk_ctl clk_ctl vss 30f",
-        "cw_ref ref vss 15f",
-        f"vfb fb_src vss pulse({vdd} 0 {START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-        "rfb fb_src fb_drv 100",
-        "xfb_n fb fb_drv vss vss cp_nfet w=2 l=0.15",
-        "xfb_p fb fb_drv vdd vdd cp_pfet w=4 l=0.15",
-        "cw_fb fb vss 40f",
-        "xpfd ref fb up upb dn dnb vdd vss pfd",
-        "cw_up up vss 3f",
-        "cw_upb upb vss 3f",
-        "cw_dn dn vss 3f",
-        "cw_dnb dnb vss 3f",
-    ]
+    """Reference and feedback each through 100 ohm into the inverter that ends the reference buffer and the divider.
+
+    The reference buffer's toggle flip-flop plays no part in the detector's timing and would cost a
+    sixth of the sweep's CPU time, so the reference enters through the buffer's output stage alone,
+    which also makes the two clock paths equal.
+    """
+    lines = [f"vfb fb_src vss pulse({vdd} 0 {START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
+    for clock, load in (("ref", "15f"), ("fb", "40f")):
+        lines += [f"r{clock} {clock}_src {clock}_drv 100",
+                  f"x{clock}_n {clock} {clock}_drv vss vss cp_nfet w=2 l=0.15",
+                  f"x{clock}_p {clock} {clock}_drv vdd vdd cp_pfet w=4 l=0.15",
+                  f"cw_{clock} {clock} vss {load}"]
+    lines.append("xpfd ref fb up upb dn dnb vdd vss pfd")
+    lines += [f"cw_{pin} {pin} vss 3f" for pin in ("up", "upb", "dn", "dnb")]
+    return lines
 
 
-# detector flip-flops cleared and the reference buffer's toggle in one state
-LATCHES = ("v(xpfd.xflop_up.q)=0 v(xpfd.xflop_up.qn)={vdd} v(xpfd.xflop_dn.q)=0 v(xpfd.xflop_dn.qn)={vdd} "
-           "v(xrefbuf.xtoggle.m1)={vdd} v(xrefbuf.xtoggle.s1)=0")
+# detector flip-flops cleared
+LATCHES = "v(xpfd.xflop_up.q)=0 v(xpfd.xflop_up.qn)={vdd} v(xpfd.xflop_dn.q)=0 v(xpfd.xflop_dn.qn)={vdd}"
 
 
 def bias_and_loads():
@@ -112,14 +118,14 @@ def pump_pins(vdd, code):
     return lines
 
 
-def sweep_deck(site, code, schedule, skew, static, ripple_amps=RIPPLE_AMPS, ripple_phase=0.0,
-               max_step=MAX_STEP, probes=()):
+def sweep_deck(site, code, schedule, static, ripple_amps=RIPPLE_AMPS, ripple_phase=0.0,
+               max_step=MAX_STEP, trtol=None, probes=()):
     vdd = site.vdd
     preset = VCTRL_SHARE * vdd
     stop = START + (len(schedule) - 0.5) * PERIOD + 0.1e-9
     data = f"sweep_code{code}.txt"
     lines = [f"* detector and pump sweep, pump code {code}"] + site.includes() + pump_pins(vdd, code)
-    lines.append(f"vref ref_src vss {reference_pwl(vdd, schedule, skew)}")
+    lines.append(f"vref ref_src vss {reference_pwl(vdd, schedule)}")
     lines += clock_paths(vdd)
 
     # the bias block's dc outputs at this corner, from the static run
@@ -138,33 +144,21 @@ def sweep_deck(site, code, schedule, skew, static, ripple_amps=RIPPLE_AMPS, ripp
               "xvar_n vctrl tank vctrl vctrl cp_pfet w=20 l=0.5",
               f"iripple vss vctrl sin(0 {ripple_amps:.4e} {RIPPLE_HZ:.4e} 0 0 {ripple_phase:.2f})"]
 
-    # c1 starts where the first error's mean current through r1 leaves it, so the sweep starts near steady state
-    start_current = static["icp"][code] * schedule[0] / PERIOD
-    lines.append(f".ic v(vctrl)={preset:.5f} v(xlpf.c1_top)={preset - start_current * R1_NOMINAL:.5f} "
+    # c1 starts where the ramp's mean current through r1 would leave it, as r1 and c2 follow the ramp
+    # one time constant late, so the sweep starts near its running state
+    icp = static["icp"][code]
+    slope = icp * (schedule[-1] - schedule[-2]) / PERIOD ** 2
+    through_r1 = icp * schedule[0] / PERIOD - slope * R1_NOMINAL * C2_NOMINAL
+    lines.append(f".ic v(vctrl)={preset:.5f} v(xlpf.c1_top)={preset - through_r1 * R1_NOMINAL:.5f} "
                  + LATCHES.format(vdd=vdd))
     saved = ["v(ref)", "v(fb)", "i(vmeter)", "v(vctrl)", f"v({PUMP_OUTPUT})"] + list(probes)
-    lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12",
+    lines.append(".option method=trap" + (f" trtol={trtol}" if trtol else ""))
+    lines += [".control", "set num_threads=1", "set numdgt=12",
               "save " + " ".join(saved), OPERATING_POINT,
               f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saved),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
-
-
-def skew_deck(site):
-    """The clock paths alone at zero error, to find the skew of the reference buffer against the feedback."""
-    vdd = site.vdd
-    schedule = [0.0] * 3
-    lines = ["* clock path skew"] + site.includes()
-    lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines.append(f"vref ref_src vss {reference_pwl(vdd, schedule, 0.0)}")
-    lines += clock_paths(vdd)
-    lines.append(".ic " + LATCHES.format(vdd=vdd))
-    stop = START + 2.5 * PERIOD
-    lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save v(ref) v(fb)",
-              OPERATING_POINT, f"tran 2p {stop:.6e} 0 2p", "set wr_singlescale", "set wr_vecnames",
-              "wrdata skew.txt v(ref) v(fb)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", "skew.txt"
 
 
 def pin_errors(time_axis, reference, feedback, vdd, count):
@@ -196,10 +190,11 @@ def cycle_charges(time_axis, current, starts, period=PERIOD):
     return np.interp(starts + period, time_axis, charge) - np.interp(starts, time_axis, charge)
 
 
-def sweep_points(errors, charges, count, cycles_per_error=CYCLES_PER_ERROR, settle=SETTLE_CYCLES):
-    """Mean error and charge of each step of the schedule, from all but the first cycle of a longer step."""
+def sweep_points(errors, charges, count, cycles_per_error=CYCLES_PER_ERROR, settle=SETTLE_CYCLES, lead=LEAD_STEPS):
+    """Mean error and charge of each measured step of the schedule, from all but the first cycle of a longer step."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
+    settle += lead * cycles_per_error
     expected = settle + count * cycles_per_error
     if len(errors) != expected or len(charges) != expected:
         raise BenchError(f"{len(errors)} errors and {len(charges)} charges, {expected} expected")
@@ -322,12 +317,6 @@ def static_run(site, codes):
     return static
 
 
-def clock_skew(site):
-    deck, data = skew_deck(site)
-    wave = site.run("skew", deck, data=data)
-    return float(np.mean(pin_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], site.vdd, 3)))
-
-
 def held_charge(time_axis, voltage, capacitance, starts, period=PERIOD):
     """Charge that a capacitance takes up over each window, from its voltage at the window's ends."""
     starts = np.asarray(starts, dtype=float)
@@ -335,12 +324,10 @@ def held_charge(time_axis, voltage, capacitance, starts, period=PERIOD):
     return capacitance * change
 
 
-def sweep(site, code, static, errors=ERRORS, skew=None, cycles_per_error=CYCLES_PER_ERROR, **settings):
+def sweep(site, code, static, errors=ERRORS, cycles_per_error=CYCLES_PER_ERROR, **settings):
     """Errors at the pins and charges into the filter of each point of one code's sweep, and the vctrl ripple."""
-    if skew is None:
-        skew = clock_skew(site)
     schedule = error_schedule(errors, cycles_per_error)
-    deck, data = sweep_deck(site, code, schedule, skew, static, **settings)
+    deck, data = sweep_deck(site, code, schedule, static, **settings)
     wave = site.run(f"sweep_code{code}", deck, data=data)
     count = len(schedule)
     pins = pin_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], site.vdd, count)
@@ -373,24 +360,27 @@ def main():
     parser.add_argument("--ripple", type=float, default=RIPPLE_AMPS, help="2f0 current into vctrl, A peak")
     parser.add_argument("--phase", type=float, default=0.0, help="2f0 phase at the feedback edge, degrees")
     parser.add_argument("--step", type=float, default=MAX_STEP, help="largest time step, s")
+    parser.add_argument("--trtol", type=float, help="ngspice's truncation error factor")
+    parser.add_argument("--descending", action="store_true", help="sweep from the highest error down")
     parser.add_argument("--cycles", type=int, default=CYCLES_PER_ERROR, help="reference cycles at each error")
     parser.add_argument("--errors", type=float, nargs=3, metavar=("FIRST", "LAST", "STEP"),
                         help="a shorter sweep while designing, ps")
     args = parser.parse_args()
     try:
         site = Site("pump", args.corner, args.tag)
-        skew = clock_skew(site)
         static = static_run(site, args.codes)
-        log(f"clock path skew {skew * 1e12:.1f} ps, ib_cp {static['ib_cp'] * 1e6:.2f} uA, "
+        log(f"ib_cp {static['ib_cp'] * 1e6:.2f} uA, "
             f"parked leakage {static['leak'] * 1e9:.3f} nA, pump output {static['c_pump'] * 1e12:.3f} pF")
         errors = ERRORS
         if args.errors:
             first, last, step = args.errors
             errors = tuple(1e-12 * value for value in np.arange(first, last + step / 2, step))
+        if args.descending:
+            errors = errors[::-1]
         results, ripples = {}, []
         for code in args.codes:
-            pins, charges, ripple = sweep(site, code, static, errors, skew, args.cycles, ripple_amps=args.ripple,
-                                          ripple_phase=args.phase, max_step=args.step)
+            pins, charges, ripple = sweep(site, code, static, errors, args.cycles, ripple_amps=args.ripple,
+                                          ripple_phase=args.phase, max_step=args.step, trtol=args.trtol)
             results[code] = (pins, charges, static["icp"][code])
             ripples.append(ripple)
             for error, charge in zip(pins, charges):

@@ -125,13 +125,10 @@ Xcomp_do_n out dnb out vss cp_nfet_lvt w=3 l=0.15
 Xcomp_do_p out dn out vdd cp_pfet_lvt w=12 l=0.35
 
 * output ripple filter
-* the varactor wells put the tank's 2f0 current on vctrl, and the steering nodes would sample it at
-* every reset edge, so the switches drive vctrl through 800 ohm and see 1/20 of the ripple
-* the decay of 0.2 ns is short beside the 0.3 ns both switches stay on, so the steering nodes
-* return little of a pulse's charge to the dummy node
-* two of about 800 ohm with both heads
-Xr_out1 out vctrl vss sky130_fd_pr__res_high_po_1p41 l=2.3
-Xr_out2 out vctrl vss sky130_fd_pr__res_high_po_1p41 l=2.3
+* the varactor wells put the tank's 2f0 current on vctrl, and each steering node keeps the voltage of out
+* at the instant its switch opens, so the switches drive vctrl through 800 ohm and see 1/20 of the ripple
+* about 800 ohm with both heads
+Xr_out out vctrl vss sky130_fd_pr__res_high_po_1p41 l=2.3
 * 0.5 pf, moved here from the filter's c2
 Xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 

@@ -89,9 +89,9 @@ def test_offset_is_charge_over_current_not_current_over_charge():
 
 
 def test_sweep_points_skip_the_first_cycle_of_each_step():
-    errors = pump.error_schedule([-10 * PS, 0.0, 10 * PS], cycles_per_error=3, settle=2)
+    errors = pump.error_schedule([-10 * PS, 0.0, 10 * PS], cycles_per_error=3, settle=2, lead=0)
     charges = np.array([9, 9, 9, -1, -1, 9, 0, 0, 9, 1, 1]) * 1e-15
-    point_errors, point_charges = pump.sweep_points(errors, charges, 3, cycles_per_error=3, settle=2)
+    point_errors, point_charges = pump.sweep_points(errors, charges, 3, cycles_per_error=3, settle=2, lead=0)
     assert point_errors == pytest.approx([-10 * PS, 0.0, 10 * PS])
     assert point_charges == pytest.approx([-1e-15, 0.0, 1e-15])
 
@@ -121,9 +121,18 @@ def test_summary_without_a_static_current_fails():
         pump.summary({})
 
 
+def test_lead_steps_come_first_and_are_not_measured():
+    errors = pump.error_schedule([0.0, 10 * PS, 20 * PS], cycles_per_error=1, settle=3, lead=2)
+    assert np.array(errors) / PS == pytest.approx([-20, -20, -20, -20, -10, 0, 10, 20])
+    charges = np.array([5, 5, 5, 5, 5, 0, 1, 2]) * 1e-15
+    point_errors, point_charges = pump.sweep_points(errors, charges, 3, cycles_per_error=1, settle=3, lead=2)
+    assert point_errors / PS == pytest.approx([0, 10, 20])
+    assert point_charges == pytest.approx([0, 1e-15, 2e-15])
+
+
 def test_wrong_count_of_cycles_fails():
     with pytest.raises(BenchError):
-        pump.sweep_points(np.zeros(10), np.zeros(10), 3, cycles_per_error=3, settle=2)
+        pump.sweep_points(np.zeros(10), np.zeros(10), 3, cycles_per_error=3, settle=2, lead=0)
 
 
 def test_pin_errors_are_feedback_less_reference():
