@@ -79,6 +79,13 @@ def first_pulse(waveform, vdd, after):
     return widths[0] - widths[1]
 
 
+def check_cleared(waveform, vdd):
+    """The detector must start with both outputs low, or the pump runs before the first edge."""
+    for node in ("v(xdut.xanalog.up)", "v(xdut.xanalog.dn)"):
+        if waveform[node][0] > vdd / 2:
+            raise BenchError(f"{node} is high at the start: the detector's initial condition did not hold")
+
+
 def check_first_pulse(pulse, intended):
     if abs(pulse - intended) > FIRST_PULSE_TOLERANCE:
         raise BenchError(f"the first detector pulse gives {pulse * 1e12:.1f} ps of error against "
@@ -169,6 +176,7 @@ def lock(site):
     for length in SETTLE_LENGTHS:
         stop = FIRST_EDGE + length
         waveform = setup.run(site, "settle", settle_deck(site, found, delays, stop), "settle.txt")
+        check_cleared(waveform, site.vdd)
         pulse = first_pulse(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 2)
         check_first_pulse(pulse, START_LATE)
         reference, feedback = loop_edges(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 4)
@@ -260,6 +268,7 @@ def closed_run(site, found, name, start, error, delay, length):
     edges = [edge - delay for edge in start.lead] + reference_edges(start.anchor + error - delay, stop)
     deck = whole_deck(site, found, name, edges, True, stop, start.jump)
     waveform = setup.run(site, name, deck, f"{name}.txt")
+    check_cleared(waveform, site.vdd)
     pulse = first_pulse(waveform, site.vdd, start.anchor - REF_PERIOD / 2)
     check_first_pulse(pulse, error)
     return waveform, pulse
