@@ -222,8 +222,8 @@ def detector_deck(site):
               "vforce_lo vforce_mid vforce_hi ib_cp vctrl vdd vss cp",
               f"vhold vctrl 0 {VCTRL_SHARE * vdd:.5f}",
               "xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-    lines.append(f".ic v(xpfd.xflop_up.q)=0 v(xpfd.xflop_up.qn)={vdd} "
-                 f"v(xpfd.xflop_dn.q)=0 v(xpfd.xflop_dn.qn)={vdd}")
+    # a flop's q is its port, so it takes the detector's own node name
+    lines.append(f".ic v(xpfd.qup)=0 v(xpfd.xflop_up.qn)={vdd} v(xpfd.qdn)=0 v(xpfd.xflop_dn.qn)={vdd}")
     data = "detector.txt"
     saved = ["v(fb)", "v(dn)"]
     lines += [".option method=trap", ".control", "set num_threads=1", "save " + " ".join(saved),
@@ -238,6 +238,8 @@ def detector_delay(time, feedback, down, vdd):
     edges = measure.crossings(time, feedback, vdd / 2)
     if len(edges) != 1:
         raise BenchError(f"{len(edges)} feedback edges where one was driven")
+    if np.max(down[time < edges[0]]) > vdd / 2:
+        raise BenchError("the down output is high before the feedback edge, so the detector was not cleared")
     rising = measure.crossings(time, down, vdd / 2)
     rising = rising[rising > edges[0]]
     if len(rising) == 0:

@@ -100,9 +100,9 @@ def test_detector_delay_fails_on_a_wrong_or_missing_edge():
     with pytest.raises(BenchError):
         bench.detector_delay(time, feedback, down, 1.8)
 
-    # a down output that rose before the feedback edge is not its answer
+    # a detector that starts with its down output set was not cleared
     time, feedback, down = detector_waveform(-300e-12)
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="not cleared"):
         bench.detector_delay(time, feedback, down, 1.8)
 
 
