@@ -22,9 +22,13 @@ ERRORS = tuple(1e-12 * step for step in range(-100, 101, 10))
 CODES = (0, 16, 31)
 CODE_BITS = 5
 SETTLE_CYCLES = 1
-LEAD_STEPS = 6
+LEAD_STEPS = 8
 CYCLES_PER_ERROR = 1
 MAX_STEP = 6.25e-12
+
+# the charge of a cycle is a small difference of large switching charges, and at the default
+# relative tolerance of 1e-3 it scattered by 0.05 fC, a tenth of a 10 ps step at code 0
+RELTOL = 1e-4
 
 # nominal pump current, 60 uA plus 10 uA a code step for 20 uA into ib_cp
 ICP_BASE = 60e-6
@@ -68,11 +72,12 @@ def error_schedule(errors, cycles_per_error=CYCLES_PER_ERROR, settle=SETTLE_CYCL
     return [steps[0]] * settle + [error for error in steps for _ in range(cycles_per_error)]
 
 
-def reference_pwl(vdd, schedule):
-    """Source of the reference: an inverter follows it, so the pin's rising edge k comes error k early."""
+def reference_pwl(vdd, schedule, skew):
+    """Source of the reference: an inverter follows it, so the pin's rising edge k comes error k early
+    at the pins, given the skew of the two clock paths at zero error."""
     points = [f"0 {vdd:.4f}"]
     for index, error in enumerate(schedule):
-        edge = START + index * PERIOD - error
+        edge = START + index * PERIOD - error + skew
         for moment, level in ((edge, vdd), (edge + EDGE, 0), (edge + PERIOD / 2, 0),
                               (edge + PERIOD / 2 + EDGE, vdd)):
             points.append(f"{moment:.6e} {level:.4f}")
@@ -84,8 +89,8 @@ def clock_paths(vdd):
     """Reference and feedback each through 100 ohm into the inverter that ends the reference buffer and the divider.
 
     The reference buffer's toggle flip-flop plays no part in the detector's timing and would cost a
-    sixth of the sweep's CPU time, so the reference enters through the buffer's output stage alone,
-    which also makes the two clock paths equal.
+    sixth of the sweep's CPU time, so the reference enters through the buffer's output stage alone.
+    The pins carry the top level's wire, 15 fF on the reference and 40 fF on the feedback.
     """
     lines = [f"vfb fb_src vss pulse({vdd} 0 {START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
     for clock, load in (("ref", "15f"), ("fb", "40f")):
@@ -118,14 +123,14 @@ def pump_pins(vdd, code):
     return lines
 
 
-def sweep_deck(site, code, schedule, static, ripple_amps=RIPPLE_AMPS, ripple_phase=0.0,
-               max_step=MAX_STEP, trtol=None, probes=()):
+def sweep_deck(site, code, schedule, skew, static, ripple_amps=RIPPLE_AMPS, ripple_phase=0.0,
+               max_step=MAX_STEP, trtol=None, reltol=RELTOL, probes=()):
     vdd = site.vdd
     preset = VCTRL_SHARE * vdd
     stop = START + (len(schedule) - 0.5) * PERIOD + 0.1e-9
     data = f"sweep_code{code}.txt"
     lines = [f"* detector and pump sweep, pump code {code}"] + site.includes() + pump_pins(vdd, code)
-    lines.append(f"vref ref_src vss {reference_pwl(vdd, schedule)}")
+    lines.append(f"vref ref_src vss {reference_pwl(vdd, schedule, skew)}")
     lines += clock_paths(vdd)
 
     # the bias block's dc outputs at this corner, from the static run
@@ -152,13 +157,34 @@ def sweep_deck(site, code, schedule, static, ripple_amps=RIPPLE_AMPS, ripple_pha
     lines.append(f".ic v(vctrl)={preset:.5f} v(xlpf.c1_top)={preset - through_r1 * R1_NOMINAL:.5f} "
                  + LATCHES.format(vdd=vdd))
     saved = ["v(ref)", "v(fb)", "i(vmeter)", "v(vctrl)", f"v({PUMP_OUTPUT})"] + list(probes)
-    lines.append(".option method=trap" + (f" trtol={trtol}" if trtol else ""))
+    lines.append(".option method=trap" + (f" trtol={trtol}" if trtol else "") + (f" reltol={reltol}" if reltol else ""))
     lines += [".control", "set num_threads=1", "set numdgt=12",
               "save " + " ".join(saved), OPERATING_POINT,
               f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saved),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
+
+
+def skew_deck(site):
+    """The clock paths and the detector alone at zero error at the sources."""
+    vdd = site.vdd
+    lines = ["* clock path skew"] + site.includes() + [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines.append(f"vref ref_src vss {reference_pwl(vdd, [0.0] * 3, 0.0)}")
+    lines += clock_paths(vdd)
+    lines.append(".ic " + LATCHES.format(vdd=vdd))
+    stop = START + 2.5 * PERIOD
+    lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save v(ref) v(fb)",
+              OPERATING_POINT, f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata skew.txt v(ref) v(fb)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", "skew.txt"
+
+
+def clock_skew(site):
+    """Feedback less reference at the pins when both sources switch together."""
+    deck, data = skew_deck(site)
+    wave = site.run("skew", deck, data=data)
+    return float(np.mean(pin_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], site.vdd, 3)))
 
 
 def pin_errors(time_axis, reference, feedback, vdd, count):
@@ -324,10 +350,12 @@ def held_charge(time_axis, voltage, capacitance, starts, period=PERIOD):
     return capacitance * change
 
 
-def sweep(site, code, static, errors=ERRORS, cycles_per_error=CYCLES_PER_ERROR, **settings):
+def sweep(site, code, static, errors=ERRORS, skew=None, cycles_per_error=CYCLES_PER_ERROR, **settings):
     """Errors at the pins and charges into the filter of each point of one code's sweep, and the vctrl ripple."""
+    if skew is None:
+        skew = clock_skew(site)
     schedule = error_schedule(errors, cycles_per_error)
-    deck, data = sweep_deck(site, code, schedule, static, **settings)
+    deck, data = sweep_deck(site, code, schedule, skew, static, **settings)
     wave = site.run(f"sweep_code{code}", deck, data=data)
     count = len(schedule)
     pins = pin_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], site.vdd, count)
@@ -361,6 +389,7 @@ def main():
     parser.add_argument("--phase", type=float, default=0.0, help="2f0 phase at the feedback edge, degrees")
     parser.add_argument("--step", type=float, default=MAX_STEP, help="largest time step, s")
     parser.add_argument("--trtol", type=float, help="ngspice's truncation error factor")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice's relative tolerance")
     parser.add_argument("--descending", action="store_true", help="sweep from the highest error down")
     parser.add_argument("--cycles", type=int, default=CYCLES_PER_ERROR, help="reference cycles at each error")
     parser.add_argument("--errors", type=float, nargs=3, metavar=("FIRST", "LAST", "STEP"),
@@ -368,8 +397,9 @@ def main():
     args = parser.parse_args()
     try:
         site = Site("pump", args.corner, args.tag)
+        skew = clock_skew(site)
         static = static_run(site, args.codes)
-        log(f"ib_cp {static['ib_cp'] * 1e6:.2f} uA, "
+        log(f"clock path skew {skew * 1e12:.1f} ps, ib_cp {static['ib_cp'] * 1e6:.2f} uA, "
             f"parked leakage {static['leak'] * 1e9:.3f} nA, pump output {static['c_pump'] * 1e12:.3f} pF")
         errors = ERRORS
         if args.errors:
@@ -379,8 +409,8 @@ def main():
             errors = errors[::-1]
         results, ripples = {}, []
         for code in args.codes:
-            pins, charges, ripple = sweep(site, code, static, errors, args.cycles, ripple_amps=args.ripple,
-                                          ripple_phase=args.phase, max_step=args.step, trtol=args.trtol)
+            pins, charges, ripple = sweep(site, code, static, errors, skew, args.cycles, ripple_amps=args.ripple,
+                                          ripple_phase=args.phase, max_step=args.step, trtol=args.trtol, reltol=args.reltol)
             results[code] = (pins, charges, static["icp"][code])
             ripples.append(ripple)
             for error, charge in zip(pins, charges):
