@@ -26,8 +26,8 @@ MAX_STEP = 5e-12
 # staircase of vctrl: the first level also holds the start-up
 START_UP = 20e-9
 RAMP = 0.5e-9
-SETTLE = 1.5e-9
-WINDOW = 5e-9
+SETTLE = 1.0e-9
+WINDOW = 4e-9
 
 # supply pushing
 PUSH_DELTA = 0.05

@@ -7,8 +7,8 @@
 .param wp=160 nfp=32 wn=80 nfn=16
 
 * supply feed, five 129 ohm legs (26 ohm)
-* the feed and return also limit the core current at tt and ff, where it is ten
-* times that at ss_cold, so they cost little headroom where start-up is hardest.
+* the feed and return also hold down the core current at tt and ff. their drop
+* grows with the current, so they cost little headroom at ss_cold before start-up.
 xrf1 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
 xrf2 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1
 xrf3 vdd vddl vss sky130_fd_pr__res_high_po_5p73 l=1

@@ -25,7 +25,7 @@ Each varactor has its gate on the tank, its n-well on vctrl, and its p+ source a
 
 ## Sign-off bench
 
-benches/vco.py measures every band with one transient a band. vctrl is driven through 100 Ω by a staircase over 0.45 V, the low force voltage, the point halfway to mid, the mid force voltage, the point halfway to high, the high force voltage and 1.25 V. The force voltages are 0.65, 0.85 and 1.05 V scaled by vdd/1.8. The first level lasts 20 ns and includes the start-up from a 20 fC kick into tp. Each later level has a 0.5 ns ramp, 1.5 ns of settling and a 5 ns window. Frequency comes from a least-squares fit of the rising zero crossings of v(tp) − v(tn) in each window, and the amplitude is half the peak-to-peak differential swing there. The buffer drives a copy of the divider's clock input (150 fF coupling capacitors into two 16 µm tails a side) plus 15 fF of wire a side. Every run uses trap with a 5 ps maximum step.
+benches/vco.py measures every band with one transient a band. vctrl is driven through 100 Ω by a staircase over 0.45 V, the low force voltage, the point halfway to mid, the mid force voltage, the point halfway to high, the high force voltage and 1.25 V. The force voltages are 0.65, 0.85 and 1.05 V scaled by vdd/1.8. The first level lasts 20 ns and includes the start-up from a 20 fC kick into tp, and its window is the last 4 ns. Each later level has a 0.5 ns ramp, 1 ns of settling and a 4 ns window. Frequency comes from a least-squares fit of the rising zero crossings of v(tp) − v(tn) in each window, and the amplitude is half the peak-to-peak differential swing there. The buffer drives a copy of the divider's clock input (150 fF coupling capacitors into two 16 µm tails a side) plus 15 fF of wire a side. Every run uses trap with a 5 ps maximum step.
 
 The lock point is the band whose frequency at the mid force voltage lies nearest 4.0 GHz, and the vctrl that gives 4.0 GHz in it. Static pushing holds vctrl there through 100 Ω and steps the supply by −50 mV and +50 mV. Fast pushing puts vctrl on the loop filter (ip/lpf.sp) with the pump off, modelled as 1 GΩ to the lock voltage, steps the supply by +50 mV with a 1 ns edge and compares the frequency from 5 to 30 ns after the step with an unstepped run of the same deck. Power is the supply power of core and buffer at the lock point.
 
@@ -52,20 +52,20 @@ The figures below come from the sign-off bench run outside signoff with `python3
 | lowest frequency, f_low_ghz (GHz) | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 |
 | highest frequency, f_high_ghz (GHz) | 4.542 | 4.372 | 4.699 | 4.421 | 4.695 |
 | smallest band overlap, overlap_steps | 6.69 | 4.53 | 8.22 | 6.42 | 6.25 |
-| smallest reach from mid, reach_steps | 3.16 | 1.82 | 3.90 | 3.09 | 2.74 |
+| smallest reach from mid, reach_steps | 3.16 | 1.82 | 3.89 | 3.09 | 2.74 |
 | smallest tank amplitude at 0.45 and 1.25 V (V) | 1.08 | 0.83 | 1.31 | 0.73 | 1.10 |
-| smallest local Kvco, low to high force voltage (MHz/V) | 172 | 95 | 220 | 171 | 137 |
-| largest local Kvco, low to high force voltage (MHz/V) | 381 | 352 | 386 | 404 | 384 |
+| smallest local Kvco, low to high force voltage (MHz/V) | 172 | 94 | 220 | 171 | 137 |
+| largest local Kvco, low to high force voltage (MHz/V) | 381 | 353 | 387 | 404 | 384 |
 | band at 4.0 GHz | 15 | 9 | 22 | 9 | 23 |
 | vctrl at 4.0 GHz (V) | 0.886 | 0.826 | 0.876 | 0.827 | 0.785 |
-| static pushing (MHz/V) | −192 | −162 | −176 | −278 | −139 |
+| static pushing (MHz/V) | −193 | −163 | −176 | −278 | −139 |
 | fast pushing (MHz/V) | −152 | −135 | −135 | −206 | −117 |
 | core and buffer power (mW) | 9.32 | 8.12 | 11.02 | 6.90 | 9.98 |
-| CPU time of the bench (s) | 223 | 217 | 202 | 195 | 240 |
+| CPU time of the bench (s) | 206 | 199 | 206 | 205 | 210 |
 
-The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits and 226 CPU seconds. The other corners have not been run under signoff yet.
+The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits in 183 CPU seconds. The other corners have not been run under signoff yet.
 
-Kvco is highest in band 0 between the low force voltage and mid at the cold corners, and lowest in band 31 above mid at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
+At every corner Kvco is highest in band 0 just above the low force voltage and lowest in band 31 just below the high force voltage. The extremes are 404 MHz/V at ss_cold and 94 MHz/V at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
 
 ## Start-up
 
@@ -80,7 +80,7 @@ benches/blocks/vco_start.sp kicks each of the 32 bands with 20 fC at vctrl 0.45 
 | fs, 1.71 V, −40 °C | 1.00 | 0.64 | 2.4 | none |
 | fs, 1.71 V, 125 °C | 0.97 | 0.63 | 1.5 | none |
 
-The four crossings used headers from `benches/corner.py PROCESS 1.71 TEMP` with nominal resistors and capacitors, and the kit's spinit. Start-up is slowest at ss_cold, where band 31 needs about 11 ns to reach 0.3 V, and the sign-off bench's first window therefore begins at 15 ns.
+The four crossings used headers from `benches/corner.py PROCESS 1.71 TEMP` with nominal resistors and capacitors, and the kit's spinit. Start-up is slowest at ss_cold, where band 31 needs about 11 ns to reach 0.3 V, and the sign-off bench's first window therefore begins at 16 ns.
 
 ## Block benches
 
@@ -134,7 +134,7 @@ The smaller drain junctions raise every band by about 1 %. The buffer's tail and
 
 ### Start-up at ss_cold
 
-The first core lifted its local ground with a 129 Ω return against a 10.8 Ω feed, to keep the old varactor out of inversion. With the varactor no longer depending on the tank common mode, the return was made equal to the feed (eight 129 Ω legs each side). With the standard nFET this still failed: at ss_cold the start-up bench left 30 of 32 bands below 0.3 V, band 31 at 32 µV, and only bands 0 and 1 started. At ss_cold the nFET and pFET thresholds add up to nearly the whole supply, so the pair sits in weak inversion at balance and its transconductance falls short of the tank loss in the low bands. The filter was not the cause, since the current before start-up is well under a milliamp and drops only a few millivolts across it.
+The first core lifted its local ground with a 129 Ω return against a 10.8 Ω feed, to keep the old varactor out of inversion. With the varactor no longer depending on the tank common mode, the return was made equal to the feed (eight 129 Ω legs each side). With the standard nFET this still failed. At ss_cold the start-up bench left 30 of 32 bands below 0.3 V, band 31 at 32 µV, and only bands 0 and 1 started. At ss_cold the nFET and pFET thresholds add up to nearly the whole supply, so the pair sits in weak inversion at balance and its transconductance falls short of the tank loss in the low bands. The filter was not the cause, since the current before start-up is well under a milliamp and drops only a few millivolts across it.
 
 Widening both devices by half with the standard nFET still left band 31 dead at ss_cold. The low-threshold nFET at the same width started it with margin, but with eight legs each side it took more than the 6.3 mW budget at tt. The feed and return resistors now set that current, since their drop grows with it. At tt and ff they hold back a core that would otherwise draw more, while at ss_cold, where the current is several times smaller, they cost little headroom. Five legs each side (26 Ω) were chosen between eight (over budget at tt) and four (less start-up margin at ss_cold). The core now takes 3.36 mA (6.05 mW) at tt.
 
@@ -149,6 +149,10 @@ Kvco grows with the cube of frequency, so band 0 has more than twice the Kvco of
 ### Varactor gates coupled through MIM
 
 Coupling the varactor gates to the tank through MIM capacitors, with the gates fed from a reference through large resistors, was weighed and not built. The gates would follow the tank's common mode above the feed's corner frequency (about 0.13 MHz for 1 MΩ and 1 pF), so the fast pushing that sets spurs above the loop bandwidth would stay as it is. Static pushing is corrected by the loop. A 1 pF coupling capacitor keeps about two thirds of the varactor's span, which would cost reach and the low end of the Kvco range, and a feed small enough to hold the gate at 10 MHz loads the tank. The bias block gives only fractions of the supply, so the reference would have to be built here as well. A regulated core supply is outside the specification.
+
+### Drain resistors
+
+The drain resistors keep their first values, 100 Ω on the nFET side and 50 Ω on the pFET side. The specification chooses them from a sweep of close-in noise against R, which needs the phase-noise bench, and that bench is not built yet.
 
 ### Measures that fail
 
