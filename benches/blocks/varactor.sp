@@ -4,11 +4,12 @@ varactor bench: small-signal c-v and q of one varactor unit at 4 ghz
 .include ../../ip/vco_var.sp
 
 * gates at the tank common mode of band 16 at tt
-.param vcm=0.87 vc=0.85
+.param vcm=0.87 vc=0.85 tank=1
 
-vtp tp 0 dc {vcm} ac 0.5
-vtn tn 0 dc {vcm} ac 0.5 180
-vctrl vctrl 0 {vc}
+* the tank drive is differential, the vctrl drive sees the load on the filter
+vtp tp 0 dc {vcm} ac {0.5*tank}
+vtn tn 0 dc {vcm} ac {0.5*tank} 180
+vctrl vctrl 0 dc {vc} ac {1-tank}
 xvar tp tn vctrl 0 vco_var
 
 .control
@@ -31,6 +32,17 @@ foreach vtag 045 055 065 075 085 095 105 115 125
   echo "c_ff_v$vtag = $&c"
   echo "q_v$vtag = $&q"
   let k = k + 1
+end
+
+* capacitance on vctrl, both sides of the unit with the tank held
+alterparam tank = 0
+foreach vtag 045 085 125
+  let vcval = $vtag/100
+  alterparam vc = $&vcval
+  reset
+  ac lin 1 4e9 4e9
+  let c = -imag(i(vctrl))/(2*pi*4e9)*1e15
+  echo "c_vctrl_ff_v$vtag = $&c"
 end
 
 * the curve must fall over the whole range, with no inversion turn-up
