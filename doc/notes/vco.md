@@ -95,7 +95,7 @@ benches/blocks/varactor.sp gives the small-signal C and Q of one varactor unit a
 | bank unit step (fF) | 13.2 | 15.6 | 11.1 | 15.6 | 11.0 |
 | bank unit Q on and off | 40, 20 | 28, 24 | 80, 15 | 44, 22 | 49, 17 |
 
-The capacitance on vctrl is that of the gates, both sides, with the source and drain junctions. The n-well's junction to the substrate is not in the device model and is not counted. The loop filter's C2 sees up to 0.95 pF from the oscillator at 0.45 V, against the 0.4 pF assumed for both varactors at mid range. The varactor's C-V falls over the whole control range at every corner. Its transition lies about 0.1 V lower at 125 °C, which is why Kvco above mid is lowest at ss and ff_hot.
+The capacitance on vctrl is that of the gates, both sides, with the source and drain junctions. The n-well's junction to the substrate is not in the device model and is not counted. The loop filter's C2 sees up to 0.95 pF from the oscillator at 0.45 V, against about 0.4 pF for both varactors in the TXPLL architecture (Loop). The varactor's C-V falls over the whole control range at every corner. Its transition lies about 0.1 V lower at 125 °C, which is why Kvco above mid is lowest at ss and ff_hot.
 
 benches/blocks/vco.sp runs bands 0, 15, 16, 17 and 31 at 0.45, 0.85 and 1.25 V and reports the core and buffer currents, the tank amplitude and common mode, and the Kvco, steps, reach and overlap of band 16.
 
