@@ -88,12 +88,12 @@ OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 LATCHES = {"xpfd.qup": 0, "xpfd.xflop_up.qn": 1, "xpfd.qdn": 0, "xpfd.xflop_dn.qn": 1,
            "xrefbuf.xtoggle.m1": 1, "xrefbuf.xtoggle.s1": 0}
 
-# divider and sensor latches, with the feedback low, and the sensors' averagers at mid-supply;
+# divider and sensor latches, with the feedback just fallen, and the sensors' averagers at mid-supply;
 # the quadrature divider's latch loop is symmetric, so one of its pairs starts off balance
 DIVIDER_LATCHES = {"i_p": 1, "i_n": -0.5, "q_p": 1, "q_n": -0.5,
                    "xdiv4_tspc.q1b": 1, "xdiv4_tspc.q2b": 1, "xdiv4_dummy.q1b": 1, "xdiv4_dummy.q2b": 1,
                    "xdiv4_static.xtoggle1.m1": 1, "xdiv4_static.xtoggle1.s1": 0,
-                   "xdiv4_static.xtoggle2.m1": 1, "xdiv4_static.xtoggle2.s1": 1}
+                   "xdiv4_static.xtoggle2.m1": 0, "xdiv4_static.xtoggle2.s1": 1}
 for channel in ("i", "q"):
     DIVIDER_LATCHES.update({f"xdsense_{channel}.q": 0, f"xdsense_{channel}.qb": 1})
     DIVIDER_LATCHES.update({f"xdsense_{channel}.{node}": 0.5 for node in ("a1", "avg", "r1", "ref")})

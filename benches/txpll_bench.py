@@ -37,7 +37,7 @@ SETTLE_MAX_STEP = 20e-12
 CYCLES = 10
 CYCLE_START = 25e-12
 HELD = 12e-9
-LEAD_FROM = 1e-9
+LEAD_FROM = 0.5e-9
 JUMP_WINDOW = (2.5e-9, 4e-9)
 FULL_LENGTH = 1.5e-6
 ENABLE_RESISTANCE = 100
@@ -254,7 +254,9 @@ def start_up(site, found):
     if after.size == 0:
         raise BenchError(f"no feedback edge after {HELD * 1e9:.0f} ns of the held run")
     start.anchor = float(after[0])
-    start.lead = [float(edge) for edge in feedback[(feedback < start.anchor) & (feedback > LEAD_FROM)]]
+    start.lead = [float(edge) for edge in feedback[feedback < start.anchor]]
+    if start.lead and start.lead[0] < LEAD_FROM:
+        raise BenchError(f"a feedback edge at {start.lead[0] * 1e12:.0f} ps comes before the reference can follow it")
     start.vctrl = measure.mean_between(waveform["time"], waveform["v(vctrl)"], start.anchor - REF_PERIOD,
                                        start.anchor)
     log(f"start-up step on vctrl {start.jump * 1e3:.1f} mV, anchor at {start.anchor * 1e9:.3f} ns, "
