@@ -90,12 +90,12 @@ benches/blocks/varactor.sp gives the small-signal C and Q of one varactor unit a
 |---|---|---|---|---|---|
 | varactor C at 0.45, 0.85 and 1.25 V (fF, differential) | 39.3, 18.0, 12.0 | 31.3, 15.0, 11.0 | 41.1, 21.4, 13.0 | 41.5, 22.9, 12.9 | 28.7, 14.8, 11.1 |
 | varactor Q, lowest (at 0.45 V) | 21.9 | 27.9 | 20.9 | 20.6 | 31.0 |
-| capacitance on vctrl of the five units at 0.45, 0.85 and 1.25 V (pF) | 0.90, 0.45, 0.32 | 0.75, 0.40, 0.31 | 0.92, 0.51, 0.33 | 0.95, 0.56, 0.34 | 0.68, 0.38, 0.29 |
+| capacitance on vctrl of the five units at 0.45, 0.85 and 1.25 V (pF) | 1.04, 0.59, 0.45 | 0.92, 0.56, 0.45 | 1.04, 0.62, 0.43 | 1.11, 0.70, 0.48 | 0.81, 0.50, 0.40 |
 | bank unit C on and off (fF, differential) | 16.4, 3.2 | 19.1, 3.5 | 13.9, 2.9 | 19.1, 3.5 | 13.9, 2.9 |
 | bank unit step (fF) | 13.2 | 15.6 | 11.1 | 15.6 | 11.0 |
 | bank unit Q on and off | 40, 20 | 28, 24 | 80, 15 | 44, 22 | 49, 17 |
 
-The capacitance on vctrl is that of the gates, both sides, with the source and drain junctions. The n-well's junction to the substrate is not in the device model and is not counted. The loop filter's C2 sees up to 0.95 pF from the oscillator at 0.45 V, against about 0.4 pF for both varactors in the TXPLL architecture (Loop). The varactor's C-V falls over the whole control range at every corner. Its transition lies about 0.1 V lower at 125 °C, which is why Kvco above mid is lowest at ss and ff_hot.
+The capacitance on vctrl is that of the gates on both sides, the source and drain junctions and the n-well's junction to the substrate. The device model leaves out the well junction, so each varactor device carries a kit diode (parasitic pd2nw model) whose area and perimeter are estimated from the device outline. The loop filter's C2 sees up to 1.1 pF from the oscillator at 0.45 V, against about 0.4 pF for both varactors in the TXPLL architecture (Loop). The varactor's C-V falls over the whole control range at every corner. Its transition lies about 0.1 V lower at 125 °C, which is why Kvco above mid is lowest at ss and ff_hot.
 
 benches/blocks/vco.sp runs bands 0, 15, 16, 17 and 31 at 0.45, 0.85 and 1.25 V and reports the core and buffer currents, the tank amplitude and common mode, and the Kvco, steps, reach and overlap of band 16.
 
