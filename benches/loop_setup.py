@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches.site import OPERATING_POINT, BenchError, log  # noqa: E402
 from model import calibration, measure  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 4.0e9
 REF_PERIOD = 8e-9
@@ -31,16 +30,11 @@ KICK = "pulse(0 200u 0 10p 10p 100p 1)"
 # 1 pF on vctrl still takes 96 % of the tank's 2f0 current, as it does in lock
 FORCE_RESISTANCE = 500.0
 
-# force levels of the bias block at 1.8 V, scaled with the supply, used only
-# for the first initial condition on vctrl before the bias has been read
-FORCE_NOMINAL = (0.65, 0.85, 1.05)
-
 # open-loop timing: the tank is at full swing within 3 ns of the kick, and a
 # force step settles within 2 ns through the force resistor
 START_TIME = 6e-9
 SEGMENT = 7e-9
 SEGMENT_SETTLE = 3e-9
-BAND_STOP = 12e-9
 MIN_AMPLITUDE = 0.1
 
 # lock-point probe steps either side of the guess
@@ -49,7 +43,6 @@ PRESET_TRIES = 3
 
 REFERENCE_EDGE = 100e-12
 REFERENCE_RESISTANCE = 50
-ENABLE_RAMP = 200e-12
 
 AREAS = """.func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
 .func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
@@ -144,10 +137,6 @@ def reference_points(vdd, rising_edges, stop):
     if points[-1][0] < stop:
         points.append((stop, 0.0))
     return points
-
-
-def enable_points(vdd, at):
-    return [(0.0, 0.0), (at, 0.0), (at + ENABLE_RAMP, vdd)]
 
 
 def control_lines(saved, data, stop, max_step=MAX_STEP):
@@ -316,38 +305,18 @@ def measure_segments(waveform, segments):
 
 
 def divider_delay(waveform, vdd):
-    """Tank zero crossing to feedback edge, taken stage by stage from the latest input crossing before each output edge.
-
-    This holds while every stage is faster than half its input period.
-    """
+    """Tank zero crossing to feedback edge, traced back through the divider stages."""
     time = waveform["time"]
-    stages = [
-        measure.crossings(time, waveform["v(tp)"] - waveform["v(tn)"], 0.0),
-        measure.crossings(time, waveform["v(vco_p)"] - waveform["v(vco_n)"], 0.0),
-        measure.crossings(time, waveform["v(i_p)"] - waveform["v(i_n)"], 0.0),
-        measure.crossings(time, waveform["v(cmos_i)"], vdd / 2),
-        measure.crossings(time, waveform["v(div500)"], vdd / 2),
-    ]
-    both = []
-    for index, rising in enumerate(stages):
-        signal = [waveform["v(tp)"] - waveform["v(tn)"], waveform["v(vco_p)"] - waveform["v(vco_n)"],
-                  waveform["v(i_p)"] - waveform["v(i_n)"], waveform["v(cmos_i)"], waveform["v(div500)"]][index]
-        level = 0.0 if index < 3 else vdd / 2
-        falling = measure.crossings(time, signal, level, rising=False)
-        both.append(np.sort(np.concatenate((rising, falling))))
+    signals = [(waveform["v(tp)"] - waveform["v(tn)"], 0.0), (waveform["v(vco_p)"] - waveform["v(vco_n)"], 0.0),
+               (waveform["v(i_p)"] - waveform["v(i_n)"], 0.0), (waveform["v(cmos_i)"], vdd / 2),
+               (waveform["v(div500)"], vdd / 2)]
+    stages = [np.sort(np.concatenate((measure.crossings(time, signal, level),
+                                      measure.crossings(time, signal, level, rising=False))))
+              for signal, level in signals]
     feedback = measure.edges_between(measure.crossings(time, waveform["v(clk_fb)"], vdd / 2), START_TIME)
     if len(feedback) < 2:
         raise BenchError(f"{len(feedback)} feedback edges after {START_TIME * 1e9:.0f} ns, 2 needed for the delay")
-    delays = []
-    for edge in feedback:
-        moment = edge
-        for crossings in reversed(both):
-            earlier = crossings[crossings < moment]
-            if earlier.size == 0:
-                raise BenchError(f"no stage input edge before {moment:.4e} s")
-            moment = earlier[-1]
-        delays.append(edge - moment)
-    return float(np.mean(delays))
+    return float(np.mean(measure.chain_delays(feedback, stages)))
 
 
 @dataclass

@@ -199,6 +199,28 @@ def cycle_counts(oscillator, feedback):
     return counts.astype(int)
 
 
+def chain_delays(outputs, stages):
+    """Delay from each output edge back to the first stage's crossing that caused it.
+
+    stages lists each stage's input crossings, first stage first. Each edge is
+    traced to the latest crossing before it at the stage below, which holds
+    while every stage is faster than the spacing of its input crossings.
+    """
+    delays = []
+    for edge in np.asarray(outputs, dtype=float):
+        moment = edge
+        for crossings in reversed(stages):
+            crossings = np.asarray(crossings, dtype=float)
+            earlier = crossings[crossings < moment]
+            if earlier.size == 0:
+                raise MeasureError(f"no stage input crossing before {moment:.4e} s")
+            moment = earlier[-1]
+        delays.append(edge - moment)
+    if not delays:
+        raise MeasureError("no output edge to trace")
+    return np.array(delays)
+
+
 def mean_between(time, value, start, stop):
     """Time average of value over [start, stop]."""
     time = np.asarray(time, dtype=float)

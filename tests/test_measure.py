@@ -230,3 +230,18 @@ def test_repeated_time_point_is_dropped(tmp_path):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_chain_delay_of_two_stages():
+    tank = np.arange(200) * 0.125e-9
+    half = tank[::2] + 30e-12
+    output = half[4::16] + 200e-12
+    delays = measure.chain_delays(output, [tank, half])
+    assert delays == pytest.approx(np.full(len(output), 230e-12))
+
+
+def test_chain_delay_without_an_input_crossing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delays([1e-9], [[2e-9], [0.5e-9]])
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delays([], [[0.1e-9]])
