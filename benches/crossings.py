@@ -32,7 +32,7 @@ BLOCKS = [
     ("div4", "div4_start", "start_ratio_total_f2300"),
     ("bias", "bias", "ib_cp_ua"),
     ("refbuf", "refbuf", "clk_ctl_mhz"),
-    ("pump", "pfdcp", "icp_from_pm100ps_ua_vctrl085"),
+    ("pump", "cp", "mismatch_pct_worst"),
     ("lpf", "lpf", "r1_kohm"),
     ("vco", "vco_start", "startup_amp_min_v"),
 ]

@@ -14,6 +14,9 @@ from model.measure import MeasureError  # noqa: E402
 
 RATIO = 32
 OUTPUT_PERIODS = 8
+# behind the oscillator a miscount of one tank cycle in 128 already moves the ratio by 0.25, and the
+# oscillator runs cost a third more a step than the driven ones, so four periods are judged there
+VCO_PERIODS = 4
 STEPS_PER_CYCLE = 50
 TRIM_CODE = 16
 DELAY_HZ = 4.0e9
@@ -376,7 +379,8 @@ def tank_frequency(site, name, band, vctrl):
 def run_vco(site, name, band, vctrl, frequency, delay, cycles):
     text = deck(site, f"divider chain behind the oscillator, band {band}, vctrl {vctrl} V",
                 vco_front(band, vctrl, site.vdd), frequency,
-                stop_time(frequency / TANK_MARGIN, delay + STOP_MARGIN, cycles=cycles + SPARE_CYCLES),
+                stop_time(frequency / TANK_MARGIN, delay + STOP_MARGIN, periods=VCO_PERIODS,
+                          cycles=cycles + SPARE_CYCLES),
                 f"{name}.txt", extra="ip/vco.sp coil/coil.sp")
     return run(site, name, text, f"{name}.txt")
 
@@ -415,7 +419,7 @@ def main():
             frequency, amplitude = tank_frequency(site, name, band, vctrl)
             waves = run_vco(site, name, band, vctrl, frequency, delay, cycles)
             tank = edges(waves["time"], waves["tank_diff"], 0.0, True)
-            figures[f"ratio_{name}"] = chain_ratio(tank, feedback_edges(waves, site.vdd))
+            figures[f"ratio_{name}"] = chain_ratio(tank, feedback_edges(waves, site.vdd), periods=VCO_PERIODS)
             setting = name.removeprefix("vco_")
             figures[f"tank_ghz_{setting}"] = frequency / 1e9
             figures[f"tank_amp_v_{setting}"] = amplitude
