@@ -330,8 +330,8 @@ def cycles(site):
     vctrl_difference = late_vctrl - early_vctrl
     corrects = vctrl_difference < 0 and abs(difference[-1]) < abs(difference[0])
     model = model_response(site, found, filter_values, pump, (late_pulse, early_pulse))
-    start = late_pulse - early_pulse
-    model_error = np.max(np.abs(difference - model)) / abs(start)
+    start_difference = late_pulse - early_pulse
+    model_error = np.max(np.abs(difference - model)) / abs(start_difference)
 
     with open(site.dir / "cycles.csv", "w") as out:
         out.write("cycle,late_s,early_s,difference_s,model_s\n")
@@ -343,7 +343,7 @@ def cycles(site):
         "wrong_corrections": 0 if corrects else 1,
         "model_error_pct": model_error * 100,
         "power_mw": 0.5 * (late_power + early_power) * 1e3,
-        "start_difference_ps": start * 1e12,
+        "start_difference_ps": start_difference * 1e12,
         "end_difference_ps": difference[-1] * 1e12,
         "vctrl_difference_mv": vctrl_difference * 1e3,
         "band": found.band,
