@@ -30,17 +30,19 @@ KICK = "pulse(0 200u 0 10p 10p 100p 1)"
 # 1 pF on vctrl still takes 96 % of the tank's 2f0 current, as it does in lock
 FORCE_RESISTANCE = 500.0
 
-# open-loop timing: the tank is at full swing within 3 ns of the kick, and a
-# force step settles within 2 ns through the force resistor
+# open-loop timing: the tank is at full swing within 3 ns of the kick, a force step
+# settles within 2 ns through the force resistor, and a started tank swings near 1 V
 START_TIME = 6e-9
 SEGMENT = 7e-9
 SEGMENT_SETTLE = 3e-9
 MIN_AMPLITUDE = 0.1
 
-# lock-point probe steps either side of the guess
+# lock-point probes either side of the guess, wide enough to move the oscillator's 0.5 pF
+# by over 10 fC and narrow enough for a quadratic; three tries end in a bench failure
 PROBE_STEP = 0.025
 PRESET_TRIES = 3
 
+# reference source
 REFERENCE_EDGE = 100e-12
 REFERENCE_RESISTANCE = 50
 

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 from benches import loop_setup as setup  # noqa: E402
 from benches.loop_setup import REF_PERIOD, RATIO  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
-from model import measure  # noqa: E402
+from model import loop, measure  # noqa: E402
 from model.calibration import CalibrationError  # noqa: E402
+from model.loop import ModelError  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 # windows of the lock_settled row
@@ -26,14 +27,18 @@ SETTLED_DRIFT = 2e-12
 # settle_ns counts from the first edge after which the error stays this close to the final mean
 SETTLE_BAND = 5e-12
 
-# settling run
+# settling run: a start of about 150 ps with C1 at the lock voltage settles within 0.8 us by the
+# design review's arithmetic, and a wrong detector pairing is off by most of a period
 START_LATE = 150e-12
 FIRST_EDGE = 2e-9
 FIRST_PULSE_TOLERANCE = 50e-12
 SETTLE_LENGTHS = (1.0e-6, 2.0e-6)
+
+# 20 ps came within 1 ps of a 10 ps run at tt, while 50 ps was 13 ps off
 SETTLE_MAX_STEP = 20e-12
 
-# ten-cycle runs and the whole transistor loop
+# ten-cycle runs and the whole transistor loop: the tank is at full swing 3 ns after the kick and
+# its common mode has risen by 2.5 ns, and the pump enable is driven as by a logic output
 CYCLES = 10
 CYCLE_START = 25e-12
 HELD = 12e-9
@@ -292,8 +297,6 @@ def ten_cycles(site, waveform, anchor):
 
 
 def model_response(site, found, filter_values, pump, pulses):
-    from model import loop
-
     r1, c1, c2 = filter_values
     icp, charge_zero = pump
     params = loop.LoopParameters(
@@ -396,7 +399,7 @@ def main():
     try:
         site = Site(args.bench, args.corner, args.tag)
         figures = BENCHES[args.bench](site)
-    except (BenchError, MeasureError, CalibrationError, OSError) as error:
+    except (BenchError, MeasureError, CalibrationError, ModelError, OSError) as error:
         log(f"{args.bench}: {error}")
         return 1
     print_figures(figures)
