@@ -78,16 +78,29 @@ benches/loop.py measures the blocks at the corner through the netlist that signo
 
 A function of another bench that does not exist, a run that fails or a measure that cannot be made ends the bench with a non-zero exit and no figure. The pulsed pump runs cost about 75 CPU seconds a code and the oscillator about 7 a band, so the bench measures a coarse set and then the two settings that the figures need. `make loop-params CORNER=<corner>` runs the same measurements outside signoff and writes tests/cases/loop_params_<corner>.json for the logic bench.
 
+## Results
+
+Each row is one run of the loop bench with `signoff sim signoff/txpll.toml loop --corner <corner>` on a copy of the tree at commit 89b5645 (schematic). The loop gain is Icp·Kvco at the chosen code and band over 200 µA × 150 MHz/V, and the phase error is the model's at the end of the cold start.
+
+| corner | band, code | Icp | Kvco at lock | loop gain | delay | C2 | bandwidth | peaking | phase margin | coldstart_locked, error | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15, 6 | 112.9 µA | 269 MHz/V | 1.01 | 1.39 ns | 1.42 pF | 3.23 MHz | 0.78 dB | 67.0° | 1, −6.3 ps | 169 |
+| ss | 9, 11 | 127.7 µA | 226 MHz/V | 0.96 | 1.79 ns | 1.51 pF | 3.66 MHz | 0.60 dB | 63.7° | 1, −1.8 ps | 148 |
+| ff | 22, 4 | 116.2 µA | 272 MHz/V | 1.05 | 1.11 ns | 1.35 pF | 2.82 MHz | 1.04 dB | 68.3° | 1, −2.5 ps | 166 |
+| ff_hot | 23, 6 | 111.2 µA | 230 MHz/V | 0.85 | 1.34 ns | 1.30 pF | 2.47 MHz | 1.06 dB | 68.7° | 1, 8.7 ps | 166 |
+
+At ss_cold the bench stops in the pump bench's pulsed run of code 0, whose phase errors at the detector's pins do not span zero, so no figure is printed there. The bandwidth at ss is the widest although its loop gain is below nominal, because R1 is 17.5 kΩ there and the bandwidth follows Icp·R1 as much as Icp·Kvco.
+
 ## Circuit fault
 
-The pump's fault patch (tests/faults/cp_up_mirror.patch) doubles the up mirror's output device, so the up current is twice the down current at every code. Calibration still picks the code from the controller's table, while the model takes the pulsed current that the pump bench measures, so the bandwidth row should move. The loop bench was run with `signoff sim` on a copy of the tree at commit 19344b3 with the patch applied.
+The pump's fault patch (tests/faults/cp_up_mirror.patch) doubles the up mirror's output device, so the up current is twice the down current at every code. Calibration still picks the code from the controller's table, while the model takes the pulsed current that the pump bench measures, so the bandwidth row should move. The loop bench was run with `signoff sim` on a copy of the tree at commit 73c1e59 with the patch applied.
 
-| corner | bandwidth | peaking | coldstart_locked | band, code |
+| corner | Icp at the chosen code, without and with the fault | bandwidth | peaking | coldstart_locked, error |
 |---|---|---|---|---|
-| tt | 5.19 MHz, outside 2 to 4 | 0.58 dB | 0 | 17, 7 |
-| ff_hot | 3.66 MHz, inside 2 to 4 | 0.82 dB | 0 | 24, 8 |
+| tt | 112.9 µA, 175.0 µA | 5.09 MHz, outside 2 to 4 | 0.63 dB | 0, 258 ps |
+| ff_hot | 111.2 µA, 139.9 µA | 3.19 MHz, inside 2 to 4 | 0.92 dB | 0, 275 ps |
 
-At ff_hot the fault is not caught by the bandwidth row. The faulted pump's pulsed current at code 8 is 177.3 µA, about 1.5 times the unfaulted one, because the fit spans both signs of error. At that corner the controller's table already leaves the loop gain at 0.78 of nominal without the fault, so the product stays inside the window. The cold start fails at both corners, because the standing charge (50.8 fC a cycle at ff_hot) holds the reference 298 ps late.
+At ff_hot the fault does not move the bandwidth row. The fit of the pulsed charge spans both signs of error, so the faulted pump reads only 1.26 to 1.55 times its current, and at ff_hot the loop gain starts at 0.85 of nominal. The cold start fails at both corners, because the standing charge (42 to 51 fC a cycle) holds the reference more than 250 ps late.
 
 ## Known answers
 
@@ -105,6 +118,6 @@ The stopped-reference case first let vctrl climb back to 0.1 V after it reached 
 
 The detector delay was first read from the pump's current reaching half its plateau. The pump's switching spikes (+320 µA and −255 µA for about 50 ps at tt) crossed that level early, and a pump under revision responded over about a nanosecond, which the bench then counted as loop delay. The pump's own response is already in its pulsed charge, so the bench now takes the detector's delay alone, from the feedback pin to the rise of the down output, with the pump as its load.
 
-At ss_cold the load on vctrl first stopped the bench, because its capacitance varied by 22 % over 0.1 to 10 MHz (loop bench, `make loop-params CORNER=ss_cold`, schematic, kit spinit). Split runs showed the oscillator's share flat at 0.452 pF, while the idle pump's output admittance has a sharp resonance near 10 MHz (0.455 pF there against 0.713 pF below) and a small negative conductance from 80 kHz to 5 MHz (−0.2 µS at 5 MHz). That is a property of the pump at this corner, probably its replica amplifier's loop, and not something the model can follow. The bench now takes the median over the band and logs any point that departs from it by more than 10 %.
+At ss_cold the load on vctrl first stopped the bench, because its capacitance varied by 22 % over 0.1 to 10 MHz (loop bench, `make loop-params CORNER=ss_cold`, schematic, kit spinit, with the pump as it stood before its 800 Ω output filter). Split runs showed the oscillator's share flat at 0.452 pF, while the idle pump's output admittance has a sharp resonance near 10 MHz (0.455 pF there against 0.713 pF below) and a small negative conductance from 80 kHz to 5 MHz (−0.2 µS at 5 MHz). That is a property of the pump at this corner, probably its replica amplifier's loop, and not something the model can follow. The bench now takes the median over the band and logs any point that departs from it by more than 10 %. With the pump at commit 89b5645 no point departs that far at ss_cold.
 
 The nominal parameters first put higher band codes higher in frequency. The bank switches in capacitance, so a higher code is lower in frequency, as the oscillator bench and the controller's search assume, and the nominal set now does the same.
