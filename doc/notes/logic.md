@@ -148,17 +148,17 @@ The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks t
 
 ## Results
 
-The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this sentence, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 120 CPU seconds, with 18 of the 19 cases passing.
+The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this sentence, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 117 CPU seconds, with 18 of the 19 cases passing.
 
 | cold start | band | pump code | vctrl | phase error | Icp·Kvco at the lock point |
 |---|---|---|---|---|---|
-| tt | 17 | 7 | 0.868 V | 8.3 ps | 0.89 of nominal |
-| ss | 12 | 13 | 0.862 V | 15.1 ps | 0.67 of nominal |
-| ff | 24 | 6 | 0.938 V | 37.3 ps | 0.78 of nominal |
-| ff_hot | 24 | 8 | 0.782 V | 14.9 ps | 0.71 of nominal |
+| tt | 15 | 6 | 0.885 V | -6.3 ps | 1.00 of nominal |
+| ss | 9 | 11 | 0.824 V | -1.8 ps | 0.94 of nominal |
+| ff | 22 | 4 | 0.876 V | -2.5 ps | 1.03 of nominal |
+| ff_hot | 23 | 6 | 0.783 V | 8.7 ps | 0.82 of nominal |
 | ss_cold | | | | | no parameter file, failed |
 
-Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.56 to 0.85 of that (33.7 µA at code 0 and 219.7 µA at code 31 at ss), which leaves ss and ff_hot below the -25 % of the loop-gain window. That shortfall belongs to the pump's effective gain and not to the code choice, and the bandwidth row judges it.
+Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.79 to 1.18 of that at codes 0 and 31 (57.2 µA and 310.6 µA at ff_hot), and that error passes straight into Icp·Kvco.
 
 | figure | value | run |
 |---|---|---|
