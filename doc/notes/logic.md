@@ -158,7 +158,7 @@ The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_col
 | ff_hot | 23 | 6 | 0.783 V | 8.7 ps | 0.82 of nominal |
 | ss_cold | | | | | no parameter file, failed |
 
-Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.79 to 1.18 of that at codes 0 and 31 (57.2 µA and 310.6 µA at ff_hot), and that error passes straight into Icp·Kvco.
+Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.72 to 1.18 of that at codes 0 and 31 (47.3 µA and 267.6 µA at ss), and that error passes straight into Icp·Kvco.
 
 | figure | value | run |
 |---|---|---|
