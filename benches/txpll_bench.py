@@ -331,10 +331,10 @@ def cycles(site):
     (early_pulse, early_errors, early_counts, early_vctrl, early_power) = results["early"]
     difference = late_errors - early_errors
     vctrl_difference = late_vctrl - early_vctrl
-    corrects = vctrl_difference < 0 and abs(difference[-1]) < abs(difference[0])
+    corrects = measure.corrects(difference, vctrl_difference)
     model = model_response(site, found, filter_values, pump, (late_pulse, early_pulse))
     start_difference = late_pulse - early_pulse
-    model_error = np.max(np.abs(difference - model)) / abs(start_difference)
+    model_error = measure.response_error(difference, model, start_difference)
 
     with open(site.dir / "cycles.csv", "w") as out:
         out.write("cycle,late_s,early_s,difference_s,model_s\n")

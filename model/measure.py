@@ -221,6 +221,31 @@ def chain_delays(outputs, stages):
     return np.array(delays)
 
 
+def corrects(error_difference, vctrl_difference):
+    """True when a late-less-early error difference shrinks and vctrl moved the correcting way.
+
+    A late reference (positive error) means the oscillator runs ahead, so the
+    late run must hold vctrl lower than the early run.
+    """
+    error_difference = np.asarray(error_difference, dtype=float)
+    if error_difference.size < 2 or not np.all(np.isfinite(error_difference)) or not math.isfinite(vctrl_difference):
+        raise MeasureError("a correction needs two finite error differences and a finite vctrl difference")
+    if error_difference[0] <= 0:
+        raise MeasureError("the late run must start later than the early run")
+    return bool(vctrl_difference < 0 and abs(error_difference[-1]) < abs(error_difference[0]))
+
+
+def response_error(measured, model, start):
+    """Largest difference between two responses over the starting difference."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.size == 0 or measured.shape != model.shape:
+        raise MeasureError("responses differ in length or are empty")
+    if not start or not math.isfinite(start):
+        raise MeasureError(f"starting difference {start} cannot scale a response")
+    return float(np.max(np.abs(measured - model)) / abs(start))
+
+
 def mean_between(time, value, start, stop):
     """Time average of value over [start, stop]."""
     time = np.asarray(time, dtype=float)

@@ -245,3 +245,35 @@ def test_chain_delay_without_an_input_crossing_fails():
         measure.chain_delays([1e-9], [[2e-9], [0.5e-9]])
     with pytest.raises(measure.MeasureError):
         measure.chain_delays([], [[0.1e-9]])
+
+
+def test_correction_of_the_right_sign():
+    shrinking = [50e-12, 40e-12, 20e-12]
+    assert measure.corrects(shrinking, -6e-3)
+    assert not measure.corrects(shrinking, 6e-3)
+    assert not measure.corrects([50e-12, 55e-12, 60e-12], -6e-3)
+    assert not measure.corrects([50e-12, 0.0, -60e-12], -6e-3)
+
+
+def test_correction_needs_a_late_start_and_numbers():
+    with pytest.raises(measure.MeasureError):
+        measure.corrects([-50e-12, -20e-12], 6e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.corrects([50e-12], -6e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.corrects([50e-12, float("nan")], -6e-3)
+
+
+def test_response_error_in_both_orders():
+    measured = np.array([50.0, 40.0, 30.0])
+    model = np.array([50.0, 36.0, 31.0])
+    assert measure.response_error(measured, model, 50.0) == pytest.approx(0.08)
+    assert measure.response_error(model, measured, 50.0) == pytest.approx(0.08)
+    assert measure.response_error(measured, model, -25.0) == pytest.approx(0.16)
+
+
+def test_response_error_of_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.response_error([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.response_error([1.0], [1.0], 0.0)
