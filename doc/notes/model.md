@@ -16,7 +16,7 @@ u(h) = u + i·h/(C1 + C2), d(h) = d·e^(−λh) + i/(C2·λ) · (1 − e^(−λh
 
 and vctrl = u + d·C1/(C1 + C2). The update is exact, so the pump's pulse of width |error| at the start of the cycle is followed without a time step.
 
-The oscillator's frequency is each band's measured f(vctrl) through a monotone piecewise cubic (Fritsch and Carlson), continued linearly beyond the measured points with the end slopes. Kvco is the local slope of that curve. Over each interval between edges the curve is linearised at the interval's start, and the phase is the integral of the linearised frequency over the analytic vctrl(t). A band that was not measured is interpolated between the nearest measured bands below and above, linearly in 1/f² at each vctrl, because the bank adds capacitance in equal steps. With bands 0, 8, 16, 24 and 31 of the oscillator bench at tt, this reproduced the other 27 measured bands within 0.14 MHz and their slopes within 0.4 % (oscillator bench's tuning_curves, tt, schematic, kit spinit).
+The oscillator's frequency is each band's measured f(vctrl) through a monotone piecewise cubic (Fritsch and Carlson), continued linearly beyond the measured points with the end slopes. Kvco is the local slope of that curve. Over each interval between edges the curve is linearised at the interval's start, and the phase is the integral of the linearised frequency over the analytic vctrl(t). A band that was not measured is interpolated between the nearest measured bands below and above, linearly in 1/f² at each vctrl, because the bank adds capacitance in equal steps. With bands 0, 8, 16, 24 and 31 of the oscillator bench at tt, this reproduced the other 27 measured bands within 0.14 MHz and their slopes within 0.4 % (oscillator bench's tuning_curves, tt, schematic, kit spinit, with the oscillator before its larger varactor). In the runs of the results below the chosen band's interpolated curve lay within 0.05 MHz of its measured one at every corner.
 
 The divider and detector delay D is a fixed delay between the oscillator's phase reaching a multiple of the ratio and the feedback edge at the detector. The pump's charge then acts on the oscillator from the cycle's start, and the k-th later feedback edge moves by
 
@@ -76,7 +76,7 @@ benches/loop.py measures the blocks at the corner through the netlist that signo
 | kvco_mhz_per_v | local slope at the chosen band's lock point |
 | cpu_s | CPU seconds of the bench, its ngspice runs and the cold start |
 
-A function of another bench that does not exist, a run that fails or a measure that cannot be made ends the bench with a non-zero exit and no figure. The pulsed pump runs cost about 75 CPU seconds a code and the oscillator about 7 a band, so the bench measures a coarse set and then the two settings that the figures need. `make loop-params CORNER=<corner>` runs the same measurements outside signoff and writes tests/cases/loop_params_<corner>.json for the logic bench.
+A function of another bench that does not exist, a run that fails or a measure that cannot be made ends the bench with a non-zero exit and no figure. The pulsed pump runs cost 30 to 75 CPU seconds a code and the oscillator about 7 a band, so the bench measures a coarse set and then the two settings that the figures need. `make loop-params CORNER=<corner>` runs the same measurements outside signoff and writes tests/cases/loop_params_<corner>.json for the logic bench.
 
 ## Results
 
@@ -107,7 +107,7 @@ At ff_hot the fault does not move the bandwidth row. The fit of the pulsed charg
 | check (tests/test_model.py) | expected | model |
 |---|---|---|
 | continuous type-II loop, Icp·Kvco = 200 µA × 150 MHz/V, N 32, R1 15 kΩ, C1 44 pF, C2 1.0 pF | 2.959 MHz, 0.724 dB, 72.4° by brute force on the s-domain loop (the architecture's 2.95 MHz, 0.7 dB, 72°) | 2.959 MHz, 0.724 dB, 72.4° with T/100 and no delay |
-| the same loop sampled at 8 ns | | 2.986 MHz without delay, 3.024 MHz, 0.731 dB and 71.5° with 1 ns |
+| the same loop sampled at 8 ns | slightly wider than the continuous loop, more so with delay | 2.986 MHz without delay, 3.024 MHz, 0.731 dB and 71.5° with 1 ns |
 | loop gain 0.75, 1.22 and 2 times nominal, T/100 | continuous loop | within 0.5 % |
 | 100 ps phase step, either sign | step response of 1/(1 + L) | within 0.3 fs over 400 cycles |
 | 2 fC at zero error, Icp 200 µA | 10 ps static offset | 10.000 ps |
