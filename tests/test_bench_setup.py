@@ -165,3 +165,52 @@ def test_settling_windows_of_a_decaying_error():
     assert drift < 0.05e-12
     assert worst == pytest.approx(errors[-20])
     assert settle == pytest.approx(reference[np.nonzero(errors - means[-1] <= 5e-12)[0][0]])
+
+
+class NoSite:
+    vdd = 1.8
+
+    def includes(self, *paths):
+        return []
+
+
+def synthetic_open_loop(levels, capacitance, frequency_of):
+    """Tank, vctrl and probe current of an oscillator stepped through levels, sampled every picosecond."""
+    _, _, segments = loop_setup.open_loop_deck(NoSite(), "test", 16, levels, 1.8, levels[0])
+    time = np.arange(0.0, segments[-1].stop + 0.5e-12, 1e-12)
+    vctrl = np.full_like(time, levels[0])
+    for segment in segments[1:]:
+        vctrl[time >= segment.start] = segment.level
+    frequency = np.vectorize(frequency_of)(vctrl)
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1]) * 1e-12))
+    charge = capacitance * (vctrl - levels[0])
+    current = np.gradient(charge, time)
+    swing = 0.5 * np.sin(2 * np.pi * phase)
+    waveform = {"time": time, "v(tp)": 0.9 + swing, "v(tn)": 0.9 - swing, "v(vctrl)": vctrl,
+                "i(vprobe)": current}
+    return waveform, segments
+
+
+def test_segments_give_frequency_voltage_and_capacitance():
+    def frequency_of(v):
+        return 4.0e9 + 250e6 * (v - 0.85)
+
+    levels = [0.85, 0.875, 0.825]
+    waveform, segments = synthetic_open_loop(levels, 0.5e-12, frequency_of)
+    loop_setup.measure_segments(waveform, segments)
+    for segment, level in zip(segments, levels):
+        assert segment.vctrl == pytest.approx(level, abs=1e-5)
+        assert segment.frequency == pytest.approx(frequency_of(level), abs=20e3)
+    capacitance, current = loop_setup.capacitance_and_current(segments)
+    assert capacitance == pytest.approx(0.5e-12, rel=1e-3)
+    assert current == pytest.approx(0.0, abs=1e-9)
+    middle, fit = loop_setup.local_fit([(s.vctrl, s.frequency) for s in segments])
+    assert fit[1] == pytest.approx(250e6, rel=1e-3)
+
+
+def test_a_tank_that_has_not_started_fails():
+    waveform, segments = synthetic_open_loop([0.85, 0.875], 0.5e-12, lambda v: 4.0e9)
+    waveform["v(tp)"] = np.full_like(waveform["time"], 0.9)
+    waveform["v(tn)"] = np.full_like(waveform["time"], 0.9)
+    with pytest.raises(BenchError):
+        loop_setup.measure_segments(waveform, segments)
