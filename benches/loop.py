@@ -22,7 +22,7 @@ BANDS = (0, 8, 16, 24, 31)
 INTERPOLATION_LIMIT = 7e6
 VCTRLS = tuple(round(0.45 + 0.1 * step, 2) for step in range(9))
 
-# pulsed runs cost over a minute a code: a coarse set for the cold start, then the chosen code itself
+# pulsed runs cost up to a minute a code, so the cold start gets a coarse set and the chosen code is measured after it
 CODES = (0, 31)
 MID_CODE = 16
 CODE_BITS = 5
@@ -38,7 +38,7 @@ AC_STOP = 1e9
 FIT_LIMIT = 0.03
 LOAD_BAND = (1e5, 1e7)
 
-# one detector edge: feedback first, the reference 1.5 ns late
+# one detector edge, feedback first and the reference 1.5 ns late
 EDGE = 100e-12
 FEEDBACK_AT = 1.0e-9
 REFERENCE_AT = 2.5e-9
@@ -207,7 +207,7 @@ def detector_deck(site):
     lines = ["* detector delay from the feedback edge"] + site.includes()
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}"]
     for name, moment in (("fb", FEEDBACK_AT), ("ref", REFERENCE_AT)):
-        # inverting drivers: the source falls so that the pin rises
+        # the drivers invert, so the source falls for the pin to rise
         lines += [f"v{name} {name}_src 0 pwl(0 {vdd} {moment - EDGE / 2:.4e} {vdd} {moment + EDGE / 2:.4e} 0)",
                   f"r{name} {name}_src {name}_drv 100",
                   f"x{name}_n {name} {name}_drv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 "

@@ -613,7 +613,7 @@ class Loop:
         self._clamp()
 
     def _detect(self, edge):
-        # tri-state detector: +1 reference, -1 feedback
+        # edge is +1 for a reference edge and -1 for a feedback edge
         if self.detector == -edge:
             self.detector = 0
             if self._pumping():
