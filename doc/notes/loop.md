@@ -1,35 +1,142 @@
-# Closing the loop
+# Closed loop
 
-The loop was closed first around behavioural stand-ins and then with each part swapped for its transistors. Every run below is the lock bench (benches/txpll_bench.py) at tt on the schematic, started with `make loop STAGE=<stage> CORNER=tt`: open-loop runs find the band and the preset, and the closed loop runs 1.5 µs from pump enable with the reference 0.5 ns late.
+The whole transistor loop costs 41 to 45 CPU minutes for 1.5 µs a corner, so the locked rows of the loop take the specification's two-run form (the specification, Verification). benches/txpll_bench.py serves both runs and the long run kept as a make target:
 
-| stage | oscillator | dividers and output path | detector, pump, filter, bias, reference buffer | phase error, last 20 cycles | settle | closed-loop CPU |
-|---|---|---|---|---|---|---|
-| osc | behavioural, 150 MHz/V | behavioural divide-by-32 | transistors | 10.1 ps | 450 ns | 786 s |
-| div | transistors | event-driven divide-by-32 | transistors | 11.1 ps | 211 ns | 1006 s |
-| transistor | transistors | transistors | transistors | TRANSISTOR_ROW |
+| command | bench | what runs | rows |
+|---|---|---|---|
+| `txpll_bench.py lock` | lock | the settling run: a phase integrator for the oscillator and dividers, everything else on transistors | lock_typical, lock_corners, lock_settled |
+| `txpll_bench.py cycles` | cycles | ten reference cycles of the whole transistor deck, started in lock 25 ps late and 25 ps early | lock_count, lock_correction, model_agreement, power |
+| `txpll_bench.py full` | `make lock-full` | the whole transistor deck over 1.5 µs from a 150 ps start | none, results recorded here |
 
-The swap of the dividers and the output path to transistors broke the loop twice, and the two earlier swaps showed two more findings.
+Under signoff each bench reads the corner from the environment. With `--corner` (`make loop`, `make lock-full`) it writes the corner's header and runs with the kit's spinit in build/run/. The measurement code is model/measure.py and the shared deck code is benches/loop_setup.py.
 
-## Start error lost on the way from the open loop
+## Open-loop runs
 
-The first transistor run started with 60 ps of error instead of 500 ps (lock bench, tt, first transistor run). The open-loop runs held vctrl through the bench, while the closed loop started vctrl and the filter's zero node from initial conditions and let them float. When the oscillator starts, the tank's common mode rises by about 40 mV, the varactors couple that step onto vctrl (+45 mV at 4 ns), and vctrl relaxes through R1 with a time constant of about 33 ns. The oscillator ran up to 10 MHz fast before the pump was enabled, and the divider's first edge also landed about two oscillator cycles later than in the open loop. The closed loop is now preceded by a held run of its own deck with the pump off for 132 ns. The reference is aligned on a feedback edge of that run after 120 ns, when the filter has settled, and the pump is enabled 2 ns before that edge. The frequency error at enable is printed from the held run (start_freq_error_mhz).
+Every bench begins with its own open-loop runs at the corner. The deck holds the transistor oscillator with its coil, the quadrature divider, both converters and correctors with their sensors and output loads, both TSPC dividers, the static divider, the detector as the feedback load, the bias and the filter. The pump, reference buffer and the rest of the top level are left out, which makes the deck about 2.7 times cheaper per nanosecond than the whole deck. The runs use trap with a 5 ps largest step, like the closed loop, because the step moves the tank frequency (finding 7 of the design review).
 
-## Divider power-up state differed between the held and the closed run
+vctrl is forced through 500 Ω with the filter in place. The force settles in under a nanosecond, and C2 still takes 96 % of the tank's 2f0 current, as it does in lock. The oscillator is started by the oscillator bench's kick (20 fC into tp), and every latch and filter node has an initial condition. A run whose operating point needed ngspice's transient fallback fails.
 
-At ff the closed loop started with the reference 4 ns early instead of 0.5 ns late, slipped a cycle with vctrl down to 0.14 V, and relocked only after 1 us (lock bench, ff, first run with the held deck). The held run had driven the pump enable from a plain source and the closed run through a resistor, and the reference had another delay from t=0. The operating point then resolved the static divider's latches to the other state, so its output moved by half a period. Both runs now have exactly the same deck until 60 ns: the reference is a PWL clock whose edges from 60 ns on are shifted by the alignment, and the held run's pump enable comes after its end. At tt the remaining difference between the held and the closed feedback edge is about 35 ps, because the detector still toggles the pump switches while the pump is off and their charge moves vctrl by a different amount when the reference phase changes.
+The band and the pump code are chosen by model/calibration.py, as the controller would choose them:
 
-## Static phase offset of 54 ps
+1. `choose_band` asks for 1024-cycle counts at the bias block's mid force voltage. Each count is one 10 ns run of that band, and the count is the measured frequency over 16.384 µs of feedback edges, rounded down.
+2. One run at the chosen band steps vctrl through the mid force voltage, the force voltage on the lock point's side, and a guess of the lock point with 25 mV either side. The 4096-cycle count difference between the first two segments goes to `pump_code`, which fails where no code keeps Icp·Kvco within the loop-gain window.
+3. The guess becomes the preset when its measured frequency lies within 2 MHz of 4.0 GHz. Otherwise the quadratic through the three points gives a new guess, and a run at it and 25 mV either side follows (at most three).
 
-With every block on transistors the loop locked in frequency but held the reference 54 ps late (lock bench, tt, two runs with the first and the refitted detector drivers), above the 50 ps of the lock_typical row. At the lowest pump code a 54 ps offset means about 6.5 fC a cycle of net charge from the pump while both switches conduct. The pump's replica amplifier could not hold the dummy node while only one switch pointed at vctrl, so the dummy wandered by up to 0.23 V and the steering branches shared charge with vctrl at every switching edge. The amplifier was given an output stage that sources and sinks the full pump current (pump notes).
+Each segment is read over its last 4 ns, after 3 ns of settling. From the three points around the preset the bench takes the local f(vctrl) as a quadratic, the voltage at which it gives 4.0 GHz, and the oscillator's own load on vctrl. That load is measured by a 0 V probe in series with the oscillator's vctrl pin: the charge it takes at each force step over the voltage step gives its capacitance, and the charge slope over the last window its DC current. The divider delay is taken from tank zero crossing to feedback edge, stage by stage, with each output edge traced to the latest crossing of its input. That holds while every stage is faster than half its input period.
 
-## Control voltage ripple at twice the oscillator frequency
+## Settling run
 
-In the div stage the loop settled 8 mV below the preset that the open-loop runs had found, about 2.5 MHz of tuning. The varactor wells sit on vctrl, so the tank's common-mode current at 2f0 flows into the filter, and vctrl carried about ±30 mV at 8 GHz in lock (C2 is 40 Ω there). The varactor's C-V is not linear over that swing, so the mean capacitance differs from the one at a clean vctrl. The open-loop runs held vctrl with an ideal source, which shorted the ripple. The bench now holds vctrl through 1 kΩ with the filter in place and its zero node started at the same voltage, so the filter loads vctrl at 2f0 exactly as in lock.
+benches/behavioural/txpll_analog_settle.sp replaces the oscillator and dividers by a phase integrator and keeps the reference buffer, detector, pump, filter and bias on transistors. The integrator charges 1 nF with the fitted f(vctrl) less 4.0 GHz over 32, so its node holds the phase beyond the nominal 125 MHz in reference cycles. A first-order lag of the divider delay stands in for the delay. The feedback edge is a slow tanh of that phase sharpened by two inverters sized like the static divider's output stage, so it gives only the feedback edge and the time step can grow to 20 ps between edges. A capacitor and a current source load vctrl with the oscillator's measured capacitance and DC current.
 
-## Loop gain above the window at tt
+The run starts with C1, vctrl and the lag at the fitted 4.0 GHz voltage and the detector cleared. The reference reaches the detector 150 ps after the first feedback edge, with the reference buffer's and the integrator's output delays taken from two short runs of their own. The first detector pulse (down width less up width) must lie within 50 ps of the intended 150 ps, and the edge pairing reports a cycle slip as one. The run lasts 1 µs, and 2 µs when the windows have not yet agreed.
 
-The transistor oscillator's Kvco at the lock point is about 310 MHz/V at tt, against the 150 MHz/V of the plan. The lowest pump code (120 µA) then gives a loop gain 1.26 times nominal, above the +22 % of the plan's window, and the div stage's phase error undershot to -250 ps after a 590 ps start. The loop settles, but the bandwidth row (model, not built yet) will see this. The fix belongs to the oscillator (a smaller varactor or one with a flatter C-V at ss) or to the pump's lowest code, and is open.
+| figure | meaning |
+|---|---|
+| phase_error_ps | largest reference-to-feedback error over the last 20 reference cycles (rows lock_typical and lock_corners) |
+| drift_ps | larger of the last two absolute changes of the mean over three windows of 20 cycles (row lock_settled) |
+| settle_ns | from the first reference edge to the first edge after which the error stays within 5 ps of the last window's mean |
+| final_error_ps | mean error of the last window |
+| first_pulse_ps, start_error_ps | first detector pulse and first edge error |
+| band, icp_code, preset_vctrl_v | as calibration chose them, and the measured preset |
+| cpu_s | CPU seconds of every run of the bench, the open-loop runs included |
 
-## Operating point stalled at ff
+## Ten-cycle runs
 
-Under the kit's ngspice settings (ngbehavior hsa, which signoff applies to every run), one open-loop deck at ff (band 22, vctrl 0.809 V) failed iteration, gmin stepping and source stepping at the operating point, and ngspice's fallback, a 10 µs transient in 100 ns steps, ran for more than 15 CPU minutes without finishing (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps (`optran 1 1 1 10p 1n 0`), which finished the same deck's operating point in about 30 s. In the next sign-off run the ff open-loop runs converged, but the held run needed the same fallback, and the oscillator then stood 77 MHz below the preset at pump enable (3.923 GHz against 4.002 GHz open loop). The loop was still pulling in after 1.5 µs, with 89.6 ps of error and 199 ppm of frequency error. A 1 ns transient is probably too short for the bank's switch bias nodes, which are fed through large resistors, to reach their operating point. The fix is open, and lock_corners stands in signoff/pending. Runs outside signoff take the kit's own spinit (ngbehavior hsa, ng_nomodcheck), so they see the same models as the sign-off runs. The block benches in benches/blocks/ were run without those settings.
+The cycles bench runs the whole transistor deck (ip/txpll.sp with every leaf, the coil and the loaded outputs) at the band, code and preset of its own open-loop runs. Every run starts from the kick with C1 at the preset. Two start-up runs with the pump off and the reference still come before the two runs that count:
+
+1. A 4 ns run reads the step that the tank's rising common mode couples onto vctrl through the varactors (about 37 mV at tt, decaying over about 25 ns through R1).
+2. The held run starts vctrl that much below the preset, so vctrl sits near the preset once the tank has started, and runs 12 ns and one reference period. Its feedback edges give the lead-in, and its first feedback edge after 12 ns is the anchor.
+3. The late and early runs are the same deck with the pump enabled from the operating point and the reference at the detector on each lead-in feedback edge. At the anchor the reference steps to 25 ps after (late) or before (early) the feedback edge and runs on at 125 MHz.
+
+The pump is awake from the operating point because its bank gates charge from ib_cp through the enable switches for about 20 ns after cp_en rises. Enabled on the aligned edge, it gave no correction for three cycles and pulled vctrl down by 65 mV in both runs (cycles bench, tt, first run). The lead-in edges keep the detector's pulses near zero until the anchor, and the late and early runs differ only from the anchor's reference edge on.
+
+The oscillator cycles are counted between successive feedback edges over the ten cycles of both runs. The late run's errors less the early run's cancel a frequency error and a standing charge that both share (finding 23). The correction is right when the ten-cycle mean of vctrl is lower in the late run and the last error difference is smaller than the first. The model (model.loop.simulate) runs both starts from the measured first pulses at the preset, with this corner's Icp and charge at zero error from `pulsed_current` in benches/pump.py, the band's measured points, the divider delay, and R1, C1 and C2 from a small-signal run of the filter with the pump at its code (C2 then includes the pump's output) plus the oscillator's measured load. The parameters are written to loop_params.json in the run folder.
+
+| figure | meaning |
+|---|---|
+| count_errors | feedback periods of either run that do not hold exactly 32 tank cycles (row lock_count) |
+| wrong_corrections | 1 unless the vctrl difference has the correcting sign and the error difference shrinks (row lock_correction) |
+| model_error_pct | largest difference between the transistors' and the model's error difference over the ten cycles, over the starting difference (row model_agreement) |
+| power_mw | supply power of the whole deck over the ten cycles, mean of both runs, without the load inverters' own supply (row power) |
+
+## Whole transistor loop
+
+`make lock-full CORNER=...` runs the same start-up runs and one closed run from a 150 ps start for 1.5 µs, and `make plots RUN=full CORNER=...` draws its error and cycle-mean vctrl into doc/plots/lock_full_CORNER.png (`RUN=lock` draws the last settling run). It reports the same window figures as the settling run.
+
+## Results
+
+Every run below is on the schematic with estimated wire loads, outside signoff with the kit's spinit, from the tree at the commit named.
+
+Ten-cycle runs (cycles bench, tt, commit b4ca357). The bench stopped on a fault in its own figure code after both runs had finished, and the figures below were computed from the two runs' waveforms with the corrected code (commit d7fbdcd).
+
+| figure | tt | limit |
+|---|---|---|
+| count_errors | 0 | 0 |
+| wrong_corrections | 0 (vctrl difference -6.44 mV, error difference 50.0 to 19.7 ps) | 0 |
+| model_error_pct | 7.7 % | 20 % |
+| power_mw | 21.85 mW | 36 mW |
+| band, pump code, Icp | 15, 7, 122.6 µA pulsed | |
+| preset, local Kvco | 0.8914 V at 4.00033 GHz, 266 MHz/V | |
+| vctrl before the step, less the preset | +3.6 mV | |
+| CPU | 723 s | 900 s |
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| late run, ps | 23.7 | 23.2 | 22.7 | 22.3 | 21.6 | 20.5 | 19.0 | 17.5 | 16.0 | 14.6 |
+| early run, ps | -26.3 | -25.5 | -23.8 | -21.1 | -18.2 | -15.3 | -12.6 | -9.9 | -7.5 | -5.1 |
+| difference, ps | 50.0 | 48.8 | 46.5 | 43.4 | 39.8 | 35.8 | 31.6 | 27.4 | 23.5 | 19.7 |
+| model, ps | 53.4 | 50.8 | 46.6 | 41.8 | 36.9 | 32.1 | 27.5 | 23.4 | 19.7 | 16.4 |
+
+The model starts from the first pulses (8.8 and -44.6 ps), which differ by 3.4 ps more than the edges at the detector's inputs. That offset at cycle 0 is the largest difference from the model.
+
+### Earlier closed-loop runs
+
+Before the two-run form the lock bench closed the whole loop for 1.5 µs from a 0.5 ns start, with stand-ins for some blocks (lock bench, tt, schematic, first-cut blocks with the 4-bit pump and 120 µA lowest code).
+
+| stage | oscillator | dividers and output path | phase error, last 20 cycles | settle within 50 ps | closed-loop CPU |
+|---|---|---|---|---|---|
+| osc | behavioural, 150 MHz/V | behavioural divide-by-32 | 10.1 ps | 450 ns | 786 s |
+| div | transistors | event-driven divide-by-32 | 11.1 ps | 211 ns | 1006 s |
+| transistor | transistors | transistors | 46.1 ps (sign-off run of .ci/run) | 107 ns | 2616 s |
+
+## Design notes
+
+### Feedback edge shape moved the settled error by 25 ps
+
+The first phase integrator drove the feedback node from a sharp tanh edge through 200 Ω. Its settled error depended on the time step (-26.5, -13.2 and -15.5 ps at 50, 20 and 10 ps, lock bench at tt on the first-cut oscillator and pump), and an edge sharpened by two inverters settled at +23.1, +10.8 and +9.9 ps instead. The detector's flip-flops see the edge's slope, not the 50 % crossing at which the bench measures, so the stand-in now drives the detector through inverters sized like the static divider's output stage, which is what the transistor loop does, and the settling run uses a 20 ps largest step, within 1 ps of the 10 ps run.
+
+### Settling run started with the reference early
+
+The first settling run on the reworked oscillator gave a first pulse of -33 ps against the intended 150 ps (lock bench, tt), because the integrator's output inverters delay the feedback edge by about 167 ps. The start is now placed from the measured delays of the reference buffer and of the integrator's output stage, and the first pulse of that run came to 139 ps.
+
+### Start-up tail read as a leakage current
+
+The oscillator's DC current on vctrl was first read from a line through the first window's charge and came out near -300 nA at tt, which would have held the settling run about 14 ps off. The tank's common mode was still settling there. The current is now read from the two halves of the last window, after two force steps, and comes out near -10 nA.
+
+### Initial conditions on port names were ignored
+
+The first ten-cycle runs with the pump awake from the operating point started with the detector's down output high, and the pump drained vctrl until the first reference edge (cycles bench, tt). The initial condition had been given to the flip-flop's output as named inside its subcircuit (xpfd.xflop_dn.q). A port takes its parent's node name (xpfd.qdn), and ngspice ignores an initial condition on the other name without a warning. Every latch output is now named from the level above, the static divider starts with its output low, and every closed run fails when up or down is high at the start.
+
+### Start error lost on the way from the open loop
+
+The first transistor run started with 60 ps of error instead of 500 ps (lock bench, tt, first transistor run). The open-loop runs held vctrl through the bench while the closed loop let it float, and at start-up the varactors coupled the tank's 40 mV common-mode rise onto vctrl. Both closed-loop benches now start from a held stretch of their own deck.
+
+### Divider power-up state differed between the held and the closed run
+
+At ff the closed loop started with the reference 4 ns early instead of 0.5 ns late and slipped a cycle (lock bench, ff, first run with the held deck), because the held and the closed decks differed before the alignment and the static divider's latches powered up the other way. The held and closed decks are now the same until the first reference edge that differs, and every latch has an initial condition.
+
+### Pump enable during the run
+
+A tri-state detector fed fixed edges can pair each feedback edge with the next reference edge (finding 20), and the pump takes about 20 ns to wake after cp_en. The first ten-cycle runs enabled the pump 2 ns before the aligned edge after a primer reference edge had cleared the detector. The first pulses were right, but the pump gave no correction for three cycles, vctrl fell by 65 mV in both runs, and the model disagreed by 28.8 % (cycles bench, tt, schematic at the pump's first 5-bit commit). The pump is now awake from the operating point, and the reference follows the feedback edges of the held run until the step. Every closed run still checks its first pulse against the intended error.
+
+### Static phase offset of 54 ps
+
+With every block on transistors the loop first held the reference 54 ps late (lock bench, tt, two runs with the first and the refitted detector drivers). The pump's replica amplifier could not hold the dummy node while only one switch pointed at vctrl, so the steering branches shared charge with vctrl at every switching edge. The amplifier was given an output stage that sources and sinks the full pump current (pump notes).
+
+### Control voltage ripple at twice the oscillator frequency
+
+The varactor wells sit on vctrl, so the tank's common-mode current at 2f0 flows into the filter, and vctrl carried about ±30 mV at 8 GHz in lock. The mean varactor capacitance then differs from that at a clean vctrl, and the loop settled 8 mV below a preset found with an ideal force (div stage, tt). The open-loop runs force vctrl through a resistor with the filter in place for this reason. The settling run's phase integrator has no 2f0 current, so it cannot show this effect. The ten-cycle runs and the whole transistor loop do.
+
+### Operating point stalled at ff
+
+Under the kit's ngspice settings one open-loop deck at ff failed iteration, gmin and source stepping, and ngspice's fallback (a 10 µs transient in 100 ns steps) ran for more than 15 CPU minutes (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps, and the held run that needed it at ff put the oscillator 77 MHz below the preset. Decks now give initial conditions to every latch and filter node, and a run that still needs the fallback fails.
