@@ -26,11 +26,11 @@ VCO_SETTINGS = {"vco_lowest": (31, 0.45), "vco_highest": (0, 1.25)}
 # The first rising clk_fb edge follows about 20 input cycles and the chain delay, and must not come
 # before the chain has settled from its initial state. The delay run comes first and allows for the
 # slowest corner. The other runs take its delay and its count of input cycles before the first edge,
-# with a cycle and a little time to spare.
+# with a few cycles and a little time to spare.
 FIRST_EDGE_CYCLES = 20
 FIRST_EDGE_EARLIEST = 3e-9
 CHAIN_DELAY_MAX = 4e-9
-SPARE_CYCLES = 1
+SPARE_CYCLES = 4
 STOP_MARGIN = 0.3e-9
 
 # a short run of the oscillator alone sets the step and length of the chain run behind it
