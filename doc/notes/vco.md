@@ -50,22 +50,22 @@ The figures below come from the sign-off bench run outside signoff with `python3
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lowest frequency, f_low_ghz (GHz) | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 |
-| highest frequency, f_high_ghz (GHz) | 4.542 | 4.372 | 4.699 | 4.421 | 4.695 |
-| smallest band overlap, overlap_steps | 6.69 | 4.53 | 8.22 | 6.42 | 6.25 |
-| smallest reach from mid, reach_steps | 3.16 | 1.82 | 3.89 | 3.09 | 2.74 |
+| highest frequency, f_high_ghz (GHz) | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 |
+| smallest band overlap, overlap_steps | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 |
+| smallest reach from mid, reach_steps | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 |
 | smallest tank amplitude at 0.45 and 1.25 V (V) | 1.08 | 0.83 | 1.31 | 0.73 | 1.10 |
-| smallest local Kvco, low to high force voltage (MHz/V) | 172 | 94 | 220 | 171 | 137 |
-| largest local Kvco, low to high force voltage (MHz/V) | 381 | 353 | 387 | 404 | 384 |
+| smallest local Kvco, low to high force voltage (MHz/V) | 174 | 95 | 220 | 174 | 138 |
+| largest local Kvco, low to high force voltage (MHz/V) | 380 | 352 | 386 | 402 | 383 |
 | band at 4.0 GHz | 15 | 9 | 22 | 9 | 23 |
-| vctrl at 4.0 GHz (V) | 0.886 | 0.826 | 0.876 | 0.827 | 0.785 |
-| static pushing (MHz/V) | −193 | −163 | −176 | −278 | −139 |
-| fast pushing (MHz/V) | −152 | −135 | −135 | −206 | −117 |
-| core and buffer power (mW) | 9.32 | 8.12 | 11.02 | 6.90 | 9.98 |
-| CPU time of the bench (s) | 206 | 199 | 206 | 205 | 210 |
+| vctrl at 4.0 GHz (V) | 0.890 | 0.829 | 0.877 | 0.832 | 0.787 |
+| static pushing (MHz/V) | −191 | −163 | −174 | −276 | −139 |
+| fast pushing (MHz/V) | −150 | −136 | −134 | −210 | −117 |
+| core and buffer power (mW) | 9.32 | 8.12 | 11.02 | 6.91 | 9.98 |
+| CPU time of the bench (s) | 200 | 184 | 203 | 196 | 214 |
 
-The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits in 183 CPU seconds. The other corners have not been run under signoff yet.
+The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits in 210 CPU seconds. The other corners have not been run under signoff yet.
 
-At every corner Kvco is highest in band 0 just above the low force voltage and lowest in band 31 just below the high force voltage. The extremes are 404 MHz/V at ss_cold and 94 MHz/V at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
+At every corner Kvco is highest in band 0 just above the low force voltage and lowest in band 31 just below the high force voltage. The extremes are 402 MHz/V at ss_cold and 95 MHz/V at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
 
 ## Start-up
 
@@ -114,7 +114,7 @@ At tt the core takes 6.05 mW and the buffer 3.34 mW, against budgets of 6.3 and 
 
 ## Supply pushing
 
-The varactor gates sit at the tank common mode, which follows the supply, so a supply change acts like a change of vctrl in the opposite direction. Pushing is therefore negative and about two thirds of the local Kvco. The loop removes slow supply changes. A supply tone of amplitude A at an offset fm above the loop bandwidth gives a frequency deviation Kpush·A and a spur at 20·log10(Kpush·A / (2·fm)) relative to the carrier. With the worst fast pushing of 206 MHz/V (ss_cold), a tone at 10 MHz must stay below 0.10 mV for a −60 dBc spur and below 0.55 mV for −45 dBc. At tt (152 MHz/V) the same limits are 0.13 mV and 0.74 mV. The supply of the oscillator must be kept within these levels by its decoupling and by the rest of the chip.
+The varactor gates sit at the tank common mode, which follows the supply, so a supply change acts like a change of vctrl in the opposite direction. Pushing is therefore negative and about two thirds of the local Kvco. The loop removes slow supply changes. A supply tone of amplitude A at an offset fm above the loop bandwidth gives a frequency deviation Kpush·A and a spur at 20·log10(Kpush·A / (2·fm)) relative to the carrier. With the worst fast pushing of 210 MHz/V (ss_cold), a tone at 10 MHz must stay below 0.095 mV for a −60 dBc spur and below 0.54 mV for −45 dBc. At tt (150 MHz/V) the same limits are 0.13 mV and 0.75 mV. The supply of the oscillator must be kept within these levels by its decoupling and by the rest of the chip.
 
 ## Design notes
 
