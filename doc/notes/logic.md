@@ -167,7 +167,8 @@ Icp·Kvco is the model's pump current at the code times its local slope at the b
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | same run |
 | fault kvco_wrong_side | failures = 3 | tb/run.py on a patched copy of the same commit |
-| signoff | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic`, before the corner files existed |
+| signoff | row logic_bench missed with 1 (coldstart_ss_cold), row logic_reset met with 0 | `signoff sim signoff/txpll.toml logic` at the same commit |
+| signoff, before the corner files existed | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic` |
 
 The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
 
