@@ -1,17 +1,85 @@
 # Dividers, reference buffer and detector
 
-The feedback path is div4_tspc (two TSPC toggle stages behind a two-inverter input buffer) followed by div4_static (two transmission-gate master-slave toggle flip-flops and a two-inverter output driver). The reference path is two inverters sized like the last two stages of div4_static, and a third toggle flip-flop on the inverted reference gives clk_ctl. The detector is two six-NAND edge-triggered flip-flops with d tied high, cleared by a NAND of both outputs through two inverters, each output split into a true and a complementary drive with matched crossings.
+The feedback path is div4_tspc (two TSPC toggle stages behind a two-inverter input buffer) followed by div4_static (two transmission-gate master-slave toggle flip-flops and a two-inverter output driver). div4_tspc takes cmos_i, the I channel's converter output at 2 GHz, and the Q channel drives an equal div4_tspc left open, so both converters see the same load. With the quadrature divider ahead of it the oscillator is divided by 2 × 4 × 4 = 32 to clk_fb. The reference path is two inverters sized like the last two stages of div4_static, and a third toggle flip-flop on the inverted reference gives clk_ctl. The detector is two six-NAND edge-triggered flip-flops with d tied high, cleared by a NAND of both outputs through two inverters, each output split into a true and a complementary drive with matched crossings.
 
-All figures below are from the schematic (hand-written netlists with junction areas and estimated wire loads), at the corners named.
+All figures below are from the schematic (hand-written netlists with junction areas and estimated wire loads), at the corners named, with the kit's ngspice settings.
+
+## Divider chain
+
+benches/divider.py is the sign-off bench of the whole chain (`signoff sim signoff/txpll.toml divider --corner <corner>`, or `python3 benches/divider.py --corner <corner>` outside signoff). Its deck holds the chain as the analog level connects it. vco_buf drives qdiv, and c2c_i and c2c_q drive dcc_i and dcc_q at trim code 16. Every corrector output is loaded by a kit inverter (Wn 4 µm, Wp 8 µm) and 25 fF, div4_tspc runs on cmos_i with its dummy on cmos_q, and div4_static drives clk_fb into a kit inverter (Wn 2 µm, Wp 4 µm) and 40 fF. The bias block supplies every current, and its pump output sinks into a diode. The duty sensors are left out, because their 100 kΩ averager inputs are a negligible load beside the serializer inputs and would add a tenth to the run time.
+
+| run | front end | length |
+|---|---|---|
+| delay | differential sine at 4.0 GHz, 0.45 V a side about mid-supply through 50 Ω a side into the buffer's tank-side inputs | first clk_fb edge |
+| driven_3g90, driven_4g10 | the same source at 3.90 and 4.10 GHz | nine clk_fb edges |
+| vco_lowest_tank, vco_highest_tank | ip/vco.sp with coil/coil.sp and qdiv as its load, band 31 at vctrl 0.45 V and band 0 at 1.25 V | 8 ns |
+| vco_lowest, vco_highest | the same oscillator settings ahead of the whole chain | five clk_fb edges |
+
+Every latch starts from an .ic that agrees with its neighbours, and the tank starts 0.4 V apart. A run whose operating point needs ngspice's transient fallback fails. clk_fb starts high, so its first rising edge follows about 20 input cycles, after the chain has settled. At tt that edge's delay lies within 0.34 ps of the settled delay. That edge and the next eight are judged in the driven runs, and the next four behind the oscillator. There a single tank cycle miscounted in 128 would already move the ratio by 0.25, and the oscillator makes every step a third dearer. The delay run comes first, and the other runs take their length from its delay and its count of input cycles before the first edge, with one cycle and 0.3 ns to spare. The oscillator runs alone for 8 ns before each chain run behind it, and the chain run takes its step and length from that frequency. Every run uses trap with 50 steps a cycle of the input or tank frequency.
+
+| figure | meaning |
+|---|---|
+| ratio_3g90, ratio_4g10 | input cycles per clk_fb cycle, counted over eight clk_fb periods, with the fraction at each end interpolated between input edges |
+| ratio_vco_lowest, ratio_vco_highest | tank cycles per clk_fb cycle, counted the same way over four clk_fb periods |
+| tank_ghz_lowest, tank_ghz_highest, tank_amp_v_lowest, tank_amp_v_highest | frequency and differential peak amplitude of the oscillator alone over the second half of its 8 ns run |
+| delay_ps | from the rising crossing of the buffer input that causes the first judged clk_fb edge to that edge, at 4.0 GHz |
+| qdiv_power_mw | qdiv supply power in the delay run, over its second half |
+| cpu_s | CPU seconds of every run |
+
+The delay is walked back from the clk_fb edge through q1 of div4_static, div500, the falling q1b and the clock clk1 of div4_tspc, cmos_i, the I output, the buffer output and the buffer input, taking at each stage the last edge before the one already found. That holds because every stage is faster than its input's edge spacing. chain_delay(site) in the same file returns this delay in seconds for the loop bench.
+
+A feedback period more than 25 % off the others, a gap in the input edges, too few feedback edges, a first edge earlier than 3 ns or an oscillator under 0.2 V differential ends the bench with a non-zero exit and no figure. tests/test_divider.py checks the ratio and delay arithmetic against known answers and against missing, extra, unsorted and garbled edges.
+
+### Results
+
+The columns for tt, ss, ff and ss_cold are one run each of `python3 benches/divider.py --corner <corner>` on commit 473422d, and the ff_hot column is a run on commit 15eb0e0, which only leaves more spare input cycles at the end of each run. Both ran outside signoff with the kit's ngspice settings, on the schematic. Every ratio row of the specification is met at all five corners. The oscillator ratios stay a little above 32 because the tank amplitude is still settling in the window, which moves the chain delay by a few picoseconds.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| ratio_3g90 | 31.9998 | 31.9997 | 31.9999 | 31.9998 | 31.9998 | 31.99 to 32.01 |
+| ratio_4g10 | 31.9998 | 31.9997 | 31.9999 | 31.9998 | 31.9998 | 31.99 to 32.01 |
+| ratio_vco_lowest | 32.0010 | 32.0017 | 32.0005 | 32.0020 | 32.0015 | 31.99 to 32.01 |
+| ratio_vco_highest | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | 31.99 to 32.01 |
+| tank frequency, lowest and highest setting (GHz) | 3.545, 4.541 | 3.391, 4.375 | 3.718, 4.691 | 3.372, 4.420 | 3.757, 4.697 | |
+| tank amplitude, lowest and highest setting (V) | 1.07, 1.34 | 0.84, 1.13 | 1.31, 1.53 | 0.74, 1.14 | 1.10, 1.31 | |
+| delay_ps | 1002 | 1284 | 786 | 1311 | 953 | |
+| qdiv_power_mw | 4.40 | 3.26 | 5.70 | 4.15 | 3.70 | 5.4 at tt (budget) |
+| cpu_s | 162 | 185 | 216 | 205 | 198 | 240 (budget) |
+
+The CPU seconds depend on the machine's load. On the same machine the driven runs took 42 to 64 CPU seconds each, the oscillator chain runs 31 to 44, the delay run 7 to 10 and each short oscillator run 2 to 3. At tt an earlier version of the bench, which judged eight periods behind the oscillator, gave the same driven ratios under `signoff sim signoff/txpll.toml divider --corner tt`.
+
+## Feedback divider blocks
+
+div4.sp drives div4_tspc through a kit inverter from a 40 ps pulse through 100 Ω, and div4_start.sp starts the same chain with every storage node at mid-supply (.ic with uic, no supply ramp). The figures are from `make block BLOCK=<bench> CORNER=<corner>` on this commit's netlists.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ratio at 1.7, 2.0 and 2.3 GHz | 16.000 | 16.000 | 16.000 | 16.000 | 16.000 |
+| ratio from mid-supply storage nodes, 2.3 and 1.7 GHz | 16.000 | 16.000 | 16.000 | 16.000 | 16.000 |
+| latency, div4_tspc in to div4_static out, 2.0 GHz (ps) | 753 | 977 | 594 | 968 | 727 |
+| of which div4_tspc (ps) | 322 | 420 | 254 | 410 | 316 |
+| div4_tspc power at 2.0 GHz (mW) | 0.37 | 0.34 | 0.39 | 0.32 | 0.34 |
+| div4_static power at 500 MHz (mW) | 0.101 | 0.094 | 0.109 | 0.090 | 0.098 |
+
+The latency is taken stage by stage from the last clocking edge before each output edge, so it holds where the whole path is longer than one input period. Power is the average supply current of each block times its supply. The dummy div4_tspc on the Q channel adds the div4_tspc figure again. A probe of div4.sp outside the bench (first netlist) divided correctly up to 3.2 GHz at ss and down to 0.8 GHz at ff. Both benches print a verdict line for the crossing sweep (divides and starts).
+
+## Bias generator
+
+bias is a V/R reference. An amplifier forces a fifth of the supply across a res_high_po resistor, and cascoded pFET mirrors copy the current to each output, so every output current follows the supply and 1/R. A long pull-up and a sensing nFET kick the mirror on at enable and leave under 1 µA once it runs. A ladder of 36 equal 1 kΩ units gives the force voltages. bias.sp enables the block 100 ns into a run from its disabled operating point, with each output sunk into a kit diode, then forces the pump's filter from 0.45 V to the mid voltage at 4 µs, and checks the outputs' compliance at 0.5 and 0.9 V. It prints starts = 1 when ib_cp settles to 99 % within 2 µs of the enable.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ib_cp, ib_buf, ib_div, ib_c2c (µA) | 20.0, 50.0, 50.0, 25.0 | 16.2, 40.6, 40.6, 20.3 | 24.5, 61.2, 61.2, 30.6 | 17.8, 44.4, 44.4, 22.2 | 20.2, 50.5, 50.5, 25.3 |
+| start-up after enable to 99 % of ib_cp (µs) | 0.66 | 1.09 | 0.05 | 0.98 | 0.55 |
+| force voltages lo, mid, hi (V) | 0.648, 0.848, 1.048 | 0.616, 0.806, 0.995 | 0.681, 0.890, 1.100 | 0.616, 0.806, 0.995 | 0.616, 0.805, 0.995 |
+| power (µW) | 477 | 369 | 613 | 400 | 462 |
+
+## Reference buffer and detector
+
+These rows are from the first netlists at tt, ss and ff and were not rerun with the present ones.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| ratio at 1.7, 2.0 and 2.3 GHz | 4 × 4 = 16 | 16 | 16 | div4.sp |
-| latency, div4_tspc in to div4_static out (ps) | 753 | 976 | 596 | div4.sp |
-| of which div4_tspc (ps) | 322 | 420 | 255 | div4.sp |
-| div4_tspc power at 2.0 GHz (mW) | 0.37 | 0.34 | 0.39 | div4.sp |
-| div4_static power at 500 MHz (mW) | 0.10 | 0.09 | 0.11 | div4.sp |
-| ratio after a supply ramp from mid-supply storage nodes, 1.7 and 2.3 GHz | 16 | 16 | 16 | div4_start.sp |
 | ref_in to ref, rise and fall (ps) | 107, 118 | 133, 141 | 87, 101 | refbuf.sp |
 | clk_ctl frequency (MHz), duty | 62.5, 0.50 | 62.5, 0.50 | 62.5, 0.50 | refbuf.sp |
 | refbuf power (mW) | 0.041 | 0.038 | 0.044 | refbuf.sp |
@@ -22,11 +90,21 @@ All figures below are from the schematic (hand-written netlists with junction ar
 | crossing skew of up and upb, rise and fall (ps) | -0.5, -1.8 | -3.5, -0.5 | -3.7, -1.9 | pfd.sp |
 | pfd power at zero offset (µW) | 109 | 102 | 117 | pfd.sp |
 
-The latency is taken stage by stage from the last clocking edge before each output edge, so it holds where the whole path is longer than one input period. Power is the average supply current of each block times its supply. A second div4_tspc on the Q channel (the dummy load in the analog level) adds the div4_tspc figure again.
-
-At offsets of ±7 ns (a 125 MHz reference, so close to a full cycle) the detector still gives the sign of the offset, and with the feedback period 4 % long or short the output of the right sign is high for 47 % of the time against 5 % for the other at tt. A probe of div4.sp outside the bench divided correctly up to 3.2 GHz at ss and down to 0.8 GHz at ff.
+At offsets of ±7 ns (a 125 MHz reference, so close to a full cycle) the detector still gives the sign of the offset, and with the feedback period 4 % long or short the output of the right sign is high for 47 % of the time against 5 % for the other at tt.
 
 ## Design failures
+
+### First feedback edge out of the initial state
+
+The first divider bench judged the first nine clk_fb edges with clk_fb starting low, and ratio_3g90 read 31.988 at tt. The first edge came 1.8 ns into the run, while the converters' coupling capacitors were still recharging from the operating point, and it arrived about 20 ps early. Judged from the second edge on, the same run gave 31.99997. clk_fb now starts high, so the first rising edge follows about 20 input cycles, and an edge before 3 ns fails the bench.
+
+### Runs too short at the slow corners
+
+With the run length set from 20 input cycles and a fixed allowance for the chain delay, driven_3g90 at ss and at ss_cold stopped after eight of the nine feedback edges. At ss the chain delay is 1.28 ns against 1.00 ns at tt, and the first edge follows 23 input cycles instead of 21 (delay run at 4.0 GHz). The delay run now comes first with a 4 ns allowance, and the other runs take their length from its delay and cycle count.
+
+### Run time
+
+The first version of the bench took 298 CPU seconds at tt, over its budget of 240. It contained the duty sensors, ran fixed lengths for the slowest case and stepped the oscillator runs for the highest frequency that either setting might reach. Leaving out the duty sensors saved about a tenth, and sizing every run from the delay run and the short oscillator run brought it to 218 to 244 CPU seconds at tt, depending on the machine's load. With eight periods judged behind the oscillator as well, the bench of commit 9f848c2 took 240, 250, 258 and 223 CPU seconds at tt, ss, ff and ss_cold (outside signoff, kit settings), while the ratios stayed within 0.0023 of 32. Judging four periods behind the oscillator halves those two runs. The corrector pair alone costs about 30 % of the chain's run time and the oscillator adds about 30 % a step.
 
 ### Reset chain too long
 
