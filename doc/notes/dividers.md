@@ -15,7 +15,7 @@ benches/divider.py is the sign-off bench of the whole chain (`signoff sim signof
 | vco_lowest_tank, vco_highest_tank | ip/vco.sp with coil/coil.sp and qdiv as its load, band 31 at vctrl 0.45 V and band 0 at 1.25 V | 8 ns |
 | vco_lowest, vco_highest | the same oscillator settings ahead of the whole chain | five clk_fb edges |
 
-Every latch starts from an .ic that agrees with its neighbours, and the tank starts 0.4 V apart. A run whose operating point needs ngspice's transient fallback fails. clk_fb starts high, so its first rising edge follows about 20 input cycles, after the chain has settled. At tt that edge's delay lies within 0.34 ps of the settled delay. That edge and the next eight are judged in the driven runs, and the next four behind the oscillator. There a single tank cycle miscounted in 128 would already move the ratio by 0.25, and the oscillator makes every step a third dearer. The delay run comes first, and the other runs take their length from its delay and its count of input cycles before the first edge, with one cycle and 0.3 ns to spare. The oscillator runs alone for 8 ns before each chain run behind it, and the chain run takes its step and length from that frequency. Every run uses trap with 50 steps a cycle of the input or tank frequency.
+Every latch starts from an .ic that agrees with its neighbours, and the tank starts 0.4 V apart. A run whose operating point needs ngspice's transient fallback fails. clk_fb starts high, so its first rising edge follows about 20 input cycles, after the chain has settled. At tt that edge's delay lies within 0.34 ps of the settled delay. That edge and the next eight are judged in the driven runs, and the next four behind the oscillator. There a single tank cycle miscounted in 128 would already move the ratio by 0.25, and the oscillator makes every step a third dearer. The delay run comes first, and the other runs take their length from its delay and its count of input cycles before the first edge, with four cycles and 0.3 ns to spare. The oscillator runs alone for 8 ns before each chain run behind it, and the chain run takes its step and length from that frequency. Every run uses trap with 50 steps a cycle of the input or tank frequency.
 
 | figure | meaning |
 |---|---|
@@ -100,7 +100,7 @@ The first divider bench judged the first nine clk_fb edges with clk_fb starting 
 
 ### Runs too short at the slow corners
 
-With the run length set from 20 input cycles and a fixed allowance for the chain delay, driven_3g90 at ss and at ss_cold stopped after eight of the nine feedback edges. At ss the chain delay is 1.28 ns against 1.00 ns at tt, and the first edge follows 23 input cycles instead of 21 (delay run at 4.0 GHz). The delay run now comes first with a 4 ns allowance, and the other runs take their length from its delay and cycle count.
+With the run length set from 20 input cycles and a fixed allowance for the chain delay, driven_3g90 at ss and at ss_cold stopped after eight of the nine feedback edges. At ss the chain delay is 1.28 ns against 1.00 ns at tt, and the first edge follows 23 input cycles instead of 21 (delay run at 4.0 GHz). The delay run now comes first with a 4 ns allowance, and the other runs take their length from its delay and cycle count. With one cycle to spare, vco_highest at ff_hot still ended 70 ps after its last feedback edge and before the next tank edge, so the ratio could not be counted (the bench failed, commit 473422d). At 4.7 GHz the first edge followed 21 or 22 tank cycles against 19 input cycles in the 4.0 GHz delay run, so four cycles are now left to spare.
 
 ### Run time
 
