@@ -50,7 +50,7 @@ The CPU seconds depend on the machine's load. On the same machine the driven run
 
 ## Feedback divider blocks
 
-div4.sp drives div4_tspc through a kit inverter from a 40 ps pulse through 100 Ω, and div4_start.sp starts the same chain with every storage node at mid-supply (.ic with uic, no supply ramp). The figures are from `make block BLOCK=<bench> CORNER=<corner>` on this commit's netlists.
+div4.sp drives div4_tspc through a kit inverter from a 40 ps pulse through 100 Ω, and div4_start.sp starts the same chain with every storage node at mid-supply (.ic with uic, no supply ramp). The figures are from `make block BLOCK=<bench> CORNER=<corner>` on the netlists of commit 9f848c2.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
