@@ -65,7 +65,7 @@ The latency is taken stage by stage from the last clocking edge before each outp
 
 ## Bias generator
 
-bias is a V/R reference. An amplifier forces a fifth of the supply across a res_high_po resistor, and cascoded pFET mirrors copy the current to each output, so every output current follows the supply and 1/R. A long pull-up and a sensing nFET kick the mirror on at enable and leave under 1 µA once it runs. A ladder of 36 equal 1 kΩ units gives the force voltages. bias.sp enables the block 100 ns into a run from its disabled operating point, with each output sunk into a kit diode, then forces the pump's filter from 0.45 V to the mid voltage at 4 µs, and checks the outputs' compliance at 0.5 and 0.9 V. It prints starts = 1 when ib_cp settles to 99 % within 2 µs of the enable.
+bias is a V/R reference. An amplifier forces a fifth of the supply across a res_high_po resistor, and cascoded pFET mirrors copy the current to each output, so every output current follows the supply and 1/R. A long pull-up and a sensing nFET kick the mirror on at enable and leave under 1 µA once it runs. A ladder of 36 equal 1 kΩ units gives the force voltages. bias.sp enables the block 100 ns into a run from its disabled operating point, with each output sunk into a kit diode, then forces the pump's filter from 0.45 V to the mid voltage at 4 µs, and checks the outputs' compliance at 0.5 and 0.9 V. It prints starts = 1 when ib_cp settles to 99 % within 2 µs of the enable. The figures are from one run of bias.sp at each corner on the netlists of commit 9f848c2, with the pump and filter then in the working tree.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
