@@ -387,8 +387,8 @@ def run_vco(site, name, band, vctrl, frequency, delay, cycles):
 
 def run_delay(site):
     text = deck(site, "divider chain delay at 4.0 GHz", source_front(DELAY_HZ, site.vdd), DELAY_HZ,
-                stop_time(DELAY_HZ, CHAIN_DELAY_MAX, periods=0), "delay.txt")
-    return run(site, "delay", text, "delay.txt")
+                stop_time(DELAY_HZ, CHAIN_DELAY_MAX, periods=0), "divider_delay.txt")
+    return run(site, "divider_delay", text, "divider_delay.txt")
 
 
 def chain_delay(site):

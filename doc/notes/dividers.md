@@ -10,12 +10,12 @@ benches/divider.py is the sign-off bench of the whole chain (`signoff sim signof
 
 | run | front end | length |
 |---|---|---|
-| delay | differential sine at 4.0 GHz, 0.45 V a side about mid-supply through 50 Ω a side into the buffer's tank-side inputs | first clk_fb edge |
+| divider_delay | differential sine at 4.0 GHz, 0.45 V a side about mid-supply through 50 Ω a side into the buffer's tank-side inputs | first clk_fb edge |
 | driven_3g90, driven_4g10 | the same source at 3.90 and 4.10 GHz | nine clk_fb edges |
 | vco_lowest_tank, vco_highest_tank | ip/vco.sp with coil/coil.sp and qdiv as its load, band 31 at vctrl 0.45 V and band 0 at 1.25 V | 8 ns |
 | vco_lowest, vco_highest | the same oscillator settings ahead of the whole chain | five clk_fb edges |
 
-Every latch starts from an .ic that agrees with its neighbours, and the tank starts 0.4 V apart. A run whose operating point needs ngspice's transient fallback fails. clk_fb starts high, so its first rising edge follows about 20 input cycles, after the chain has settled. At tt that edge's delay lies within 0.34 ps of the settled delay. That edge and the next eight are judged in the driven runs, and the next four behind the oscillator. There a single tank cycle miscounted in 128 would already move the ratio by 0.25, and the oscillator makes every step a third dearer. The delay run comes first, and the other runs take their length from its delay and its count of input cycles before the first edge, with four cycles and 0.3 ns to spare. The oscillator runs alone for 8 ns before each chain run behind it, and the chain run takes its step and length from that frequency. Every run uses trap with 50 steps a cycle of the input or tank frequency.
+Every latch starts from an .ic that agrees with its neighbours, and the tank starts 0.4 V apart. A run whose operating point needs ngspice's transient fallback fails. clk_fb starts high, so its first rising edge follows about 20 input cycles, after the chain has settled. At tt that edge's delay lies within 0.34 ps of the settled delay. That edge and the next eight are judged in the driven runs, and the next four behind the oscillator. There a single tank cycle miscounted in 128 would already move the ratio by 0.25, and the oscillator makes every step a third dearer. The delay run (divider_delay) comes first, and the other runs take their length from its delay and its count of input cycles before the first edge, with four cycles and 0.3 ns to spare. The oscillator runs alone for 8 ns before each chain run behind it, and the chain run takes its step and length from that frequency. Every run uses trap with 50 steps a cycle of the input or tank frequency.
 
 | figure | meaning |
 |---|---|
