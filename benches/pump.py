@@ -297,7 +297,7 @@ def static_deck(site, codes):
     # both switches parked: bias outputs, leakage and the capacitance of the pump's output at 10 MHz
     control += ["op", 'echo "ib_cp = $&i(vib)"', 'echo "leak = $&i(vhold)"']
     control += [f'echo "{name} = $&v({name})"' for name in ("vforce_lo", "vforce_mid", "vforce_hi")]
-    control += ["ac lin 1 10meg 10meg", "let c_pump = imag(i(vhold)) / (2 * pi * 10e6)", 'echo "c_pump = $&c_pump"']
+    control += ["ac lin 1 2meg 2meg", "let c_pump = imag(i(vhold)) / (2 * pi * 2e6)", 'echo "c_pump = $&c_pump"']
     for code in codes:
         for index, level in enumerate(bits(code)):
             control.append(f"alter vicp{index} = {vdd * level}")

@@ -27,11 +27,11 @@ Every MOSFET of pfd, cp and refbuf, and of their block benches, is instantiated 
 
 benches/pump.py is the sign-off bench of the detector and pump (`signoff sim signoff/txpll.toml pump --corner tt`, or `python3 benches/pump.py --corner tt` outside signoff with the kit's spinit). It sweeps the phase error, the feedback edge less the reference edge at the detector's pins, from -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, one transient a code.
 
-The reference and the feedback each reach the detector through 100 Ω into a kit inverter (Wn 2 µm, Wp 4 µm), the output stage of both the reference buffer and the static divider, with 100 ps edges at the source and 40 fF of wire on each pin. The buffer's toggle flip-flop is left out because it plays no part in the detector's timing and would cost a sixth of the CPU time. With equal paths the errors at the pins land on the sweep's grid. A first version loaded the reference pin with 15 fF, and at ss its edge then led by 38 ps, which moved the whole sweep to -62 to +138 ps. The feedback edges are fixed and the reference edges move. The detector drives the pump, whose output goes through a 0 V meter to the lpf block, 20 fF of wire and two varactor devices like those of vco_var (pfet_01v8, 20 µm by 0.5 µm, wells on vctrl, gates at half the supply).
+The reference and the feedback each reach the detector through 100 Ω into a kit inverter (Wn 2 µm, Wp 4 µm), the output stage of both the reference buffer and the static divider, with 100 ps edges at the source. The pins carry the top level's wire, 15 fF on the reference and 40 fF on the feedback. The buffer's toggle flip-flop is left out because it plays no part in the detector's timing and would cost a sixth of the CPU time. The feedback edges are fixed and the reference edges move. A short run of the clock paths and the detector first finds the skew of the two paths at the pins (33.6 ps at tt), and the sweep's reference edges are shifted by it, so the errors at the pins land on the 10 ps grid. The detector drives the pump, whose output goes through a 0 V meter to the lpf block, 20 fF of wire and two varactor devices like those of vco_var (pfet_01v8, 20 µm by 0.5 µm, wells on vctrl, gates at half the supply).
 
 The tank's 2f0 current is a 0.84 mA peak sine at 8 GHz into vctrl, locked to the feedback edges. That current gave ±27 mV on vctrl with the earlier filter, whose 0.5 pF of C2 all sat on vctrl, close to the ±30 mV that the transistor loop showed in lock. With 0.5 pF of C2 now behind the pump's output filter the same current gives ±43 mV on vctrl. The pump's bias comes from DC sources at the values that ip/bias.sp gives at the corner in an operating point of the same run (ib_cp and the three force voltages), because these are DC quantities and the bias block's start-up would cost CPU time for nothing.
 
-The run starts from .ic on both detector flip-flops, vctrl and C1. It holds the first error for one cycle, ramps through six lead steps below -100 ps and then through the 21 measured errors, one reference cycle each. A ramp shifts every point's charge by about the same amount once it has run for a few steps, so the lead steps keep that shift out of the first measured gain. C1 is preset to where the ramp would leave it. The charge of each cycle is the meter's charge over one period centred on the feedback edge plus the charge that the pump's own output capacitance takes up in that period, because that capacitance (0.69 pF at tt, from an ac analysis at 10 MHz in the operating-point run) sits before the meter but belongs to the filter. Icp at each code for the gain share is the mean of the static up and down currents with vctrl held at the sweep's voltage (0.85 V scaled with the supply). The largest step is 6.25 ps with trap.
+The run starts from .ic on both detector flip-flops, vctrl and C1. It holds the first error for one cycle, ramps through eight lead steps below -100 ps and then through the 21 measured errors, one reference cycle each. A ramp shifts every point's charge by about the same amount once it has run for a few steps, so the lead steps keep that shift out of the first measured gain. C1 is preset to where the ramp would leave it. The charge of each cycle is the meter's charge over one period centred on the feedback edge plus the charge that the pump's own output capacitance takes up in that period, because that capacitance (0.69 pF at tt, from an ac analysis at 2 MHz in the operating-point run) sits before the meter but belongs to the filter. Icp at each code for the gain share is the mean of the static up and down currents with vctrl held at the sweep's voltage (0.85 V scaled with the supply). The largest step is 6.25 ps with trap, and the relative tolerance is 1e-4, because the charge of a cycle is a small difference of large switching charges.
 
 | figure | meaning |
 |---|---|
@@ -62,6 +62,9 @@ In the closed loop at tt (code 0 of the earlier 4-bit pump, 121.6 µA) the mean 
 | 12 | largest step 10 ps, 7.8 ps, 6.25 ps and 5 ps, code 0 and 31 | ±10 % point-to-point scatter at 10 and 7.8 ps with or without the 2f0 current, smooth at 5 ps, and within 1.5 % of the 5 ps gains at 6.25 ps |
 | 13 | 2f0 current on and off, 400 Ω, 5 ps, code 0 | with it the negative side (reference late) rose to 71 µA and fell back, following the ripple's phase at the reset edge, without it 53 to 62 µA |
 | 14 | sweep ascending and descending, code 16 | the first two gains read 10 to 20 % low at whichever end the sweep started, so that was the start and not the error |
+| 15 | 40 fF instead of 15 fF on the reference pin, so that both clock paths are equal | the offset at code 0 went from about 12 to 28 ps, because the detector's decision point depends on the edge rates at its pins; the bench keeps the top level's loads and aligns the grid with a skew run |
+| 16 | relative tolerance 1e-4 instead of 1e-3, code 0 | less scatter at the same CPU time |
+| 17 | the dummy node's 3.6 pF taken to out instead of vss, codes 0 and 16 | the amplifier then lets the dummy follow out's steps, but the pump's output capacitance at 10 MHz rose to 1.41 pF and the charge of a pulse reached vctrl over several cycles, and the gains swung from 36 to 103 µA at code 0; not kept |
 
 The cause was the tank's 2f0 current on vctrl. Each steering node (a cascode drain with its two switches) follows vctrl while its switch is on, and is left at the voltage of the instant at which the reset opens the switch. That charge then goes to the dummy node. The reset edge moves with the later of the two clock edges, so the charge depends on the ripple's phase at the reset, and the pump's gain swung with a period of 125 ps of error (run 1). The closed loop, in which the feedback edge and the ripple both come from the oscillator, balanced where that swing and the pump's own charge cancel. The pump now drives vctrl through the output filter, which leaves about 1/20 of the ripple on the steering nodes.
 
@@ -69,13 +72,56 @@ A smaller loss of about 10 % at code 0 and 14 % at code 31 remains with or witho
 
 ## Results
 
-Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic.
+Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic, with the bench of this note. The runs at tt, ss, ff and ff_hot took the pump's output capacitance from an ac analysis at 10 MHz, which agrees with 2 MHz within 0.1 % at ff and ff_hot; ss_cold was run with 2 MHz (see Design failures).
 
-| corner | gain_min_share | static_offset_ps | Icp at code 0, 16, 31 (pulsed) | cpu_s |
-|---|---|---|---|---|
-| tt | 0.852 | 12.6 | 57.2, 198.8, 325.3 µA | 184 |
+| corner | gain_min_share (row pump_gain, at least 0.85) | static_offset_ps (row pump_offset, at most 20) | Icp at code 0, 16, 31, pulsed | static Icp at code 0, 16, 31 | cpu_s |
+|---|---|---|---|---|---|
+| tt | 0.828, unmet | 13.5 | 58.0, 200.1, 327.7 µA | 60.9, 218.4, 361.8 µA | 200 |
+| ss | 0.848, unmet | 10.5 | 46.7, 163.9, 267.9 µA | 49.6, 177.8 µA, not printed | 203 |
+| ff | 0.648, unmet | 3.3 | 66.1, 236.9, 391.6 µA | 74.7, 268.2 µA, not printed | 190 |
+| ss_cold | -0.079, unmet | 19.0 | 58.1, 192.5, 304.5 µA | 53.8, 192.0, 315.4 µA | 209 |
+| ff_hot | 0.722, unmet | 19.3 | 54.0, 192.6, 309.3 µA | 61.9, 221.9, 367.3 µA | 211 |
+
+The parked leakage into vctrl at 125 °C is -0.23 nA (ss and ff_hot), -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
+
+The gain row is unmet at every corner, and at ff and ss_cold by far. Its best figure is 0.848 at ss. At ss_cold code 0's incremental gains swing from -4 to 113 µA against 53.8 µA static, and without the 2f0 current from 36 to 90 µA (run pump-ss_cold-noripple, outside signoff), with a period of about 13 points of the sweep. The sweep moves 10 ps a cycle, so that period is about 100 ns, the 10 MHz at which the pump's output admittance shows the replica amplifier's poorly damped loop at ss_cold. At ff the swing at code 0 (48 to 85 µA against 74.7 µA static) also stays without the 2f0 current (run pump-ff-rc2n, with a two-section output filter that was tried and not kept), with a shorter period that matches a feature near 30 MHz in the ff admittance. The replica amplifier's damping is therefore the open cause at the corners, on top of the loss of about 10 % that the steering nodes leave at tt. Three changes of the amplifier's compensation were tried at ss_cold, code 0, without the 2f0 current: a 2 kΩ res_high_po in series with each Miller capacitor (39 to 86 µA), Miller capacitors of 1 pF (14 to 83 µA, with a period about twice as long) and of 0.25 pF (29 to 83 µA). The period follows the Miller capacitors, which places the cause in the amplifier's loop, but none of them damped it, and none was kept. The attempts on the gain are runs 4, 9, 10, 11 and 17 above and these three.
+
+The offset row is met at every corner, at 19.3 ps at ff_hot with the least margin. The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
+
+## Crossings
+
+The shortest block benches, lpf and refbuf, were run once at the crossings with the kit's spinit (header from benches/corner.py, sf and fs with nominal resistors and capacitors). Both work at every crossing.
+
+| crossing | R1, C1, C2 (MIM) | reference delay, rise and fall | control clock, duty |
+|---|---|---|---|
+| ss, 1.71 V, -40 °C, high R and C | 16.1 kΩ, 49.2 pF, 0.31 pF | 129, 147 ps | 62.5 MHz, 0.500 |
+| ff, 1.71 V, 125 °C, low R and C | 14.0 kΩ, 38.8 pF, 0.25 pF | 103, 113 ps | 62.5 MHz, 0.501 |
+| sf, 1.71 V, -40 °C | 14.6 kΩ, 43.9 pF, 0.28 pF | 115, 137 ps | 62.5 MHz, 0.500 |
+| sf, 1.71 V, 125 °C | 15.9 kΩ, 43.9 pF, 0.28 pF | 116, 128 ps | 62.5 MHz, 0.500 |
+| fs, 1.71 V, -40 °C | 14.6 kΩ, 43.9 pF, 0.28 pF | 113, 124 ps | 62.5 MHz, 0.501 |
+| fs, 1.71 V, 125 °C | 15.9 kΩ, 43.9 pF, 0.28 pF | 120, 123 ps | 62.5 MHz, 0.501 |
+
+## Pump block bench
+
+The cp block bench (`make block BLOCK=cp CORNER=tt`, kit spinit, schematic) was run at tt once with the final pump. It holds vctrl with a source and switches one branch to it continuously, so all of that branch's current flows through the output filter's 800 Ω.
+
+| figure | tt |
+|---|---|
+| up and down current at code 0, 16, 31, vctrl 0.85 V | 60.9 and 60.9, 218.1 and 218.5, 361.5 and 362.0 µA |
+| worst up/down mismatch at vctrl 0.85 V | 0.19 % (code 16) |
+| worst up/down mismatch over 0.45 to 1.25 V | 7.2 % (code 31, vctrl 0.45 V) |
+| parked leakage into vctrl, 0.45, 0.85, 1.25 V | 0.008, 0.001, -0.006 nA |
+| charge per cycle, 200 ps aligned pulses at code 16, vctrl 0.65, 0.85, 1.05 V | 0.36, 0.35, 1.30 fC |
+| force switch resistance, lo, mid, hi | 0.81, 0.92, 1.00 kΩ |
+| pump supply power at code 16 | 725 µW |
+
+The mismatch at the ends of the range is a cost of the output filter. A branch held on out for a long time moves out by its current times 800 Ω (0.29 V at code 31), so at vctrl 0.45 V the down cascode and at 1.25 V the up cascode leave saturation, and the current falls by 5 to 7 % at code 31 (1.4 % at code 0). Near lock a one-sided pulse of 100 ps moves out by about 70 mV at code 31, and the long pulses of acquisition only slow it. The static headroom of the earlier pump at the ends of the range is not kept at the highest codes.
+
+The pump bench was not run at the crossings, and the block benches cp, cp_recover, pfd and pfdcp were not rerun at the corners after the pump was changed.
 
 ## Design failures
+
+At ss_cold the pump's output admittance has a narrow feature at 10 MHz, where the replica amplifier's loop is poorly damped: the capacitance read 0.377 pF at exactly 10 MHz against 0.71 pF at 5.6 and 17.8 MHz, with a small negative conductance between (acprobe run at ss_cold, outside signoff). The sweep's charge correction took that value, and code 0's incremental gains swung from -3 to 100 µA (sign-off run at ss_cold). The capacitance is now read at 2 MHz.
 
 Normal-Vt steering gates dropped 200 mV at mid range. In the first cp-tt run with vctrl at 0.85 V, up_node sat at 1.05 V, because the nFET has little overdrive with its body effect and the pFET is near threshold there, and Iup fell 1.4 % at vctrl 1.25 V. The steering gates were changed to lvt devices of 0.35 µm length, which drop about 65 mV.
 
