@@ -71,6 +71,8 @@ def figures_of(text):
 
 def verdict(figures, status):
     """Whether the block worked, from what its bench printed, and why not."""
+    if status is None:
+        return False, "not run"
     if status != 0:
         return False, f"exit {status}"
     for name in VERDICTS:
@@ -82,8 +84,12 @@ def verdict(figures, status):
     return False, "no verdict printed"
 
 
+def folder_of(crossing, bench):
+    return ROOT / "build" / "run" / "crossings" / crossing_name(crossing) / bench
+
+
 def run_bench(crossing, bench):
-    folder = ROOT / "build" / "run" / "crossings" / crossing_name(crossing) / bench
+    folder = folder_of(crossing, bench)
     folder.mkdir(parents=True, exist_ok=True)
     header = corner.crossing_header(crossing["process"], crossing["vdd"], crossing["temp"],
                                     crossing["res"], crossing["cap"])
@@ -99,7 +105,19 @@ def run_bench(crossing, bench):
     text = (folder / "run.log").read_text(errors="replace")
     if status == 0 and any(line.lower().startswith("error") for line in text.splitlines()):
         status = -1
+    (folder / "status").write_text(f"{status} {seconds:.1f}\n")
     return figures_of(text), status, seconds
+
+
+def read_bench(crossing, bench):
+    """The result of an earlier run, from its log and status."""
+    folder = folder_of(crossing, bench)
+    try:
+        status, seconds = (folder / "status").read_text().split()
+        text = (folder / "run.log").read_text(errors="replace")
+    except (OSError, ValueError):
+        return {}, None, 0.0
+    return figures_of(text), int(status), float(seconds)
 
 
 def cell(result, key):
@@ -124,7 +142,7 @@ def write_table(results, path, selected, chosen, started):
     lines += [f"| {block} | {bench} | {key} |" for block, bench, key in blocks]
     lines += ["", "| crossing | " + " | ".join(block for block, _, _ in blocks) + " |",
               "|---" * (len(blocks) + 1) + "|"]
-    failures = []
+    failures = {}
     for crossing in chosen:
         name = crossing_name(crossing)
         row = []
@@ -132,10 +150,15 @@ def write_table(results, path, selected, chosen, started):
             text, reason = cell(results[(name, bench)], key)
             row.append(text)
             if reason:
-                failures.append(f"- {block} at {name}: {reason} (build/run/crossings/{name}/{bench}/run.log)")
+                failures.setdefault((block, reason), []).append(name)
         lines.append(f"| {name} | " + " | ".join(row) + " |")
     lines += ["", "## Failures", ""]
-    lines += failures or ["None."]
+    for (block, reason), names in failures.items():
+        where = "every crossing" if len(names) == len(chosen) else ", ".join(names)
+        lines.append(f"- {block}: {reason}, at {where}")
+    if not failures:
+        lines.append("None.")
+    lines += ["", "Each run's log is build/run/crossings/CROSSING/BENCH/run.log."]
     total = sum(seconds for _, _, seconds in results.values())
     lines += ["", f"{len(results)} runs, {total / 60:.0f} minutes of run time in all, {WORKERS} at a time.", ""]
     path.write_text("\n".join(lines))
@@ -145,6 +168,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", nargs="*", help="only these blocks")
     parser.add_argument("--crossings", nargs="*", help="only these crossings, named as in the table")
+    parser.add_argument("--from-logs", action="store_true", help="rebuild the table from the last runs' logs")
     parser.add_argument("--out", default=str(ROOT / "doc" / "notes" / "crossings.md"))
     args = parser.parse_args()
     selected = set(args.blocks or [block for block, _, _ in BLOCKS])
@@ -159,6 +183,15 @@ def main():
         raise SystemExit("no crossing chosen")
     jobs = [(crossing, bench) for crossing in chosen for block, bench, _ in BLOCKS if block in selected]
     results = {}
+    if args.from_logs:
+        for crossing, bench in jobs:
+            results[(crossing_name(crossing), bench)] = read_bench(crossing, bench)
+        headers = [folder_of(crossing, bench) / "header.spice" for crossing, bench in jobs]
+        earliest = min((path.stat().st_mtime for path in headers if path.is_file()), default=None)
+        if earliest is not None:
+            started = datetime.datetime.fromtimestamp(earliest, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+        write_table(results, Path(args.out), selected, chosen, started)
+        return 0
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(run_bench, crossing, bench): (crossing_name(crossing), bench)
                    for crossing, bench in jobs}

@@ -40,3 +40,8 @@ def test_crossings_cover_every_process_supply_and_temperature():
     assert len(names) == len(set(names)) == 42
     assert "ff_1.71v_125c_rclow" in names and "ss_1.71v_-40c_rchigh" in names
     assert "fs_1.89v_-40c" in names and "tt_1.71v_125c" in names
+
+
+def test_bench_that_never_ran_fails():
+    worked, reason = crossings.verdict({}, None)
+    assert not worked and reason == "not run"
