@@ -36,7 +36,7 @@ Xmdp in qn mtrack vss sky130_fd_pr__nfet_01v8 w=10 nf=4 l=0.15
 * matches the other input
 Xmdn ip qp mtrack vss sky130_fd_pr__nfet_01v8 w=10 nf=4 l=0.15
 + ad={ad_of(10,4)} as={as_of(10,4)} pd={pd_of(10,4)} ps={ps_of(10,4)}
-* 24 um in 4 um fingers, low overdrive keeps gm times the load at 1.3 or more hot at ff
+* 24 um in 4 um fingers, low overdrive keeps gm times the load at 1.2 or more hot at ff
 Xmhp in ip mhold vss sky130_fd_pr__nfet_01v8 w=24 nf=6 l=0.15
 + ad={ad_of(24,6)} as={as_of(24,6)} pd={pd_of(24,6)} ps={ps_of(24,6)}
 * matches the other half
