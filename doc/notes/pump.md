@@ -82,15 +82,13 @@ Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic, 
 | ss_cold | -0.079, unmet | 19.0 | 58.1, 192.5, 304.5 µA | 53.8, 192.0, 315.4 µA | 209 |
 | ff_hot | 0.722, unmet | 19.3 | 54.0, 192.6, 309.3 µA | 61.9, 221.9, 367.3 µA | 211 |
 
-The parked leakage into vctrl at 125 °C is -0.23 nA (ss and ff_hot), -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
-
 The gain row is unmet at every corner, and at ff and ss_cold by far. Its best figure is 0.848 at ss. At ss_cold code 0's incremental gains swing from -4 to 113 µA against 53.8 µA static, and without the 2f0 current from 36 to 90 µA (run pump-ss_cold-noripple, outside signoff), with a period of about 13 points of the sweep. The sweep moves 10 ps a cycle, so that period is about 100 ns, the 10 MHz at which the pump's output admittance shows the replica amplifier's poorly damped loop at ss_cold. At ff the swing at code 0 (48 to 85 µA against 74.7 µA static) also stays without the 2f0 current (run pump-ff-rc2n, with a two-section output filter that was tried and not kept), with a shorter period that matches a feature near 30 MHz in the ff admittance. The replica amplifier's damping is therefore the open cause at the corners, on top of the loss of about 10 % that the steering nodes leave at tt. Three changes of the amplifier's compensation were tried at ss_cold, code 0, without the 2f0 current: a 2 kΩ res_high_po in series with each Miller capacitor (39 to 86 µA), Miller capacitors of 1 pF (14 to 83 µA, with a period about twice as long) and of 0.25 pF (29 to 83 µA). The period follows the Miller capacitors, which places the cause in the amplifier's loop, but none of them damped it, and none was kept. The attempts on the gain are runs 4, 9, 10, 11 and 17 above and these three.
 
 The offset row is met at every corner, at 19.3 ps at ff_hot with the least margin. The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
 
 ## Crossings
 
-The shortest block benches, lpf and refbuf, were run once at the crossings with the kit's spinit (header from benches/corner.py, sf and fs with nominal resistors and capacitors). Both work at every crossing.
+The shortest block benches, lpf and refbuf, were run once at the crossings with the kit's spinit (header from benches/corner.py, sf and fs with nominal resistors and capacitors). Both work at every crossing. The pump bench was not run at the crossings, and the block benches cp, cp_recover, pfd and pfdcp were run at tt only after the pump was changed.
 
 | crossing | R1, C1, C2 (MIM) | reference delay, rise and fall | control clock, duty |
 |---|---|---|---|
@@ -101,7 +99,7 @@ The shortest block benches, lpf and refbuf, were run once at the crossings with 
 | fs, 1.71 V, -40 °C | 14.6 kΩ, 43.9 pF, 0.28 pF | 113, 124 ps | 62.5 MHz, 0.501 |
 | fs, 1.71 V, 125 °C | 15.9 kΩ, 43.9 pF, 0.28 pF | 120, 123 ps | 62.5 MHz, 0.501 |
 
-## Pump block bench
+## Block benches
 
 The cp block bench (`make block BLOCK=cp CORNER=tt`, kit spinit, schematic) was run at tt once with the final pump. It holds vctrl with a source and switches one branch to it continuously, so all of that branch's current flows through the output filter's 800 Ω.
 
@@ -115,13 +113,23 @@ The cp block bench (`make block BLOCK=cp CORNER=tt`, kit spinit, schematic) was 
 | force switch resistance, lo, mid, hi | 0.81, 0.92, 1.00 kΩ |
 | pump supply power at code 16 | 725 µW |
 
-The mismatch at the ends of the range is a cost of the output filter. A branch held on out for a long time moves out by its current times 800 Ω (0.29 V at code 31), so at vctrl 0.45 V the down cascode and at 1.25 V the up cascode leave saturation, and the current falls by 5 to 7 % at code 31 (1.4 % at code 0). Near lock a one-sided pulse of 100 ps moves out by about 70 mV at code 31, and the long pulses of acquisition only slow it. The static headroom of the earlier pump at the ends of the range is not kept at the highest codes.
+The detector and pump block benches were run once at tt as well (kit spinit, schematic).
 
-The pump bench was not run at the crossings, and the block benches cp, cp_recover, pfd and pfdcp were not rerun at the corners after the pump was changed.
+| figure | bench | tt |
+|---|---|---|
+| up less down pulse width for feedback 100 ps and 1 ns late | pfd | 105.0, 1006.4 ps |
+| detector gain around zero from ±50 and ±200 ps | pfd | 1.054, 1.023 |
+| skew of upb against up, rising and falling | pfd | 5.6, -3.7 ps |
+| pump current seen through ±100 ps and ±1 ns of offset, code 16, vctrl held at 0.65, 0.85, 1.05 V | pfdcp | 190.7, 187.7, 187.0 µA and 197.1, 195.3, 195.1 µA (218 µA static) |
+| charge per cycle at zero offset with the detector, same vctrl | pfdcp | -0.51, -1.20, -1.21 fC |
+| dummy node after a 5 ns one-sided pulse at code 31, lowest and highest, against vctrl | cp_recover | -194, +71 mV |
+| back to -10 mV, and the offset at 30 ns | cp_recover | 2.1 ns, +45 mV |
+
+The mismatch at the ends of the range is a cost of the output filter. A branch held on out for a long time moves out by its current times 800 Ω (0.29 V at code 31), so at vctrl 0.45 V the down cascode and at 1.25 V the up cascode leave saturation, and the current falls by 5 to 7 % at code 31 (1.4 % at code 0). Near lock a one-sided pulse of 100 ps moves out by about 70 mV at code 31, and the long pulses of acquisition only slow it. The static headroom of the earlier pump at the ends of the range is not kept at the highest codes.
 
 ## Design failures
 
-At ss_cold the pump's output admittance has a narrow feature at 10 MHz, where the replica amplifier's loop is poorly damped: the capacitance read 0.377 pF at exactly 10 MHz against 0.71 pF at 5.6 and 17.8 MHz, with a small negative conductance between (acprobe run at ss_cold, outside signoff). The sweep's charge correction took that value, and code 0's incremental gains swung from -3 to 100 µA (sign-off run at ss_cold). The capacitance is now read at 2 MHz.
+At ss_cold the pump's output admittance has a narrow feature at 10 MHz, where the replica amplifier's loop is poorly damped: the capacitance read 0.377 pF at exactly 10 MHz against 0.71 pF at 5.6 and 17.8 MHz, with a small negative conductance between (acprobe run at ss_cold, outside signoff). The sweep's charge correction took that value, and code 0's incremental gains swung from -3 to 100 µA (sign-off run at ss_cold). The capacitance is now read at 2 MHz, which left the swing much as it was (-4 to 113 µA), so the swing itself comes from the amplifier (see Results).
 
 Normal-Vt steering gates dropped 200 mV at mid range. In the first cp-tt run with vctrl at 0.85 V, up_node sat at 1.05 V, because the nFET has little overdrive with its body effect and the pFET is near threshold there, and Iup fell 1.4 % at vctrl 1.25 V. The steering gates were changed to lvt devices of 0.35 µm length, which drop about 65 mV.
 
