@@ -93,14 +93,16 @@ At ss_cold the bench stops in the pump bench's pulsed run of code 0, whose phase
 
 ## Circuit fault
 
-The pump's fault patch (tests/faults/cp_up_mirror.patch) doubles the up mirror's output device, so the up current is twice the down current at every code. Calibration still picks the code from the controller's table, while the model takes the pulsed current that the pump bench measures, so the bandwidth row should move. The loop bench was run with `signoff sim` on a copy of the tree at commit 73c1e59 with the patch applied.
+The pump's fault patch (tests/faults/cp_up_mirror.patch) doubles the up mirror's output device, so the up current is twice the down current at every code. Calibration still picks the code from the controller's table, while the model takes the pulsed current that the pump bench measures, so the bandwidth row should move. The loop bench was run with `signoff sim` on a copy of the tree at commit 73c1e59 with the patch applied. The figures without the fault are those of the results above.
 
-| corner | Icp at the chosen code, without and with the fault | bandwidth | peaking | coldstart_locked, error |
-|---|---|---|---|---|
-| tt | 112.9 µA, 175.0 µA | 5.09 MHz, outside 2 to 4 | 0.63 dB | 0, 258 ps |
-| ff_hot | 111.2 µA, 139.9 µA | 3.19 MHz, inside 2 to 4 | 0.92 dB | 0, 275 ps |
+| corner | band, code | Icp at the code | bandwidth | peaking | coldstart_locked, error |
+|---|---|---|---|---|---|
+| tt | 15, 6 | 175.0 µA (112.9 µA without the fault) | 5.09 MHz, outside 2 to 4 | 0.63 dB | 0, 258 ps |
+| ss | 9, 11 | 185.5 µA (127.7 µA) | 5.17 MHz, outside | 0.81 dB | 0, 364 ps |
+| ff | 22, 5 | 189.0 µA | 4.78 MHz, outside | 0.76 dB | 0, 205 ps |
+| ff_hot | 23, 6 | 139.9 µA (111.2 µA) | 3.19 MHz, inside | 0.92 dB | 0, 275 ps |
 
-At ff_hot the fault does not move the bandwidth row. The fit of the pulsed charge spans both signs of error, so the faulted pump reads only 1.26 to 1.55 times its current, and at ff_hot the loop gain starts at 0.85 of nominal. The cold start fails at both corners, because the standing charge (42 to 51 fC a cycle) holds the reference more than 250 ps late.
+At ff_hot the fault does not move the bandwidth row. The fit of the pulsed charge spans both signs of error, so the faulted pump reads only 1.26 to 1.55 times its current, and at ff_hot the loop gain starts at 0.85 of nominal. The fault was not run at ss_cold, where the bench stops in the pump bench even without it. The cold start fails at every corner that ran, because the standing charge (36 to 64 fC a cycle at the chosen code) holds the reference more than 200 ps late. At ff the controller chose code 5, against code 4 without the fault, and the cause of that difference was not looked into.
 
 ## Known answers
 
