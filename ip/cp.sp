@@ -181,8 +181,9 @@ Xab_bn1 ab_bn ab_bn vss vss cp_nfet w=1 l=0.15
 Xout_p dummy gate_p vdd vdd cp_pfet w=12 nf=6 l=0.15
 * eight 1 um fingers, because a total width of 5 to 7 um at 0.15 um selects a bin that fails the model check
 Xout_n dummy gate_n vss vss cp_nfet w=8 nf=8 l=0.15
-* miller capacitors, 0.5 pf each
-Xcc_p dummy gate_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* miller capacitor, 0.5 pf, on gate_n only
+* a second one on gate_p made the dummy follow out with a peak of 19 at 10 mhz at ss_cold, and the
+* ringing that each pulse left behind moved the charge of later cycles by up to 0.3 fC
 Xcc_n dummy gate_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 3.6 pf holds the dummy node within about 40 mv through a 1 ns one-sided pulse, before the amplifier takes over
 Xamp_cap1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
