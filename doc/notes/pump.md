@@ -4,7 +4,7 @@
 
 The detector (pfd) is a NAND-reset phase-frequency detector of two six-NAND flip-flops with a two-inverter reset delay, so both outputs stay high for about 400 ps at zero phase error (320 ps at ff). Each output drives the pump through a complementary driver whose true and inverted edges cross within about 5 ps.
 
-The pump (cp) steers two always-on cascoded currents between an internal output node (out) and a dummy node. A rail-to-rail replica amplifier with a class-AB output stage holds the dummy node at out. The down current comes from an nFET bank of 5 µA units, 12 base units and binary bits of 2, 4, 8, 16 and 32 units, so Icp is 60 µA plus 10 µA per code step (60 to 370 µA) for 20 µA into ib_cp. A half-scale copy of the bank feeds a wide-swing pFET mirror of ratio 2 for the up current. Each code bit has its own switch subcircuit (cp_bit), which passes the enabled base gate to the bit's bank gates. cp_en low or force_en high grounds every bank gate and lifts the pFET mirror gate to vdd. The steering switches are lvt transmission gates, and half-size lvt devices on out, driven in antiphase, take back the output gates' channel charge. The output cascodes are 0.15 µm devices, which keeps the capacitance of the steering nodes low. force_sel selects one of three force gates (cp_force) from vforce_lo, vforce_mid or vforce_hi to vctrl while force_en is high (select 0 connects none).
+The pump (cp) steers two always-on cascoded currents between an internal output node (out) and a dummy node. A rail-to-rail replica amplifier with a class-AB output stage, compensated by one 0.5 pF Miller capacitor on the gate of its nFET output device, holds the dummy node at out. The down current comes from an nFET bank of 5 µA units, 12 base units and binary bits of 2, 4, 8, 16 and 32 units, so Icp is 60 µA plus 10 µA per code step (60 to 370 µA) for 20 µA into ib_cp. A half-scale copy of the bank feeds a wide-swing pFET mirror of ratio 2 for the up current. Each code bit has its own switch subcircuit (cp_bit), which passes the enabled base gate to the bit's bank gates. cp_en low or force_en high grounds every bank gate and lifts the pFET mirror gate to vdd. The steering switches are lvt transmission gates, and half-size lvt devices on out, driven in antiphase, take back the output gates' channel charge. The output cascodes are 0.15 µm devices, which keeps the capacitance of the steering nodes low. force_sel selects one of three force gates (cp_force) from vforce_lo, vforce_mid or vforce_hi to vctrl while force_en is high (select 0 connects none).
 
 out reaches vctrl through 800 Ω of res_high_po with 0.5 pF of MIM on out. This low-pass keeps the tank's 2f0 current on vctrl away from the steering nodes (see Gain near lock). It adds a pole near 700 MHz, far above the loop's 3 MHz, and its 0.5 pF counts in C2.
 
@@ -65,6 +65,10 @@ In the closed loop at tt (code 0 of the earlier 4-bit pump, 121.6 µA) the mean 
 | 15 | 40 fF instead of 15 fF on the reference pin, so that both clock paths are equal | the offset at code 0 went from about 12 to 28 ps, because the detector's decision point depends on the edge rates at its pins; the bench keeps the top level's loads and aligns the grid with a skew run |
 | 16 | relative tolerance 1e-4 instead of 1e-3, code 0 | less scatter at the same CPU time |
 | 17 | the dummy node's 3.6 pF taken to out instead of vss, codes 0 and 16 | the amplifier then lets the dummy follow out's steps, but the pump's output capacitance at 10 MHz rose to 1.41 pF and the charge of a pulse reached vctrl over several cycles, and the gains swung from 36 to 103 µA at code 0; not kept |
+| 18 | a 2 kΩ res_high_po in series with each Miller capacitor, ss_cold, code 0, without the 2f0 current | 39 to 86 µA against 36 to 90 µA before; not kept |
+| 19 | Miller capacitors of 1 pF, then of 0.25 pF, same run | 14 to 83 µA with a period about twice as long, then 29 to 83 µA; not kept |
+| 20 | ac response of the dummy node to vctrl at the operating point, every corner | peak of 19.5 at 10 MHz at ss_cold, 1.44 at 20 MHz at tt, 1.50 at 25 MHz at ff |
+| 21 | Miller capacitor on gate_n only, the one on gate_p removed | peak of 1.02 to 1.23 at every corner, and at ss_cold code 0's gains 49 to 59 µA against 53.8 µA static, with the 2f0 current |
 
 The cause was the tank's 2f0 current on vctrl. Each steering node (a cascode drain with its two switches) follows vctrl while its switch is on, and is left at the voltage of the instant at which the reset opens the switch. That charge then goes to the dummy node. The reset edge moves with the later of the two clock edges, so the charge depends on the ripple's phase at the reset, and the pump's gain swung with a period of 125 ps of error (run 1). The closed loop, in which the feedback edge and the ripple both come from the oscillator, balanced where that swing and the pump's own charge cancel. The pump now drives vctrl through the output filter, which leaves about 1/20 of the ripple on the steering nodes.
 
@@ -72,19 +76,19 @@ A smaller loss of about 10 % at code 0 and 14 % at code 31 remains with or witho
 
 ## Results
 
-Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic, with the bench of this note. The runs at tt, ss, ff and ff_hot took the pump's output capacitance from an ac analysis at 10 MHz, which agrees with 2 MHz within 0.1 % at ff and ff_hot; ss_cold was run with 2 MHz (see Design failures).
+Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic, with the bench and the pump of this note.
 
 | corner | gain_min_share (row pump_gain, at least 0.85) | static_offset_ps (row pump_offset, at most 20) | Icp at code 0, 16, 31, pulsed | static Icp at code 0, 16, 31 | cpu_s |
 |---|---|---|---|---|---|
-| tt | 0.828, unmet | 13.5 | 58.0, 200.1, 327.7 µA | 60.9, 218.4, 361.8 µA | 200 |
-| ss | 0.848, unmet | 10.5 | 46.7, 163.9, 267.9 µA | 49.6, 177.8 µA, not printed | 203 |
-| ff | 0.648, unmet | 3.3 | 66.1, 236.9, 391.6 µA | 74.7, 268.2 µA, not printed | 190 |
-| ss_cold | -0.079, unmet | 19.0 | 58.1, 192.5, 304.5 µA | 53.8, 192.0, 315.4 µA | 209 |
-| ff_hot | 0.722, unmet | 19.3 | 54.0, 192.6, 309.3 µA | 61.9, 221.9, 367.3 µA | 211 |
+| tt | 0.805, unmet | 10.8 | 57.3, 195.9, 318.1 µA | 60.9, 218.4, 361.8 µA | 193 |
+| ss | 0.841, unmet | 15.4 | 46.9, 163.7, 266.7 µA | 49.6, 177.8 µA, code 31 not recorded | 196 |
+| ff | 0.622, unmet | 5.2 | 63.3, 222.4, 358.9 µA | 74.7, 268.2 µA, code 31 not recorded | 198 |
+| ss_cold | 0.843, unmet | 22.1, unmet | 52.7, 186.9, 297.8 µA | 53.8, 192.0 µA, code 31 not recorded | 176 |
+| ff_hot | 0.704, unmet | 21.3, unmet | 53.3, 189.4, 302.9 µA | 61.9, 221.9, 367.3 µA | 211 |
 
-The gain row is unmet at every corner, and at ff and ss_cold by far. Its best figure is 0.848 at ss. At ss_cold code 0's incremental gains swing from -4 to 113 µA against 53.8 µA static, and without the 2f0 current from 36 to 90 µA (run pump-ss_cold-noripple, outside signoff), with a period of about 13 points of the sweep. The sweep moves 10 ps a cycle, so that period is about 100 ns, the 10 MHz at which the pump's output admittance shows the replica amplifier's poorly damped loop at ss_cold. At ff the swing at code 0 (48 to 85 µA against 74.7 µA static) also stays without the 2f0 current (run pump-ff-rc2n, with a two-section output filter that was tried and not kept), with a shorter period that matches a feature near 30 MHz in the ff admittance. The replica amplifier's damping is therefore the open cause at the corners, on top of the loss of about 10 % that the steering nodes leave at tt. Three changes of the amplifier's compensation were tried at ss_cold, code 0, without the 2f0 current: a 2 kΩ res_high_po in series with each Miller capacitor (39 to 86 µA), Miller capacitors of 1 pF (14 to 83 µA, with a period about twice as long) and of 0.25 pF (29 to 83 µA). The period follows the Miller capacitors, which places the cause in the amplifier's loop, but none of them damped it, and none was kept. The attempts on the gain are runs 4, 9, 10, 11 and 17 above and these three.
+The offset row is met at tt, ss and ff, and missed at ss_cold (22.1 ps) and ff_hot (21.3 ps). The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
 
-The offset row is met at every corner, at 19.3 ps at ff_hot with the least margin. The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
+The gain row is unmet at every corner. The smallest gains sit at the positive end of the sweep (feedback late, up pulse first), where the gain falls from about 0.95 of the static Icp at zero error to about 0.82 at +100 ps, and at the negative end at the highest code. What remains is the loss through the steering nodes described above, which grows with the one-sided part of the pulse. An earlier pump with Miller capacitors on both output gates gave 0.828, 0.848, 0.648, -0.079 and 0.722 for the gain row and 13.5, 10.5, 3.3, 19.0 and 19.3 ps for the offset row at tt, ss, ff, ss_cold and ff_hot (same bench). Its amplifier rang at ss_cold (runs 18 to 21), which is a fault of the circuit and not of the bench, so the single capacitor was kept although it costs 2 to 5 ps of offset at ss, ss_cold and ff_hot. The attempts on the gain are runs 4, 9, 10, 11, 17, 18, 19 and 21. At ff the gains at code 0 still swing from 47 to 83 µA against 74.7 µA static with a period of about ten points, much as before run 21. The same swing appeared without the 2f0 current (run pump-ff-rc2n), and the amplifier's peak at ff is now 1.08, so its cause at ff is not found. A smaller steering node is the way that remains (a shorter pFET steering gate than the lvt device's 0.35 µm, or switches that see less than the cascode drain), and was not tried.
 
 ## Crossings
 
@@ -129,7 +133,7 @@ The mismatch at the ends of the range is a cost of the output filter. A branch h
 
 ## Design failures
 
-At ss_cold the pump's output admittance has a narrow feature at 10 MHz, where the replica amplifier's loop is poorly damped: the capacitance read 0.377 pF at exactly 10 MHz against 0.71 pF at 5.6 and 17.8 MHz, with a small negative conductance between (acprobe run at ss_cold, outside signoff). The sweep's charge correction took that value, and code 0's incremental gains swung from -3 to 100 µA (sign-off run at ss_cold). The capacitance is now read at 2 MHz, which left the swing much as it was (-4 to 113 µA), so the swing itself comes from the amplifier (see Results).
+At ss_cold the pump's output admittance has a narrow feature at 10 MHz, where the replica amplifier's loop is poorly damped: the capacitance read 0.377 pF at exactly 10 MHz against 0.71 pF at 5.6 and 17.8 MHz, with a small negative conductance between (acprobe run at ss_cold, outside signoff). The sweep's charge correction took that value, and code 0's incremental gains swung from -3 to 100 µA (sign-off run at ss_cold). The capacitance is now read at 2 MHz, which left the swing much as it was (-4 to 113 µA), so the swing itself came from the amplifier (runs 18 to 21).
 
 Normal-Vt steering gates dropped 200 mV at mid range. In the first cp-tt run with vctrl at 0.85 V, up_node sat at 1.05 V, because the nFET has little overdrive with its body effect and the pFET is near threshold there, and Iup fell 1.4 % at vctrl 1.25 V. The steering gates were changed to lvt devices of 0.35 µm length, which drop about 65 mV.
 
