@@ -117,7 +117,7 @@ The cp block bench (`make block BLOCK=cp CORNER=tt`, kit spinit, schematic) was 
 | force switch resistance, lo, mid, hi | 0.81, 0.92, 1.00 kΩ |
 | pump supply power at code 16 | 725 µW |
 
-The detector and pump block benches were run once at tt as well (kit spinit, schematic).
+The detector and pump block benches were run once at tt as well (kit spinit, schematic). The cp, pfd and pfdcp runs were made with the earlier Miller capacitors on both output gates, and cp_recover with both versions. The single capacitor slows the dummy node's recovery from a long one-sided pulse tenfold, which acquisition sees and a locked loop does not.
 
 | figure | bench | tt |
 |---|---|---|
@@ -126,8 +126,8 @@ The detector and pump block benches were run once at tt as well (kit spinit, sch
 | skew of upb against up, rising and falling | pfd | 5.6, -3.7 ps |
 | pump current seen through ±100 ps and ±1 ns of offset, code 16, vctrl held at 0.65, 0.85, 1.05 V | pfdcp | 190.7, 187.7, 187.0 µA and 197.1, 195.3, 195.1 µA (218 µA static) |
 | charge per cycle at zero offset with the detector, same vctrl | pfdcp | -0.51, -1.20, -1.21 fC |
-| dummy node after a 5 ns one-sided pulse at code 31, lowest and highest, against vctrl | cp_recover | -194, +71 mV |
-| back to -10 mV, and the offset at 30 ns | cp_recover | 2.1 ns, +45 mV |
+| dummy node after a 5 ns one-sided pulse at code 31, lowest and highest, against vctrl | cp_recover | -64, +193 mV (-194, +71 mV with both Miller capacitors) |
+| back to -10 mV, and the offset at 30 ns | cp_recover | 21.6 ns, -30 mV (2.1 ns, +45 mV with both Miller capacitors) |
 
 The mismatch at the ends of the range is a cost of the output filter. A branch held on out for a long time moves out by its current times 800 Ω (0.29 V at code 31), so at vctrl 0.45 V the down cascode and at 1.25 V the up cascode leave saturation, and the current falls by 5 to 7 % at code 31 (1.4 % at code 0). Near lock a one-sided pulse of 100 ps moves out by about 70 mV at code 31, and the long pulses of acquisition only slow it. The static headroom of the earlier pump at the ends of the range is not kept at the highest codes.
 
