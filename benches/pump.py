@@ -30,10 +30,6 @@ MAX_STEP = 6.25e-12
 # relative tolerance of 1e-3 it scattered by 0.05 fC, a tenth of a 10 ps step at code 0
 RELTOL = 1e-4
 
-# nominal pump current, 60 uA plus 10 uA a code step for 20 uA into ib_cp
-ICP_BASE = 60e-6
-ICP_STEP = 10e-6
-
 # the oscillator's varactor wells sit on vctrl and carry the tank's 2f0 current into it; 0.84 mA peak
 # gave 27 mV peak on vctrl with the earlier filter, whose 0.5 pF of c2 all sat on vctrl
 RIPPLE_HZ = 8e9
@@ -286,7 +282,7 @@ def static_deck(site, codes):
     vdd = site.vdd
     preset = VCTRL_SHARE * vdd
     lines = ["* static pump currents"] + site.includes() + pump_pins(vdd, 0)
-    lines += [f"vup up 0 0", f"vupb upb 0 {vdd}", f"vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    lines += ["vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
     lines += bias_and_loads()
     lines += ["vib ib_cp ib_pump 0",
               "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en force_en force_sel1 force_sel0 "
