@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params block plots crossings clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -39,6 +39,10 @@ lock-full:
 # loop model parameters of a corner from its block runs, outside signoff: make loop-params CORNER=ss
 loop-params:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --params tests/cases/loop_params_$(CORNER).json
+
+# band and pump code calibrated at one temperature and supply extreme and kept at the other, tt, ss and ff
+band-hold:
+	$(PYTHON) benches/band_hold.py
 
 # one block bench at one corner: make block BLOCK=cp CORNER=tt
 block:
