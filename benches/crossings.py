@@ -73,6 +73,8 @@ def verdict(figures, status):
     """Whether the block worked, from what its bench printed, and why not."""
     if status is None:
         return False, "not run"
+    if status == -1:
+        return False, "an error line in the log"
     if status != 0:
         return False, f"exit {status}"
     for name in VERDICTS:

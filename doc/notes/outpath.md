@@ -94,6 +94,7 @@ Each of these benches prints a verdict line for the crossing sweep: divides (qdi
 | ff, 1.89 V, -40 °C, low R | 1.38 | 1.70 |
 | ss, 1.71 V, -40 °C, high R | 1.23 | 1.90 |
 
+- c2c too slow at ss, 1.71 V, -40 °C with low R and C (open). In the crossing sweep (Block benches at the crossings of the ranges, commit 4731554) c2c.sp gave 51.9 % duty with 322 ps of delay at 1.75 GHz, 30.8 % and 76.2 % on out and outb at 2.0 GHz, and no edges at 2.25 GHz. qdiv.sp and dcc.sp failed at the same crossing only because the converter in them stopped switching, while qdiv itself divided with 0.47 V of swing a side. At the locked ss_cold corner (high R and C) the converter gives 50.30 % with 270 ps of delay. Low R lowers the pair's swing into the AC-coupled inverters, whose gain is lowest at ss and cold. The bench feeds a fixed 25 µA, while the bias block's V/R current rises as R falls. At that crossing bias.sp gave 23.66 µA on ib_cp against 20.0 µA at tt, and a probe of c2c.sp there with 29.6 µA into ib_c2c (the same share) switched at all three frequencies, with out and outb at 51.3 and 51.5 % at 2.0 GHz and at 50.1 and 55.0 % at 2.25 GHz. So the failure comes mostly from the bench's fixed current, but the margin at 2.25 GHz is small. It is not mended, and the case stays a failure of the sweep. A larger pair tail or load, or stronger first inverters, are the candidates.
 - qdiv stuck at balance. The first qdiv.sp run at tt with a 0.55 V clock showed 78 mV of output swing, equal waveforms on ip and in, and a ratio of 0.80 at 3.5 GHz. The symmetric loop started at its DC balance point and nothing in a noiseless run moves it off. An .ic on ip, in, qp and qn in the bench fixed it. An earlier run had divided only because its bench clock was 0.88 V per side.
 - qdiv current. With a 1.5 µm bias diode the tails drew 3.8 mA at tt with the oversized bench clock. A 1.6 µm diode and the corrected 0.55 V clock gave 2.96 mA at 4 GHz.
 - c2c delay and duty. The first sizing (0.6 µm first inverters, 0.42 µm keepers, 8.75 µm output pFETs) gave 225 ps of delay and both outputs above 50 % (50.85 and 51.0 %) in c2c.sp at tt, because the small first inverters could not follow the sine-like input and the output pFETs were too strong. Larger first and second inverters and output pFETs at 2.33 times the nFET gave 190 ps and 50.2 and 50.5 %.
