@@ -5,3 +5,4 @@ Inputs that the project writes itself. Each generated file names its generator h
 | file | generator | contents |
 |---|---|---|
 | loop_params_<corner>.json | `make loop-params CORNER=<corner>` (benches/loop.py with `--params`, outside signoff, kit spinit) | the loop model's parameters from the block runs at that corner on the schematic, read by the control logic's bench for its cold starts |
+| band_hold_<process>.json | `make band-hold` (benches/band_hold.py, outside signoff, kit spinit) | tuning curves near 4.0 GHz and the pump current at codes 0 and 31 of tt, ss and ff at -40 °C and 1.71 V and at 125 °C and 1.89 V, on the schematic |
