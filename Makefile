@@ -60,7 +60,7 @@ crossings:
 # error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) at a corner
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots/lock_transient.py build/run/$(RUN)-$(CORNER) doc/plots/lock_$(RUN)_$(CORNER).png \
+	$(PYTHON) doc/plots/lock_transient.py build/run/$(RUN)-$(CORNER) doc/plots/loop_$(RUN)_$(CORNER).png \
 	  "$(PLOT_TITLE_$(RUN)), $(CORNER), schematic"
 
 # the control logic's bench around the model and its reset test
