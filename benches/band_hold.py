@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import pump, vco  # noqa: E402
 from benches.site import BenchError, Site, log  # noqa: E402
 from model import calibration  # noqa: E402
 from model.loop import LoopParameters, ModelError, kvco, lock_voltage, pump_current  # noqa: E402
@@ -44,8 +45,6 @@ def commit():
 # measurement
 
 def measure_extreme(process, extreme):
-    from benches import pump, vco
-
     setting = PROCESSES[process]
     condition = EXTREMES[extreme]
     crossing = dict(process=process, vdd=condition["vdd"], temp=condition["temp"],

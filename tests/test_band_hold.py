@@ -82,6 +82,13 @@ def test_evaluate_gives_both_directions():
     assert all(band_hold.passes(row) for row in rows)
 
 
+def test_a_kvco_beyond_the_pump_table_is_a_failed_case():
+    steep = condition(slope_low=1.2e9, slope_high=1.2e9)
+    rows = band_hold.evaluate(band_hold.read_case_text(json.dumps(record(steep, condition()))))
+    assert "count difference" in rows[0]["error"]
+    assert not band_hold.passes(rows[0])
+
+
 # missing and garbled input
 
 def test_missing_case_fails(tmp_path):
