@@ -120,7 +120,7 @@ def test_case_with_a_bad_point_fails(tmp_path):
 
 # committed cases
 
-# Kvco at the lock point falls by about a third from -40 C, 1.71 V to 125 C, 1.89 V, while Icp holds
+# Kvco at the lock point falls by 27 to 33 % from -40 C, 1.71 V to 125 C, 1.89 V while Icp holds
 MISSES = {
     ("tt", "cold"): "loop gain -28.7 % at 125 C, 1.89 V with code 5 from -40 C, 1.71 V",
     ("tt", "hot"): "loop gain +31.8 % at -40 C, 1.71 V with code 9 from 125 C, 1.89 V",
@@ -128,10 +128,14 @@ MISSES = {
     ("ss", "hot"): "loop gain +35.0 % at -40 C, 1.71 V with code 9 from 125 C, 1.89 V",
 }
 
-CASES = [pytest.param(process, source, target,
-                      marks=[pytest.mark.xfail(strict=True, reason=MISSES[(process, source)])]
-                      if (process, source) in MISSES else [],
-                      id=f"{process}-{source}-to-{target}")
+
+def marks(process, source):
+    if (process, source) not in MISSES:
+        return []
+    return [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[(process, source)])]
+
+
+CASES = [pytest.param(process, source, target, marks=marks(process, source), id=f"{process}-{source}-to-{target}")
          for process in band_hold.PROCESSES for source, target in band_hold.DIRECTIONS]
 
 
