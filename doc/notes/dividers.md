@@ -46,7 +46,7 @@ The columns for tt, ss, ff and ss_cold are one run each of `python3 benches/divi
 | qdiv_power_mw | 4.40 | 3.26 | 5.70 | 4.15 | 3.70 | 5.4 at tt (budget) |
 | cpu_s | 162 | 185 | 216 | 205 | 198 | 240 (budget) |
 
-The CPU seconds depend on the machine's load. On the same machine the driven runs took 42 to 64 CPU seconds each, the oscillator chain runs 31 to 44, the delay run 7 to 10 and each short oscillator run 2 to 3. At tt an earlier version of the bench, which judged eight periods behind the oscillator, gave the same driven ratios under `signoff sim signoff/txpll.toml divider --corner tt`.
+The CPU seconds depend on the machine's load. On the same machine the driven runs took 42 to 64 CPU seconds each, the oscillator chain runs 31 to 44, the delay run 7 to 10 and each short oscillator run 2 to 3. Under `signoff sim signoff/txpll.toml divider --corner tt` (commit 57f3a06, with the leaves of the working tree at that time) the bench met all four rows with the same ratios as in the table and took 154 CPU seconds.
 
 ## Feedback divider blocks
 
