@@ -40,7 +40,8 @@ lock-full:
 loop-params:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --params tests/cases/loop_params_$(CORNER).json
 
-# band and pump code calibrated at one temperature and supply extreme and kept at the other, tt, ss and ff
+# band and pump code calibrated at one temperature and supply extreme and kept at the other, tt, ss and ff,
+# about 11 CPU minutes in three runs at a time
 band-hold:
 	$(PYTHON) benches/band_hold.py
 
