@@ -61,7 +61,7 @@ The oscillator cycles are counted between successive feedback edges over the ten
 
 ## Whole transistor loop
 
-`make lock-full CORNER=...` runs the same start-up runs and one closed run from a 150 ps start for 1.5 µs, and `make plots RUN=full CORNER=...` draws its error and cycle-mean vctrl into doc/plots/lock_full_CORNER.png (`RUN=lock` draws the last settling run). It reports the same window figures as the settling run.
+`make lock-full CORNER=...` runs the same start-up runs and one closed run from a 150 ps start for 1.5 µs, and `make plots RUN=full CORNER=...` draws its error and cycle-mean vctrl into doc/plots/loop_full_CORNER.png (`RUN=lock` draws the last settling run). It reports the same window figures as the settling run.
 
 ## Results
 
@@ -88,6 +88,33 @@ Ten-cycle runs (cycles bench, tt, commit b4ca357). The bench stopped on a fault 
 | model, ps | 53.4 | 50.8 | 46.6 | 41.8 | 36.9 | 32.1 | 27.5 | 23.4 | 19.7 | 16.4 |
 
 The model starts from the first pulses (8.8 and -44.6 ps), which differ by 3.4 ps more than the edges at the detector's inputs. That offset at cycle 0 is the largest difference from the model.
+
+Settling runs (lock bench, `make loop`, kit's spinit, commit f951194). The error of the run at tt is in doc/plots/loop_lock_tt.png. At ff_hot the first 1 µs left the windows drifting by more than 2 ps, so the bench reran for 2 µs. The settled error at ff_hot (+23 ps here, +20 ps in the whole transistor loop) is the largest of the corners and leaves less than half of the 50 ps limit as margin.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| phase_error_ps | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | 50 |
+| drift_ps | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | 2 |
+| final_error_ps | -0.85 | +9.72 | +3.03 | -1.05 | +22.95 | |
+| settle_ns | 240 | 312 | 224 | 320 | 1032 | |
+| first_pulse_ps | 138.5 | 134.2 | 142.4 | 130.5 | 139.3 | |
+| band, icp_code | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | |
+| preset_vctrl_v, preset_error_mhz | 0.7961, -1.54 | 0.8259, -0.61 | 0.8804, -0.22 | 0.8374, +0.54 | 0.7914, +0.44 | |
+| kvco_mhz_per_v, osc_vctrl_ff | 287, 740 | 228, 654 | 270, 737 | 327, 731 | 228, 628 | |
+| cpu_s | 205 | 211 | 238 | 261 | 336 (2 µs run) | 600 |
+
+Whole transistor loop (`make lock-full`, kit's spinit, commit b4ca357), from a 150 ps start with C1 at the preset. At tt the error falls to -12 ps at about 200 ns and then settles to +2.4 ps without a ramp (doc/plots/loop_full_tt.png). At ff_hot it settles to +20 ps, also without a ramp (doc/plots/loop_full_ff_hot.png).
+
+| figure | tt | ff_hot |
+|---|---|---|
+| phase error, last 20 cycles | 2.58 ps | 20.21 ps |
+| drift over three windows of 20 cycles | 1.67 ps | 0.74 ps |
+| mean error, last window | +2.35 ps | +20.06 ps |
+| settle within 5 ps of the final mean | 664 ns | 616 ns |
+| first pulse | 136.9 ps | 139.0 ps |
+| band, pump code, preset | 15, 7, 0.8914 V | 23, 7, 0.7893 V |
+| power, last 20 cycles | 21.85 mW | 21.54 mW |
+| CPU of the closed run, of the bench | 3341 s, 3563 s | 3145 s, 3444 s |
 
 ### Earlier closed-loop runs
 
