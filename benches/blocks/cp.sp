@@ -224,9 +224,12 @@ foreach level 065 085 105
   echo "dummy_offset_mv_vctrl$level = $&dummy_mv"
 end
 
+* every operating point held its direction and every measure ran
 if $failures > 0
+  echo "pumps = 0"
   quit 1
 end
+echo "pumps = 1"
 quit 0
 .endc
 .end

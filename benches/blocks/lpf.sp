@@ -32,6 +32,9 @@ echo "r1_kohm = $&r1_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_mim_pf = $&c2_pf"
 echo "zero_mhz = $&zero_mhz"
+* within the corners' resistor and mim spread of the 15 kohm and 44 pf design
+let filters = (r1_kohm gt 10.5) * (r1_kohm lt 19.5) * (c1_pf gt 37) * (c1_pf lt 51)
+echo "filters = $&filters"
 quit 0
 .endc
 .end

@@ -68,6 +68,8 @@ echo "ref_delay_fall_ps = $&delay_fall"
 echo "clk_ctl_mhz = $&clk_ctl_mhz"
 echo "clk_ctl_duty = $&clk_ctl_duty"
 echo "power_mw = $&power_mw"
+let divides = (abs(clk_ctl_mhz - 62.5) lt 0.1) * (abs(clk_ctl_duty - 0.5) lt 0.05)
+echo "divides = $&divides"
 
 if $failed = 1
   quit 1
