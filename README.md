@@ -16,27 +16,51 @@ ref_in ─► refbuf ─┬─► pfd ═► cp ─► lpf ─┬─ vctrl
                       bias: pump, buffer, divider and converter currents, force voltages
 ```
 
-The band, pump code, enables and duty trims are pins of the analog top level (ip/txpll.sp). The control logic that will drive them is not built yet.
+The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the band, pump code, enables and duty trims. Its bench (tb/) closes its loops around the sampled loop model (model/).
 
 ## Results
 
-All figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet. The lock figures name the run that made them. The model, the control logic and most benches of the specification are not built yet, and their rows stand in signoff/pending.
+All figures come from the schematic with estimated wire loads, outside signoff with the kit's ngspice settings, unless a run under `signoff sim` is named. Nothing is drawn or extracted yet.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| tuning_low (GHz) | 3.90 max | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 | vco bench |
+| tuning_high (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 | vco bench |
+| band_overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 | vco bench |
+| band_reach (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 | vco bench |
+| divider rows, worst ratio | 31.99 to 32.01 | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | divider bench |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.66 | 2.82 | 3.24 | 2.47 | loop bench (model); ss_cold under signoff sim |
+| peaking (dB) | 1.5 max | 0.78 | 0.60 | 1.04 | 0.70 | 1.06 | loop bench (model) |
+| coldstart | 1 | 1 | 1 | 1 | 1 | 1 | loop bench (model and logic) |
+| lock_typical, lock_corners (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run) |
+| lock_settled (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench |
+| lock_count, lock_correction, model_agreement | 0, 0, 20 % | 0, 0, 7.7 % | not run | not run | not run | not run | cycles bench |
+| power (mW) | 36 max | 21.85 | | | | | cycles bench |
+| pump_gain (own row) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet | pump bench under signoff sim |
+| pump_offset (own row, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet | pump bench under signoff sim |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | tb/run.py |
+
+The whole transistor loop (`make lock-full`) settles without a ramp: 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles (doc/notes/loop.md). Every row that is unmet or has not run at a corner stands in signoff/pending with its reason. The block notes in doc/notes/ give the figures behind each row.
+
+### CPU ledger
+
+CPU seconds of one bench at one corner, single-threaded ngspice, from the runs above (outside signoff unless named). The whole sign-off run had not been timed when this table was written.
+
+| bench | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: phase error over the last 20 reference cycles | 50 ps | 46.1 ps | 14.9 ps | 89.6 ps, unmet | sign-off run of .ci/run on a clean clone (lock bench, schematic) |
-| power, locked loop with loaded outputs | 36 mW | 21.8 mW | 17.8 mW | 28.5 mW | same run |
-| frequency error, last 20 cycles | | 4.2 ppm | 11.8 ppm | 199 ppm | same run |
-| settling to within 50 ps after pump enable | | 107 ns | 107 ns | not settled | same run |
-| band, preset vctrl, pump code | | 16, 0.827 V, 0 | 12, 0.895 V, 1 | 22, 0.817 V, 0 | same run |
-| Kvco at the preset (local slope) | | 318 MHz/V | 233 MHz/V | 443 MHz/V | same run |
-| CPU time of the closed-loop run (one thread) | | 2616 s | 2556 s | 2678 s | same run |
+| vco | 200 | 184 | 203 | 196 | 214 |
+| divider | 162 | 185 | 216 | 205 | 198 |
+| pump | 193 | 196 | 198 | 176 | 211 |
+| loop | 169 | 148 | 166 | 189 | 166 |
+| lock | 205 | 211 | 238 | 261 | 336 |
+| cycles | 723 | not run | not run | not run | not run |
+| logic (no corners) | 117 | | | | |
 
-At ff the held run's operating point needed ngspice's bounded transient fallback, and the oscillator stood 77 MHz below the preset when the pump was enabled, so the loop was still pulling in at the end of the run; lock_corners stands in signoff/pending with that reason. The closed-loop run takes more than 30 CPU minutes a corner, so by the specification it should give way to the two-run form (a settling run with behavioural oscillator and dividers, and ten reference cycles on transistors); that form is not built yet and stands in signoff/pending. The loop at tt holds the reference about 45 ps late at the end of the run, which leaves less than 10 % of margin to the 50 ps limit; the cause is open (doc/notes/loop.md). Block figures at each corner are in doc/datasheet.md.
+The sum of the measured runs is about 6,000 CPU seconds (100 minutes); with the cycles bench at every corner about 8,900 (148 minutes), within the 240-minute budget.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help` describes it). Only a run whose last line is SIGNOFF PASS is signed off. At present `signoff run signoff/txpll.toml` ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, together with every block, bench and fault of the specification that is not built yet.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help` describes it). Only a run whose last line is SIGNOFF PASS is signed off. The aim of the present design is that `signoff run signoff/txpll.toml` ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, together with every block, bench and fault of the specification that is not built yet.
 
 Two commands do all the set-up they need:
 
