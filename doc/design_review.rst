@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation. A second reading of the plan and the specification added the last two cases. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12. A second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Every figure here is from the schematic with estimated wire loads: nothing is drawn or extracted yet. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +16,37 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A 4-bit bank steps 57 to 63 MHz, more than the 44 MHz that the control range reaches, so a third of cold starts at ss end outside 0.45 to 1.25 V.
      - blocks
      - 5-bit bank of about 28 MHz steps, a sixth search window that keeps the nearer of two neighbouring bands, and the row band_reach.
-     - The oscillator bench and the row band_reach are not built yet. The lock bench searches the band on the assembled netlist at every corner it runs.
+     - The oscillator bench (rows band_overlap and band_reach, met at every corner: reach 1.84 to 3.88 steps). The band search of model/calibration.py in the open-loop runs of the lock and cycles benches, and in tests/test_calibration.py. The logic bench's cases band_step_nearer_neighbour and cal_fail_no_band_in_reach.
    * - 2
      - Kvco from a chord over 1024 cycles, with 20 uA pump steps, leaves loop gain 0.58 of nominal and 1.7 MHz of bandwidth where the local slope is low.
      - risks
      - 4096-cycle counts on the lock point's side, a 4-bit pump code in 10 uA steps, and a model that uses each band's local slope.
-     - Not built yet (model, control logic, rows bandwidth and peaking).
+     - model/calibration.py `pump_code` (tests/test_calibration.py). The logic bench's case kvco_sets_pump_code and the fault kvco_wrong_side, which it catches. Rows bandwidth and peaking from the loop bench at every corner (2.47 to 3.66 MHz, at most 1.06 dB).
    * - 3
      - At +30 % loop gain with 1 ns of loop delay and 1.5 pF on vctrl the bandwidth reaches 4.18 MHz.
      - margin
      - Loop-gain window of -25 % to +22 %, and C2 counted with both varactors.
-     - Not built yet (row bandwidth in the model).
+     - Rows bandwidth and peaking from the loop bench at every corner, at the band and code that calibration chose. The fault cp_up_mirror, which row bandwidth catches.
    * - 4
      - A 256-cycle count window declares lock 3.4 MHz off and needs 31 MHz of error to lose it.
      - blocks
      - Lock judged by accumulated cycle slips, declared within +-1 over 16 windows and lost outside +-2.
-     - Not built yet (control logic and its bench).
+     - The logic bench's cases offset_3p4mhz_no_lock and drift_loses_lock (row logic_bench).
    * - 5
      - A band 10 to 31 MHz short, or a dead pump, hangs the controller in acquisition.
      - blocks
-     - Acquisition time-out of 32 windows, one try of the neighbouring band, then cal_fail; cal_fail after three recalibrations in a row.
-     - Not built yet (control logic and its bench).
+     - Acquisition time-out of 32 windows, one try of the neighbouring band, then cal_fail. Cal_fail after three recalibrations in a row.
+     - The logic bench's cases band_out_of_reach_15mhz, pump_disabled, cal_fail_no_feedback and recalibration_limit (row logic_bench).
    * - 6
      - When the reference stops, locked and ready stay high while vctrl runs to its end.
      - risks
      - A watchdog in the feedback-clock domain clears locked and ready after 32 feedback cycles without the control clock.
-     - Not built yet (control logic and its bench).
+     - The logic bench's case reference_stop_watchdog (row logic_bench): locked and ready fall 35 feedback edges after the last rising clk.
    * - 7
      - Trap at a 5 ps step runs the tank 0.13 % slow, so a preset from another bench leaves 60 ps of error after 1.2 us at ss.
      - risks
      - The preset comes from open-loop runs of the same assembled netlist with the same integration settings, within 2 MHz, and the closed loop runs 1.5 us.
-     - Lock bench (rows lock_typical and lock_corners). The model's side (row model_agreement) is not built yet.
+     - Both lock benches take their preset from open-loop runs of their own deck with their own settings. Rows lock_typical, lock_corners and lock_settled (lock bench) and row model_agreement (cycles bench), met at every corner in the last CI run under signoff.
    * - 8
      - A sensor that compares out with outb cannot see a rise and fall imbalance that both share.
      - risks
@@ -55,13 +55,13 @@ Before design work the plan was tested against concrete cases worked by reading 
    * - 9
      - The controller's own search timing costs 5.4 us of transient per mismatch sample, past the CI time.
      - blocks
-     - Each trial code is decided in one short run started from that code's steady state; the timed search is a make target.
+     - Each trial code is decided in one short run started from that code's steady state. The timed search is a make target.
      - Not built yet (corrector bench).
    * - 10
      - The lock bench and the phase-noise kicks need more CPU than the first budget gave.
      - margin
      - CPU budgets restated, and one kicked transient per node against an unkicked run on the same grid.
-     - The CPU time of the closed-loop run is recorded in the README's results.
+     - The CPU ledger in the README's results, per bench and corner.
    * - 11
      - The duty cycle of IB and QB is neither sensed, trimmed nor measured. A shared rise and fall imbalance trimmed out of one output moves the complementary output the other way (out at 50.0 %, outb at 51.6 %), outside 49 to 51 %.
      - risks
@@ -71,4 +71,79 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A band chosen at -40 C and 1.71 V cannot hold lock at 125 C and 1.89 V: the tank's common mode and the coil's loss cost about 35 MHz, more than the 31 MHz left in the weakest band.
      - risks
      - The varactor is widened so that every band reaches at least 55 MHz from the mid force voltage at tt, and a case keeps the band and pump code of one temperature and supply extreme and locks at the other.
-     - Still open: the case needs the oscillator bench and the model, and stands in signoff/pending.
+     - `make band-hold` with tests/test_band_hold.py: the band holds at tt, ss and ff, but the kept pump code leaves loop gain outside the window at tt (-28.7 %, +31.8 %) and ss (-41.0 %, +35.0 %). Those four cases stay listed misses, and the case stands in signoff/pending.
+   * - 13
+     - Near lock the pump at its lowest code delivered about half its gain and a standing up current of about 0.21 uA, so the first transistor loop balanced 24 to 45 ps late and settled slowly (tt, 121.6 uA).
+     - blocks
+     - Found by changing one thing at a time (pump notes, runs 1 to 21): the tank's 2f0 current on vctrl was left on the steering nodes at each reset edge, so the pump's gain swung with a period of 125 ps of error. The pump now drives vctrl through 800 ohm and 0.5 pF, which leaves about 1/20 of the ripple on the steering nodes. Its output cascodes are 0.15 um, and the bank is 5-bit. A loss of 10 to 14 % from charge shared by the steering nodes at each switch-over remains.
+     - The pump bench at every corner (own rows pump_gain and pump_offset). pump_gain is unmet at every corner (0.622 at ff to 0.843 at ss_cold, best 0.848 in an earlier amplifier) and stands in signoff/pending. Rows lock_correction and model_agreement (cycles bench, late less early run) met at every corner in the last CI run under signoff. `make lock-full`: the error settles without a ramp at tt (2.58 ps) and ff_hot (20.2 ps). Plots loop_full_tt and loop_full_ff_hot.
+   * - 14
+     - Loop gain left the window, and calibration could not bring it back: the local Kvco ran from 117 to 443 MHz/V while the lowest pump code was 120 uA, and the code search clamped silently.
+     - blocks
+     - A 5-bit pump code of 60 uA plus 10 uA a step (60 to 370 uA), which covers a local Kvco of 81 to 500 MHz/V within the window. The oscillator bench measured 95 to 402 MHz/V between the force voltages over every band and corner. `pump_code` fails where no code fits, and the controller raises cal_fail with cause bit 2.
+     - The oscillator bench's kvco_min and kvco_max at every corner. tests/test_calibration.py (a slope that no code serves fails without clamping). Rows bandwidth and peaking at every corner at the codes chosen (loop bench).
+   * - 15
+     - The oscillator did not start at ss, 1.71 V, -40 C: the 129 ohm supply return left too little headroom for an nFET and a pFET threshold.
+     - blocks
+     - Corner ss_cold in the locked limits. A low-threshold core nFET (80 um in 16 fingers), varactors that no longer need the tank's common mode lifted (row 17), and an RF-CF-RF of five 129 ohm legs in feed and return with 8 x 0.97 pF, equal on both rails.
+     - The oscillator bench's amplitude_min_v at every corner (smallest 0.73 V at ss_cold). benches/blocks/vco_start.sp starts all 32 bands at ss_cold, ff_hot and four sf and fs crossings at 1.71 V. The crossing sweep (vco_start passes at every crossing).
+   * - 16
+     - The quadrature divider did not divide hot at low supply (ff and tt, 1.71 V, 125 C): the regeneration gain of its latches fell below 1.
+     - blocks
+     - Corner ff_hot in the locked limits. Hold pairs widened from 10 to 24 um, loads lengthened from 2.0 to 3.4 um, tails narrowed from 16 to 12 um, so each latch keeps a gain of 1.2 or more at the hot, low-resistance crossings.
+     - Divider rows at every corner (divider bench). `make crossings` (doc/notes/crossings.md): qdiv divides at every crossing. At ss, 1.71 V, -40 C with low R and C the converter c2c stops switching above 2 GHz, which fails the qdiv and dcc block benches there. That stays open in the pending key corner-crossings.
+   * - 17
+     - The varactor's source, drain and well all sat on vctrl, so it could invert near the top of the control range, where its C-V turned back.
+     - risks
+     - Source and drain on vss, well on vctrl. No channel can form while the gate stays above vss, so the device works between accumulation and depletion, and its C-V falls monotonically with vctrl at every corner.
+     - benches/blocks/varactor.sp at every corner (c_rises = 0). The oscillator bench's kvco_min and kvco_max (95 to 402 MHz/V). Rows bandwidth and peaking.
+   * - 18
+     - Nothing checked that the loop had settled: settle_ns counted the first entry into 50 ps, and the error still drifted afterwards.
+     - risks
+     - The settling run lasts 1 us and reruns for 2 us when three windows of 20 cycles do not agree within 2 ps. Settle_ns is measured against the last window's mean.
+     - Row lock_settled (lock bench) at every corner: drift 0.47 to 1.29 ps outside signoff. Met at every corner in the last CI run under signoff.
+   * - 19
+     - The core's 160 um and 80 um devices and the buffer's 200 um tail were single fingers, with about 17 kohm of distributed gate resistance that the models leave out.
+     - risks
+     - Every device wider than about 5 um is fingered (core 16 and 32 fingers, buffer tail 38). ad, as, pd and ps are expressions of w and nf with shared drains, so a resized device cannot keep stale areas.
+     - benches/blocks/vco.sp before and after at tt (vco notes, Fingers): bands rise about 1 %, the smallest tank amplitude goes from 0.80 to 0.83 V.
+   * - 20
+     - A deck started from ngspice's transient fallback or from the other state of the tri-state detector: the oscillator stood 77 MHz below the preset at ff, and a start with the reference 1.2 ns early slipped a cycle, reported only as a missing edge.
+     - risks
+     - Every deck gives initial conditions to every latch and filter node, named from the level above. A run that needs the fallback fails. Every closed run checks its first up or down pulse against the intended start error. The edge pairing of model/measure.py names a cycle slip.
+     - tests/test_measure.py (a cycle slip is named a slip, a missing edge is an error). Rows lock_count and lock_correction (cycles bench) and lock_typical and lock_corners (lock bench), met at every corner in the last CI run under signoff.
+   * - 21
+     - The block benches ran without the kit's ngspice settings, so their Kvco and pump figures were not comparable with the loop's.
+     - margin
+     - Every bench runs with the kit's spinit: under `signoff sim`, or outside signoff through benches/corner.py and the same spinit (`make block`, `--corner`).
+     - The README and the datasheet name for every figure whether it came under signoff or outside it with the kit's spinit.
+   * - 22
+     - The oscillator is pushed by its supply nearly as hard as it is tuned: about -270 MHz/V at tt, because the varactor gates sit on the tank's common mode, which follows the supply.
+     - blocks
+     - The oscillator bench prints static (+-50 mV) and fast (50 mV step, 1 ns edge, pump off, read 5 to 30 ns after) pushing at the lock point. The datasheet states the supply-noise limit they imply. The varactors are not decoupled (row 25).
+     - The oscillator bench at every corner: static -139 to -276 MHz/V, fast -117 to -210 MHz/V. Still open: the pushing stands in the pending key supply-pushing.
+   * - 23
+     - The ten-cycle runs could not tell a working loop from a broken one, because a preset 2 MHz off drifts 40 ps over ten cycles.
+     - risks
+     - The late run's error less the early run's, from the same deck, preset and codes, against the model's response to the same difference of first pulses.
+     - Rows lock_correction and model_agreement (cycles bench) on the difference: 0 and 7.7 % at tt outside signoff. Met at every corner in the last CI run under signoff.
+   * - 24
+     - lock_settled on one drift could pass at the turning point of the undershoot, and a start off the lock voltage needed 1.5 to 2.45 us to settle.
+     - risks
+     - Three windows (two drifts) within 2 ps. C1 and vctrl start at the voltage at which the fitted oscillator gives 4.0 GHz. A 150 ps start. A phase integrator that gives only the feedback edge, so the step grows to 20 ps between edges.
+     - Row lock_settled (lock bench). Settle 224 to 320 ns at four corners and 1032 ns at ff_hot, 205 to 336 CPU seconds a corner.
+   * - 25
+     - MIM coupling of the varactor gates through large resistors fixes static pushing only, and costs reach, Q and the low end of the Kvco range.
+     - margin
+     - Not built, after the weighing in the vco notes (Varactor gates coupled through MIM). No supply-independent gate reference exists on the chip. A regulated core supply is a mode beyond the specification.
+     - Pushing figures of the oscillator bench and the supply-noise limit in the datasheet. Still open: the pending key supply-pushing. The gate network's noise waits for the noise bench, which is not built yet.
+   * - 26
+     - The whole transistor deck costs about 1.7 CPU seconds a simulated ns, so the planned lock runs would exceed the CI budget of 240 CPU minutes on two cores.
+     - margin
+     - The settling run on a phase integrator, ten-cycle runs of the whole deck started from .ic rather than a supply ramp, and the whole transistor loop kept as `make lock-full` outside CI.
+     - The CPU ledger in the README.
+   * - 27
+     - The 4 fC charge budget gives 67 ps of static offset at a 60 uA code, and the standing charge with hot leakage already gives 48 to 56 ps at ff_hot's low codes.
+     - margin
+     - Own row pump_offset: standing charge at zero error over the pulsed Icp at the code, at the lowest, middle and highest codes, leakage at the corner's temperature included, at most 20 ps.
+     - The pump bench at every corner: 5.2 to 15.4 ps at tt, ss and ff. Unmet at ss_cold (22.1 ps) and ff_hot (21.3 ps), in signoff/pending. Row ref_spur waits for the spur bench, which is not built yet.

@@ -1,6 +1,8 @@
 # TXPLL datasheet
 
-The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GHz CMOS clock phases for a quarter-rate serializer. The oscillator is a tail-less complementary LC core with a res_high_po resistor in series with each drain, tuned by a 5-bit switched MIM bank and pfet_01v8 accumulation varactors. The coil is a separate cell, connected at tp and tn.
+The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GHz CMOS clock phases for a quarter-rate serializer. The oscillator is a tail-less complementary LC core with a res_high_po resistor in series with each drain, tuned by a 5-bit switched MIM bank and pfet_01v8 varactors whose wells sit on vctrl. A CML master-slave divider gives I and Q, and each channel has its own CML-to-CMOS converter, duty-cycle corrector and duty sensor. The coil is a separate cell, connected at tp and tn. The control logic pll_ctrl calibrates the band, the pump code and the duty trims after reset.
+
+Every figure below is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Each table names the run that made its figures. "Under signoff" means `signoff sim signoff/txpll.toml BENCH --corner NAME` or the whole `signoff run`; the other runs used the same kit ngspice settings outside signoff. No figure includes mismatch.
 
 ## Operating conditions
 
@@ -11,6 +13,8 @@ The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GH
 | reference | 125 MHz CMOS, 0 to vdd |
 | output frequency | 2.0 GHz (oscillator 4.0 GHz) |
 
+The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, -40 °C, low R and C), ss_cold (ss, 1.71 V, -40 °C, high R and C) and ff_hot (ff, 1.71 V, 125 °C, low R and C).
+
 ## Pins
 
 | pin | direction | function |
@@ -19,43 +23,99 @@ The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GH
 | clk_ctl | out | reference divided by two (62.5 MHz), clock of the control logic and the duty sensors |
 | clk_fb | out | oscillator divided by 32, to the control logic's counter |
 | tp, tn | inout | coil terminals |
-| vctrl | inout | control voltage, for test and for a bench that holds it |
-| band4 to band0 | in | oscillator band; code 0 is the highest frequency |
-| icp3 to icp0 | in | pump current, 120 µA + 10 µA × code |
+| vctrl | inout | control voltage, for test |
+| band4 to band0 | in | oscillator band, a set bit adds bank capacitance, so code 0 is the highest frequency |
+| icp4 to icp0 | in | pump current, 60 µA + 10 µA × code (60 to 370 µA) |
 | bias_en | in | bias generator enable |
 | cp_en | in | pump enable |
-| force_en, force_sel1, force_sel0 | in | connect vctrl to the force voltage 0.65 V (1), 0.85 V (2) or 1.05 V (3); the pump is off while force_en is high |
-| trim_i4 to trim_i0, trim_q4 to trim_q0 | in | duty trim of each channel, offset binary, 16 neutral; a higher code raises the duty cycle of clk_i or clk_q |
+| force_en, force_sel1, force_sel0 | in | connect vctrl to the force voltage 0.65 V (1), 0.85 V (2) or 1.05 V (3), each scaled by vdd/1.8. The pump is off while force_en is high |
+| trim_i4 to trim_i0, trim_q4 to trim_q0 | in | duty trim of each channel, offset binary with 16 neutral. A higher code raises the duty cycle of clk_i or clk_q |
 | dc_hi_i, dc_hi_q | out | duty sensor decisions, 1 when the output's duty cycle is above 50 %, updated on the rising edge of clk_ctl |
 | clk_i, clk_ib, clk_q, clk_qb | out | 2 GHz output phases |
 | vdd, vss | supply | 1.8 V and ground |
 
-## Characteristics
+## Loop
 
-Block figures come from the block benches in benches/blocks/, run once at each corner with `make block BLOCK=<bench> CORNER=<corner>` on the schematic with estimated wire loads. Bias pins were fed from bench sources at their tt values. Loop figures come from the lock bench and are listed in the README's results.
+| figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| static phase error, last 20 cycles (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run), outside signoff |
+| drift over three windows (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench, outside signoff |
+| settling to within 5 ps of the final mean (ns) | | 240 | 312 | 224 | 320 | 1032 | lock bench, outside signoff |
+| cycle count errors, ten cycles late and early | 0 | 0 | CYC_SS | CYC_FF | CYC_SC | CYC_FH | cycles bench |
+| wrong corrections | 0 | 0 | WRG_SS | WRG_FF | WRG_SC | WRG_FH | cycles bench |
+| model disagreement, late less early run (%) | 20 max | 7.7 | MOD_SS | MOD_FF | MOD_SC | MOD_FH | cycles bench |
+| supply power, whole deck in lock (mW) | 36 max at tt | 21.85 | PWR_SS | PWR_FF | PWR_SC | PWR_FH | cycles bench |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.66 | 2.82 | 3.24 | 2.47 | loop bench (model fed by block runs) |
+| peaking (dB) | 1.5 max | 0.78 | 0.60 | 1.04 | 0.70 | 1.06 | loop bench (model) |
+| cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
+| band and pump code chosen | | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | lock bench's own calibration |
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| oscillator, band 31 at 0.45 V to band 0 at 1.25 V (GHz) | 3.536 to 4.718 | 3.366 to 4.538 | 3.722 to 4.862 | vco |
-| band 16 at 0.85 V (GHz) | 4.004 | 3.855 | 4.167 | vco |
-| step from band 16 to 17 (MHz) | 28.9 | 30.3 | 27.5 | vco |
-| Kvco of band 16, below and above 0.85 V (MHz/V) | 286, 256 | 306, 117 | 261, 299 | vco |
-| smallest reach from 0.85 V, bands 0, 15, 16, 17, 31 (MHz) | 77.8 | 30.8 | 81.3 | vco |
-| tank amplitude, band 16, differential peak (V) | 0.95 | 0.71 | 1.20 | vco |
-| oscillator core and buffer power (mW) | 7.75 | 6.65 | 9.18 | vco |
-| quadrature divider, I to Q error at 4 GHz, no mismatch (ps) | 0.51 | 0.55 | 0.37 | qdiv |
-| quadrature divider power at 4 GHz (mW) | 5.32 | 4.69 | 7.18 | qdiv |
-| corrector duty, out and outb at code 16 (%) | 49.78, 50.11 | 49.40, 49.89 | 49.27, 49.41 | dcc |
-| corrector duty of out, code 0 to 31 (%) | 41.26 to 56.73 | 37.31 to 59.94 | 42.89 to 53.95 | dcc |
-| divider chain ratio from 1.7 to 2.3 GHz | 16 | 16 | 16 | div4 |
-| divider chain delay, div4_tspc in to div4_static out (ps) | 753 | 976 | 596 | div4 |
-| reference buffer delay, rise (ps) | 107 | 133 | 87 | refbuf |
-| detector pulse width at zero offset (ps) | 396 | 531 | 310 | pfdcp |
-| pump current at code 0, 8, 15, vctrl 0.85 V (uA) | 121.6, 201.1, 269.3 | 122.0, 201.7, 270.4 | 121.2, 200.2, 268.2 | cp |
-| pump current with feedback 1 ns early or late, code 8 (uA) | 199.0 to 199.2 | 198.9 to 199.0 | 197.9 to 198.3 | pfdcp |
-| pump charge per cycle at zero offset, vctrl 0.65 to 1.05 V (fC) | -1.32 to -0.84 | -0.85 to -0.46 | -0.75 to -0.38 | pfdcp |
-| bias currents ib_cp, ib_buf (uA) | 20.0, 50.0 | 16.3, 40.6 | 24.5, 61.2 | bias |
-| force voltages lo, mid, hi (V) | 0.649, 0.848, 1.048 | 0.616, 0.806, 0.995 | 0.681, 0.891, 1.100 | bias |
-| filter R1, C1, C2 | 15.0 kΩ, 43.9 pF, 0.52 pF | 17.5 kΩ, 49.2 pF, 0.58 pF | 12.9 kΩ, 38.8 pF, 0.46 pF | lpf |
+The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The cycles bench's figures at tt are from a run outside signoff and the other corners from the CI run named in the README.
 
-None of these was run with mismatch, and none at the crossings of the ranges (slow and cold, fast and hot at low supply).
+Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
+
+## Oscillator
+
+Oscillator bench (`python3 benches/vco.py --corner NAME`, outside signoff, every corner. At tt the same bench under signoff gave the same figures).
+
+| figure | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 31 at 0.45 V (GHz) | 3.90 max | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 |
+| highest frequency, band 0 at 1.25 V (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 |
+| smallest band overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 |
+| smallest reach from the mid force voltage (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 |
+| smallest tank amplitude at 0.45 and 1.25 V, differential peak (V) | | 1.08 | 0.83 | 1.31 | 0.73 | 1.10 |
+| local Kvco between the force voltages, every band (MHz/V) | | 174 to 380 | 95 to 352 | 220 to 386 | 174 to 402 | 138 to 383 |
+| band at 4.0 GHz, vctrl there (V) | | 15, 0.890 | 9, 0.829 | 22, 0.877 | 9, 0.832 | 23, 0.787 |
+| supply pushing at the lock point, static (MHz/V) | | -191 | -163 | -174 | -276 | -139 |
+| supply pushing at the lock point, fast (MHz/V) | | -150 | -136 | -134 | -210 | -117 |
+| core and buffer power (mW) | | 9.32 | 8.12 | 11.02 | 6.91 | 9.98 |
+
+The pump's code range covers Icp·Kvco = 200 µA × 150 MHz/V within the loop-gain window for a local Kvco from 81 to 500 MHz/V, which holds every band above at every corner.
+
+### Supply noise
+
+The varactor gates sit at the tank's common mode, which follows the supply, so the oscillator is pushed by vdd. A supply tone of amplitude A at an offset fm above the loop bandwidth gives a spur at 20·log10(Kpush·A / (2·fm)) relative to the carrier. With the worst fast pushing (210 MHz/V at ss_cold), a 1 mV tone at 10 MHz gives a spur near -40 dBc. For a spur below -60 dBc such a tone must stay under 0.095 mV (0.13 mV at tt), and for -45 dBc under 0.54 mV (0.75 mV at tt). The oscillator's supply must be kept within these levels by its decoupling and by the rest of the chip.
+
+## Detector and pump
+
+Pump bench under signoff (`signoff sim signoff/txpll.toml pump --corner NAME`), sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
+
+| figure | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| smallest incremental gain, share of Icp (own row pump_gain) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet |
+| static phase offset, standing charge over Icp (own row pump_offset, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet |
+| pulsed Icp at code 0, 16, 31 (µA) | | 57.3, 195.9, 318.1 | 46.9, 163.7, 266.7 | 63.3, 222.4, 358.9 | 52.7, 186.9, 297.8 | 53.3, 189.4, 302.9 |
+
+Both rows stand in signoff/pending with these figures.
+
+## Dividers and output path
+
+Divider bench (`python3 benches/divider.py --corner NAME`, outside signoff) and the block benches of benches/blocks (`make block`, outside signoff). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
+
+| figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| ratio, oscillator buffer driven at 3.90 and 4.10 GHz | 31.99 to 32.01 | 31.9998 | 31.9997 | 31.9999 | 31.9998 | 31.9998 | divider bench |
+| ratio, oscillator at its lowest and highest settings, worst | 31.99 to 32.01 | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | divider bench |
+| delay, buffer input to clk_fb at 4.0 GHz (ps) | | 1002 | 1284 | 786 | 1311 | 953 | divider bench |
+| quadrature divider power behind the buffer (mW) | | 4.40 | 3.26 | 5.70 | 4.15 | 3.70 | divider bench |
+| quadrature divider I to Q error at 4.0 GHz, no mismatch (ps) | | 0.52 | 0.58 | 0.43 | 0.58 | 0.46 | qdiv block bench |
+| converter duty of out and outb at 2.0 GHz (%) | | 50.19, 50.39 | 50.84, 51.38 | 49.59, 49.68 | 50.30, 50.60 | 51.10, 51.10 | c2c block bench |
+| corrector duty of out, code 0 / 16 / 31 (%) | | 40.57 / 49.62 / 56.78 | 36.41 / 49.14 / 60.01 | 42.27 / 49.07 / 53.93 | 35.65 / 49.62 / 59.22 | 42.33 / 50.86 / 58.01 | dcc block bench |
+| duty sensor, average less reference at 49.5 / 50.5 % (mV) | | -8.26 / 9.74 | -8.04 / 9.06 | -8.43 / 10.46 | -7.98 / 9.11 | -7.69 / 9.41 | dsense block bench |
+
+The quadrature spacing with mismatch and the trimmed duty cycles (rows quad_spacing, duty_i and duty_q) need the drawn divider and the corrector bench, which are not built yet, and stand in signoff/pending.
+
+## Bias
+
+bias.sp block bench (`make block BLOCK=bias`, outside signoff).
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ib_cp, ib_buf, ib_div, ib_c2c (µA) | 20.0, 50.0, 50.0, 25.0 | 16.2, 40.6, 40.6, 20.3 | 24.5, 61.2, 61.2, 30.6 | 17.8, 44.4, 44.4, 22.2 | 20.2, 50.5, 50.5, 25.3 |
+| start-up after enable to 99 % of ib_cp (µs) | 0.66 | 1.09 | 0.05 | 0.98 | 0.55 |
+| force voltages lo, mid, hi (V) | 0.648, 0.848, 1.048 | 0.616, 0.806, 0.995 | 0.681, 0.890, 1.100 | 0.616, 0.806, 0.995 | 0.616, 0.805, 0.995 |
+
+## Not yet characterised
+
+Phase noise, integrated jitter and the reference spur wait for the noise and spur benches. The control logic has not been through its OpenROAD flow. Both stand in signoff/pending.
