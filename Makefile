@@ -31,7 +31,7 @@ sim:
 loop:
 	$(PYTHON) benches/txpll_bench.py lock --corner $(CORNER)
 
-# the whole transistor loop over 1.5 us and its error plot, about 45 CPU minutes: make lock-full CORNER=ff_hot
+# the whole transistor loop over 1.5 us and its error plot, about 60 CPU minutes: make lock-full CORNER=ff_hot
 lock-full:
 	$(PYTHON) benches/txpll_bench.py full --corner $(CORNER)
 	$(MAKE) plots RUN=full CORNER=$(CORNER)

@@ -20,47 +20,51 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, outside signoff with the kit's ngspice settings, unless a run under `signoff sim` is named. Nothing is drawn or extracted yet.
+Every figure below comes from one clean-clone run of .ci/run (`signoff run signoff/txpll.toml`, commit bf0b4db) on the schematic with estimated wire loads. Nothing is drawn or extracted yet. The run ended SIGNOFF OPEN, because the rows and blocks in signoff/pending are not built or not met.
 
-| row | limit | tt | ss | ff | ss_cold | ff_hot | run |
+| row | limit | tt | ss | ff | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | 3.90 max | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 | vco bench |
-| tuning_high (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 | vco bench |
-| band_overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 | vco bench |
-| band_reach (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 | vco bench |
-| divider rows, worst ratio | 31.99 to 32.01 | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | divider bench |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.66 | 2.82 | 3.24 | 2.47 | loop bench (model); ss_cold under signoff sim |
-| peaking (dB) | 1.5 max | 0.78 | 0.60 | 1.04 | 0.70 | 1.06 | loop bench (model) |
-| coldstart | 1 | 1 | 1 | 1 | 1 | 1 | loop bench (model and logic) |
-| lock_typical, lock_corners (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run) |
-| lock_settled (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench |
-| lock_count, lock_correction, model_agreement | 0, 0, 20 % | 0, 0, 7.7 % | not run | not run | not run | not run | cycles bench |
-| power (mW) | 36 max | 21.85 | | | | | cycles bench |
-| pump_gain (own row) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet | pump bench under signoff sim |
-| pump_offset (own row, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet | pump bench under signoff sim |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | tb/run.py |
+| tuning_low (GHz) | 3.90 max | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 | vco |
+| tuning_high (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 | vco |
+| band_overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 | vco |
+| band_reach (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 | vco |
+| divider rows, ratio furthest from 32 | 31.99 to 32.01 | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | divider |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.68 | 2.83 | 3.24 | 2.41 | loop (model) |
+| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.05 | 0.70 | 1.10 | loop (model) |
+| coldstart | 1 | 1 | 1 | 1 | 1 | 1 | loop (model and logic) |
+| lock_typical, lock_corners (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock |
+| lock_settled (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock |
+| lock_count | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
+| lock_correction | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
+| model_agreement (%) | 20 max | 6.30 | 7.93 | 7.17 | 6.67 | 6.47 | cycles |
+| power (mW) | 36 max at tt | 21.80 | 18.06 | 26.70 | 17.45 | 21.54 | cycles |
+| pump_gain (own row) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet | pump |
+| pump_offset (own row, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet | pump |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | logic (no corners) |
 
-The whole transistor loop (`make lock-full`) settles without a ramp: 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles (doc/notes/loop.md). Every row that is unmet or has not run at a corner stands in signoff/pending with its reason. The block notes in doc/notes/ give the figures behind each row.
+The specification holds power at tt only, and the bench prints it at the other corners too. Both faults (cp_up_mirror, caught by bandwidth, and kvco_wrong_side, caught by logic_bench) were caught in the same run. The whole transistor loop (`make lock-full`, outside signoff) settles without a ramp: 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. Every row that is unmet stands in signoff/pending with its reason and best figure. The block notes in doc/notes/ give the figures behind each row, and doc/datasheet.md the characteristics.
 
 ### CPU ledger
 
-CPU seconds of one bench at one corner, single-threaded ngspice, from the runs above (outside signoff unless named). The whole sign-off run had not been timed when this table was written.
+CPU seconds of each bench at each corner in the same run, as each bench prints them (ngspice runs single-threaded, and Icarus for the logic).
 
-| bench | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| vco | 200 | 184 | 203 | 196 | 214 |
-| divider | 162 | 185 | 216 | 205 | 198 |
-| pump | 193 | 196 | 198 | 176 | 211 |
-| loop | 169 | 148 | 166 | 189 | 166 |
-| lock | 205 | 211 | 238 | 261 | 336 |
-| cycles | 723 | not run | not run | not run | not run |
-| logic (no corners) | 117 | | | | |
+| bench | tt | ss | ff | ss_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| vco | 175 | 170 | 174 | 169 | 173 | 861 |
+| divider | 149 | 144 | 167 | 154 | 147 | 762 |
+| pump | 172 | 172 | 181 | 179 | 173 | 877 |
+| loop | 157 | 152 | 163 | 157 | 155 | 784 |
+| lock | 204 | 207 | 234 | 257 | 307 | 1209 |
+| cycles | 513 | 503 | 583 | 557 | 455 | 2611 |
+| logic (no corners) | 104 | | | | | 104 |
+| fault cp_up_mirror (loop bench) | 162 | 155 | 165 | 167 | 161 | 810 |
+| fault kvco_wrong_side (logic) | 110 | | | | | 110 |
 
-The sum of the measured runs is about 6,000 CPU seconds (100 minutes); with the cycles bench at every corner about 8,900 (148 minutes), within the 240-minute budget.
+The sum is 8,128 CPU seconds (135 minutes), within the 240 CPU minutes that two cores give in CI's 120 minutes. On this machine with eight cores the whole of .ci/run took 22 minutes.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help` describes it). Only a run whose last line is SIGNOFF PASS is signed off. The aim of the present design is that `signoff run signoff/txpll.toml` ends in SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, together with every block, bench and fault of the specification that is not built yet.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help` describes it). Only a run whose last line is SIGNOFF PASS is signed off. The present design is not signed off. Every row that fails stands in signoff/pending with its reason and best figure, together with every block, bench and fault of the specification that is not built yet, and CI prints that list.
 
 Two commands do all the set-up they need:
 
@@ -75,26 +79,31 @@ While designing:
 
 | command | what it does |
 |---|---|
-| `make sim BENCH=lock CORNER=tt` | one signoff bench at one corner |
-| `make loop STAGE=osc CORNER=tt` | the lock bench outside signoff; STAGE is transistor, div (behavioural divider) or osc (behavioural oscillator and dividers) |
+| `make sim BENCH=lock CORNER=tt` | one sign-off bench at one corner under `signoff sim` |
+| `make loop CORNER=tt` | the settling run (bench lock) outside signoff |
+| `make lock-full CORNER=tt` | the whole transistor loop over 1.5 µs and its error plot, about 60 CPU minutes |
+| `make plots RUN=lock CORNER=tt` | the error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) |
 | `make block BLOCK=cp CORNER=tt` | one block bench of benches/blocks/ at one corner |
-| `make plots CORNER=tt` | the lock transient plot from the last `make loop` run |
+| `make loop-params CORNER=tt` | the loop model's parameters of a corner, into tests/cases/ |
+| `make band-hold` | band and pump code kept from one temperature and supply extreme at the other |
+| `make crossings` | the shortest bench of every block at the crossings of process, supply and temperature, into doc/notes/crossings.md |
+| `make logic` | the control logic's bench and reset test |
 
-Corners are those of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Outside signoff a bench writes the corner's header and the kit's spinit with `set num_threads=1` into its run folder under build/run/. The corners are those of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, -40 °C, low R and C), ss_cold (ss, 1.71 V, -40 °C, high R and C) and ff_hot (ff, 1.71 V, 125 °C, low R and C).
 
-## The lock bench
+## Benches
 
-benches/txpll_bench.py runs the assembled netlist of every leaf, the levels above and the coil model, with the reference through 50 Ω and 100 ps edges and each output loaded by a kit inverter (Wn 4 µm, Wp 8 µm) and 25 fF. Every run uses trap with a 5 ps maximum step. Open-loop runs with the pump off and vctrl held through 1 kΩ search the band whose frequency at 0.85 V lies nearest 4.0 GHz, then the control voltage that puts the oscillator within 2 MHz of it. The pump code is set from the local tuning slope so that Icp·Kvco lies nearest 200 µA × 150 MHz/V, as calibration would set it. A held run of the closed-loop deck, with the pump off and vctrl and the filter's zero node started at the preset, lets the filter settle from the oscillator's start-up for 120 ns. The reference edges from 60 ns on are then shifted so that the reference arrives 0.5 ns after a feedback edge of that run, and the closed loop, the same deck until 60 ns, enables the pump 2 ns before that edge and runs 1.5 µs. It prints:
+| bench | what runs | rows |
+|---|---|---|
+| vco | tuning curves of every band (benches/vco.py) | tuning_low, tuning_high, band_overlap, band_reach |
+| divider | the chain from the oscillator buffer at 3.90 and 4.10 GHz and from the oscillator at its extremes (benches/divider.py) | divider_* |
+| pump | detector and pump swept over ±100 ps at codes 0, 16 and 31 (benches/pump.py) | pump_gain, pump_offset (own rows) |
+| loop | block figures into the loop model, and a cold start of the control logic against it (benches/loop.py) | bandwidth, peaking, coldstart |
+| lock | the settling run, with a phase integrator for the oscillator and dividers and the rest on transistors (benches/txpll_bench.py lock) | lock_typical, lock_corners, lock_settled |
+| cycles | ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py cycles) | lock_count, lock_correction, model_agreement, power |
+| logic | the control logic around the model, and its reset test (tb/run.py), no corners | logic_bench, logic_reset |
 
-| figure | meaning |
-|---|---|
-| phase_error_ps | largest reference-to-feedback edge error at the detector's inputs over the last 20 reference cycles |
-| freq_error_ppm | feedback frequency less reference frequency over the last 20 cycles |
-| settle_ns | time from pump enable to the first edge after which the error stays within 50 ps |
-| power_mw | supply power over the last 20 cycles, with the loaded outputs (the load inverters have their own supply) |
-| cpu_s | CPU seconds of the closed-loop run |
-
-A simulation or a measure that fails, or a missing edge, ends the bench with a non-zero exit and no figure.
+Every bench calibrates its own band and pump code from open-loop runs of its own deck, because benches share no results. The loop notes (doc/notes/loop.md) give the decks, the start states and the figures of the lock and cycles benches. A simulation or a measure that fails, a missing edge or a cycle slip ends a bench with a non-zero exit and no figure.
 
 ## Tree
 
@@ -103,9 +112,11 @@ A simulation or a measure that fails, or a missing edge, ends the bench with a n
 | ip/ | one leaf block a file, and the levels above (vco, txpll_analog, txpll) |
 | coil/ | the coil's pi model, outside the IP |
 | benches/ | the loop bench script, block benches (blocks/) and the behavioural stand-ins used while closing the loop (behavioural/) |
-| model/ | measurement code as a Python package; the loop model is not built yet |
+| model/ | the loop model, calibration and the measurement code, as a Python package |
+| rtl/ | the control logic pll_ctrl, SystemVerilog |
+| tb/ | the control logic's bench (cocotb on Icarus) and reset test |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code, the model and calibration, with their cases (cases/) and the circuit and logic faults (faults/) |
 | doc/ | design review table, design notes and plots |
 
-Python packages come from PyPI (requirements.txt: numpy and pytest; matplotlib for `make plots` only).
+Python packages come from PyPI: numpy, pytest and cocotb (requirements.txt), and matplotlib for `make plots` only.

@@ -38,19 +38,19 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| static phase error, last 20 cycles (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run), outside signoff |
-| drift over three windows (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench, outside signoff |
-| settling to within 5 ps of the final mean (ns) | | 240 | 312 | 224 | 320 | 1032 | lock bench, outside signoff |
-| cycle count errors, ten cycles late and early | 0 | 0 | CYC_SS | CYC_FF | CYC_SC | CYC_FH | cycles bench |
-| wrong corrections | 0 | 0 | WRG_SS | WRG_FF | WRG_SC | WRG_FH | cycles bench |
-| model disagreement, late less early run (%) | 20 max | 7.7 | MOD_SS | MOD_FF | MOD_SC | MOD_FH | cycles bench |
-| supply power, whole deck in lock (mW) | 36 max at tt | 21.85 | PWR_SS | PWR_FF | PWR_SC | PWR_FH | cycles bench |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.66 | 2.82 | 3.24 | 2.47 | loop bench (model fed by block runs) |
-| peaking (dB) | 1.5 max | 0.78 | 0.60 | 1.04 | 0.70 | 1.06 | loop bench (model) |
+| static phase error, last 20 cycles (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run) |
+| drift over three windows (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench |
+| settling to within 5 ps of the final mean (ns) | | 240 | 312 | 224 | 320 | 1032 | lock bench |
+| cycle count errors, ten cycles late and early | 0 | 0 | 0 | 0 | 0 | 0 | cycles bench |
+| wrong corrections | 0 | 0 | 0 | 0 | 0 | 0 | cycles bench |
+| model disagreement, late less early run (%) | 20 max | 6.30 | 7.93 | 7.17 | 6.67 | 6.47 | cycles bench |
+| supply power, whole deck in lock (mW) | 36 max at tt | 21.80 | 18.06 | 26.70 | 17.45 | 21.54 | cycles bench |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.68 | 2.83 | 3.24 | 2.41 | loop bench (model fed by block runs) |
+| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.05 | 0.70 | 1.10 | loop bench (model) |
 | cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
 | band and pump code chosen | | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | lock bench's own calibration |
 
-The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The cycles bench's figures at tt are from a run outside signoff and the other corners from the CI run named in the README.
+The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The rows of this table come from the clean-clone run of .ci/run named in the README (commit bf0b4db, under signoff), except the whole transistor loop. The settling run outside signoff gave the same lock figures to the printed digits.
 
 Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
 

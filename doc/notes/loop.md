@@ -67,6 +67,18 @@ The oscillator cycles are counted between successive feedback edges over the ten
 
 Every run below is on the schematic with estimated wire loads, outside signoff with the kit's spinit, from the tree at the commit named.
 
+Ten-cycle runs at every corner (cycles bench under signoff, in the clean-clone run of .ci/run at commit bf0b4db). The bench's own calibration chose band 14 and code 5 at tt in this run, where the earlier run below had band 15 and code 7.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| wrong_corrections | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_error_pct | 6.30 | 7.93 | 7.17 | 6.67 | 6.47 | 20 |
+| power_mw | 21.80 | 18.06 | 26.70 | 17.45 | 21.54 | 36 at tt |
+| band, pump code | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | |
+| preset_vctrl_v | 0.7961 | 0.8259 | 0.8804 | 0.8374 | 0.7914 | |
+| cpu_s | 513 | 503 | 583 | 557 | 455 | 1200 (plan) |
+
 Ten-cycle runs (cycles bench, tt, commit b4ca357). The bench stopped on a fault in its own figure code after both runs had finished, and the figures below were computed from the two runs' waveforms with the corrected code (commit d7fbdcd).
 
 | figure | tt | limit |
@@ -78,7 +90,7 @@ Ten-cycle runs (cycles bench, tt, commit b4ca357). The bench stopped on a fault 
 | band, pump code, Icp | 15, 7, 122.6 µA pulsed | |
 | preset, local Kvco | 0.8914 V at 4.00033 GHz, 266 MHz/V | |
 | vctrl before the step, less the preset | +3.6 mV | |
-| CPU | 723 s | 900 s |
+| CPU | 723 s | 1200 s (plan) |
 
 | cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
