@@ -14,6 +14,12 @@ ref_in ─► refbuf ─┬─► pfd ═► cp ─► lpf ─┬─ vctrl
                   │   clk_q, clk_qb ◄─ dcc_q ◄─ c2c_q ◄══╝
                   └─► clk_ctl (62.5 MHz) ─► dsense_i, dsense_q ─► dc_hi_i, dc_hi_q
                       bias: pump, buffer, divider and converter currents, force voltages
+
+clk_ctl, clk_fb, dc_hi_i, dc_hi_q ─► pll_ctrl ─┬─► bias_en ─► bias
+                                              ├─► band4:0 ─► vco_bank
+                                              ├─► icp4:0, cp_en, force_en, force_sel1:0 ─► cp
+                                              ├─► trim_i4:0, trim_q4:0 ─► dcc_i, dcc_q
+                                              └─► locked, ready, cal_fail, register port
 ```
 
 The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the band, pump code, enables and duty trims. Its bench (tb/) closes its loops around the sampled loop model (model/).
