@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12. A second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Every figure here is from the schematic with estimated wire loads: nothing is drawn or extracted yet. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Every figure here is from the schematic with estimated wire loads: nothing is drawn or extracted yet. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - Kvco from a chord over 1024 cycles, with 20 uA pump steps, leaves loop gain 0.58 of nominal and 1.7 MHz of bandwidth where the local slope is low.
      - risks
      - 4096-cycle counts on the lock point's side, a 4-bit pump code in 10 uA steps, and a model that uses each band's local slope.
-     - model/calibration.py `pump_code` (tests/test_calibration.py). The logic bench's case kvco_sets_pump_code and the fault kvco_wrong_side, which it catches. Rows bandwidth and peaking from the loop bench at every corner (2.47 to 3.66 MHz, at most 1.06 dB).
+     - model/calibration.py `pump_code` (tests/test_calibration.py). The logic bench's case kvco_sets_pump_code and the fault kvco_wrong_side, which it catches. Rows bandwidth and peaking from the loop bench at every corner (2.41 to 3.68 MHz, at most 1.10 dB, under signoff in the clean-clone run of .ci/run at commit bf0b4db).
    * - 3
      - At +30 % loop gain with 1 ns of loop delay and 1.5 pF on vctrl the bandwidth reaches 4.18 MHz.
      - margin
@@ -35,7 +35,7 @@ Before design work the plan was tested against concrete cases worked by reading 
    * - 5
      - A band 10 to 31 MHz short, or a dead pump, hangs the controller in acquisition.
      - blocks
-     - Acquisition time-out of 32 windows, one try of the neighbouring band, then cal_fail. Cal_fail after three recalibrations in a row.
+     - Acquisition time-out of 32 windows, one try of the neighbouring band, then cal_fail. The controller also raises cal_fail after three recalibrations in a row.
      - The logic bench's cases band_out_of_reach_15mhz, pump_disabled, cal_fail_no_feedback and recalibration_limit (row logic_bench).
    * - 6
      - When the reference stops, locked and ready stay high while vctrl runs to its end.
@@ -46,7 +46,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - Trap at a 5 ps step runs the tank 0.13 % slow, so a preset from another bench leaves 60 ps of error after 1.2 us at ss.
      - risks
      - The preset comes from open-loop runs of the same assembled netlist with the same integration settings, within 2 MHz, and the closed loop runs 1.5 us.
-     - Both lock benches take their preset from open-loop runs of their own deck with their own settings. Rows lock_typical, lock_corners and lock_settled (lock bench) and row model_agreement (cycles bench), met at every corner in the last CI run under signoff.
+     - Both lock benches take their preset from open-loop runs of their own deck with their own settings. Rows lock_typical, lock_corners and lock_settled (lock bench) and row model_agreement (cycles bench), met at every corner under signoff in the clean-clone run of .ci/run at commit bf0b4db.
    * - 8
      - A sensor that compares out with outb cannot see a rise and fall imbalance that both share.
      - risks
@@ -76,7 +76,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - Near lock the pump at its lowest code delivered about half its gain and a standing up current of about 0.21 uA, so the first transistor loop balanced 24 to 45 ps late and settled slowly (tt, 121.6 uA).
      - blocks
      - Found by changing one thing at a time (pump notes, runs 1 to 21): the tank's 2f0 current on vctrl was left on the steering nodes at each reset edge, so the pump's gain swung with a period of 125 ps of error. The pump now drives vctrl through 800 ohm and 0.5 pF, which leaves about 1/20 of the ripple on the steering nodes. Its output cascodes are 0.15 um, and the bank is 5-bit. A loss of 10 to 14 % from charge shared by the steering nodes at each switch-over remains.
-     - The pump bench at every corner (own rows pump_gain and pump_offset). pump_gain is unmet at every corner (0.622 at ff to 0.843 at ss_cold, best 0.848 in an earlier amplifier) and stands in signoff/pending. Rows lock_correction and model_agreement (cycles bench, late less early run) met at every corner in the last CI run under signoff. `make lock-full`: the error settles without a ramp at tt (2.58 ps) and ff_hot (20.2 ps). Plots loop_full_tt and loop_full_ff_hot.
+     - The pump bench at every corner (own rows pump_gain and pump_offset). pump_gain is unmet at every corner (0.622 at ff to 0.843 at ss_cold, best 0.848 in an earlier amplifier) and stands in signoff/pending. Rows lock_correction and model_agreement (cycles bench, late less early run) met at every corner under signoff in the clean-clone run of .ci/run at commit bf0b4db. `make lock-full`: the error settles without a ramp at tt (2.58 ps) and ff_hot (20.2 ps). Plots loop_full_tt and loop_full_ff_hot.
    * - 14
      - Loop gain left the window, and calibration could not bring it back: the local Kvco ran from 117 to 443 MHz/V while the lowest pump code was 120 uA, and the code search clamped silently.
      - blocks
@@ -100,8 +100,8 @@ Before design work the plan was tested against concrete cases worked by reading 
    * - 18
      - Nothing checked that the loop had settled: settle_ns counted the first entry into 50 ps, and the error still drifted afterwards.
      - risks
-     - The settling run lasts 1 us and reruns for 2 us when three windows of 20 cycles do not agree within 2 ps. Settle_ns is measured against the last window's mean.
-     - Row lock_settled (lock bench) at every corner: drift 0.47 to 1.29 ps outside signoff. Met at every corner in the last CI run under signoff.
+     - The settling run lasts 1 us and reruns for 2 us when three windows of 20 cycles do not agree within 2 ps. settle_ns is measured against the last window's mean.
+     - Row lock_settled (lock bench) at every corner: drift 0.47 to 1.29 ps outside signoff. Met at every corner under signoff in the clean-clone run of .ci/run at commit bf0b4db.
    * - 19
      - The core's 160 um and 80 um devices and the buffer's 200 um tail were single fingers, with about 17 kohm of distributed gate resistance that the models leave out.
      - risks
@@ -111,7 +111,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A deck started from ngspice's transient fallback or from the other state of the tri-state detector: the oscillator stood 77 MHz below the preset at ff, and a start with the reference 1.2 ns early slipped a cycle, reported only as a missing edge.
      - risks
      - Every deck gives initial conditions to every latch and filter node, named from the level above. A run that needs the fallback fails. Every closed run checks its first up or down pulse against the intended start error. The edge pairing of model/measure.py names a cycle slip.
-     - tests/test_measure.py (a cycle slip is named a slip, a missing edge is an error). Rows lock_count and lock_correction (cycles bench) and lock_typical and lock_corners (lock bench), met at every corner in the last CI run under signoff.
+     - tests/test_measure.py (a cycle slip is named a slip, a missing edge is an error). Rows lock_count and lock_correction (cycles bench) and lock_typical and lock_corners (lock bench), met at every corner under signoff in the clean-clone run of .ci/run at commit bf0b4db.
    * - 21
      - The block benches ran without the kit's ngspice settings, so their Kvco and pump figures were not comparable with the loop's.
      - margin
@@ -126,7 +126,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The ten-cycle runs could not tell a working loop from a broken one, because a preset 2 MHz off drifts 40 ps over ten cycles.
      - risks
      - The late run's error less the early run's, from the same deck, preset and codes, against the model's response to the same difference of first pulses.
-     - Rows lock_correction and model_agreement (cycles bench) on the difference: 0 and 7.7 % at tt outside signoff. Met at every corner in the last CI run under signoff.
+     - Rows lock_correction and model_agreement (cycles bench) on the difference: 0 and 7.7 % at tt outside signoff, and met at every corner under signoff in the clean-clone run of .ci/run at commit bf0b4db (model disagreement 6.3 to 7.9 %).
    * - 24
      - lock_settled on one drift could pass at the turning point of the undershoot, and a start off the lock voltage needed 1.5 to 2.45 us to settle.
      - risks

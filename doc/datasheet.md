@@ -56,7 +56,7 @@ Power counts the whole deck's supply with the outputs loaded, without the load i
 
 ## Oscillator
 
-Oscillator bench (`python3 benches/vco.py --corner NAME`, outside signoff, every corner. At tt the same bench under signoff gave the same figures).
+Oscillator bench under signoff at every corner, in the clean-clone run of .ci/run named in the README (commit bf0b4db). Runs of `python3 benches/vco.py --corner NAME` outside signoff gave the same figures to the printed digits.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The varactor gates sit at the tank's common mode, which follows the supply, so t
 
 ## Detector and pump
 
-Pump bench under signoff (`signoff sim signoff/txpll.toml pump --corner NAME`), sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
+Pump bench under signoff at every corner, in the same clean-clone run (commit bf0b4db), a sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Both rows stand in signoff/pending with these figures.
 
 ## Dividers and output path
 
-Divider bench (`python3 benches/divider.py --corner NAME`, outside signoff) and the block benches of benches/blocks (`make block`, outside signoff). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
+Divider bench under signoff at every corner, in the same clean-clone run (commit bf0b4db), and the block benches of benches/blocks (`make block`, outside signoff, on the netlists named in the output-path notes). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|

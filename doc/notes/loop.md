@@ -65,7 +65,7 @@ The oscillator cycles are counted between successive feedback edges over the ten
 
 ## Results
 
-Every run below is on the schematic with estimated wire loads, outside signoff with the kit's spinit, from the tree at the commit named.
+Every run below is on the schematic with estimated wire loads, from the tree at the commit named. The first table is from a run under signoff, and every other run ran outside signoff with the kit's spinit.
 
 Ten-cycle runs at every corner (cycles bench under signoff, in the clean-clone run of .ci/run at commit bf0b4db). The bench's own calibration chose band 14 and code 5 at tt in this run, where the earlier run below had band 15 and code 7.
 
