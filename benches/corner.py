@@ -20,14 +20,17 @@ def corner_table(name):
     raise SystemExit(f"corner {name} is not in {LIMITS.name}")
 
 
-def header(name, seed=1):
+def header(name, seed=1, mismatch=False):
     corner = corner_table(name)
     return crossing_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res"), corner.get("cap"),
-                           seed, name)
+                           seed, name, mismatch)
 
 
-def crossing_header(process, vdd, temp, res=None, cap=None, seed=1, name=None):
-    """Header of any process, supply and temperature, for runs at crossings outside the limits."""
+def crossing_header(process, vdd, temp, res=None, cap=None, seed=1, name=None, mismatch=False):
+    """Header of any process, supply and temperature, for runs at crossings outside the limits.
+
+    With mismatch the kit's device mismatch is switched on, drawn from the seed.
+    """
     if process not in FET_CORNERS:
         raise SystemExit(f"process {process} has no model section")
     res = {"high": "high", "low": "low"}.get(res, "nom")
@@ -35,7 +38,7 @@ def crossing_header(process, vdd, temp, res=None, cap=None, seed=1, name=None):
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     lines = [f"* {name or f'{process}, {vdd} V, {temp} C'}"]
-    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+    lines += [f".param {p}" for p in (f"MC_MM_SWITCH={int(bool(mismatch))}", "MC_PR_SWITCH=0", "corner_factor=1",
                                        "process_mc_factor=1", "mismatch_factor=1")]
     files = [f"continuous/parameters_fet_{process}.spice",
              f"continuous/parameters_res_{res}.spice",

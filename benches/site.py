@@ -36,20 +36,21 @@ def log(text):
 class Site:
     """Header, leaf netlist, supply, temperature and run folder of one corner."""
 
-    def __init__(self, bench, corner_name=None, tag=None, crossing=None):
+    def __init__(self, bench, corner_name=None, tag=None, crossing=None, seed=None):
         if corner_name or crossing:
             if crossing:
                 self.name = "{process}_{vdd}v_{temp}c".format(**crossing)
-                text = corner.crossing_header(**crossing)
+                text = corner.crossing_header(**crossing, **self._sample(seed))
                 self.vdd = float(crossing["vdd"])
                 self.temp = float(crossing["temp"])
             else:
                 self.name = corner_name
-                text = corner.header(corner_name)
+                text = corner.header(corner_name, **self._sample(seed))
                 table = corner.corner_table(corner_name)
                 self.vdd = float(table["vdd"])
                 self.temp = float(table["temp"])
-            self.dir = ROOT / "build" / "run" / "-".join(filter(None, (bench, self.name, tag)))
+            sample = None if seed is None else f"seed{seed}"
+            self.dir = ROOT / "build" / "run" / "-".join(filter(None, (bench, self.name, tag, sample)))
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(text)
@@ -73,6 +74,11 @@ class Site:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.cpu = {}
+
+    @staticmethod
+    def _sample(seed):
+        """Header arguments of one mismatch sample, or of none."""
+        return {} if seed is None else {"seed": seed, "mismatch": True}
 
     def includes(self, *paths):
         """Deck lines that include the corner, the leaves and the given project files."""
