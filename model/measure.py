@@ -272,3 +272,78 @@ def average_power(time, current, supply, start, stop):
     if not power > 0 or not math.isfinite(power):
         raise MeasureError(f"supply delivers {power:.3e} W, not a positive power")
     return power
+
+
+# the crossings of one output cycle when Q lags I by a quarter period
+QUADRATURE_ORDER = ("I rise", "Q rise", "I fall", "Q fall")
+
+
+def quadrature_crossings(time, i_diff, q_diff, level=0.0):
+    """Rising and falling crossings of the differential I and Q, in QUADRATURE_ORDER."""
+    return (crossings(time, i_diff, level, rising=True), crossings(time, q_diff, level, rising=True),
+            crossings(time, i_diff, level, rising=False), crossings(time, q_diff, level, rising=False))
+
+
+def quadrature_cycles(i_rise, q_rise, i_fall, q_fall, cycles):
+    """Crossing times of the first whole output cycles, one row a cycle from I rise to the next I rise.
+
+    Every crossing given must follow its predecessor in QUADRATURE_ORDER. Q
+    leading I gives the reverse order, and a missing or extra crossing breaks
+    the order: both fail, as do fewer than cycles whole cycles and a cycle
+    far longer or shorter than the others (a whole cycle lost on both).
+    """
+    groups = [np.asarray(group, dtype=float).ravel() for group in (i_rise, q_rise, i_fall, q_fall)]
+    if cycles < 1:
+        raise MeasureError("at least one output cycle is needed")
+    if not all(np.all(np.isfinite(group)) for group in groups):
+        raise MeasureError("a crossing time is not finite")
+    times = np.concatenate(groups)
+    kinds = np.concatenate([np.full(len(group), kind) for kind, group in enumerate(groups)])
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+    if len(times) < 4 * cycles + 1:
+        raise MeasureError(f"{len(times)} crossings, {4 * cycles + 1} needed for {cycles} output cycles")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("two crossings fall at the same time")
+
+    steps = np.diff(kinds) % 4
+    if np.all(steps == 3):
+        raise MeasureError("Q leads I: the crossings run I rise, Q fall, I fall, Q rise")
+    wrong = np.nonzero(steps != 1)[0]
+    if wrong.size:
+        at = wrong[0]
+        raise MeasureError(f"{QUADRATURE_ORDER[kinds[at + 1]]} at {times[at + 1]:.4e} s follows "
+                           f"{QUADRATURE_ORDER[kinds[at]]} at {times[at]:.4e} s: a crossing is missing or extra")
+
+    first = int(np.nonzero(kinds == 0)[0][0])
+    whole = (len(times) - 1 - first) // 4
+    if whole < cycles:
+        raise MeasureError(f"{whole} whole output cycles, {cycles} needed")
+    table = np.array([times[first + 4 * cycle:first + 4 * cycle + 5] for cycle in range(cycles)])
+    periods = table[:, 4] - table[:, 0]
+    if np.any(np.abs(periods - np.median(periods)) > 0.25 * np.median(periods)):
+        raise MeasureError("output periods differ by more than 25 %: a whole cycle is missing or extra")
+    return table
+
+
+def quadrature_intervals(i_rise, q_rise, i_fall, q_fall, cycles):
+    """Mean of each of the four crossing intervals over the cycles, from I rise to Q rise first, and the mean period."""
+    table = quadrature_cycles(i_rise, q_rise, i_fall, q_fall, cycles)
+    intervals = np.diff(table, axis=1).mean(axis=0)
+    return intervals, float(np.mean(table[:, 4] - table[:, 0]))
+
+
+def quadrature_error(i_rise, q_rise, i_fall, q_fall, cycles):
+    """Largest departure of a mean crossing interval from a quarter of the mean output period."""
+    intervals, period = quadrature_intervals(i_rise, q_rise, i_fall, q_fall, cycles)
+    return float(np.max(np.abs(intervals - period / 4)))
+
+
+def quadrature_drift(i_rise, q_rise, i_fall, q_fall, cycles):
+    """Largest change of a crossing interval's mean from the first half of the cycles to the second."""
+    if cycles < 2:
+        raise MeasureError("a drift needs at least two output cycles")
+    table = quadrature_cycles(i_rise, q_rise, i_fall, q_fall, cycles)
+    intervals = np.diff(table, axis=1)
+    half = cycles // 2
+    return float(np.max(np.abs(intervals[-half:].mean(axis=0) - intervals[:half].mean(axis=0))))

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Quadrature spacing of qdiv, driven at 4.0 GHz through the oscillator buffer and loaded as in the output path."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import divider  # noqa: E402
+from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+DRIVE_HZ = 4.0e9
+STEPS_PER_CYCLE = 200
+# The ac-coupled gates of the buffer and of qdiv's tails settle with time constants of 3 to 7 ns from
+# the operating point, because their gate capacitance changes over the swing. After 12 ns the four
+# intervals are within about 0.07 ps of their final values at tt and ss_cold, and the drift check
+# fails a run that is still moving.
+SETTLE = 12e-9
+OUTPUT_CYCLES = 4
+DRIFT_LIMIT = 0.1e-12
+STOP_MARGIN_CYCLES = 1.5
+
+# the divides verdict of the qdiv block bench
+RATIO = 2
+RATIO_TOLERANCE = 0.01
+MIN_SWING = 0.2
+
+# highest dividing frequency: a coarse climb from the drive frequency, then halving the last step
+SWEEP_STEP_HZ = 0.4e9
+SWEEP_TOP_HZ = 8.0e9
+SWEEP_HALVINGS = 3
+
+# the leaves this bench needs, taken from ip/ where the netlist does not hold them
+LEAVES = ["qdiv", "vco_buf", "c2c", "dcc", "div4_tspc", "bias"]
+
+# the chain beyond the dummy and the TSPC divider does not load qdiv
+DROPPED = {"xdiv4_static", "xload_fb_n", "xload_fb_p", "cw_fb"}
+
+QDIV_PORTS = {"cp": "vco_p", "cn": "vco_n", "ip": "i_p", "in": "i_n", "qp": "q_p", "qn": "q_n",
+              "ib_div": "ib_div", "vdd": "vdd", "vss": "vss"}
+
+VECTORS = {"tank_diff": "v(tp)-v(tn)", "i_diff": "v(i_p)-v(i_n)", "q_diff": "v(q_p)-v(q_n)",
+           "i_p": "v(i_p)", "q_p": "v(q_p)"}
+
+
+def statements(text):
+    """SPICE statements of a netlist text, each with its continuation lines."""
+    found = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and found:
+            found[-1] += "\n" + line
+        else:
+            found.append(line)
+    return found
+
+
+def subcircuits(text):
+    """Ports of every subcircuit defined in a netlist, by lower-case name."""
+    found = {}
+    for statement in statements(text):
+        words = re.sub(r"\n\s*\+", " ", statement).split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            found[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word and ":" not in word]
+    return found
+
+
+def qdiv_instance(ports):
+    if sorted(ports) != sorted(QDIV_PORTS):
+        raise BenchError(f"qdiv in the netlist has ports {' '.join(ports)}, expected {' '.join(QDIV_PORTS)}")
+    return "xqdiv " + " ".join(QDIV_PORTS[port] for port in ports) + " qdiv"
+
+
+def chain(ports):
+    """The output path of the divider bench up to the TSPC dividers, qdiv wired by its port names."""
+    kept = []
+    for statement in statements(divider.CHAIN_NETLIST):
+        name = statement.split()[0].lower() if statement.strip() else ""
+        if name == "xqdiv":
+            kept.append(qdiv_instance(ports))
+        elif name not in DROPPED:
+            kept.append(statement)
+    return "\n".join(kept)
+
+
+def initial_conditions(vdd):
+    conditions = divider.initial_conditions(vdd).split()
+    return " ".join(item for item in conditions if not item.startswith("v(xdiv4_static."))
+
+
+class Bench:
+    """Deck and measures of one corner and sample, on one netlist."""
+
+    def __init__(self, site):
+        self.site = site
+        text = site.netlist.read_text(errors="replace")
+        held = subcircuits(text)
+        if "qdiv" not in held:
+            raise BenchError(f"{site.netlist} holds no qdiv")
+        self.ports = held["qdiv"]
+        self.extra = [f"ip/{leaf}.sp" for leaf in LEAVES if leaf not in held]
+        for path in self.extra:
+            if not (ROOT / path).is_file():
+                raise BenchError(f"{path} is missing")
+
+    def deck(self, frequency, stop, data):
+        site = self.site
+        step = 1 / (STEPS_PER_CYCLE * frequency)
+        lets = "\n".join(f"let {name} = {expression}" for name, expression in VECTORS.items())
+        return "\n".join([
+            f"qdiv quadrature, driven at {frequency / 1e9:.3f} GHz through the oscillator buffer",
+            *site.includes(*self.extra),
+            divider.AREAS,
+            ".option method=trap",
+            f"vdd vdd 0 {site.vdd}",
+            "vss vss 0 0",
+            divider.trim_sources(divider.TRIM_CODE, site.vdd),
+            divider.source_front(frequency, site.vdd),
+            chain(self.ports),
+            ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8,
+                                                                                      site.vdd - 1.2),
+            # the symmetric loop would stay at its balance point, so each latch pair starts apart
+            f".ic {initial_conditions(site.vdd)}",
+            ".save v(tp) v(tn) v(i_p) v(i_n) v(q_p) v(q_n)",
+            ".control",
+            "set num_threads=1",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            lets,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {data} {' '.join(VECTORS)}",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def simulate(self, name, frequency):
+        output_period = RATIO / frequency
+        stop = SETTLE + (OUTPUT_CYCLES + STOP_MARGIN_CYCLES) * output_period
+        return divider.run(self.site, name, self.deck(frequency, stop, f"{name}.txt"), f"{name}.txt")
+
+
+def figures_of(waves, frequency):
+    """Quadrature error and the divides checks of one run, from the settle time on."""
+    time = waves["time"]
+    late = time >= SETTLE
+    i_rise, q_rise, i_fall, q_fall = (measure.edges_between(edges, SETTLE) for edges in
+                                      measure.quadrature_crossings(time, waves["i_diff"], waves["q_diff"]))
+    crossings = (i_rise, q_rise, i_fall, q_fall)
+    table = measure.quadrature_cycles(*crossings, OUTPUT_CYCLES)
+    intervals, period = measure.quadrature_intervals(*crossings, OUTPUT_CYCLES)
+    inputs = measure.edges_between(measure.crossings(time, waves["tank_diff"], 0.0), table[0, 0], table[-1, -1])
+    ratio = measure.mean_frequency(inputs) * period
+    swing_i = np.ptp(waves["i_p"][late])
+    swing_q = np.ptp(waves["q_p"][late])
+    drift = measure.quadrature_drift(*crossings, OUTPUT_CYCLES)
+    figures = {
+        "quad_error_ps": measure.quadrature_error(*crossings, OUTPUT_CYCLES) * 1e12,
+        "drift_ps": drift * 1e12,
+        "ratio": ratio,
+        "output_period_ps": period * 1e12,
+        "swing_i_v": swing_i,
+        "swing_q_v": swing_q,
+    }
+    for number, interval in enumerate(intervals, start=1):
+        figures[f"interval{number}_less_quarter_ps"] = (interval - period / 4) * 1e12
+    if abs(ratio - RATIO) > RATIO_TOLERANCE:
+        raise MeasureError(f"qdiv divides by {ratio:.4f} at {frequency / 1e9:.3f} GHz")
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"the crossing intervals still move by {drift * 1e12:.3f} ps over {OUTPUT_CYCLES} cycles")
+    if min(swing_i, swing_q) < MIN_SWING:
+        raise MeasureError(f"qdiv swings {swing_i:.3f} V (I) and {swing_q:.3f} V (Q) a side at "
+                           f"{frequency / 1e9:.3f} GHz, below {MIN_SWING} V")
+    return figures
+
+
+def divides(bench, frequency):
+    """Whether qdiv divides with a usable swing at one input frequency; a failed simulation still fails the bench."""
+    name = f"sweep_{frequency / 1e6:.0f}"
+    try:
+        figures_of(bench.simulate(name, frequency), frequency)
+    except MeasureError as error:
+        log(f"{name}: does not divide: {error}")
+        return False
+    log(f"{name}: divides")
+    return True
+
+
+def sweep(bench):
+    """Highest input frequency that divides, and the lowest found not to, from DRIVE_HZ up."""
+    if not divides(bench, DRIVE_HZ):
+        raise MeasureError(f"qdiv does not divide at {DRIVE_HZ / 1e9:.1f} GHz")
+    passing, failing = DRIVE_HZ, None
+    while failing is None and passing + SWEEP_STEP_HZ <= SWEEP_TOP_HZ + 1:
+        trial = passing + SWEEP_STEP_HZ
+        if divides(bench, trial):
+            passing = trial
+        else:
+            failing = trial
+    if failing is None:
+        log(f"qdiv divides up to the top of the sweep, {SWEEP_TOP_HZ / 1e9:.1f} GHz")
+        return passing, None
+    for _ in range(SWEEP_HALVINGS):
+        trial = 0.5 * (passing + failing)
+        if divides(bench, trial):
+            passing = trial
+        else:
+            failing = trial
+    return passing, failing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="a corner of the locked limits, for runs outside signoff")
+    parser.add_argument("--seed", type=int, help="mismatch sample, outside signoff")
+    parser.add_argument("--netlist", help="take qdiv (and any other leaf it holds) from this file, outside signoff")
+    parser.add_argument("--sweep", action="store_true", help="find the highest input frequency that divides")
+    args = parser.parse_args()
+    if (args.seed is not None or args.netlist or args.sweep) and not args.corner:
+        parser.error("--seed, --netlist and --sweep need --corner")
+    try:
+        tag = "_".join(filter(None, ("sweep" if args.sweep else None,
+                                     f"from_{Path(args.netlist).parent.name}" if args.netlist else None)))
+        site = Site("qdiv", args.corner, tag=tag or None, seed=args.seed)
+        if args.netlist:
+            site.netlist = Path(args.netlist).resolve()
+            if not site.netlist.is_file():
+                raise BenchError(f"{site.netlist} is missing")
+        bench = Bench(site)
+        if args.sweep:
+            passing, failing = sweep(bench)
+            figures = {"fmax_ghz": passing / 1e9}
+            if failing is not None:
+                figures["first_fail_ghz"] = failing / 1e9
+        else:
+            figures = figures_of(bench.simulate("qdiv_4g0", DRIVE_HZ), DRIVE_HZ)
+        figures["cpu_s"] = site.cpu_total()
+    except (BenchError, MeasureError) as error:
+        log(f"error: {error}")
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
