@@ -30,9 +30,12 @@ RATIO = 2
 RATIO_TOLERANCE = 0.01
 MIN_SWING = 0.2
 
-# highest dividing frequency: a coarse climb from the drive frequency, then halving the last step
-SWEEP_STEP_HZ = 0.4e9
-SWEEP_TOP_HZ = 8.0e9
+# highest dividing frequency: a coarse climb from the drive frequency, then halving the last step;
+# ratio and swing need neither the fine step nor the long settling of the quadrature figure
+SWEEP_STEPS_PER_CYCLE = 50
+SWEEP_SETTLE = 4e-9
+SWEEP_STEP_HZ = 0.5e9
+SWEEP_TOP_HZ = 12.0e9
 SWEEP_HALVINGS = 3
 
 # the leaves this bench needs, taken from ip/ where the netlist does not hold them
@@ -107,9 +110,9 @@ class Bench:
             if not (ROOT / path).is_file():
                 raise BenchError(f"{path} is missing")
 
-    def deck(self, frequency, stop, data):
+    def deck(self, frequency, stop, data, steps=STEPS_PER_CYCLE):
         site = self.site
-        step = 1 / (STEPS_PER_CYCLE * frequency)
+        step = 1 / (steps * frequency)
         lets = "\n".join(f"let {name} = {expression}" for name, expression in VECTORS.items())
         return "\n".join([
             f"qdiv quadrature, driven at {frequency / 1e9:.3f} GHz through the oscillator buffer",
@@ -138,43 +141,47 @@ class Bench:
             "",
         ])
 
-    def simulate(self, name, frequency):
-        output_period = RATIO / frequency
-        stop = SETTLE + (OUTPUT_CYCLES + STOP_MARGIN_CYCLES) * output_period
-        return divider.run(self.site, name, self.deck(frequency, stop, f"{name}.txt"), f"{name}.txt")
+    def simulate(self, name, frequency, settle=SETTLE, steps=STEPS_PER_CYCLE):
+        stop = settle + (OUTPUT_CYCLES + STOP_MARGIN_CYCLES) * RATIO / frequency
+        return divider.run(self.site, name, self.deck(frequency, stop, f"{name}.txt", steps), f"{name}.txt")
 
 
-def figures_of(waves, frequency):
-    """Quadrature error and the divides checks of one run, from the settle time on."""
-    time = waves["time"]
-    late = time >= SETTLE
-    i_rise, q_rise, i_fall, q_fall = (measure.edges_between(edges, SETTLE) for edges in
-                                      measure.quadrature_crossings(time, waves["i_diff"], waves["q_diff"]))
-    crossings = (i_rise, q_rise, i_fall, q_fall)
+def settled_crossings(waves, settle):
+    return tuple(measure.edges_between(edges, settle) for edges in
+                 measure.quadrature_crossings(waves["time"], waves["i_diff"], waves["q_diff"]))
+
+
+def division(waves, crossings, frequency, settle):
+    """Ratio and swing a side of I and Q; fails as the qdiv block bench's divides verdict does."""
     table = measure.quadrature_cycles(*crossings, OUTPUT_CYCLES)
-    intervals, period = measure.quadrature_intervals(*crossings, OUTPUT_CYCLES)
+    time = waves["time"]
     inputs = measure.edges_between(measure.crossings(time, waves["tank_diff"], 0.0), table[0, 0], table[-1, -1])
-    ratio = measure.mean_frequency(inputs) * period
-    swing_i = np.ptp(waves["i_p"][late])
-    swing_q = np.ptp(waves["q_p"][late])
-    drift = measure.quadrature_drift(*crossings, OUTPUT_CYCLES)
-    figures = {
-        "quad_error_ps": measure.quadrature_error(*crossings, OUTPUT_CYCLES) * 1e12,
-        "drift_ps": drift * 1e12,
-        "ratio": ratio,
-        "output_period_ps": period * 1e12,
-        "swing_i_v": swing_i,
-        "swing_q_v": swing_q,
-    }
-    for number, interval in enumerate(intervals, start=1):
-        figures[f"interval{number}_less_quarter_ps"] = (interval - period / 4) * 1e12
+    ratio = measure.mean_frequency(inputs) / measure.mean_frequency(table[:, 0])
+    late = time >= settle
+    swing_i = float(np.ptp(waves["i_p"][late]))
+    swing_q = float(np.ptp(waves["q_p"][late]))
     if abs(ratio - RATIO) > RATIO_TOLERANCE:
         raise MeasureError(f"qdiv divides by {ratio:.4f} at {frequency / 1e9:.3f} GHz")
-    if drift > DRIFT_LIMIT:
-        raise MeasureError(f"the crossing intervals still move by {drift * 1e12:.3f} ps over {OUTPUT_CYCLES} cycles")
     if min(swing_i, swing_q) < MIN_SWING:
         raise MeasureError(f"qdiv swings {swing_i:.3f} V (I) and {swing_q:.3f} V (Q) a side at "
                            f"{frequency / 1e9:.3f} GHz, below {MIN_SWING} V")
+    return {"ratio": ratio, "swing_i_v": swing_i, "swing_q_v": swing_q}
+
+
+def figures_of(waves, frequency):
+    """Quadrature error of one run, with the divides checks and a check that the intervals have settled."""
+    crossings = settled_crossings(waves, SETTLE)
+    checks = division(waves, crossings, frequency, SETTLE)
+    intervals, period = measure.quadrature_intervals(*crossings, OUTPUT_CYCLES)
+    drift = measure.quadrature_drift(*crossings, OUTPUT_CYCLES)
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"the crossing intervals still move by {drift * 1e12:.3f} ps over {OUTPUT_CYCLES} cycles")
+    figures = {"quad_error_ps": measure.quadrature_error(*crossings, OUTPUT_CYCLES) * 1e12,
+               "drift_ps": drift * 1e12,
+               "output_period_ps": period * 1e12,
+               **checks}
+    for number, interval in enumerate(intervals, start=1):
+        figures[f"interval{number}_less_quarter_ps"] = (interval - period / 4) * 1e12
     return figures
 
 
@@ -182,7 +189,8 @@ def divides(bench, frequency):
     """Whether qdiv divides with a usable swing at one input frequency; a failed simulation still fails the bench."""
     name = f"sweep_{frequency / 1e6:.0f}"
     try:
-        figures_of(bench.simulate(name, frequency), frequency)
+        waves = bench.simulate(name, frequency, SWEEP_SETTLE, SWEEP_STEPS_PER_CYCLE)
+        division(waves, settled_crossings(waves, SWEEP_SETTLE), frequency, SWEEP_SETTLE)
     except MeasureError as error:
         log(f"{name}: does not divide: {error}")
         return False
