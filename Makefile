@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -53,6 +53,19 @@ block:
 	{ cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1"; } > build/run/$(BLOCK)-$(CORNER)/.spiceinit
 	cd build/run/$(BLOCK)-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; grep -iE 'error|failed' run.log; exit $$status
+
+# the drawn quadrature divider: build/layout/qdiv.mag and build/gds/qdiv.gds
+layout:
+	mkdir -p build
+	rm -f build/gds/qdiv.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qdiv.tcl \
+	  < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s build/gds/qdiv.gds || { tail -20 build/layout.log; exit 1; }
+
+# plot of the drawn divider from its GDS
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} -m pip install --quiet matplotlib
+	$${PYTHON_EXE:-$(PYTHON)} doc/plots/qdiv_layout.py build/gds/qdiv.gds doc/plots/qdiv_layout.png
 
 # the shortest bench of every block at the crossings of the ranges, three runs at a time
 crossings:

@@ -70,16 +70,4 @@ Xshn qp qn shold vss sky130_fd_pr__nfet_01v8 w=24 nf=6 l=0.15
 Xslp vdd qp vss sky130_fd_pr__res_high_po_2p85 l=3.4
 * matches the other half
 Xsln vdd qn vss sky130_fd_pr__res_high_po_2p85 l=3.4
-
-* wire load estimate
-Cwcpg cpg vss 3f
-Cwcng cng vss 3f
-Cwip ip vss 6f
-Cwin in vss 6f
-Cwqp qp vss 6f
-Cwqn qn vss 6f
-Cwmt mtrack vss 2f
-Cwmh mhold vss 2f
-Cwst strack vss 2f
-Cwsh shold vss 2f
 .ends qdiv
