@@ -1,12 +1,5 @@
-# CML quadrature divider (ip/qdiv.sp) on the sky130A device generators
-# make layout runs this from the project root and writes build/layout/qdiv.mag and build/gds/qdiv.gds.
-#
-# Floorplan, bottom to top:
-#   coupling caps and the ib_div decoupling cap, vss rail on a substrate tap strip,
-#   clock gate buses, tail row, pair row, four output buses, load row, vdd rail.
-# The master latch is drawn on the left and the slave is its mirror image on the right (x -> -x).
-# The bias resistors stand at the two outer edges, and ib_div runs on metal4 above everything.
-# Layers: metal1 inside devices and rails, metal2 horizontal, metal3 vertical, metal4 for ib_div and the caps.
+# qdiv of ip/qdiv.sp on sky130A's device generators, run from the project root by make layout.
+# Metal1 stays inside devices and rails, metal2 runs across, metal3 up and down, metal4 carries ib_div.
 
 drc off
 snap internal
@@ -93,6 +86,17 @@ proc drop {x ys} {
     via1 $x $ys
 }
 
+# substrate tap strip from -half to half, contacted up to metal1
+proc taps {half y} {
+    rect psd -$half [expr {$y-0.25}] $half [expr {$y+0.25}]
+    rect locali [expr {0.1-$half}] [expr {$y-0.165}] [expr {$half-0.1}] [expr {$y+0.165}]
+    rect metal1 [expr {0.1-$half}] [expr {$y-0.2}] [expr {$half-0.1}] [expr {$y+0.2}]
+    for {set x [expr {0.3-$half}]} {$x < $half - 0.2} {set x [expr {$x + 0.6}]} {
+        rect psc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+        rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    }
+}
+
 # dummy at a row end: gate, drain and source all on vss
 proc dummy {name x y w side droppos} {
     place $name nfet_01v8 $x $y 0 w $w l 0.15 nf 2 guard 0
@@ -103,7 +107,9 @@ proc dummy {name x y w side droppos} {
     drop $droppos $y
 }
 
-# rows
+# Rows from the bottom: caps, vss rail, clock buses, tails, pairs, output buses, loads, vdd rail.
+# The master latch sits left of the centre line and the slave is its mirror image, so both see the
+# same wiring and the clock and output buses can be laid out symmetrically between them.
 set ytail 16.6
 set ypair 19.4
 set yload 33.7
@@ -131,7 +137,7 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
     global ytail ypair yload track busfoot bustop clockfoot
     set flip [expr {$side > 0}]
 
-    # tails, each under its own pair, gates at the bottom facing the clock buses
+    # tails under their own pairs, gates facing the clock buses, sources down to the rail on both sides
     foreach {name a net clk} [list ${prefix}th 4.1 $nhold $clkhold ${prefix}tt 10.35 $ntrack $clktrack] {
         set x [expr {$side * $a}]
         place X$name nfet_01v8 $x $ytail $flip w 3 l 0.15 nf 4 guard 0
@@ -146,12 +152,13 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
         drop $inner [expr {$ytail - 0.75}]
         drop $outer [expr {$ytail - 0.75}]
     }
-    # tail drains reach past their pair's source risers
+    # tail drains reach out to their pair's source risers
     strap [expr {$side*4.1}] 4 [expr {$ytail + 0.75}] 1 [expr {$side*2.0}] [expr {$side*6.2}]
     strap [expr {$side*10.35}] 4 [expr {$ytail + 0.75}] 1 [expr {$side*8.8}] [expr {$side*11.9}]
 
-    # pairs: hold pair at the centre, track pair outside; bodies share a bottom edge
-    # name a w nf gate drain
+    # Pairs share a bottom edge, hold pair nearer the centre. Each device has its gate riser at its
+    # centre and its drain riser 0.7 um further out, which leaves room for the load risers between.
+    # name, distance from the centre, finger width, fingers, gate, drain
     set pairs [list \
         ${prefix}hn 2.3 4 6 $on $op \
         ${prefix}hp 5.9 4 6 $op $on \
@@ -183,7 +190,7 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
     rect metal2 [expr {$side*2.3}] [expr {$ypair+0.4}] [expr {$side*5.9}] [expr {$ypair+0.9}]
     rect metal2 [expr {$side*9.0}] [expr {$ypair+0.4}] [expr {$side*11.7}] [expr {$ypair+0.9}]
 
-    # loads between the pair risers; each reaches down through all four tracks
+    # loads above the buses, their risers between the pair risers and through all four tracks
     foreach {name a net} [list ${prefix}lp 4.45 $op ${prefix}ln 7.8 $on] {
         set x [expr {$side * $a}]
         place X$name res_high_po_2p85 $x $yload $flip l 3.4 guard 0
@@ -196,7 +203,8 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
         rect metal1 [expr {$x-1.405}] [expr {$yload+1.7}] [expr {$x+1.405}] 37.9
     }
 
-    # dummies at the outer ends of the tail and pair rows
+    # The matched rows end in dummies with every terminal on vss, so the outer devices see the
+    # same poly and diffusion neighbourhood as the inner ones. LVS drops them as shorted devices.
     dummy X${prefix}dt [expr {$side*13.0}] $ytail 3 -1 [expr {$side*14.0}]
     dummy X${prefix}dd [expr {$side*13.8}] [expr {$ypair+1.25}] 2.5 1 [expr {$side*14.9}]
 }
@@ -205,10 +213,16 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
 latch -1 m ip in qn qp cpg cng mtrack mhold
 latch 1 s qp qn ip in cng cpg strack shold
 
-# output buses, equal length and width
+# output buses, all of one length and width
 foreach net {shield0 ip in shield1 qp qn shield2} {
     rect metal2 -13.2 [expr {$track($net)-0.2}] 13.2 [expr {$track($net)+0.2}]
 }
+# A second tap strip under the lowest shield keeps every transistor within about 6 um of a tap.
+taps 14.3 $track(shield0)
+for {set x -13.8} {$x < 13.9} {set x [expr {$x + 1.2}]} {
+    rect via1 [expr {$x-0.13}] [expr {$track(shield0)-0.13}] [expr {$x+0.13}] [expr {$track(shield0)+0.13}]
+}
+
 # shields drop to the vss rail at both ends, clear of the outermost output risers
 foreach x {-14.3 14.3} {
     foreach net {shield0 shield1 shield2} {
@@ -219,7 +233,7 @@ foreach x {-14.3 14.3} {
     via2 $x 11.8
 }
 
-# clock buses, mirror images of each other from the bias resistor to the far tail
+# clock buses from each bias resistor to the far tail; cpg crosses on metal3, cng on a metal2 jog
 rect metal2 -16.8 13.0 -0.6 13.4
 via2 -0.6 13.2
 rect metal3 -0.77 13.03 -0.43 14.17
@@ -230,11 +244,12 @@ rect metal2 -4.45 13.8 0.2 14.2
 rect metal2 -0.2 13.0 0.2 14.2
 rect metal2 -0.2 13.0 16.8 13.4
 
-# coupling caps (bottom plate on the gate side) and the ib_div decoupling cap
+# Coupling caps below their own latch side, bottom plate on the gate side, top plate the port.
+# The ib_div decoupling cap takes the centre, so the two clock paths stay mirror images.
 place Xccp cap_mim_m3_1 -12.3 5.4 0 w 8.5 l 8.5
 place Xccn cap_mim_m3_1 12.3 5.4 1 w 8.5 l 8.5
 place Xbiasdec cap_mim_m3_1 0 5.4 0 w 10 l 10
-# bottom plates up to the upper clock track
+# bottom plates to their clock track; both risers run through the two tracks, like the tail risers
 foreach {x net} {-8.0 cpg 8.0 cng} {
     riser $x 9.3 $clocktop
     via2 $x [clocky $net $x]
@@ -242,7 +257,8 @@ foreach {x net} {-8.0 cpg 8.0 cng} {
 rect metal4 -13.5 4.4 -11.5 6.4
 rect metal4 11.5 4.4 13.5 6.4
 
-# bias resistors at the outer edges, clock gate at the bottom, ib_div at the top
+# Bias resistors stand at the outer edges, where their 23 um length fits beside the latch rows.
+# Their bottom ends meet the clock buses and their top ends the ib_div line.
 place Xrbp res_high_po_0p35 -16.5 $yres 0 l 19.2 guard 0
 place Xrbn res_high_po_0p35 16.5 $yres 1 l 19.2 guard 0
 via1 -16.5 [clocky cpg -16.5]
@@ -259,7 +275,7 @@ foreach x {-16.5 16.5} {
 rect metal4 -0.3 5.0 0.3 39.0
 rect metal4 -16.8 38.4 16.8 39.0
 
-# bias diode on the centre line, gate and drain to ib_div
+# bias diode on the centre line, under the ib_div line; drain tied to the top gate contact
 place Xbias nfet_01v8 0 $ytail 0 w 1.6 l 0.15 nf 1 guard 0
 rect metal1 0.105 [expr {$ytail+0.8}] 0.335 [expr {$ytail+1.19}]
 via1 0 [expr {$ytail+1.09}]
@@ -277,12 +293,7 @@ for {set x -17.2} {$x < 17.3} {set x [expr {$x + 0.8}]} {
     rect via1 [expr {$x-0.13}] 10.77 [expr {$x+0.13}] 11.03
     rect via1 [expr {$x-0.13}] 12.07 [expr {$x+0.13}] 12.33
 }
-rect psd -17.4 11.55 17.4 12.05
-rect locali -17.3 11.635 17.3 11.965
-for {set x -17.1} {$x < 17.2} {set x [expr {$x + 0.6}]} {
-    rect psc [expr {$x-0.085}] 11.715 [expr {$x+0.085}] 11.885
-    rect mcon [expr {$x-0.085}] 11.715 [expr {$x+0.085}] 11.885
-}
+taps 17.4 11.8
 foreach x {-3.0 -1.5 1.5 3.0} {
     riser $x 10.3 11.4
     via2 $x 11.4
@@ -296,7 +307,7 @@ for {set x -15.2} {$x < 15.3} {set x [expr {$x + 0.8}]} {
     rect via1 [expr {$x-0.13}] 39.27 [expr {$x+0.13}] 39.53
 }
 
-# ports, in the schematic's order
+# ports in the schematic's order: clocks on the cap top plates, I on the left, Q on the right
 set n 1
 foreach {name layer x y} {
     cp metal4 -12.5 5.4
