@@ -1,0 +1,580 @@
+#!/usr/bin/env python3
+"""Output path behind the oscillator buffer: the controller's duty trim search in short runs, then the
+duty cycles and quadrature of the four CMOS outputs at the codes it chose."""
+import argparse
+import math
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import divider  # noqa: E402
+from benches.site import BenchError, Site, log, print_figures  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+SOURCE_HZ = 4.0e9
+OUTPUT_PERIOD = 2 / SOURCE_HZ
+STEPS_PER_CYCLE = 50
+STEP = 1 / (STEPS_PER_CYCLE * SOURCE_HZ)
+CHANNELS = ("i", "q")
+OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
+START_CODE = 16
+BITS = 5
+
+# Every run after the first starts from the last state of the one before, taken at a whole number of
+# source periods so the source phase carries over. Only the first run starts from the chain's initial
+# conditions, and its AC-coupled nodes need about 6 ns at tt to bring the duty cycle within 0.01 %.
+START_RUN = 10e-9
+TRIAL_RUN = 3.5e-9
+FINAL_RUN = 5e-9
+SETTLE = 1e-9
+MEAN_CYCLES = 4
+# duty cycles of the window's first and last cycles must agree this closely (percent)
+SETTLED_PCT = 0.02
+
+# The decision run takes one decision of each sensor, at the first rising edge of the control clock,
+# from a precharged latch. Later decisions would start from the kickback of the one before, which
+# settles over most of the 8 ns phases of clk_ctl, and three at the real clock cost 32 ns of chain.
+SENSE_FIRST = 0.25e-9
+SENSE_HIGH = 4e-9
+SENSE_READ = 3.5e-9
+# the averager and reference nodes of each sensor carry over; the rest is solved with them
+SENSOR_STATE = ("a1", "avg", "xra1.x0.rb", "xra2.x0.rb", "r1", "ref", "t1", "t2", "xrr2.x0.rb",
+                "xrt1.x0.rb", "xrt2.x0.rb", "xrb1.x0.rb", "xrb2.x0.rb")
+
+# nominal time constant of each averager section (100 kohm, 300 fF), for the ripple at its first node
+AVERAGER_TAU = 30e-9
+
+# dsense's offset: the DC input about mid-supply, bisected until the majority of three decisions flips
+OFFSET_SAMPLES = 3
+OFFSET_SPAN = 0.02
+OFFSET_RESOLUTION = 20e-6
+CTL_PERIOD = 16e-9
+
+CONTROL_CLOCK = """
+xctl_n clk_ctl clk_ctl_b vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+xctl_p clk_ctl clk_ctl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 nf=1 l=0.15
++ ad={ad_of(2.4,1)} as={as_of(2.4,1)} pd={pd_of(2.4,1)} ps={ps_of(2.4,1)}
+cw_clk_ctl clk_ctl vss 30f
+"""
+
+SENSORS = """
+* duty sensors on clk_i and clk_q, with the control clock from a kit inverter
+xdsense_i clk_i clk_ctl hi_i vdd vss dsense
+xdsense_q clk_q clk_ctl hi_q vdd vss dsense
+cw_hi_i hi_i vss 5f
+cw_hi_q hi_q vss 5f
+""" + CONTROL_CLOCK
+
+# nodes held by sources, and the trim inverters, which follow a changed code
+DRIVEN = ("vdd", "vss", "sp", "sn", "clk_ctl_b", "vtrim")
+
+DATA_VECTORS = ["v(clk_i)", "v(clk_ib)", "v(clk_q)", "v(clk_qb)", "v(hi_i)", "v(hi_q)",
+                "v(xdsense_i.avg)", "v(xdsense_i.ref)", "v(xdsense_q.avg)", "v(xdsense_q.ref)"]
+
+
+def chain_netlist():
+    """The divider chain's quadrature path and loads, with a trim code for each channel."""
+    text = divider.CHAIN_NETLIST
+    for channel in CHANNELS:
+        old = f"cmos_{channel} cmos_{channel}b trim4 trim3 trim2 trim1 trim0 clk_{channel}"
+        new = f"cmos_{channel} cmos_{channel}b " + " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1)) \
+            + f" clk_{channel}"
+        if text.count(old) != 1:
+            raise BenchError(f"the chain netlist has no single corrector on channel {channel}")
+        text = text.replace(old, new)
+    return text + SENSORS
+
+
+def trim_sources(codes, vdd):
+    return "\n".join(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 {vdd * ((codes[channel] >> bit) & 1):.4g}"
+                     for channel in CHANNELS for bit in range(BITS))
+
+
+def ic_lines(nodes):
+    items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
+
+
+def chain_deck(site, title, codes, stop, state, clock, data, raw=None):
+    """One transient of the output path with both sensors, from a state given by node."""
+    lines = [
+        title,
+        *site.includes(),
+        divider.AREAS,
+        ".option method=trap",
+        f"vdd vdd 0 {site.vdd}",
+        "vss vss 0 0",
+        trim_sources(codes, site.vdd),
+        divider.source_front(SOURCE_HZ, site.vdd),
+        chain_netlist(),
+        f"vctl clk_ctl_b 0 {clock}",
+        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8, site.vdd - 1.2),
+        ic_lines(state),
+        ".control",
+        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {' '.join(DATA_VECTORS)}",
+    ]
+    if raw:
+        lines.append(f"write {raw}")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def initial_state(site):
+    """The chain's latches in agreement, and the averages at mid-supply."""
+    state = {}
+    for item in divider.initial_conditions(site.vdd).split():
+        name, value = item.split("=")
+        state[name[2:-1]] = float(value)
+    for channel in CHANNELS:
+        for node in ("a1", "avg"):
+            state[f"xdsense_{channel}.{node}"] = site.vdd / 2
+    return state
+
+
+# raw state
+
+def last_point(path):
+    """Node voltages at the last point of an ngspice binary raw file."""
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names = []
+    reading = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            reading = True
+        elif reading:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append((fields[1], fields[2]))
+    if count is None or points is None or len(names) != count or points < 1:
+        raise MeasureError(f"{path}: header does not describe the data")
+    row = count * 8
+    start = marker + len(b"Binary:\n") + (points - 1) * row
+    if len(blob) < start + row:
+        raise MeasureError(f"{path}: data shorter than the header says")
+    values = struct.unpack(f"<{count}d", blob[start:start + row])
+    state = {}
+    for (name, kind), value in zip(names, values):
+        if kind != "voltage" or "#" in name or not name.startswith("v("):
+            continue
+        node = name[2:-1]
+        if node in DRIVEN or node.startswith("trim_") or ".trimb" in node:
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {node} is not finite")
+        state[node] = value
+    return values[0], state
+
+
+# measures
+
+def whole_cycles(rising, start, cycles=None):
+    """Rising edges bounding whole cycles from start, the last cycles if a count is given."""
+    rising = np.asarray(rising, dtype=float)
+    rising = rising[rising >= start]
+    needed = 2 if cycles is None else cycles + 1
+    if len(rising) < needed:
+        raise MeasureError(f"{len(rising)} rising edges after {start:.4e} s, {needed} needed")
+    return rising if cycles is None else rising[-needed:]
+
+
+def cycle_duties(rising, falling):
+    """Duty cycle in percent of each cycle between successive rising edges; each needs one falling edge."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if len(rising) < 2:
+        raise MeasureError("a duty cycle needs two rising edges")
+    if np.any(np.diff(rising) <= 0):
+        raise MeasureError("rising edges do not advance")
+    duties = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the cycle from {first:.4e} s")
+        duties.append(100 * (inside[0] - first) / (second - first))
+    return np.array(duties)
+
+
+def duty_cycle(time, value, level, start, cycles=None):
+    """Mean duty cycle in percent over whole cycles from start."""
+    rising = whole_cycles(measure.crossings(time, value, level, rising=True), start, cycles)
+    falling = measure.crossings(time, value, level, rising=False)
+    return float(np.mean(cycle_duties(rising, falling)))
+
+
+def settled_duty(time, value, level, start, name):
+    """Mean duty cycle over the cycles from start; fails when the first and last cycle differ."""
+    rising = whole_cycles(measure.crossings(time, value, level, rising=True), start)
+    duties = cycle_duties(rising, measure.crossings(time, value, level, rising=False))
+    if len(duties) < 2:
+        raise MeasureError(f"{name}: {len(duties)} cycles, at least 2 needed")
+    if abs(duties[-1] - duties[0]) > SETTLED_PCT:
+        raise MeasureError(f"{name}: not settled, duty {duties[0]:.3f} % then {duties[-1]:.3f} %")
+    return float(np.mean(duties))
+
+
+def worse_of(first, second):
+    """The duty cycle further from 50 %."""
+    return first if abs(first - 50) >= abs(second - 50) else second
+
+
+def mean_over_cycles(time, value, rising):
+    """Mean of value between the first and last of the given edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    first, last = rising[0], rising[-1]
+    if first < time[0] or last > time[-1] or last <= first:
+        raise MeasureError("the cycles lie outside the waveform")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (last - first))
+
+
+def first_node_ripple(time, value, mean, rising, tau=AVERAGER_TAU):
+    """Departure of the averager's first node from its mean at the waveform's end.
+
+    The node integrates the output less its mean over tau. The ripple is that integral
+    less its own mean over the last whole cycle.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - mean
+    first, last = rising[-2], rising[-1]
+    inside = time >= first
+    grid = time[inside]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (value[inside][1:] + value[inside][:-1]) * np.diff(grid))))
+    cycle = grid <= last
+    cycle_mean = np.trapezoid(charge[cycle], grid[cycle]) / (grid[cycle][-1] - grid[0])
+    return float((charge[-1] - cycle_mean) / tau)
+
+
+def quadrature_error(edges, period, start):
+    """Largest departure from a quarter period of the intervals clk_i, clk_q, clk_ib, clk_qb, clk_i."""
+    order = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+    for name in order:
+        if name not in edges:
+            raise MeasureError(f"no edges of {name}")
+    anchors = whole_cycles(edges["clk_i"], start)[:-1]
+    worst = 0.0
+    for anchor in anchors:
+        time = anchor
+        for name in order[1:] + order[:1]:
+            later = np.asarray(edges[name])[np.asarray(edges[name]) > time]
+            if len(later) == 0:
+                raise MeasureError(f"no rising edge of {name} after {time:.4e} s")
+            interval = later[0] - time
+            if interval > 0.5 * period:
+                raise MeasureError(f"{name} is missing an edge after {time:.4e} s")
+            worst = max(worst, abs(interval - period / 4))
+            time = later[0]
+    return worst
+
+
+# trim search
+
+def successive_approximation(decide, channels=CHANNELS, start=START_CODE, bits=BITS):
+    """The controller's search, every channel at once.
+
+    From the start code, each bit from the top down is tried. decide takes the
+    trial codes and says for each channel whether the duty cycle is high, which
+    clears the bit, and the next lower bit is then set for the next trial.
+    Returns the chosen codes and the trials in order.
+    """
+    codes = {channel: start for channel in channels}
+    trials = []
+    for bit in range(bits - 1, -1, -1):
+        high = decide(dict(codes))
+        trials.append((dict(codes), dict(high)))
+        for channel in channels:
+            if high[channel]:
+                codes[channel] &= ~(1 << bit)
+            if bit > 0:
+                codes[channel] |= 1 << (bit - 1)
+    return codes, trials
+
+
+# runs
+
+class Chain:
+    """Runs of the output path, each from the last state of the one before."""
+
+    def __init__(self, site):
+        self.site = site
+        self.state = initial_state(site)
+        self.count = 0
+
+    def run(self, name, codes, stop, clock, keep_state):
+        self.count += 1
+        name = f"{self.count:02d}_{name}"
+        raw = f"{name}.raw" if keep_state else None
+        text = chain_deck(self.site, f"output path, {name}, codes i {codes['i']} q {codes['q']}", codes, stop,
+                          self.state, clock, f"{name}.txt", raw)
+        waves = self.site.run(name, text, data=f"{name}.txt")
+        log_text = (self.site.dir / f"{name}.log").read_text(errors="replace").lower()
+        if "transient op started" in log_text:
+            raise BenchError(f"{name}: the operating point came from ngspice's transient fallback")
+        if raw:
+            path = self.site.dir / raw
+            end, state = last_point(path)
+            path.unlink()
+            if abs(end - stop) > STEP:
+                raise BenchError(f"{name}: the run ended at {end:.4e} s, not {stop:.4e} s")
+            self.state = state
+        return waves
+
+    def settle(self, name, codes, stop):
+        """Run at the codes and return each channel's output mean and first-node ripple at the end."""
+        waves = self.run(name, codes, stop, f"{self.site.vdd:.4g}", keep_state=True)
+        time = waves["time"]
+        level = self.site.vdd / 2
+        averages = {}
+        for channel in CHANNELS:
+            value = waves[f"v(clk_{channel})"]
+            settled_duty(time, value, level, stop - (MEAN_CYCLES + 0.5) * OUTPUT_PERIOD, f"{name} clk_{channel}")
+            rising = whole_cycles(measure.crossings(time, value, level, rising=True), SETTLE, MEAN_CYCLES)
+            mean = mean_over_cycles(time, value, rising)
+            averages[channel] = (mean, first_node_ripple(time, value, mean, rising))
+        return waves, averages
+
+    def decide(self, name, codes, averages):
+        """Both sensors from the steady state of the codes; True where the sensor says the duty is high."""
+        state = {node: value for node, value in self.state.items()
+                 if not node.startswith("xdsense_") or node.split(".", 1)[1] in SENSOR_STATE}
+        for channel, (mean, ripple) in averages.items():
+            sensor = f"xdsense_{channel}"
+            for node in ("avg", "xra2.x0.rb", "xra1.x0.rb"):
+                state[f"{sensor}.{node}"] = mean
+            state[f"{sensor}.a1"] = mean + ripple
+        vdd = self.site.vdd
+        clock = f"pwl(0 {vdd:.4g} {SENSE_FIRST:.4g} {vdd:.4g} {SENSE_FIRST + 50e-12:.4g} 0)"
+        stop = SENSE_FIRST + SENSE_HIGH
+        keep, self.state = self.state, state
+        waves = self.run(name, codes, stop, clock, keep_state=False)
+        self.state = keep
+        decisions = {}
+        at = SENSE_FIRST + SENSE_READ
+        for channel in CHANNELS:
+            value = float(np.interp(at, waves["time"], waves[f"v(hi_{channel})"]))
+            if 0.2 * vdd < value < 0.8 * vdd:
+                raise MeasureError(f"{name}: hi_{channel} at {value:.3f} V is undecided at {at:.3e} s")
+            decisions[channel] = value > vdd / 2
+            log(f"{name}: code {codes[channel]} on {channel}, mean {averages[channel][0]:.5f} V, "
+                f"hi {int(decisions[channel])}")
+        return decisions
+
+
+def trimmed(site):
+    chain = Chain(site)
+    first = {channel: START_CODE for channel in CHANNELS}
+    pending = {"waves": chain.settle("start", first, START_RUN)}
+    number = [0]
+
+    def decide(codes):
+        number[0] += 1
+        if number[0] == 1 and codes == first:
+            _, averages = pending["waves"]
+        else:
+            _, averages = chain.settle(f"trial{number[0]}", codes, TRIAL_RUN)
+        return chain.decide(f"decide{number[0]}", codes, averages)
+
+    codes, trials = successive_approximation(decide)
+    waves = chain.run("final", codes, FINAL_RUN, f"{site.vdd:.4g}", keep_state=False)
+    return codes, trials, waves
+
+
+def final_figures(site, codes, waves):
+    time = waves["time"]
+    level = site.vdd / 2
+    start = time[-1] - (2 * MEAN_CYCLES + 0.5) * OUTPUT_PERIOD
+    duties = {name: settled_duty(time, waves[f"v({name})"], level, start, name) for name in OUTPUTS}
+    rising = {name: measure.crossings(time, waves[f"v({name})"], level, rising=True) for name in OUTPUTS}
+    period = 1 / measure.mean_frequency(measure.edges_between(rising["clk_i"], start))
+    figures = {
+        "duty_i_pct": worse_of(duties["clk_i"], duties["clk_ib"]),
+        "duty_q_pct": worse_of(duties["clk_q"], duties["clk_qb"]),
+        "quad_out_error_ps": quadrature_error(rising, period, start) * 1e12,
+        "code_i": codes["i"],
+        "code_q": codes["q"],
+    }
+    for name, duty in duties.items():
+        figures[f"duty_{name}_pct"] = duty
+    return figures
+
+
+# sensor offset
+
+def offset_deck(site, period):
+    """dsense alone with a DC input, bisected about mid-supply in one deck.
+
+    Steps -2 and -1 try both ends of the span, the others halve it. The decision is the
+    majority of three clock edges, as the controller takes it.
+    """
+    vdd = site.vdd
+    half = period / 2
+    steps = math.ceil(math.log2(2 * OFFSET_SPAN / OFFSET_RESOLUTION))
+    stop = half + (OFFSET_SAMPLES - 1) * period + 0.9 * half
+    votes = []
+    for sample in range(OFFSET_SAMPLES):
+        at = half + sample * period + 0.8 * half
+        votes += [
+            "  let hit = -1",
+            f"  meas tran hit find v(hi) at={at:.4g}",
+            "  if hit < 0",
+            "    echo \"error: hi not measured\"",
+            "  end",
+            f"  if hit > {0.2 * vdd:.4g} and hit < {0.8 * vdd:.4g}",
+            "    echo \"error: hi undecided\"",
+            "  end",
+            f"  if hit > {vdd / 2:.4g}",
+            "    let votes = votes + 1",
+            "  end",
+        ]
+    return "\n".join([
+        f"dsense offset, clock period {period * 1e9:.3g} ns",
+        *site.includes(),
+        divider.AREAS,
+        ".option method=trap",
+        f".param vin={vdd / 2:.6g}",
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vin out 0 {vin}",
+        f"vctl clk_ctl_b 0 pulse({vdd:.4g} 0 {half:.4g} 100p 100p {half - 100e-12:.4g} {period:.4g})",
+        CONTROL_CLOCK,
+        "xdut out clk_ctl hi vdd vss dsense",
+        "cw_hi hi vss 5f",
+        ".ic v(xdut.a1)={vin} v(xdut.avg)={vin} v(xdut.xra1.x0.rb)={vin} v(xdut.xra2.x0.rb)={vin}",
+        ".control",
+        f"let low = {-OFFSET_SPAN}",
+        f"let high = {OFFSET_SPAN}",
+        f"foreach step -2 -1 {' '.join(str(k) for k in range(steps))}",
+        "  let trial = (low + high)/2",
+        "  if $step = -2",
+        "    let trial = low",
+        "  end",
+        "  if $step = -1",
+        "    let trial = high",
+        "  end",
+        f"  let vin = {vdd / 2:.6g} + trial",
+        "  alterparam vin = $&vin",
+        "  reset",
+        f"  tran 10p {stop:.4g}",
+        "  let votes = 0",
+        *votes,
+        "  let diff = -1",
+        "  let input = v(xdut.avg) - v(xdut.ref)",
+        f"  meas tran diff find input at={0.9 * half:.4g}",
+        "  echo \"trial $step $&trial $&votes $&diff\"",
+        "  if $step = -2 and votes > 1",
+        "    echo \"error: hi at the low end\"",
+        "  end",
+        "  if $step = -1 and votes < 2",
+        "    echo \"error: lo at the high end\"",
+        "  end",
+        "  if $step >= 0",
+        "    if votes > 1",
+        "      let high = trial",
+        "    else",
+        "      let low = trial",
+        "    end",
+        "  end",
+        "end",
+        "let trip = (low + high)/2",
+        "echo \"trip = $&trip\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def sensor_offset(site, period=CTL_PERIOD):
+    """Input-referred offset in volts, the DC input less mid-supply where hi changes, and the share of the
+    comparator, the averaged input less the reference there. The rest comes from the reference divider."""
+    text = site.run(f"offset_{period * 1e9:.0f}ns", offset_deck(site, period))
+    trip = comparator = None
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("trial ") and len(fields) == 5:
+            comparator = float(fields[4])
+        if line.startswith("trip = "):
+            trip = float(line.split("=")[1])
+    if trip is None or comparator is None:
+        raise BenchError("the offset deck printed no trip point")
+    return trip, comparator
+
+
+def offset_sweep(corners, seeds, period):
+    for corner_name in corners:
+        values = []
+        for seed in seeds:
+            site = Site("dsense_offset", corner_name, seed=seed)
+            trip, comparator = sensor_offset(site, period)
+            values.append((trip, comparator, trip - comparator))
+            print(f"offset_mv_{corner_name}_seed{seed} = {trip * 1e3:.4g}", flush=True)
+            print(f"comparator_mv_{corner_name}_seed{seed} = {comparator * 1e3:.4g}", flush=True)
+        values = np.array(values)
+        for column, name in enumerate(("offset", "comparator", "reference")):
+            mean = float(np.mean(values[:, column]))
+            sigma = float(np.std(values[:, column], ddof=1)) if len(values) > 1 else 0.0
+            print(f"{name}_mean_mv_{corner_name} = {mean * 1e3:.4g}")
+            print(f"{name}_sigma_mv_{corner_name} = {sigma * 1e3:.4g}")
+            print(f"{name}_mean_pct_{corner_name} = {100 * mean / site.vdd:.4g}")
+            print(f"{name}_sigma_pct_{corner_name} = {100 * sigma / site.vdd:.4g}")
+
+
+def seeds_of(text):
+    """Seeds from a list such as 1-8 or 1,3,5."""
+    seeds = []
+    for part in text.split(","):
+        if "-" in part:
+            first, last = part.split("-")
+            seeds += list(range(int(first), int(last) + 1))
+        else:
+            seeds.append(int(part))
+    return seeds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="a corner of the locked limits, for runs outside signoff")
+    parser.add_argument("--seed", type=int, help="switch on the kit's mismatch with this seed")
+    parser.add_argument("--offset", action="store_true", help="find dsense's offset over --seeds at each --corner")
+    parser.add_argument("--seeds", default="1-8", help="seeds of the offset mode, such as 1-8")
+    parser.add_argument("--ctl-period", type=float, default=CTL_PERIOD, help="sensor clock period of the offset mode")
+    args = parser.parse_args()
+    try:
+        if args.offset:
+            if not args.corner:
+                raise BenchError("--offset needs --corner (a comma-separated list is allowed)")
+            offset_sweep(args.corner.split(","), seeds_of(args.seeds), args.ctl_period)
+            return 0
+        site = Site("dcc", args.corner, seed=args.seed)
+        codes, trials, waves = trimmed(site)
+        figures = final_figures(site, codes, waves)
+        figures["cpu_s"] = site.cpu_total()
+    except (BenchError, MeasureError) as error:
+        log(f"error: {error}")
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""The controller's duty trim search in real time: the output path and both sensors as transistors,
+the synchroniser and both trim searches of rtl/ in Icarus through d_cosim, clk_ctl at 62.5 MHz."""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import dcc, divider  # noqa: E402
+from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+CTL_PERIOD = 16e-9
+# run rises after the chain has settled, and five 64-cycle steps and the synchroniser follow
+RESET_RELEASE = 40e-9
+RUN_START = 56e-9
+STOP = 5.4e-6
+# only the last stretch of the analog outputs is kept, for the duty cycles at the final codes
+KEEP = 60e-9
+
+# The synchroniser and both searches as in the controller, with one input and one output vector.
+WRAPPER = """module duty_search_logic (
+  input  logic [4:0]  inputs,
+  output logic [11:0] outputs
+);
+
+  logic       clk, rst_n, run, duty_high_i, duty_high_q, done_i, done_q;
+  logic [4:0] code_i, code_q;
+
+  assign {clk, rst_n, run} = inputs[4:2];
+  assign outputs = {done_q, done_i, code_q, code_i};
+
+  pll_ctrl_sync2 #(.WIDTH(2)) duty_sync (
+    .clk(clk), .rst_n(rst_n), .d(inputs[1:0]), .q({duty_high_q, duty_high_i}));
+
+  pll_ctrl_duty_trim duty_trim_i (
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high_i), .code(code_i), .done(done_i));
+
+  pll_ctrl_duty_trim duty_trim_q (
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high_q), .code(code_q), .done(done_q));
+
+endmodule
+"""
+
+OUTPUT_BITS = ["done_q", "done_i"] + [f"trim_q{bit}" for bit in range(4, -1, -1)] \
+    + [f"trim_i{bit}" for bit in range(4, -1, -1)]
+
+
+def compile_logic(site):
+    wrapper = site.dir / "duty_search_logic.sv"
+    wrapper.write_text(WRAPPER)
+    commands = site.dir / "duty_search.f"
+    commands.write_text("+timescale+1ps/1ps\n")
+    image = site.dir / "duty_search"
+    sources = [ROOT / "rtl" / "pll_ctrl_sync2.sv", ROOT / "rtl" / "pll_ctrl_duty_trim.sv", wrapper]
+    result = subprocess.run(["iverilog", "-g2012", "-f", str(commands), "-o", str(image),
+                             "-s", "duty_search_logic", *map(str, sources)], capture_output=True, text=True)
+    if result.returncode:
+        raise BenchError(f"the search logic did not compile:\n{result.stderr}")
+    return image
+
+
+def deck(site, image, stop):
+    vdd = site.vdd
+    state = dcc.initial_state(site)
+    half = CTL_PERIOD / 2
+    digital_in = ["d_clk", "d_rst_n", "d_run", "d_hi_q", "d_hi_i"]
+    digital_out = [f"d_{name}" for name in OUTPUT_BITS]
+    saves = " ".join(f"v({name})" for name in dcc.OUTPUTS + ("hi_i", "hi_q"))
+    return "\n".join([
+        "duty trim search in real time",
+        *site.includes(),
+        divider.AREAS,
+        ".option method=trap",
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        divider.source_front(dcc.SOURCE_HZ, vdd),
+        dcc.chain_netlist(),
+        # clk_ctl rises at the inverter output a half period in, with the averages near their start
+        f"vctl clk_ctl_b 0 pulse({vdd:.4g} 0 {half:.4g} 100p 100p {half - 100e-12:.4g} {CTL_PERIOD:.4g})",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 100e-12:.4g} {vdd:.4g})",
+        f"vrun run 0 pwl(0 0 {RUN_START:.4g} 0 {RUN_START + 100e-12:.4g} {vdd:.4g})",
+        f"aadc [clk_ctl rst_n run hi_q hi_i] [{' '.join(digital_in)}] to_logic",
+        f".model to_logic adc_bridge(in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1p fall_delay=1p)",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] search",
+        f'.model search d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12',
+        f"adac [{' '.join(digital_out)}] [{' '.join(OUTPUT_BITS)}] to_analog",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
+        "cw_done_i done_i vss 1f",
+        "cw_done_q done_q vss 1f",
+        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(vdd - 0.8, vdd - 1.2),
+        dcc.ic_lines(state),
+        f".save {saves}",
+        ".control",
+        f"tran {dcc.STEP:.4g} {stop:.4g} {stop - KEEP:.4g} {dcc.STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata search_outputs.txt {saves}",
+        f"eprint {' '.join(digital_out)} d_hi_i d_hi_q > search_events.txt",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_events(path):
+    """Event history of each digital node, a list of (time, value), from eprint's table of several nodes."""
+    names = []
+    rows = []
+    stage = None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if line.startswith("Time or Step"):
+            stage = "names"
+        elif line.startswith("****"):
+            stage = None if stage == "rows" else stage
+        elif stage == "names" and len(fields) == 1 and fields[0].startswith("d_"):
+            names.append(fields[0])
+        elif stage in ("names", "rows") and len(fields) == len(names) + 1 and names:
+            stage = "rows"
+            try:
+                rows.append((float(fields[0]), fields[1:]))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable event row: {line.strip()}") from None
+    if not names or not rows:
+        raise MeasureError(f"{path}: no event table")
+    return {name: [(time, values[column]) for time, values in rows] for column, name in enumerate(names)}
+
+
+def value_at(events, time):
+    """The logic value of an event list at a time, as 0 or 1; unknown fails."""
+    value = None
+    for at, state in events:
+        if at > time:
+            break
+        value = state
+    if value is None or value[0] not in "01":
+        raise MeasureError(f"logic value {value} at {time:.4e} s")
+    return int(value[0])
+
+
+def code_at(history, channel, time):
+    return sum(value_at(history[f"d_trim_{channel}{bit}"], time) << bit for bit in range(dcc.BITS))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", required=True, help="a corner of the locked limits")
+    parser.add_argument("--seed", type=int, help="switch on the kit's mismatch with this seed")
+    parser.add_argument("--stop", type=float, default=STOP, help="length of the run in seconds")
+    args = parser.parse_args()
+    try:
+        site = Site("dcc_search", args.corner, seed=args.seed)
+        image = compile_logic(site)
+        waves = site.run("search", deck(site, image, args.stop), data="search_outputs.txt")
+        history = read_events(site.dir / "search_events.txt")
+        for name in OUTPUT_BITS + ["hi_i", "hi_q"]:
+            if f"d_{name}" not in history:
+                raise MeasureError(f"no events of d_{name}")
+
+        figures = {}
+        # the code of each step, read in its middle
+        for step in range(dcc.BITS):
+            at = RUN_START + (step + 0.5) * 64 * CTL_PERIOD
+            for channel in dcc.CHANNELS:
+                figures[f"step{step + 1}_code_{channel}"] = code_at(history, channel, at)
+        end = waves["time"][-1]
+        for channel in dcc.CHANNELS:
+            if value_at(history[f"d_done_{channel}"], end) != 1:
+                raise MeasureError(f"the search on {channel} was not done at {end:.4e} s")
+            figures[f"code_{channel}"] = code_at(history, channel, end)
+        level = site.vdd / 2
+        start = end - (2 * dcc.MEAN_CYCLES + 0.5) * dcc.OUTPUT_PERIOD
+        duties = {name: dcc.settled_duty(waves["time"], waves[f"v({name})"], level, start, name)
+                  for name in dcc.OUTPUTS}
+        figures["duty_i_pct"] = dcc.worse_of(duties["clk_i"], duties["clk_ib"])
+        figures["duty_q_pct"] = dcc.worse_of(duties["clk_q"], duties["clk_qb"])
+        for name, duty in duties.items():
+            figures[f"duty_{name}_pct"] = duty
+        figures["cpu_s"] = site.cpu_total()
+    except (BenchError, MeasureError) as error:
+        log(f"error: {error}")
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

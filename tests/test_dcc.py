@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from benches import dcc
+from model.measure import MeasureError
+
+PERIOD = 500e-12
+VDD = 1.8
+
+
+def square(duty_pct, cycles=8, period=PERIOD, delay=0.0, points=200):
+    """A clock with straight edges of 10 ps, sampled finely, and its known duty cycle."""
+    edge = 10e-12
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(time - delay, period)
+    high = duty_pct / 100 * period
+    value = np.clip(np.minimum(phase / edge + 0.5, (high - phase) / edge + 0.5), 0, 1)
+    value = np.where(phase > period - edge / 2, np.clip((phase - period) / edge + 0.5, 0, 1), value)
+    return time, VDD * value
+
+
+@pytest.mark.parametrize("duty", [40.0, 49.3, 50.0, 50.8, 60.0])
+def test_duty_of_a_known_clock(duty):
+    time, value = square(duty)
+    assert dcc.duty_cycle(time, value, VDD / 2, start=0.0) == pytest.approx(duty, abs=0.01)
+
+
+def test_duty_over_the_last_cycles():
+    time, value = square(49.0, cycles=10, delay=100e-12)
+    assert dcc.duty_cycle(time, value, VDD / 2, start=0.0, cycles=4) == pytest.approx(49.0, abs=0.01)
+
+
+def test_duty_from_edges():
+    rising = np.array([0.0, 1.0, 2.0, 3.0])
+    falling = np.array([0.48, 1.5, 2.52])
+    assert dcc.cycle_duties(rising, falling) == pytest.approx([48.0, 50.0, 52.0])
+
+
+def test_a_missing_falling_edge_raises():
+    rising = np.array([0.0, 1.0, 2.0, 3.0])
+    falling = np.array([0.48, 2.52])
+    with pytest.raises(MeasureError):
+        dcc.cycle_duties(rising, falling)
+
+
+def test_an_extra_falling_edge_raises():
+    rising = np.array([0.0, 1.0, 2.0])
+    falling = np.array([0.3, 0.5, 1.5])
+    with pytest.raises(MeasureError):
+        dcc.cycle_duties(rising, falling)
+
+
+def test_a_clock_without_edges_raises():
+    time = np.linspace(0, 4e-9, 1000)
+    with pytest.raises(MeasureError):
+        dcc.duty_cycle(time, np.full_like(time, VDD), VDD / 2, start=0.0)
+
+
+def test_a_drifting_duty_is_not_settled():
+    time, early = square(49.0, cycles=8)
+    _, late = square(49.5, cycles=8)
+    value = np.where(time < 4 * PERIOD, early, late)
+    with pytest.raises(MeasureError):
+        dcc.settled_duty(time, value, VDD / 2, 0.0, "clk")
+
+
+@pytest.mark.parametrize("out, outb, worse", [
+    (49.8, 50.9, 50.9),
+    (48.7, 50.2, 48.7),
+    (51.0, 49.0, 51.0),
+    (50.0, 50.0, 50.0),
+])
+def test_the_worse_of_out_and_outb(out, outb, worse):
+    assert dcc.worse_of(out, outb) == worse
+
+
+def test_both_outputs_moving_the_same_way_report_the_further():
+    # out and outb both above 50 %: the complement case that a single sensor on out misses
+    assert dcc.worse_of(50.3, 51.4) == 51.4
+
+
+def test_mean_over_whole_cycles():
+    time, value = square(40.0)
+    rising = dcc.whole_cycles(dcc.measure.crossings(time, value, VDD / 2, rising=True), 0.0, 4)
+    assert dcc.mean_over_cycles(time, value, rising) == pytest.approx(0.4 * VDD, rel=1e-3)
+
+
+def test_quadrature_of_ideal_outputs():
+    edges = {name: np.arange(12) * PERIOD + shift * PERIOD / 4
+             for name, shift in (("clk_i", 0), ("clk_q", 1), ("clk_ib", 2), ("clk_qb", 3))}
+    assert dcc.quadrature_error(edges, PERIOD, 0.0) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_quadrature_finds_a_late_q():
+    edges = {name: np.arange(12) * PERIOD + shift * PERIOD / 4
+             for name, shift in (("clk_i", 0), ("clk_q", 1), ("clk_ib", 2), ("clk_qb", 3))}
+    edges["clk_q"] = edges["clk_q"] + 2e-12
+    assert dcc.quadrature_error(edges, PERIOD, 0.0) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_quadrature_with_a_missing_edge_raises():
+    edges = {name: np.arange(12) * PERIOD + shift * PERIOD / 4
+             for name, shift in (("clk_i", 0), ("clk_q", 1), ("clk_ib", 2), ("clk_qb", 3))}
+    edges["clk_ib"] = np.delete(edges["clk_ib"], 5)
+    with pytest.raises(MeasureError):
+        dcc.quadrature_error(edges, PERIOD, 0.0)
+
+
+def rtl_search(duty_of):
+    """rtl/pll_ctrl_duty_trim.sv's steps with an ideal sensor: a bit is cleared when the duty is high."""
+    code = 16
+    for bit in range(4, -1, -1):
+        kept = code & ~(1 << bit) if duty_of(code) > 50 else code
+        code = kept | (1 << (bit - 1)) if bit else kept
+    return code
+
+
+def monotonic_curve(centre, gain=0.15, bend=0.02):
+    """Duty cycle against code, rising and steeper toward the ends like the corrector's."""
+    return lambda code: 50 + gain * (code - centre) + bend * (code - centre) ** 3 / 16
+
+
+@pytest.mark.parametrize("centre", [0.3, 3.7, 9.2, 15.5, 16.0, 16.4, 22.8, 30.1])
+def test_search_ends_at_the_code_below_the_crossing(centre):
+    duty_of = monotonic_curve(centre)
+    codes, trials = dcc.successive_approximation(
+        lambda codes: {channel: duty_of(code) > 50 for channel, code in codes.items()})
+    chosen = codes["i"]
+    assert chosen == codes["q"]
+    assert chosen == rtl_search(duty_of)
+    assert len(trials) == 5
+    assert trials[0][0]["i"] == 16
+    # the last code not above 50 %, so the next code up is above it
+    assert duty_of(chosen) <= 50 or chosen == 0
+    assert chosen == 31 or duty_of(chosen + 1) > 50
+    nearest = min(range(32), key=lambda code: abs(duty_of(code) - 50))
+    assert abs(chosen - nearest) <= 1
+
+
+def test_search_runs_both_channels_at_once():
+    curves = {"i": monotonic_curve(7.6), "q": monotonic_curve(25.2)}
+    codes, trials = dcc.successive_approximation(
+        lambda codes: {channel: curves[channel](code) > 50 for channel, code in codes.items()})
+    assert codes == {"i": rtl_search(curves["i"]), "q": rtl_search(curves["q"])}
+    assert codes == {"i": 7, "q": 25}
+
+
+def test_search_at_the_ends_of_the_range():
+    always_high = lambda codes: {channel: True for channel in codes}  # noqa: E731
+    always_low = lambda codes: {channel: False for channel in codes}  # noqa: E731
+    assert dcc.successive_approximation(always_high)[0] == {"i": 0, "q": 0}
+    assert dcc.successive_approximation(always_low)[0] == {"i": 31, "q": 31}
+
+
+def test_seed_lists():
+    assert dcc.seeds_of("1-8") == list(range(1, 9))
+    assert dcc.seeds_of("1,3,5-6") == [1, 3, 5, 6]
+
+
+def test_each_channel_has_its_own_trim():
+    text = dcc.chain_netlist()
+    assert "trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i clk_ib" in text
+    assert "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q clk_qb" in text
+    assert "xdsense_i clk_i clk_ctl hi_i" in text and "xdsense_q clk_q clk_ctl hi_q" in text
