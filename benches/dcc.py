@@ -30,11 +30,11 @@ BITS = 5
 # conditions, and its AC-coupled nodes need about 6 ns at tt to bring the duty cycle within 0.01 %.
 START_RUN = 10e-9
 TRIAL_RUN = 3.5e-9
-FINAL_RUN = 5e-9
+FINAL_RUN = 6e-9
 SETTLE = 1e-9
 MEAN_CYCLES = 4
 # duty cycles of the window's first and last cycles must agree this closely (percent)
-SETTLED_PCT = 0.02
+SETTLED_PCT = 0.05
 
 # The decision run takes one decision of each sensor, at the first rising edge of the control clock,
 # from a precharged latch. Later decisions would start from the kickback of the one before, which

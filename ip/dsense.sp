@@ -44,12 +44,12 @@ Xnt pt nb vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1
 + ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
 
 * The preamplifier sets the offset and keeps the latch kickback off the averages.
-* 16 um by 4 um, about 0.6 mV sigma for the pair
-Xpa pm avg pt vss sky130_fd_pr__nfet_01v8 w=16 nf=4 l=4
-+ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+* 32 um by 4 um in 4 um fingers, about 0.45 mV sigma for the pair
+Xpa pm avg pt vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=4
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * matches the other input
-Xpb pp ref pt vss sky130_fd_pr__nfet_01v8 w=16 nf=4 l=4
-+ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xpb pp ref pt vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=4
++ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
 * 120 kohm, 0.6 V drop at 5 uA, gain near 10 so the latch offset is divided down
 Xrla vdd pm vss sky130_fd_pr__res_high_po_0p35 l=120
 * matches the other load
