@@ -47,7 +47,7 @@ DROPPED = {"xdiv4_static", "xload_fb_n", "xload_fb_p", "cw_fb"}
 QDIV_PORTS = {"cp": "vco_p", "cn": "vco_n", "ip": "i_p", "in": "i_n", "qp": "q_p", "qn": "q_n",
               "ib_div": "ib_div", "vdd": "vdd", "vss": "vss"}
 
-VECTORS = {"tank_diff": "v(tp)-v(tn)", "i_diff": "v(i_p)-v(i_n)", "q_diff": "v(q_p)-v(q_n)",
+VECTORS = {"tank_diff": "v(tp)-v(tn)", "clock_diff": "v(vco_p)-v(vco_n)", "i_diff": "v(i_p)-v(i_n)", "q_diff": "v(q_p)-v(q_n)",
            "i_p": "v(i_p)", "q_p": "v(q_p)"}
 
 
@@ -128,7 +128,7 @@ class Bench:
                                                                                       site.vdd - 1.2),
             # the symmetric loop would stay at its balance point, so each latch pair starts apart
             f".ic {initial_conditions(site.vdd)}",
-            ".save v(tp) v(tn) v(i_p) v(i_n) v(q_p) v(q_n)",
+            ".save v(tp) v(tn) v(vco_p) v(vco_n) v(i_p) v(i_n) v(q_p) v(q_n)",
             ".control",
             "set num_threads=1",
             f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
@@ -168,6 +168,21 @@ def division(waves, crossings, frequency, settle):
     return {"ratio": ratio, "swing_i_v": swing_i, "swing_q_v": swing_q}
 
 
+def clock_high_error(waves, start, stop):
+    """Mean time that the buffer's output (qdiv's clock) spends high, less half its mean period.
+
+    The master switches on the rising clock and the slave on the falling one, so this
+    error moves Q against I and shows in the crossing intervals as +, -, +, -.
+    """
+    time = waves["time"]
+    rising = measure.edges_between(measure.crossings(time, waves["clock_diff"], 0.0), start, stop)
+    falling = measure.crossings(time, waves["clock_diff"], 0.0, rising=False)
+    falling = falling[falling > rising[0]][:len(rising)]
+    if len(rising) < 3 or len(falling) != len(rising) or np.any(falling >= np.append(rising[1:], np.inf)):
+        raise MeasureError("the buffer output's crossings do not alternate")
+    return float(np.mean(falling - rising) - 0.5 / measure.mean_frequency(rising))
+
+
 def figures_of(waves, frequency):
     """Quadrature error of one run, with the divides checks and a check that the intervals have settled."""
     crossings = settled_crossings(waves, SETTLE)
@@ -180,6 +195,8 @@ def figures_of(waves, frequency):
                "drift_ps": drift * 1e12,
                "output_period_ps": period * 1e12,
                **checks}
+    table = measure.quadrature_cycles(*crossings, OUTPUT_CYCLES)
+    figures["clock_high_error_ps"] = clock_high_error(waves, table[0, 0], table[-1, -1]) * 1e12
     for number, interval in enumerate(intervals, start=1):
         figures[f"interval{number}_less_quarter_ps"] = (interval - period / 4) * 1e12
     return figures
