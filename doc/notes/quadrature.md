@@ -1,0 +1,86 @@
+# Quadrature spacing of qdiv
+
+qdiv divides the buffered oscillator by two. The master latch gives I and switches on the rising clock (cp above cn), the slave gives Q and switches on the falling clock, so Q lags I by a quarter of the output period. The spacing of the four crossings of I and Q is set by the clock's high time and by the delays of the two latches. Mismatch of the clock-driven tails and of the load resistors moves these apart, so the spacing is judged over the mismatch run.
+
+## Bench
+
+benches/qdiv.py is a command bench. Under signoff it runs once for each corner and sample, reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. Outside signoff the same run is `python3 benches/qdiv.py --corner <corner> [--seed N] [--netlist PATH]`, where a seed switches on the kit's mismatch and --netlist takes qdiv from another file (an extraction, for example). The leaves that the netlist does not define (vco_buf, c2c, dcc, div4_tspc, bias) are included from ip/. qdiv is wired by the port names of its .subckt line, so an extraction with its ports in another order is connected correctly.
+
+The deck is the divider bench's chain up to the TSPC dividers. A differential sine at 4.0 GHz, 0.45 V a side about mid-supply through 50 Ω a side, drives vco_buf, which drives qdiv. c2c_i and c2c_q load qdiv and drive dcc_i and dcc_q at trim code 16, whose outputs drive the serializer input loads. div4_tspc runs on cmos_i and its dummy on cmos_q. The bias block supplies every current. The wire loads of the analog level sit on qdiv's nets and the converter outputs. div4_static and clk_fb are left out because they do not load qdiv. Every latch starts from the divider bench's initial state, which sets each qdiv latch pair 0.5 V apart, because a noiseless run of the symmetric loop would otherwise stay at its balance point.
+
+One transient runs with trap at 200 steps a cycle of the input (1.25 ps). The ac-coupled gates of the buffer's pair (51 kΩ and 100 fF) and of qdiv's tails (20 kΩ and 150 fF) settle from the operating point with time constants of 3 to 7 ns, because their gate capacitance changes over the swing. The crossings are therefore judged over four output cycles from 12 ns on, and the run stops 1.5 output cycles later.
+
+| figure | meaning |
+|---|---|
+| quad_error_ps | largest departure of the four mean crossing intervals from a quarter of the mean output period |
+| interval1_less_quarter_ps to interval4_less_quarter_ps | the departures of I rise to Q rise, Q rise to I fall, I fall to Q fall and Q fall to I rise |
+| drift_ps | largest change of an interval's mean from the first two judged cycles to the last two |
+| clock_high_error_ps | mean high time of vco_p - vco_n less half the input period |
+| ratio | input cycles per output cycle |
+| swing_i_v, swing_q_v | peak-to-peak of ip and qp after 12 ns |
+| output_period_ps, cpu_s | mean output period, CPU seconds of the ngspice runs |
+
+A run fails (exit 1) when ngspice fails or any measure cannot be made. It also fails when qdiv does not divide (ratio more than 0.01 from 2, or less than 0.2 V of swing a side, the verdict of the qdiv block bench) or when drift_ps exceeds 0.1 ps.
+
+A clock high-time error e moves the Q crossings against the I crossings and adds +e, -e, +e, -e to the four intervals. A duty error of I or Q alone adds a pattern whose first and third intervals differ.
+
+## Measure
+
+model/measure.py takes the crossings of the differential I and Q through zero (`quadrature_crossings`). `quadrature_cycles` merges them in time and requires every crossing to follow its predecessor in the order I rise, Q rise, I fall, Q fall. With Q leading I the order is I rise, Q fall, I fall, Q rise, and the measure fails with "Q leads I" rather than returning a small number. A missing or extra crossing breaks the order and fails, as do fewer whole cycles than asked for and an output period more than 25 % from the median (a whole cycle lost on both outputs). `quadrature_intervals` averages each interval over the cycles, `quadrature_error` gives the figure and `quadrature_drift` the settling check.
+
+tests/test_quadrature.py (`python3 -m pytest -q tests/test_quadrature.py`) samples sinusoids and trapezoids of 60 ps edges at the bench's 1.25 ps step, starting off the sample grid. Skews of 0, 0.5, 2, -3 and 7.3 ps and a 2 ps duty error of I are recovered within 0.02 ps, and a skew in one cycle of eight is averaged. Swapped I and Q, an inverted Q and I equal to Q fail. A crossing removed from each of the four kinds, a glitch through zero while I is high, an extra Q fall, a whole lost cycle, too few cycles, flat signals and a request for no cycles each raise MeasureError. The tests also cover the bench's netlist handling: ports read across a continuation line, qdiv wired by port name, a missing port, the leaves taken from ip/, and the loads kept from the divider bench's chain.
+
+## Results
+
+All runs below are outside signoff with the kit's ngspice settings, made at commit 0ec177f. The schematic is ip/qdiv.sp of commit 3dd95ac (without its former wire-load estimate), run as `python3 benches/qdiv.py --corner <corner> --seed <N>`. The extraction is build/extracted/qdiv.spice from the layout of commit 9ec9dac (capacitance only), run with `--netlist` on a copy of that file. Three runs went at a time, so the CPU seconds include some contention. The limit is 3 ps at every sample.
+
+Schematic, tt, seed 1: quad_error_ps 1.11, clock_high_error_ps 0.69, 23 CPU seconds.
+
+| schematic, seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot quad_error_ps | 0.81 | 1.05 | 0.38 | 0.83 | 0.84 | 1.33 | 0.89 | 0.67 |
+| ff_hot clock_high_error_ps | 0.77 | -0.17 | -0.24 | -0.54 | -0.76 | -0.81 | 0.01 | 0.15 |
+| ff_hot CPU seconds | 24 | 26 | 24 | 22 | 22 | 22 | 24 | 24 |
+| ss_cold quad_error_ps | 1.35 | 0.79 | 0.49 | 0.99 | 0.87 | 0.98 | 0.92 | 0.84 |
+| ss_cold clock_high_error_ps | 0.65 | -0.24 | -0.22 | -0.50 | -0.76 | -0.75 | -0.04 | 0.13 |
+| ss_cold CPU seconds | 26 | 25 | 22 | 22 | 22 | 24 | 22 | 25 |
+
+Extraction, tt, seed 1: quad_error_ps 1.40, clock_high_error_ps 0.73, 32 CPU seconds.
+
+| extraction, seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold quad_error_ps | 1.31 | 0.70 | 0.84 | 2.75 | 1.18 | 0.56 | 1.99 | 2.93 |
+| ss_cold clock_high_error_ps | 0.70 | -0.19 | -0.23 | -0.50 | -0.75 | -0.79 | -0.01 | 0.09 |
+| ss_cold CPU seconds | 30 | 30 | 36 | 33 | 37 | 35 | 31 | 30 |
+
+Every run divided by 2 within 0.0001, with at least 0.48 V of swing a side (ff_hot, schematic), and drift_ps stayed below 0.031 ps. Without mismatch (no seed) quad_error_ps is 0.001 ps at tt and 0.016 ps at ss_cold on the schematic, and 0.11 ps at tt and 0.14 ps at ss_cold on the extraction, so the layout's own asymmetry is small. Every sample meets the limit, but extracted sample 8 at ss_cold is only 0.07 ps inside it and sample 4 0.25 ps.
+
+In both of those samples the error is mostly the +, -, +, - pattern (Q displaced against I by about 2.2 ps in sample 8), while the buffer's clock high-time error is 0.09 and -0.50 ps. The error therefore comes from mismatch inside qdiv. One standard deviation of each source was applied alone to the schematic at ss_cold without mismatch (`--netlist` on a patched copy, same commit):
+
+| offset applied alone | quad_error_ps |
+|---|---|
+| 2.5 mV on the gate of the master track tail (σ of a 12 µm by 0.15 µm device) | 0.31 |
+| 2.5 mV on the gate of the slave track tail | 0.34 |
+| 5.2 Ω (1 %) in series with the master load on ip | 0.34 |
+| 5.2 Ω (1 %) in series with the slave load on qp | 0.31 |
+| 2.7 mV on a master track pair gate | 0.03 |
+| 1.8 mV on a master hold pair gate | 0.03 |
+
+The four tails and the four load resistors each contribute about 0.3 ps a standard deviation. The kit's mismatch terms give each 2.85 µm by 3.4 µm res_high_po load about 1 % σ (5.0 Ω of about 530 Ω), 4.2 Ω of it from the contact heads. The extraction's output edges are about a quarter slower than the schematic's (9.2 to 10.1 against 12.4 to 13.5 mV/ps of differential slope at ss_cold, samples 1, 4 and 8) and its swing a tenth lower, from the capacitance between the output nets and the tail nodes, so the same offsets give more picoseconds. Longer tails and wider load resistors (the head mismatch falls with the square root of the width) would lower both shares.
+
+The sweep mode (`--sweep`) climbs from 4.0 GHz in 0.5 GHz steps to at most 12 GHz and then halves the last step three times. Ratio and swing need neither the long settling nor the fine step, so each sweep run judges four output cycles from 4 ns at 50 steps a cycle. Rerun at 200 steps a cycle, the border found on the extraction at ss held, with 6.25 GHz dividing (ratio 1.993, 0.29 V a side) and 6.3125 GHz losing whole cycles. The sweeps have no mismatch.
+
+| sweep | highest dividing input (GHz) | lowest failing (GHz) | CPU seconds |
+|---|---|---|---|
+| schematic, ss | 8.31 | 8.38 | 60 |
+| schematic, ss_cold | 10.63 | 10.69 | 103 |
+| extraction, ss | 6.25 | 6.31 | 48 |
+| extraction, ss_cold | 8.00 | 8.06 | 82 |
+
+The oscillator's highest setting reaches 4.375 GHz at ss and 4.420 GHz at ss_cold (divider notes), so the extraction divides 1.9 GHz and 3.6 GHz beyond it. Above it the extraction at ss lost whole cycles at 6.31 and 6.5 GHz and divided by 2.44 at 6.38 GHz.
+
+## Failures met and fixes
+
+- Unsettled intervals. The first bench judged eight cycles from 4 ns. A 20 ns probe of the same deck (schematic of commit 108848a, tt and ss_cold, seed 1) showed the largest interval error falling from 1.73 to 1.15 ps at tt and from 2.09 to 1.36 ps at ss_cold between 4 and 16 ns, with the buffer's gate bias pair and qdiv's clock gates still moving. The bench now judges four cycles from 12 ns, within about 0.07 ps of the final values, and fails a run whose intervals drift by more than 0.1 ps. One run costs 22 to 26 CPU seconds on the schematic and 30 to 37 on the extraction.
+- Schematic changed under a run set. ip/qdiv.sp lost its internal wire-load estimate while the first set of samples ran, so part of that set used each version. The set was repeated on committed netlists, and the extraction is read from a copy taken before the runs.
+- Sweep ceiling. The first sweeps stopped at 8 GHz still dividing at ss and ss_cold on the schematic, which gave only a bound. The ceiling is now 12 GHz.
