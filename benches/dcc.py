@@ -72,7 +72,7 @@ cw_hi_q hi_q vss 5f
 """ + CONTROL_CLOCK
 
 # nodes held by sources, and the trim inverters, which follow a changed code
-DRIVEN = ("vdd", "vss", "sp", "sn", "clk_ctl_b", "vtrim")
+DRIVEN = ("vdd", "vss", "sp", "sn", "clk_ctl_b")
 
 DATA_VECTORS = ["v(clk_i)", "v(clk_ib)", "v(clk_q)", "v(clk_qb)", "v(hi_i)", "v(hi_q)",
                 "v(xdsense_i.avg)", "v(xdsense_i.ref)", "v(xdsense_q.avg)", "v(xdsense_q.ref)"]

@@ -162,3 +162,12 @@ def test_each_channel_has_its_own_trim():
     assert "trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i clk_ib" in text
     assert "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q clk_qb" in text
     assert "xdsense_i clk_i clk_ctl hi_i" in text and "xdsense_q clk_q clk_ctl hi_q" in text
+
+
+def test_ripple_of_the_first_averager_node():
+    # a 50 % clock ending on a rising edge leaves the node at the bottom of its triangle, vdd T / 8 below
+    time, value = square(50.0, cycles=4, delay=-5e-12, points=2000)
+    rising = dcc.whole_cycles(dcc.measure.crossings(time, value, VDD / 2, rising=True), 0.0)
+    time, value = time[time <= rising[-1]], value[time <= rising[-1]]
+    ripple = dcc.first_node_ripple(time, value, VDD / 2, rising, tau=30e-9)
+    assert ripple == pytest.approx(-VDD * PERIOD / 8 / 30e-9, rel=0.03)
