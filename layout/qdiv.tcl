@@ -56,8 +56,8 @@ proc place {name device x y flip args} {
 # The generator alternates the gate contacts of an l = 0.15 device between top and bottom.
 # A poly bar over the finger ends on one side ties every finger, and a metal1 bar joins that
 # side's contacts. Returns the height of the via stack that takes the gate to metal3.
-proc gate {x y w nf side} {
-    set half [expr {($nf - 1) * 0.24}]
+proc gate {x y w nf side {pitch 0.48}} {
+    set half [expr {($nf - 1) * $pitch / 2.0}]
     set edge [expr {$y + $side * $w / 2.0}]
     rect poly [expr {$x-$half-0.165}] [expr {$edge+$side*0.11}] [expr {$x+$half+0.165}] [expr {$edge+$side*0.44}]
     rect metal1 [expr {$x-$half-0.145}] [expr {$edge+$side*0.16}] [expr {$x+$half+0.145}] [expr {$edge+$side*0.39}]
@@ -70,12 +70,13 @@ proc gate {x y w nf side} {
 }
 
 # metal2 strap at height ys over the even (source) or odd (drain) diffusion columns, from x1 to x2;
-# 0.5 um carries a whole tail current split two ways
-proc strap {x nf ys parity x1 x2} {
+# 0.5 um carries a whole tail current split two ways. The finger pitch is 0.48 um at l = 0.15 and
+# 0.5 um at l = 0.21.
+proc strap {x nf ys parity x1 x2 {pitch 0.48}} {
     rect metal2 $x1 [expr {$ys-0.25}] $x2 [expr {$ys+0.25}]
     for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2 == $parity} {
-            via1 [expr {$x + ($k - $nf/2.0) * 0.48}] $ys
+            via1 [expr {$x + ($k - $nf/2.0) * $pitch}] $ys
         }
     }
 }
@@ -98,11 +99,11 @@ proc taps {half y} {
 }
 
 # dummy at a row end: gate, drain and source all on vss
-proc dummy {name x y w side droppos} {
-    place $name nfet_01v8 $x $y 0 w $w l 0.15 nf 2 guard 0
-    set yg [gate $x $y $w 2 $side]
+proc dummy {name x y w l pitch side droppos} {
+    place $name nfet_01v8 $x $y 0 w $w l $l nf 2 guard 0
+    set yg [gate $x $y $w 2 $side $pitch]
     rect metal2 [expr {$x-0.185}] $yg [expr {$x+0.185}] $y
-    strap $x 2 $y 0 [expr {min($x-0.68,$droppos-0.2)}] [expr {max($x+0.68,$droppos+0.2)}]
+    strap $x 2 $y 0 [expr {min($x-0.68,$droppos-0.2)}] [expr {max($x+0.68,$droppos+0.2)}] $pitch
     via1 $x $y
     drop $droppos $y
 }
@@ -110,16 +111,16 @@ proc dummy {name x y w side droppos} {
 # Rows from the bottom: caps, vss rail, clock buses, tails, pairs, output buses, loads, vdd rail.
 # The master latch sits left of the centre line and the slave is its mirror image, so both see the
 # same wiring and the clock and output buses can be laid out symmetrically between them.
-set ytail 16.6
-set ypair 19.4
-set yload 33.7
+set ytail 17.225
+set ypair 20.65
+set yload 37.29
 set yres 24.55
 
 # output buses: I and Q pairs between vss shields, so every output has vss on one side
 # and its own complement on the other
-array set track {shield0 24.5 ip 25.3 in 26.1 shield1 26.9 qp 27.7 qn 28.5 shield2 29.3}
-set busfoot 25.1
-set bustop 28.7
+array set track {shield0 25.75 ip 26.55 in 27.35 shield1 28.15 qp 28.95 qn 29.75 shield2 30.55}
+set busfoot 26.35
+set bustop 29.95
 
 # Clock buses in two tracks, crossed at the centre line: cpg runs in the lower track on the
 # master side and in the upper one on the slave side, cng the other way round, so that each
@@ -140,21 +141,21 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
     # tails under their own pairs, gates facing the clock buses, sources down to the rail on both sides
     foreach {name a net clk} [list ${prefix}th 4.1 $nhold $clkhold ${prefix}tt 10.35 $ntrack $clktrack] {
         set x [expr {$side * $a}]
-        place X$name nfet_01v8 $x $ytail $flip w 3 l 0.15 nf 4 guard 0
-        set yg [gate $x $ytail 3 4 -1]
+        place X$name nfet_01v8 $x $ytail $flip w 4.25 l 0.21 nf 4 guard 0
+        set yg [gate $x $ytail 4.25 4 -1 0.5]
         via2 $x $yg
         # every tail riser reaches the lower clock track, so cpg and cng carry equal wire
         riser $x $yg $clockfoot
         via2 $x [clocky $clk $x]
-        set inner [expr {$side * ($a - 1.47)}]
-        set outer [expr {$side * ($a + 1.47)}]
-        strap $x 4 [expr {$ytail - 0.75}] 0 [expr {min($inner,$outer)-0.2}] [expr {max($inner,$outer)+0.2}]
-        drop $inner [expr {$ytail - 0.75}]
-        drop $outer [expr {$ytail - 0.75}]
+        set inner [expr {$side * ($a - 1.52)}]
+        set outer [expr {$side * ($a + 1.52)}]
+        strap $x 4 [expr {$ytail - 1.4}] 0 [expr {min($inner,$outer)-0.2}] [expr {max($inner,$outer)+0.2}] 0.5
+        drop $inner [expr {$ytail - 1.4}]
+        drop $outer [expr {$ytail - 1.4}]
     }
     # tail drains reach out to their pair's source risers
-    strap [expr {$side*4.1}] 4 [expr {$ytail + 0.75}] 1 [expr {$side*2.0}] [expr {$side*6.2}]
-    strap [expr {$side*10.35}] 4 [expr {$ytail + 0.75}] 1 [expr {$side*8.8}] [expr {$side*11.9}]
+    strap [expr {$side*4.1}] 4 [expr {$ytail + 1.4}] 1 [expr {$side*2.0}] [expr {$side*6.2}] 0.5
+    strap [expr {$side*10.35}] 4 [expr {$ytail + 1.4}] 1 [expr {$side*8.8}] [expr {$side*11.9}] 0.5
 
     # Pairs share a bottom edge, hold pair nearer the centre. Each device has its gate riser at its
     # centre and its drain riser 0.7 um further out, which leaves room for the load risers between.
@@ -183,30 +184,32 @@ proc latch {side prefix op on da db clktrack clkhold ntrack nhold} {
         # source strap at a common height, risers down to the tail drain strap
         strap $x $nf [expr {$ypair + 0.65}] 0 [expr {$x-$span}] [expr {$x+$span}]
         via2 $x [expr {$ypair + 0.65}]
-        riser $x [expr {$ypair + 0.65}] [expr {$ytail + 0.75}]
-        via2 $x [expr {$ytail + 0.75}]
+        riser $x [expr {$ypair + 0.65}] [expr {$ytail + 1.4}]
+        via2 $x [expr {$ytail + 1.4}]
     }
     # the two sources of each pair are one net
     rect metal2 [expr {$side*2.3}] [expr {$ypair+0.4}] [expr {$side*5.9}] [expr {$ypair+0.9}]
     rect metal2 [expr {$side*9.0}] [expr {$ypair+0.4}] [expr {$side*11.7}] [expr {$ypair+0.9}]
 
     # loads above the buses, their risers between the pair risers and through all four tracks
-    foreach {name a net} [list ${prefix}lp 4.45 $op ${prefix}ln 7.8 $on] {
+    # name, distance of the resistor from the centre, distance of its riser, output
+    foreach {name a ar net} [list ${prefix}lp 3.4 4.45 $op ${prefix}ln 10.0 7.8 $on] {
         set x [expr {$side * $a}]
-        place X$name res_high_po_2p85 $x $yload $flip l 3.4 guard 0
-        set yp [expr {$yload - 3.40}]
-        via1 $x $yp
-        via2 $x $yp
-        riser $x $yp $busfoot
-        via2 $x $track($net)
+        set xr [expr {$side * $ar}]
+        place X$name res_high_po_5p73 $x $yload $flip l 8.08 guard 0
+        set yp [expr {$yload - 5.74}]
+        via1 $xr $yp
+        via2 $xr $yp
+        riser $xr $yp $busfoot
+        via2 $xr $track($net)
         # top contact straight up into the vdd rail
-        rect metal1 [expr {$x-1.405}] [expr {$yload+1.7}] [expr {$x+1.405}] 37.9
+        rect metal1 [expr {$x-2.845}] [expr {$yload+4.04}] [expr {$x+2.845}] 43.83
     }
 
     # The matched rows end in dummies with every terminal on vss, so the outer devices see the
     # same poly and diffusion neighbourhood as the inner ones. LVS drops them as shorted devices.
-    dummy X${prefix}dt [expr {$side*13.0}] $ytail 3 -1 [expr {$side*14.0}]
-    dummy X${prefix}dd [expr {$side*13.8}] [expr {$ypair+1.25}] 2.5 1 [expr {$side*14.9}]
+    dummy X${prefix}dt [expr {$side*13.0}] $ytail 4.25 0.21 0.5 -1 [expr {$side*14.0}]
+    dummy X${prefix}dd [expr {$side*13.8}] [expr {$ypair+1.25}] 2.5 0.15 0.48 1 [expr {$side*14.9}]
 }
 
 # master: tracks on cp, gives i; slave: tracks on cn, gives q
@@ -246,8 +249,8 @@ rect metal2 -0.2 13.0 16.8 13.4
 
 # Coupling caps below their own latch side, bottom plate on the gate side, top plate the port.
 # The ib_div decoupling cap takes the centre, so the two clock paths stay mirror images.
-place Xccp cap_mim_m3_1 -12.3 5.4 0 w 8.5 l 8.5
-place Xccn cap_mim_m3_1 12.3 5.4 1 w 8.5 l 8.5
+place Xccp cap_mim_m3_1 -12.3 0.9 0 w 8.5 l 17.5
+place Xccn cap_mim_m3_1 12.3 0.9 1 w 8.5 l 17.5
 place Xbiasdec cap_mim_m3_1 0 5.4 0 w 10 l 10
 # bottom plates to their clock track; both risers run through the two tracks, like the tail risers
 foreach {x net} {-8.0 cpg 8.0 cng} {
@@ -268,21 +271,21 @@ foreach x {-16.5 16.5} {
     via1 $x $yt
     via2 $x $yt
     via3 $x $yt
-    rect metal4 [expr {$x-0.3}] $yt [expr {$x+0.3}] 39.0
+    rect metal4 [expr {$x-0.3}] $yt [expr {$x+0.3}] 44.93
 }
 
 # ib_div on metal4: down the centre line to the decoupling cap, across the top to both resistors
-rect metal4 -0.3 5.0 0.3 39.0
-rect metal4 -16.8 38.4 16.8 39.0
+rect metal4 -0.3 5.0 0.3 44.93
+rect metal4 -16.8 44.33 16.8 44.93
 
 # bias diode on the centre line, under the ib_div line; drain tied to the top gate contact
-place Xbias nfet_01v8 0 $ytail 0 w 1.6 l 0.15 nf 1 guard 0
-rect metal1 0.105 [expr {$ytail+0.8}] 0.335 [expr {$ytail+1.19}]
-via1 0 [expr {$ytail+1.09}]
-via2 0 [expr {$ytail+1.09}]
-via3 0 [expr {$ytail+1.09}]
-rect metal1 -0.90 [expr {$ytail-0.3}] -0.105 [expr {$ytail+0.1}]
-rect metal1 -0.2 [expr {$ytail-1.19}] 0.2 [expr {$ytail-0.96}]
+place Xbias nfet_01v8 0 $ytail 0 w 2.27 l 0.21 nf 1 guard 0
+rect metal1 0.135 [expr {$ytail+1.135}] 0.365 [expr {$ytail+1.525}]
+via1 0 [expr {$ytail+1.41}]
+via2 0 [expr {$ytail+1.41}]
+via3 0 [expr {$ytail+1.41}]
+rect metal1 -0.90 [expr {$ytail-0.3}] -0.135 [expr {$ytail+0.1}]
+rect metal1 -0.2 [expr {$ytail-1.525}] 0.2 [expr {$ytail-1.295}]
 rect metal1 -0.90 12.4 -0.60 [expr {$ytail+0.1}]
 
 # vss rail on a substrate tap strip, tied to the decoupling cap's bottom plate. 2.2 um of metal1
@@ -300,11 +303,11 @@ foreach x {-3.0 -1.5 1.5 3.0} {
 }
 
 # vdd rail over the load tops, as wide as the vss rail
-rect metal1 -15.5 37.7 15.5 39.9
-rect metal2 -15.5 37.7 15.5 39.9
+rect metal1 -15.5 43.63 15.5 45.83
+rect metal2 -15.5 43.63 15.5 45.83
 for {set x -15.2} {$x < 15.3} {set x [expr {$x + 0.8}]} {
-    rect via1 [expr {$x-0.13}] 38.07 [expr {$x+0.13}] 38.33
-    rect via1 [expr {$x-0.13}] 39.27 [expr {$x+0.13}] 39.53
+    rect via1 [expr {$x-0.13}] 44.0 [expr {$x+0.13}] 44.26
+    rect via1 [expr {$x-0.13}] 45.2 [expr {$x+0.13}] 45.46
 }
 
 # ports in the schematic's order: clocks on the cap top plates, I on the left, Q on the right
@@ -312,12 +315,12 @@ set n 1
 foreach {name layer x y} {
     cp metal4 -12.5 5.4
     cn metal4 12.5 5.4
-    ip metal2 -13.0 25.3
-    in metal2 -13.0 26.1
-    qp metal2 13.0 27.7
-    qn metal2 13.0 28.5
-    ib_div metal4 0.0 38.7
-    vdd metal2 -15.0 38.5
+    ip metal2 -13.0 26.55
+    in metal2 -13.0 27.35
+    qp metal2 13.0 28.95
+    qn metal2 13.0 29.75
+    ib_div metal4 0.0 44.63
+    vdd metal2 -15.0 44.43
     vss metal2 -17.0 11.8
 } {
     box values [u $x] [u $y] [u $x] [u $y]
