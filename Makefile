@@ -1,5 +1,6 @@
 CORNER ?= tt
 RUN ?= full
+CONFIG ?= txpll
 BENCH ?= lock
 ROOT := $(CURDIR)
 PYTHON ?= python3
@@ -16,16 +17,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q
 
-# the whole sign-off run
-signoff: deps
+# the whole sign-off run: the drawn divider alone, then the TXPLL
+signoff: deps layout
+	signoff run signoff/qdiv.toml
 	signoff run signoff/txpll.toml
 
 # the README's test command: own tests, then the sign-off run
 check: test signoff
 
-# one signoff bench at one corner: make sim BENCH=lock CORNER=tt
-sim:
-	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
+# one signoff bench at one corner: make sim BENCH=lock CORNER=tt (CONFIG=qdiv for the drawn divider alone)
+sim: layout
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
 # the settling run outside signoff: make loop CORNER=tt
 loop:
