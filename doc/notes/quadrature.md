@@ -30,9 +30,9 @@ model/measure.py takes the crossings of the differential I and Q through zero (`
 
 tests/test_quadrature.py (`python3 -m pytest -q tests/test_quadrature.py`) samples sinusoids and trapezoids of 60 ps edges at the bench's 1.25 ps step, starting off the sample grid. Skews of 0, 0.5, 2, -3 and 7.3 ps and a 2 ps duty error of I are recovered within 0.02 ps, and a skew in one cycle of eight is averaged. Swapped I and Q, an inverted Q and I equal to Q fail. A crossing removed from each of the four kinds, a glitch through zero while I is high, an extra Q fall, a whole lost cycle, too few cycles, flat signals and a request for no cycles each raise MeasureError. The tests also cover the bench's netlist handling: ports read across a continuation line, qdiv wired by port name, a missing port, the leaves taken from ip/, and the loads kept from the divider bench's chain.
 
-## Results
+## Results of the first sizing
 
-All runs below are outside signoff with the kit's ngspice settings, made at commit 0ec177f. The schematic is ip/qdiv.sp of commit 3dd95ac (without its former wire-load estimate), run as `python3 benches/qdiv.py --corner <corner> --seed <N>`. The extraction is build/extracted/qdiv.spice from the layout of commit 9ec9dac (capacitance only), run with `--netlist` on a copy of that file. Three runs went at a time, so the CPU seconds include some contention. The limit is 3 ps at every sample.
+The runs in this section are of the first sizing (12 by 0.15 µm tails, 2.85 µm loads, 150 fF coupling caps), which the next section replaced. All of them are outside signoff with the kit's ngspice settings, made at commit 0ec177f. The schematic is ip/qdiv.sp of commit 3dd95ac (without its former wire-load estimate), run as `python3 benches/qdiv.py --corner <corner> --seed <N>`. The extraction is build/extracted/qdiv.spice from the layout of commit 9ec9dac (capacitance only), run with `--netlist` on a copy of that file. Three runs went at a time, so the CPU seconds include some contention. The limit is 3 ps at every sample.
 
 Schematic, tt, seed 1: quad_error_ps 1.11, clock_high_error_ps 0.69, 23 CPU seconds.
 
@@ -79,8 +79,52 @@ The sweep mode (`--sweep`) climbs from 4.0 GHz in 0.5 GHz steps to at most 12 GH
 
 The oscillator's highest setting reaches 4.375 GHz at ss and 4.420 GHz at ss_cold (divider notes), so the extraction divides 1.9 GHz and 3.6 GHz beyond it. Above it the extraction at ss lost whole cycles at 6.31 and 6.5 GHz and divided by 2.44 at 6.38 GHz.
 
+## Sizing for matching
+
+The first layout failed row quad_spacing on its extraction (`signoff run signoff/qdiv.toml -j 3` on commit 9ec9dac): 0.56 to 3.46 ps over the 40 runs, with 3.46 ps at ss and 3.38 ps at ff_hot for sample 8. The tails and the loads were resized for matching, and the layout was redrawn around them with the same plan and wiring.
+
+| device | first sizing | present sizing |
+|---|---|---|
+| tails (four) | 12 by 0.15 µm, four 3 µm fingers | 17 by 0.21 µm, four 4.25 µm fingers |
+| bias diode | 1.6 by 0.15 µm | 2.27 by 0.21 µm (the same ratio of 7.5) |
+| coupling caps | 8.5 by 8.5 µm, 150 fF | 8.5 by 17.5 µm, 300 fF |
+| loads | res_high_po_2p85, l = 3.4 µm, 530 Ω | res_high_po_5p73, l = 8.08 µm, 530 Ω |
+
+The kit draws a threshold offset for every finger that Magic extracts, of 3.356 mV·µm over the square root of w·l, times geometry factors that grow as l and w shrink. For a 3 by 0.15 µm finger that is 8.4 mV σ, and 4.2 mV for a four-finger tail. A 4.25 by 0.21 µm finger gives 5.0 mV, and a tail 2.5 mV. The res_high_po head carries a relative mismatch over the square root of its width, on a resistance that falls as one over the width, so its share of a load's σ falls as the width to the power 1.5. At tt a load's σ goes from 5.0 Ω (4.2 Ω of it in the heads) to about 2.1 Ω. The larger tail gates need the larger coupling caps to keep the clock at the gates, and those load the oscillator buffer more.
+
+Attempts, each on one netlist and with the runs named:
+
+| attempt | netlist | runs | quad_error_ps | result |
+|---|---|---|---|---|
+| 1: present tails, diode and loads, coupling caps 12.2 by 12.2 µm | schematic copy | ss_cold, seeds 1, 4, 8 | 0.91, 0.56, 0.83 (first sizing 1.35, 0.99, 0.84) | kept, drawn as attempt 2 |
+| 2: as 1, coupling caps 8.5 by 17.5 µm to keep the cell's width | extraction of commit d9b4a6d | ss, ss_cold and ff_hot, seeds 1 to 8 | 0.24 to 2.38, worst ss seed 3 | kept, signed off |
+
+In attempt 2 every one of the 24 runs divided, with 0.47 to 0.77 V of swing a side, and each took 26 to 37 CPU seconds (three at a time). The sign-off run on the same commit (`signoff run signoff/qdiv.toml -j 3`, extraction, 8 fixed-seed samples at each corner) gave these values of quad_spacing in ps:
+
+| corner, sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.75 | 0.43 | 2.12 | 0.27 | 0.77 | 1.43 | 0.75 | 0.44 |
+| ss | 1.23 | 1.26 | 2.38 | 0.56 | 0.79 | 1.59 | 1.65 | 0.61 |
+| ff | 0.48 | 0.32 | 1.81 | 0.27 | 0.57 | 1.22 | 0.47 | 0.25 |
+| ss_cold | 1.03 | 0.70 | 2.32 | 0.24 | 1.06 | 1.66 | 0.86 | 0.67 |
+| ff_hot | 0.73 | 0.70 | 2.27 | 0.44 | 0.51 | 1.38 | 1.28 | 0.26 |
+
+The 40 runs lie between 0.24 and 2.38 ps (mean 0.96 ps, σ 0.61 ps), against 0.56 to 3.46 ps (mean 1.58 ps, σ 0.87 ps) for the first sizing. The extraction holds the same number of devices in a different order, so each sample is a new draw. Sample 3 is the worst at every corner. Its extracted devices, read as delvto in an operating point of the ss run, have threshold differences of 5.0 mV between the master's track and hold tails and 6.4 mV between the slave's (σ of such a difference 3.5 mV), and 8 Ω between the slave's loads. The tails therefore remain the largest share.
+
+Other figures of the present sizing, all on the extraction of commit d9b4a6d unless named:
+
+| figure | first sizing | present sizing |
+|---|---|---|
+| highest dividing input at ss, `--sweep` (GHz) | 6.25 | 6.06 (6.125 fails) |
+| buffer output, differential peak to peak at ss_cold, seed 1 (V) | 1.215 | 1.102 |
+| qdiv swing a side at ss_cold, seed 1 (V) | 0.633 | 0.765 |
+| qdiv swing a side at ff_hot, seed 1 (V) | 0.502 | 0.502 |
+
+The sweep took 51 CPU seconds. The oscillator's highest setting at ss is 4.375 GHz, so the margin is 1.69 GHz. The buffer's swing falls by 9 % because each coupling cap and its two tail gates present about 50 fF in series instead of 25 fF. The divider bench's rows that depend on the buffer's swing must be read with the present qdiv.
+
 ## Failures met and fixes
 
 - Unsettled intervals. The first bench judged eight cycles from 4 ns. A 20 ns probe of the same deck (schematic of commit 108848a, tt and ss_cold, seed 1) showed the largest interval error falling from 1.73 to 1.15 ps at tt and from 2.09 to 1.36 ps at ss_cold between 4 and 16 ns, with the buffer's gate bias pair and qdiv's clock gates still moving. The bench now judges four cycles from 12 ns, within about 0.07 ps of the final values, and fails a run whose intervals drift by more than 0.1 ps. One run costs 22 to 26 CPU seconds on the schematic and 30 to 37 on the extraction.
 - Schematic changed under a run set. ip/qdiv.sp lost its internal wire-load estimate while the first set of samples ran, so part of that set used each version. The set was repeated on committed netlists, and the extraction is read from a copy taken before the runs.
 - Sweep ceiling. The first sweeps stopped at 8 GHz still dividing at ss and ss_cold on the schematic, which gave only a bound. The ceiling is now 12 GHz.
+- I to Q error of the first layout under mismatch. The extraction of the first sizing gave up to 3.46 ps over the sign-off runs. Each of the four tails and four loads was worth about 0.3 ps σ, the tails made worse by Magic's finger-by-finger extraction and the loads by their 2.85 µm heads. Longer and wider tails, 5.73 µm loads of the same value and twice the coupling caps (Sizing for matching) brought the worst of the 40 runs to 2.38 ps.
