@@ -44,8 +44,16 @@ WRAPPER = """module duty_search_logic (
   pll_ctrl_duty_trim duty_trim_q (
     .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high_q), .code(code_q), .done(done_q));
 
+  // ngspice keeps no event history before the start of its save window, so the steps are logged here
+  integer steps;
+  initial steps = $fopen("search_steps.txt", "w");
+  always @(posedge clk)
+    $fwrite(steps, "%0t %b %b %0d %0d %b %b\\n", $time, inputs[0], inputs[1], code_i, code_q, done_i, done_q);
+
 endmodule
 """
+
+LOGGED = ("hi_i", "hi_q", "code_i", "code_q", "done_i", "done_q")
 
 OUTPUT_BITS = ["done_q", "done_i"] + [f"trim_q{bit}" for bit in range(4, -1, -1)] \
     + [f"trim_i{bit}" for bit in range(4, -1, -1)]
@@ -101,51 +109,32 @@ def deck(site, image, stop):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata search_outputs.txt {saves}",
-        f"eprint {' '.join(digital_out)} d_hi_i d_hi_q > search_events.txt",
         ".endc",
         ".end",
         "",
     ])
 
 
-def read_events(path):
-    """Event history of each digital node, a list of (time, value), from eprint's table of several nodes."""
-    names = []
+def read_steps(path):
+    """Rows of the logic's log, one a control clock edge: time in seconds, then hi_i, hi_q, code_i,
+    code_q, done_i and done_q as logged."""
     rows = []
-    stage = None
     for line in Path(path).read_text(errors="replace").splitlines():
         fields = line.split()
-        if line.startswith("Time or Step"):
-            stage = "names"
-        elif line.startswith("****"):
-            stage = None if stage == "rows" else stage
-        elif stage == "names" and len(fields) == 1 and fields[0].startswith("d_"):
-            names.append(fields[0])
-        elif stage in ("names", "rows") and len(fields) == len(names) + 1 and names:
-            stage = "rows"
-            try:
-                rows.append((float(fields[0]), fields[1:]))
-            except ValueError:
-                raise MeasureError(f"{path}: unreadable event row: {line.strip()}") from None
-    if not names or not rows:
-        raise MeasureError(f"{path}: no event table")
-    return {name: [(time, values[column]) for time, values in rows] for column, name in enumerate(names)}
+        if len(fields) != 7:
+            raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+        rows.append((int(fields[0]) * 1e-12, dict(zip(LOGGED, fields[1:]))))
+    if not rows:
+        raise MeasureError(f"{path}: no clock edge logged")
+    return rows
 
 
-def value_at(events, time):
-    """The logic value of an event list at a time, as 0 or 1; unknown fails."""
-    value = None
-    for at, state in events:
-        if at > time:
-            break
-        value = state
-    if value is None or value[0] not in "01":
-        raise MeasureError(f"logic value {value} at {time:.4e} s")
-    return int(value[0])
-
-
-def code_at(history, channel, time):
-    return sum(value_at(history[f"d_trim_{channel}{bit}"], time) << bit for bit in range(dcc.BITS))
+def logged(rows, name, time):
+    """A logged value at the last clock edge before time, as an integer; unknown fails."""
+    earlier = [values[name] for at, values in rows if at <= time]
+    if not earlier or not earlier[-1].isdigit():
+        raise MeasureError(f"{name} is {earlier[-1] if earlier else 'not logged'} at {time:.4e} s")
+    return int(earlier[-1])
 
 
 def main():
@@ -158,22 +147,19 @@ def main():
         site = Site("dcc_search", args.corner, seed=args.seed)
         image = compile_logic(site)
         waves = site.run("search", deck(site, image, args.stop), data="search_outputs.txt")
-        history = read_events(site.dir / "search_events.txt")
-        for name in OUTPUT_BITS + ["hi_i", "hi_q"]:
-            if f"d_{name}" not in history:
-                raise MeasureError(f"no events of d_{name}")
+        rows = read_steps(site.dir / "search_steps.txt")
 
         figures = {}
         # the code of each step, read in its middle
         for step in range(dcc.BITS):
             at = RUN_START + (step + 0.5) * 64 * CTL_PERIOD
             for channel in dcc.CHANNELS:
-                figures[f"step{step + 1}_code_{channel}"] = code_at(history, channel, at)
+                figures[f"step{step + 1}_code_{channel}"] = logged(rows, f"code_{channel}", at)
         end = waves["time"][-1]
         for channel in dcc.CHANNELS:
-            if value_at(history[f"d_done_{channel}"], end) != 1:
+            if logged(rows, f"done_{channel}", end) != 1:
                 raise MeasureError(f"the search on {channel} was not done at {end:.4e} s")
-            figures[f"code_{channel}"] = code_at(history, channel, end)
+            figures[f"code_{channel}"] = logged(rows, f"code_{channel}", end)
         level = site.vdd / 2
         start = end - (2 * dcc.MEAN_CYCLES + 0.5) * dcc.OUTPUT_PERIOD
         duties = {name: dcc.settled_duty(waves["time"], waves[f"v({name})"], level, start, name)

@@ -171,3 +171,17 @@ def test_ripple_of_the_first_averager_node():
     time, value = time[time <= rising[-1]], value[time <= rising[-1]]
     ripple = dcc.first_node_ripple(time, value, VDD / 2, rising, tau=30e-9)
     assert ripple == pytest.approx(-VDD * PERIOD / 8 / 30e-9, rel=0.03)
+
+
+def test_timed_search_log(tmp_path):
+    from benches import dcc_search
+    log = tmp_path / "search_steps.txt"
+    log.write_text("8070 x x 16 16 0 0\n1080071 1 0 24 8 0 0\n5176071 0 1 25 23 1 1\n")
+    rows = dcc_search.read_steps(log)
+    assert dcc_search.logged(rows, "code_i", 2e-6) == 24
+    assert dcc_search.logged(rows, "code_q", 5.4e-6) == 23
+    assert dcc_search.logged(rows, "done_i", 5.4e-6) == 1
+    with pytest.raises(MeasureError):
+        dcc_search.logged(rows, "hi_i", 1e-6)
+    with pytest.raises(MeasureError):
+        dcc_search.logged(rows, "code_i", 1e-9)

@@ -1,6 +1,6 @@
 # Output path design notes
 
-The output path takes the buffered 4 GHz oscillator through the CML quadrature divider (qdiv) into a CML-to-CMOS converter (c2c), a duty-cycle corrector (dcc) and a duty sensor (dsense) on each of the I and Q channels. Every figure comes from the schematic with estimated wire loads, simulated by the block benches in benches/blocks with `make block BLOCK=<name> CORNER=<corner>`.
+The output path takes the buffered 4 GHz oscillator through the CML quadrature divider (qdiv) into a CML-to-CMOS converter (c2c), a duty-cycle corrector (dcc) and a duty sensor (dsense) on each of the I and Q channels. Every figure comes from the schematic with estimated wire loads, simulated by the block benches in benches/blocks with `make block BLOCK=<name> CORNER=<corner>` or by the corrector bench benches/dcc.py on the assembled path.
 
 ## Design
 
@@ -10,7 +10,7 @@ c2c is an nFET pair with a tail mirrored eight times from ib_c2c and 3 kΩ loads
 
 dcc has one path from in to out and a mirror path from inb to outb. Each path has an input inverter, a trim stage whose nFET is starved by a footer bank and whose pFET is starved by a header bank, a third inverter and the output inverter. Keepers tie the two third-inverter outputs into antiphase. The duty cycle of out rises with the code. Path b uses the opposite sense from the same bits, so outb moves as the complement of out.
 
-dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each) and builds the mid-supply reference from the same resistor units and capacitors, so both sides see the same source resistance. A resistively loaded nFET preamplifier (8 µm by 2 µm pair, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high, and a NAND set-reset latch holds the decision through the precharge. hi is 1 when the average of out is above mid-supply.
+dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each). The mid-supply reference comes from a divider of four 100 kΩ units followed by the same RC section as the averager, so both sides see the same source resistance. The divider units are 1.41 µm wide, 16 times the area of the averager's, because their ratio sets the reference. A resistively loaded nFET preamplifier (32 µm by 4 µm pair, 120 kΩ loads, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high. Each latch output drives an inverter, and the two inverters set a NOR set-reset latch that holds the decision through the precharge. hi is 1 when the average of out is above the reference.
 
 ## Ports
 
@@ -58,18 +58,97 @@ dcc (benches/blocks/dcc.sp, c2c into dcc at 2 GHz):
 
 The step is not uniform. A sweep of the same bench at tt (first netlist, before the devices were fingered) gave 0.11 to 0.19 % a code between codes 8 and 24, about 0.4 % between 4 and 8 and between 24 and 28, and about 1.4 % over the last four codes at each end. The sum of the duty cycles of out and outb stayed within 0.27 % of 100 % for codes 8 to 24 and drifted to 98.4 % at codes 0 and 31.
 
-dsense (benches/blocks/dsense.sp, averages started from their steady state):
+dsense (benches/blocks/dsense.sp, averages started from their steady state), rerun after the changes described under the sensor's offset, `make block BLOCK=dsense CORNER=<corner>` on the netlist of commit 6c175ac. The other three corners were not rerun.
 
-| figure | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| average less reference at 49.5 / 50.5 % (mV) | -8.26 / 9.74 | -8.04 / 9.06 | -8.43 / 10.46 | -7.98 / 9.11 | -7.69 / 9.41 |
-| hi at 49.5 / 50.5 % | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| disturbance after the clock edge (mV) | 0.22 | 0.18 | 0.28 | 0.17 | 0.29 |
-| power (µW) | 42 | 37 | 53 | 34 | 41 |
+| figure | tt | ss_cold |
+|---|---|---|
+| average less reference at 49.5 / 50.5 % (mV) | -8.60 / 9.27 | -8.21 / 8.73 |
+| hi at 49.5 / 50.5 % | 0 / 1 | 0 / 1 |
+| disturbance after the clock edge (mV) | 0.49 / 0.53 | 0.48 / 0.51 |
+| power at 49.5 / 50.5 % (µW) | 51 / 48 | 42 / 43 |
 
-The offset was not simulated with mismatch. From the kit's threshold mismatch the preamplifier pair gives about 1.2 mV σ and the latch pair, divided by the preamplifier gain, about 0.5 mV. The mismatch of the res_high_po units in the reference divider adds to this and has not been estimated.
+## Corrector bench
 
-Each of these benches prints a verdict line for the crossing sweep: divides (qdiv), switches (c2c, both duty cycles within 40 to 60 %), trims (dcc, out rising and outb falling with the code) and decides (dsense, both decisions right at 49.5 and 50.5 %).
+benches/dcc.py measures the duty cycles at the codes that the controller's trim search chooses. It is a command bench for signoff (`python3 benches/dcc.py`, one run for each corner and mismatch sample) and runs outside signoff with `python3 benches/dcc.py --corner ss --seed 3`, where the seed switches on the kit's mismatch.
+
+The circuit is the divider chain's netlist from benches/divider.py behind the oscillator buffer, driven at 4.0 GHz with 0.45 V a side through 50 Ω. Each corrector has its own trim sources, each clock output carries a serializer input inverter and 25 fF, and the feedback divider with its dummy stays on cmos_i and cmos_q. Both sensors sit on clk_i and clk_q, clocked by one kit inverter with 30 fF of wire.
+
+Every run after the first starts from the state of the run before. The bench writes the voltage of every circuit node at the end of a run, always a whole number of source periods, and the next deck sets them with .ic, leaving out the nodes held by sources and the trim inverters. Only the first run (10 ns at code 16) starts from the chain's initial conditions.
+
+The search is the controller's successive approximation, on both channels at once. From code 16 each bit from 4 down is tried, and a bit is cleared when hi is 1. Each trial takes two runs:
+
+1. A settling run at the trial codes (3.5 ns) gives the mean voltage of clk_i and clk_q over the last four whole cycles. The duty cycles of the first and last of those cycles must agree within 0.05 %.
+2. A decision run starts from the end of the settling run with each averager's nodes at that mean, the first node with its ripple added. The other sensor nodes are solved with them, so the preamplifier starts settled and the latch precharged. clk rises at 0.25 ns, and hi is read 3.5 ns later. A level between 20 and 80 % of vdd fails the run.
+
+Each trial takes one decision, from a precharged latch, where the controller takes the majority of three. The majority is not simulated, because decisions after the first start from the latch's kickback on the preamplifier outputs, which settles over most of an 8 ns phase of clk_ctl, and three decisions at the real clock would cost 32 ns of the whole path for each trial. A last run of 6 ns at the chosen codes gives the duty cycles over its last eight cycles and the quadrature.
+
+| figure | meaning |
+|---|---|
+| duty_i_pct, duty_q_pct | duty cycle of out or outb of the channel, whichever lies further from 50 % |
+| duty_clk_i_pct, duty_clk_ib_pct, duty_clk_q_pct, duty_clk_qb_pct | duty cycle of each output at vdd/2 |
+| quad_out_error_ps | largest departure from a quarter period of the rising-edge intervals clk_i to clk_q, clk_q to clk_ib, clk_ib to clk_qb and clk_qb to clk_i |
+| code_i, code_q | chosen codes |
+| cpu_s | CPU seconds of the ngspice runs |
+
+A missing edge, an unsettled duty cycle, an undecided sensor or a failed simulation ends the bench with a non-zero exit.
+
+The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on the schematic netlists of commit 6c175ac, a separate run for each corner and seed, with the kit's ngspice settings and mismatch. Duty cycles are in percent, measured at vdd/2. CPU is the ngspice CPU of the run. The time step is 5 ps, 50 steps a cycle of the source. A rerun at tt with seed 1 and the step halved (a local change of the bench's STEP, not committed, 85 s CPU) chose the same codes, moved each duty cycle by 0.015 % or less and the quadrature error by 0.05 ps.
+
+| corner, seed | code i / q | clk_i | clk_ib | clk_q | clk_qb | duty_i | duty_q | quadrature (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 25 / 23 | 50.17 | 49.27 | 50.37 | 48.60 | 49.27 | 48.60 | 7.2 | 60 |
+| ss_cold, 1 | 27 / 23 | 50.20 | 52.35 | 50.58 | 49.57 | 52.35 | 50.58 | 24.3 | 51 |
+| ss_cold, 2 | 23 / 15 | 50.35 | 50.44 | 50.47 | 53.00 | 50.44 | 53.00 | 17.7 | 47 |
+| ss_cold, 3 | 7 / 25 | 50.66 | 51.23 | 50.34 | 51.92 | 51.23 | 51.92 | 31.5 | 53 |
+| ss_cold, 4 | 25 / 11 | 50.42 | 50.15 | 50.58 | 51.09 | 50.42 | 51.09 | 14.7 | 59 |
+| ss_cold, 5 | 22 / 24 | 50.49 | 50.61 | 50.52 | 48.81 | 50.61 | 48.81 | 18.7 | 56 |
+| ss_cold, 6 | 12 / 26 | 50.65 | 50.80 | 50.38 | 52.84 | 50.80 | 52.84 | 9.8 | 59 |
+| ss_cold, 7 | 8 / 23 | 50.65 | 52.26 | 50.47 | 50.96 | 52.26 | 50.96 | 15.7 | 55 |
+| ss_cold, 8 | 14 / 12 | 50.59 | 49.16 | 50.54 | 51.35 | 49.16 | 51.35 | 21.2 | 57 |
+| ff_hot, 1 | 19 / 11 | 50.10 | 51.60 | 50.05 | 51.25 | 51.60 | 51.25 | 11.0 | 56 |
+| ff_hot, 2 | 14 / 7 | 50.13 | 51.39 | 50.04 | 52.79 | 51.39 | 52.79 | 12.2 | 53 |
+| ff_hot, 3 | 7 / 16 | 50.12 | 52.14 | 50.16 | 51.74 | 52.14 | 51.74 | 13.0 | 60 |
+| ff_hot, 4 | 12 / 11 | 50.06 | 51.57 | 50.13 | 51.04 | 51.57 | 51.04 | 10.6 | 61 |
+| ff_hot, 5 | 12 / 14 | 50.17 | 51.81 | 50.08 | 51.04 | 51.81 | 51.04 | 13.3 | 57 |
+| ff_hot, 6 | 10 / 18 | 50.16 | 51.19 | 50.14 | 51.76 | 51.19 | 51.76 | 10.7 | 55 |
+| ff_hot, 7 | 10 / 10 | 50.17 | 52.25 | 50.12 | 51.66 | 52.25 | 51.66 | 12.5 | 60 |
+| ff_hot, 8 | 19 / 8 | 50.13 | 50.51 | 50.18 | 51.28 | 50.51 | 51.28 | 9.9 | 55 |
+
+Every trimmed out (clk_i, clk_q) lies between 50.04 and 50.69 %, and the search chose codes from 7 to 27. The worse of out and outb meets 49 to 51 % on I in 6 of the 17 runs and on Q in 2, and it is outb that misses every time. The failures below give the cause. The quadrature error (3 ps stretch limit) is 7 to 32 ps.
+
+The mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the seed 1 runs the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put out 0.04 to 0.69 % above 50 %.
+
+## Sensor's offset
+
+`python3 benches/dcc.py --offset --corner tt,ss_cold,ff_hot --seeds 1-8` finds the input-referred offset of dsense for each mismatch sample. A DC source drives out, the averager starts at the same voltage, and the control clock runs at 62.5 MHz from a kit inverter. The input is bisected about vdd/2 over ±20 mV to 20 µV, and each trial decides by the majority of three clock edges, as the controller does. The offset is the input where hi changes, less vdd/2. The share of the comparator is the averaged input less the reference at that point, and the rest is the reference divider's.
+
+The figures below come from that command on the schematic netlist of commit 6c175ac, 8 seeds at each corner. Half a step of the trim at mid-code is 0.055 to 0.095 % (1.0 to 1.7 mV at 1.8 V).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset, mean / σ (mV) | -0.15 / 0.63 | -0.16 / 0.61 | -0.14 / 0.70 |
+| offset as duty cycle, mean / σ (% of vdd) | -0.008 / 0.035 | -0.009 / 0.036 | -0.008 / 0.041 |
+| comparator's share, σ (mV) | 0.58 | 0.58 | 0.66 |
+| reference divider's share, σ (mV) | 0.41 | 0.38 | 0.39 |
+| CPU for 8 seeds (s) | 68 | 70 | 68 |
+
+The comparator offset is below the 2 mV σ that the plan asks for, at 0.58 to 0.66 mV. The total offset is 0.37 to 0.75 of half a step, so it is not yet small against it, and a sample at 3σ moves the trimmed duty cycle by about one step (0.11 % against a step of 0.11 to 0.19 %). The offsets of the same seed agree within 0.3 mV from corner to corner. The next candidates are a still larger preamplifier pair, which adds gate capacitance to the averaged node (128 µm² of gate now, beside its 300 fF), and wider divider units (2.85 µm gave 0.20 mV σ for the divider at tt in a probe, at four times the area).
+
+## Timed search
+
+`python3 benches/dcc_search.py --corner tt --seed 1` runs the search with the controller's own timing. The path, both sensors and their kit inverter are the corrector bench's, and the control clock runs at 62.5 MHz throughout. The controller's two-flop synchroniser on the sensor outputs and both trim searches come from rtl/pll_ctrl_sync2.sv and rtl/pll_ctrl_duty_trim.sv, compiled by Icarus with a 1 ps timescale and run in ngspice through d_cosim, with 1 ps bridges. Reset is released at 40 ns and run rises at 56 ns, so the five 64-cycle steps end by 5.18 µs, and the run stops at 5.4 µs. The script prints the code of each step, the chosen codes and the duty cycles of the four outputs over the last eight cycles, and fails if either search is not done.
+
+The run at tt with seed 1 (commit 6c175ac, schematic, 4506 s CPU) finished both searches and compares with the corrector bench's run at the same corner and seed as follows.
+
+| figure | timed search | short runs |
+|---|---|---|
+| code i / q | 26 / 23 | 25 / 23 |
+| clk_i / clk_ib (%) | 50.54 / 48.81 | 50.17 / 49.27 |
+| clk_q / clk_qb (%) | 50.37 / 48.60 | 50.37 / 48.60 |
+| duty_i / duty_q (%) | 48.81 / 48.60 | 49.27 / 48.60 |
+| quadrature error (ps) | 8.5 | 7.2 |
+
+Q agrees. On I the searches part at one decision, code 26, where the short run's settled mean lay 0.18 mV above the reference (0.01 % of vdd, a tenth of a step) and its single decision read 1. A search that ends at 26 has read 0 at 26 and 1 at 27, so the timed search followed the short runs' path up to code 26. In the last 60 ns of the timed run, at code 26, hi_i was 1 at every edge. Which samples decided step 4 was not recorded: that run kept its event history only from the start of the 60 ns save window, so the code of each step was lost. The script now logs every clock edge from the logic itself (search_steps.txt) and prints the code of each step, which was checked on the logic alone but not yet on a full run. A margin of a tenth of a step is inside the sensor's own spread (0.6 mV σ), so a split there is expected and leaves both codes within one step of the crossing.
 
 ## Integration
 
@@ -101,3 +180,17 @@ Each of these benches prints a verdict line for the crossing sweep: divides (qdi
 - dcc centring. An extra footer unit in path a and an extra header unit in path b, meant to make code 16 exactly neutral, broke the mirror between the paths. With a 0.6 µm fixed footer dcc.sp at tt gave outb 62.4 % against out 42.8 % at code 0. Equal fixed parts in both paths restored the complement, at the cost of half a step at code 16.
 - dcc linearity. The starved stage changes its delay as one over the bank strength, so the steps are small at mid-code and large at the ends. Two alternatives were tried in the tt sweep and dropped. Banks between the signal devices and the output gave 42 % on out at code 16 and a step backwards at the bit 4 transition. A majority gate that ANDs or ORs two delayed copies, with a binary capacitor bank setting the delay difference, moved 26 % between codes 15 and 16, because the gate's pull-up and pull-down strengths change with its mode input.
 - dcc output balance. With the output pFET at 2.4 times the nFET the duty cycles of out and outb summed to 100.44 % at code 16 in dcc.sp at tt, and at 2.1 times to 98.67 %. 2.3 times brought the sum to 99.88 %.
+- dsense kept its last decision. In a probe of dsense alone at tt (DC input, no mismatch, netlist of commit 9ec9dac) hi stayed at its first value for inputs from -3 to +3 mV about the reference, at a 16 ns and a 4 ns clock. The latch outputs o1 and o2 drove the NAND set-reset latch directly, and the gate that held the decision loaded its latch output with an on channel while the other saw an off one. The heavier side fell more slowly, so each decision repeated the last. Each latch output now drives an equal inverter, which is in the same state on both sides at every decision, and the inverters set a NOR latch. The same probe then gave hi 0 at -0.2 mV and 1 at +0.2 mV at both clock periods.
+- dsense offset. The first offset sweep (`--offset`, tt, seeds 1 to 8, the netlist of commit 9ec9dac with the latch inverters above, not committed) gave 3.2 mV σ, 0.18 % of vdd, against half a step of 0.055 to 0.095 %. Of this 2.9 mV came from the comparator and 1.6 mV from the reference divider. A larger preamplifier pair alone (16 µm by 4 µm) lowered the comparator's share only to about 2.4 mV σ (seeds 1 to 7), so the latch dominated through the preamplifier's gain of about 5. The latch input pair went from 4 by 0.3 µm to 8 by 0.5 µm, the cross-coupled devices from 1 by 0.15 µm to 2 by 0.3 µm, and the loads from 60 to 120 kΩ, which doubled the gain. The divider units went from 0.35 to 1.41 µm wide at the same resistance. That gave 0.80 mV σ at tt (commit a4ba69f), and the 32 µm pair of commit 6c175ac 0.63 mV.
+- Trial runs biased by the chain's start-up. A trial that restarts the whole path from its initial conditions, with the averager set by .ic to the mean of an earlier run at the same code, sees the duty cycle converge over the first 6 ns (38 % in the first cycle at tt). The averager integrates that error: an RC model of it driven by the simulated clk_i at tt gave -1.0 mV at 3 ns and -1.9 mV at 5 ns on the averaged node, about one step. Each run now starts from the node voltages at the end of the run before, so the path is in steady state from the start of the decision run.
+- A stale preamplifier in the decision run. The first decision runs set every sensor node from the settling run, where the averages sat at the previous code's level, and the preamplifier outputs (120 kΩ with about 60 fF) had not followed. At tt with seed 1 the first of three decisions read 0 with the average 18 mV above the reference. The decision run now sets only the averager and reference nodes and lets the operating point solve the rest.
+- Final run not settled at ss_cold. The first ss_cold run (seed 1) failed its own check: clk_ib moved from 52.374 to 52.352 % over the 8 cycles of a 5 ns final run, against a limit of 0.02 %. The slow AC-coupled nodes of the path were still creeping. The final run is now 6 ns and the limit 0.05 %, still small against the 49 to 51 % window and the step.
+- Trimmed outb misses 49 to 51 % (open). Over the 17 runs of the corrector bench the duty cycles of out and outb of one corrector summed to 98.97 to 103.48 %. The sensor trims out, and the code moves outb by the opposite amount, so the whole departure of the sum from 100 % falls on outb. With a sum S no code does better than both outputs at 50 + (S - 100)/2 %, so a sum outside 98 to 102 % fails whatever the search does. Part of the sum is systematic and comes from the converter and the corrector's output stages, as the block benches without mismatch show (below, from the tables under Results, commit 9f848c2), and mismatch spreads it by about ±1.5 % (100.63 to 102.83 % over the ff_hot runs, 99.33 to 103.48 % over ss_cold). Stronger keepers between the corrector's paths do not help: twice and four times the keeper width moved the sum at code 16 in dcc.sp at ff_hot from 101.75 to 101.52 and 101.31 %. The plan's fix is a sensor and a trim code for each of the four outputs, which was not built. With it, each reference would also have to sit below mid-supply by the gap between mean and duty cycle (0.15 to 0.73 %, see the corrector bench), or the trimmed outputs stay up to 0.7 % high.
+
+| sum of the duty cycles of out and outb (%) | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| c2c.sp at 2.0 GHz | 100.58 | 102.22 | 99.27 | 100.90 | 102.20 |
+| dcc.sp at code 16 | 99.56 | 98.80 | 98.39 | 99.88 | 101.75 |
+
+- Quadrature after trim (open, stretch row). The corrector bench gave 7.2 ps at tt and 9.8 to 31.5 ps at ss_cold and ff_hot against 3 ps. The corrector changes the duty cycle by delaying one edge in its starved stage, so codes that differ between I and Q shift their rising edges against each other. The worst run (ss_cold, seed 3) had codes 7 and 25. The outb error adds to it, because 1 % of the 500 ps period is 5 ps. A corrector that moves both edges by half the correction in opposite directions would hold the rising edges, and separate codes for each output would remove the outb share.
+- Timed search without its steps. The first timed run (tt, seed 1, commit 6c175ac) ended correctly but its script stopped on an unknown code at 0.57 µs. The transient saved only its last 60 ns, to keep the run's memory small, and ngspice then printed the digital nodes' history only from that window. The logic now writes its inputs and outputs at every clock edge to a file, and the script reads the steps from there.
