@@ -114,6 +114,8 @@ The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on t
 | ff_hot, 7 | 10 / 10 | 50.17 | 52.25 | 50.12 | 51.66 | 52.25 | 51.66 | 12.5 | 60 |
 | ff_hot, 8 | 19 / 8 | 50.13 | 50.51 | 50.18 | 51.28 | 50.51 | 51.28 | 9.9 | 55 |
 
+The same command at tt with seed 1 on commit fd882e4, whose qdiv has the longer tails of a later change, chose the same codes and gave 49.29 and 48.63 % for duty_i and duty_q and 6.9 ps (60 s CPU).
+
 Every trimmed out (clk_i, clk_q) lies between 50.04 and 50.69 %, and the search chose codes from 7 to 27. The worse of out and outb meets 49 to 51 % on I in 6 of the 17 runs and on Q in 2, and it is outb that misses every time. The failures below give the cause. The quadrature error (3 ps stretch limit) is 7 to 32 ps.
 
 The mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the seed 1 runs the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put out 0.04 to 0.69 % above 50 %.
