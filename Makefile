@@ -1,6 +1,7 @@
 CORNER ?= tt
 RUN ?= full
 CONFIG ?= txpll
+SEED ?= 1
 BENCH ?= lock
 ROOT := $(CURDIR)
 PYTHON ?= python3
@@ -8,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -68,6 +69,10 @@ layout:
 layout-plot: layout
 	$${PYTHON_EXE:-$(PYTHON)} -m pip install --quiet matplotlib
 	$${PYTHON_EXE:-$(PYTHON)} doc/plots/qdiv_layout.py build/gds/qdiv.gds doc/plots/qdiv_layout.png
+
+# the trim search with the controller's own timing, the logic in Icarus, about 75 CPU minutes: make dcc-search CORNER=tt SEED=1
+dcc-search:
+	$(PYTHON) benches/dcc_search.py --corner $(CORNER) --seed $(SEED)
 
 # the shortest bench of every block at the crossings of the ranges, three runs at a time
 crossings:
