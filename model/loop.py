@@ -18,8 +18,11 @@ class ModelError(Exception):
     """A parameter of the loop model is missing, not finite or out of range."""
 
 
+DUTY_CHANNELS = ("i", "q", "ib", "qb")
+
+
 def _default_duty():
-    return {"i": (50.0, 0.4), "q": (50.0, 0.4)}
+    return {channel: (50.0, 0.4) for channel in DUTY_CHANNELS}
 
 
 @dataclass
@@ -84,8 +87,8 @@ class LoopParameters:
                 _check_index(name, code, CODES, "code")
                 _check_number(f"{name}[{code}]", value, low_value, high_value, unit)
 
-        if not isinstance(self.duty, dict) or set(self.duty) != {"i", "q"}:
-            raise ModelError(f"duty must give channels 'i' and 'q', not {self.duty!r}")
+        if not isinstance(self.duty, dict) or set(self.duty) != set(DUTY_CHANNELS):
+            raise ModelError(f"duty must give channels {', '.join(DUTY_CHANNELS)}, not {self.duty!r}")
         for channel, pair in self.duty.items():
             _check_sequence(f"duty[{channel}]", pair, 2, -100.0, 100.0, "%")
             _check_number(f"duty[{channel}] at code 16", pair[0], 0.0, 100.0, "%")

@@ -2,7 +2,7 @@
 import math
 from collections import deque
 
-from model.loop import Loop, ModelError
+from model.loop import DUTY_CHANNELS, Loop, ModelError
 
 
 class Plant:
@@ -36,6 +36,8 @@ class Plant:
         self.icp = icp
         self.trim_i = 16
         self.trim_q = 16
+        self.trim_ib = 16
+        self.trim_qb = 16
         self.reference_running = True
 
         self._start = 0.0
@@ -88,8 +90,8 @@ class Plant:
         return self._last_reference - nearest
 
     def duty_high(self, channel):
-        if channel not in ("i", "q"):
-            raise ModelError(f"duty channel {channel!r} is neither 'i' nor 'q'")
+        if channel not in DUTY_CHANNELS:
+            raise ModelError(f"duty channel {channel!r} is not one of {', '.join(DUTY_CHANNELS)}")
         code = _setting(f"trim_{channel}", getattr(self, f"trim_{channel}"), 31)
         neutral, step = self.params.duty[channel]
         return neutral + step * (code - 16) > 50.0

@@ -4,7 +4,9 @@ module pll_ctrl (
   input  logic       clk_fb,
   input  logic       dc_hi_i,
   input  logic       dc_hi_q,
-  input  logic [3:0] reg_addr,
+  input  logic       dc_hi_ib,
+  input  logic       dc_hi_qb,
+  input  logic [4:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
@@ -16,6 +18,8 @@ module pll_ctrl (
   output logic [4:0] icp,
   output logic [4:0] trim_i,
   output logic [4:0] trim_q,
+  output logic [4:0] trim_ib,
+  output logic [4:0] trim_qb,
   output logic       locked,
   output logic       cal_fail,
   output logic       ready
@@ -28,6 +32,8 @@ module pll_ctrl (
   logic        stale;
   logic        duty_high_i;
   logic        duty_high_q;
+  logic        duty_high_ib;
+  logic        duty_high_qb;
 
   logic        manual_band;
   logic        manual_icp;
@@ -37,6 +43,8 @@ module pll_ctrl (
   logic [4:0]  icp_set;
   logic [4:0]  trim_i_set;
   logic [4:0]  trim_q_set;
+  logic [4:0]  trim_ib_set;
+  logic [4:0]  trim_qb_set;
 
   logic        slip_enable;
   logic        slip_locked;
@@ -44,8 +52,12 @@ module pll_ctrl (
   logic        trim_run;
   logic        trim_done_i;
   logic        trim_done_q;
+  logic        trim_done_ib;
+  logic        trim_done_qb;
   logic [4:0]  trim_code_i;
   logic [4:0]  trim_code_q;
+  logic [4:0]  trim_code_ib;
+  logic [4:0]  trim_code_qb;
   logic signed [16:0] kvco_difference;
   logic [4:0]  pump_code;
   logic        pump_in_window;
@@ -79,11 +91,11 @@ module pll_ctrl (
 
   // clock crossing by two-flop synchronisers for levels
   pll_ctrl_sync2 stale_sync (.clk(clk), .rst_n(rst_sync_n), .d(stale_fb), .q(stale));
-  pll_ctrl_sync2 #(.WIDTH(2)) duty_sync (
+  pll_ctrl_sync2 #(.WIDTH(4)) duty_sync (
     .clk   (clk),
     .rst_n (rst_sync_n),
-    .d     ({dc_hi_q, dc_hi_i}),
-    .q     ({duty_high_q, duty_high_i})
+    .d     ({dc_hi_qb, dc_hi_ib, dc_hi_q, dc_hi_i}),
+    .q     ({duty_high_qb, duty_high_ib, duty_high_q, duty_high_i})
   );
 
   pll_ctrl_registers registers (
@@ -101,6 +113,8 @@ module pll_ctrl (
     .icp_set         (icp_set),
     .trim_i_set      (trim_i_set),
     .trim_q_set      (trim_q_set),
+    .trim_ib_set     (trim_ib_set),
+    .trim_qb_set     (trim_qb_set),
     .locked          (locked),
     .cal_fail        (cal_fail),
     .ready           (ready),
@@ -111,6 +125,8 @@ module pll_ctrl (
     .icp             (icp),
     .trim_i          (trim_i),
     .trim_q          (trim_q),
+    .trim_ib         (trim_ib),
+    .trim_qb         (trim_qb),
     .last_count      (last_count),
     .kvco_difference (kvco_difference)
   );
@@ -132,7 +148,7 @@ module pll_ctrl (
     .manual_trim     (manual_trim),
     .slip_locked     (slip_locked),
     .slip_loss       (slip_loss),
-    .trim_done       (trim_done_i && trim_done_q),
+    .trim_done       (trim_done_i && trim_done_q && trim_done_ib && trim_done_qb),
     .pump_code       (pump_code),
     .pump_in_window  (pump_in_window),
     .kvco_difference (kvco_difference),
@@ -179,11 +195,31 @@ module pll_ctrl (
     .done      (trim_done_q)
   );
 
+  pll_ctrl_duty_trim duty_trim_ib (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .run       (trim_run),
+    .duty_high (duty_high_ib),
+    .code      (trim_code_ib),
+    .done      (trim_done_ib)
+  );
+
+  pll_ctrl_duty_trim duty_trim_qb (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .run       (trim_run),
+    .duty_high (duty_high_qb),
+    .code      (trim_code_qb),
+    .done      (trim_done_qb)
+  );
+
   // register overrides
-  assign band   = manual_band ? band_set   : band_cal;
-  assign icp    = manual_icp  ? icp_set    : icp_cal;
-  assign trim_i = manual_trim ? trim_i_set : trim_code_i;
-  assign trim_q = manual_trim ? trim_q_set : trim_code_q;
+  assign band    = manual_band ? band_set    : band_cal;
+  assign icp     = manual_icp  ? icp_set     : icp_cal;
+  assign trim_i  = manual_trim ? trim_i_set  : trim_code_i;
+  assign trim_q  = manual_trim ? trim_q_set  : trim_code_q;
+  assign trim_ib = manual_trim ? trim_ib_set : trim_code_ib;
+  assign trim_qb = manual_trim ? trim_qb_set : trim_code_qb;
 
   // the watchdog flag gates the status outputs directly, because clk may have stopped
   assign locked = locked_cal && !stale_fb;

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from cocotb.triggers import Timer
 
-from model.loop import frequency, kvco, pump_current
+from model.loop import DUTY_CHANNELS, frequency, kvco, pump_current
 from model.plant import Plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,8 @@ STATE_ACQUIRE = 8
 STATE_READY = 10
 STATE_FAIL = 11
 
-OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp", "trim_i", "trim_q")
+TRIMS = tuple(f"trim_{channel}" for channel in DUTY_CHANNELS)
+OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp") + TRIMS
 
 
 def expected_count(params, band, window_cycles=1024, offset_hz=0.0):
@@ -66,8 +67,8 @@ class Harness:
         plant.force_sel = self.outputs["force_sel"]
         plant.band = self.outputs["band"]
         plant.icp = self.outputs["icp"]
-        plant.trim_i = self.outputs["trim_i"]
-        plant.trim_q = self.outputs["trim_q"]
+        for name in TRIMS:
+            setattr(plant, name, self.outputs[name])
 
     def state(self):
         return int(self.dut.dut.sequencer.state.value)
@@ -76,8 +77,8 @@ class Harness:
         dut = self.dut
         if read:
             self.read()
-            dut.dc_hi_i.value = int(self.plant.duty_high("i"))
-            dut.dc_hi_q.value = int(self.plant.duty_high("q"))
+            for channel in DUTY_CHANNELS:
+                getattr(dut, f"dc_hi_{channel}").value = int(self.plant.duty_high(channel))
         self.plant.reference_running = self.reference_running
         edges = self.plant.advance()
         if not self.feedback_running:

@@ -6,7 +6,9 @@ module pll_ctrl_reset_test;
   logic       fb_running = 1'b0;
   logic       dc_hi_i = 1'b0;
   logic       dc_hi_q = 1'b0;
-  logic [3:0] reg_addr = 4'h0;
+  logic       dc_hi_ib = 1'b0;
+  logic       dc_hi_qb = 1'b0;
+  logic [4:0] reg_addr = 5'h00;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
@@ -18,6 +20,8 @@ module pll_ctrl_reset_test;
   logic [4:0] icp;
   logic [4:0] trim_i;
   logic [4:0] trim_q;
+  logic [4:0] trim_ib;
+  logic [4:0] trim_qb;
   logic       locked;
   logic       cal_fail;
   logic       ready;
@@ -28,14 +32,15 @@ module pll_ctrl_reset_test;
   always #8000 clk = ~clk;
   always #3700 if (fb_running) clk_fb = ~clk_fb;
 
-  logic [11:0] unknown;
+  logic [13:0] unknown;
   integer      count;
 
   task automatic check(input string moment);
-    logic [11:0] now;
+    logic [13:0] now;
     now = {$isunknown(reg_rdata), $isunknown(bias_en), $isunknown(cp_en), $isunknown(force_en),
            $isunknown(force_sel), $isunknown(band), $isunknown(icp), $isunknown(trim_i),
-           $isunknown(trim_q), $isunknown(locked), $isunknown(cal_fail), $isunknown(ready)};
+           $isunknown(trim_q), $isunknown(trim_ib), $isunknown(trim_qb), $isunknown(locked),
+           $isunknown(cal_fail), $isunknown(ready)};
     if (now != '0) $display("unknown outputs %b %s", now, moment);
     unknown = unknown | now;
   endtask
@@ -68,7 +73,7 @@ module pll_ctrl_reset_test;
     #100 check("after a second release");
 
     count = 0;
-    for (int i = 0; i < 12; i++) count += unknown[i];
+    for (int i = 0; i < $bits(unknown); i++) count += unknown[i];
     $display("unknown_outputs = %0d", count);
     $finish;
   end

@@ -6,7 +6,7 @@ import cocotb
 import harness
 from harness import Harness, cold_start, loop_gain_share
 from model import calibration
-from model.loop import LoopParameters, frequency
+from model.loop import DUTY_CHANNELS, LoopParameters, frequency
 from model.plant import Plant
 
 TARGET_HZ = 4.0e9
@@ -20,8 +20,8 @@ def architecture_parameters(step_hz=28e6, kvco_hz_per_v=150e6, shift_hz=0.0, poi
     middle = params.vforce[1]
     curves = {band: [(v, TARGET_HZ + shift_hz - step_hz * (band - 16) + kvco_hz_per_v * (v - middle))
                      for v in volts] for band in range(32)}
-    # duty offsets that leave neither trim at its neutral code
-    duty = {"i": (47.3, 0.4), "q": (52.1, 0.38)}
+    # duty offsets that leave no trim at its neutral code and no two trims on the same code
+    duty = {"i": (47.3, 0.4), "q": (52.1, 0.38), "ib": (50.9, 0.42), "qb": (48.5, 0.36)}
     return dataclasses.replace(params, curves=curves, duty=duty, origin="architecture values, derived for the logic bench")
 
 
@@ -83,7 +83,7 @@ async def check_lock(dut, bench, label):
     assert not bench.status["cal_fail"], f"{label}: cal_fail with ready"
     assert math.isfinite(error) and abs(error) <= harness.LOCK_ERROR_S, \
         f"{label}: phase error {error * 1e12:.1f} ps is beyond 50 ps"
-    for channel in ("i", "q"):
+    for channel in DUTY_CHANNELS:
         trim = bench.outputs[f"trim_{channel}"]
         expected = expected_trim(bench.plant.params, channel)
         assert trim == expected, f"{label}: trim_{channel} {trim}, not {expected}"
@@ -261,14 +261,54 @@ async def recalibration_limit(dut):
 
 
 @cocotb.test()
+async def duty_trim(dut):
+    params = architecture_parameters()
+    expected = {channel: expected_trim(params, channel) for channel in DUTY_CHANNELS}
+    assert 16 not in expected.values() and len(set(expected.values())) == len(expected), \
+        f"the offsets give codes {expected}, not four distinct codes off 16"
+
+    # all four searches end together, before ready
+    bench = await cold_start(dut, params)
+    assert bench.status.get("ready"), f"ready never rose (state {bench.state()})"
+    for channel in DUTY_CHANNELS:
+        assert int(getattr(dut.dut, f"duty_trim_{channel}").done.value), f"ready before the {channel} trim was done"
+    await check_lock(dut, bench, "duty trim")
+    dut._log.info("duty trim: codes %s", {channel: bench.outputs[f"trim_{channel}"] for channel in DUTY_CHANNELS})
+
+    applied = {"i": 0xA, "q": 0xB, "ib": 0x12, "qb": 0x13}
+    for channel, address in applied.items():
+        value = await bench.read_register(address)
+        assert value == expected[channel], f"trim_{channel} reads {value}, not {expected[channel]}"
+
+    # one manual bit hands all four trims to their set registers
+    manual = {"i": 3, "q": 29, "ib": 7, "qb": 24}
+    settings = {"i": 0x4, "q": 0x5, "ib": 0x10, "qb": 0x11}
+    for channel, address in settings.items():
+        await bench.write_register(address, manual[channel])
+    await bench.write_register(0x1, 0x04)
+    await bench.run(8)
+    for channel in DUTY_CHANNELS:
+        assert bench.outputs[f"trim_{channel}"] == manual[channel], \
+            f"manual trim_{channel} gives {bench.outputs[f'trim_{channel}']}"
+        value = await bench.read_register(applied[channel])
+        assert value == manual[channel], f"applied trim_{channel} reads {value}, not {manual[channel]}"
+
+
+@cocotb.test()
 async def registers(dut):
     bench = Harness(dut, Plant(architecture_parameters()))
     await bench.reset()
     assert await bench.read_register(0x0) == 0x32, "identification byte"
     await bench.write_register(0x2, 0x07)
     assert await bench.read_register(0x2) == 0x07, "band override read back"
-    await bench.write_register(0xF, 0xA5)
-    assert await bench.read_register(0xF) == 0x00, "unused address reads 0"
+    for address in (0x10, 0x11):
+        assert await bench.read_register(address) == 16, f"reset value at {address:#x}"
+    await bench.write_register(0x11, 0x1B)
+    assert await bench.read_register(0x11) == 0x1B, "qb trim setting read back"
+    assert await bench.read_register(0x5) == 16, "q trim setting kept apart from qb"
+    for address in (0xF, 0x14, 0x1F):
+        await bench.write_register(address, 0xA5)
+        assert await bench.read_register(address) == 0x00, f"unused address {address:#x} reads 0"
     await bench.write_register(0x1, 0x01)
     await bench.run(8)
     assert bench.outputs["band"] == 7, f"manual band gives band {bench.outputs['band']}"

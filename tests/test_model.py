@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ from model.loop import LoopParameters, ModelError
 
 # architecture, Loop: Icp Kvco = 200 uA x 150 MHz/V, N 32, R1 15 kohm, C1 44 pF, C2 1.0 pF
 NOMINAL_CODE = 14
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def continuous_loop(icp_kvco, ratio=32, r1=15e3, c1=44e-12, c2=1.0e-12):
@@ -208,6 +210,8 @@ def test_nominal_parameters_are_valid_and_round_trip(tmp_path):
     ("curves", {16: [(0.45, math.nan), (1.25, 4.1e9)]}, "not finite"),
     ("curves", {32: [(0.45, 3.9e9), (1.25, 4.1e9)]}, "band 32"),
     ("duty", {"i": (50.0, 0.4)}, "channels"),
+    ("duty", {"i": (50.0, 0.4), "q": (50.0, 0.4)}, "channels"),
+    ("duty", {"i": (50.0, 0.4), "q": (50.0, 0.4), "ib": (50.0, 0.4), "qb": (50.0, math.nan)}, "not finite"),
 ])
 def test_bad_parameters_fail(name, value, message):
     params = dataclasses.replace(LoopParameters.nominal(), **{name: value})
@@ -245,6 +249,22 @@ def test_garbled_or_incomplete_json_fails(tmp_path):
         LoopParameters.from_json(path)
     with pytest.raises(ModelError):
         LoopParameters.from_json(tmp_path / "absent.json")
+
+
+def test_parameters_carry_the_four_duty_channels(tmp_path):
+    params = LoopParameters(curves={16: [(0.45, 3.9e9), (1.25, 4.1e9)]}, icp={0: 1e-4}, charge_zero={0: 0.0},
+                            r1=15e3, c1=44e-12, c2=1e-12, delay=1e-9, vforce=(0.65, 0.85, 1.05))
+    path = tmp_path / "loop.json"
+    params.to_json(path)
+    assert list(json.loads(path.read_text())["duty"]) == ["i", "q", "ib", "qb"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "ss_cold", "ff_hot"])
+def test_corner_files_hold_what_the_writer_writes(corner, tmp_path):
+    source = CASES / f"loop_params_{corner}.json"
+    copy = tmp_path / source.name
+    LoopParameters.from_json(source).to_json(copy)
+    assert copy.read_text() == source.read_text()
 
 
 def test_bad_simulation_inputs_fail():

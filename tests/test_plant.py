@@ -109,22 +109,36 @@ def test_offset_and_drift_move_the_frequency():
 
 def test_duty_sensor_follows_the_trim():
     params = LoopParameters.nominal()
-    params.duty = {"i": (51.0, 0.4), "q": (48.0, 0.4)}
+    params.duty = {"i": (51.0, 0.4), "q": (48.0, 0.4), "ib": (48.5, 0.4), "qb": (50.5, 0.4)}
     plant = Plant(params)
-    assert plant.duty_high("i") and not plant.duty_high("q")
+    assert [plant.duty_high(channel) for channel in ("i", "q", "ib", "qb")] == [True, False, False, True]
     plant.trim_i = 13
     plant.trim_q = 22
-    assert not plant.duty_high("i") and plant.duty_high("q")
+    plant.trim_ib = 20
+    plant.trim_qb = 14
+    assert [plant.duty_high(channel) for channel in ("i", "q", "ib", "qb")] == [False, True, True, False]
     with pytest.raises(ModelError):
         plant.duty_high("x")
 
 
-@pytest.mark.parametrize("name, value", [("band", 32), ("icp", -1), ("force_sel", 4), ("trim_i", 2.5), ("bias_en", None)])
+def test_each_output_has_its_own_sensor():
+    params = LoopParameters.nominal()
+    params.duty = {"i": (50.0, 0.4), "q": (50.0, 0.4), "ib": (50.0, 0.4), "qb": (50.0, 0.4)}
+    plant = Plant(params)
+    for channel in ("i", "q", "ib", "qb"):
+        setattr(plant, f"trim_{channel}", 18)
+        assert [plant.duty_high(other) for other in ("i", "q", "ib", "qb")] == \
+            [other == channel for other in ("i", "q", "ib", "qb")]
+        setattr(plant, f"trim_{channel}", 16)
+
+
+@pytest.mark.parametrize("name, value", [("band", 32), ("icp", -1), ("force_sel", 4), ("trim_i", 2.5), ("trim_qb", 32),
+                                         ("bias_en", None)])
 def test_bad_inputs_fail(name, value):
     plant = running(LoopParameters.nominal())
     setattr(plant, name, value)
     with pytest.raises(ModelError):
-        plant.advance() if name != "trim_i" else plant.duty_high("i")
+        plant.advance() if not name.startswith("trim_") else plant.duty_high(name[len("trim_"):])
 
 
 def test_bad_parameters_fail():
