@@ -8,7 +8,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delay
 | pll_ctrl_sequencer | start-up sequence, bank search, Kvco count, acquisition timeout, recalibration |
 | pll_ctrl_pump_table | pump code from the Kvco count difference, and the loop-gain window |
 | pll_ctrl_slip_detector | accumulated cycle slips, lock and loss of lock |
-| pll_ctrl_duty_trim | successive approximation of one duty trim code (two instances) |
+| pll_ctrl_duty_trim | successive approximation of one duty trim code (four instances, i, q, ib and qb) |
 | pll_ctrl_registers | register block |
 | pll_ctrl_fb_counter | feedback edge counter in the clk_fb domain, read in the clk domain |
 | pll_ctrl_watchdog | detects a stopped clk from the clk_fb domain |
@@ -21,14 +21,14 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delay
 | clk | in | 1 | control clock, 62.5 MHz |
 | rst_n | in | 1 | asynchronous reset, active low |
 | clk_fb | in | 1 | divided oscillator |
-| dc_hi_i, dc_hi_q | in | 1 | duty sensor decisions, high when the duty cycle is above 50 % |
-| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, synchronous to clk |
+| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | in | 1 | duty sensor decisions of out and outb of each channel, high when that output's duty cycle is above 50 % |
+| reg_addr, reg_wdata, reg_we | in | 5, 8, 1 | register write port, synchronous to clk |
 | reg_rdata | out | 8 | read data, one cycle after reg_addr |
 | bias_en, cp_en, force_en | out | 1 | bias, pump and vctrl force enables |
 | force_sel | out | 2 | 1 low, 2 mid, 3 high force voltage |
 | band | out | 5 | oscillator band, a higher code being a lower frequency |
 | icp | out | 5 | pump code, Icp = 60 µA + 10 µA × code |
-| trim_i, trim_q | out | 5 | duty trims, offset binary with 16 neutral, a higher code raising the duty cycle |
+| trim_i, trim_q, trim_ib, trim_qb | out | 5 | duty trims of out and outb of each channel, offset binary with 16 neutral, a higher code raising the duty cycle of that output |
 | locked, cal_fail, ready | out | 1 | status |
 
 ## Clock-domain crossings
@@ -38,7 +38,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delay
 | feedback count | clk_fb | clk | Gray count straight from a flop, two-flop synchroniser, converted back to binary |
 | heartbeat (clk toggle) | clk | clk_fb | two-flop synchroniser for a level |
 | watchdog flag | clk_fb | clk | two-flop synchroniser for a level |
-| dc_hi_i, dc_hi_q | sensor | clk | two-flop synchronisers for levels |
+| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | sensor | clk | two-flop synchronisers for levels |
 | rst_n | pad | clk, clk_fb | asserted asynchronously, released through two flops in each domain |
 
 The watchdog flag also gates locked and ready directly, without a synchroniser, because clk has stopped when it matters.
@@ -55,7 +55,7 @@ The watchdog flag also gates locked and ready directly, without a synchroniser, 
 | pump code | 6 | 1, mid | 0 | 1 cycle |
 | return to mid | 7 | 1, mid | 0 | 256 cycles |
 | acquisition | 8 | 0 | 1 | until lock, at most 32 windows of 256 cycles |
-| duty trim | 9 | 0 | 1 | 5 bits of 64 cycles |
+| duty trim | 9 | 0 | 1 | 5 bits of 64 cycles, until all four trims are done |
 | ready | 10 | 0 | 1 | until loss of lock |
 | calibration failed | 11 | 1, mid | 0 | until reset or restart |
 
@@ -95,16 +95,16 @@ A heartbeat flop toggles on every clk cycle and is synchronised into clk_fb. Whe
 
 ## Duty trim
 
-Both channels are trimmed at once after lock. Each trim starts at code 16 and decides one bit a step from the top. A step holds its trial code for 64 cycles and takes the majority of the synchronised sensor decision over its last three cycles. A majority above 50 % clears the trial bit. The result is the highest code whose duty cycle the sensor reads at or below 50 %.
+The outputs out and outb of the I and Q channels each have their own sensor and trim, because one code cannot hold both outputs of a channel within 49 to 51 %. The four trims (i, q, ib, qb) run at once after lock, and the duty trim state ends when all four are done. Each trim starts at code 16 and decides one bit a step from the top, from its own sensor only. A step holds its trial code for 64 cycles and takes the majority of the synchronised sensor decision over its last three cycles. A majority above 50 % clears the trial bit. The result is the highest code whose duty cycle the sensor reads at or below 50 %.
 
 ## Registers
 
-Writes to addresses not listed, and to read-only registers, are ignored. Reads of addresses not listed return 0. A register override acts on the output at once. A manual band or pump code also skips its search at the next calibration, and a manual band disables the neighbouring-band retry.
+The address is 5 bits wide, because the IB and QB trims needed four registers and only 0xF was free in the first 16. The first 16 addresses are unchanged, and 0xF stays unused. Writes to addresses not listed, and to read-only registers, are ignored. Reads of addresses not listed return 0. A register override acts on the output at once. A manual band or pump code also skips its search at the next calibration, and a manual band disables the neighbouring-band retry.
 
 | address | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x0 | ID | read | identification byte 0x32 | 0x32 |
-| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims, 3 restart (write 1, reads 0) | 0x00 |
+| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (all four), 3 restart (write 1, reads 0) | 0x00 |
 | 0x2 | BAND_SET | read, write | 4:0 manual band | 16 |
 | 0x3 | ICP_SET | read, write | 4:0 manual pump code | 14 |
 | 0x4 | TRIM_I_SET | read, write | 4:0 manual I trim | 16 |
@@ -118,6 +118,10 @@ Writes to addresses not listed, and to read-only registers, are ignored. Reads o
 | 0xC | COUNT_LOW | read | last window count, bits 7:0 | 0 |
 | 0xD | COUNT_HIGH | read | last window count, bits 15:8 | 0 |
 | 0xE | KVCO_DIFFERENCE | read | Kvco count difference d, clipped to 0 to 255 | 0 |
+| 0x10 | TRIM_IB_SET | read, write | 4:0 manual IB trim | 16 |
+| 0x11 | TRIM_QB_SET | read, write | 4:0 manual QB trim | 16 |
+| 0x12 | TRIM_IB | read | 4:0 applied IB trim | 16 |
+| 0x13 | TRIM_QB | read | 4:0 applied QB trim | 16 |
 
 A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling.
 
@@ -125,7 +129,7 @@ A restart clears cal_fail, the fail cause and the recalibration count and begins
 
 `make logic` (or `python3 tb/run.py`) is the sign-off bench logic. It builds the cocotb bench (tb/test_pll_ctrl.py on Icarus, with tb/pll_ctrl_tb.sv and tb/harness.py) and the reset test (tb/reset_test.sv) under $SIGNOFF_DIR/logic, or build/logic outside signoff. It prints `failures = N`, the cases of the bench that failed or did not run, and `unknown_outputs = N`, the output ports that the reset test found unknown at any of its checks. Each case's result and the CPU seconds go to stderr. A simulation that cannot be built or does not finish ends the bench with a non-zero exit.
 
-The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i and dc_hi_q from the plant's duty sensor. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. Both trims must then equal the code that the successive approximation reaches against the plant's duty sensor. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Three more cold starts use sets derived from the architecture, which reach both ends of the Kvco that the pump table serves. All have band 16 at 4.0 GHz at 0.85 V, shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors read 47.3 % (I) and 52.1 % (Q) at code 16, with 0.4 and 0.38 % a code, so the trims end on 22 and 10.
+The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i, dc_hi_q, dc_hi_ib and dc_hi_qb from the plant's duty sensors, one for each output. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. All four trims must then equal the code that the successive approximation reaches against the plant's duty sensor of that output. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Three more cold starts use sets derived from the architecture, which reach both ends of the Kvco that the pump table serves. All have band 16 at 4.0 GHz at 0.85 V, shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors are set so that no trim ends on 16 and no two trims end on the same code.
 
 | case | set-up | passes when |
 |---|---|---|
@@ -140,37 +144,47 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 | band_step_nearer_neighbour | 4.0 GHz 60 % of a step below band 16 | band 17, ready and locked |
 | kvco_sets_pump_code | Kvco 406 to 55 MHz/V along vctrl, lock point above the mid voltage | the code of the high side's count (±1 count), Icp·Kvco at the lock point within -25 % to +22 % |
 | recalibration_limit | manual band and code, four feedback edges dropped in ready, four times | cal_fail with cause bit 4 after three recalibrations |
-| registers | identification, read back, unused address, manual band | the values written and 0 from address 0xF |
+| duty_trim | cold start on the nominal set | all four searches done at ready, the four codes on the outputs and in the read-back registers, and the four set registers on the outputs under the manual trim bit |
+| registers | identification, read back, unused addresses, manual band | the values written, 16 from the IB and QB set registers after reset, and 0 from addresses 0xF, 0x14 and 0x1F |
+
+| output | sensor at code 16 | change a code | code reached |
+|---|---|---|---|
+| I | 47.3 % | 0.40 % | 22 |
+| Q | 52.1 % | 0.38 % | 10 |
+| IB | 50.9 % | 0.42 % | 13 |
+| QB | 48.5 % | 0.36 % | 20 |
+
+The corner files of tests/cases give every output 50.0 % and 0.4 % a code, the model's default, because the loop bench does not measure the duty cycle. Their cold starts therefore end on 16 for every trim.
 
 tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, the plant's phase error and the cycle count. The seed moves the release of reset by up to seven reference periods.
 
-The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 3` against 1 without the patch. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. coldstart_ss_cold failed as without the patch, and the other cases passed.
+The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 2` against 0 without the patch. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. The other cases passed.
 
 ## Results
 
-The corner files of tt, ss, ff and ff_hot are in the tree, and the one of ss_cold is not yet, so coldstart_ss_cold cannot run and counts as failed. The figures below come from `python3 tb/run.py` outside signoff, at the commit that added this sentence, with the model and corner files of that commit. The run printed `failures = 1` and `unknown_outputs = 0` in 117 CPU seconds, with 18 of the 19 cases passing.
+The figures below come from `python3 tb/run.py` outside signoff on the RTL, bench, model and corner files of commit 14e4a58, the first with four trims. The run printed `failures = 0` and `unknown_outputs = 0` in 117 CPU seconds, with all 20 cases passing. `signoff sim signoff/txpll.toml logic` was not run at this commit.
 
 | cold start | band | pump code | vctrl | phase error | Icp·Kvco at the lock point |
 |---|---|---|---|---|---|
-| tt | 15 | 6 | 0.885 V | -6.3 ps | 1.00 of nominal |
-| ss | 9 | 11 | 0.824 V | -1.8 ps | 0.94 of nominal |
-| ff | 22 | 4 | 0.876 V | -2.5 ps | 1.03 of nominal |
-| ff_hot | 23 | 6 | 0.783 V | 8.7 ps | 0.82 of nominal |
-| ss_cold | | | | | no parameter file, failed |
+| tt | 15 | 6 | 0.889 V | -2.0 ps | 0.98 of nominal |
+| ss | 9 | 11 | 0.827 V | 6.2 ps | 0.95 of nominal |
+| ff | 22 | 5 | 0.877 V | 0.6 ps | 1.01 of nominal |
+| ss_cold | 9 | 4 | 0.831 V | -4.7 ps | 0.91 of nominal |
+| ff_hot | 23 | 6 | 0.785 V | 12.5 ps | 0.79 of nominal |
 
 Icp·Kvco is the model's pump current at the code times its local slope at the band's lock voltage. The table of pll_ctrl_pump_table assumes Icp = 60 µA + 10 µA × code, while the corner files give 0.72 to 1.18 of that at codes 0 and 31 (47.3 µA and 267.6 µA at ss), and that error passes straight into Icp·Kvco.
 
 | figure | value | run |
 |---|---|---|
+| duty trim | i 22, q 10, ib 13, qb 20, as expected from the plant's sensors | same run |
 | watchdog | locked and ready cleared 35 feedback edges after the last rising clk | same run |
 | drift | lock lost 79 µs after the drift began, 6.2 MHz off | same run |
 | Kvco case | code 20, Icp·Kvco 1.08 of nominal at the lock point (the low side's chord would give 0.63) | same run |
 | cold starts on the derived sets nominal, slow_derived, fast_derived | band 16, 13, 22, code 14, 20, 1, all within 1 ps, ready after about 19400 cycles | same run |
-| fault kvco_wrong_side | failures = 3 | tb/run.py on a patched copy of the same commit |
-| signoff | row logic_bench missed with 1 (coldstart_ss_cold), row logic_reset met with 0 | `signoff sim signoff/txpll.toml logic` at the same commit |
-| signoff, before the corner files existed | rows logic_bench and logic_reset met, 0 and 0 | `signoff sim signoff/txpll.toml logic` |
+| fault kvco_wrong_side | failures = 2 (drift_loses_lock, kvco_sets_pump_code), 116 CPU seconds | tb/run.py on a patched copy of commit 14e4a58 |
+| reset test with trim_qb forced unknown | unknown_outputs = 1 | reset test alone on a patched copy of commit 14e4a58, not kept |
 
-The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch.
+The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch at commit 14e4a58.
 
 ## Design notes
 
