@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Output path behind the oscillator buffer: the controller's duty trim search in short runs, then the
-duty cycles and quadrature of the four CMOS outputs at the codes it chose."""
+"""Output path behind the oscillator buffer: the controller's duty trim search in short runs, one sensor
+and one code for each of the four CMOS outputs, then their duty cycles and quadrature at the chosen codes."""
 import argparse
 import math
 import struct
@@ -20,7 +20,9 @@ SOURCE_HZ = 4.0e9
 OUTPUT_PERIOD = 2 / SOURCE_HZ
 STEPS_PER_CYCLE = 50
 STEP = 1 / (STEPS_PER_CYCLE * SOURCE_HZ)
-CHANNELS = ("i", "q")
+# each searched output, clk_<name> with its sensor and code; the corrector of a channel trims a pair
+CHANNELS = ("i", "ib", "q", "qb")
+PAIRS = (("i", "ib"), ("q", "qb"))
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 START_CODE = 16
 BITS = 5
@@ -39,9 +41,11 @@ SETTLED_PCT = 0.05
 # The decision run takes one decision of each sensor, at the first rising edge of the control clock,
 # from a precharged latch. Later decisions would start from the kickback of the one before, which
 # settles over most of the 8 ns phases of clk_ctl, and three at the real clock cost 32 ns of chain.
+# hi is read 2 ns after the edge. At tt a 46 uV input had switched hi within 0.91 ns, and the latch
+# regenerates with about 45 ps a factor of e, so 2 ns leaves over 20 time constants.
 SENSE_FIRST = 0.25e-9
-SENSE_HIGH = 4e-9
-SENSE_READ = 3.5e-9
+SENSE_HIGH = 2.25e-9
+SENSE_READ = 2e-9
 # the averager and reference nodes of each sensor carry over; the rest is solved with them
 SENSOR_STATE = ("a1", "avg", "xra1.x0.rb", "xra2.x0.rb", "r1", "ref", "t1", "t2", "xrr2.x0.rb",
                 "xrt1.x0.rb", "xrt2.x0.rb", "xrb1.x0.rb", "xrb2.x0.rb")
@@ -63,30 +67,26 @@ xctl_p clk_ctl clk_ctl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 nf=1 l=0.15
 cw_clk_ctl clk_ctl vss 30f
 """
 
-SENSORS = """
-* duty sensors on clk_i and clk_q, with the control clock from a kit inverter
-xdsense_i clk_i clk_ctl hi_i vdd vss dsense
-xdsense_q clk_q clk_ctl hi_q vdd vss dsense
-cw_hi_i hi_i vss 5f
-cw_hi_q hi_q vss 5f
-""" + CONTROL_CLOCK
+SENSORS = "\n* a duty sensor on every output, with the control clock from a kit inverter\n" + "".join(
+    f"xdsense_{name} clk_{name} clk_ctl hi_{name} vdd vss dsense\ncw_hi_{name} hi_{name} vss 5f\n"
+    for name in CHANNELS) + CONTROL_CLOCK
 
 # nodes held by sources, and the trim inverters, which follow a changed code
 DRIVEN = ("vdd", "vss", "sp", "sn", "clk_ctl_b")
 
-DATA_VECTORS = ["v(clk_i)", "v(clk_ib)", "v(clk_q)", "v(clk_qb)", "v(hi_i)", "v(hi_q)",
-                "v(xdsense_i.avg)", "v(xdsense_i.ref)", "v(xdsense_q.avg)", "v(xdsense_q.ref)"]
+DATA_VECTORS = [f"v({name})" for name in OUTPUTS] + [f"v(hi_{name})" for name in CHANNELS] \
+    + [f"v(xdsense_{name}.{node})" for name in CHANNELS for node in ("avg", "ref")]
 
 
 def chain_netlist():
-    """The divider chain's quadrature path and loads, with a trim code for each channel."""
+    """The divider chain's quadrature path and loads, with a trim code for each output."""
     text = divider.CHAIN_NETLIST
-    for channel in CHANNELS:
-        old = f"cmos_{channel} cmos_{channel}b trim4 trim3 trim2 trim1 trim0 clk_{channel}"
-        new = f"cmos_{channel} cmos_{channel}b " + " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1)) \
-            + f" clk_{channel}"
+    for out, outb in PAIRS:
+        old = f"cmos_{out} cmos_{out}b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 clk_{out}"
+        new = f"cmos_{out} cmos_{out}b " + " ".join(f"trim_{name}{bit}" for name in (out, outb)
+                                                   for bit in range(4, -1, -1)) + f" clk_{out}"
         if text.count(old) != 1:
-            raise BenchError(f"the chain netlist has no single corrector on channel {channel}")
+            raise BenchError(f"the chain netlist has no single corrector on channel {out}")
         text = text.replace(old, new)
     return text + SENSORS
 
@@ -102,7 +102,7 @@ def ic_lines(nodes):
 
 
 def chain_deck(site, title, codes, stop, state, clock, data, raw=None):
-    """One transient of the output path with both sensors, from a state given by node."""
+    """One transient of the output path with its four sensors, from a state given by node."""
     lines = [
         title,
         *site.includes(),
@@ -176,7 +176,7 @@ def last_point(path):
         if kind != "voltage" or "#" in name or not name.startswith("v("):
             continue
         node = name[2:-1]
-        if node in DRIVEN or node.startswith("trim_") or ".trimb" in node:
+        if node in DRIVEN or node.startswith("trim_") or ".trim_inv" in node or ".trimb_inv" in node:
             continue
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {node} is not finite")
@@ -325,8 +325,8 @@ class Chain:
         self.count += 1
         name = f"{self.count:02d}_{name}"
         raw = f"{name}.raw" if keep_state else None
-        text = chain_deck(self.site, f"output path, {name}, codes i {codes['i']} q {codes['q']}", codes, stop,
-                          self.state, clock, f"{name}.txt", raw)
+        title = f"output path, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS)
+        text = chain_deck(self.site, title, codes, stop, self.state, clock, f"{name}.txt", raw)
         waves = self.site.run(name, text, data=f"{name}.txt")
         log_text = (self.site.dir / f"{name}.log").read_text(errors="replace").lower()
         if "transient op started" in log_text:
@@ -355,7 +355,7 @@ class Chain:
         return waves, averages
 
     def decide(self, name, codes, averages):
-        """Both sensors from the steady state of the codes; True where the sensor says the duty is high."""
+        """Every sensor from the steady state of the codes; True where the sensor says the duty is high."""
         state = {node: value for node, value in self.state.items()
                  if not node.startswith("xdsense_") or node.split(".", 1)[1] in SENSOR_STATE}
         for channel, (mean, ripple) in averages.items():
@@ -411,9 +411,9 @@ def final_figures(site, codes, waves):
         "duty_i_pct": worse_of(duties["clk_i"], duties["clk_ib"]),
         "duty_q_pct": worse_of(duties["clk_q"], duties["clk_qb"]),
         "quad_out_error_ps": quadrature_error(rising, period, start) * 1e12,
-        "code_i": codes["i"],
-        "code_q": codes["q"],
     }
+    for channel in CHANNELS:
+        figures[f"code_{channel}"] = codes[channel]
     for name, duty in duties.items():
         figures[f"duty_{name}_pct"] = duty
     return figures

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The controller's duty trim search in real time: the output path and both sensors as transistors,
-the synchroniser and both trim searches of rtl/ in Icarus through d_cosim, clk_ctl at 62.5 MHz."""
+"""The controller's duty trim search in real time: the output path and its four sensors as transistors,
+the synchroniser and the four trim searches of rtl/ in Icarus through d_cosim, clk_ctl at 62.5 MHz."""
 import argparse
 import subprocess
 import sys
@@ -23,40 +23,50 @@ STOP = 5.4e-6
 # only the last stretch of the analog outputs is kept, for the duty cycles at the final codes
 KEEP = 60e-9
 
-# The synchroniser and both searches as in the controller, with one input and one output vector.
+# The synchroniser and the four searches as in the controller, with one input and one output vector.
 WRAPPER = """module duty_search_logic (
-  input  logic [4:0]  inputs,
-  output logic [11:0] outputs
+  input  logic [6:0]  inputs,
+  output logic [23:0] outputs
 );
 
-  logic       clk, rst_n, run, duty_high_i, duty_high_q, done_i, done_q;
-  logic [4:0] code_i, code_q;
+  logic       clk, rst_n, run;
+  logic [3:0] duty_high, done;
+  logic [4:0] code_i, code_ib, code_q, code_qb;
 
-  assign {clk, rst_n, run} = inputs[4:2];
-  assign outputs = {done_q, done_i, code_q, code_i};
+  // sensors and searches in the order qb, q, ib, i from the top bit down
+  assign {clk, rst_n, run} = inputs[6:4];
+  assign outputs = {done, code_qb, code_q, code_ib, code_i};
 
-  pll_ctrl_sync2 #(.WIDTH(2)) duty_sync (
-    .clk(clk), .rst_n(rst_n), .d(inputs[1:0]), .q({duty_high_q, duty_high_i}));
+  pll_ctrl_sync2 #(.WIDTH(4)) duty_sync (
+    .clk(clk), .rst_n(rst_n), .d(inputs[3:0]), .q(duty_high));
 
   pll_ctrl_duty_trim duty_trim_i (
-    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high_i), .code(code_i), .done(done_i));
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high[0]), .code(code_i), .done(done[0]));
+
+  pll_ctrl_duty_trim duty_trim_ib (
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high[1]), .code(code_ib), .done(done[1]));
 
   pll_ctrl_duty_trim duty_trim_q (
-    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high_q), .code(code_q), .done(done_q));
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high[2]), .code(code_q), .done(done[2]));
+
+  pll_ctrl_duty_trim duty_trim_qb (
+    .clk(clk), .rst_n(rst_n), .run(run), .duty_high(duty_high[3]), .code(code_qb), .done(done[3]));
 
   // ngspice keeps no event history before the start of its save window, so the steps are logged here
   integer steps;
   initial steps = $fopen("search_steps.txt", "w");
   always @(posedge clk)
-    $fwrite(steps, "%0t %b %b %0d %0d %b %b\\n", $time, inputs[0], inputs[1], code_i, code_q, done_i, done_q);
+    $fwrite(steps, "%0t %b %b %b %b %0d %0d %0d %0d %b %b %b %b\\n", $time, inputs[0], inputs[1], inputs[2],
+            inputs[3], code_i, code_ib, code_q, code_qb, done[0], done[1], done[2], done[3]);
 
 endmodule
 """
 
-LOGGED = ("hi_i", "hi_q", "code_i", "code_q", "done_i", "done_q")
+LOGGED = tuple(f"hi_{name}" for name in dcc.CHANNELS) + tuple(f"code_{name}" for name in dcc.CHANNELS) \
+    + tuple(f"done_{name}" for name in dcc.CHANNELS)
 
-OUTPUT_BITS = ["done_q", "done_i"] + [f"trim_q{bit}" for bit in range(4, -1, -1)] \
-    + [f"trim_i{bit}" for bit in range(4, -1, -1)]
+OUTPUT_BITS = [f"done_{name}" for name in reversed(dcc.CHANNELS)] \
+    + [f"trim_{name}{bit}" for name in reversed(dcc.CHANNELS) for bit in range(4, -1, -1)]
 
 
 def compile_logic(site):
@@ -77,9 +87,9 @@ def deck(site, image, stop):
     vdd = site.vdd
     state = dcc.initial_state(site)
     half = CTL_PERIOD / 2
-    digital_in = ["d_clk", "d_rst_n", "d_run", "d_hi_q", "d_hi_i"]
+    digital_in = ["d_clk", "d_rst_n", "d_run"] + [f"d_hi_{name}" for name in reversed(dcc.CHANNELS)]
     digital_out = [f"d_{name}" for name in OUTPUT_BITS]
-    saves = " ".join(f"v({name})" for name in dcc.OUTPUTS + ("hi_i", "hi_q"))
+    saves = " ".join(f"v({name})" for name in dcc.OUTPUTS + tuple(f"hi_{name}" for name in dcc.CHANNELS))
     return "\n".join([
         "duty trim search in real time",
         *site.includes(),
@@ -93,14 +103,13 @@ def deck(site, image, stop):
         f"vctl clk_ctl_b 0 pulse({vdd:.4g} 0 {half:.4g} 100p 100p {half - 100e-12:.4g} {CTL_PERIOD:.4g})",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 100e-12:.4g} {vdd:.4g})",
         f"vrun run 0 pwl(0 0 {RUN_START:.4g} 0 {RUN_START + 100e-12:.4g} {vdd:.4g})",
-        f"aadc [clk_ctl rst_n run hi_q hi_i] [{' '.join(digital_in)}] to_logic",
+        f"aadc [{' '.join(name[2:] for name in digital_in)}] [{' '.join(digital_in)}] to_logic",
         f".model to_logic adc_bridge(in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1p fall_delay=1p)",
         f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] search",
         f'.model search d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12',
         f"adac [{' '.join(digital_out)}] [{' '.join(OUTPUT_BITS)}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
-        "cw_done_i done_i vss 1f",
-        "cw_done_q done_q vss 1f",
+        *(f"cw_done_{name} done_{name} vss 1f" for name in dcc.CHANNELS),
         ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(vdd - 0.8, vdd - 1.2),
         dcc.ic_lines(state),
         f".save {saves}",
@@ -116,12 +125,12 @@ def deck(site, image, stop):
 
 
 def read_steps(path):
-    """Rows of the logic's log, one a control clock edge: time in seconds, then hi_i, hi_q, code_i,
-    code_q, done_i and done_q as logged."""
+    """Rows of the logic's log, one a control clock edge: time in seconds, then the sensor, code and done
+    of i, ib, q and qb as logged."""
     rows = []
     for line in Path(path).read_text(errors="replace").splitlines():
         fields = line.split()
-        if len(fields) != 7:
+        if len(fields) != len(LOGGED) + 1:
             raise MeasureError(f"{path}: unreadable line: {line.strip()}")
         rows.append((int(fields[0]) * 1e-12, dict(zip(LOGGED, fields[1:]))))
     if not rows:

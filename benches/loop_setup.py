@@ -73,7 +73,8 @@ cnext out vss 10f
 
 PORTS = ("ref_in clk_ctl clk_fb tp tn vctrl band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
          "bias_en cp_en force_en force_sel1 force_sel0 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
-         "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 dc_hi_i dc_hi_q clk_i clk_ib clk_q clk_qb vdd 0")
+         "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 "
+         "trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb clk_i clk_ib clk_q clk_qb vdd 0")
 
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 
@@ -89,7 +90,7 @@ DIVIDER_LATCHES = {"i_p": 1, "i_n": -0.5, "q_p": 1, "q_n": -0.5,
                    "xdiv4_tspc.q1b": 1, "xdiv4_tspc.q2b": 1, "xdiv4_dummy.q1b": 1, "xdiv4_dummy.q2b": 1,
                    "xdiv4_static.xtoggle1.m1": 1, "xdiv4_static.xtoggle1.s1": 0,
                    "xdiv4_static.xtoggle2.m1": 0, "xdiv4_static.xtoggle2.s1": 1}
-for channel in ("i", "q"):
+for channel in ("i", "ib", "q", "qb"):
     DIVIDER_LATCHES.update({f"xdsense_{channel}.q": 0, f"xdsense_{channel}.qb": 1})
     DIVIDER_LATCHES.update({f"xdsense_{channel}.{node}": 0.5 for node in ("a1", "avg", "r1", "ref")})
 
@@ -111,8 +112,8 @@ def code_sources(vdd, band, code, extra=None):
     levels = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
     levels.update(bits(band, BAND_BITS, "band"))
     levels.update(bits(code, CODE_BITS, "icp"))
-    levels.update(bits(TRIM_CODE, 5, "trim_i"))
-    levels.update(bits(TRIM_CODE, 5, "trim_q"))
+    for output in ("i", "ib", "q", "qb"):
+        levels.update(bits(TRIM_CODE, 5, f"trim_{output}"))
     levels.update(extra or {})
     return [f"v{pin} {pin} 0 {vdd * level:.6g}" for pin, level in levels.items()]
 
@@ -258,10 +259,14 @@ def open_loop_deck(site, name, band, levels, vdd, start_level):
         "xqdiv vco_p vco_n i_p i_n q_p q_n ib_div vdd 0 qdiv",
         "xc2c_i i_p i_n cmos_i cmos_ib ib_c2c0 vdd 0 c2c",
         "xc2c_q q_p q_n cmos_q cmos_qb ib_c2c1 vdd 0 c2c",
-        "xdcc_i cmos_i cmos_ib trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i clk_ib vdd 0 dcc",
-        "xdcc_q cmos_q cmos_qb trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q clk_qb vdd 0 dcc",
+        "xdcc_i cmos_i cmos_ib trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
+        "trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 clk_i clk_ib vdd 0 dcc",
+        "xdcc_q cmos_q cmos_qb trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 "
+        "trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_q clk_qb vdd 0 dcc",
         "xdsense_i clk_i clk_ctl dc_hi_i vdd 0 dsense",
+        "xdsense_ib clk_ib clk_ctl dc_hi_ib vdd 0 dsense",
         "xdsense_q clk_q clk_ctl dc_hi_q vdd 0 dsense",
+        "xdsense_qb clk_qb clk_ctl dc_hi_qb vdd 0 dsense",
         "xdiv4_tspc cmos_i div500 vdd 0 div4_tspc",
         "xdiv4_dummy cmos_q div500_dummy vdd 0 div4_tspc",
         "xdiv4_static div500 clk_fb vdd 0 div4_static",

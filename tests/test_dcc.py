@@ -137,19 +137,20 @@ def test_search_ends_at_the_code_below_the_crossing(centre):
     assert abs(chosen - nearest) <= 1
 
 
-def test_search_runs_both_channels_at_once():
-    curves = {"i": monotonic_curve(7.6), "q": monotonic_curve(25.2)}
+def test_search_runs_every_output_at_once():
+    curves = {"i": monotonic_curve(7.6), "ib": monotonic_curve(18.3), "q": monotonic_curve(25.2),
+              "qb": monotonic_curve(12.9)}
     codes, trials = dcc.successive_approximation(
         lambda codes: {channel: curves[channel](code) > 50 for channel, code in codes.items()})
-    assert codes == {"i": rtl_search(curves["i"]), "q": rtl_search(curves["q"])}
-    assert codes == {"i": 7, "q": 25}
+    assert codes == {channel: rtl_search(curve) for channel, curve in curves.items()}
+    assert codes == {"i": 7, "ib": 18, "q": 25, "qb": 12}
 
 
 def test_search_at_the_ends_of_the_range():
     always_high = lambda codes: {channel: True for channel in codes}  # noqa: E731
     always_low = lambda codes: {channel: False for channel in codes}  # noqa: E731
-    assert dcc.successive_approximation(always_high)[0] == {"i": 0, "q": 0}
-    assert dcc.successive_approximation(always_low)[0] == {"i": 31, "q": 31}
+    assert dcc.successive_approximation(always_high)[0] == {"i": 0, "ib": 0, "q": 0, "qb": 0}
+    assert dcc.successive_approximation(always_low)[0] == {"i": 31, "ib": 31, "q": 31, "qb": 31}
 
 
 def test_seed_lists():
@@ -157,11 +158,22 @@ def test_seed_lists():
     assert dcc.seeds_of("1,3,5-6") == [1, 3, 5, 6]
 
 
-def test_each_channel_has_its_own_trim():
+def test_each_output_has_its_own_trim_and_sensor():
     text = dcc.chain_netlist()
-    assert "trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i clk_ib" in text
-    assert "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q clk_qb" in text
-    assert "xdsense_i clk_i clk_ctl hi_i" in text and "xdsense_q clk_q clk_ctl hi_q" in text
+    assert "trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 clk_i clk_ib" in text
+    assert "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_q clk_qb" in text
+    for name in ("i", "ib", "q", "qb"):
+        assert text.count(f"xdsense_{name} clk_{name} clk_ctl hi_{name} ") == 1
+
+
+def test_trim_sources_set_every_code():
+    text = dcc.trim_sources({"i": 1, "ib": 2, "q": 16, "qb": 31}, VDD)
+    levels = {line.split()[1]: float(line.split()[3]) for line in text.splitlines()}
+    assert len(levels) == 20
+    assert levels["trim_i0"] == VDD and levels["trim_i1"] == 0
+    assert levels["trim_ib1"] == VDD and levels["trim_ib0"] == 0
+    assert levels["trim_q4"] == VDD and levels["trim_q3"] == 0
+    assert all(levels[f"trim_qb{bit}"] == VDD for bit in range(5))
 
 
 def test_ripple_of_the_first_averager_node():
@@ -176,10 +188,14 @@ def test_ripple_of_the_first_averager_node():
 def test_timed_search_log(tmp_path):
     from benches import dcc_search
     log = tmp_path / "search_steps.txt"
-    log.write_text("8070 x x 16 16 0 0\n1080071 1 0 24 8 0 0\n5176071 0 1 25 23 1 1\n")
+    log.write_text("8070 x x x x 16 16 16 16 0 0 0 0\n"
+                   "1080071 1 0 0 1 24 8 8 24 0 0 0 0\n"
+                   "5176071 0 1 1 0 25 19 23 12 1 1 1 1\n")
     rows = dcc_search.read_steps(log)
     assert dcc_search.logged(rows, "code_i", 2e-6) == 24
+    assert dcc_search.logged(rows, "code_qb", 2e-6) == 24
     assert dcc_search.logged(rows, "code_q", 5.4e-6) == 23
+    assert dcc_search.logged(rows, "code_ib", 5.4e-6) == 19
     assert dcc_search.logged(rows, "done_i", 5.4e-6) == 1
     with pytest.raises(MeasureError):
         dcc_search.logged(rows, "hi_i", 1e-6)
