@@ -51,7 +51,7 @@ The plant advances one reference period per call of advance() and returns the fe
 | force_en, force_sel | 1 with 1, 2 or 3 pulls vctrl and C1 to the low, mid or high force voltage with a 2 ns time constant and keeps the pump off; force_sel 0 leaves vctrl floating |
 | band | new curve from the next period on |
 | icp | new Icp and charge at zero error from the next period on |
-| trim_i, trim_q | duty_high() compares the duty cycle at the code with 50 % |
+| trim_i, trim_q, trim_ib, trim_qb | duty_high(channel) compares the duty cycle of that output at its code with 50 % |
 | reference_running | False removes the reference edges, so the detector stays down and vctrl falls to 0 V |
 
 | read-only | meaning |
