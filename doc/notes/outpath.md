@@ -8,9 +8,9 @@ qdiv is a master-slave pair of CML latches with res_high_po loads of about 520 �
 
 c2c is an nFET pair with a tail mirrored eight times from ib_c2c and 3 kΩ loads, AC coupled into two inverters that are held at their own trip point by 40 kΩ feedback resistors. Two inverter stages with cross-coupled keepers follow. out follows inp.
 
-dcc has one path from in to out and a mirror path from inb to outb. Each path has an input inverter, a trim stage whose nFET is starved by a footer bank and whose pFET is starved by a header bank, a third inverter and the output inverter. Keepers tie the two third-inverter outputs into antiphase. The duty cycle of out rises with the code. Path b uses the opposite sense from the same bits, so outb moves as the complement of out.
+dcc has one path from in to out and a mirror path from inb to outb. Each path has an input inverter, a trim stage whose nFET is starved by a footer bank and whose pFET is starved by a header bank, a third inverter and the output inverter. trim[4:0] sets path a and trimb[4:0] sets path b, each in offset binary with 16 as the neutral code, and each code raises the duty cycle of its own output. No keepers tie the paths together, so each code moves its own output alone (see the failures below).
 
-dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each). The mid-supply reference comes from a divider of four 100 kΩ units followed by the same RC section as the averager, so both sides see the same source resistance. The divider units are 1.41 µm wide, 16 times the area of the averager's, because their ratio sets the reference. A resistively loaded nFET preamplifier (32 µm by 4 µm pair, 120 kΩ loads, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high. Each latch output drives an inverter, and the two inverters set a NOR set-reset latch that holds the decision through the precharge. hi is 1 when the average of out is above the reference.
+dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each). The mid-supply reference comes from a divider of four 100 kΩ units followed by the same RC section as the averager, so both sides see the same source resistance. The divider units are 1.41 µm wide, 16 times the area of the averager's, because their ratio sets the reference. A resistively loaded nFET preamplifier (32 µm by 4 µm pair, 120 kΩ loads, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high. Each latch output drives an inverter, and the two inverters set a NOR set-reset latch that holds the decision through the precharge. hi is 1 when the average of out is above the reference. Every one of the four outputs (clk_i, clk_ib, clk_q, clk_qb) has its own sensor, so all four carry the same load.
 
 ## Ports
 
@@ -18,7 +18,7 @@ dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns 
 |---|---|
 | qdiv | cp cn ip in qp qn ib_div vdd vss |
 | c2c | inp inn out outb ib_c2c vdd vss |
-| dcc | in inb trim4 trim3 trim2 trim1 trim0 out outb vdd vss |
+| dcc | in inb trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 out outb vdd vss |
 | dsense | out clk hi vdd vss |
 
 ## Results
@@ -47,16 +47,18 @@ c2c (benches/blocks/c2c.sp, 1.75 / 2.0 / 2.25 GHz):
 | delay rise / fall at 2 GHz (ps) | 194 / 195 | 228 / 232 | 155 / 152 | 270 / 271 | 171 / 176 |
 | power at 2 GHz (mW) | 1.27 | 1.19 | 1.38 | 1.10 | 1.26 |
 
-dcc (benches/blocks/dcc.sp, c2c into dcc at 2 GHz):
+dcc (benches/blocks/dcc.sp, c2c into dcc at 2 GHz), each code swept with the other at 16, `make block BLOCK=dcc CORNER=tt` on the netlist of commit becec49. The other corners were not rerun.
 
-| figure | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| duty of out, code 0 / 16 / 31 (%) | 40.57 / 49.62 / 56.78 | 36.41 / 49.14 / 60.01 | 42.27 / 49.07 / 53.93 | 35.65 / 49.62 / 59.22 | 42.33 / 50.86 / 58.01 |
-| duty of outb, code 0 / 16 / 31 (%) | 57.28 / 49.94 / 40.98 | 60.90 / 49.66 / 37.50 | 54.29 / 49.32 / 42.53 | 60.18 / 50.26 / 36.69 | 58.22 / 50.89 / 42.40 |
-| delay from c2c out to dcc out at code 16 (ps) | 167 | 218 | 130 | 206 | 164 |
-| power at code 16 (mW) | 1.57 | 1.45 | 1.70 | 1.36 | 1.48 |
+| figure | tt |
+|---|---|
+| duty of out, trim 0 / 16 / 31 (%) | 40.79 / 49.63 / 56.05 |
+| duty of outb meanwhile (%) | 49.97 / 49.97 / 49.97 |
+| duty of outb, trimb 0 / 16 / 31 (%) | 41.13 / 49.97 / 56.39 |
+| duty of out meanwhile (%) | 49.63 / 49.63 / 49.63 |
+| delay from c2c out to dcc out at trim 0 / 16 / 31 (ps) | 201 / 161 / 158 |
+| power at code 16 (mW) | 1.49 |
 
-The step is not uniform. A sweep of the same bench at tt (first netlist, before the devices were fingered) gave 0.11 to 0.19 % a code between codes 8 and 24, about 0.4 % between 4 and 8 and between 24 and 28, and about 1.4 % over the last four codes at each end. The sum of the duty cycles of out and outb stayed within 0.27 % of 100 % for codes 8 to 24 and drifted to 98.4 % at codes 0 and 31.
+The step is not uniform. A sweep of the earlier design at tt (first netlist, before the devices were fingered, the same trim stage) gave 0.11 to 0.19 % a code between codes 8 and 24, about 0.4 % between 4 and 8 and between 24 and 28, and about 1.4 % over the last four codes at each end.
 
 dsense (benches/blocks/dsense.sp, averages started from their steady state), rerun after the changes described under the sensor's offset, `make block BLOCK=dsense CORNER=<corner>` on the netlist of commit 6c175ac. The other three corners were not rerun.
 
@@ -71,14 +73,14 @@ dsense (benches/blocks/dsense.sp, averages started from their steady state), rer
 
 benches/dcc.py measures the duty cycles at the codes that the controller's trim search chooses. It is a command bench for signoff (`python3 benches/dcc.py`, one run for each corner and mismatch sample) and runs outside signoff with `python3 benches/dcc.py --corner ss --seed 3`, where the seed switches on the kit's mismatch.
 
-The circuit is the divider chain's netlist from benches/divider.py behind the oscillator buffer, driven at 4.0 GHz with 0.45 V a side through 50 Ω. Each corrector has its own trim sources, each clock output carries a serializer input inverter and 25 fF, and the feedback divider with its dummy stays on cmos_i and cmos_q. Both sensors sit on clk_i and clk_q, clocked by one kit inverter with 30 fF of wire.
+The circuit is the divider chain's netlist from benches/divider.py behind the oscillator buffer, driven at 4.0 GHz with 0.45 V a side through 50 Ω. Each of the four outputs has its own trim sources and its own sensor, each clock output carries a serializer input inverter and 25 fF, and the feedback divider with its dummy stays on cmos_i and cmos_q. The four sensors are clocked by one kit inverter with 30 fF of wire.
 
 Every run after the first starts from the state of the run before. The bench writes the voltage of every circuit node at the end of a run, always a whole number of source periods, and the next deck sets them with .ic, leaving out the nodes held by sources and the trim inverters. Only the first run (10 ns at code 16) starts from the chain's initial conditions.
 
-The search is the controller's successive approximation, on both channels at once. From code 16 each bit from 4 down is tried, and a bit is cleared when hi is 1. Each trial takes two runs:
+The search is the controller's successive approximation, on the four outputs at once (i, ib, q and qb). From code 16 each bit from 4 down is tried, and a bit is cleared when hi is 1. Each trial takes two runs:
 
-1. A settling run at the trial codes (3.5 ns) gives the mean voltage of clk_i and clk_q over the last four whole cycles. The duty cycles of the first and last of those cycles must agree within 0.05 %.
-2. A decision run starts from the end of the settling run with each averager's nodes at that mean, the first node with its ripple added. The other sensor nodes are solved with them, so the preamplifier starts settled and the latch precharged. clk rises at 0.25 ns, and hi is read 3.5 ns later. A level between 20 and 80 % of vdd fails the run.
+1. A settling run at the trial codes (3.5 ns) gives the mean voltage of each output over the last four whole cycles. The duty cycles of the first and last of those cycles must agree within 0.05 %.
+2. A decision run starts from the end of the settling run with each averager's nodes at that mean, the first node with its ripple added. The other sensor nodes are solved with them, so the preamplifier starts settled and the latch precharged. clk rises at 0.25 ns, and hi is read 2 ns later. A level between 20 and 80 % of vdd fails the run. In the tt run with seed 1 every hi had switched within 0.91 ns of the edge, the slowest for 46 µV of input, and the latch regenerates by a factor of e in about 45 ps, so 2 ns leaves more than 20 time constants. Reading at 3.5 ns, as the two-sensor bench did, chose the same codes at 88 s CPU against 68 s.
 
 Each trial takes one decision, from a precharged latch, where the controller takes the majority of three. The majority is not simulated, because decisions after the first start from the latch's kickback on the preamplifier outputs, which settles over most of an 8 ns phase of clk_ctl, and three decisions at the real clock would cost 32 ns of the whole path for each trial. A last run of 6 ns at the chosen codes gives the duty cycles over its last eight cycles and the quadrature.
 
@@ -87,38 +89,36 @@ Each trial takes one decision, from a precharged latch, where the controller tak
 | duty_i_pct, duty_q_pct | duty cycle of out or outb of the channel, whichever lies further from 50 % |
 | duty_clk_i_pct, duty_clk_ib_pct, duty_clk_q_pct, duty_clk_qb_pct | duty cycle of each output at vdd/2 |
 | quad_out_error_ps | largest departure from a quarter period of the rising-edge intervals clk_i to clk_q, clk_q to clk_ib, clk_ib to clk_qb and clk_qb to clk_i |
-| code_i, code_q | chosen codes |
+| code_i, code_ib, code_q, code_qb | chosen code of each output |
 | cpu_s | CPU seconds of the ngspice runs |
 
 A missing edge, an unsettled duty cycle, an undecided sensor or a failed simulation ends the bench with a non-zero exit.
 
-The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on the schematic netlists of commit 6c175ac, a separate run for each corner and seed, with the kit's ngspice settings and mismatch. Duty cycles are in percent, measured at vdd/2. CPU is the ngspice CPU of the run. The time step is 5 ps, 50 steps a cycle of the source. A rerun at tt with seed 1 and the step halved (a local change of the bench's STEP, not committed, 85 s CPU) chose the same codes, moved each duty cycle by 0.015 % or less and the quadrature error by 0.05 ps.
+The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on the schematic netlists of commit becec49, a separate run for each corner and seed, with the kit's ngspice settings and mismatch. Duty cycles are in percent, measured at vdd/2. CPU is the ngspice CPU of the run. The time step is 5 ps, 50 steps a cycle of the source. On the two-sensor design a rerun at tt with seed 1 and the step halved (a local change of the bench's STEP, not committed, 85 s CPU) chose the same codes, moved each duty cycle by 0.015 % or less and the quadrature error by 0.05 ps.
 
-| corner, seed | code i / q | clk_i | clk_ib | clk_q | clk_qb | duty_i | duty_q | quadrature (ps) | CPU (s) |
+| corner, seed | code i / ib / q / qb | clk_i | clk_ib | clk_q | clk_qb | duty_i | duty_q | quadrature (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 25 / 23 | 50.17 | 49.27 | 50.37 | 48.60 | 49.27 | 48.60 | 7.2 | 60 |
-| ss_cold, 1 | 27 / 23 | 50.20 | 52.35 | 50.58 | 49.57 | 52.35 | 50.58 | 24.3 | 51 |
-| ss_cold, 2 | 23 / 15 | 50.35 | 50.44 | 50.47 | 53.00 | 50.44 | 53.00 | 17.7 | 47 |
-| ss_cold, 3 | 7 / 25 | 50.66 | 51.23 | 50.34 | 51.92 | 51.23 | 51.92 | 31.5 | 53 |
-| ss_cold, 4 | 25 / 11 | 50.42 | 50.15 | 50.58 | 51.09 | 50.42 | 51.09 | 14.7 | 59 |
-| ss_cold, 5 | 22 / 24 | 50.49 | 50.61 | 50.52 | 48.81 | 50.61 | 48.81 | 18.7 | 56 |
-| ss_cold, 6 | 12 / 26 | 50.65 | 50.80 | 50.38 | 52.84 | 50.80 | 52.84 | 9.8 | 59 |
-| ss_cold, 7 | 8 / 23 | 50.65 | 52.26 | 50.47 | 50.96 | 52.26 | 50.96 | 15.7 | 55 |
-| ss_cold, 8 | 14 / 12 | 50.59 | 49.16 | 50.54 | 51.35 | 49.16 | 51.35 | 21.2 | 57 |
-| ff_hot, 1 | 19 / 11 | 50.10 | 51.60 | 50.05 | 51.25 | 51.60 | 51.25 | 11.0 | 56 |
-| ff_hot, 2 | 14 / 7 | 50.13 | 51.39 | 50.04 | 52.79 | 51.39 | 52.79 | 12.2 | 53 |
-| ff_hot, 3 | 7 / 16 | 50.12 | 52.14 | 50.16 | 51.74 | 52.14 | 51.74 | 13.0 | 60 |
-| ff_hot, 4 | 12 / 11 | 50.06 | 51.57 | 50.13 | 51.04 | 51.57 | 51.04 | 10.6 | 61 |
-| ff_hot, 5 | 12 / 14 | 50.17 | 51.81 | 50.08 | 51.04 | 51.81 | 51.04 | 13.3 | 57 |
-| ff_hot, 6 | 10 / 18 | 50.16 | 51.19 | 50.14 | 51.76 | 51.19 | 51.76 | 10.7 | 55 |
-| ff_hot, 7 | 10 / 10 | 50.17 | 52.25 | 50.12 | 51.66 | 52.25 | 51.66 | 12.5 | 60 |
-| ff_hot, 8 | 19 / 8 | 50.13 | 50.51 | 50.18 | 51.28 | 50.51 | 51.28 | 9.9 | 55 |
+| tt, 1 | 27 / 11 / 25 / 24 | 50.32 | 50.58 | 50.41 | 50.56 | 50.58 | 50.56 | 11.9 | 68 |
+| ss_cold, 1 | 27 / 2 / 23 / 15 | 50.60 | 49.73 | 50.50 | 50.70 | 50.60 | 50.70 | 30.2 | 53 |
+| ss_cold, 2 | 11 / 21 / 12 / 10 | 50.57 | 50.71 | 50.60 | 50.76 | 50.71 | 50.76 | 26.2 | 59 |
+| ss_cold, 3 | 6 / 25 / 25 / 4 | 50.67 | 50.76 | 50.41 | 50.57 | 50.76 | 50.57 | 34.5 | 53 |
+| ss_cold, 4 | 23 / 7 / 7 / 18 | 50.60 | 50.83 | 50.58 | 50.81 | 50.83 | 50.81 | 22.8 | 55 |
+| ss_cold, 5 | 19 / 13 / 25 / 11 | 50.63 | 50.76 | 50.44 | 50.62 | 50.76 | 50.62 | 22.2 | 52 |
+| ss_cold, 6 | 7 / 9 / 17 / 3 | 50.41 | 50.62 | 50.63 | 50.68 | 50.62 | 50.68 | 19.2 | 52 |
+| ss_cold, 7 | 11 / 18 / 19 / 7 | 50.48 | 50.70 | 50.55 | 50.44 | 50.70 | 50.55 | 15.9 | 51 |
+| ss_cold, 8 | 11 / 27 / 9 / 19 | 50.57 | 50.70 | 50.46 | 50.73 | 50.70 | 50.73 | 31.1 | 52 |
+| ff_hot, 1 | 20 / 5 / 13 / 13 | 50.08 | 50.18 | 50.21 | 50.13 | 50.18 | 50.21 | 8.5 | 58 |
+| ff_hot, 2 | 6 / 16 / 6 / 8 | 50.07 | 50.07 | 50.12 | 50.09 | 50.07 | 50.12 | 12.0 | 56 |
+| ff_hot, 3 | 7 / 11 / 17 / 6 | 50.21 | 50.14 | 50.16 | 50.18 | 50.21 | 50.18 | 12.6 | 55 |
+| ff_hot, 4 | 11 / 6 / 6 / 11 | 50.24 | 50.11 | 50.22 | 50.14 | 50.24 | 50.22 | 9.4 | 57 |
+| ff_hot, 5 | 10 / 8 / 15 / 8 | 50.17 | 50.09 | 50.06 | 50.13 | 50.17 | 50.13 | 11.5 | 54 |
+| ff_hot, 6 | 5 / 6 / 10 / 4 | 50.07 | 50.07 | 50.18 | 49.97 | 50.07 | 50.18 | 11.6 | 61 |
+| ff_hot, 7 | 11 / 11 / 7 / 9 | 50.06 | 50.01 | 49.93 | 50.27 | 50.06 | 50.27 | 12.3 | 64 |
+| ff_hot, 8 | 15 / 14 / 7 / 17 | 50.20 | 50.23 | 50.16 | 50.22 | 50.23 | 50.22 | 12.4 | 61 |
 
-The same command at tt with seed 1 on commit fd882e4, whose qdiv has the longer tails of a later change, chose the same codes and gave 49.29 and 48.63 % for duty_i and duty_q and 6.9 ps (60 s CPU).
+Every trimmed output lies between 49.73 and 50.83 %, so duty_i and duty_q meet 49 to 51 % in all 17 runs. The search chose codes from 2 to 27. The quadrature error (3 ps stretch limit) is 8.5 to 34.5 ps, see the failures below.
 
-Every trimmed out (clk_i, clk_q) lies between 50.04 and 50.69 %, and the search chose codes from 7 to 27. The worse of out and outb meets 49 to 51 % on I in 6 of the 17 runs and on Q in 2, and it is outb that misses every time. The failures below give the cause. The quadrature error (3 ps stretch limit) is 7 to 32 ps.
-
-The mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the seed 1 runs the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put out 0.04 to 0.69 % above 50 %.
+The outputs sit high because the mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the two-sensor runs with seed 1 the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put the outputs 0.4 to 0.83 % above 50 % at ss_cold, which leaves 0.17 % of margin to 51 % in the worst run (ss_cold, seed 4, clk_ib). A reference below mid-supply by the gap at tt (about 0.5 %, 9 mV) would centre the outputs, at the cost of about 0.3 % low at ff_hot. It was not built.
 
 ## Sensor's offset
 
@@ -138,9 +138,9 @@ The comparator offset is below the 2 mV σ that the plan asks for, at 0.58 to 0.
 
 ## Timed search
 
-`python3 benches/dcc_search.py --corner tt --seed 1` runs the search with the controller's own timing. The path, both sensors and their kit inverter are the corrector bench's, and the control clock runs at 62.5 MHz throughout. The controller's two-flop synchroniser on the sensor outputs and both trim searches come from rtl/pll_ctrl_sync2.sv and rtl/pll_ctrl_duty_trim.sv, compiled by Icarus with a 1 ps timescale and run in ngspice through d_cosim, with 1 ps bridges. Reset is released at 40 ns and run rises at 56 ns, so the five 64-cycle steps end by 5.18 µs, and the run stops at 5.4 µs. The script prints the code of each step, the chosen codes and the duty cycles of the four outputs over the last eight cycles, and fails if either search is not done.
+`python3 benches/dcc_search.py --corner tt --seed 1` runs the search with the controller's own timing. The path, the four sensors and their kit inverter are the corrector bench's, and the control clock runs at 62.5 MHz throughout. The controller's two-flop synchroniser on the sensor outputs and the four trim searches come from rtl/pll_ctrl_sync2.sv and rtl/pll_ctrl_duty_trim.sv, compiled by Icarus with a 1 ps timescale and run in ngspice through d_cosim, with 1 ps bridges. Reset is released at 40 ns and run rises at 56 ns, so the five 64-cycle steps end by 5.18 µs, and the run stops at 5.4 µs. The script prints the code of each step, the chosen codes and the duty cycles of the four outputs over the last eight cycles, and fails if any search is not done.
 
-The run at tt with seed 1 (commit 6c175ac, schematic, 4506 s CPU) finished both searches and compares with the corrector bench's run at the same corner and seed as follows.
+The script has four searches since commit becec49 and has not been run with them (about 75 CPU minutes). The only timed run is of the two-sensor design, in which one code set both outputs of a corrector. That run at tt with seed 1 (commit 6c175ac, schematic, 4506 s CPU) finished both searches and compares with the corrector bench's run of that design at the same corner and seed as follows.
 
 | figure | timed search | short runs |
 |---|---|---|
@@ -158,7 +158,7 @@ Q agrees. On I the searches part at one decision, code 26, where the short run's
 - qdiv needs no particular clock common mode because the clock is AC coupled. The 150 fF coupling capacitors and the clock gates are the load on the oscillator buffer.
 - ib_div sees a 200 fF capacitor to vss and the clock-bias resistors. ib_div and ib_c2c sink into nFET diodes at about 0.87 V (ib_div) and 0.96 V (ib_c2c) at tt, which leaves 0.84 V or more across the bias block's pFET mirrors at tt.
 - ib_div is a V/R current. It follows res_high_po, so the CML swing holds over process and temperature, while the regeneration gain does not (see the failures below).
-- The trim code raises the duty cycle of out, so the search lowers the code when hi is 1.
+- Each code raises the duty cycle of its own output (trim of out, trimb of outb), so each search lowers its code when the hi of its output's sensor is 1. The assembled level names them trim_i, trim_ib, trim_q and trim_qb, with the sensor outputs dc_hi_i, dc_hi_ib, dc_hi_q and dc_hi_qb.
 - hi changes shortly after the rising edge of clk and holds until the next one.
 
 ## Failures met and fixes
@@ -187,12 +187,33 @@ Q agrees. On I the searches part at one decision, code 26, where the short run's
 - Trial runs biased by the chain's start-up. A trial that restarts the whole path from its initial conditions, with the averager set by .ic to the mean of an earlier run at the same code, sees the duty cycle converge over the first 6 ns (38 % in the first cycle at tt). The averager integrates that error: an RC model of it driven by the simulated clk_i at tt gave -1.0 mV at 3 ns and -1.9 mV at 5 ns on the averaged node, about one step. Each run now starts from the node voltages at the end of the run before, so the path is in steady state from the start of the decision run.
 - A stale preamplifier in the decision run. The first decision runs set every sensor node from the settling run, where the averages sat at the previous code's level, and the preamplifier outputs (120 kΩ with about 60 fF) had not followed. At tt with seed 1 the first of three decisions read 0 with the average 18 mV above the reference. The decision run now sets only the averager and reference nodes and lets the operating point solve the rest.
 - Final run not settled at ss_cold. The first ss_cold run (seed 1) failed its own check: clk_ib moved from 52.374 to 52.352 % over the 8 cycles of a 5 ns final run, against a limit of 0.02 %. The slow AC-coupled nodes of the path were still creeping. The final run is now 6 ns and the limit 0.05 %, still small against the 49 to 51 % window and the step.
-- Trimmed outb misses 49 to 51 % (open). Over the 17 runs of the corrector bench the duty cycles of out and outb of one corrector summed to 98.97 to 103.48 %. The sensor trims out, and the code moves outb by the opposite amount, so the whole departure of the sum from 100 % falls on outb. With a sum S no code does better than both outputs at 50 + (S - 100)/2 %, so a sum outside 98 to 102 % fails whatever the search does. Part of the sum is systematic and comes from the converter and the corrector's output stages, as the block benches without mismatch show (below, from the tables under Results, commit 9f848c2), and mismatch spreads it by about ±1.5 % (100.63 to 102.83 % over the ff_hot runs, 99.33 to 103.48 % over ss_cold). Stronger keepers between the corrector's paths do not help: twice and four times the keeper width moved the sum at code 16 in dcc.sp at ff_hot from 101.75 to 101.52 and 101.31 %. The plan's fix is a sensor and a trim code for each of the four outputs, which was not built. With it, each reference would also have to sit below mid-supply by the gap between mean and duty cycle (0.15 to 0.73 %, see the corrector bench), or the trimmed outputs stay up to 0.7 % high.
+- Trimmed outb missed 49 to 51 % with one code a corrector. In the first design one sensor on out set one code, path b took the opposite sense from the same bits, and keepers tied the paths into antiphase. Over the 17 runs of the corrector bench (the table below, `python3 benches/dcc.py --corner <corner> --seed <seed>`, schematic, commit 6c175ac) the duty cycles of out and outb of one corrector summed to 98.97 to 103.48 %. The sensor trims out, and the code moves outb by the opposite amount, so the whole departure of the sum from 100 % falls on outb. With a sum S no code does better than both outputs at 50 + (S - 100)/2 %, so a sum outside 98 to 102 % fails whatever the search does. Part of the sum is systematic and comes from the converter and the corrector's output stages, as the block benches without mismatch show (second table below, commit 9f848c2), and mismatch spreads it by about ±1.5 % (100.63 to 102.83 % over the ff_hot runs, 99.33 to 103.48 % over ss_cold). Every trimmed out lay between 50.04 and 50.69 %, while the worse of out and outb met 49 to 51 % on I in 6 of the 17 runs and on Q in 2, missing on outb every time. Stronger keepers did not help: twice and four times the keeper width moved the sum at code 16 in dcc.sp at ff_hot from 101.75 to 101.52 and 101.31 %. Each output now has its own sensor and code, and the same 17 runs give 49.73 to 50.83 % on every output (Corrector bench).
+
+| corner, seed | code i / q | clk_i | clk_ib | clk_q | clk_qb | duty_i | duty_q | quadrature (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 25 / 23 | 50.17 | 49.27 | 50.37 | 48.60 | 49.27 | 48.60 | 7.2 | 60 |
+| ss_cold, 1 | 27 / 23 | 50.20 | 52.35 | 50.58 | 49.57 | 52.35 | 50.58 | 24.3 | 51 |
+| ss_cold, 2 | 23 / 15 | 50.35 | 50.44 | 50.47 | 53.00 | 50.44 | 53.00 | 17.7 | 47 |
+| ss_cold, 3 | 7 / 25 | 50.66 | 51.23 | 50.34 | 51.92 | 51.23 | 51.92 | 31.5 | 53 |
+| ss_cold, 4 | 25 / 11 | 50.42 | 50.15 | 50.58 | 51.09 | 50.42 | 51.09 | 14.7 | 59 |
+| ss_cold, 5 | 22 / 24 | 50.49 | 50.61 | 50.52 | 48.81 | 50.61 | 48.81 | 18.7 | 56 |
+| ss_cold, 6 | 12 / 26 | 50.65 | 50.80 | 50.38 | 52.84 | 50.80 | 52.84 | 9.8 | 59 |
+| ss_cold, 7 | 8 / 23 | 50.65 | 52.26 | 50.47 | 50.96 | 52.26 | 50.96 | 15.7 | 55 |
+| ss_cold, 8 | 14 / 12 | 50.59 | 49.16 | 50.54 | 51.35 | 49.16 | 51.35 | 21.2 | 57 |
+| ff_hot, 1 | 19 / 11 | 50.10 | 51.60 | 50.05 | 51.25 | 51.60 | 51.25 | 11.0 | 56 |
+| ff_hot, 2 | 14 / 7 | 50.13 | 51.39 | 50.04 | 52.79 | 51.39 | 52.79 | 12.2 | 53 |
+| ff_hot, 3 | 7 / 16 | 50.12 | 52.14 | 50.16 | 51.74 | 52.14 | 51.74 | 13.0 | 60 |
+| ff_hot, 4 | 12 / 11 | 50.06 | 51.57 | 50.13 | 51.04 | 51.57 | 51.04 | 10.6 | 61 |
+| ff_hot, 5 | 12 / 14 | 50.17 | 51.81 | 50.08 | 51.04 | 51.81 | 51.04 | 13.3 | 57 |
+| ff_hot, 6 | 10 / 18 | 50.16 | 51.19 | 50.14 | 51.76 | 51.19 | 51.76 | 10.7 | 55 |
+| ff_hot, 7 | 10 / 10 | 50.17 | 52.25 | 50.12 | 51.66 | 52.25 | 51.66 | 12.5 | 60 |
+| ff_hot, 8 | 19 / 8 | 50.13 | 50.51 | 50.18 | 51.28 | 50.51 | 51.28 | 9.9 | 55 |
 
 | sum of the duty cycles of out and outb (%) | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | c2c.sp at 2.0 GHz | 100.58 | 102.22 | 99.27 | 100.90 | 102.20 |
 | dcc.sp at code 16 | 99.56 | 98.80 | 98.39 | 99.88 | 101.75 |
 
-- Quadrature after trim (open, stretch row). The corrector bench gave 7.2 ps at tt and 9.8 to 31.5 ps at ss_cold and ff_hot against 3 ps. The corrector changes the duty cycle by delaying one edge in its starved stage, so codes that differ between I and Q shift their rising edges against each other. The worst run (ss_cold, seed 3) had codes 7 and 25. The outb error adds to it, because 1 % of the 500 ps period is 5 ps. A corrector that moves both edges by half the correction in opposite directions would hold the rising edges, and separate codes for each output would remove the outb share.
+- Quadrature after trim (open, stretch row). The two-sensor corrector bench gave 7.2 ps at tt and 9.8 to 31.5 ps at ss_cold and ff_hot against 3 ps. The corrector changes the duty cycle by moving the edges in its starved stage, so codes that differ between outputs shift their rising edges against each other. The worst run (ss_cold, seed 3) had codes 7 and 25. Separate codes for each output removed the outb duty error but not this spread: with four codes the bench gives 11.9 ps at tt, 15.9 to 34.5 ps at ss_cold and 8.5 to 12.6 ps at ff_hot (commit becec49), the worst again at ss_cold with seed 3, whose codes run from 4 to 25. A corrector that holds its rising edge and moves only the falling edge would keep the quadrature of the divider.
+- Keepers fought the independent codes. With a code for each path, keepers of a quarter of the third inverter between az and bz (the first design's) took part of one path's trim onto the other output. In dcc.sp at tt (`make block BLOCK=dcc CORNER=tt` on the two-code netlist with the keepers still in, not committed) trim from 0 to 31 moved out from 41.91 to 54.94 % and outb the other way from 51.48 to 49.23 %, and trimb moved outb from 42.33 to 55.46 % and out from 51.05 to 48.70 %. That is 17 % of the own output's movement on the other one, and a fifth less range than without keepers (40.79 to 56.05 %). The keepers were removed. The other output now stays within 0.001 % over the whole range of a code.
 - Timed search without its steps. The first timed run (tt, seed 1, commit 6c175ac) ended correctly but its script stopped on an unknown code at 0.57 µs. The transient saved only its last 60 ns, to keep the run's memory small, and ngspice then printed the digital nodes' history only from that window. The logic now writes its inputs and outputs at every clock edge to a file, and the script reads the steps from there.
