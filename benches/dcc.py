@@ -82,7 +82,7 @@ def chain_netlist():
     """The divider chain's quadrature path and loads, with a trim code for each output."""
     text = divider.CHAIN_NETLIST
     for out, outb in PAIRS:
-        old = f"cmos_{out} cmos_{out}b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 clk_{out}"
+        old = f"cmos_{out} cmos_{out}b trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 clk_{out}"
         new = f"cmos_{out} cmos_{out}b " + " ".join(f"trim_{name}{bit}" for name in (out, outb)
                                                    for bit in range(4, -1, -1)) + f" clk_{out}"
         if text.count(old) != 1:

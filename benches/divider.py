@@ -71,12 +71,12 @@ VECTORS = {
 }
 
 CHAIN_NETLIST = """
-* quadrature path
+* quadrature path, one code on every corrector path
 xqdiv vco_p vco_n i_p i_n q_p q_n ib_div vdd vss qdiv
 xc2c_i i_p i_n cmos_i cmos_ib ib_c2c0 vdd vss c2c
 xc2c_q q_p q_n cmos_q cmos_qb ib_c2c1 vdd vss c2c
-xdcc_i cmos_i cmos_ib trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 clk_i clk_ib vdd vss dcc
-xdcc_q cmos_q cmos_qb trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 clk_q clk_qb vdd vss dcc
+xdcc_i cmos_i cmos_ib trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 clk_i clk_ib vdd vss dcc
+xdcc_q cmos_q cmos_qb trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 clk_q clk_qb vdd vss dcc
 
 * feedback divider, with the dummy on q
 xdiv4_tspc cmos_i div500 vdd vss div4_tspc
@@ -153,9 +153,7 @@ def initial_conditions(vdd):
 
 
 def trim_sources(code, vdd):
-    """The same code on both paths of every corrector."""
-    return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1):.4g}"
-                     for name in ("trim", "trimb") for bit in range(5))
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):.4g}" for bit in range(5))
 
 
 def deck(site, title, front, fmax, stop, data, extra=""):
