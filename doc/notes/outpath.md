@@ -116,7 +116,7 @@ The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on t
 | ff_hot, 7 | 11 / 11 / 7 / 9 | 50.06 | 50.01 | 49.93 | 50.27 | 50.06 | 50.27 | 12.3 | 64 |
 | ff_hot, 8 | 15 / 14 / 7 / 17 | 50.20 | 50.23 | 50.16 | 50.22 | 50.23 | 50.22 | 12.4 | 61 |
 
-Every trimmed output lies between 49.73 and 50.83 %, so duty_i and duty_q meet 49 to 51 % in all 17 runs. The search chose codes from 2 to 27. The quadrature error (3 ps stretch limit) is 8.5 to 34.5 ps, see the failures below.
+Two reruns of the tt command, the second on commit 7d6dae0, gave the same figures at 85 and 75 s CPU, so the CPU of a run varies by about a quarter with the machine's load and the 90 s budget is close at tt. Every trimmed output lies between 49.73 and 50.83 %, so duty_i and duty_q meet 49 to 51 % in all 17 runs. The search chose codes from 2 to 27. The quadrature error (3 ps stretch limit) is 8.5 to 34.5 ps, see the failures below.
 
 The outputs sit high because the mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the two-sensor runs with seed 1 the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put the outputs 0.4 to 0.83 % above 50 % at ss_cold, which leaves 0.17 % of margin to 51 % in the worst run (ss_cold, seed 4, clk_ib). A reference below mid-supply by the gap at tt (about 0.5 %, 9 mV) would centre the outputs, at the cost of about 0.3 % low at ff_hot. It was not built.
 
