@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Every figure here is from the schematic with estimated wire loads: nothing is drawn or extracted yet. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A sensor that compares out with outb cannot see a rise and fall imbalance that both share.
      - risks
      - Each output's average is compared with a matched mid-supply divider by a comparator with under 2 mV of offset.
-     - dsense is built this way. The corrector bench and rows duty_i and duty_q are not built yet.
+     - dsense is built this way. `python3 benches/dcc.py --offset` (schematic, commit 6c175ac, seeds 1 to 8 at tt, ss_cold and ff_hot) gave a comparator offset of 0.58 to 0.66 mV σ and 0.61 to 0.70 mV σ with the reference divider, 0.37 to 0.75 of half a trim step at mid-code (output-path notes). Rows duty_i and duty_q from the corrector bench at the codes that the search chose: every output between 49.73 and 50.83 % in 17 runs outside signoff (tt seed 1, ss_cold and ff_hot seeds 1 to 8, schematic, commit becec49).
    * - 9
      - The controller's own search timing costs 5.4 us of transient per mismatch sample, past the CI time.
      - blocks
      - Each trial code is decided in one short run started from that code's steady state. The timed search is a make target.
-     - Not built yet (corrector bench).
+     - The corrector bench benches/dcc.py decides each trial code of the controller's search in a settling run and a decision run with the averager started from that code's mean, about 50 to 60 CPU seconds a sample. `make dcc-search` runs the search with the controller's own timing, the logic of rtl/ in Icarus through d_cosim. Its one recorded run, at tt with seed 1 on the design with one sensor a channel (4506 CPU seconds, output-path notes), chose codes 26 and 23 where the short runs chose 25 and 23. At code 26 the short run's settled mean lay 0.18 mV above the reference.
    * - 10
      - The lock bench and the phase-noise kicks need more CPU than the first budget gave.
      - margin
@@ -66,7 +66,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The duty cycle of IB and QB is neither sensed, trimmed nor measured. A shared rise and fall imbalance trimmed out of one output moves the complementary output the other way (out at 50.0 %, outb at 51.6 %), outside 49 to 51 %.
      - risks
      - The corrector's two outputs have balanced final stages of their own, and the duty rows must report whichever of out and outb lies further from 50 %. Where that misses, each output gets its own sensor and trim code.
-     - Still open: the corrector bench and the duty rows are not built yet, and the case stands in signoff/pending.
+     - The corrector bench reports the worse of out and outb. With one sensor a channel it missed: outb lay between 49.16 and 53.00 % in the same 17 runs while out was trimmed (output-path notes, failures). Each output now has its own sensor and its own trim code (dcc, txpll_analog, four searches in pll_ctrl, logic bench case duty_trim with four distinct codes), and every output lies between 49.73 and 50.83 % in those runs. The rising-edge quadrature of the four trimmed outputs (stretch row quad_outputs) is 8.5 to 34.5 ps against 3 ps, because each code moves its own output's rising edge.
    * - 12
      - A band chosen at -40 C and 1.71 V cannot hold lock at 125 C and 1.89 V: the tank's common mode and the coil's loss cost about 35 MHz, more than the 31 MHz left in the weakest band.
      - risks
@@ -91,7 +91,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The quadrature divider did not divide hot at low supply (ff and tt, 1.71 V, 125 C): the regeneration gain of its latches fell below 1.
      - blocks
      - Corner ff_hot in the locked limits. Hold pairs widened from 10 to 24 um, loads lengthened from 2.0 to 3.4 um, tails narrowed from 16 to 12 um, so each latch keeps a gain of 1.2 or more at the hot, low-resistance crossings.
-     - Divider rows at every corner (divider bench). `make crossings` (doc/notes/crossings.md): qdiv divides at every crossing. At ss, 1.71 V, -40 C with low R and C the converter c2c stops switching above 2 GHz, which fails the qdiv and dcc block benches there. That stays open in the pending key corner-crossings.
+     - Divider rows at every corner (divider bench). `make crossings` (doc/notes/crossings.md): qdiv divides at every crossing. At ss, 1.71 V, -40 C with low R and C the converter c2c stops switching above 2 GHz, which fails the qdiv and dcc block benches there. That stays open in the pending key corner-crossings. The drawn divider was checked on its extraction at commit 2aca15e, outside signoff, with `python3 benches/qdiv.py --sweep --netlist build/extracted/qdiv.spice`: it divides up to 6.06 GHz at ss, 7.81 GHz at ss_cold and 7.38 GHz at ff_hot, against the oscillator's highest settings of 4.375 GHz at ss and 4.42 GHz at ss_cold. benches/blocks/qdiv.sp on the extraction divides from 3.5 to 5.2 GHz at ff_hot and at ff, 1.89 V, 125 C (layout notes).
    * - 17
      - The varactor's source, drain and well all sat on vctrl, so it could invert near the top of the control range, where its C-V turned back.
      - risks

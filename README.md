@@ -10,16 +10,16 @@ ref_in ─► refbuf ─┬─► pfd ═► cp ─► lpf ─┬─ vctrl
                   │    ▲ 500 MHz      vco_buf
                   │ div4_tspc ◄─┐       ║
                   │             └─ c2c_i ◄═╗
-                  │   clk_i, clk_ib ◄─ dcc_i ◄─ c2c_i ◄══ qdiv (CML ÷2, I and Q)
+                  │   clk_i, clk_ib ◄─ dcc_i ◄─ c2c_i ◄══ qdiv (CML ÷2, I and Q, drawn)
                   │   clk_q, clk_qb ◄─ dcc_q ◄─ c2c_q ◄══╝
-                  └─► clk_ctl (62.5 MHz) ─► dsense_i, dsense_q ─► dc_hi_i, dc_hi_q
+                  └─► clk_ctl (62.5 MHz) ─► dsense_i, _ib, _q, _qb ─► dc_hi_i, _ib, _q, _qb
                       bias: pump, buffer, divider and converter currents, force voltages
 
-clk_ctl, clk_fb, dc_hi_i, dc_hi_q ─► pll_ctrl ─┬─► bias_en ─► bias
-                                              ├─► band4:0 ─► vco_bank
-                                              ├─► icp4:0, cp_en, force_en, force_sel1:0 ─► cp
-                                              ├─► trim_i4:0, trim_q4:0 ─► dcc_i, dcc_q
-                                              └─► locked, ready, cal_fail, register port
+clk_ctl, clk_fb, dc_hi_i, _ib, _q, _qb ─► pll_ctrl ─┬─► bias_en ─► bias
+                                                    ├─► band4:0 ─► vco_bank
+                                                    ├─► icp4:0, cp_en, force_en, force_sel1:0 ─► cp
+                                                    ├─► trim_i4:0, trim_ib4:0, trim_q4:0, trim_qb4:0 ─► dcc_i, dcc_q
+                                                    └─► locked, ready, cal_fail, register port
 ```
 
 The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the band, pump code, enables and duty trims. Its bench (tb/) closes its loops around the sampled loop model (model/).
@@ -76,7 +76,7 @@ Two commands do all the set-up they need:
 
 | command | what it does |
 |---|---|
-| `make signoff` | the main job: `signoff run signoff/txpll.toml`, whole |
+| `make signoff` | the main job: `make layout`, then `signoff run` whole on signoff/qdiv.toml (the drawn divider alone) and on signoff/txpll.toml |
 | `make check` | the tests: the project's own tests (pytest), then the whole sign-off run |
 
 .ci/run installs what CI needs and calls `make check`.
@@ -85,7 +85,10 @@ While designing:
 
 | command | what it does |
 |---|---|
-| `make sim BENCH=lock CORNER=tt` | one sign-off bench at one corner under `signoff sim` |
+| `make sim BENCH=lock CORNER=tt` | one sign-off bench at one corner under `signoff sim` (CONFIG=qdiv for the drawn divider's configuration) |
+| `make layout` | the drawn divider: layout/qdiv.tcl in Magic, into build/gds/qdiv.gds |
+| `make layout-plot` | doc/plots/qdiv_layout.png from that GDS |
+| `make dcc-search CORNER=tt SEED=1` | the duty trim search with the controller's own timing, the logic in Icarus, about 75 CPU minutes |
 | `make loop CORNER=tt` | the settling run (bench lock) outside signoff |
 | `make lock-full CORNER=tt` | the whole transistor loop over 1.5 µs and its error plot, about 60 CPU minutes |
 | `make plots RUN=lock CORNER=tt` | the error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) |
@@ -107,6 +110,8 @@ Outside signoff a bench writes the corner's header and the kit's spinit with `se
 | loop | block figures into the loop model, and a cold start of the control logic against it (benches/loop.py) | bandwidth, peaking, coldstart |
 | lock | the settling run, with a phase integrator for the oscillator and dividers and the rest on transistors (benches/txpll_bench.py lock) | lock_typical, lock_corners, lock_settled |
 | cycles | ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py cycles) | lock_count, lock_correction, model_agreement, power |
+| qdiv | the quadrature divider at 4.0 GHz behind the oscillator buffer, with its converters and loads, 8 mismatch samples (benches/qdiv.py); in both configurations | quad_spacing |
+| dcc | the output path with both correctors and sensors: the controller's trim search decided in short runs, then the duty cycles at the chosen codes, 8 mismatch samples (benches/dcc.py) | duty_i, duty_q, quad_outputs (stretch) |
 | logic | the control logic around the model, and its reset test (tb/run.py), no corners | logic_bench, logic_reset |
 
 Every bench calibrates its own band and pump code from open-loop runs of its own deck, because benches share no results. The loop notes (doc/notes/loop.md) give the decks, the start states and the figures of the lock and cycles benches. A simulation or a measure that fails, a missing edge or a cycle slip ends a bench with a non-zero exit and no figure.
@@ -121,8 +126,9 @@ Every bench calibrates its own band and pump code from open-loop runs of its own
 | model/ | the loop model, calibration and the measurement code, as a Python package |
 | rtl/ | the control logic pll_ctrl, SystemVerilog |
 | tb/ | the control logic's bench (cocotb on Icarus) and reset test |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurement code, the model and calibration, with their cases (cases/) and the circuit and logic faults (faults/) |
+| layout/ | the Magic script that draws the quadrature divider |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
+| tests/ | tests of the measurement code, the model and calibration, with their cases (cases/) and the circuit, logic and layout faults (faults/) |
 | doc/ | design review table, design notes and plots |
 
 Python packages come from PyPI: numpy, pytest and cocotb (requirements.txt), and matplotlib for `make plots` only.

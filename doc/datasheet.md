@@ -29,8 +29,8 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 | bias_en | in | bias generator enable |
 | cp_en | in | pump enable |
 | force_en, force_sel1, force_sel0 | in | connect vctrl to the force voltage 0.65 V (1), 0.85 V (2) or 1.05 V (3), each scaled by vdd/1.8. The pump is off while force_en is high |
-| trim_i4 to trim_i0, trim_q4 to trim_q0 | in | duty trim of each channel, offset binary with 16 neutral. A higher code raises the duty cycle of clk_i or clk_q |
-| dc_hi_i, dc_hi_q | out | duty sensor decisions, 1 when the output's duty cycle is above 50 %, updated on the rising edge of clk_ctl |
+| trim_i4 to trim_i0, trim_q4 to trim_q0, trim_ib4 to trim_ib0, trim_qb4 to trim_qb0 | in | duty trim of each output, offset binary with 16 neutral. A higher code raises the duty cycle of its own output (clk_i, clk_q, clk_ib or clk_qb) |
+| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | out | duty sensor decisions, one for each output, 1 when that output's duty cycle is above 50 %, updated on the rising edge of clk_ctl |
 | clk_i, clk_ib, clk_q, clk_qb | out | 2 GHz output phases |
 | vdd, vss | supply | 1.8 V and ground |
 
