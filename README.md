@@ -26,7 +26,7 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run (`signoff run signoff/txpll.toml`, commit bf0b4db) on the schematic with estimated wire loads. Nothing is drawn or extracted yet. The run ended SIGNOFF OPEN, because the rows and blocks in signoff/pending are not built or not met.
+Every figure below comes from one clean-clone run of .ci/run at commit 32afd5e (`make check`: `signoff run signoff/qdiv.toml`, then `signoff run signoff/txpll.toml`). The quadrature divider is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic with estimated wire loads. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, 1888.5 µm², and quad_spacing met on the extraction. signoff/txpll.toml ended SIGNOFF OPEN, because the rows and blocks in signoff/pending are not built or not met.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -34,39 +34,42 @@ Every figure below comes from one clean-clone run of .ci/run (`signoff run signo
 | tuning_high (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 | vco |
 | band_overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 | vco |
 | band_reach (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 | vco |
-| divider rows, ratio furthest from 32 | 31.99 to 32.01 | 32.0023 | 32.0023 | 32.0012 | 32.0043 | 32.0021 | divider |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.68 | 2.83 | 3.24 | 2.41 | loop (model) |
-| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.05 | 0.70 | 1.10 | loop (model) |
+| divider rows, ratio furthest from 32 | 31.99 to 32.01 | 31.9992 | 31.9974 | 31.9998 | 32.0006 | 31.9994 | divider |
+| quad_spacing, worst of 8 samples (ps) | 3 max | 2.24 | 2.50 | 1.91 | 2.47 | 2.42 | qdiv (extracted divider) |
+| duty_i and duty_q, range over 8 samples (%) | 49 to 51 | 50.38 to 50.61 | 50.17 to 50.49 | 50.19 to 50.54 | 47.76 to 50.84, unmet (sample 7), no figure (sample 2) | 49.91 to 50.26 | dcc |
+| quad_outputs, stretch (ps) | 3 max | 10.9 to 20.3 | 12.3 to 22.9 | 8.5 to 14.3 | 21.2 to 55.4 | 7.0 to 18.2 | dcc |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.69 | 2.84 | 3.24 | 2.41 | loop (model) |
+| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.06 | 0.70 | 1.10 | loop (model) |
 | coldstart | 1 | 1 | 1 | 1 | 1 | 1 | loop (model and logic) |
-| lock_typical, lock_corners (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock |
-| lock_settled (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock |
+| lock_typical, lock_corners (ps) | 50 max | 6.06 | 11.59 | 3.22 | 2.95 | 23.39 | lock |
+| lock_settled (ps) | 2 max | 0.28 | 0.98 | 0.70 | 1.08 | 0.46 | lock |
 | lock_count | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
 | lock_correction | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
-| model_agreement (%) | 20 max | 6.30 | 7.93 | 7.17 | 6.67 | 6.47 | cycles |
-| power (mW) | 36 max at tt | 21.80 | 18.06 | 26.70 | 17.45 | 21.54 | cycles |
+| model_agreement (%) | 20 max | 6.32 | 7.70 | 7.14 | 7.07 | 6.52 | cycles |
+| power (mW) | 36 max at tt | 21.89 | | | | | cycles |
 | pump_gain (own row) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet | pump |
-| pump_offset (own row, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet | pump |
+| pump_offset (own row, ps) | 20 max | 10.76 | 15.43 | 5.19 | 22.05, unmet | 21.35, unmet | pump |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | logic (no corners) |
 
-The specification holds power at tt only, and the bench prints it at the other corners too. Both faults (cp_up_mirror, caught by bandwidth, and kvco_wrong_side, caught by logic_bench) were caught in the same run. The whole transistor loop (`make lock-full`, outside signoff) settles without a ramp: 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. Every row that is unmet stands in signoff/pending with its reason and best figure. The block notes in doc/notes/ give the figures behind each row, and doc/datasheet.md the characteristics.
+The faults were caught in the same run: qdiv_clock_track by LVS in signoff/qdiv.toml, cp_up_mirror by bandwidth and kvco_wrong_side by logic_bench in signoff/txpll.toml. Every row that is unmet stands in signoff/pending with its reason and best figure. The block notes in doc/notes/ give the figures behind each row, and doc/datasheet.md the characteristics.
 
 ### CPU ledger
 
-CPU seconds of each bench at each corner in the same run, as each bench prints them (ngspice runs single-threaded, and Icarus for the logic).
+CPU seconds of each bench at each corner in the same run, as each bench prints them (ngspice runs single-threaded, and Icarus for the logic). The qdiv and dcc benches run 8 mismatch samples a corner, and the figure is their sum.
 
 | bench | tt | ss | ff | ss_cold | ff_hot | sum |
 |---|---|---|---|---|---|---|
-| vco | 175 | 170 | 174 | 169 | 173 | 861 |
-| divider | 149 | 144 | 167 | 154 | 147 | 762 |
-| pump | 172 | 172 | 181 | 179 | 173 | 877 |
-| loop | 157 | 152 | 163 | 157 | 155 | 784 |
-| lock | 204 | 207 | 234 | 257 | 307 | 1209 |
-| cycles | 513 | 503 | 583 | 557 | 455 | 2611 |
-| logic (no corners) | 104 | | | | | 104 |
-| fault cp_up_mirror (loop bench) | 162 | 155 | 165 | 167 | 161 | 810 |
-| fault kvco_wrong_side (logic) | 110 | | | | | 110 |
+| qdiv (signoff/qdiv.toml) | 265 | 281 | 261 | 249 | 255 | 1312 |
+| vco | 185 | 184 | 187 | 175 | 182 | 912 |
+| divider | 198 | 193 | 211 | 217 | 215 | 1035 |
+| qdiv (signoff/txpll.toml) | 275 | 262 | 267 | 262 | 253 | 1319 |
+| dcc | 642 | 645 | 660 | 545 (7 samples) | 624 | 3116 |
+| pump | 186 | 176 | 184 | 181 | 175 | 901 |
+| loop | 189 | 179 | 187 | 187 | 181 | 923 |
+| lock | 263 | 270 | 290 | 281 | 368 | 1471 |
+| cycles | 747 | 683 | 817 | 699 | 615 | 3562 |
 
-The sum is 8,128 CPU seconds (135 minutes), within the 240 CPU minutes that two cores give in CI's 120 minutes. On this machine with eight cores the whole of .ci/run took 22 minutes.
+The logic bench and the two fault runs of signoff/txpll.toml print no CPU figure of their own. The whole of .ci/run took 39 minutes on this machine's eight cores, with 262 minutes of user CPU. That is more than the 240 CPU minutes that two cores give in CI's 120 minutes, so a 2-core machine would not finish in time. The same benches took 25 to 40 % less CPU at each corner in the previous clean-clone run, when fewer ran at once, but the added qdiv and dcc runs (95 CPU minutes) alone take the sum past the budget. This stands in signoff/pending under ci-cpu-budget.
 
 ## Sign-off
 

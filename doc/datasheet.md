@@ -2,7 +2,7 @@
 
 The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GHz CMOS clock phases for a quarter-rate serializer. The oscillator is a tail-less complementary LC core with a res_high_po resistor in series with each drain, tuned by a 5-bit switched MIM bank and pfet_01v8 varactors whose wells sit on vctrl. A CML master-slave divider gives I and Q, and each channel has its own CML-to-CMOS converter, duty-cycle corrector and duty sensor. The coil is a separate cell, connected at tp and tn. The control logic pll_ctrl calibrates the band, the pump code and the duty trims after reset.
 
-Every figure below is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Each table names the run that made its figures. "Under signoff" means `signoff sim signoff/txpll.toml BENCH --corner NAME` or the whole `signoff run`; the other runs used the same kit ngspice settings outside signoff. No figure includes mismatch.
+The quadrature divider is drawn (layout/qdiv.tcl) and every sign-off bench simulates its extraction (capacitance only). Every other block is simulated from its schematic with estimated wire loads. Tables that come from runs before the divider was drawn say so. Each table names the run that made its figures. "Under signoff" means `signoff sim signoff/txpll.toml BENCH --corner NAME` or the whole `signoff run`; the other runs used the same kit ngspice settings outside signoff. Only the quadrature and duty-cycle figures include mismatch (8 fixed-seed samples a corner).
 
 ## Operating conditions
 
@@ -50,13 +50,13 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 | cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
 | band and pump code chosen | | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | lock bench's own calibration |
 
-The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The rows of this table come from the clean-clone run of .ci/run named in the README (commit bf0b4db, under signoff), except the whole transistor loop. The settling run outside signoff gave the same lock figures to the printed digits.
+The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The rows of this table come from the clean-clone run of .ci/run at commit bf0b4db (under signoff, before the divider was drawn, so every block is schematic), except the whole transistor loop. The README gives the same rows from the run at commit 32afd5e, on the extracted divider. The settling run outside signoff gave the same lock figures to the printed digits.
 
 Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
 
 ## Oscillator
 
-Oscillator bench under signoff at every corner, in the clean-clone run of .ci/run named in the README (commit bf0b4db). Runs of `python3 benches/vco.py --corner NAME` outside signoff gave the same figures to the printed digits.
+Oscillator bench under signoff at every corner, in the clean-clone run of .ci/run at commit bf0b4db (schematic). Runs of `python3 benches/vco.py --corner NAME` outside signoff gave the same figures to the printed digits.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The varactor gates sit at the tank's common mode, which follows the supply, so t
 
 ## Detector and pump
 
-Pump bench under signoff at every corner, in the same clean-clone run (commit bf0b4db), a sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
+Pump bench under signoff at every corner, in the clean-clone run at commit bf0b4db (schematic), a sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Both rows stand in signoff/pending with these figures.
 
 ## Dividers and output path
 
-Divider bench under signoff at every corner, in the same clean-clone run (commit bf0b4db), and the block benches of benches/blocks (`make block`, outside signoff, on the netlists named in the output-path notes). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
+Divider bench under signoff at every corner, in the clean-clone run at commit bf0b4db (schematic, the divider's first sizing with estimated wire loads), and the block benches of benches/blocks (`make block`, outside signoff, on the netlists named in the output-path notes). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,35 @@ Divider bench under signoff at every corner, in the same clean-clone run (commit
 | corrector duty of out, code 0 / 16 / 31 (%) | | 40.57 / 49.62 / 56.78 | 36.41 / 49.14 / 60.01 | 42.27 / 49.07 / 53.93 | 35.65 / 49.62 / 59.22 | 42.33 / 50.86 / 58.01 | dcc block bench |
 | duty sensor, average less reference at 49.5 / 50.5 % (mV) | | -8.26 / 9.74 | -8.04 / 9.06 | -8.43 / 10.46 | -7.98 / 9.11 | -7.69 / 9.41 | dsense block bench |
 
-The quadrature spacing with mismatch and the trimmed duty cycles (rows quad_spacing, duty_i and duty_q) need the drawn divider and the corrector bench, which are not built yet, and stand in signoff/pending.
+### Quadrature and duty cycle
+
+From the clean-clone run of .ci/run at commit 32afd5e, under signoff, 8 mismatch samples at each corner. The quadrature divider is its extraction. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose.
+
+| figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| I/Q spacing error before trim, worst sample (ps) | 3 max | 2.24 | 2.50 | 1.91 | 2.47 | 2.42 | qdiv bench, extracted |
+| duty cycle after trim, I and Q (%) | 49 to 51 | 50.38 to 50.61 | 50.17 to 50.49 | 50.19 to 50.54 | 47.76 to 50.84, one sample without a figure (unmet) | 49.91 to 50.26 | dcc bench |
+| rising-edge quadrature of the four outputs after trim (ps) | 3 max, stretch | 10.9 to 20.3 | 12.3 to 22.9 | 8.5 to 14.3 | 21.2 to 55.4 | 7.0 to 18.2 | dcc bench |
+
+The duty rows are not met at ss_cold (output-path notes). Each output has its own trim code, so the trim moves the rising edges of the four outputs apart, and the quadrature after trim misses its stretch limit.
+
+The duty sensor's input-referred offset (`python3 benches/dcc.py --offset`, schematic, commit 6c175ac, seeds 1 to 8) is -0.15 ± 0.63 mV at tt, -0.16 ± 0.61 mV at ss_cold and -0.14 ± 0.70 mV at ff_hot (mean ± σ), 0.035 to 0.041 % of duty cycle σ, against half a trim step of 0.055 to 0.095 % at mid-code. It is 0.37 to 0.75 of half a step, so not yet small against it.
+
+### Drawn divider, schematic and extraction
+
+| figure | schematic | extracted | run |
+|---|---|---|---|
+| area (µm²) | | 1888.5 | signoff/qdiv.toml, commit 32afd5e |
+| wiring capacitance (fF) | | 185.7 | signoff/qdiv.toml, commit d9b4a6d |
+| I/Q error without mismatch, tt (ps) | 0.079 | 0.210 | `signoff sim ... qdiv --samples 0`, commit d9b4a6d |
+| swing a side at 4.0 GHz, tt (V) | 0.63 | 0.56 | benches/blocks/qdiv.sp by hand, commit d9b4a6d |
+| highest input that divides, ss (GHz) | 8.31 (first sizing) | 6.06 | `benches/qdiv.py --sweep`, commits c2bcaab and d9b4a6d |
+| highest input that divides, ss_cold / ff_hot (GHz) | 10.63 (first sizing) / | 7.81 / 7.38 | `benches/qdiv.py --sweep`, commit 2aca15e (extracted) |
+| static phase error, last 20 cycles, tt / ff_hot (ps) | 1.06 / 23.06 | 6.06 / 23.39 | lock bench, clean-clone runs at bf0b4db (schematic, first sizing) and 32afd5e |
+| model disagreement, tt / ff_hot (%) | 6.30 / 6.47 | 6.32 / 6.52 | cycles bench, same two runs |
+| supply power in lock, tt (mW) | 21.80 | 21.89 | cycles bench, same two runs |
+
+The oscillator's highest setting is 4.375 GHz at ss and 4.42 GHz at ss_cold, so the extracted divider keeps at least 1.69 GHz of margin. The schematic column of the loop figures is of the divider's first sizing with estimated wire loads, before its tails and loads were enlarged for matching (quadrature notes).
 
 ## Bias
 

@@ -4,7 +4,7 @@ The output path takes the buffered 4 GHz oscillator through the CML quadrature d
 
 ## Design
 
-qdiv is a master-slave pair of CML latches with res_high_po loads of about 520 Ω at tt. The clock is AC coupled through 150 fF MIM capacitors onto the gates of the tail devices. A 20 kΩ resistor biases each clock gate from the ib_div diode (1.6 µm), so each 12 µm tail carries 7.5 times the diode current (375 µA at tt) with no clock. A conventional tail below a clock pair was not used, because with a 0.7 V threshold and the clock common mode near vdd-0.3 V the clock pair would sit in triode. The track pairs are 10 µm and the hold pairs 24 µm. The wide hold pairs run at low overdrive, so each latch keeps a regeneration gain (gm of a hold device times the load) of 1.2 or more at the hot, low-resistance crossings where the first design stopped dividing. The master gives I and the slave Q, so Q lags I by a quarter of the output period. Every device wider than 5 µm is split into fingers of 2.5 to 4 µm.
+qdiv is a master-slave pair of CML latches with res_high_po_5p73 loads of about 530 Ω at tt. The clock is AC coupled through 300 fF MIM capacitors onto the gates of the tail devices. A 20 kΩ resistor biases each clock gate from the ib_div diode (2.27 by 0.21 µm), so each 17 by 0.21 µm tail carries 7.5 times the diode current (375 µA at tt) with no clock. A conventional tail below a clock pair was not used, because with a 0.7 V threshold and the clock common mode near vdd-0.3 V the clock pair would sit in triode. The track pairs are 10 µm and the hold pairs 24 µm. The wide hold pairs run at low overdrive, so each latch keeps a regeneration gain (gm of a hold device times the load) of 1.2 or more at the hot, low-resistance crossings where the first design stopped dividing. The master gives I and the slave Q, so Q lags I by a quarter of the output period. Every device wider than 5 µm is split into fingers of 2.5 to 4.25 µm. The tails' area and the loads' width were doubled for matching (quadrature notes, Sizing for matching).
 
 c2c is an nFET pair with a tail mirrored eight times from ib_c2c and 3 kΩ loads, AC coupled into two inverters that are held at their own trip point by 40 kΩ feedback resistors. Two inverter stages with cross-coupled keepers follow. out follows inp.
 
@@ -120,6 +120,13 @@ Two reruns of the tt command, the second on commit 7d6dae0, gave the same figure
 
 The outputs sit high because the mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the two-sensor runs with seed 1 the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put the outputs 0.4 to 0.83 % above 50 % at ss_cold, which leaves 0.17 % of margin to 51 % in the worst run (ss_cold, seed 4, clk_ib). A reference below mid-supply by the gap at tt (about 0.5 %, 9 mV) would centre the outputs, at the cost of about 0.3 % low at ff_hot. It was not built.
 
+Under signoff, in the clean-clone run of .ci/run at commit 32afd5e (8 samples at each of the five corners, with the quadrature divider extracted), 38 of the 40 runs put every output between 49.91 and 50.84 %. Two runs at ss_cold fail:
+
+- Sample 7 ended at codes 30, 0, 23 and 1 (i, ib, q, qb), with clk_i at 48.70 % and clk_ib at 47.76 %. Both searches of the I channel ran to a rail of the code in the direction that makes their output's duty cycle worse. The cause has not been found.
+- Sample 2 stopped in its first run at code 16 (0 rising edges of clk_i after 7.75 ns). clk_i and clk_q stayed high and clk_qb low while clk_ib switched, so path a of both correctors, or the converters' out, did not switch. The cause has not been found.
+
+The quadrature of the trimmed outputs (stretch row quad_outputs) lies between 7.0 and 55.4 ps in that run.
+
 ## Sensor's offset
 
 `python3 benches/dcc.py --offset --corner tt,ss_cold,ff_hot --seeds 1-8` finds the input-referred offset of dsense for each mismatch sample. A DC source drives out, the averager starts at the same voltage, and the control clock runs at 62.5 MHz from a kit inverter. The input is bisected about vdd/2 over ±20 mV to 20 µV, and each trial decides by the majority of three clock edges, as the controller does. The offset is the input where hi changes, less vdd/2. The share of the comparator is the averaged input less the reference at that point, and the rest is the reference divider's.
@@ -155,7 +162,7 @@ Q agrees. On I the searches part at one decision, code 26, where the short run's
 ## Integration
 
 - The qdiv loop is symmetric, so a noiseless simulation can hold it at its balance point. Every deck that contains qdiv must start it off balance with an .ic on one latch output pair.
-- qdiv needs no particular clock common mode because the clock is AC coupled. The 150 fF coupling capacitors and the clock gates are the load on the oscillator buffer.
+- qdiv needs no particular clock common mode because the clock is AC coupled. The 300 fF coupling capacitors and the clock gates are the load on the oscillator buffer.
 - ib_div sees a 200 fF capacitor to vss and the clock-bias resistors. ib_div and ib_c2c sink into nFET diodes at about 0.87 V (ib_div) and 0.96 V (ib_c2c) at tt, which leaves 0.84 V or more across the bias block's pFET mirrors at tt.
 - ib_div is a V/R current. It follows res_high_po, so the CML swing holds over process and temperature, while the regeneration gain does not (see the failures below).
 - Each code raises the duty cycle of its own output (trim of out, trimb of outb), so each search lowers its code when the hi of its output's sensor is 1. The assembled level names them trim_i, trim_ib, trim_q and trim_qb, with the sensor outputs dc_hi_i, dc_hi_ib, dc_hi_q and dc_hi_qb.
