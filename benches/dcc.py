@@ -238,15 +238,7 @@ def worse_of(first, second):
 
 def mean_over_cycles(time, value, rising):
     """Mean of value between the first and last of the given edges."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    first, last = rising[0], rising[-1]
-    if first < time[0] or last > time[-1] or last <= first:
-        raise MeasureError("the cycles lie outside the waveform")
-    inside = (time > first) & (time < last)
-    grid = np.concatenate(([first], time[inside], [last]))
-    samples = np.interp(grid, time, value)
-    return float(np.trapezoid(samples, grid) / (last - first))
+    return measure.mean_between(time, value, rising[0], rising[-1])
 
 
 def first_node_ripple(time, value, mean, rising, tau=AVERAGER_TAU):
