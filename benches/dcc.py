@@ -114,7 +114,7 @@ def chain_deck(site, title, codes, stop, state, clock, data, raw=None):
         divider.source_front(SOURCE_HZ, site.vdd),
         chain_netlist(),
         f"vctl clk_ctl_b 0 {clock}",
-        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8, site.vdd - 1.2),
+        divider.bias_nodeset(site.vdd),
         ic_lines(state),
         ".control",
         f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",

@@ -110,7 +110,7 @@ def deck(site, image, stop):
         f"adac [{' '.join(digital_out)}] [{' '.join(OUTPUT_BITS)}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
         *(f"cw_done_{name} done_{name} vss 1f" for name in dcc.CHANNELS),
-        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(vdd - 0.8, vdd - 1.2),
+        divider.bias_nodeset(vdd),
         dcc.ic_lines(state),
         f".save {saves}",
         ".control",

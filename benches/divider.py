@@ -173,7 +173,7 @@ def deck(site, title, front, fmax, stop, data, extra=""):
         trim_sources(TRIM_CODE, site.vdd),
         front,
         CHAIN_NETLIST.replace("q_n ib_div vdd vss qdiv", "q_n ib_div vdd_div vss qdiv"),
-        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8, site.vdd - 1.2),
+        bias_nodeset(site.vdd),
         f".ic {initial_conditions(site.vdd)}",
         f".save {saves} i(vmeas_div)",
         ".control",
@@ -187,6 +187,11 @@ def deck(site, title, front, fmax, stop, data, extra=""):
         ".end",
         "",
     ])
+
+
+def bias_nodeset(vdd):
+    """Starting guesses for the bias block's mirrors, which the operating point otherwise misses."""
+    return ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(vdd - 0.8, vdd - 1.2)
 
 
 def source_front(frequency, vdd):
@@ -350,7 +355,7 @@ def tank_deck(site, band, vctrl):
         "xbias vdd ib_cp ib_buf ib_div ib_c2c1 ib_c2c0 vforce_lo vforce_mid vforce_hi vdd vss bias",
         "cw_vco_p vco_p vss 15f",
         "cw_vco_n vco_n vss 15f",
-        ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8, site.vdd - 1.2),
+        bias_nodeset(site.vdd),
         f".ic v(i_p)={site.vdd} v(i_n)={site.vdd - 0.5} v(q_p)={site.vdd} v(q_n)={site.vdd - 0.5}",
         ".save v(tp) v(tn)",
         ".control",

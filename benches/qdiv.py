@@ -124,8 +124,7 @@ class Bench:
             divider.trim_sources(divider.TRIM_CODE, site.vdd),
             divider.source_front(frequency, site.vdd),
             chain(self.ports),
-            ".nodeset v(xbias.vbp)={:.4g} v(xbias.vbpc)={:.4g} v(xbias.vg)=1.1".format(site.vdd - 0.8,
-                                                                                      site.vdd - 1.2),
+            divider.bias_nodeset(site.vdd),
             # the symmetric loop would stay at its balance point, so each latch pair starts apart
             f".ic {initial_conditions(site.vdd)}",
             ".save v(tp) v(tn) v(vco_p) v(vco_n) v(i_p) v(i_n) v(q_p) v(q_n)",
