@@ -16,20 +16,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delay
 
 ## Ports
 
-| port | dir | width | function |
-|---|---|---|---|
-| clk | in | 1 | control clock, 62.5 MHz |
-| rst_n | in | 1 | asynchronous reset, active low |
-| clk_fb | in | 1 | divided oscillator |
-| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | in | 1 | duty sensor decisions of out and outb of each channel, high when that output's duty cycle is above 50 % |
-| reg_addr, reg_wdata, reg_we | in | 5, 8, 1 | register write port, synchronous to clk |
-| reg_rdata | out | 8 | read data, one cycle after reg_addr |
-| bias_en, cp_en, force_en | out | 1 | bias, pump and vctrl force enables |
-| force_sel | out | 2 | 1 low, 2 mid, 3 high force voltage |
-| band | out | 5 | oscillator band, a higher code being a lower frequency |
-| icp | out | 5 | pump code, Icp = 60 µA + 10 µA × code |
-| trim_i, trim_q, trim_ib, trim_qb | out | 5 | duty trims of out and outb of each channel, offset binary with 16 neutral, a higher code raising the duty cycle of that output |
-| locked, cal_fail, ready | out | 1 | status |
+The ports of pll_ctrl are listed in the datasheet (Control logic).
 
 ## Clock-domain crossings
 
@@ -99,31 +86,7 @@ The outputs out and outb of the I and Q channels each have their own sensor and 
 
 ## Registers
 
-The address is 5 bits wide, because the IB and QB trims needed four registers and only 0xF was free in the first 16. The first 16 addresses are unchanged, and 0xF stays unused. Writes to addresses not listed, and to read-only registers, are ignored. Reads of addresses not listed return 0. A register override acts on the output at once. A manual band or pump code also skips its search at the next calibration, and a manual band disables the neighbouring-band retry.
-
-| address | name | access | bits | reset |
-|---|---|---|---|---|
-| 0x0 | ID | read | identification byte 0x32 | 0x32 |
-| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (all four), 3 restart (write 1, reads 0) | 0x00 |
-| 0x2 | BAND_SET | read, write | 4:0 manual band | 16 |
-| 0x3 | ICP_SET | read, write | 4:0 manual pump code | 14 |
-| 0x4 | TRIM_I_SET | read, write | 4:0 manual I trim | 16 |
-| 0x5 | TRIM_Q_SET | read, write | 4:0 manual Q trim | 16 |
-| 0x6 | STATUS | read | 0 locked, 1 cal_fail, 2 ready, 3 watchdog flag, 7:4 state code | 0x00 |
-| 0x7 | FAIL_CAUSE | read | 0 no feedback edge, 1 no band within reach, 2 Kvco outside the pump range, 3 acquisition timeout, 4 repeated loss of lock | 0x00 |
-| 0x8 | BAND | read | 4:0 applied band | 16 |
-| 0x9 | ICP | read | 4:0 applied pump code | 14 |
-| 0xA | TRIM_I | read | 4:0 applied I trim | 16 |
-| 0xB | TRIM_Q | read | 4:0 applied Q trim | 16 |
-| 0xC | COUNT_LOW | read | last window count, bits 7:0 | 0 |
-| 0xD | COUNT_HIGH | read | last window count, bits 15:8 | 0 |
-| 0xE | KVCO_DIFFERENCE | read | Kvco count difference d, clipped to 0 to 255 | 0 |
-| 0x10 | TRIM_IB_SET | read, write | 4:0 manual IB trim | 16 |
-| 0x11 | TRIM_QB_SET | read, write | 4:0 manual QB trim | 16 |
-| 0x12 | TRIM_IB | read | 4:0 applied IB trim | 16 |
-| 0x13 | TRIM_QB | read | 4:0 applied QB trim | 16 |
-
-A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling.
+The register map is in the datasheet (Control logic, Registers).
 
 ## Verification
 
