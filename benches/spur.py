@@ -58,8 +58,8 @@ OFFSET_TOLERANCE = 1e-12
 # the ripple's cycle-to-cycle change must stay under this share of its peak-to-peak
 REPEAT_LIMIT = 0.1
 
-# mean over one period of the tank's 2f0, which removes the 2f0 ripple and keeps the reference harmonics
-SMOOTHING = 1 / (2 * TARGET_HZ)
+# mean over one tank period, which removes the tank's f0 and 2f0 on vctrl and keeps the reference harmonics
+SMOOTHING = 1 / TARGET_HZ
 
 
 class RippleError(BenchError):

@@ -122,7 +122,8 @@ def test_spur_of_a_missing_input_fails(kvco, amplitude):
 
 def test_smoothing_removes_the_tank_ripple():
     time = np.linspace(0.0, 2 * PERIOD, 20001)
-    value = 0.8 + 40e-3 * np.sin(2 * np.pi * 8e9 * time) + 1e-3 * np.sin(2 * np.pi * REFERENCE_HZ * time)
+    value = (0.8 + 40e-3 * np.sin(2 * np.pi * 8e9 * time) + 2e-3 * np.cos(2 * np.pi * 4e9 * time)
+             + 1e-3 * np.sin(2 * np.pi * REFERENCE_HZ * time))
     inside = (time > 1e-9) & (time < 15e-9)
     residue = spur.smoothed(time, value)[inside] - (0.8 + 1e-3 * np.sin(2 * np.pi * REFERENCE_HZ * time[inside]))
     assert np.max(np.abs(residue)) < 20e-6
