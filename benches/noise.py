@@ -73,7 +73,6 @@ class Calibration:
     code: int
     points: list
     count_difference: int
-    runs: int
 
 
 def band_and_code(site, vforce):
@@ -81,12 +80,9 @@ def band_and_code(site, vforce):
     tuning_curves = borrowed("benches.vco", "tuning_curves")
     low, mid, high = vforce
     measured = {}
-    runs = 0
 
     def frequency(band, levels):
-        nonlocal runs
         curves = tuning_curves(site, (band,), levels)
-        runs += 1
         for vctrl, hertz, _ in curves[band]:
             measured.setdefault(band, []).append((float(vctrl), float(hertz)))
         return [hertz for _, hertz, _ in curves[band]]
@@ -119,7 +115,7 @@ def band_and_code(site, vforce):
         guess = lock
     else:
         raise BenchError(f"band {band}: the lock point {lock:.3f} V lies outside the probes after {PROBE_TRIES} tries")
-    return Calibration(band, code, curve_of(measured[band]), difference, runs)
+    return Calibration(band, code, curve_of(measured[band]), difference)
 
 
 def curve_of(points):
@@ -307,11 +303,9 @@ def chain_edges(site, frequency):
     for node in nodes:
         level = 0.0 if node.endswith("_diff") else site.vdd / 2
         slews[node] = edge_slews(wave["time"], wave[node], level, EDGES_AFTER)
-    swings = {node: float(np.percentile(wave[node][wave["time"] >= EDGES_AFTER], 99)
-                          - np.percentile(wave[node][wave["time"] >= EDGES_AFTER], 1)) for node in nodes}
     log(f"chain delay {delay * 1e12:.0f} ps; slews " + ", ".join(
         f"{node} {0.5 * sum(slews[node]) / 1e9:.1f} V/ns" for node in nodes))
-    return delay, slews, swings
+    return delay, slews
 
 
 # edge jitter of the CMOS output drivers
@@ -441,6 +435,7 @@ def oscillator_results(site, band, vctrl):
             result = oscillator_noise(site, band, vctrl, shorted=shorted)
         except (BenchError, NoiseError, ModelError, measure.MeasureError):
             raise
+        # any other failure of the borrowed bench still ends this one with no figure
         except Exception as error:
             raise BenchError(f"oscillator noise ({'twin' if shorted else 'free'}) did not run: {error}") from error
         name = "twin" if shorted else "oscillator"
@@ -462,7 +457,7 @@ def oscillator_figures(free, twin):
 
 # the whole estimate
 
-def stage_jitter(site, slews, swings, units, cml):
+def stage_jitter(site, slews, units, cml):
     """Per stage: white jitter per edge and the slow timing density on the model's offsets."""
     stages = {}
     for block, (node, nfet, pfet) in DRIVERS.items():
@@ -507,7 +502,7 @@ def run_bench(site):
     v_lock = model.lock_voltage(params, chosen.band)
     pump = measure_pump(site, chosen.code, v_lock)
     frequency = model.frequency(params, chosen.band, v_lock)
-    chain_delay, slews, swings = chain_edges(site, frequency)
+    chain_delay, slews = chain_edges(site, frequency)
     units = unit_devices(site)
     cml = cml_noise(site)
 
@@ -522,7 +517,7 @@ def run_bench(site):
 
     free, twin = oscillator_results(site, chosen.band, v_lock)
 
-    stages = stage_jitter(site, slews, swings, units, cml)
+    stages = stage_jitter(site, slews, units, cml)
     f0 = params.ratio / params.ref_period
     divider_timing, divider_sigma = group_timing(stages, "divider", 1 / params.ref_period)
     reference_timing, reference_sigma = group_timing(stages, "reference", 1 / params.ref_period)
@@ -566,18 +561,21 @@ def write_result(site, params, chosen, v_lock, free, twin, components, figures, 
         "offsets": MODEL_OFFSETS.tolist(),
         "components": {name: value.tolist() for name, value in components.items()},
         "total": noise.total_dbc(components).tolist(),
-        "free_offsets": PLOT_OFFSETS.tolist(),
-        "free": (noise.log_interpolate("oscillator", free.offsets, free.total_dbc, clip(free.offsets)) - shift).tolist(),
-        "twin": (noise.log_interpolate("twin", twin.offsets, twin.total_dbc, clip(free.offsets)) - shift).tolist(),
+        "free_offsets": clip(free.offsets, twin.offsets).tolist(),
+        "free": (noise.log_interpolate("oscillator", free.offsets, free.total_dbc, clip(free.offsets, twin.offsets))
+                 - shift).tolist(),
+        "twin": (noise.log_interpolate("twin", twin.offsets, twin.total_dbc, clip(free.offsets, twin.offsets))
+                 - shift).tolist(),
         "edge_jitter_s": sigmas,
         "figures": figures,
     }
-    record["free_offsets"] = clip(free.offsets).tolist()
     (site.dir / "noise_result.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
-def clip(offsets):
-    return PLOT_OFFSETS[(PLOT_OFFSETS >= np.min(offsets)) & (PLOT_OFFSETS <= np.max(offsets))]
+def clip(*spectra):
+    low = max(np.min(offsets) for offsets in spectra)
+    high = min(np.max(offsets) for offsets in spectra)
+    return PLOT_OFFSETS[(PLOT_OFFSETS >= low) & (PLOT_OFFSETS <= high)]
 
 
 def main():

@@ -21,6 +21,9 @@ from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E40
 from model import isf, measure  # noqa: E402
 
 OFFSETS = np.logspace(3, 9, 61)
+
+# band and vctrl at 4.0 GHz from the oscillator bench's results at each corner
+LOCK_POINTS = {"tt": (15, 0.890), "ss": (9, 0.829), "ff": (22, 0.877), "ss_cold": (9, 0.832), "ff_hot": (23, 0.787)}
 NOTE = ("estimate: ngspice's devices are silent in transient, so the ISF comes from charge kicks in "
         "noiseless runs and the densities from .noise at the bias points of the cycle")
 
@@ -126,35 +129,34 @@ def core_variant(core, name, shorted=False, segments=None, length=None, drain_ca
     resistors = drain_resistors(core)
     drop = {device.name for device, *_ in resistors}
     mapping = {drain: tank for _, tank, drain, _ in resistors} if shorted else {}
-    lines = []
     added = []
-    sides = {}
-    for device, tank, drain, kind in resistors:
-        sides[(tank, drain)] = kind
+    if segments and not shorted:
+        sides = sorted({(tank, drain, kind) for _, tank, drain, kind in resistors})
+        for tank, drain, kind in sides:
+            for index in range(segments * (2 if kind == "pfet" else 1)):
+                added.append(f"xrd_{drain}_{index} {tank} {drain} vss sky130_fd_pr__res_high_po_5p73 l={length}")
+    if drain_cap:
+        for fet in devices(core):
+            if fet.kind in ("nfet", "pfet"):
+                drain = mapping.get(fet.nodes[0], fet.nodes[0])
+                side = drain_cap * (math.sqrt(2) if fet.kind == "pfet" else 1)
+                added.append(f"xcd_{fet.name} {drain} {fet.nodes[2]} sky130_fd_pr__cap_mim_m3_1 "
+                             f"w={side:.3f} l={side:.3f}")
+
+    lines = []
     for line in core.splitlines():
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
             tokens[1] = name
             lines.append(" ".join(tokens))
+        elif tokens and tokens[0].lower().startswith(".ends"):
+            lines += added + [f".ends {name}"]
+        elif tokens and tokens[0] in drop and (shorted or segments):
             continue
-        if tokens and tokens[0].lower().startswith(".ends"):
-            lines += added
-            lines.append(f".ends {name}")
-            continue
-        if tokens and tokens[0] in drop and (shorted or segments):
-            continue
-        lines.append(rename_nodes(line, mapping) if mapping and tokens and tokens[0].lower().startswith("x") else line)
-    if segments and not shorted:
-        for (tank, drain), kind in sorted(sides.items()):
-            count = segments * (2 if kind == "pfet" else 1)
-            for index in range(count):
-                added.append(f"xrd_{drain}_{index} {tank} {drain} vss sky130_fd_pr__res_high_po_5p73 l={length}")
-    if drain_cap:
-        fets = [device for device in devices(core) if device.kind in ("nfet", "pfet")]
-        for fet in fets:
-            drain = mapping.get(fet.nodes[0], fet.nodes[0])
-            side = drain_cap * (math.sqrt(2) if fet.kind == "pfet" else 1)
-            added.append(f"xcd_{fet.name} {drain} {fet.nodes[2]} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}")
+        elif mapping and tokens and tokens[0].lower().startswith("x"):
+            lines.append(rename_nodes(line, mapping))
+        else:
+            lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -561,13 +563,6 @@ def oscillator_noise(site, band, vctrl, shorted=False, tag=None, segments=None, 
     return result
 
 
-def lock_settings(site):
-    """Band and vctrl of the lock point near 4.0 GHz: the vco bench's rule on its bands near the mid force voltage."""
-    low, mid, high = vco.force_voltages(site.vdd)
-    curves = vco.tuning_curves(site, list(range(32)), [mid, vco.CONTROL_LOW, vco.CONTROL_HIGH])
-    return vco.lock_point(curves, mid)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner of the locked limits, outside signoff")
@@ -577,10 +572,11 @@ def main():
     args = parser.parse_args()
     try:
         site = Site("vco_noise", args.corner)
-        if args.band is None or args.vctrl is None:
-            band, vctrl = lock_settings(site)
-        else:
-            band, vctrl = args.band, args.vctrl
+        band, vctrl = LOCK_POINTS.get(site.name, (None, None))
+        band = band if args.band is None else args.band
+        vctrl = vctrl if args.vctrl is None else args.vctrl
+        if band is None or vctrl is None:
+            raise BenchError(f"no lock point known at {site.name}: give --band and --vctrl")
         log(NOTE)
         result = oscillator_noise(site, band, vctrl)
         figures = {"f0_ghz": result.f0 / 1e9, "pn_10k_dbc": result.at(1e4), "pn_100k_dbc": result.at(1e5),
