@@ -55,6 +55,10 @@ CLAMP_RAMP = 0.3e-9
 # the feedback edge is placed within this of the static phase offset
 OFFSET_TOLERANCE = 1e-12
 
+# a zero charge further out than this means the detector paired each feedback edge with the next
+# reference edge, which it can do when fed fixed edges, and which leaves the charge nanoseconds off
+MAX_OFFSET = 200e-12
+
 # the ripple's cycle-to-cycle change must stay under this share of its peak-to-peak
 REPEAT_LIMIT = 0.1
 
@@ -107,7 +111,7 @@ def harmonics(time_axis, value, start, period, count=HARMONICS):
     amplitudes = []
     for harmonic in range(1, count + 1):
         product = values * np.exp(-2j * np.pi * harmonic * phase)
-        amplitudes.append(abs(2 / period * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times))))
+        amplitudes.append(abs(2 / period * np.sum(step_integrals(times, product))))
     return np.array(amplitudes)
 
 
@@ -126,14 +130,40 @@ def spurs(kvco, amplitudes, reference_hz=REFERENCE_HZ):
     return [spur_dbc(kvco, amplitude, harmonic, reference_hz) for harmonic, amplitude in enumerate(amplitudes, 1)]
 
 
+def step_integrals(time_axis, value):
+    """Integral over each time step: the trapezoid less its error term, from the slopes at both ends.
+
+    Plain trapezoids leave up to 0.1 mV of the tank's 2f0 in a 250 ps mean of vctrl at 6.25 ps steps, and
+    the simulator's steps fall differently in every cycle, so that residue read as a ripple that had not
+    settled.
+    """
+    step = np.diff(time_axis)
+    slope = np.gradient(value, time_axis)
+    return 0.5 * step * (value[1:] + value[:-1]) + step ** 2 * (slope[:-1] - slope[1:]) / 12
+
+
+def running_integral(time_axis, value, moments):
+    """Integral of value from the record's start to each moment, cubic within a step.
+
+    The cubic matches the integral and its slope, the value itself, at both ends of the step.
+    """
+    integral = np.concatenate(([0.0], np.cumsum(step_integrals(time_axis, value))))
+    index = np.clip(np.searchsorted(time_axis, moments, side="right") - 1, 0, time_axis.size - 2)
+    step = time_axis[index + 1] - time_axis[index]
+    share = (moments - time_axis[index]) / step
+    return ((2 * share ** 3 - 3 * share ** 2 + 1) * integral[index]
+            + (share ** 3 - 2 * share ** 2 + share) * step * value[index]
+            + (3 * share ** 2 - 2 * share ** 3) * integral[index + 1]
+            + (share ** 3 - share ** 2) * step * value[index + 1])
+
+
 def smoothed(time_axis, value, width=SMOOTHING):
     """Running mean over width, on the record's own time points (the ends use what lies inside)."""
     time_axis = np.asarray(time_axis, dtype=float)
     value = np.asarray(value, dtype=float)
-    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time_axis))))
     low = np.maximum(time_axis - width / 2, time_axis[0])
     high = np.minimum(time_axis + width / 2, time_axis[-1])
-    return (np.interp(high, time_axis, integral) - np.interp(low, time_axis, integral)) / (high - low)
+    return (running_integral(time_axis, value, high) - running_integral(time_axis, value, low)) / (high - low)
 
 
 def repetition(time_axis, value, start, period, width=SMOOTHING):
@@ -235,7 +265,7 @@ def tank_harmonics(time_axis, tp, tn, window, count=TANK_HARMONICS):
         terms = []
         for harmonic in range(count + 1):
             product = values * np.exp(-2j * np.pi * harmonic * phase)
-            mean = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times)) / (stop - start)
+            mean = np.sum(step_integrals(times, product)) / (stop - start)
             scale = 1 if harmonic == 0 else 2
             terms.append((float(abs(scale * mean)), float(np.degrees(np.angle(mean)))))
         result[node] = terms
@@ -361,10 +391,11 @@ def closed_deck(site, name, found, errors, phase_deg, max_step=MAX_STEP):
 
     # the varactors' mean charge under the tank's swing differs from their charge at the operating point,
     # and that difference would lift vctrl by about 20 mV and decay over four cycles through R1, so a
-    # clamp holds vctrl at the lock voltage while the tank starts and lets go before the first edge
+    # clamp holds vctrl at the lock voltage while the tank starts and lets go before the first edge.
+    # The clamp also sets vctrl and c1 in the operating point. An .ic on vctrl beside it sent the
+    # ss_cold operating point to ngspice's transient fallback.
     lines += [f"vclamp clamp vss pwl(0 1 {CLAMP_RELEASE:.4e} 1 {CLAMP_RELEASE + CLAMP_RAMP:.4e} 0)",
               f"bclamp vctrl vss i=v(clamp)*(v(vctrl)-{found.lock_vctrl:.6f})/{CLAMP_RESISTANCE:g}"]
-    lines.append(f".ic v(vctrl)={found.lock_vctrl:.6f} v(xlpf.c1_top)={found.lock_vctrl:.6f}")
     lines.append(loop_setup.ic_line(loop_setup.LATCHES, vdd))
     saved = ["v(ref)", "v(fb)", "i(vmeter)", "v(vctrl)", f"v({pump.PUMP_OUTPUT})"]
     data = f"{name}.txt"
@@ -413,16 +444,22 @@ def hold_mean(values, first, count):
     return float(np.mean(values[first + 1:first + count]))
 
 
-def zero_charge(errors, charges):
+def zero_charge(errors, charges, limit=MAX_OFFSET):
     """Slope of charge against error through two or more points, and the error of zero charge."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.size < 2 or np.ptp(errors) < 1e-12:
         raise BenchError("the offset search needs two errors at least 1 ps apart")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("an error or charge of the offset search is not finite")
     slope, intercept = np.polyfit(errors, charges, 1)
     if not slope > 0:
         raise BenchError(f"the charge falls with the phase error ({slope * 1e6:.1f} uA)")
-    return float(slope), float(-intercept / slope)
+    offset = -intercept / slope
+    if abs(offset) > limit:
+        raise BenchError(f"zero charge lies at {offset * 1e12:.0f} ps, beyond {limit * 1e12:.0f} ps: "
+                         "the detector may pair the wrong edges")
+    return float(slope), float(offset)
 
 
 def clock_skew(site):

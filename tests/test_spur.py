@@ -129,6 +129,48 @@ def test_smoothing_removes_the_tank_ripple():
     assert np.max(np.abs(residue)) < 20e-6
 
 
+def simulator_grid(cycles, step=6.25e-12):
+    """Time points like a transient's: steps up to step, cut short at breakpoints that shift from cycle to cycle."""
+    times = [0.0]
+    for cycle in range(int(np.ceil(cycles))):
+        breaks = cycle * PERIOD + PERIOD * np.array([0.1, 0.1003, 0.37, 0.5, 0.5004, 0.71]) + 2.9e-12 * (cycle % 3)
+        for stop in np.append(breaks, (cycle + 1) * PERIOD):
+            count = max(1, int(np.ceil((stop - times[-1]) / step)))
+            times += list(np.linspace(times[-1], stop, count + 1)[1:])
+    times = np.array(times)
+    return times[times <= cycles * PERIOD + 1e-18]
+
+
+def tank_on_vctrl(time):
+    """A reference ripple of 0.3 mV and 0.1 mV at its first two harmonics, under the tank's f0 and 2f0."""
+    reference = (0.3e-3 * np.sin(2 * np.pi * REFERENCE_HZ * time + 0.4)
+                 + 0.1e-3 * np.sin(2 * np.pi * 2 * REFERENCE_HZ * time + 1.1))
+    tank = 60e-3 * np.sin(2 * np.pi * 4e9 * time + 0.3) + 40e-3 * np.cos(2 * np.pi * 8e9 * time + 0.7)
+    return 0.8 + reference, 0.8 + reference + tank
+
+
+def test_smoothing_on_the_simulator_grid_removes_the_tank_ripple():
+    time = simulator_grid(3.5)
+    expected, value = tank_on_vctrl(time)
+    inside = (time > 1e-9) & (time < 27e-9)
+    assert np.max(np.abs(spur.smoothed(time, value)[inside] - expected[inside])) < 5e-6
+
+
+def test_a_repeating_ripple_on_the_simulator_grid_passes_the_check():
+    time = simulator_grid(3.5)
+    _, value = tank_on_vctrl(time)
+    ripple, change = spur.repetition(time, value, 2 * PERIOD, PERIOD)
+    assert ripple > 0.5e-3
+    assert change < 0.01 * ripple
+    spur.check_settled(ripple, change)
+
+
+def test_harmonics_on_the_simulator_grid_under_the_tank_ripple():
+    time = simulator_grid(3.5)
+    _, value = tank_on_vctrl(time)
+    assert spur.harmonics(time, value, 2 * PERIOD, PERIOD, 3) == pytest.approx([0.3e-3, 0.1e-3, 0.0], abs=2e-6)
+
+
 def test_zero_charge_of_a_line():
     errors = np.array([-10e-12, 10e-12])
     slope, zero = spur.zero_charge(errors, 100e-6 * (errors - 3e-12))
@@ -142,6 +184,21 @@ def test_zero_charge_of_a_falling_line_fails():
         spur.zero_charge(errors, -100e-6 * errors)
     with pytest.raises(BenchError):
         spur.zero_charge([1e-12, 1.5e-12], [0.0, 1e-16])
+
+
+def test_a_zero_charge_nanoseconds_out_fails():
+    # each feedback edge paired with the next reference edge: about 120 uA for 6.8 ns in every cycle
+    errors = np.array([-10e-12, 10e-12])
+    with pytest.raises(BenchError):
+        spur.zero_charge(errors, 120e-6 * (errors + 6.8e-9))
+    with pytest.raises(BenchError):
+        spur.zero_charge(errors, 120e-6 * (errors - 6.8e-9))
+    assert spur.zero_charge(errors, 120e-6 * (errors + 25e-12))[1] == pytest.approx(-25e-12, abs=1e-18)
+
+
+def test_zero_charge_of_a_missing_charge_fails():
+    with pytest.raises(BenchError):
+        spur.zero_charge([-10e-12, 10e-12], [np.nan, 1e-15])
 
 
 def tank_waveform(time, rising_at, frequency=4e9):
