@@ -226,6 +226,8 @@ def measure_pump(site, code, vctrl):
 
 def spectrum(site, name, siemens=None):
     """Frequencies and density of an onoise spectrum, in V^2/Hz or, through a conductance, A^2/Hz."""
+    if not (site.dir / name).is_file():
+        raise BenchError(f"{name}: ngspice wrote no spectrum")
     columns = read_columns(site.dir / name)
     if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise BenchError(f"{name} holds {sorted(columns)}, not a noise spectrum")
@@ -487,7 +489,7 @@ def group_timing(stages, group, edge_rate):
 
 def commit():
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        return subprocess.run(["git", "describe", "--always", "--dirty=-modified"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
@@ -516,6 +518,10 @@ def run_bench(site):
         f"static offset {offset_time * 1e12:.2f} ps, pump on {on_share:.2%} of the period")
 
     free, twin = oscillator_results(site, chosen.band, v_lock)
+    for label, result in (("oscillator", free), ("twin", twin)):
+        log(f"{label} by source at 10 kHz and 1 MHz: " + ", ".join(
+            f"{name} {result.source_at(name, 1e4):.1f} and {result.source_at(name, 1e6):.1f} dBc/Hz"
+            for name in result.sources))
 
     stages = stage_jitter(site, slews, units, cml)
     f0 = params.ratio / params.ref_period
@@ -567,9 +573,19 @@ def write_result(site, params, chosen, v_lock, free, twin, components, figures, 
         "twin": (noise.log_interpolate("twin", twin.offsets, twin.total_dbc, clip(free.offsets, twin.offsets))
                  - shift).tolist(),
         "edge_jitter_s": sigmas,
+        "oscillator_sources": {name: source_table(result) for name, result in (("free", free), ("twin", twin))},
         "figures": figures,
     }
     (site.dir / "noise_result.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def source_table(result):
+    """Each source's share of the free-running L(f) at 10 kHz and 1 MHz, in dBc/Hz at f0."""
+    table = {name: [result.source_at(name, 1e4), result.source_at(name, 1e6)] for name in result.sources}
+    table["total"] = [result.at(1e4), result.at(1e6)]
+    table["f0_hz"] = result.f0
+    table["amplitude_v"] = result.amplitude
+    return table
 
 
 def clip(*spectra):

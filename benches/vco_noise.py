@@ -42,6 +42,11 @@ NOISE_PHASES = 16
 KICK_CHARGE = {"tp": 10e-15, "vddl": 50e-15, "vssl": 50e-15}
 INTERNAL_KICK_CHARGE = 2e-15
 
+# dc offsets in series with one switch's gate, and the cycles read after each settles
+GATE_OFFSETS = (-0.02, 0.0, 0.02)
+GATE_SETTLE_CYCLES = 20
+GATE_CYCLES = 40
+
 TANK_NODES = ("tp", "tn")
 RAILS = ("vdd", "vss")
 MIRROR = {"tp": "tn", "tn": "tp"}
@@ -161,11 +166,17 @@ def core_variant(core, name, shorted=False, segments=None, length=None, drain_ca
 
 
 def variant_cells(site, tag, **changes):
-    """Write the core variant and a copy of the oscillator that uses it; returns the file and the vco name."""
+    """Write the core variant and a copy of the oscillator that uses it; returns the file, vco name and core."""
     core = subcircuit(site.netlist.read_text(), "vco_core")
     core_name = f"vco_core_{tag}"
-    vco_name = f"vco_{tag}"
     text = core_variant(core, core_name, **changes)
+    path, vco_name = write_cells(site, tag, text, core_name)
+    return path, vco_name, text
+
+
+def write_cells(site, tag, text, core_name):
+    """A copy of the oscillator around the core text under core_name, in the run folder."""
+    vco_name = f"vco_{tag}"
     wrapper = subcircuit((ROOT / "ip" / "vco.sp").read_text(), "vco")
     wrapper = re.sub(r"^(\.subckt\s+)vco\b", rf"\g<1>{vco_name}", wrapper, flags=re.M)
     wrapper = re.sub(r"^(\.ends\s+)vco\b", rf"\g<1>{vco_name}", wrapper, flags=re.M)
@@ -174,7 +185,7 @@ def variant_cells(site, tag, **changes):
         raise BenchError("the oscillator has no xcore instance of vco_core")
     path = site.dir / f"cells_{tag}.spice"
     path.write_text(text + wrapper + "\n")
-    return path, vco_name, text
+    return path, vco_name
 
 
 # decks
@@ -253,12 +264,6 @@ def deck_node(node):
     return node if node in ("tp", "tn", "vdd") else f"xvco.xcore.{node}"
 
 
-@dataclass
-class Settled:
-    state: dict
-    period: float
-
-
 def start_up(site, tag, band, vctrl, cells, vco_name):
     """Start the oscillator with a kick, check that it has settled, and keep its last state and its period."""
     lines = oscillator_deck(site, "oscillator start-up", band, vctrl, cells, vco_name,
@@ -318,6 +323,20 @@ def fine_run(site, name, band, vctrl, cells, vco_name, state, step, stop, kick_l
               f"save {columns}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e} uic", "linearize",
               f"wrdata {name}.txt {columns}", "quit", ".endc", ".end"]
     return site.run(name, "\n".join(lines) + "\n", data=f"{name}.txt")
+
+
+def tp_side(core):
+    """The nFET and pFET of the core whose drains drive tp, directly or through a drain resistor."""
+    side = {}
+    for fet in devices(core):
+        if fet.kind not in ("nfet", "pfet"):
+            continue
+        drain = fet.nodes[0]
+        if drain == "tp" or any(set(d.nodes) == {drain, "tp"} for d in devices(core) if d.kind == "resistor"):
+            side[fet.kind] = fet
+    if set(side) != {"nfet", "pfet"}:
+        raise BenchError("cannot find the nFET and pFET that drive tp")
+    return side
 
 
 # noise densities
@@ -438,14 +457,7 @@ def oscillator_noise(site, band, vctrl, shorted=False, tag=None, segments=None, 
         state, period = start_up(site, tag, band, vctrl, cells, vco_name)
 
         # sources on the tp side of the core; their mirrors on tn give the same part
-        fets = [device for device in devices(core) if device.kind in ("nfet", "pfet")]
-        side = {}
-        for fet in fets:
-            drain = fet.nodes[0]
-            if drain == "tp" or any(set(d.nodes) == {drain, "tp"} for d in devices(core) if d.kind == "resistor"):
-                side[fet.kind] = fet
-        if set(side) != {"nfet", "pfet"}:
-            raise BenchError("cannot find the nFET and pFET that drive tp")
+        side = tp_side(core)
         sources = {kind: ([fet], fet.nodes[0], fet.nodes[2]) for kind, fet in side.items()}
         multiplicity = {"nfet": 2, "pfet": 2}
         resistors = [device for device in devices(core) if device.kind == "resistor"]
@@ -563,22 +575,145 @@ def oscillator_noise(site, band, vctrl, shorted=False, tag=None, segments=None, 
     return result
 
 
+# flicker through the switches' gates, a cross-check of the ISF's dc term
+
+def gate_offset_core(core, name, fet, offset):
+    """The core under another name with a dc source of offset volts in series with fet's gate."""
+    lines = []
+    for line in core.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            tokens[1] = name
+            lines.append(" ".join(tokens))
+        elif tokens and tokens[0].lower().startswith(".ends"):
+            lines.append(f".ends {name}")
+        elif tokens and tokens[0] == fet.name:
+            tokens[2] = "gate_offset"
+            lines += [" ".join(tokens), f"vgate_offset gate_offset {fet.nodes[1]} dc {offset:.6f}"]
+        else:
+            lines.append(line)
+    if not any(line.startswith("vgate_offset") for line in lines):
+        raise BenchError(f"no device {fet.name} in the core")
+    return "\n".join(lines) + "\n"
+
+
+def settled_frequency(record, period):
+    edges, kinds = isf.zero_crossings(record)
+    rising = edges[(kinds > 0) & (edges > record[0][0] + GATE_SETTLE_CYCLES * period)]
+    return measure.mean_frequency(rising)
+
+
+def gate_noise(site, tag, core, fet, bias, f0):
+    """Gate-referred voltage noise of fet at one bias, V^2/Hz, from .noise with its gate as the input."""
+    ports = sorted(set(fet.nodes) | {"vss"})
+    gate, drain = fet.nodes[1], fet.nodes[0]
+    lines = [f"gate-referred noise, {tag}"] + site.includes()
+    lines.append(wrapper_subckt(core, "gate_device", [fet], ports))
+    lines.append("xdevice " + " ".join(f"n_{port}" for port in ports) + " gate_device")
+    for port in ports:
+        value = 0.0 if port == "vss" else bias[port]
+        lines.append(f"v_{port} n_{port} 0 dc {value:.6f}" + (" ac 1" if port == gate else ""))
+    lines += [f"h_out out 0 v_{drain} 1", "r_out out 0 1 noisy=0"]
+    data = f"gate_noise_{tag}.txt"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(out) v_{gate} dec 10 {OFFSETS[0]:.3e} {2 * f0:.3e}", "setplot noise1",
+              f"wrdata {data} inoise_spectrum", "quit", ".endc", ".end"]
+    stale = site.dir / data
+    if stale.exists():
+        stale.unlink()
+    site.run(f"gate_noise_{tag}", "\n".join(lines) + "\n")
+    columns = read_columns(site.dir / data)
+    if "frequency" not in columns or "inoise_spectrum" not in columns:
+        raise BenchError(f"{data} holds {sorted(columns)}, not an input-referred spectrum")
+    return columns["frequency"], columns["inoise_spectrum"] ** 2
+
+
+@dataclass
+class GateCheck:
+    sensitivity: dict
+    densities: dict
+    f0: float
+    cpu_seconds: float = 0.0
+
+    def flicker_at(self, kind, offset):
+        """L(f) in dBc/Hz from the flicker at the gates of both switches of one kind."""
+        frequency, density = self.densities[kind]
+        logs = np.log(density)
+        white = math.exp(np.interp(math.log(self.f0), np.log(frequency), logs))
+        slow = max(math.exp(np.interp(math.log(offset), np.log(frequency), logs)) - white, 0.0)
+        linear = 2 * float(isf.flicker_from_gate(self.sensitivity[kind], slow, offset))
+        return 10 * math.log10(linear) if linear > 0 else -math.inf
+
+
+def gate_check(site, band, vctrl, shorted=False):
+    """Frequency against a dc offset in series with the gate of each switch, and the gate-referred flicker.
+
+    The offsets sit in series with the tp-side device of each kind, and each run
+    starts from the same settled state on the same grid as the zero-offset run.
+    """
+    before = site.cpu_total()
+    tag = "gate_twin" if shorted else "gate"
+    base_name = f"vco_core_{tag}"
+    base = core_variant(subcircuit(site.netlist.read_text(), "vco_core"), base_name, shorted=shorted)
+    side = tp_side(base)
+    cells, vco_name = write_cells(site, tag, base, base_name)
+    try:
+        state, period = start_up(site, tag, band, vctrl, cells, vco_name)
+        step = period / STEPS_PER_CYCLE
+        stop = (GATE_SETTLE_CYCLES + GATE_CYCLES) * period
+        saved = ["v(tp)", "v(tn)"] + [node_vector(node) for node in
+                                      sorted({node for fet in side.values() for node in fet.nodes} - {"vss", "tp", "tn"})]
+
+        def frequency_at(kind, offset):
+            # ngspice reads a sign in a subcircuit name as an expression, so the names spell it
+            sign = "up" if offset > 0 else "down"
+            name = f"{tag}_{kind}_{sign}{abs(offset) * 1e3:.0f}mv" if offset else f"{tag}_zero"
+            core_name = f"vco_core_{name}"
+            text = gate_offset_core(base, core_name, side[kind], offset)
+            run_cells, run_vco = write_cells(site, name, text, core_name)
+            wave = fine_run(site, name, band, vctrl, run_cells, run_vco, state, step, stop, "ikick 0 tp dc 0", saved)
+            return settled_frequency((wave["time"], wave["v(tp)"] - wave["v(tn)"]), period), wave
+
+        zero, wave = frequency_at("nfet", 0.0)
+        start = wave["time"][-1] - GATE_CYCLES * period
+        sensitivity, densities = {}, {}
+        for kind, fet in side.items():
+            frequencies = [zero if not offset else frequency_at(kind, offset)[0] for offset in GATE_OFFSETS]
+            sensitivity[kind] = isf.gate_sensitivity(GATE_OFFSETS, frequencies)
+            bias = {node: measure.mean_between(wave["time"], wave[node_vector(node)], start, wave["time"][-1])
+                    for node in fet.nodes if node != "vss"}
+            densities[kind] = gate_noise(site, f"{tag}_{kind}", base, fet, bias, zero)
+            log(f"{tag}: {kind} gate {sensitivity[kind] / 1e6:+.3f} MHz/V, frequencies "
+                + ", ".join(f"{hertz / 1e9:.6f}" for hertz in frequencies) + " GHz")
+    except (isf.IsfError, measure.MeasureError) as error:
+        raise BenchError(f"{tag}: {error}") from None
+    return GateCheck(sensitivity, densities, zero, site.cpu_total() - before)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner of the locked limits, outside signoff")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--no-twin", action="store_true")
+    parser.add_argument("--gate", action="store_true", help="add the gate-offset cross-check of the flicker")
+    parser.add_argument("--segments", type=int, help="nFET drain resistor as this many segments in parallel")
+    parser.add_argument("--length", type=float, help="segment length, um")
+    parser.add_argument("--drain-cap", type=float, help="MIM side on each nFET drain, um")
+    parser.add_argument("--tag", help="suffix of the run folder")
     args = parser.parse_args()
+    if bool(args.segments) != bool(args.length):
+        parser.error("--segments and --length go together")
     try:
-        site = Site("vco_noise", args.corner)
+        site = Site("vco_noise", args.corner, args.tag)
         band, vctrl = LOCK_POINTS.get(site.name, (None, None))
         band = band if args.band is None else args.band
         vctrl = vctrl if args.vctrl is None else args.vctrl
         if band is None or vctrl is None:
             raise BenchError(f"no lock point known at {site.name}: give --band and --vctrl")
         log(NOTE)
-        result = oscillator_noise(site, band, vctrl)
+        result = oscillator_noise(site, band, vctrl, segments=args.segments, length=args.length,
+                                  drain_cap=args.drain_cap)
         figures = {"f0_ghz": result.f0 / 1e9, "pn_10k_dbc": result.at(1e4), "pn_100k_dbc": result.at(1e5),
                    "pn_1m_dbc": result.at(1e6), "pn_10m_dbc": result.at(1e7)}
         for name in result.sources:
@@ -587,10 +722,20 @@ def main():
         cpu = result.cpu_seconds
         if not args.no_twin:
             twin = oscillator_noise(site, band, vctrl, shorted=True)
+            for name in twin.sources:
+                figures[f"twin_pn_10k_{name}_dbc"] = twin.source_at(name, 1e4)
             figures.update({"twin_pn_10k_dbc": twin.at(1e4), "twin_pn_1m_dbc": twin.at(1e6),
                             "pn_10k_vs_twin_db": result.at(1e4) - twin.at(1e4),
                             "pn_1m_vs_twin_db": result.at(1e6) - twin.at(1e6)})
             cpu += twin.cpu_seconds
+        if args.gate:
+            runs = [("", False)] + ([] if args.no_twin else [("twin_", True)])
+            for prefix, shorted in runs:
+                check = gate_check(site, band, vctrl, shorted=shorted)
+                for kind in check.sensitivity:
+                    figures[f"{prefix}gate_{kind}_mhz_per_v"] = check.sensitivity[kind] / 1e6
+                    figures[f"{prefix}gate_pn_10k_{kind}_dbc"] = check.flicker_at(kind, 1e4)
+                cpu += check.cpu_seconds
         figures.update({"band": band, "vctrl_v": vctrl, "cpu_s": cpu})
     except (BenchError, measure.MeasureError, isf.IsfError) as error:
         log(f"vco_noise bench failed: {error}")

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -19,20 +20,24 @@ def kick_schedule(count=24, spacing=6):
 
 
 def cosine_records(kicks, gamma=lambda phase: -np.sin(phase), share=CHARGE_SHARE, stop=None, drift=0.0,
-                   growth=0.0):
+                   growth=0.0, lagging=None):
     """Unkicked and kicked records of v = A cos(w t + theta), theta stepping by gamma(phase) * dq / qmax at each kick.
 
-    drift keeps the phase moving after each kick (rad/s), growth scales the amplitude after each kick.
+    drift keeps the phase moving after each kick (rad/s), growth scales the amplitude after each kick,
+    and the kick numbered lagging moves the phase with a time constant of ten cycles instead of at once.
     """
     stop = stop or kicks[-1] + 7 * PERIOD
     time = np.arange(0, stop, STEP)
     omega = 2 * math.pi * F0
     theta = np.zeros_like(time)
     scale = np.ones_like(time)
-    for kick in kicks:
+    for number, kick in enumerate(kicks):
         phase = (omega * kick) % (2 * math.pi)
         after = time >= kick
-        theta[after] += gamma(phase) * share
+        if number == lagging:
+            theta[after] += gamma(phase) * share * (1 - np.exp(-(time[after] - kick) / (10 * PERIOD)))
+        else:
+            theta[after] += gamma(phase) * share
         theta[after] += drift * (time[after] - kick)
         scale[after] *= 1 + growth
     return (time, AMPLITUDE * np.cos(omega * time)), (time, AMPLITUDE * scale * np.cos(omega * time + theta))
@@ -185,3 +190,155 @@ def test_kicks_too_close_together_fail():
     base, kicked = cosine_records(kicks)
     with pytest.raises(isf.IsfError, match="closer"):
         isf.kick_shifts(base, kicked, kicks)
+
+
+# listed miss: the unsettled part of a slow first kick adds to the next kick's shift, which raises the
+# largest shift that the settling threshold scales with, so the first kick passes where the last fails
+SLOW_KICK_MISS = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                                   reason="the settling threshold scales with a shift that the slow kick inflates")
+
+
+@pytest.mark.parametrize("lagging", [pytest.param(0, marks=SLOW_KICK_MISS), 23])
+def test_one_slow_kick_fails_wherever_it_lies(lagging):
+    kicks = kick_schedule()
+    base, kicked = cosine_records(kicks, gamma=lambda phase: np.ones_like(phase), lagging=lagging)
+    with pytest.raises(isf.IsfError, match="not settled"):
+        isf.kick_shifts(base, kicked, kicks)
+
+
+def test_isf_needs_a_charge_and_a_qmax():
+    kicks = kick_schedule()
+    base, kicked = cosine_records(kicks)
+    for charge, qmax in ((0.0, 1e-12), (float("nan"), 1e-12), (1e-14, 0.0), (1e-14, -1e-12)):
+        with pytest.raises(isf.IsfError, match="charge"):
+            isf.isf_samples(base, kicked, kicks, charge, qmax)
+
+
+def test_a_kick_that_delays_the_oscillation_gives_a_negative_shift():
+    kicks = kick_schedule()
+    base, kicked = cosine_records(kicks, gamma=lambda phase: -np.ones_like(phase))
+    shifts = isf.kick_shifts(base, kicked, kicks)
+    assert shifts == pytest.approx(np.full(kicks.size, -CHARGE_SHARE), abs=1e-4)
+
+
+def test_tank_qmax_of_a_known_tank():
+    # 1.5 nH resonates with 1.0554 pF at 4 GHz
+    assert isf.tank_qmax(1.0, 4e9, 1.5e-9) == pytest.approx(1.0554e-12, rel=1e-3)
+    assert isf.tank_qmax(2.0, 4e9, 1.5e-9) == pytest.approx(2 * isf.tank_qmax(1.0, 4e9, 1.5e-9))
+
+
+def test_flicker_from_a_gate_offset_of_known_size():
+    # 1 MHz/V on 1e-12 V^2/Hz at 10 kHz: S_phi = 1e12 * 1e-12 / 1e8 and L = S_phi / 2
+    assert isf.flicker_from_gate(1e6, 1e-12, 1e4) == pytest.approx(0.5e-8)
+    assert isf.flicker_from_gate(-1e6, 1e-12, 2e4) == pytest.approx(0.5e-8 / 4)
+
+
+# the oscillator bench's own pieces
+
+CORE = (Path(__file__).resolve().parent.parent / "ip" / "vco_core.sp").read_text()
+
+
+@pytest.fixture
+def bench():
+    from benches import vco_noise
+    return vco_noise
+
+
+def instances(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.split() and line.split()[0].startswith("x")}
+
+
+def test_the_twin_shorts_every_drain_resistor_and_nothing_else(bench):
+    twin = bench.core_variant(CORE, "vco_core_twin", shorted=True)
+    free, shorted = instances(CORE), instances(twin)
+    removed = set(free) - set(shorted)
+    assert removed == {"xrp1a", "xrp1b", "xrp2a", "xrp2b", "xrn1", "xrn2"}
+    assert shorted["xmn1"][1] == "tp" and shorted["xmn2"][1] == "tn"
+    assert shorted["xmp1"][1] == "tp" and shorted["xmp2"][1] == "tn"
+    for name in set(shorted) - {"xmn1", "xmn2", "xmp1", "xmp2"}:
+        assert shorted[name] == free[name]
+    assert twin.splitlines()[0].split()[:2] == [".subckt", "vco_core_twin"]
+    assert twin.rstrip().splitlines()[-1] == ".ends vco_core_twin"
+
+
+def test_a_core_without_drain_resistors_fails(bench):
+    twin = bench.core_variant(CORE, "vco_core_twin", shorted=True)
+    with pytest.raises(bench.BenchError, match="no drain resistors"):
+        bench.core_variant(twin, "again", shorted=True)
+
+
+def test_the_tp_side_switches_of_both_cores(bench):
+    for text in (CORE, bench.core_variant(CORE, "twin", shorted=True)):
+        side = bench.tp_side(text)
+        assert side["nfet"].name == "xmn1" and side["pfet"].name == "xmp1"
+    no_pfet = "\n".join(line for line in CORE.splitlines() if not line.startswith("xmp"))
+    with pytest.raises(bench.BenchError, match="pFET"):
+        bench.tp_side(no_pfet)
+
+
+def test_a_positive_gate_offset_raises_the_gate_of_one_switch(bench):
+    side = bench.tp_side(CORE)
+    text = bench.gate_offset_core(CORE, "vco_core_gate", side["nfet"], 0.02)
+    found = instances(text)
+    assert found["xmn1"][2] == "gate_offset" and found["xmn2"][2] == "tp"
+    source = next(line.split() for line in text.splitlines() if line.startswith("vgate_offset"))
+    # v(gate_offset) - v(tn) = +20 mV
+    assert source[1:3] == ["gate_offset", "tn"] and float(source[-1]) == pytest.approx(0.02)
+    missing = bench.Device("xmn9", ["a", "b", "c", "d"], "sky130_fd_pr__nfet_01v8", "")
+    with pytest.raises(bench.BenchError, match="xmn9"):
+        bench.gate_offset_core(CORE, "vco_core_gate", missing, 0.02)
+
+
+def test_each_kick_carries_its_charge_at_its_time(bench):
+    times = bench.kick_times(8 * PERIOD, PERIOD, STEP)
+    line = bench.kick_source("tp", times, 10e-15, STEP)
+    numbers = [float(value) for value in line.split("pwl(")[1].replace("\n+", " ").rstrip(")").split()]
+    moments, currents = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert moments.size == 4 * times.size
+    for index, moment in enumerate(times):
+        segment = slice(4 * index, 4 * index + 4)
+        assert np.trapezoid(currents[segment], moments[segment]) == pytest.approx(10e-15, rel=1e-4)
+        assert moments[4 * index] == pytest.approx(moment)
+
+
+def test_the_kicks_cover_the_cycle_once(bench):
+    times = bench.kick_times(8 * PERIOD, PERIOD, STEP)
+    assert times.size == bench.KICKS >= isf.MIN_KICKS
+    fractions = np.sort((times / PERIOD) % 1)
+    assert np.max(np.diff(fractions)) < 1.5 / bench.KICKS
+    assert fractions[-1] - fractions[0] > 1 - 1.5 / bench.KICKS
+
+
+def test_settled_frequency_reads_after_the_settling_cycles(bench):
+    time = np.arange(0, 60 * PERIOD, STEP)
+    # 4 GHz for the first ten cycles, then 1 MHz higher
+    late = 10 * PERIOD
+    phase = 2 * math.pi * (F0 * time + 1e6 * np.clip(time - late, 0, None))
+    hertz = bench.settled_frequency((time, np.cos(phase)), PERIOD)
+    assert hertz == pytest.approx(F0 + 1e6, abs=2e3)
+
+
+def test_gate_check_flicker_of_known_size(bench):
+    frequency = np.logspace(3, 10, 71)
+    density = 1e-16 + 1e-8 / frequency
+    check = bench.GateCheck({"nfet": 1e6}, {"nfet": (frequency, density)}, 4e9)
+    # two switches of 1e-12 V^2/Hz at 10 kHz through 1 MHz/V
+    assert check.flicker_at("nfet", 1e4) == pytest.approx(10 * math.log10(1e-8), abs=0.01)
+    assert check.flicker_at("nfet", 1e5) == pytest.approx(10 * math.log10(1e-11), abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "frequency onoise_spectrum\n1e3\n", "a b\n1 2\n3 x\n", "a b\n1 2\n3 nan\n"])
+def test_a_garbled_noise_table_fails(bench, tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(path)
+    with pytest.raises(bench.BenchError, match="no data"):
+        bench.read_columns(tmp_path / "absent.txt")
+
+
+def test_a_garbled_raw_file_fails(bench, tmp_path):
+    path = tmp_path / "startup.raw"
+    path.write_text("Title: start-up\nNo. Variables: 2\nValues:\n")
+    with pytest.raises(bench.BenchError, match="raw"):
+        bench.read_raw(path)

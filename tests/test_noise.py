@@ -257,3 +257,57 @@ def test_driver_jitter_follows_width_and_window(bench):
     window = 0.9 / 1e10
     assert one[0] == pytest.approx(math.sqrt(white * window / (2 * 500e-6 ** 2)), rel=1e-9)
     assert four[0] == pytest.approx(one[0] / 2, rel=1e-9)
+
+
+def write_spectrum(folder, name, frequency, density):
+    lines = ["frequency onoise_spectrum"] + [f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density)]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def test_a_noise_spectrum_through_a_conductance(bench, tmp_path):
+    frequency = np.logspace(3, 11, 81)
+    write_spectrum(tmp_path, "pump_noise.txt", frequency, np.full_like(frequency, 2e-9))
+    site = types.SimpleNamespace(dir=tmp_path)
+    offsets, density = bench.spectrum(site, "pump_noise.txt", 0.1)
+    # 2 nV/rtHz across 0.1 S is 0.2 nA/rtHz
+    assert density == pytest.approx(np.full_like(frequency, 4e-20))
+    _, volts = bench.spectrum(site, "pump_noise.txt")
+    assert volts == pytest.approx(np.full_like(frequency, 4e-18))
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "narrow", "other", "garbled"])
+def test_a_bad_noise_spectrum_fails(bench, tmp_path, case):
+    frequency = np.logspace(3, 11, 81)
+    if case == "short":
+        write_spectrum(tmp_path, "noise.txt", frequency[:1], [1e-9])
+    elif case == "narrow":
+        write_spectrum(tmp_path, "noise.txt", frequency[:60], np.full(60, 1e-9))
+    elif case == "other":
+        (tmp_path / "noise.txt").write_text("frequency inoise_spectrum\n1e3 1e-9\n1e11 1e-9\n")
+    elif case == "garbled":
+        (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n1e3 1e-9\n1e11 -\n")
+    with pytest.raises((bench.BenchError, NoiseError)):
+        bench.spectrum(types.SimpleNamespace(dir=tmp_path), "noise.txt")
+
+
+def test_driver_widths_from_the_leaf_netlist(bench, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nxn a b b b sky130_fd_pr__nfet_01v8 w=9 l=0.15\n.ends\n"
+                       ".subckt stage in out vdd vss\nxn out in vss vss sky130_fd_pr__nfet_01v8 w=2\n"
+                       "+ l=0.15\nxp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15\n.ends stage\n")
+    assert bench.driver_widths(netlist, "stage", ("xp", "xn")) == [4.5, 2.0]
+    with pytest.raises(bench.BenchError, match="xq"):
+        bench.driver_widths(netlist, "stage", ("xq",))
+    with pytest.raises(bench.BenchError, match="absent"):
+        bench.driver_widths(netlist, "absent", ("xn",))
+
+
+def test_cml_jitter_of_white_noise_over_a_known_slew(bench):
+    offsets = np.logspace(3, 10, 141)
+    density = np.full_like(offsets, 1e-16)
+    sigma, slow = bench.cml_jitter(offsets, density, 1e10)
+    assert sigma == pytest.approx(math.sqrt(1e-16 * (1e10 - 1e3)) / 1e10, rel=1e-6)
+    assert np.max(slow) < 1e-9 * 1e-16 / 1e10 ** 2
+    # flicker below 100 MHz stays out of the edge's white jitter
+    flicker = density + 1e-10 / offsets
+    assert bench.cml_jitter(offsets, flicker, 1e10)[0] == pytest.approx(sigma, rel=1e-3)
