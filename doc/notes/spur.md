@@ -48,7 +48,7 @@ Runs `python3 benches/spur.py --corner NAME` at commit ea7f036, schematic, outsi
 | ss_cold | 9 | 5 | 327.3 | 0.836 | 2.52 | 88.3 | 0.323 | 33.8 | -87.1 | 111 |
 | ff_hot | 23 | 7 | 228.5 | 0.789 | -20.31 | 121.9 | 1.618 | 214.8 | -74.1 | 124 |
 
-The first harmonic is the worst at every corner, and each further harmonic lies 3 to 8 dB below the one before. The limit is met with at least 29 dB to spare, and the design target of -60 dBc (TXPLL architecture, Budgets) with 14 dB. ff_hot is the worst corner. There the ripple is a pulse of about 1.5 mV in the 250 ps mean, 0.4 to 1.5 ns after the feedback edge, as the plot shows (doc/plots/spur_ff_hot.png, from doc/plots/spur.py on the ff_hot run above).
+Over the last four periods of each settled run V1 repeats within 0.5 µV. The mean of vctrl still falls by 6 to 20 µV a cycle in the last period as C2 settles onto C1 after the clamp, and the removal of the chord takes that out. The first harmonic is the worst at every corner, and each further harmonic lies 3 to 8 dB below the one before. The limit is met with at least 29 dB to spare, and the design target of -60 dBc (TXPLL architecture, Budgets) with 14 dB. ff_hot is the worst corner. There the ripple is a pulse of about 1.5 mV in the 250 ps mean, 0.4 to 1.5 ns after the feedback edge, as the plot shows (doc/plots/spur_ff_hot.png, from doc/plots/spur.py on the ff_hot run above).
 
 The leakage on vctrl at 125 °C (ss and ff_hot) is part of every closed run. The pump's parked leakage is -0.23 nA and the filter and varactors draw 1.38 nA at the lock voltage, together about 0.013 fC a cycle against Icp·20 ps of 2.4 fC, so the offset is set by the pump's standing charge. At ff_hot the offset of 20.3 ps at code 7 lies just above the 20 ps that TXPLL architecture budgets for it, in line with the pump bench's pump_offset row.
 
