@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -88,6 +88,14 @@ plots:
 .PHONY: logic
 logic: deps
 	$(PYTHON) tb/run.py
+
+# the spur bench at one corner and its ripple plot: make spur-plot CORNER=ff_hot
+spur-plot:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/spur.py --corner $(CORNER) > build/spur-$(CORNER).txt
+	$(PYTHON) doc/plots/spur.py build/run/spur-$(CORNER) build/spur-$(CORNER).txt doc/plots/spur_$(CORNER).png \
+	  "$(CORNER), schematic: vctrl ripple and reference spurs"
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ Sign-off runs (`signoff sim signoff/txpll.toml pump --corner NAME`), schematic, 
 | ss_cold | 0.843, unmet | 22.1, unmet | 52.7, 186.9, 297.8 µA | 53.8, 192.0 µA, code 31 not recorded | 176 |
 | ff_hot | 0.704, unmet | 21.3, unmet | 53.3, 189.4, 302.9 µA | 61.9, 221.9, 367.3 µA | 211 |
 
-The offset row is met at tt, ss and ff, and missed at ss_cold (22.1 ps) and ff_hot (21.3 ps). The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, -1.9 fC a cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
+The offset row is met at tt, ss and ff, and missed at ss_cold (22.1 ps) and ff_hot (21.3 ps). The parked leakage into vctrl at 125 °C is -0.23 nA at ss and ff_hot, about -0.002 fC in an 8 ns cycle, and it is part of each sweep's charge at zero error. ib_cp from the bias generator is 20.0, 16.3, 24.5, 17.8 and 20.2 µA at tt, ss, ff, ss_cold and ff_hot.
 
 The gain row is unmet at every corner. The smallest gains sit at the positive end of the sweep (feedback late, up pulse first), where the gain falls from about 0.95 of the static Icp at zero error to about 0.82 at +100 ps, and at the negative end at the highest code. What remains is the loss through the steering nodes described above, which grows with the one-sided part of the pulse. An earlier pump with Miller capacitors on both output gates gave 0.828, 0.848, 0.648, -0.079 and 0.722 for the gain row and 13.5, 10.5, 3.3, 19.0 and 19.3 ps for the offset row at tt, ss, ff, ss_cold and ff_hot (same bench). Its amplifier rang at ss_cold (runs 18 to 21), which is a fault of the circuit and not of the bench, so the single capacitor was kept although it costs 2 to 5 ps of offset at ss, ss_cold and ff_hot. The attempts on the gain are runs 4, 9, 10, 11, 17, 18, 19 and 21. At ff the gains at code 0 still swing from 47 to 83 µA against 74.7 µA static with a period of about ten points, much as before run 21. The same swing appeared without the 2f0 current (run pump-ff-rc2n), and the amplifier's peak at ff is now 1.08, so its cause at ff is not found. A smaller steering node is the way that remains (a shorter pFET steering gate than the lvt device's 0.35 µm, or switches that see less than the cascode drain), and was not tried.
 
