@@ -10,17 +10,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider  # noqa: E402
+from benches.dcc import ic_lines, last_point  # noqa: E402
 from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 DRIVE_HZ = 4.0e9
 STEPS_PER_CYCLE = 200
-# The ac-coupled gates of the buffer and of qdiv's tails settle with time constants of 3 to 7 ns from
-# the operating point, because their gate capacitance changes over the swing. After 12 ns the four
-# intervals are within about 0.07 ps of their final values at tt and ss_cold, and the drift check
-# fails a run that is still moving.
-SETTLE = 12e-9
+# The ac-coupled gates of the buffer and of qdiv's tails and the bias block's outputs still move after
+# 20 ns. At tt a 12 ns run gave 0.14 ps more quadrature error than a 36 ns run, and a 24 ns run 0.01 ps.
+# The first 22 ns therefore run at 50 steps a cycle on the deck without the correctors and their loads,
+# which cost three quarters of the full deck and reach qdiv only through the converters, and the full
+# deck then takes over the state at the full step.
+PRESETTLE = 22e-9
+PRESETTLE_STEPS_PER_CYCLE = 50
+SETTLE = 1.5e-9
 OUTPUT_CYCLES = 4
 DRIFT_LIMIT = 0.1e-12
 STOP_MARGIN_CYCLES = 1.5
@@ -43,6 +47,10 @@ LEAVES = ["qdiv", "vco_buf", "c2c", "dcc", "div4_tspc", "bias"]
 
 # the chain beyond the dummy and the TSPC divider does not load qdiv
 DROPPED = {"xdiv4_static", "xload_fb_n", "xload_fb_p", "cw_fb"}
+
+# the first run stops at the converters' outputs
+PRESETTLE_DROPPED = DROPPED | {"xdcc_i", "xdcc_q", "xdiv4_tspc", "xdiv4_dummy", "xload_i", "xload_ib", "xload_q",
+                               "xload_qb", "cw_div500", "cw_clk_i", "cw_clk_ib", "cw_clk_q", "cw_clk_qb"}
 
 QDIV_PORTS = {"cp": "vco_p", "cn": "vco_n", "ip": "i_p", "in": "i_n", "qp": "q_p", "qn": "q_n",
               "ib_div": "ib_div", "vdd": "vdd", "vss": "vss"}
@@ -78,14 +86,14 @@ def qdiv_instance(ports):
     return "xqdiv " + " ".join(QDIV_PORTS[port] for port in ports) + " qdiv"
 
 
-def chain(ports):
+def chain(ports, dropped=DROPPED):
     """The output path of the divider bench up to the TSPC dividers, qdiv wired by its port names."""
     kept = []
     for statement in statements(divider.CHAIN_NETLIST):
         name = statement.split()[0].lower() if statement.strip() else ""
         if name == "xqdiv":
             kept.append(qdiv_instance(ports))
-        elif name not in DROPPED:
+        elif name not in dropped:
             kept.append(statement)
     return "\n".join(kept)
 
@@ -110,10 +118,19 @@ class Bench:
             if not (ROOT / path).is_file():
                 raise BenchError(f"{path} is missing")
 
-    def deck(self, frequency, stop, data, steps=STEPS_PER_CYCLE):
+    def deck(self, frequency, stop, data, steps=STEPS_PER_CYCLE, dropped=DROPPED, state=None, raw=None):
+        """One transient from the initial conditions, or from a state given by node.
+
+        With raw, every node is saved over the last step only and written there.
+        """
         site = self.site
         step = 1 / (steps * frequency)
         lets = "\n".join(f"let {name} = {expression}" for name, expression in VECTORS.items())
+        if state is None:
+            # the symmetric loop would stay at its balance point, so each latch pair starts apart
+            start = f".ic {initial_conditions(site.vdd)}"
+        else:
+            start = ic_lines(state)
         return "\n".join([
             f"qdiv quadrature, driven at {frequency / 1e9:.3f} GHz through the oscillator buffer",
             *site.includes(*self.extra),
@@ -123,26 +140,47 @@ class Bench:
             "vss vss 0 0",
             divider.trim_sources(divider.TRIM_CODE, site.vdd),
             divider.source_front(frequency, site.vdd),
-            chain(self.ports),
+            chain(self.ports, dropped),
             divider.bias_nodeset(site.vdd),
-            # the symmetric loop would stay at its balance point, so each latch pair starts apart
-            f".ic {initial_conditions(site.vdd)}",
-            ".save v(tp) v(tn) v(vco_p) v(vco_n) v(i_p) v(i_n) v(q_p) v(q_n)",
+            start,
+            "" if raw else ".save v(tp) v(tn) v(vco_p) v(vco_n) v(i_p) v(i_n) v(q_p) v(q_n)",
             ".control",
             "set num_threads=1",
-            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"tran {step:.6g} {stop:.6g} {stop - step if raw else 0:.6g} {step:.6g}",
             lets,
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {data} {' '.join(VECTORS)}",
+            f"write {raw}" if raw else "",
             ".endc",
             ".end",
             "",
         ])
 
-    def simulate(self, name, frequency, settle=SETTLE, steps=STEPS_PER_CYCLE):
+    def simulate(self, name, frequency, settle=SETTLE, steps=STEPS_PER_CYCLE, state=None):
         stop = settle + (OUTPUT_CYCLES + STOP_MARGIN_CYCLES) * RATIO / frequency
-        return divider.run(self.site, name, self.deck(frequency, stop, f"{name}.txt", steps), f"{name}.txt")
+        return divider.run(self.site, name, self.deck(frequency, stop, f"{name}.txt", steps, state=state),
+                           f"{name}.txt")
+
+    def presettle(self, frequency, length=PRESETTLE):
+        """Node voltages after a run of the smaller deck at the coarse step, a whole number of input periods long."""
+        cycles = round(length * frequency)
+        stop = cycles / frequency
+        deck = self.deck(frequency, stop, "presettle.txt", PRESETTLE_STEPS_PER_CYCLE, PRESETTLE_DROPPED,
+                         raw="presettle.raw")
+        path = self.site.dir / "presettle.raw"
+        path.unlink(missing_ok=True)
+        divider.run(self.site, "presettle", deck, "presettle.txt")
+        if not path.is_file():
+            raise BenchError("the presettling run wrote no raw file")
+        end, state = last_point(path)
+        path.unlink()
+        if abs(end - stop) > 0.5 / (PRESETTLE_STEPS_PER_CYCLE * frequency):
+            raise BenchError(f"the presettling run ended at {end:.4e} s, not {stop:.4e} s")
+        return state
+
+    def measured(self, frequency=DRIVE_HZ):
+        return self.simulate("qdiv_4g0", frequency, state=self.presettle(frequency))
 
 
 def settled_crossings(waves, settle):
@@ -261,7 +299,7 @@ def main():
             if failing is not None:
                 figures["first_fail_ghz"] = failing / 1e9
         else:
-            figures = figures_of(bench.simulate("qdiv_4g0", DRIVE_HZ), DRIVE_HZ)
+            figures = figures_of(bench.measured(), DRIVE_HZ)
         figures["cpu_s"] = site.cpu_total()
     except (BenchError, MeasureError) as error:
         log(f"error: {error}")

@@ -201,3 +201,32 @@ def test_timed_search_log(tmp_path):
         dcc_search.logged(rows, "hi_i", 1e-6)
     with pytest.raises(MeasureError):
         dcc_search.logged(rows, "code_i", 1e-9)
+
+
+def write_raw(path, names, rows, points=None):
+    """A binary raw file of real vectors, time first, as ngspice writes it."""
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    blob += b"".join(np.asarray(row, dtype="<f8").tobytes() for row in rows)
+    path.write_bytes(blob)
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    path = tmp_path / "run.raw"
+    names = ["time", "v(vdd)", "v(i_p)", "v(xqdiv.cpg)", "v(m.xn.msky130_fd_pr__nfet_01v8#body)", "v(trim_i4)"]
+    write_raw(path, names, [[0.0, 1.8, 0.4, 0.7, 0.0, 1.8], [2e-9, 1.8, 1.25, 0.77, 0.01, 1.8]])
+    end, state = dcc.last_point(path)
+    assert end == 2e-9
+    assert state == {"i_p": 1.25, "xqdiv.cpg": 0.77}
+
+
+def test_short_or_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(i_p)"], [[0.0, 0.4]], points=2)
+    with pytest.raises(MeasureError, match="shorter"):
+        dcc.last_point(path)
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(MeasureError, match="binary"):
+        dcc.last_point(path)

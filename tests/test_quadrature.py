@@ -210,3 +210,54 @@ def test_netlist_without_qdiv_fails(tmp_path):
     netlist.write_text(".subckt c2c inp inn out outb ib_c2c vdd vss\n.ends\n")
     with pytest.raises(BenchError, match="no qdiv"):
         qdiv.Bench(SimpleNamespace(netlist=netlist))
+
+
+PORTS = ["cp", "cn", "ip", "in", "qp", "qn", "ib_div", "vdd", "vss"]
+
+
+def test_presettling_chain_stops_at_the_converters():
+    text = qdiv.chain(PORTS, qdiv.PRESETTLE_DROPPED)
+    names = {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))}
+    assert {"xqdiv", "xc2c_i", "xc2c_q", "xbias", "cw_i_p", "cw_q_n", "cw_cmos_i", "cw_cmos_qb"} <= names
+    assert not names & {"xdcc_i", "xdcc_q", "xdiv4_tspc", "xdiv4_dummy", "xload_i", "cw_clk_qb"}
+
+
+def bench_at(tmp_path):
+    netlist = tmp_path / "qdiv.spice"
+    netlist.write_text(EXTRACTED)
+    site = SimpleNamespace(netlist=netlist, dir=tmp_path, vdd=1.8, includes=lambda *paths: [])
+    return qdiv.Bench(site)
+
+
+def test_deck_from_a_state_takes_it_in_place_of_the_initial_conditions(tmp_path):
+    deck = bench_at(tmp_path).deck(4e9, 3e-9, "run.txt", state={"i_p": 1.25, "xqdiv.cpg": 0.77})
+    assert ".ic v(i_p)=1.25 v(xqdiv.cpg)=0.77" in deck.splitlines()
+    assert qdiv.initial_conditions(1.8) not in deck
+    assert "tran 1.25e-12 3e-09 0 1.25e-12" in deck
+
+
+def test_presettling_deck_writes_every_node_at_its_last_step(tmp_path):
+    deck = bench_at(tmp_path).deck(4e9, 22e-9, "presettle.txt", 50, qdiv.PRESETTLE_DROPPED, raw="presettle.raw")
+    assert "tran 5e-12 2.2e-08 2.1995e-08 5e-12" in deck
+    assert "write presettle.raw" in deck
+    assert ".save" not in deck
+    assert not any(line.startswith("xdcc_i ") for line in deck.splitlines())
+
+
+def test_presettling_without_a_raw_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider, "run", lambda *args: {})
+    with pytest.raises(BenchError, match="raw"):
+        bench_at(tmp_path).presettle(4e9)
+
+
+@pytest.mark.parametrize("end, passes", [(22e-9, True), (21.75e-9, False)])
+def test_presettling_state_must_come_from_its_last_step(tmp_path, monkeypatch, end, passes):
+    monkeypatch.setattr(divider, "run", lambda site, name, deck, data: (tmp_path / "presettle.raw").write_text("x"))
+    monkeypatch.setattr(qdiv, "last_point", lambda path: (end, {"i_p": 1.25}))
+    bench = bench_at(tmp_path)
+    if passes:
+        assert bench.presettle(4e9) == {"i_p": 1.25}
+        assert not (tmp_path / "presettle.raw").exists()
+    else:
+        with pytest.raises(BenchError, match="ended"):
+            bench.presettle(4e9)

@@ -8,7 +8,7 @@ benches/qdiv.py is a command bench. Under signoff it runs once for each corner a
 
 The deck is the divider bench's chain up to the TSPC dividers. A differential sine at 4.0 GHz, 0.45 V a side about mid-supply through 50 Ω a side, drives vco_buf, which drives qdiv. c2c_i and c2c_q load qdiv and drive dcc_i and dcc_q at trim code 16, whose outputs drive the serializer input loads. div4_tspc runs on cmos_i and its dummy on cmos_q. The bias block supplies every current. The wire loads of the analog level sit on qdiv's nets and the converter outputs. div4_static and clk_fb are left out because they do not load qdiv. Every latch starts from the divider bench's initial state, which sets each qdiv latch pair 0.5 V apart, because a noiseless run of the symmetric loop would otherwise stay at its balance point.
 
-One transient runs with trap at 200 steps a cycle of the input (1.25 ps). The ac-coupled gates of the buffer's pair (51 kΩ and 100 fF) and of qdiv's tails (20 kΩ and 150 fF) settle from the operating point with time constants of 3 to 7 ns, because their gate capacitance changes over the swing. The crossings are therefore judged over four output cycles from 12 ns on, and the run stops 1.5 output cycles later.
+Two transients run with trap. The ac-coupled gates of the buffer's pair (51 kΩ and 100 fF) and of qdiv's tails (20 kΩ and 150 fF), and the bias block's outputs, still move more than 20 ns after the operating point, because the gate capacitance changes over the swing and the bias block sees the tails' ripple. The first run (presettle) covers 22 ns, a whole number of input periods, at 50 steps a cycle on the same chain without the correctors, the serializer loads and the TSPC dividers. Those blocks make up three quarters of the deck's devices and reach qdiv only through the converters. Its node voltages at the last step become the .ic of the second run, which holds the whole chain at 200 steps a cycle of the input (1.25 ps). The operating point of that run solves only the nodes the first run lacked. The crossings are judged over four output cycles from 1.5 ns into the second run, and the run stops 1.5 output cycles later.
 
 | figure | meaning |
 |---|---|
@@ -17,10 +17,10 @@ One transient runs with trap at 200 steps a cycle of the input (1.25 ps). The ac
 | drift_ps | largest change of an interval's mean from the first two judged cycles to the last two |
 | clock_high_error_ps | mean high time of vco_p - vco_n less half the input period |
 | ratio | input cycles per output cycle |
-| swing_i_v, swing_q_v | peak-to-peak of ip and qp after 12 ns |
+| swing_i_v, swing_q_v | peak-to-peak of ip and qp over the judged part of the second run |
 | output_period_ps, cpu_s | mean output period, CPU seconds of the ngspice runs |
 
-A run fails (exit 1) when ngspice fails or any measure cannot be made. It also fails when qdiv does not divide (ratio more than 0.01 from 2, or less than 0.2 V of swing a side, the verdict of the qdiv block bench) or when drift_ps exceeds 0.1 ps.
+A run fails (exit 1) when ngspice fails, when the first run writes no state or stops short of its length, or when any measure cannot be made. It also fails when qdiv does not divide (ratio more than 0.01 from 2, or less than 0.2 V of swing a side, the verdict of the qdiv block bench) or when drift_ps exceeds 0.1 ps.
 
 A clock high-time error e moves the Q crossings against the I crossings and adds +e, -e, +e, -e to the four intervals. A duty error of I or Q alone adds a pattern whose first and third intervals differ.
 
@@ -122,9 +122,33 @@ Other figures of the present sizing, all on the extraction of commit d9b4a6d unl
 
 The sweep took 51 CPU seconds. The oscillator's highest setting at ss is 4.375 GHz, so the margin is 1.69 GHz. The buffer's swing falls by 9 % because each coupling cap and its two tail gates present about 50 fF in series instead of 25 fF. The divider bench's rows that depend on the buffer's swing must be read with the present qdiv.
 
+## Settling and CPU
+
+The sign-off run at commit 32afd5e spent 262 CPU seconds a corner on this bench (eight samples) in each of signoff/qdiv.toml and signoff/txpll.toml. Almost all of it went into one transient at the fine step, 12 ns of it settling. Probes of longer single runs showed that 12 ns was not enough. The probes below are on the schematic at commit 20fc23a, outside signoff with the kit's ngspice settings, the longer runs by a local change of the settling time that was not committed. The machine carried other jobs, so the CPU seconds are inflated. Only the two pairs marked side by side ran at the same time and compare directly.
+
+| run, tt, seed 1 | quad_error_ps | drift_ps | CPU (s) |
+|---|---|---|---|
+| one run, 12 ns settling (the former bench) | 0.704 | 0.031 | 61, side by side |
+| one run, 24 ns settling | 0.570 | 0.003 | 79 |
+| one run, 36 ns settling | 0.561 | 0.000 | 165 |
+| full deck at 50 steps a cycle for 10 ns, then 2 ns at the fine step | 0.686 | 0.026 | 25 |
+| smaller deck at 50 steps a cycle for 22 ns, then 1.5 ns of the full deck (the bench) | 0.552 | 0.003 | 27, side by side |
+| as the bench, with 3 ns of the full deck | 0.554 | 0.002 | 25 |
+
+| run, ss_cold | quad_error_ps | CPU (s) |
+|---|---|---|
+| seed 1, one run, 12 ns settling | 0.935 | 63 |
+| seed 1, one run, 24 ns settling | 0.732 | 82 |
+| seed 1, the bench | 0.716 | 31 |
+| seed 3, one run, 12 ns settling | 0.412 | 70, side by side |
+| seed 3, the bench | 0.285 | 26, side by side |
+
+The bench comes within 0.01 ps of the 36 ns run at tt, where the former bench was 0.14 ps above it, and it costs 0.44 (tt) and 0.38 (ss_cold) of the former bench's CPU in the side-by-side pairs. The sign-off figures of quad_spacing up to commit 20fc23a are therefore 0.1 to 0.2 ps high. The smaller deck leaves qdiv's swing 1 % above that of the full deck (0.716 against 0.709 V at tt), and that part of the state decays slowly in the second run, which is why 3 ns of the full deck move the figure by only 0.002 ps. The extraction (signoff/qdiv.toml) was not rerun with the two-run bench.
+
 ## Failures met and fixes
 
-- Unsettled intervals. The first bench judged eight cycles from 4 ns. A 20 ns probe of the same deck (schematic of commit 108848a, tt and ss_cold, seed 1) showed the largest interval error falling from 1.73 to 1.15 ps at tt and from 2.09 to 1.36 ps at ss_cold between 4 and 16 ns, with the buffer's gate bias pair and qdiv's clock gates still moving. The bench now judges four cycles from 12 ns, within about 0.07 ps of the final values, and fails a run whose intervals drift by more than 0.1 ps. One run costs 22 to 26 CPU seconds on the schematic and 30 to 37 on the extraction.
+- Unsettled intervals. The first bench judged eight cycles from 4 ns. A 20 ns probe of the same deck (schematic of commit 108848a, tt and ss_cold, seed 1) showed the largest interval error falling from 1.73 to 1.15 ps at tt and from 2.09 to 1.36 ps at ss_cold between 4 and 16 ns, with the buffer's gate bias pair and qdiv's clock gates still moving. The bench then judged four cycles from 12 ns and failed a run whose intervals drift by more than 0.1 ps. One run cost 22 to 26 CPU seconds on the schematic and 30 to 37 on the extraction.
+- Still settling at 12 ns. The 12 ns run was thought to lie within 0.07 ps of its final value, but a 36 ns run at tt (seed 1) gave 0.561 ps against 0.704 ps, with a drift of only 0.031 ps at 12 ns, so the drift check did not see it. The bench now settles for 22 ns on a smaller deck at the coarse step before the judged run (Settling and CPU).
 - Schematic changed under a run set. ip/qdiv.sp lost its internal wire-load estimate while the first set of samples ran, so part of that set used each version. The set was repeated on committed netlists, and the extraction is read from a copy taken before the runs.
 - Sweep ceiling. The first sweeps stopped at 8 GHz still dividing at ss and ss_cold on the schematic, which gave only a bound. The ceiling is now 12 GHz.
 - I to Q error of the first layout under mismatch. The extraction of the first sizing gave up to 3.46 ps over the sign-off runs. Each of the four tails and four loads was worth about 0.3 ps σ, the tails made worse by Magic's finger-by-finger extraction and the loads by their 2.85 µm heads. Longer and wider tails, 5.73 µm loads of the same value and twice the coupling caps (Sizing for matching) brought the worst of the 40 runs to 2.38 ps.
