@@ -488,11 +488,17 @@ def group_timing(stages, group, edge_rate):
 
 
 def commit():
+    """Short hash of HEAD, marked when a project file that this run loaded, or a circuit, differs from it."""
+    loaded = {Path(module.__file__).resolve() for module in list(sys.modules.values())
+              if getattr(module, "__file__", None)}
+    paths = sorted(str(path.relative_to(ROOT)) for path in loaded if path.is_relative_to(ROOT)) + ["ip", "coil"]
     try:
-        return subprocess.run(["git", "describe", "--always", "--dirty=-modified"], cwd=ROOT, capture_output=True,
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *paths], cwd=ROOT).returncode != 0
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+    return head + ("-modified" if changed else "")
 
 
 def run_bench(site):

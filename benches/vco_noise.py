@@ -44,6 +44,8 @@ INTERNAL_KICK_CHARGE = 2e-15
 
 # dc offsets in series with one switch's gate, and the cycles read after each settles
 GATE_OFFSETS = (-0.02, 0.0, 0.02)
+# dc currents from one switch's source into its drain
+CURRENT_OFFSETS = (-50e-6, 0.0, 50e-6)
 GATE_SETTLE_CYCLES = 20
 GATE_CYCLES = 40
 
@@ -577,6 +579,23 @@ def oscillator_noise(site, band, vctrl, shorted=False, tag=None, segments=None, 
 
 # flicker through the switches' gates, a cross-check of the ISF's dc term
 
+def current_offset_core(core, name, fet, current):
+    """The core under another name with a dc current taken from fet's source and put into its drain."""
+    if not any(line.split() and line.split()[0] == fet.name for line in core.splitlines()):
+        raise BenchError(f"no device {fet.name} in the core")
+    lines = []
+    for line in core.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            tokens[1] = name
+            lines.append(" ".join(tokens))
+        elif tokens and tokens[0].lower().startswith(".ends"):
+            lines += [f"icurrent_offset {fet.nodes[2]} {fet.nodes[0]} dc {current:.6e}", f".ends {name}"]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def gate_offset_core(core, name, fet, offset):
     """The core under another name with a dc source of offset volts in series with fet's gate."""
     lines = []
@@ -630,10 +649,20 @@ def gate_noise(site, tag, core, fet, bias, f0):
 
 @dataclass
 class GateCheck:
+    side: dict
     sensitivity: dict
     densities: dict
     f0: float
+    current_sensitivity: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
+
+    def predicted(self, result, kind):
+        """df/dI (Hz/A) that the ISF's dc term gives for a current from the source into the drain of one switch."""
+        fet = self.side[kind]
+        drain = result.isfs[fet.nodes[0]]
+        source = result.isfs.get(fet.nodes[2])
+        dc = drain.dc - (source.dc if source else 0.0)
+        return dc / (2 * math.pi * result.qmax)
 
     def flicker_at(self, kind, offset):
         """L(f) in dBc/Hz from the flicker at the gates of both switches of one kind."""
@@ -664,22 +693,27 @@ def gate_check(site, band, vctrl, shorted=False):
         saved = ["v(tp)", "v(tn)"] + [node_vector(node) for node in
                                       sorted({node for fet in side.values() for node in fet.nodes} - {"vss", "tp", "tn"})]
 
-        def frequency_at(kind, offset):
+        def frequency_at(kind, offset, current=False):
             # ngspice reads a sign in a subcircuit name as an expression, so the names spell it
             sign = "up" if offset > 0 else "down"
-            name = f"{tag}_{kind}_{sign}{abs(offset) * 1e3:.0f}mv" if offset else f"{tag}_zero"
+            unit = f"{abs(offset) * 1e6:.0f}ua" if current else f"{abs(offset) * 1e3:.0f}mv"
+            name = f"{tag}_{kind}_{sign}{unit}" if offset else f"{tag}_zero"
             core_name = f"vco_core_{name}"
-            text = gate_offset_core(base, core_name, side[kind], offset)
+            change = current_offset_core if current else gate_offset_core
+            text = change(base, core_name, side[kind], offset)
             run_cells, run_vco = write_cells(site, name, text, core_name)
             wave = fine_run(site, name, band, vctrl, run_cells, run_vco, state, step, stop, "ikick 0 tp dc 0", saved)
             return settled_frequency((wave["time"], wave["v(tp)"] - wave["v(tn)"]), period), wave
 
         zero, wave = frequency_at("nfet", 0.0)
         start = wave["time"][-1] - GATE_CYCLES * period
-        sensitivity, densities = {}, {}
+        sensitivity, densities, current_sensitivity = {}, {}, {}
         for kind, fet in side.items():
             frequencies = [zero if not offset else frequency_at(kind, offset)[0] for offset in GATE_OFFSETS]
             sensitivity[kind] = isf.gate_sensitivity(GATE_OFFSETS, frequencies)
+            currents = [zero if not offset else frequency_at(kind, offset, current=True)[0]
+                        for offset in CURRENT_OFFSETS]
+            current_sensitivity[kind] = isf.gate_sensitivity(CURRENT_OFFSETS, currents)
             bias = {node: measure.mean_between(wave["time"], wave[node_vector(node)], start, wave["time"][-1])
                     for node in fet.nodes if node != "vss"}
             densities[kind] = gate_noise(site, f"{tag}_{kind}", base, fet, bias, zero)
@@ -687,7 +721,7 @@ def gate_check(site, band, vctrl, shorted=False):
                 + ", ".join(f"{hertz / 1e9:.6f}" for hertz in frequencies) + " GHz")
     except (isf.IsfError, measure.MeasureError) as error:
         raise BenchError(f"{tag}: {error}") from None
-    return GateCheck(sensitivity, densities, zero, site.cpu_total() - before)
+    return GateCheck(side, sensitivity, densities, zero, current_sensitivity, site.cpu_total() - before)
 
 
 def main():
@@ -704,6 +738,8 @@ def main():
     args = parser.parse_args()
     if bool(args.segments) != bool(args.length):
         parser.error("--segments and --length go together")
+    if args.gate and (args.segments or args.drain_cap):
+        parser.error("--gate checks the core as it is drawn, not a variant")
     try:
         site = Site("vco_noise", args.corner, args.tag)
         band, vctrl = LOCK_POINTS.get(site.name, (None, None))
@@ -732,9 +768,12 @@ def main():
             runs = [("", False)] + ([] if args.no_twin else [("twin_", True)])
             for prefix, shorted in runs:
                 check = gate_check(site, band, vctrl, shorted=shorted)
+                oscillator = twin if shorted else result
                 for kind in check.sensitivity:
                     figures[f"{prefix}gate_{kind}_mhz_per_v"] = check.sensitivity[kind] / 1e6
                     figures[f"{prefix}gate_pn_10k_{kind}_dbc"] = check.flicker_at(kind, 1e4)
+                    figures[f"{prefix}current_{kind}_khz_per_ua"] = check.current_sensitivity[kind] / 1e9
+                    figures[f"{prefix}isf_{kind}_khz_per_ua"] = check.predicted(oscillator, kind) / 1e9
                 cpu += check.cpu_seconds
         figures.update({"band": band, "vctrl_v": vctrl, "cpu_s": cpu})
     except (BenchError, measure.MeasureError, isf.IsfError) as error:

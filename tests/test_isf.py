@@ -1,4 +1,5 @@
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -321,7 +322,7 @@ def test_settled_frequency_reads_after_the_settling_cycles(bench):
 def test_gate_check_flicker_of_known_size(bench):
     frequency = np.logspace(3, 10, 71)
     density = 1e-16 + 1e-8 / frequency
-    check = bench.GateCheck({"nfet": 1e6}, {"nfet": (frequency, density)}, 4e9)
+    check = bench.GateCheck({}, {"nfet": 1e6}, {"nfet": (frequency, density)}, 4e9)
     # two switches of 1e-12 V^2/Hz at 10 kHz through 1 MHz/V
     assert check.flicker_at("nfet", 1e4) == pytest.approx(10 * math.log10(1e-8), abs=0.01)
     assert check.flicker_at("nfet", 1e5) == pytest.approx(10 * math.log10(1e-11), abs=0.01)
@@ -342,3 +343,26 @@ def test_a_garbled_raw_file_fails(bench, tmp_path):
     path.write_text("Title: start-up\nNo. Variables: 2\nValues:\n")
     with pytest.raises(bench.BenchError, match="raw"):
         bench.read_raw(path)
+
+
+def test_a_current_offset_goes_from_the_source_into_the_drain(bench):
+    side = bench.tp_side(CORE)
+    text = bench.current_offset_core(CORE, "vco_core_current", side["nfet"], 5e-5)
+    source = next(line.split() for line in text.splitlines() if line.startswith("icurrent_offset"))
+    # ngspice drives a positive current from the first node through the source to the second
+    assert source[1:3] == ["vssl", "dn1"] and float(source[-1]) == pytest.approx(5e-5)
+    assert text.rstrip().splitlines()[-1] == ".ends vco_core_current"
+    missing = bench.Device("xmn9", ["a", "b", "c", "d"], "sky130_fd_pr__nfet_01v8", "")
+    with pytest.raises(bench.BenchError, match="xmn9"):
+        bench.current_offset_core(CORE, "vco_core_current", missing, 5e-5)
+
+
+def test_the_isf_predicts_the_frequency_step_of_a_dc_current(bench):
+    side = bench.tp_side(CORE)
+    grid = isf.phase_grid(48)
+    drain = isf.Isf(grid, 0.3 * np.sin(grid) - 0.05)
+    source = isf.Isf(grid, np.full(grid.size, 0.01))
+    result = types.SimpleNamespace(isfs={"dn1": drain, "vssl": source}, qmax=1e-12)
+    check = bench.GateCheck(side, {}, {}, 4e9)
+    # dw = I * (dc of drain less source) / qmax
+    assert check.predicted(result, "nfet") == pytest.approx(-0.06 / (2 * math.pi * 1e-12))
