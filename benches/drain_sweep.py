@@ -35,6 +35,8 @@ NOTES = ROOT / "doc" / "notes" / "drain_sweep.md"
 PLOT = ROOT / "doc" / "plots" / "drain_sweep.png"
 TABLE_START = "<!-- sweep table -->"
 TABLE_END = "<!-- end of sweep table -->"
+SOURCES = ("benches/drain_sweep.py", "benches/vco_noise.py", "benches/vco.py", "benches/site.py", "model", "ip",
+           "coil")
 
 
 def nominal_ohms(count, length):
@@ -184,6 +186,11 @@ def main():
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
+                             text=True).stdout.split("\n")
+    changed = sorted({line[3:] for line in changed if line.strip()})
+    if changed:
+        commit += " with local changes to " + ", ".join(changed)
     print(table(rows))
     try:
         write_table(rows, args.corner, band, vctrl, commit)
