@@ -102,16 +102,21 @@ def write_table(rows, corner, band, vctrl, commit):
     NOTES.write_text(f"{head}{TABLE_START}\n{caption}\n\n{table(rows)}\n{TABLE_END}{tail}")
 
 
-def core_check(corner, count, length):
-    """The oscillator bench's tuning, amplitude and power figures with the nFET drain resistor given."""
-    site = Site("drain_check", corner, tag=point_tag(count, length, None))
+def variant_site(bench, corner, count, length):
+    """A run folder whose leaf netlist holds the core with the nFET drain resistor given, under its own name."""
+    site = Site(bench, corner, tag=point_tag(count, length, None))
     text = site.netlist.read_text()
     core = vco_noise.subcircuit(text, "vco_core")
     site.netlist.write_text(text.replace(core, vco_noise.core_variant(core, "vco_core", segments=count,
                                                                        length=length).rstrip("\n")))
     if "xrd_" not in site.netlist.read_text():
         raise BenchError("the checked core has no resized drain resistors")
+    return site
 
+
+def core_check(corner, count, length):
+    """The oscillator bench's tuning, amplitude and power figures with the nFET drain resistor given."""
+    site = variant_site("drain_check", corner, count, length)
     low, mid, high = vco.force_voltages(site.vdd)
     curves = vco.tuning_curves(site, vco.BANDS, vco.control_points(site.vdd))
     freqs = [point[1] for curve in curves.values() for point in curve]
@@ -142,6 +147,18 @@ def point_noise(corner, band, vctrl, count, length, kicks):
     return figures
 
 
+def gate_check(corner, band, vctrl, count, length):
+    """The noise bench's gate-offset cross-check of the switches' flicker with the nFET drain resistor given."""
+    site = variant_site("drain_gate", corner, count, length)
+    check = vco_noise.gate_check(site, band, vctrl)
+    figures = {"ohms": nominal_ohms(count, length), "band": band, "vctrl_v": vctrl, "f0_ghz": check.f0 / 1e9}
+    for kind in check.sensitivity:
+        figures[f"gate_{kind}_mhz_per_v"] = check.sensitivity[kind] / 1e6
+        figures[f"gate_pn_10k_{kind}_dbc"] = check.flicker_at(kind, 1e4)
+    figures["cpu_s"] = check.cpu_seconds
+    return figures
+
+
 def report(work):
     try:
         figures = work()
@@ -161,6 +178,8 @@ def main():
                         help="run the oscillator bench's figures on one drain resistor instead of the sweep")
     parser.add_argument("--noise", nargs=2, metavar=("SEGMENTS", "LENGTH"),
                         help="run the phase noise of one drain resistor instead of the sweep")
+    parser.add_argument("--gate", nargs=2, metavar=("SEGMENTS", "LENGTH"),
+                        help="run the gate-offset check of one drain resistor instead of the sweep")
     parser.add_argument("--kicks", type=int, default=vco_noise.KICKS)
     args = parser.parse_args()
     if args.check:
@@ -171,6 +190,8 @@ def main():
     if band is None or vctrl is None:
         log(f"no lock point known at {args.corner}: give --band and --vctrl")
         return 1
+    if args.gate:
+        return report(lambda: gate_check(args.corner, band, vctrl, int(args.gate[0]), float(args.gate[1])))
     if args.noise:
         log(vco_noise.NOTE)
         return report(lambda: point_noise(args.corner, band, vctrl, int(args.noise[0]), float(args.noise[1]),
