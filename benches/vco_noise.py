@@ -577,7 +577,7 @@ def oscillator_noise(site, band, vctrl, shorted=False, tag=None, segments=None, 
     return result
 
 
-# flicker through the switches' gates, a cross-check of the ISF's dc term
+# cross-checks of the ISF's dc term
 
 def current_offset_core(core, name, fet, current):
     """The core under another name with a dc current taken from fet's source and put into its drain."""
@@ -675,10 +675,10 @@ class GateCheck:
 
 
 def gate_check(site, band, vctrl, shorted=False):
-    """Frequency against a dc offset in series with the gate of each switch, and the gate-referred flicker.
+    """Frequency against a dc gate offset and against a dc current of each switch, and its gate-referred noise.
 
-    The offsets sit in series with the tp-side device of each kind, and each run
-    starts from the same settled state on the same grid as the zero-offset run.
+    The offsets act on the tp-side device of each kind, and each run starts from
+    the same settled state on the same grid as the zero-offset run.
     """
     before = site.cpu_total()
     tag = "gate_twin" if shorted else "gate"

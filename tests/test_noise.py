@@ -311,3 +311,11 @@ def test_cml_jitter_of_white_noise_over_a_known_slew(bench):
     # flicker below 100 MHz stays out of the edge's white jitter
     flicker = density + 1e-10 / offsets
     assert bench.cml_jitter(offsets, flicker, 1e10)[0] == pytest.approx(sigma, rel=1e-3)
+
+
+def test_plotted_offsets_lie_inside_both_spectra_in_either_order(bench):
+    wide, narrow = np.logspace(3, 9, 61), np.logspace(3.5, 8.5, 51)
+    for first, second in ((wide, narrow), (narrow, wide)):
+        clipped = bench.clip(first, second)
+        assert clipped.min() >= narrow.min() and clipped.max() <= narrow.max()
+        assert clipped.min() < narrow.min() * 1.1 and clipped.max() > narrow.max() / 1.1
