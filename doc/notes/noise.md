@@ -1,0 +1,144 @@
+# Phase noise and jitter
+
+Every noise figure of the TXPLL is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulation here shows random jitter or phase noise directly. The oscillator's phase noise comes from its impulse sensitivity function (ISF), measured with small charge kicks in noiseless transients, and from the noise densities that .noise gives at the bias points of the cycle. The loop's jitter comes from those and from the .noise of the pump, the filter, the dividers and the output path, shaped by the sampled loop model. The figures in this note come from the schematic, with the kit's ngspice settings and junction areas and the wire loads of the decks, and none from an extracted layout.
+
+## Oscillator
+
+benches/vco_noise.py estimates the free-running oscillator at one band and control voltage. `oscillator_noise(site, band, vctrl, shorted=False, ...)` returns the carrier frequency, the tank amplitude, L(f) from 1 kHz to 1 GHz and the share of each source, with `at(offset)` and `source_at(name, offset)`.
+
+### Impulse sensitivity
+
+The oscillator starts from a current kick and runs 30 ns with trap at 5 ps. The run must have settled (amplitude within 0.5 % between the halves of its last 5 ns), and its last state becomes the initial condition of every later run, with the coil's current set through its own `ic`. Each later run uses trap at a fixed step of 1/200 of the period and is linearized onto that grid, so the unkicked and kicked records share their time points exactly. The step is shorter than in the start-up run, so the period on the fine grid is corrected for trap's frequency error, (ωh)²/12.
+
+One unkicked run and one kicked run for each node give the ISF at that node. A run carries 24 kicks, 6 1/24 cycles apart after 8 lead cycles, so that their phases cover the cycle once. Each kick is a trapezoid of current lasting four steps. Its phase shift is the mean phase difference of the zero crossings (kicked less unkicked) over the two cycles before the next kick, less the same over the two cycles before the kick. A kick must have settled at the end of its window: its shift may move by at most 5 % of the largest shift between the halves of the window, and the amplitude must be back within 1 % of the unkicked one. Γ = Δφ · qmax / Δq, where qmax = A / (ω0² L) is the charge swing of the tank capacitance that resonates with the 1.5 nH coil at the measured frequency and A is the differential amplitude. The samples are fitted with a Fourier series of seven harmonics.
+
+| node | kick charge | reason |
+|---|---|---|
+| tp | 10 fC | about 1 % of qmax, which keeps the shift linear and well above the numerical noise |
+| dn1, dp1 (drains behind the resistors) | 2 fC | these nodes are held only through the drain resistors, so the kick is kept small to stay linear |
+| vddl, vssl (local supply) | 50 fC | 7.7 pF of decoupling holds these nodes |
+
+tn is not kicked. Its ISF is that of tp delayed by half a cycle, and a source between tp and tn sees Γtp − Γtn.
+
+### Sources
+
+The sources are the tp-side nFET and pFET of the cross-coupled pairs, their drain resistors, the supply feed and return resistors, and the passive tank. The devices on the tn side give the same noise, uncorrelated, so each device's part is counted twice. For each FET a copy of the device, with every terminal held by an ideal source at its voltage, gives the drain current noise at 16 evenly spaced phases of the cycle (cyclostationary noise). The resistors are held at the cycle's mean voltages and carry white noise only. The tank's part is the differential noise current across tp and tn of the oscillator with the core replaced by noiseless resistors to the tank's common mode, read at f0. It holds the coil, the bank's switches, the varactors, the buffer's input and the wire loads.
+
+Each FET density is split into a white part, read at f0, and a slow part, the excess over it at each offset. Following Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (IEEE Journal of Solid-State Circuits, 1998, equations 21 and 24),
+
+L(f) = Σ [ mean(Γ² · S_white) + mean(Γ · √S_slow(f))² ] / (2 · qmax² · (2πf)²)
+
+where the means run over the phase of the cycle, so a device's flicker noise up-converts through the dc part of its ISF weighted by its own bias.
+
+The gate-offset cross-check (`--gate`) measures the frequency with a dc offset of ±20 mV in series with the gate of one switch, one run of 60 cycles per offset from the same settled state, and the gate-referred noise of that switch at its cycle-mean bias. The flicker part of L(f) is then 2 · K² · S_vg(f) / (2f²) for the two switches of a kind, with K the slope of frequency against offset. The device spends part of the cycle off, so this only checks the size and sign of the ISF's flicker term.
+
+### Twin
+
+The twin is the same core with its six drain resistors removed and each FET drain on its tank node. Everything else in the netlist, and the band and control voltage, stay as they are. The FET drains then load the tank directly, so the twin runs 30 to 130 MHz below the oscillator and with a larger amplitude. The rows pn_10k_vs_twin and pn_1m_vs_twin are the oscillator's L(f) less the twin's.
+
+## Loop
+
+benches/noise.py is the noise bench. At one corner it measures the filter, picks the band by the controller's bank search at the mid force voltage and the pump code from the count difference, as calibration does (model.calibration), and finds the lock voltage from the tuning curve around it. It then measures each source at the lock point.
+
+| source | measurement | shaping at the outputs |
+|---|---|---|
+| oscillator | `oscillator_noise` and its twin at the band and lock voltage | high pass, 1/(1 + G) |
+| R1 | 4kT·R1 of the fitted filter at the corner's temperature | through the filter to vctrl, Kvco/f, then 1/(1 + G) |
+| pump | .noise of the output current at the lock voltage with both switches on, passed for the reset pulse plus the static offset of each period | low pass, G/(1 + G) |
+| feedback divider | edge jitter of the TSPC and static dividers' output drivers | low pass |
+| reference | edge jitter of the reference buffer's output driver | low pass |
+| output path | oscillator buffer and quadrature divider from .noise at balance over their measured slew, level converter and corrector drivers from their edge jitter | none |
+
+The edge jitter of a CMOS driver is the noise charge of its conducting device over the first half of the edge, divided by its current. The densities come from .noise of a 1 µm device with its gate fully on and its drain at mid-supply, scaled by the driver's width, and the slews from a transient of the divider chain, the output path and the reference buffer at 200 steps a cycle. G is the sampled loop gain of model/loop.py on the unit circle at the chosen band and code, with the detector's delay and the chain's delay. The jitter row is the rms jitter at 2 GHz, integrated from 10 kHz to 100 MHz. Above half the reference frequency G is taken as zero (model/noise.py gives the equations).
+
+## Results
+
+Every figure below is from `python3 benches/noise.py --corner C` on the schematic, outside signoff, with the kit's spinit and one thread. The figures are estimates from simulated sensitivities and .noise. The runs at ss, ss_cold and tt used the bench of commit 20fc23a, and those at ff and ff_hot the same bench with the logging of each oscillator source that commit 5b5d435 added. A rerun at ss with commit 6f755e0 gave the same figures, in 297 CPU s against 316, which shows how much the CPU time varies with the load of the machine.
+
+| corner | band | code | Icp (µA) | Kvco (MHz/V) | bandwidth (MHz) | L(1 MHz) (dBc/Hz) | L(10 kHz), oscillator and twin (dBc/Hz) | 10 kHz vs twin (dB) | 1 MHz vs twin (dB) | jitter (ps rms) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 9 | 11 | 137.9 | 227.7 | 3.98 | −118.2 | −75.8, −70.3 | −5.48 | +0.84 | 0.355 | 316 |
+| ss_cold | 9 | 4 | 88.8 | 329.3 | 3.40 | −121.3 | −78.2, −71.7 | −6.43 | +0.51 | 0.426 | 295 |
+| tt | 15 | 6 | 120.5 | 268.5 | 3.49 | −120.7 | −77.2, −67.0 | −10.16 | −0.66 | 0.319 | 280 |
+| ff | 22 | 5 | 136.3 | 270.1 | 3.35 | −122.5 | −77.8, −65.2 | −12.58 | −2.18 | 0.266 | 280 |
+| ff_hot | 23 | 6 | 122.8 | 229.6 | 2.76 | −118.4 | −75.3, −66.5 | −8.78 | −0.46 | 0.321 | 263 |
+
+The limits are the specification's: L(1 MHz) of −108 dBc/Hz or less at every corner, 1.5 ps rms or less at ss and ss_cold, and the two stretch rows, at least 6 dB below the twin at 10 kHz and within 1 dB of it at 1 MHz. L(1 MHz) and jitter are met at every corner with at least 10 dB and a factor of 3.5 to spare. The 10 kHz stretch row misses at ss and the 1 MHz stretch row at ff (see Unmet rows).
+
+The CPU time of a corner is 263 to 316 s on one thread, of which the oscillator and its twin take 190 to 230 s (about 20 s for each kicked run).
+
+### Budget at ss
+
+The loop's jitter at ss, 0.355 ps rms, is mostly pump noise.
+
+| source | jitter (ps rms) | share of the variance |
+|---|---|---|
+| pump | 0.314 | 78.1 % |
+| R1 | 0.137 | 14.9 % |
+| oscillator | 0.066 | 3.5 % |
+| output path | 0.056 | 2.5 % |
+| feedback divider | 0.032 | 0.8 % |
+| reference buffer | 0.019 | 0.3 % |
+
+The free-running oscillator at ss, by source (dBc/Hz at 4 GHz):
+
+| source | oscillator, 10 kHz | oscillator, 1 MHz | twin, 10 kHz | twin, 1 MHz |
+|---|---|---|---|---|
+| nFETs | −77.9 | −122.5 | −70.8 | −122.4 |
+| pFETs | −83.6 | −124.1 | −80.8 | −123.6 |
+| nFET drain resistors | −88.8 | −128.8 | | |
+| pFET drain resistors | −94.3 | −134.3 | | |
+| supply feed | −100.3 | −140.3 | −95.1 | −135.1 |
+| supply return | −110.1 | −150.1 | −100.7 | −140.7 |
+| tank | −84.2 | −124.2 | −87.2 | −127.2 |
+| total | −75.8 | −118.2 | −70.3 | −119.0 |
+
+doc/plots/phase_noise_ss.png shows the closed-loop spectrum at the outputs by source with the free-running oscillator and the twin, from the rerun at ss (`python3 benches/noise.py --corner ss --tag final`, then `python3 doc/plots/phase_noise.py build/run/noise-ss-final doc/plots/phase_noise_ss.png`). The oscillator curves are moved to the 2 GHz outputs (6 dB down).
+
+### Cross-checks of the flicker term
+
+`python3 benches/vco_noise.py --corner ss --gate --tag gate` (commit fb7eb16, band 9 at 0.829 V, 422 CPU s) ran the oscillator and its twin with two checks on the tp-side switch of each kind. A dc current of ±50 µA, taken from the switch's source and put into its drain, moves the frequency by the ISF's dc term over 2π·qmax if that term is right. A dc offset of ±20 mV in series with the switch's gate gives the gate sensitivity K.
+
+| switch | df/dI, run (kHz/µA) | df/dI from the ISF (kHz/µA) | K (MHz/V) | L(10 kHz) from K and the gate noise (dBc/Hz) | L(10 kHz) from the ISF (dBc/Hz) |
+|---|---|---|---|---|---|
+| oscillator, pFETs | −4.53 | −4.88 | +98.0 | −76.8 | −83.6 |
+| oscillator, nFETs | −7.44 | −7.64 | +26.8 | −87.7 | −78.2 |
+| twin, pFETs | +1.98 | +1.61 | +116.1 | −75.2 | −80.9 |
+| twin, nFETs | −9.91 | −10.31 | −75.4 | −81.3 | −70.8 |
+
+The dc current confirms the ISF's dc term within 3 to 8 %, and within 19 % for the twin's small pFET term. The frequency rises with a positive gate offset on either switch of the oscillator. The gate estimate differs from the ISF estimate by up to 10 dB for each kind, in opposite directions, because it takes the gate-referred flicker of a switch at its cycle-mean bias. The kit's flicker model depends strongly on bias, and the switches spend part of each cycle in triode or nearly off, so the ISF estimate, which weights the drain-current density of each phase by the ISF at that phase, stays the bench's figure. By the gate estimate the oscillator would be only about 1 dB below its twin at 10 kHz at ss, against 5.5 dB by the ISF, so the 10 kHz stretch row carries this model uncertainty.
+
+## Unmet rows
+
+Both misses are of stretch rows, which gate nothing.
+
+### pn_10k_vs_twin at ss
+
+The oscillator is 5.48 dB below its twin at 10 kHz at ss, against at least 6 dB. The row is met at the other four corners. At ss the oscillator has its smallest amplitude (1.02 V), so its thermal noise alone, continued as 1/f² from 1 MHz, is −78.2 dBc/Hz at 10 kHz, while the twin at 125 °C up-converts less flicker than at tt (−70.3 against −67.0 dBc/Hz). Without any flicker at all the oscillator could be at most 7.9 dB below the twin.
+
+The attempts below ran the oscillator alone at ss, band 9 and 0.8267 V, with `python3 benches/vco_noise.py --corner ss --band 9 --vctrl 0.8267 --no-twin` and the options shown (schematic, command line of commit fb7eb16; attempts 2 and 3 ran before that commit with the same oscillator code), against the twin's −70.3 dBc/Hz. The pFET side has half the nFET side's resistance in every case.
+
+| attempt | drain resistors, nFET side | L(10 kHz) (dBc/Hz) | vs twin (dB) | L(1 MHz) (dBc/Hz) | result |
+|---|---|---|---|---|---|
+| 1 | 101 Ω as drawn (noise bench) | −75.8 | −5.5 | −118.2 | misses |
+| 2 | 150 Ω (`--segments 1 --length 1.36`) | −74.6 | −4.4 | −117.1 | amplitude falls to 0.86 V, worse |
+| 3 | 101 Ω with 100 fF on each nFET drain and 200 fF on each pFET drain (`--drain-cap 7.07`) | none | none | none | the oscillator runs at 3.67 GHz with 0.63 V, and a kick on vddl does not settle, so the bench gives no figure |
+| 4 | 51 Ω (`--segments 2 --length 0.5`) | −78.2 | −7.9 | −119.2 | meets |
+
+A smaller drain resistor meets the row at ss. The resistor belongs to the oscillator (ip/vco_core.sp), whose start-up at ss_cold and tuning range must be checked before it changes, so the drawn value stays and the row stays open with −5.48 dB.
+
+### pn_1m_vs_twin at ff
+
+At ff the oscillator is 2.18 dB below its twin at 1 MHz, outside the window of ±1 dB. The twin's switches sit on the tank and load it in triode for part of each cycle, so the twin is the noisier one. With 51 Ω (`python3 benches/vco_noise.py --corner ff --band 22 --vctrl 0.8771 --segments 2 --length 0.5 --no-twin`, commit fb7eb16) the oscillator gives −122.5 dBc/Hz at 1 MHz, 2.2 dB below the twin again. The row could be brought inside the window only by making the oscillator noisier at 1 MHz, which is not done, so it stays open with −2.18 dB.
+
+## Failures and fixes
+
+| failure | cause | fix |
+|---|---|---|
+| The first gate-offset run stopped with "unknown subckt" for the core copy named with −20mv. | ngspice reads a sign in a subcircuit name as part of an expression. | The run names spell the sign (down20mv, up20mv). |
+| A missing noise spectrum ended the bench with a Python traceback instead of a bench failure. | The reader opened the file without checking it. | The bench fails with the file's name (tests/test_noise.py). |
+| The settling check of the kicks lets a slow first kick pass where the same kick last in the run fails. | The threshold is 5 % of the largest shift, and the unsettled part of a slow kick adds to the next kick's shift and so raises that largest shift. | Not fixed. A threshold scaled by the median shift would reject the twin's vssl kicks, whose drift is 9 % of their median shift (2.8 % of the largest) at ss, while the oscillator's own nodes drift by 0.7 % of the largest shift or less. The case stays in tests/test_isf.py as a listed miss. |
+
+## Not covered
+
+The estimate leaves out the low-frequency noise on vctrl other than R1's (the pump's leakage and the varactor wells' junctions), the flicker of the bank's switches, supply noise, and the substrate. The bias generator's noise is counted where it reaches the pump's output and the CML stages, but not through the buffer's tail current into the tank. The noise bench has not been run on an extracted layout of any block, nor over the mismatch run.
