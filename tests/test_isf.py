@@ -366,3 +366,12 @@ def test_the_isf_predicts_the_frequency_step_of_a_dc_current(bench):
     check = bench.GateCheck(side, {}, {}, 4e9)
     # dw = I * (dc of drain less source) / qmax
     assert check.predicted(result, "nfet") == pytest.approx(-0.06 / (2 * math.pi * 1e-12))
+
+
+def test_gate_sensitivity_from_settled_records_keeps_its_sign(bench):
+    time = np.arange(0, 60 * PERIOD, STEP)
+    offsets = np.array(bench.GATE_OFFSETS)
+    for slope in (50e6, -50e6):
+        frequencies = [bench.settled_frequency((time, np.cos(2 * math.pi * (F0 + slope * offset) * time)), PERIOD)
+                       for offset in offsets]
+        assert isf.gate_sensitivity(offsets, frequencies) == pytest.approx(slope, rel=1e-3)
