@@ -96,12 +96,12 @@ def trim_sources(codes, vdd):
                      for channel in CHANNELS for bit in range(BITS))
 
 
-def ic_lines(nodes):
+def ic_lines(nodes, card=".ic"):
     items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
-    return "\n".join(".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
+    return "\n".join(f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
 
 
-def chain_deck(site, title, codes, stop, state, clock, data, raw=None):
+def chain_deck(site, title, codes, stop, state, clock, data, raw=None, guesses=None):
     """One transient of the output path with its four sensors, from a state given by node."""
     lines = [
         title,
@@ -116,6 +116,7 @@ def chain_deck(site, title, codes, stop, state, clock, data, raw=None):
         f"vctl clk_ctl_b 0 {clock}",
         divider.bias_nodeset(site.vdd),
         ic_lines(state),
+        ic_lines(guesses or {}, ".nodeset"),
         ".control",
         f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
         "set wr_singlescale",
@@ -141,8 +142,8 @@ def initial_state(site):
 
 # raw state
 
-def last_point(path):
-    """Node voltages at the last point of an ngspice binary raw file."""
+def last_point(path, index=-1):
+    """Time and node voltages at one point of an ngspice binary raw file, the last unless an index is given."""
     blob = Path(path).read_bytes()
     marker = blob.find(b"Binary:\n")
     if marker < 0:
@@ -166,8 +167,10 @@ def last_point(path):
                 names.append((fields[1], fields[2]))
     if count is None or points is None or len(names) != count or points < 1:
         raise MeasureError(f"{path}: header does not describe the data")
+    if not -points <= index < points:
+        raise MeasureError(f"{path}: no point {index} among {points}")
     row = count * 8
-    start = marker + len(b"Binary:\n") + (points - 1) * row
+    start = marker + len(b"Binary:\n") + (index % points) * row
     if len(blob) < start + row:
         raise MeasureError(f"{path}: data shorter than the header says")
     values = struct.unpack(f"<{count}d", blob[start:start + row])
@@ -313,12 +316,12 @@ class Chain:
         self.state = initial_state(site)
         self.count = 0
 
-    def run(self, name, codes, stop, clock, keep_state):
+    def run(self, name, codes, stop, clock, keep_state, guesses=None):
         self.count += 1
         name = f"{self.count:02d}_{name}"
         raw = f"{name}.raw" if keep_state else None
         title = f"output path, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS)
-        text = chain_deck(self.site, title, codes, stop, self.state, clock, f"{name}.txt", raw)
+        text = chain_deck(self.site, title, codes, stop, self.state, clock, f"{name}.txt", raw, guesses)
         waves = self.site.run(name, text, data=f"{name}.txt")
         log_text = (self.site.dir / f"{name}.log").read_text(errors="replace").lower()
         if "transient op started" in log_text:
@@ -348,8 +351,12 @@ class Chain:
 
     def decide(self, name, codes, averages):
         """Every sensor from the steady state of the codes; True where the sensor says the duty is high."""
-        state = {node: value for node, value in self.state.items()
-                 if not node.startswith("xdsense_") or node.split(".", 1)[1] in SENSOR_STATE}
+        state, guesses = {}, {}
+        for node, value in self.state.items():
+            if not node.startswith("xdsense_") or node.split(".", 1)[1] in SENSOR_STATE:
+                state[node] = value
+            else:
+                guesses[node] = value
         for channel, (mean, ripple) in averages.items():
             sensor = f"xdsense_{channel}"
             for node in ("avg", "xra2.x0.rb", "xra1.x0.rb"):
@@ -359,7 +366,7 @@ class Chain:
         clock = f"pwl(0 {vdd:.4g} {SENSE_FIRST:.4g} {vdd:.4g} {SENSE_FIRST + 50e-12:.4g} 0)"
         stop = SENSE_FIRST + SENSE_HIGH
         keep, self.state = self.state, state
-        waves = self.run(name, codes, stop, clock, keep_state=False)
+        waves = self.run(name, codes, stop, clock, keep_state=False, guesses=guesses)
         self.state = keep
         decisions = {}
         at = SENSE_FIRST + SENSE_READ

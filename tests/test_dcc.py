@@ -220,6 +220,9 @@ def test_last_point_of_a_raw_file(tmp_path):
     end, state = dcc.last_point(path)
     assert end == 2e-9
     assert state == {"i_p": 1.25, "xqdiv.cpg": 0.77}
+    assert dcc.last_point(path, 0) == (0.0, {"i_p": 0.4, "xqdiv.cpg": 0.7})
+    with pytest.raises(MeasureError, match="no point"):
+        dcc.last_point(path, 2)
 
 
 def test_short_or_garbled_raw_file_fails(tmp_path):

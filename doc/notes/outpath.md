@@ -82,6 +82,8 @@ The search is the controller's successive approximation, on the four outputs at 
 1. A settling run at the trial codes (3.5 ns) gives the mean voltage of each output over the last four whole cycles. The duty cycles of the first and last of those cycles must agree within 0.05 %.
 2. A decision run starts from the end of the settling run with each averager's nodes at that mean, the first node with its ripple added. The other sensor nodes are solved with them, so the preamplifier starts settled and the latch precharged. clk rises at 0.25 ns, and hi is read 2 ns later. A level between 20 and 80 % of vdd fails the run. In the tt run with seed 1 every hi had switched within 0.91 ns of the edge, the slowest for 46 µV of input, and the latch regenerates by a factor of e in about 45 ps, so 2 ns leaves more than 20 time constants. Reading at 3.5 ns, as the two-sensor bench did, chose the same codes at 88 s CPU against 68 s.
 
+The decision run gives the sensor nodes that it leaves to the operating point their values at the end of the settling run as .nodeset. Those values are stale as a state, but they are close enough for Newton's method to start from. Without them every decision run at tt took ngspice's gmin stepping, about 5 of its 12 CPU seconds. The operating point itself is unchanged (same decisions, means and figures, below).
+
 Each trial takes one decision, from a precharged latch, where the controller takes the majority of three. The majority is not simulated, because decisions after the first start from the latch's kickback on the preamplifier outputs, which settles over most of an 8 ns phase of clk_ctl, and three decisions at the real clock would cost 32 ns of the whole path for each trial. A last run of 6 ns at the chosen codes gives the duty cycles over its last eight cycles and the quadrature.
 
 | figure | meaning |
@@ -126,6 +128,21 @@ Under signoff, in the clean-clone run of .ci/run at commit 32afd5e (8 samples at
 - Sample 2 stopped in its first run at code 16 (0 rising edges of clk_i after 7.75 ns). clk_i and clk_q stayed high and clk_qb low while clk_ib switched, so path a of both correctors, or the converters' out, did not switch. The cause has not been found.
 
 The quadrature of the trimmed outputs (stretch row quad_outputs) lies between 7.0 and 55.4 ps in that run.
+
+### CPU
+
+The sign-off run at commit 32afd5e spent 3116 CPU seconds on this bench over the five corners (78 s a sample). The runs below are `python3 benches/dcc.py --corner <corner> --seed <seed>` on the schematic, the former bench taken from commit 20fc23a. The machine carried other jobs, so only the tt pair, which ran side by side, compares directly.
+
+| run | former bench (s) | bench with the .nodeset (s) | outputs |
+|---|---|---|---|
+| tt, seed 1 | 151 | 120 | identical: every decision, mean, code and figure (codes 27 / 11 / 25 / 24, duty_i 50.58 %, duty_q 50.56 %) |
+| ss_cold, seed 4 | 117 | 115 | identical (codes 23 / 7 / 7 / 18, duty_i 50.83 %, duty_q 50.81 %) |
+
+At ss_cold the former decision runs converged without gmin stepping, so nothing is gained there. In the tt run the bench spends 29 s on the first run, 41 s on the four settling runs, 37 s on the five decision runs and 14 s on the last run. About 2.5 s of every run goes into ngspice's expansion of the netlist (0.6 s of it into the .ic lines), which makes 28 s a sample. The target of 300 s a corner is not met. These cuts were looked at and not built:
+
+- One ngspice process for the whole search, with the codes changed by alter between stops of one transient. It would save the expansion and the operating points of the settling runs.
+- Settling runs with only the averager of each sensor. The comparators are a quarter of the deck's devices and sit idle there, but the decision runs would then lose the .nodeset above.
+- Sensors alone in the decision runs, driven by a replay of the outputs. Every point of a PWL source is a breakpoint after which ngspice restarts with a small first-order step, so the smaller deck would take many more steps. It was not tried.
 
 ## Sensor's offset
 
