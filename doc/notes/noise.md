@@ -97,16 +97,24 @@ doc/plots/phase_noise_ss.png shows the closed-loop spectrum at the outputs by so
 
 ### Cross-checks of the flicker term
 
-`python3 benches/vco_noise.py --corner ss --gate --tag gate` (commit fb7eb16, band 9 at 0.829 V, 422 CPU s) ran the oscillator and its twin with two checks on the tp-side switch of each kind. A dc current of ±50 µA, taken from the switch's source and put into its drain, moves the frequency by the ISF's dc term over 2π·qmax if that term is right. A dc offset of ±20 mV in series with the switch's gate gives the gate sensitivity K.
+`python3 benches/vco_noise.py --corner C --gate --tag gate` runs the oscillator and its twin at the oscillator bench's lock point of the corner with two checks on the tp-side switch of each kind (commit fb7eb16 at ss, 422 CPU s, and 6f755e0 at tt and ff, 406 and 381 CPU s). A dc current of ±50 µA, taken from the switch's source and put into its drain, moves the frequency by the ISF's dc term over 2π·qmax if that term is right. A dc offset of ±20 mV in series with the switch's gate gives the gate sensitivity K.
 
-| switch | df/dI, run (kHz/µA) | df/dI from the ISF (kHz/µA) | K (MHz/V) | L(10 kHz) from K and the gate noise (dBc/Hz) | L(10 kHz) from the ISF (dBc/Hz) |
-|---|---|---|---|---|---|
-| oscillator, pFETs | −4.53 | −4.88 | +98.0 | −76.8 | −83.6 |
-| oscillator, nFETs | −7.44 | −7.64 | +26.8 | −87.7 | −78.2 |
-| twin, pFETs | +1.98 | +1.61 | +116.1 | −75.2 | −80.9 |
-| twin, nFETs | −9.91 | −10.31 | −75.4 | −81.3 | −70.8 |
+| corner | switch | df/dI, run (kHz/µA) | df/dI from the ISF (kHz/µA) | K (MHz/V) | L(10 kHz) from K and the gate noise (dBc/Hz) | L(10 kHz) from the ISF (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| ss | oscillator, pFETs | −4.53 | −4.88 | +98.0 | −76.8 | −83.6 |
+| ss | oscillator, nFETs | −7.44 | −7.64 | +26.8 | −87.7 | −78.2 |
+| ss | twin, pFETs | +1.98 | +1.61 | +116.1 | −75.2 | −80.9 |
+| ss | twin, nFETs | −9.91 | −10.31 | −75.4 | −81.3 | −70.8 |
+| tt | oscillator, pFETs | −3.87 | −4.10 | +104.3 | −76.7 | −84.8 |
+| tt | oscillator, nFETs | −6.97 | −7.06 | +37.1 | −85.3 | −79.2 |
+| tt | twin, pFETs | +3.09 | +2.71 | +134.5 | −74.3 | −79.6 |
+| tt | twin, nFETs | −9.99 | −10.33 | −102.7 | −79.6 | −67.4 |
+| ff | oscillator, pFETs | −3.04 | −2.93 | +99.6 | −77.3 | −85.6 |
+| ff | oscillator, nFETs | −4.64 | −4.60 | +49.6 | −81.6 | −79.5 |
+| ff | twin, pFETs | +3.74 | +3.49 | +155.8 | −73.3 | −77.6 |
+| ff | twin, nFETs | −9.60 | −9.87 | −127.8 | −76.8 | −65.3 |
 
-The dc current confirms the ISF's dc term within 3 to 8 %, and within 19 % for the twin's small pFET term. The frequency rises with a positive gate offset on either switch of the oscillator. The gate estimate differs from the ISF estimate by up to 10 dB for each kind, in opposite directions, because it takes the gate-referred flicker of a switch at its cycle-mean bias. The kit's flicker model depends strongly on bias, and the switches spend part of each cycle in triode or nearly off, so the ISF estimate, which weights the drain-current density of each phase by the ISF at that phase, stays the bench's figure. By the gate estimate the oscillator would be only about 1 dB below its twin at 10 kHz at ss, against 5.5 dB by the ISF, so the 10 kHz stretch row carries this model uncertainty.
+The dc current confirms the ISF's dc term, which carries the flicker, within 1 to 8 % for the nFETs and the oscillator's pFETs and within 7 to 19 % for the twin's pFETs. The frequency rises with a positive gate offset on either switch of the oscillator, and the drain resistors lower the nFET's K by a factor of 2.6 to 2.8. The gate estimate of the flicker differs from the ISF estimate by up to 12 dB for each kind, higher for the pFETs and lower for the nFETs, because it takes the gate-referred flicker of a switch at its cycle-mean bias. The kit's flicker model depends strongly on bias, and the switches spend part of each cycle in triode or nearly off, so the ISF estimate, which weights the drain-current density of each phase by the ISF at that phase, stays the bench's figure. By the gate estimate the oscillator would be only about 1 dB below its twin at 10 kHz at ss, against 5.5 dB by the ISF, so the 10 kHz stretch row carries this model uncertainty.
 
 ## Unmet rows
 
@@ -125,7 +133,16 @@ The attempts below ran the oscillator alone at ss, band 9 and 0.8267 V, with `py
 | 3 | 101 Ω with 100 fF on each nFET drain and 200 fF on each pFET drain (`--drain-cap 7.07`) | none | none | none | the oscillator runs at 3.67 GHz with 0.63 V, and a kick on vddl does not settle, so the bench gives no figure |
 | 4 | 51 Ω (`--segments 2 --length 0.5`) | −78.2 | −7.9 | −119.2 | meets |
 
-A smaller drain resistor meets the row at ss. The resistor belongs to the oscillator (ip/vco_core.sp), whose start-up at ss_cold and tuning range must be checked before it changes, so the drawn value stays and the row stays open with −5.48 dB.
+A smaller drain resistor meets the row at ss. The same 51 Ω candidate was run at the other corners at the band and lock voltage of the noise bench (`--segments 2 --length 0.5 --no-twin`, commit fb7eb16 for ss and ff, 6f755e0 for ss_cold and ff_hot) and compared with the twins of the runs in Results.
+
+| corner | f0 (GHz) | amplitude (V) | L(10 kHz) (dBc/Hz) | 10 kHz vs twin (dB) | L(1 MHz) (dBc/Hz) | 1 MHz vs twin (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss | 3.995 | 1.22 | −78.2 | −7.9 | −119.2 | −0.2 | 157 |
+| ss_cold | 4.001 | 1.22 | −80.0 | −8.3 | −122.4 | −0.6 | 128 |
+| ff | 3.981 | 1.57 | −80.6 | −15.4 | −122.5 | −2.2 | 137 |
+| ff_hot | 3.982 | 1.34 | −78.3 | −11.8 | −118.9 | −0.9 | 125 |
+
+The resistor belongs to the oscillator (ip/vco_core.sp), whose start-up over every band at ss_cold, tuning range and supply pushing must be checked before it changes, so the drawn value stays and the row stays open with −5.48 dB.
 
 ### pn_1m_vs_twin at ff
 
