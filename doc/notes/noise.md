@@ -51,6 +51,24 @@ benches/noise.py is the noise bench. At one corner it measures the filter, picks
 
 The edge jitter of a CMOS driver is the noise charge of its conducting device over the first half of the edge, divided by its current. The densities come from .noise of a 1 µm device with its gate fully on and its drain at mid-supply, scaled by the driver's width, and the slews from a transient of the divider chain, the output path and the reference buffer at 200 steps a cycle. G is the sampled loop gain of model/loop.py on the unit circle at the chosen band and code, with the detector's delay and the chain's delay. The jitter row is the rms jitter at 2 GHz, integrated from 10 kHz to 100 MHz. Above half the reference frequency G is taken as zero (model/noise.py gives the equations).
 
+## Running
+
+Under signoff the noise bench reads the corner and the leaf netlist from the SIGNOFF variables. Outside signoff both benches take a corner of the locked limits and write to build/run/.
+
+| command | option | effect |
+|---|---|---|
+| `python3 benches/noise.py` | `--corner C` | run at corner C outside signoff |
+| | `--tag T` | suffix of the run folder |
+| `python3 benches/vco_noise.py` | `--corner C` | the oscillator and its twin at the oscillator bench's lock point of C |
+| | `--band B --vctrl V` | another band and control voltage |
+| | `--no-twin` | the oscillator alone |
+| | `--segments N --length L` | nFET drain resistor of N res_high_po_5p73 segments of L µm in parallel, 2N on the pFET side |
+| | `--drain-cap S` | MIM of S µm square on each nFET drain and twice the area on each pFET drain |
+| | `--gate` | the cross-checks of the flicker term, on the core as drawn |
+| | `--tag T` | suffix of the run folder |
+
+The noise bench prints the rows' figures (jitter_ps, pn_1m_dbc, pn_10k_vs_twin_db, pn_1m_vs_twin_db), each source's jitter and share, the band, code, Icp, Kvco and bandwidth, and its CPU seconds. It writes noise_result.json in its run folder for the plot.
+
 ## Results
 
 Every figure below is from `python3 benches/noise.py --corner C` on the schematic, outside signoff, with the kit's spinit and one thread. The figures are estimates from simulated sensitivities and .noise. The runs at ss, ss_cold and tt used the bench of commit 20fc23a, and those at ff and ff_hot the same bench with the logging of each oscillator source that commit 5b5d435 added. A rerun at ss with commit 6f755e0 gave the same figures, in 297 CPU s against 316, which shows how much the CPU time varies with the load of the machine.
