@@ -1,0 +1,75 @@
+# Control logic flow
+
+pll_ctrl is taken from rtl/*.sv to a routed block by the stock OpenROAD flow scripts of the kit ($FLOW_HOME) on sky130hd. flow/run.sh runs the flow's `finish` target with flow/config.mk in a work folder of its own, and benches/flow.py runs that script and then times the routed block. Work files go to build/flow, or to $SIGNOFF_DIR/flow under signoff, and are never committed.
+
+## Flow
+
+| setting | value | reason |
+|---|---|---|
+| front end | slang, `SYNTH_ARGS = -noabc` | the flow's own ABC pass still maps the logic |
+| corners | slow (ss_100C_1v60) and fast (ff_n40C_1v95) | both are repaired, so hold is fixed at the fast corner |
+| core utilisation, placement density | 30 %, 0.50 | run 1 at 40 % and 0.60 also routed clean, with 0.14 ns less setup slack at the slow corner |
+| slack margins | 0.1 ns setup and hold | margin against the extracted timing, which differs from the flow's estimate |
+| timing repair after the clock tree | flow/post_cts.tcl | the port budgets follow the tree, so the SDC is read again first |
+| cores | `NUM_CORES`, 2 by default in the bench | sign-off runs other benches beside it |
+
+The flow unsets SDC_FILE before flow/post_cts.tcl runs, so config.mk also passes the SDC's path as PLL_CTRL_SDC. The make runs in $FLOW_HOME, so run.sh makes the work folder absolute before it is handed over as WORK_HOME.
+
+## Constraints
+
+flow/pll_ctrl.sdc is read by the flow and by each timing session. It sources /opt/signoff/sdc.tcl, so the port delays count from the mean clock arrival at the registers once the tree is built.
+
+| item | value | reason |
+|---|---|---|
+| clk | 16.0 ns (62.5 MHz) | the reference divided by two |
+| clk_fb | 6.66 ns (150 MHz) | the oscillator's highest frequency, 4.698 GHz at ff in band 0, divided by 32 is 146.8 MHz |
+| uncertainty | 0.2 ns setup, 0.05 ns hold | |
+| derate | 0.95 early, 1.05 late | on cells and nets |
+| register inputs | 4.0 ns max, 0.5 ns min against clk | reg_addr, reg_wdata, reg_we |
+| outputs | 4.0 ns max, 0.0 ns min against clk | every output |
+| drive and load | sky130_fd_sc_hd__buf_4 on every input, 20 fF on every output | |
+| maximum transition | 1.0 ns | |
+
+The crossings follow the scheme of the control logic notes. rst_n and the four duty sensor decisions are asynchronous and land on two-flop synchronisers, so each keeps a 4.0 ns bound (`set_max_delay -ignore_clock_latency`) and loses its hold check. Every path between clk and clk_fb is bounded by one clk_fb period in both directions, which keeps the skew across the Gray count's bits under one count, and the hold checks between the two clocks are removed. Those paths are the Gray count and the watchdog flag into the clk domain, the heartbeat into the clk_fb domain, and the watchdog flag's gating of locked, ready and the status read-back.
+
+## Bench
+
+`python3 benches/flow.py` runs flow/run.sh and reads the detailed router's log. It then opens one OpenROAD session for each corner, with only that corner's Liberty loaded. Each session extracts the routed block with the kit's OpenRCX rules (max for slow, min for fast), reads the SDC with the tree marked as built, propagates the clocks and reads the extracted parasitics back in after the SDC. The worst setup and hold slacks of all path groups, recovery and removal included, are printed with the router's count.
+
+| figure | source |
+|---|---|
+| setup_slack_slow_ns, hold_slack_slow_ns | worst slack at ss_100C_1v60 with max RC |
+| setup_slack_fast_ns, hold_slack_fast_ns | worst slack at ff_n40C_1v95 with min RC |
+| route_violations | the last "Number of violations" before the detailed router's last "Complete detail routing" |
+
+A failing flow step, a missing layout or log, a slack line that is missing, repeated or unreadable, an unconstrained design (a slack beyond 1000 ns) or any line from `check_setup -verbose` ends the bench with a non-zero exit and no figures. tests/test_flow.py tests the parsing of the session's lines and of the router's log.
+
+## Results
+
+| run | RTL | setup slow (ns) | hold slow (ns) | setup fast (ns) | hold fast (ns) | route violations | wall, CPU |
+|---|---|---|---|---|---|---|---|
+| 1 | commit 20fc23a, at 40 % and 0.60 | -1.947 | 0.364 | 1.875 | 0.104 | 0 | 929 s, 1600 CPU s |
+| 2 | commit 20fc23a | -1.804 | 0.353 | 1.852 | 0.101 | 0 | 1508 s, 2047 CPU s beside run 3 |
+| 3 | commit 20fc23a with a register on the converted count | 0.312 | 0.269 | 1.868 | 0.086 | 0 | 1050 s, 1310 CPU s beside run 2 |
+| 4 | commit 20fc23a | -1.804 | 0.353 | 1.852 | 0.101 | 0 | 1142 s, 1964 CPU s |
+
+Every run used two cores (`NUM_CORES=2`) on the shared machine. Runs 1 to 3 went through flow/run.sh or the same make command and were timed with flow/timing.tcl, and run 4 is `python3 benches/flow.py` outside signoff. All slacks come from the extracted routed layout. Run 4 repeats run 2 to the picosecond, because the flow is deterministic. Its wall time is spent mostly in the router, which computes pin access three times (in global routing, in detailed routing and again after one antenna diode was inserted) for 157 to 184 s each (520 s in all), and in the iterations of detailed routing. `signoff sim signoff/txpll.toml flow` was not run, because the bench is not in the configuration yet.
+
+## Setup failure at the slow corner
+
+Every failing endpoint at ss_100C_1v60 starts at the Gray count's synchroniser (fb_counter.gray_sync_flops). The Gray-to-binary conversion is mapped as a chain of about ten XOR gates (4.6 ns at the slow corner), and its result feeds the window count's subtraction, the distance to the target, the nearer-neighbour choice and the next state and timer of the sequencer, as well as the slip detector, within one clk cycle. In run 1 the worst path arrives at 18.9 ns against a required time of 16.9 ns. Timing repair after the clock tree gained 0.54 ns of the 2.4 ns it started from, and the lower density of run 2 gained 0.14 ns more.
+
+A register on the converted count in pll_ctrl_fb_counter removes the conversion from these paths. It delays fb_count by one clk cycle, which the window counts and the slip sum see equally. With that register, the logic bench (`python3 tb/run.py` on a patched copy of commit 20fc23a) printed `failures = 0` and `unknown_outputs = 0` in 235 CPU seconds, and the flow closed at both corners (run 3). The RTL itself has not been changed, so the bench still fails setup_slack_slow.
+
+The next worst paths in run 3 are the watchdog flag's gating of ready and locked (0.31 ns at the slow corner), which must arrive within the clk_fb period less the 4.0 ns output budget (2.66 ns).
+
+## Status read-back of the watchdog flag
+
+The status register reads locked and ready after the watchdog flag's gating, so the flag reaches reg_rdata's flops from the clk_fb domain without a synchroniser. The SDC bounds the path with the other crossings, but a flag that changes near a clk edge can leave reg_rdata metastable. Reading the sequencer's locked and ready before the gating, next to the synchronised flag that the register already holds, avoids this.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| the first run wrote its work files into $FLOW_HOME | a relative WORK_HOME is taken from the folder where the flow's make runs | run.sh makes the work folder absolute |
+| setup slack of -1.95 ns at the slow corner | the Gray-to-binary conversion and the sequencer's decisions in one clk cycle | a register on the converted count, proposed above and not applied |
