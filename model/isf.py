@@ -28,7 +28,7 @@ class IsfError(Exception):
 
 MIN_KICKS = 20
 GRID_TOLERANCE = 1e-15
-# a settled kick moves its phase by less than this share of the largest kick's shift over the last cycles
+# a settled kick moves its phase by less than this share of the second largest kick's shift over the last cycles
 SETTLE_SHARE = 0.05
 # and leaves the amplitude within this share of the unkicked one
 AMPLITUDE_SHARE = 0.01
@@ -142,13 +142,14 @@ def kick_shifts(base, kicked, kicks, settle_cycles=2, min_kicks=MIN_KICKS):
         if abs(moved - unmoved) > AMPLITUDE_SHARE * unmoved:
             raise IsfError(f"kick at {kick:.4e} s: amplitude {moved:.4g} against {unmoved:.4g} V has not recovered")
     results = np.array(results)
-    largest = np.max(np.abs(results))
-    if largest <= 0:
+    # the unsettled part of a slow kick adds to the next kick's shift, so the largest shift can't set the scale
+    scale = np.sort(np.abs(results))[-2]
+    if scale <= 0:
         raise IsfError("no kick moved the phase")
     worst = int(np.argmax(drifts))
-    if drifts[worst] > SETTLE_SHARE * largest:
+    if drifts[worst] > SETTLE_SHARE * scale:
         raise IsfError(f"kick at {kicks[worst]:.4e} s has not settled: its phase still moves by "
-                       f"{drifts[worst]:.3g} rad against a largest shift of {largest:.3g} rad")
+                       f"{drifts[worst]:.3g} rad against a second largest shift of {scale:.3g} rad")
     return results
 
 

@@ -193,13 +193,7 @@ def test_kicks_too_close_together_fail():
         isf.kick_shifts(base, kicked, kicks)
 
 
-# listed miss: the unsettled part of a slow first kick adds to the next kick's shift, which raises the
-# largest shift that the settling threshold scales with, so the first kick passes where the last fails
-SLOW_KICK_MISS = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                                   reason="the settling threshold scales with a shift that the slow kick inflates")
-
-
-@pytest.mark.parametrize("lagging", [pytest.param(0, marks=SLOW_KICK_MISS), 23])
+@pytest.mark.parametrize("lagging", [0, 23])
 def test_one_slow_kick_fails_wherever_it_lies(lagging):
     kicks = kick_schedule()
     base, kicked = cosine_records(kicks, gamma=lambda phase: np.ones_like(phase), lagging=lagging)
