@@ -172,7 +172,7 @@ At ff the oscillator is 2.18 dB below its twin at 1 MHz, outside the window of Â
 |---|---|---|
 | The first gate-offset run stopped with "unknown subckt" for the core copy named with âˆ’20mv. | ngspice reads a sign in a subcircuit name as part of an expression. | The run names spell the sign (down20mv, up20mv). |
 | A missing noise spectrum ended the bench with a Python traceback instead of a bench failure. | The reader opened the file without checking it. | The bench fails with the file's name (tests/test_noise.py). |
-| The settling check of the kicks let a slow first kick (time constant of ten cycles) pass where the same kick last in the run failed (tests/test_isf.py). | The threshold was 5 % of the largest shift, and the unsettled part of a slow kick adds to the next kick's shift and so raised that largest shift. | The threshold is 5 % of the second largest shift, which one slow kick cannot raise. A threshold scaled by the median shift was not taken, because the twin's vssl kicks drift by 9 % of their median shift at ss. Over the runs of Results the worst drift is 2.8 % of the second largest shift (twin, vssl, ss), and 1.4 % on the oscillator's own nodes. |
+| The settling check of the kicks let a slow first kick (time constant of ten cycles) pass where the same kick last in the run failed (tests/test_isf.py). | The threshold was 5 % of the largest shift, and the unsettled part of a slow kick adds to the next kick's shift and so raised that largest shift. | The threshold is 5 % of the second largest shift, which one slow kick cannot raise. A threshold scaled by the median shift was not taken, because the twin's vssl kicks drift by 9 % of their median shift at ss. Read from the saved records of the runs of Results, the worst drift is 2.8 % of the second largest shift (twin, vssl, ss), and 1.4 % on the oscillator's own nodes. |
 
 ## Not covered
 
