@@ -71,7 +71,7 @@ The noise bench prints the rows' figures (jitter_ps, pn_1m_dbc, pn_10k_vs_twin_d
 
 ## Results
 
-Every figure below is from `python3 benches/noise.py --corner C` on the schematic, outside signoff, with the kit's spinit and one thread. The figures are estimates from simulated sensitivities and .noise. The runs at ss, ss_cold and tt used the bench of commit 20fc23a, and those at ff and ff_hot the same bench with the logging of each oscillator source that commit 5b5d435 added. A rerun at ss with commit 6f755e0 gave the same figures, in 297 CPU s against 316, which shows how much the CPU time varies with the load of the machine.
+Every figure below is from `python3 benches/noise.py --corner C` on the schematic, outside signoff, with the kit's spinit and one thread. The figures are estimates from simulated sensitivities and .noise. The runs at ss, ss_cold and tt used the bench of commit 20fc23a, and those at ff and ff_hot the same bench with the logging of each oscillator source that commit 5b5d435 added. A rerun at ss with commit 6f755e0 gave the same figures, and so did runs at ss and ff with commit a3f9163, after the change of the kicks' settling threshold (see Failures and fixes). Their CPU times (297 and 315 s at ss, 321 s at ff) show how much the CPU time varies with the load of the machine.
 
 | corner | band | code | Icp (µA) | Kvco (MHz/V) | bandwidth (MHz) | L(1 MHz) (dBc/Hz) | L(10 kHz), oscillator and twin (dBc/Hz) | 10 kHz vs twin (dB) | 1 MHz vs twin (dB) | jitter (ps rms) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Every figure below is from `python3 benches/noise.py --corner C` on the schemati
 
 The limits are the specification's: L(1 MHz) of −108 dBc/Hz or less at every corner, 1.5 ps rms or less at ss and ss_cold, and the two stretch rows, at least 6 dB below the twin at 10 kHz and within 1 dB of it at 1 MHz. L(1 MHz) and jitter are met at every corner with at least 10 dB and a factor of 3.5 to spare. The 10 kHz stretch row misses at ss and the 1 MHz stretch row at ff (see Unmet rows).
 
-The CPU time of a corner is 263 to 316 s on one thread, of which the oscillator and its twin take 190 to 230 s (about 20 s for each kicked run).
+The CPU time of a corner is 263 to 321 s on one thread, of which the oscillator and its twin take 190 to 230 s (about 20 s for each kicked run).
 
 ### Budget at ss
 
