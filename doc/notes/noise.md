@@ -30,7 +30,7 @@ L(f) = Σ [ mean(Γ² · S_white) + mean(Γ · √S_slow(f))² ] / (2 · qmax² 
 
 where the means run over the phase of the cycle, so a device's flicker noise up-converts through the dc part of its ISF weighted by its own bias.
 
-The gate-offset cross-check (`--gate`) measures the frequency with a dc offset of ±20 mV in series with the gate of one switch, one run of 60 cycles per offset from the same settled state, and the gate-referred noise of that switch at its cycle-mean bias. The flicker part of L(f) is then 2 · K² · S_vg(f) / (2f²) for the two switches of a kind, with K the slope of frequency against offset. The device spends part of the cycle off, so this only checks the size and sign of the ISF's flicker term.
+The cross-checks (`--gate`) act on the tp-side switch of each kind, one run of 60 cycles for each setting from the same settled state. A dc current of ±50 µA from the switch's source into its drain tests the ISF's dc term directly, since it must move the frequency by I · (Γdrain − Γsource)dc / (2π · qmax). A dc offset of ±20 mV in series with the switch's gate gives its gate sensitivity K, and with the gate-referred noise of the switch at its cycle-mean bias a second flicker estimate, 2 · K² · S_vg(f) / (2f²) for the two switches of a kind. That estimate ignores how the flicker density changes over the cycle, so it checks only the size and sign of the ISF's flicker term.
 
 ### Twin
 
@@ -115,7 +115,7 @@ doc/plots/phase_noise_ss.png shows the closed-loop spectrum at the outputs by so
 
 ### Cross-checks of the flicker term
 
-`python3 benches/vco_noise.py --corner C --gate --tag gate` runs the oscillator and its twin at the oscillator bench's lock point of the corner with two checks on the tp-side switch of each kind (commit fb7eb16 at ss, 422 CPU s, and 6f755e0 at tt and ff, 406 and 381 CPU s). A dc current of ±50 µA, taken from the switch's source and put into its drain, moves the frequency by the ISF's dc term over 2π·qmax if that term is right. A dc offset of ±20 mV in series with the switch's gate gives the gate sensitivity K.
+`python3 benches/vco_noise.py --corner C --gate --tag gate` ran the oscillator and its twin at the oscillator bench's lock point of the corner with the cross-checks described under Sources (commit fb7eb16 at ss, 422 CPU s, and 6f755e0 at tt and ff, 406 and 381 CPU s).
 
 | corner | switch | df/dI, run (kHz/µA) | df/dI from the ISF (kHz/µA) | K (MHz/V) | L(10 kHz) from K and the gate noise (dBc/Hz) | L(10 kHz) from the ISF (dBc/Hz) |
 |---|---|---|---|---|---|---|
