@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot noise-plot noise-gate clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -96,6 +96,18 @@ spur-plot:
 	$(PYTHON) benches/spur.py --corner $(CORNER) > build/spur-$(CORNER).txt
 	$(PYTHON) doc/plots/spur.py build/run/spur-$(CORNER) build/spur-$(CORNER).txt doc/plots/spur_$(CORNER).png \
 	  "$(CORNER), schematic: vctrl ripple and reference spurs"
+
+# the noise bench at one corner and its phase noise plot: make noise-plot CORNER=ss
+noise-plot:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/noise.py --corner $(CORNER) > build/noise-$(CORNER).txt
+	$(PYTHON) doc/plots/phase_noise.py build/run/noise-$(CORNER) doc/plots/phase_noise_$(CORNER).png
+
+# flicker cross-checks of the oscillator and its twin: make noise-gate CORNER=ss
+noise-gate:
+	mkdir -p build
+	$(PYTHON) benches/vco_noise.py --corner $(CORNER) --gate --tag gate > build/noise-gate-$(CORNER).txt
 
 clean:
 	rm -rf build
