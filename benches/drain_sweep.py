@@ -150,12 +150,16 @@ def point_noise(corner, band, vctrl, count, length, kicks):
 def gate_check(corner, band, vctrl, count, length):
     """The noise bench's gate-offset cross-check of the switches' flicker with the nFET drain resistor given."""
     site = variant_site("drain_gate", corner, count, length)
+    result = vco_noise.oscillator_noise(site, band, vctrl)
     check = vco_noise.gate_check(site, band, vctrl)
     figures = {"ohms": nominal_ohms(count, length), "band": band, "vctrl_v": vctrl, "f0_ghz": check.f0 / 1e9}
     for kind in check.sensitivity:
         figures[f"gate_{kind}_mhz_per_v"] = check.sensitivity[kind] / 1e6
         figures[f"gate_pn_10k_{kind}_dbc"] = check.flicker_at(kind, 1e4)
-    figures["cpu_s"] = check.cpu_seconds
+        figures[f"isf_pn_10k_{kind}_dbc"] = result.source_at(kind, 1e4)
+        figures[f"current_{kind}_khz_per_ua"] = check.current_sensitivity[kind] / 1e9
+        figures[f"isf_{kind}_khz_per_ua"] = check.predicted(result, kind) / 1e9
+    figures["cpu_s"] = result.cpu_seconds + check.cpu_seconds
     return figures
 
 
