@@ -52,8 +52,9 @@ A failing flow step, a missing layout or log, a slack line that is missing, repe
 | 2 | commit 20fc23a | -1.804 | 0.353 | 1.852 | 0.101 | 0 | 1508 s, 2047 CPU s beside run 3 |
 | 3 | commit 20fc23a with a register on the converted count | 0.312 | 0.269 | 1.868 | 0.086 | 0 | 1050 s, 1310 CPU s beside run 2 |
 | 4 | commit 20fc23a | -1.804 | 0.353 | 1.852 | 0.101 | 0 | 1142 s, 1964 CPU s |
+| 5 | as run 3 | 0.312 | 0.269 | 1.868 | 0.086 | 0 | 770 s, 1334 CPU s |
 
-Every run used two cores (`NUM_CORES=2`) on the shared machine. Runs 1 to 3 went through flow/run.sh or the same make command and were timed with flow/timing.tcl, and run 4 is `python3 benches/flow.py` outside signoff. All slacks come from the extracted routed layout. Run 4 repeats run 2 to the picosecond, because the flow is deterministic. Its wall time is spent mostly in the router, which computes pin access three times (in global routing, in detailed routing and again after one antenna diode was inserted) for 157 to 184 s each (520 s in all), and in the iterations of detailed routing. `signoff sim signoff/txpll.toml flow` was not run, because the bench is not in the configuration yet.
+Every run used two cores (`NUM_CORES=2`) on the shared machine. Runs 1 to 3 and 5 went through flow/run.sh or the same make command and were timed with flow/timing.tcl, and run 4 is `python3 benches/flow.py` outside signoff. All slacks come from the extracted routed layout. Run 4 repeats run 2 to the picosecond, because the flow is deterministic. Its wall time is spent mostly in the router, which computes pin access three times (in global routing, in detailed routing and again after one antenna diode was inserted) for 157 to 184 s each (520 s in all), and in the iterations of detailed routing. Run 5 needed no antenna diode, so it routed once, and its wall time is the one to expect once the RTL closes timing. `signoff sim signoff/txpll.toml flow` was not run, because the bench is not in the configuration yet.
 
 ## Setup failure at the slow corner
 
