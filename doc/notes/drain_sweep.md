@@ -95,6 +95,24 @@ The oscillator bench's figures were run on both resistors with `python3 benches/
 
 The tuning range, band overlap and reach barely move, and the oscillator starts in every band at ss_cold with a larger amplitude than before. Power at tt rises by 0.8 mW.
 
+The same check with 51 Ω at the other corners is compared below with the present core's results in the oscillator notes.
+
+| figure | ss, 101 Ω | ss, 51 Ω | ff, 101 Ω | ff, 51 Ω | ff_hot, 101 Ω | ff_hot, 51 Ω |
+|---|---|---|---|---|---|---|
+| lowest frequency (GHz) | 3.392 | 3.398 | 3.720 | 3.711 | 3.759 | 3.748 |
+| highest frequency (GHz) | 4.372 | 4.358 | 4.698 | 4.646 | 4.695 | 4.654 |
+| smallest band overlap (steps) | 4.56 | 4.32 | 8.20 | 7.56 | 6.27 | 5.98 |
+| smallest reach from mid (steps) | 1.84 | 1.94 | 3.88 | 3.64 | 2.76 | 2.82 |
+| smallest amplitude at 0.45 and 1.25 V (V) | 0.83 | 1.04 | 1.31 | 1.51 | 1.10 | 1.29 |
+| smallest local Kvco (MHz/V) | 95 | 101 | 220 | 197 | 138 | 139 |
+| largest local Kvco (MHz/V) | 352 | 313 | 386 | 344 | 383 | 344 |
+| band and vctrl at 4.0 GHz | 9, 0.829 V | 9, 0.873 V | 22, 0.877 V | 21, 0.890 V | 23, 0.787 V | 22, 0.796 V |
+| static pushing (MHz/V) | −163 | −180 | −174 | −214 | −139 | −171 |
+| core and buffer power (mW) | 8.12 | 8.76 | 11.02 | 12.03 | 9.98 | 10.67 |
+| CPU (s) | | 301 | | 309 | | 268 |
+
+The specification's tuning_low, tuning_high, band_overlap and band_reach rows hold at every corner with 51 Ω, and the local Kvco stays inside the 81 to 500 MHz/V that the pump's code range covers. Static pushing grows by up to 40 MHz/V at ff. The lock points move by up to one band, so the noise bench's lock points and the loop model's per-band Kvco must be taken again if the core is changed.
+
 ### Phase noise at the lock points
 
 These runs use `--noise SEGMENTS LENGTH --band B --vctrl V [--kicks N]` at each resistor's own lock point. The runs with 32 kicks repeat two sweep points with a finer kick grid.
@@ -128,4 +146,4 @@ The ISF's dc term matches the measured current steps within 6 %. The two flicker
 
 ## Not run
 
-The sweep was run at tt only. The chosen R was checked at tt and ss_cold, not at ss, ff or ff_hot, and not under signoff. The shorted twin was run at band 15 and 0.890 V only, not at the new lock points. The gate-offset check was run on the chosen and the present resistor only. None of these figures comes from an extracted layout.
+The sweep was run at tt only. The chosen R was checked for tuning and power at every corner, and for phase noise at tt and ss_cold only, all outside signoff. The shorted twin was run at band 15 and 0.890 V only, not at the new lock points. The gate-offset check was run on the chosen and the present resistor only. None of these figures comes from an extracted layout.
