@@ -49,7 +49,7 @@ Without added capacitance, L(10 kHz) falls by 12.5 dB from the shorted twin to i
 |---|---|---|
 | 402 Ω, no added C | the noise bench's kick check: the phase still moves by 0.00113 rad after a kick, against a largest shift of 0.0103 rad | at 0.52 V amplitude the tank recovers from a kick more slowly than the bench's two-cycle settle window |
 | 150 Ω and 200 Ω, 100 fF | the same kick check | the same slow recovery, at 0.67 V and 0.45 V |
-| 300 Ω, 100 fF | start-up: amplitude 0.073 V, then 0.081 V in the last 5 ns of 30 ns | the drain pole at 1/(2πRC), 5.3 GHz for 300 Ω and 100 fF, lies close to f0 and leaves too little loop gain to start within the run |
+| 300 Ω, 100 fF | start-up: amplitude 0.073 V, then 0.081 V in the last 5 ns of 30 ns | most likely the drain pole at 1/(2πRC), 5.3 GHz for 300 Ω and 100 fF, which lies close to f0 and leaves too little loop gain to start within the run |
 | 402 Ω, 100 fF | start-up: no oscillation in 30 ns | the same pole, at 4.0 GHz |
 
 The kick failures lie well past the minimum of both curves and were not run again with a longer settle window.
