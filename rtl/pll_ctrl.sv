@@ -65,6 +65,8 @@ module pll_ctrl (
   logic [4:0]  icp_cal;
   logic        locked_cal;
   logic        ready_cal;
+  logic        locked_seen;
+  logic        ready_seen;
   logic [3:0]  state_code;
   logic [4:0]  fail_cause;
   logic [15:0] last_count;
@@ -115,9 +117,9 @@ module pll_ctrl (
     .trim_q_set      (trim_q_set),
     .trim_ib_set     (trim_ib_set),
     .trim_qb_set     (trim_qb_set),
-    .locked          (locked),
+    .locked          (locked_seen),
     .cal_fail        (cal_fail),
-    .ready           (ready),
+    .ready           (ready_seen),
     .stale           (stale),
     .state_code      (state_code),
     .fail_cause      (fail_cause),
@@ -224,5 +226,9 @@ module pll_ctrl (
   // the watchdog flag gates the status outputs directly, because clk may have stopped
   assign locked = locked_cal && !stale_fb;
   assign ready  = ready_cal && !stale_fb;
+
+  // the status register reads the synchronised flag, because reg_rdata is timed on clk
+  assign locked_seen = locked_cal && !stale;
+  assign ready_seen  = ready_cal && !stale;
 
 endmodule

@@ -10,6 +10,7 @@ module pll_ctrl_fb_counter (
   logic [15:0] binary_next;
   logic [15:0] gray_fb;
   logic [15:0] gray_sync;
+  logic [15:0] count_next;
 
   assign binary_next = binary_fb + 16'd1;
 
@@ -34,6 +35,11 @@ module pll_ctrl_fb_counter (
   // back to binary
   always_comb
     for (int i = 0; i < 16; i++)
-      count[i] = ^(gray_sync >> i);
+      count_next[i] = ^(gray_sync >> i);
+
+  // registered so that the conversion and the sequencer's window decisions each get a clk cycle
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) count <= '0;
+    else        count <= count_next;
 
 endmodule

@@ -22,13 +22,13 @@ The ports of pll_ctrl are listed in the datasheet (Control logic).
 
 | signal | from | to | scheme |
 |---|---|---|---|
-| feedback count | clk_fb | clk | Gray count straight from a flop, two-flop synchroniser, converted back to binary |
+| feedback count | clk_fb | clk | Gray count straight from a flop, two-flop synchroniser, converted back to binary into a register |
 | heartbeat (clk toggle) | clk | clk_fb | two-flop synchroniser for a level |
 | watchdog flag | clk_fb | clk | two-flop synchroniser for a level |
 | dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | sensor | clk | two-flop synchronisers for levels |
 | rst_n | pad | clk, clk_fb | asserted asynchronously, released through two flops in each domain |
 
-The watchdog flag also gates locked and ready directly, without a synchroniser, because clk has stopped when it matters.
+The watchdog flag also gates the locked and ready outputs directly, without a synchroniser, because clk has stopped when it matters. The STATUS register reads locked and ready gated by the synchronised flag instead, so that reg_rdata has no path from clk_fb. The converted feedback count is registered before the sequencer uses it, which delays every window count and slip sum by the same clk cycle. Without that register the conversion and the window decisions left -1.804 ns of setup slack at the slow corner (flow notes).
 
 ## Sequence
 
