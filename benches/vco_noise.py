@@ -23,7 +23,7 @@ from model import isf, measure  # noqa: E402
 OFFSETS = np.logspace(3, 9, 61)
 
 # band and vctrl at 4.0 GHz from the oscillator bench's results at each corner
-LOCK_POINTS = {"tt": (15, 0.890), "ss": (9, 0.829), "ff": (22, 0.877), "ss_cold": (9, 0.832), "ff_hot": (23, 0.787)}
+LOCK_POINTS = {"tt": (14, 0.850), "ss": (9, 0.873), "ff": (21, 0.890), "ss_cold": (9, 0.847), "ff_hot": (22, 0.796)}
 NOTE = ("estimate: ngspice's devices are silent in transient, so the ISF comes from charge kicks in "
         "noiseless runs and the densities from .noise at the bias points of the cycle")
 

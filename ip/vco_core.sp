@@ -42,12 +42,19 @@ xmp2 dp2 tp vddl vddl sky130_fd_pr__pfet_01v8 w={wp} nf={nfp} l=0.15 ad={ad_of(w
 xmn1 dn1 tn vssl vss sky130_fd_pr__nfet_01v8_lvt w={wn} nf={nfn} l=0.15 ad={ad_of(wn,nfn)} as={as_of(wn,nfn)} pd={pd_of(wn,nfn)} ps={ps_of(wn,nfn)}
 xmn2 dn2 tp vssl vss sky130_fd_pr__nfet_01v8_lvt w={wn} nf={nfn} l=0.15 ad={ad_of(wn,nfn)} as={as_of(wn,nfn)} pd={pd_of(wn,nfn)} ps={ps_of(wn,nfn)}
 
-* drain resistors, 100 ohm on the nfet side and two in parallel on the pfet side
+* drain resistors, 51 ohm on the nfet side and 25 ohm on the pfet side, from the lowest 10 kHz
+* noise of the drain-resistor sweep (make drain-sweep, drain-sweep notes); 0.5 um segments in parallel
 xrp1a dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xrp1b dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrp1c dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrp1d dp1 tp vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xrp2a dp2 tn vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xrp2b dp2 tn vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xrn1 tp dn1 vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xrn2 tn dn2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrp2c dp2 tn vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrp2d dp2 tn vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrn1a tp dn1 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrn1b tp dn1 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrn2a tn dn2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xrn2b tn dn2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 
 .ends vco_core

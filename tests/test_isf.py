@@ -247,7 +247,8 @@ def test_the_twin_shorts_every_drain_resistor_and_nothing_else(bench):
     twin = bench.core_variant(CORE, "vco_core_twin", shorted=True)
     free, shorted = instances(CORE), instances(twin)
     removed = set(free) - set(shorted)
-    assert removed == {"xrp1a", "xrp1b", "xrp2a", "xrp2b", "xrn1", "xrn2"}
+    assert removed == {"xrp1a", "xrp1b", "xrp1c", "xrp1d", "xrp2a", "xrp2b", "xrp2c", "xrp2d",
+                       "xrn1a", "xrn1b", "xrn2a", "xrn2b"}
     assert shorted["xmn1"][1] == "tp" and shorted["xmn2"][1] == "tn"
     assert shorted["xmp1"][1] == "tp" and shorted["xmp2"][1] == "tn"
     for name in set(shorted) - {"xmn1", "xmn2", "xmp1", "xmp2"}:

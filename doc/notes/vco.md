@@ -153,7 +153,7 @@ Coupling the varactor gates to the tank through MIM capacitors, with the gates f
 
 ### Drain resistors
 
-The drain resistors keep their first values, 100 Ω on the nFET side and 50 Ω on the pFET side. The specification chooses them from a sweep of close-in noise against R, which needs the phase-noise bench, and that bench is not built yet.
+The drain resistors are 51 Ω on the nFET side and 25 Ω on the pFET side, chosen from the sweep of close-in noise against R (drain-resistor sweep notes, `make drain-sweep CORNER=tt`, schematic estimates). The sweep put the lowest L(10 kHz) at 51 Ω, 2.4 dB below the first values of 101 Ω and 51 Ω, with L(1 MHz) 0.4 dB lower and 0.19 V more amplitude. The oscillator checks of the sweep script at the five corners, outside signoff, kept every tuning row met, and the lowest band at ss_cold starts with 0.99 V instead of 0.73 V. Power rises by 0.6 to 1.0 mW and static pushing by up to 40 MHz/V. The figures of this note's other sections are of the first values unless they name a later run.
 
 ### Measures that fail
 
