@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot noise-plot noise-gate clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot noise-plot noise-gate drain-sweep flow tuning-curves clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -108,6 +108,20 @@ noise-plot:
 noise-gate:
 	mkdir -p build
 	$(PYTHON) benches/vco_noise.py --corner $(CORNER) --gate --tag gate > build/noise-gate-$(CORNER).txt
+
+# the oscillator's phase noise against its drain resistor, about 30 CPU minutes at two runs at a time: make drain-sweep CORNER=tt
+drain-sweep:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/drain_sweep.py --corner $(CORNER)
+
+# the control logic through the OpenROAD flow, timed at its slow and fast corners, outside signoff
+flow:
+	$(PYTHON) benches/flow.py
+
+# tuning curves of every band at tt, ss and ff, about 10 CPU minutes
+tuning-curves:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/tuning_curves.py doc/plots/tuning_curves.png tt ss ff
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 TABLE_START = "<!-- sweep table -->"
 TABLE_END = "<!-- end of sweep table -->"
 COLUMNS = 11
-PRESENT_OHMS = 101
+CHOSEN_OHMS = 51
 
 
 def table_lines(text):
@@ -65,7 +65,7 @@ def main(notes, output):
     far.set_xlabel("drain resistor, nFET side (ohm)")
     close.set_title(f"oscillator phase noise against R at {corner}, ISF and .noise estimate", fontsize=10)
     for axis in (close, far):
-        axis.axvline(PRESENT_OHMS, color="grey", linestyle=":", linewidth=1, label="present core")
+        axis.axvline(CHOSEN_OHMS, color="grey", linestyle=":", linewidth=1, label="chosen R")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
     figure.tight_layout()
