@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop_setup as setup  # noqa: E402
+from benches.dcc import ic_lines  # noqa: E402
 from benches.loop_setup import REF_PERIOD, RATIO  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
 from model import loop, measure  # noqa: E402
@@ -228,7 +229,7 @@ class Start:
     vctrl: float = math.nan
 
 
-def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0):
+def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0, guesses=None):
     """The whole deck, with vctrl started low by the step that the tank's start-up couples onto it."""
     vdd = site.vdd
     lines = [f"* txpll {name}"]
@@ -238,7 +239,43 @@ def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0):
     lines.append(setup.ic_line(setup.LATCHES, vdd, "xdut.xanalog."))
     lines.append(setup.ic_line(setup.DIVIDER_LATCHES, vdd, "xdut.xanalog."))
     lines.append(f".ic v(vctrl)={found.preset - jump:.6f} v(xdut.xanalog.xlpf.c1_top)={found.preset:.6f}")
+    if guesses:
+        lines.append(ic_lines(guesses, ".nodeset"))
     return "\n".join(lines + setup.control_lines(WHOLE_SAVED, f"{name}.txt", stop)) + "\n"
+
+
+def initial_solution(text, name):
+    """Node voltages of the operating point from the table that ngspice prints before a transient.
+
+    Found from scratch, the whole deck's operating point takes true gmin stepping, about a tenth of a
+    closed run's CPU. Given these values as .nodeset, a deck that differs only after the start (or by the
+    held run's lower vctrl) converges in a few iterations, within 0.2 mV of its own solution at tt.
+    """
+    lines = text.splitlines()
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise BenchError(f"{name}: ngspice printed no initial transient solution") from None
+    state = {}
+    for line in lines[first + 1:]:
+        fields = line.split()
+        if not fields:
+            if state:
+                break
+            continue
+        if fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
+            continue
+        try:
+            value = float(fields[1]) if len(fields) == 2 else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"{name}: unreadable line in the initial transient solution: {line.strip()}")
+        if "#" not in fields[0]:
+            state[fields[0]] = value
+    if not state:
+        raise BenchError(f"{name}: the initial transient solution holds no node")
+    return state
 
 
 def start_up(site, found):
@@ -250,10 +287,12 @@ def start_up(site, found):
     """
     start = Start()
     waveform = setup.run(site, "start", whole_deck(site, found, "start", [], False, JUMP_WINDOW[1]), "start.txt")
+    guesses = initial_solution((site.dir / "start.log").read_text(errors="replace"), "start")
     start.jump = measure.mean_between(waveform["time"], waveform["v(vctrl)"], *JUMP_WINDOW) - found.preset
 
     stop = HELD + REF_PERIOD + 1e-9
-    waveform = setup.run(site, "held", whole_deck(site, found, "held", [], False, stop, start.jump), "held.txt")
+    deck = whole_deck(site, found, "held", [], False, stop, start.jump, guesses)
+    waveform = setup.run(site, "held", deck, "held.txt")
     feedback = measure.crossings(waveform["time"], waveform["v(clk_fb)"], site.vdd / 2)
     after = feedback[feedback >= HELD]
     if after.size == 0:
@@ -269,11 +308,11 @@ def start_up(site, found):
     return start
 
 
-def closed_run(site, found, name, start, error, delay, length):
+def closed_run(site, found, name, start, error, delay, length, guesses=None):
     """The whole deck with the pump on: the reference follows the held run's feedback edges, then steps to error."""
     stop = start.anchor + length + 1e-9
     edges = [edge - delay for edge in start.lead] + reference_edges(start.anchor + error - delay, stop)
-    deck = whole_deck(site, found, name, edges, True, stop, start.jump)
+    deck = whole_deck(site, found, name, edges, True, stop, start.jump, guesses)
     waveform = setup.run(site, name, deck, f"{name}.txt")
     check_cleared(waveform, site.vdd)
     pulse = first_pulse(waveform, site.vdd, start.anchor - REF_PERIOD / 2)
@@ -320,9 +359,12 @@ def cycles(site):
         f"C2 {filter_values[2] * 1e12:.3f} pF; pump {pump[0] * 1e6:.1f} uA, {pump[1] * 1e15:.3f} fC at zero error")
 
     start = start_up(site, found)
+    # the late and early decks are equal at the operating point: the reference is still low there
+    guesses = None
     results = {}
     for name, error in (("late", CYCLE_START), ("early", -CYCLE_START)):
-        waveform, pulse = closed_run(site, found, name, start, error, delay, CYCLES * REF_PERIOD)
+        waveform, pulse = closed_run(site, found, name, start, error, delay, CYCLES * REF_PERIOD, guesses)
+        guesses = guesses or initial_solution((site.dir / f"{name}.log").read_text(errors="replace"), name)
         results[name] = (pulse,) + ten_cycles(site, waveform, start.anchor)
         log(f"{name}: first pulse {pulse * 1e12:.1f} ps, errors "
             + " ".join(f"{e * 1e12:.1f}" for e in results[name][1]) + " ps")

@@ -214,3 +214,43 @@ def test_a_tank_that_has_not_started_fails():
     waveform["v(tn)"] = np.full_like(waveform["time"], 0.9)
     with pytest.raises(BenchError):
         loop_setup.measure_segments(waveform, segments)
+
+
+SOLUTION = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xdut.xanalog.xcp.dn_src              0.0723007
+xcoil.mid                             0.806437
+l.xcoil.l1#branch                            0
+vdd#branch                         -0.00859647
+
+ Reference value :  0.00000e+00
+vctrl                                      0.5
+"""
+
+
+def test_initial_solution_gives_the_node_voltages_only():
+    state = txpll_bench.initial_solution(SOLUTION, "start")
+    assert state == {"vdd": 1.8, "xdut.xanalog.xcp.dn_src": 0.0723007, "xcoil.mid": 0.806437}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SOLUTION.replace("Initial Transient Solution", "Initial Solution"), "no initial transient solution"),
+    (SOLUTION.replace("0.806437", "0.806437 V"), "unreadable"),
+    (SOLUTION.replace("0.0723007", "nan?"), "unreadable"),
+    (SOLUTION.replace("0.0723007", "nan"), "unreadable"),
+    (SOLUTION.split("Node ")[0], "no node"),
+])
+def test_initial_solution_missing_or_garbled_fails(text, message):
+    with pytest.raises(BenchError, match=message):
+        txpll_bench.initial_solution(text, "start")
+
+
+def test_guesses_are_written_as_nodeset():
+    from benches import dcc
+    assert dcc.ic_lines({"vctrl": 0.85}, ".nodeset") == ".nodeset v(vctrl)=0.85"

@@ -50,6 +50,8 @@ The cycles bench runs the whole transistor deck (ip/txpll.sp with every leaf, th
 
 The pump is awake from the operating point because its bank gates charge from ib_cp through the enable switches for about 20 ns after cp_en rises. Enabled on the aligned edge, it gave no correction for three cycles and pulled vctrl down by 65 mV in both runs (cycles bench, tt, first run). The lead-in edges keep the detector's pulses near zero until the anchor, and the late and early runs differ only from the anchor's reference edge on.
 
+Found from scratch, the operating point of the whole deck takes ngspice's true gmin stepping, about 2100 iterations. The held run therefore takes the start run's operating point, and the early run the late run's, as .nodeset, read from the table that ngspice prints before each transient. The operating point is still solved in each run. On 0.1 ns cuts of the decks at tt the held and early runs converged in a few iterations, and the held run to within 0.13 mV of its own gmin-stepped solution (at the pump's dn_src). The analysis of a cut took 1.3 to 1.6 s with the .nodeset against 37 to 39 s without.
+
 The oscillator cycles are counted between successive feedback edges over the ten cycles of both runs. The late run's errors less the early run's cancel a frequency error and a standing charge that both share (finding 23). The correction is right when the ten-cycle mean of vctrl is lower in the late run and the last error difference is smaller than the first. The model (model.loop.simulate) runs both starts from the measured first pulses at the preset, with this corner's Icp and charge at zero error from `pulsed_current` in benches/pump.py, the band's measured points, the divider delay, and R1, C1 and C2 from a small-signal run of the filter with the pump at its code (C2 then includes the pump's output) plus the oscillator's measured load. The parameters are written to loop_params.json in the run folder.
 
 | figure | meaning |
@@ -137,6 +139,23 @@ Before the two-run form the lock bench closed the whole loop for 1.5 µs from a 
 | osc | behavioural, 150 MHz/V | behavioural divide-by-32 | 10.1 ps | 450 ns | 786 s |
 | div | transistors | event-driven divide-by-32 | 11.1 ps | 211 ns | 1006 s |
 | transistor | transistors | transistors | 46.1 ps (sign-off run of .ci/run) | 107 ns | 2616 s |
+
+## CPU
+
+The sign-off run at commit 32afd5e spent 3562 CPU seconds on the cycles bench over the five corners (712 s a corner). The runs below are `python3 benches/txpll_bench.py cycles --corner <corner>` on the schematic, outside signoff with the kit's ngspice settings, the former bench taken from commit 20fc23a. The machine carried other jobs, which raised every run's CPU by up to a quarter between the two tt runs, so only the share of each part is meaningful.
+
+| part of the bench, tt | runs | former bench (s) | with the .nodeset (s) |
+|---|---|---|---|
+| band search | 5 open-loop runs of 10 ns | 174 | 189 |
+| Kvco and preset | 1 open-loop run of 38 ns | 105 | 122 |
+| pump current, filter, reference buffer | 5 block runs | 56 | 58 |
+| start-up | start (4 ns) and held (21 ns) | 168 | 171 |
+| ten-cycle runs | late and early (93 ns each) | 856 | 846 |
+| total | | 1358 | 1385 |
+
+The two tt runs gave the same per-cycle errors to 0.1 ps and the same band, code and preset. The figures that moved are model_error_pct (6.34948 and 6.34945 %), end_difference_ps (19.9441 and 19.9420), vctrl_difference_mv (-6.34805 and -6.34817) and start_vctrl_error_mv (4.5754 and 4.5769). At ss the bench with the .nodeset gave 0 count errors, 0 wrong corrections, 8.01 % model error and 18.19 mW in 1332 s.
+
+The two ten-cycle runs are 63 % of the bench. Each covers the lead-in to the anchor and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both, so the bench cannot reach 350 s a corner by settings alone. Every run also spends about 8 s expanding the netlist. The state of the whole deck cannot be handed from one run to the next through .ic, as the quadrature and corrector benches do, because the coil's inductor current would be lost, so the late and early runs cannot share their lead-in.
 
 ## Design notes
 
