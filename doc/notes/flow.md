@@ -53,24 +53,25 @@ A failing flow step, a missing layout or log, a slack line that is missing, repe
 | 3 | commit 20fc23a with a register on the converted count | 0.312 | 0.269 | 1.868 | 0.086 | 0 | 1050 s, 1310 CPU s beside run 2 |
 | 4 | commit 20fc23a | -1.804 | 0.353 | 1.852 | 0.101 | 0 | 1142 s, 1964 CPU s |
 | 5 | as run 3 | 0.312 | 0.269 | 1.868 | 0.086 | 0 | 770 s, 1334 CPU s |
+| 6 | commit 2c024e5, register on the converted count and synchronised status read-back | 0.689 | 0.345 | 1.989 | 0.099 | 0 | 675 s, 1139 CPU s |
 
-Every run used two cores (`NUM_CORES=2`) on the shared machine. Runs 1 to 3 and 5 went through flow/run.sh or the same make command and were timed with flow/timing.tcl, and run 4 is `python3 benches/flow.py` outside signoff. All slacks come from the extracted routed layout. Run 4 repeats run 2 to the picosecond, because the flow is deterministic. Its wall time is spent mostly in the router, which computes pin access three times (in global routing, in detailed routing and again after one antenna diode was inserted) for 157 to 184 s each (520 s in all), and in the iterations of detailed routing. Run 5 needed no antenna diode, so it routed once, and its wall time is the one to expect once the RTL closes timing. `signoff sim signoff/txpll.toml flow` was not run, because the bench is not in the configuration yet.
+Every run used two cores (`NUM_CORES=2`) on the shared machine. Runs 1 to 3 and 5 went through flow/run.sh or the same make command and were timed with flow/timing.tcl, and runs 4 and 6 are `python3 benches/flow.py` outside signoff. All slacks come from the extracted routed layout. Run 4 repeats run 2 to the picosecond, because the flow is deterministic. Its wall time is spent mostly in the router, which computes pin access three times (in global routing, in detailed routing and again after one antenna diode was inserted) for 157 to 184 s each (520 s in all), and in the iterations of detailed routing. Run 5 needed no antenna diode, so it routed once, and its wall time is the one to expect once the RTL closes timing. `signoff sim signoff/txpll.toml flow` was not run, because the bench is not in the configuration yet.
 
 ## Setup failure at the slow corner
 
 Every failing endpoint at ss_100C_1v60 starts at the Gray count's synchroniser (fb_counter.gray_sync_flops). The Gray-to-binary conversion is mapped as a chain of about ten XOR gates (4.6 ns at the slow corner), and its result feeds the window count's subtraction, the distance to the target, the nearer-neighbour choice and the next state and timer of the sequencer, as well as the slip detector, within one clk cycle. In run 1 the worst path arrives at 18.9 ns against a required time of 16.9 ns. Timing repair after the clock tree gained 0.54 ns of the 2.4 ns it started from, and the lower density of run 2 gained 0.14 ns more.
 
-A register on the converted count in pll_ctrl_fb_counter removes the conversion from these paths. It delays fb_count by one clk cycle, which the window counts and the slip sum see equally. With that register, the logic bench (`python3 tb/run.py` on a patched copy of commit 20fc23a) printed `failures = 0` and `unknown_outputs = 0` in 235 CPU seconds, and the flow closed at both corners (run 3). The RTL itself has not been changed, so the bench still fails setup_slack_slow.
+A register on the converted count in pll_ctrl_fb_counter removes the conversion from these paths. It delays fb_count by one clk cycle, which the window counts and the slip sum see equally. With that register, the logic bench (`python3 tb/run.py` on a patched copy of commit 20fc23a) printed `failures = 0` and `unknown_outputs = 0` in 235 CPU seconds, and the flow closed at both corners (run 3). The register is in the RTL from commit 2c024e5. With it the logic bench (`python3 tb/run.py`) printed `failures = 0` and `unknown_outputs = 0` in 210 CPU seconds, and the flow met every row (run 6).
 
 The next worst paths in run 3 are the watchdog flag's gating of ready and locked (0.31 ns at the slow corner), which must arrive within the clk_fb period less the 4.0 ns output budget (2.66 ns).
 
 ## Status read-back of the watchdog flag
 
-The status register reads locked and ready after the watchdog flag's gating, so the flag reaches reg_rdata's flops from the clk_fb domain without a synchroniser. The SDC bounds the path with the other crossings, but a flag that changes near a clk edge can leave reg_rdata metastable. Reading the sequencer's locked and ready before the gating, next to the synchronised flag that the register already holds, avoids this.
+The status register reads locked and ready after the watchdog flag's gating, so the flag reaches reg_rdata's flops from the clk_fb domain without a synchroniser. The SDC bounds the path with the other crossings, but a flag that changes near a clk edge can leave reg_rdata metastable. From commit 2c024e5 the status register reads locked and ready gated by the synchronised flag, so reg_rdata has no path from clk_fb.
 
 ## Failures met
 
 | failure | cause | fix |
 |---|---|---|
 | the first run wrote its work files into $FLOW_HOME | a relative WORK_HOME is taken from the folder where the flow's make runs | run.sh makes the work folder absolute |
-| setup slack of -1.95 ns at the slow corner | the Gray-to-binary conversion and the sequencer's decisions in one clk cycle | a register on the converted count, proposed above and not applied |
+| setup slack of -1.95 ns at the slow corner | the Gray-to-binary conversion and the sequencer's decisions in one clk cycle | a register on the converted count, applied at commit 2c024e5 (run 6) |
