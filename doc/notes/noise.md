@@ -136,7 +136,7 @@ The dc current confirms the ISF's dc term, which carries the flicker, within 1 t
 
 ## Unmet rows
 
-Both misses are of stretch rows, which gate nothing.
+Both misses are of stretch rows, which gate nothing. They are of the first drain resistors (101 Ω), except where a run on the chosen 51 Ω is named.
 
 ### pn_10k_vs_twin at ss
 
@@ -160,7 +160,7 @@ A smaller drain resistor meets the row at ss. The same 51 Ω candidate was run a
 | ff | 3.981 | 1.57 | −80.6 | −15.4 | −122.5 | −2.2 | 137 |
 | ff_hot | 3.982 | 1.34 | −78.3 | −11.8 | −118.9 | −0.9 | 125 |
 
-The resistor belongs to the oscillator (ip/vco_core.sp), whose start-up over every band at ss_cold, tuning range and supply pushing must be checked before it changes, so the drawn value stays and the row stays open with −5.48 dB.
+The drain-resistor sweep (drain-resistor sweep notes) chose 51 Ω after checking start-up over every band, the tuning rows and pushing at the five corners, and ip/vco_core.sp has it from commit e7d6b60. The noise bench on that core at ss (`python3 benches/noise.py --corner ss`, commit e7d6b60, schematic, 290 CPU s) chose band 8 and code 6 and gave L(1 MHz) −119.1 dBc/Hz, −6.72 dB against the twin at 10 kHz, −0.05 dB at 1 MHz and 0.403 ps rms of jitter, so the 10 kHz row is met there. The sign-off run gives the figures of every corner on this core (README, Results).
 
 ### pn_1m_vs_twin at ff
 
