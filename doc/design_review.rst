@@ -61,7 +61,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The lock bench and the phase-noise kicks need more CPU than the first budget gave.
      - margin
      - CPU budgets restated, and one kicked transient per node against an unkicked run on the same grid.
-     - The CPU ledger in the README's results, per bench and corner.
+     - The CPU ledger in the README's results, per bench and corner. The noise bench runs one unkicked transient and one kicked transient per node, 24 kicks each, on the same grid at 200 steps a cycle (noise notes): 263 to 321 CPU seconds a corner outside signoff.
    * - 11
      - The duty cycle of IB and QB is neither sensed, trimmed nor measured. A shared rise and fall imbalance trimmed out of one output moves the complementary output the other way (out at 50.0 %, outb at 51.6 %), outside 49 to 51 %.
      - risks
@@ -136,7 +136,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - MIM coupling of the varactor gates through large resistors fixes static pushing only, and costs reach, Q and the low end of the Kvco range.
      - margin
      - Not built, after the weighing in the vco notes (Varactor gates coupled through MIM). No supply-independent gate reference exists on the chip. A regulated core supply is a mode beyond the specification.
-     - Pushing figures of the oscillator bench and the supply-noise limit in the datasheet. Still open: the pending key supply-pushing. The gate network's noise waits for the noise bench, which is not built yet.
+     - Pushing figures of the oscillator bench and the supply-noise limit in the datasheet. Still open: the pending key supply-pushing. The gate network was not built, so its noise was not simulated. The noise bench estimates the oscillator as built, with the gates on the tank's common mode.
    * - 26
      - The whole transistor deck costs about 1.7 CPU seconds a simulated ns, so the planned lock runs would exceed the CI budget of 240 CPU minutes on two cores.
      - margin
@@ -146,4 +146,4 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The 4 fC charge budget gives 67 ps of static offset at a 60 uA code, and the standing charge with hot leakage already gives 48 to 56 ps at ff_hot's low codes.
      - margin
      - Own row pump_offset: standing charge at zero error over the pulsed Icp at the code, at the lowest, middle and highest codes, leakage at the corner's temperature included, at most 20 ps.
-     - The pump bench at every corner: 5.2 to 15.4 ps at tt, ss and ff. Unmet at ss_cold (22.1 ps) and ff_hot (21.3 ps), in signoff/pending. Row ref_spur waits for the spur bench, which is not built yet.
+     - The pump bench at every corner: 5.2 to 15.4 ps at tt, ss and ff. Unmet at ss_cold (22.1 ps) and ff_hot (21.3 ps), in signoff/pending. Row ref_spur from the spur bench at every corner, with the parked leakage at the corner's temperature in the standing charge: -87.1 to -74.1 dBc (worst ff_hot, 20.3 ps offset at code 7) outside signoff at commit ea7f036 (spur notes), and the sign-off run's figures in the README.
