@@ -158,3 +158,7 @@ The drain resistors are 51 Ω on the nFET side and 25 Ω on the pFET side, chose
 ### Measures that fail
 
 A failed measure in this ngspice leaves no vector in the new plot, and an expression that names it then aborts. The block benches set every measured vector to an impossible value before the measure and test it afterwards, and a failed case prints an error line and exits with status 1. In the sign-off bench a window without three rising crossings, or a supply that delivers no power, ends the bench with a non-zero exit and no figures.
+
+### Fault run
+
+The fault bank_unit_size (tests/faults/bank_unit_size.patch) draws each bank unit's capacitors 7.8 µm a side instead of 3.9 µm, a slip of the unit's size that a designer could make. `python3 benches/vco.py --corner ss` on a patched copy of commit 6fc0764 (schematic, first drain resistors, 163 CPU s) gave a reach of 0.306 steps against the row's 1.0, so band_reach catches it, with an overlap of 0.261 steps, a lowest frequency of 2.298 GHz and a smallest amplitude of 0.0002 V, because some band did not start. Under signoff the fault reruns the oscillator bench at every corner.
