@@ -153,7 +153,7 @@ The sign-off run at commit 32afd5e spent 3562 CPU seconds on the cycles bench ov
 | ten-cycle runs | late and early (93 ns each) | 856 | 846 |
 | total | | 1358 | 1385 |
 
-The two tt runs gave the same per-cycle errors to 0.1 ps and the same band, code and preset. The figures that moved are model_error_pct (6.34948 and 6.34945 %), end_difference_ps (19.9441 and 19.9420), vctrl_difference_mv (-6.34805 and -6.34817) and start_vctrl_error_mv (4.5754 and 4.5769). At ss the bench with the .nodeset gave 0 count errors, 0 wrong corrections, 8.01 % model error and 18.19 mW in 1332 s.
+The two tt runs gave the same per-cycle errors to 0.1 ps and the same band, code and preset. The figures that moved are model_error_pct (6.34948 and 6.34945 %), end_difference_ps (19.9441 and 19.9420), vctrl_difference_mv (-6.34805 and -6.34817) and start_vctrl_error_mv (4.5754 and 4.5769). At ss, the corner with the least margin on model_agreement, the former bench and the bench with the .nodeset gave the same per-cycle errors, 0 count errors, 0 wrong corrections and 18.19 mW, with model_error_pct 8.0057 and 8.0058 % and start_vctrl_error_mv 1.0108 and 1.0111. They took 1239 and 1332 s, with the unchanged open-loop runs 22 % dearer in the second. Measured directly on the 0.1 ns cuts above, the .nodeset saves about 75 s a corner at this load, 6 % of the bench, and the target of 350 s a corner is not met.
 
 The two ten-cycle runs are 63 % of the bench. Each covers the lead-in to the anchor and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both, so the bench cannot reach 350 s a corner by settings alone. Every run also spends about 8 s expanding the netlist. The state of the whole deck cannot be handed from one run to the next through .ic, as the quadrature and corrector benches do, because the coil's inductor current would be lost, so the late and early runs cannot share their lead-in.
 
