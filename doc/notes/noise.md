@@ -111,7 +111,7 @@ The free-running oscillator at ss, by source (dBc/Hz at 4 GHz):
 | tank | −84.2 | −124.2 | −87.2 | −127.2 |
 | total | −75.8 | −118.2 | −70.3 | −119.0 |
 
-doc/plots/phase_noise_ss.png shows the closed-loop spectrum at the outputs by source with the free-running oscillator and the twin, from the rerun at ss (`python3 benches/noise.py --corner ss --tag final`, then `python3 doc/plots/phase_noise.py build/run/noise-ss-final doc/plots/phase_noise_ss.png`). The oscillator curves are moved to the 2 GHz outputs (6 dB down).
+doc/plots/phase_noise_ss.png shows the closed-loop spectrum at the outputs by source with the free-running oscillator and the twin, from the run at ss on the chosen 51 Ω drain resistors (`python3 benches/noise.py --corner ss` at commit e7d6b60, then `python3 doc/plots/phase_noise.py build/run/noise-ss doc/plots/phase_noise_ss.png`; `make noise-plot CORNER=ss` does both). The oscillator curves are moved to the 2 GHz outputs (6 dB down).
 
 ### Cross-checks of the flicker term
 
