@@ -4,6 +4,13 @@ The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GH
 
 The quadrature divider is drawn (layout/qdiv.tcl) and every sign-off bench simulates its extraction (capacitance only). Every other block is simulated from its schematic with estimated wire loads. Tables that come from runs before the divider was drawn say so. Each table names the run that made its figures. "Under signoff" means `signoff sim signoff/txpll.toml BENCH --corner NAME` or the whole `signoff run`; the other runs used the same kit ngspice settings outside signoff. Only the quadrature and duty-cycle figures include mismatch (8 fixed-seed samples a corner).
 
+## Summary
+
+Every row of the specification, with its least, typical (tt) and greatest figure over the corners, from one sign-off run. Rows with mismatch give the spread of their 8 samples a corner. Stretch rows gate nothing.
+
+<!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
+<!-- end summary -->
+
 ## Operating conditions
 
 | parameter | value |
@@ -54,9 +61,21 @@ The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps star
 
 Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
 
+![settling run at tt](plots/loop_lock_tt.png)
+
+![whole transistor loop at tt](plots/loop_full_tt.png)
+
+![whole transistor loop at ff_hot](plots/loop_full_ff_hot.png)
+
+The plots show the phase error of the settling run at tt (lock bench outside signoff, commit f951194) and of the whole transistor loop at tt and ff_hot (`make lock-full`, commit b4ca357), all on the schematic with the first drain resistors (loop notes).
+
 ## Oscillator
 
-Oscillator bench under signoff at every corner, in the clean-clone run of .ci/run at commit bf0b4db (schematic). Runs of `python3 benches/vco.py --corner NAME` outside signoff gave the same figures to the printed digits.
+Oscillator bench under signoff at every corner, in the clean-clone run of .ci/run at commit bf0b4db (schematic). Runs of `python3 benches/vco.py --corner NAME` outside signoff gave the same figures to the printed digits. These figures are of the first drain resistors, 101 Ω and 51 Ω. The chosen 51 Ω and 25 Ω raise power by 0.6 to 1.0 mW and static pushing by up to 40 MHz/V and keep every tuning row met (drain-resistor sweep notes). The summary table gives the sign-off run on the chosen values.
+
+![tuning curves](plots/tuning_curves.png)
+
+The tuning curves of every band at tt, ss and ff come from the oscillator bench's runs on the chosen drain resistors (`make tuning-curves`, schematic, commit e7d6b60).
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -119,6 +138,8 @@ The duty rows are not met at ss_cold (output-path notes). Each output has its ow
 The duty sensor's input-referred offset (`python3 benches/dcc.py --offset`, schematic, commit 6c175ac, seeds 1 to 8) is -0.15 ± 0.63 mV at tt, -0.16 ± 0.61 mV at ss_cold and -0.14 ± 0.70 mV at ff_hot (mean ± σ), 0.035 to 0.041 % of duty cycle σ, against half a trim step of 0.055 to 0.095 % at mid-code. It is 0.37 to 0.75 of half a step, so not yet small against it.
 
 ### Drawn divider, schematic and extraction
+
+![qdiv layout](plots/qdiv_layout.png)
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
@@ -191,6 +212,36 @@ The address is 5 bits wide. Writes to addresses not listed, and to read-only reg
 
 A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling.
 
-## Not yet characterised
+## Phase noise and jitter
 
-Phase noise, integrated jitter and the reference spur wait for the noise and spur benches. The control logic has not been through its OpenROAD flow. Both stand in signoff/pending.
+The figures are estimates. ngspice's devices are silent in transient, so the oscillator's phase noise comes from its impulse sensitivity function, measured with 24 small charge kicks at each noise node in one transient against an unkicked run on the same grid, and from the noise densities that .noise gives at the bias points of the cycle. The integrated jitter comes from the sampled loop model, which shapes the oscillator, pump, R1, divider and output-path noise at the band and pump code that calibration chose (noise notes). The summary table gives the sign-off run's figures at every corner.
+
+| figure | ss | run |
+|---|---|---|
+| oscillator L(1 MHz) at 4 GHz (dBc/Hz) | −119.1 | noise bench, schematic, commit e7d6b60, outside signoff |
+| oscillator less its twin with shorted drain resistors, 10 kHz / 1 MHz (dB) | −6.72 / −0.05 | same run |
+| jitter at the I/Q outputs, 10 kHz to 100 MHz (ps rms) | 0.403 | same run |
+| share of the jitter variance: pump, R1, oscillator, output path (%) | 77.2, 17.6, 2.6, 1.9 | same run |
+
+![phase noise by source at ss](plots/phase_noise_ss.png)
+
+The drain resistors (51 Ω on the nFET side, 25 Ω on the pFET side) come from the sweep of close-in noise against R in the drain-resistor sweep notes, which gave the lowest L(10 kHz) there at tt.
+
+## Reference spur
+
+The spur bench runs the reference buffer, detector, pump, filter and varactors as transistors at the loop's static phase offset and pump code, and turns each harmonic n of the control-voltage ripple into a spur of 20·log10(Kvco·Vn/(2·n·fref)) with the oscillator's measured Kvco. The parked leakage at the corner's temperature is part of every run.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| reference spur (dBc) | −79.0 | −76.6 | −81.9 | −87.1 | −74.1 | spur bench, schematic, commit ea7f036 (first drain resistors), outside signoff |
+| static offset (ps) | 1.70 | −13.51 | −8.06 | 2.52 | −20.31 | same runs |
+
+## Control logic implementation
+
+pll_ctrl goes through the kit's stock OpenROAD flow on sky130hd (flow/, `make flow`), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, clk at 62.5 MHz and clk_fb at 150 MHz, above the 146.8 MHz that band 0 gives at ff. The crossings are constrained as the control logic notes list them (flow notes).
+
+| figure | value | run |
+|---|---|---|
+| worst setup slack, slow / fast (ns) | 0.689 / 1.989 | flow bench, routed and extracted, commit 2c024e5, outside signoff |
+| worst hold slack, slow / fast (ns) | 0.345 / 0.099 | same run |
+| detailed router violations | 0 | same run |
