@@ -100,6 +100,12 @@ While designing:
 | `make band-hold` | band and pump code kept from one temperature and supply extreme at the other |
 | `make crossings` | the shortest bench of every block at the crossings of process, supply and temperature, into doc/notes/crossings.md |
 | `make logic` | the control logic's bench and reset test |
+| `make noise-plot CORNER=ss` | the noise bench at one corner and its phase noise plot |
+| `make noise-gate CORNER=ss` | the gate-offset and dc-current cross-checks of the oscillator's flicker term |
+| `make spur-plot CORNER=ff_hot` | the spur bench at one corner and its ripple plot |
+| `make drain-sweep CORNER=tt` | close-in and 1 MHz phase noise against the drain resistor, with and without added drain capacitance, about 30 CPU minutes |
+| `make tuning-curves` | doc/plots/tuning_curves.png, every band at tt, ss and ff |
+| `make flow` | the control logic's OpenROAD flow and its timing, outside signoff |
 
 Outside signoff a bench writes the corner's header and the kit's spinit with `set num_threads=1` into its run folder under build/run/. The corners are those of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, -40 °C, low R and C), ss_cold (ss, 1.71 V, -40 °C, high R and C) and ff_hot (ff, 1.71 V, 125 °C, low R and C).
 
@@ -115,6 +121,9 @@ Outside signoff a bench writes the corner's header and the kit's spinit with `se
 | cycles | ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py cycles) | lock_count, lock_correction, model_agreement, power |
 | qdiv | the quadrature divider at 4.0 GHz behind the oscillator buffer, with its converters and loads, 8 mismatch samples (benches/qdiv.py); in both configurations | quad_spacing |
 | dcc | the output path with both correctors and sensors: the controller's trim search decided in short runs, then the duty cycles at the chosen codes, 8 mismatch samples (benches/dcc.py) | duty_i, duty_q, quad_outputs (stretch) |
+| noise | the oscillator's impulse sensitivity from charge kicks and its sources from .noise, with the twin whose drain resistors are shorted, and the loop model's integration of every source at the calibrated codes (benches/noise.py); estimates | phase_noise, jitter, pn_10k_vs_twin and pn_1m_vs_twin (stretch) |
+| spur | reference buffer, detector, pump, filter and varactors at the static phase offset and pump code, with the measured Kvco (benches/spur.py) | ref_spur |
+| flow | pll_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners one session each (benches/flow.py), no corners | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast, route_violations |
 | logic | the control logic around the model, and its reset test (tb/run.py), no corners | logic_bench, logic_reset |
 
 Every bench calibrates its own band and pump code from open-loop runs of its own deck, because benches share no results. The loop notes (doc/notes/loop.md) give the decks, the start states and the figures of the lock and cycles benches. A simulation or a measure that fails, a missing edge or a cycle slip ends a bench with a non-zero exit and no figure.
@@ -130,6 +139,7 @@ Every bench calibrates its own band and pump code from open-loop runs of its own
 | rtl/ | the control logic pll_ctrl, SystemVerilog |
 | tb/ | the control logic's bench (cocotb on Icarus) and reset test |
 | layout/ | the Magic script that draws the quadrature divider |
+| flow/ | the control logic's OpenROAD flow: configuration, constraints and scripts |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model and calibration, with their cases (cases/) and the circuit, logic and layout faults (faults/) |
 | doc/ | design review table, design notes and plots |
