@@ -150,6 +150,18 @@ def core_variant(core, name, shorted=False, segments=None, length=None, drain_ca
                 added.append(f"xcd_{fet.name} {drain} {fet.nodes[2]} sky130_fd_pr__cap_mim_m3_1 "
                              f"w={side:.3f} l={side:.3f}")
 
+    def edit(line, tokens):
+        if tokens and tokens[0] in drop and (shorted or segments):
+            return []
+        if mapping and tokens and tokens[0].lower().startswith("x"):
+            return [rename_nodes(line, mapping)]
+        return [line]
+
+    return renamed(core, name, edit, added)
+
+
+def renamed(core, name, edit, added=()):
+    """The subcircuit under another name, each body line replaced by edit(line, tokens), added lines at its end."""
     lines = []
     for line in core.splitlines():
         tokens = line.split()
@@ -157,13 +169,9 @@ def core_variant(core, name, shorted=False, segments=None, length=None, drain_ca
             tokens[1] = name
             lines.append(" ".join(tokens))
         elif tokens and tokens[0].lower().startswith(".ends"):
-            lines += added + [f".ends {name}"]
-        elif tokens and tokens[0] in drop and (shorted or segments):
-            continue
-        elif mapping and tokens and tokens[0].lower().startswith("x"):
-            lines.append(rename_nodes(line, mapping))
+            lines += list(added) + [f".ends {name}"]
         else:
-            lines.append(line)
+            lines += edit(line, tokens)
     return "\n".join(lines) + "\n"
 
 
@@ -583,37 +591,22 @@ def current_offset_core(core, name, fet, current):
     """The core under another name with a dc current taken from fet's source and put into its drain."""
     if not any(line.split() and line.split()[0] == fet.name for line in core.splitlines()):
         raise BenchError(f"no device {fet.name} in the core")
-    lines = []
-    for line in core.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt":
-            tokens[1] = name
-            lines.append(" ".join(tokens))
-        elif tokens and tokens[0].lower().startswith(".ends"):
-            lines += [f"icurrent_offset {fet.nodes[2]} {fet.nodes[0]} dc {current:.6e}", f".ends {name}"]
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+    return renamed(core, name, lambda line, tokens: [line],
+                   [f"icurrent_offset {fet.nodes[2]} {fet.nodes[0]} dc {current:.6e}"])
 
 
 def gate_offset_core(core, name, fet, offset):
     """The core under another name with a dc source of offset volts in series with fet's gate."""
-    lines = []
-    for line in core.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt":
-            tokens[1] = name
-            lines.append(" ".join(tokens))
-        elif tokens and tokens[0].lower().startswith(".ends"):
-            lines.append(f".ends {name}")
-        elif tokens and tokens[0] == fet.name:
+    def edit(line, tokens):
+        if tokens and tokens[0] == fet.name:
             tokens[2] = "gate_offset"
-            lines += [" ".join(tokens), f"vgate_offset gate_offset {fet.nodes[1]} dc {offset:.6f}"]
-        else:
-            lines.append(line)
-    if not any(line.startswith("vgate_offset") for line in lines):
+            return [" ".join(tokens), f"vgate_offset gate_offset {fet.nodes[1]} dc {offset:.6f}"]
+        return [line]
+
+    text = renamed(core, name, edit)
+    if "\nvgate_offset" not in text:
         raise BenchError(f"no device {fet.name} in the core")
-    return "\n".join(lines) + "\n"
+    return text
 
 
 def settled_frequency(record, period):
