@@ -26,6 +26,9 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 ## Results
 
+<!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
+<!-- end summary -->
+
 Every figure below comes from one clean-clone run of .ci/run at commit 32afd5e (`make check`: `signoff run signoff/qdiv.toml`, then `signoff run signoff/txpll.toml`). The quadrature divider is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic with estimated wire loads. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, 1888.5 µm², and quad_spacing met on the extraction. signoff/txpll.toml ended SIGNOFF OPEN, because the rows and blocks in signoff/pending are not built or not met.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | bench |
