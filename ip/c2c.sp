@@ -27,7 +27,8 @@ Xloadn vdd dn vss sky130_fd_pr__res_high_po_0p69 l=5.25
 
 * The pair output is ac coupled because its common mode sits near vdd-0.3 V, far above the
 * inverter trip point. Each first inverter is held at its own trip point by its feedback resistor.
-* 50 fF, five times the inverter gate so little swing is lost
+* 50 fF, 2.5 times the inverter gate. Twice the area slowed the bias loop, so the ss_cold start
+* run still drifted by 0.13 % over its last four cycles.
 Xcoupp dp gp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * matches the other half
 Xcoupn dn gn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -37,21 +38,22 @@ Xfbp gp ap vss sky130_fd_pr__res_high_po_0p35 l=39.5
 Xfbn gn an vss sky130_fd_pr__res_high_po_0p35 l=39.5
 
 * first inverters
-* 1 um nfet, about 35 uA standing at the trip point
-Xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
-+ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+* 2 um nfet, about 70 uA standing at the trip point. At 1 um the node ap swung only 0.4 to 1.2 V
+* at ss_cold, so the trip mismatch of the next stage gave 8 % of duty error with mismatch.
+Xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * 2.5x the nfet for a trip point near mid-supply
-Xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
-+ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+Xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=1 l=0.15
++ ad={ad_of(5,1)} as={as_of(5,1)} pd={pd_of(5,1)} ps={ps_of(5,1)}
 * matches the other half
-Xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
-+ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+Xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * matches the other half
-Xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 nf=1 l=0.15
-+ ad={ad_of(2.5,1)} as={as_of(2.5,1)} pd={pd_of(2.5,1)} ps={ps_of(2.5,1)}
+Xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=1 l=0.15
++ ad={ad_of(5,1)} as={as_of(5,1)} pd={pd_of(5,1)} ps={ps_of(5,1)}
 
 * second inverters
-* twice the first stage
+* as wide as the first stage, so ap swings close to the rails
 Xn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
 + ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 * 2.4x the nfet, equal rise and fall
