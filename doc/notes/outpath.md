@@ -122,12 +122,27 @@ Two reruns of the tt command, the second on commit 7d6dae0, gave the same figure
 
 The outputs sit high because the mean of an output is not its duty cycle at vdd/2. Over the last eight cycles of the two-sensor runs with seed 1 the duty cycle exceeded 100 times the mean over vdd by 0.45 to 0.54 % at tt, 0.62 to 0.73 % at ss_cold and 0.15 to 0.21 % at ff_hot, on all four outputs. The edges into the serializer load are not mirror images (43 ps rising and 33 ps falling, 20 to 80 %, at tt), and the sensor measures the mean. The search also ends at the highest code whose mean is not above the reference, so the trimmed mean lies up to one step below it. Together these put the outputs 0.4 to 0.83 % above 50 % at ss_cold, which leaves 0.17 % of margin to 51 % in the worst run (ss_cold, seed 4, clk_ib). A reference below mid-supply by the gap at tt (about 0.5 %, 9 mV) would centre the outputs, at the cost of about 0.3 % low at ff_hot. It was not built.
 
-Under signoff, in the clean-clone run of .ci/run at commit 32afd5e (8 samples at each of the five corners, with the quadrature divider extracted), 38 of the 40 runs put every output between 49.91 and 50.84 %. Two runs at ss_cold fail:
+Under signoff, in the clean-clone run of .ci/run at commit 32afd5e (8 samples at each of the five corners, with the quadrature divider extracted), 38 of the 40 runs put every output between 49.91 and 50.84 %. Two runs at ss_cold failed:
 
-- Sample 7 ended at codes 30, 0, 23 and 1 (i, ib, q, qb), with clk_i at 48.70 % and clk_ib at 47.76 %. Both searches of the I channel ran to a rail of the code in the direction that makes their output's duty cycle worse. The cause has not been found.
-- Sample 2 stopped in its first run at code 16 (0 rising edges of clk_i after 7.75 ns). clk_i and clk_q stayed high and clk_qb low while clk_ib switched, so path a of both correctors, or the converters' out, did not switch. The cause has not been found.
+- Sample 7 ended at codes 30, 0, 23 and 1 (i, ib, q, qb), with clk_i at 48.70 % and clk_ib at 47.76 %. At code 16 the I channel's means were 0.716 V and 1.030 V against a reference of 0.855 V, so both searches ran to a rail of the code and still fell short.
+- Sample 2 stopped in its first run at code 16 (0 rising edges of clk_i after 7.75 ns), because the converter's out did not reach the corrector's trip point.
 
-The quadrature of the trimmed outputs (stretch row quad_outputs) lies between 7.0 and 55.4 ps in that run.
+Both came from the converter's first inverters (Failures met and fixes). `signoff sim signoff/txpll.toml dcc --corner ss_cold -j 2` reproduced both failures exactly on the netlists of commit 702a6c5 and passed every sample on the converter of commit c3d6fb4, whose first inverters are twice as wide:
+
+| sample | code i / ib / q / qb | clk_i | clk_ib | clk_q | clk_qb | duty_i | duty_q | quadrature (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 24 / 24 / 19 / 18 | 50.64 | 50.73 | 50.58 | 50.82 | 50.73 | 50.82 | 33.5 | 133 |
+| 2 | 17 / 26 / 23 / 26 | 50.52 | 50.69 | 50.60 | 50.58 | 50.69 | 50.60 | 36.9 | 123 |
+| 3 | 27 / 23 / 26 / 26 | 50.05 | 50.62 | 50.41 | 50.73 | 50.62 | 50.73 | 20.6 | 132 |
+| 4 | 26 / 24 / 21 / 24 | 50.59 | 50.70 | 50.64 | 50.68 | 50.70 | 50.68 | 17.1 | 150 |
+| 5 | 27 / 11 / 26 / 24 | 49.93 | 50.76 | 50.36 | 50.64 | 50.76 | 50.64 | 28.1 | 162 |
+| 6 | 22 / 27 / 27 / 24 | 50.66 | 50.33 | 50.23 | 50.73 | 50.66 | 50.73 | 18.3 | 158 |
+| 7 | 27 / 21 / 25 / 17 | 50.31 | 50.83 | 50.42 | 50.71 | 50.83 | 50.71 | 21.6 | 128 |
+| 8 | 15 / 27 / 23 / 23 | 50.66 | 50.60 | 50.33 | 50.52 | 50.66 | 50.52 | 14.6 | 127 |
+
+duty_i lies between 50.62 and 50.83 % and duty_q between 50.52 and 50.82 %, so both rows are met at ss_cold with 0.17 % of margin to 51 %. The same command at tt and ff_hot (`--corner tt,ff_hot`) met both rows in all 16 samples, with duty_i from 50.32 to 50.52 % and duty_q from 50.29 to 50.53 % at tt (codes 20 to 27), and duty_i from 50.13 to 50.21 % and duty_q from 49.97 to 50.24 % at ff_hot (codes 5 to 14), at 100 to 119 s CPU a sample. ss and ff were not rerun. Outside signoff the same converter gave codes 28 / 22 / 27 / 26, duty_i 50.50 % and duty_q 50.30 % at tt with seed 1 (94 s CPU), and codes 28 / 17 / 28 / 26, duty_i 50.67 % and duty_q 50.52 % at ss_cold with seed 1 (94 s CPU). The quadrature error (stretch row quad_outputs) is 14.6 to 36.9 ps. The searches now choose codes from 11 to 27 at ss_cold, most of them above 16, because the converter's untrimmed duty cycle is about 2 % low there (Failures met and fixes), and from 5 to 14 at ff_hot, where it is about 1 % high. The trim still has 4 codes to spare at each end, but a converter whose duty cycle changed less over the corners would leave more.
+
+A sample under signoff is not the mismatch draw of the same seed outside it. The header is the same (`.option seed=N` with the kit's mismatch switched on), but the netlist is not. The extracted divider has 52 more transistors than the schematic, and the devices after it in the deck draw different numbers. The first deck of sample 7 with the schematic divider in place of the extracted one (the converter of commit 702a6c5) gave 51.53 % on clk_i and 50.40 % on clk_ib at code 16, inside the trim range. The extracted divider's own output was clean in the failing deck (I at 50.13 % duty and 1.40 V peak to peak), so the extraction changed which converter mismatch was drawn rather than the divider's signal.
 
 ### CPU
 
@@ -199,7 +214,8 @@ Q agrees. On I the searches part at one decision, code 26, where the short run's
 | ff, 1.89 V, -40 °C, low R | 1.38 | 1.70 |
 | ss, 1.71 V, -40 °C, high R | 1.23 | 1.90 |
 
-- c2c too slow at ss, 1.71 V, -40 °C with low R and C (open). In the crossing sweep (Block benches at the crossings of the ranges, commit 4731554) c2c.sp gave 51.9 % duty with 322 ps of delay at 1.75 GHz, 30.8 % and 76.2 % on out and outb at 2.0 GHz, and no edges at 2.25 GHz. qdiv.sp and dcc.sp failed at the same crossing only because the converter in them stopped switching, while qdiv itself divided with 0.47 V of swing a side. At the locked ss_cold corner (high R and C) the converter gives 50.30 % with 270 ps of delay. Low R lowers the pair's swing into the AC-coupled inverters, whose gain is lowest at ss and cold. The bench feeds a fixed 25 µA, while the bias block's V/R current rises as R falls. At that crossing bias.sp gave 23.66 µA on ib_cp against 20.0 µA at tt, and a probe of c2c.sp there with 29.6 µA into ib_c2c (the same share) switched at all three frequencies, with out and outb at 51.3 and 51.5 % at 2.0 GHz and at 50.1 and 55.0 % at 2.25 GHz. So the failure comes mostly from the bench's fixed current, but the margin at 2.25 GHz is small. It is not mended, and the case stays a failure of the sweep. A larger pair tail or load, or stronger first inverters, are the candidates.
+- Converter's first inverters too weak at ss_cold with mismatch. In the sign-off run at commit 32afd5e two of the eight ss_cold samples failed (Corrector bench). A rerun of that run's first deck (code 16 on every output, same cells and header) with the converter's inner nodes saved showed the cause in both. The AC-coupled first inverters (1 µm nFET, 2.5 µm pFET) followed the 2 GHz input only partly, and ap and an swung between about 0.35 and 1.2 V. The second inverters then switched about a trip point that mismatch moved against that small swing, and bp and bn did not reach the rails. In sample 7 bp swung from 0.005 to 1.34 V, and the I channel's outputs were 42.62 % (clk_i) and 61.03 % (clk_ib) at code 16, beyond what the trim can correct, so both searches ran to the end of the code. In sample 2 cmos_i swung only between 0.53 and 1.77 V, the corrector's input inverter never crossed its trip point, and clk_i stayed high. The first inverters were doubled to 2 µm and 5 µm. The same decks then gave ap from 0.10 to 1.42 V, bp and bn reaching both rails, and at code 16 47.82 / 50.05 % on clk_i and clk_ib in sample 7 and 50.36 / 48.53 % in sample 2, settled within 0.005 % over the last four cycles. Two other changes were tried on the sample 7 deck and dropped. Doubling the coupling capacitors as well slowed the first inverters' bias loop, so the start run of every ss_cold sample under signoff failed its settling check (the first output checked moved by 0.13 to 0.26 % over the last four cycles). Halving the feedback resistors with them restored the settling but gave a smaller swing on ap (0.21 to 1.31 V). Widening the second inverters to 3 µm and 7.2 µm as well as the first inverters and the capacitors changed the duty cycles at code 16 by 0.45 % or less. In the block benches without mismatch (`make block BLOCK=c2c CORNER=<corner>`, schematic) the larger first inverters move the converter's duty cycle down, to 48.27 and 48.72 % on out and outb at 2.0 GHz at ss_cold (50.30 and 50.60 % before) and 49.34 and 49.72 % at tt, and they shorten its delay at 2.0 GHz from 270 to 233 ps (rise) at ss_cold and from 194 to 165 ps at tt. The converter draws 1.33 mW at tt, 1.16 mW at ss_cold and 1.39 mW at ff_hot at 2.0 GHz (1.27, 1.10 and 1.26 mW before). The trim covers the lower duty cycle: dcc.sp at ss_cold gives 33.02 to 55.81 % on out over the code.
+- c2c too slow at ss, 1.71 V, -40 °C with low R and C (fixed by the larger first inverters above). In the crossing sweep (Block benches at the crossings of the ranges, commit 4731554) c2c.sp gave 51.9 % duty with 322 ps of delay at 1.75 GHz, 30.8 % and 76.2 % on out and outb at 2.0 GHz, and no edges at 2.25 GHz. qdiv.sp and dcc.sp failed at the same crossing only because the converter in them stopped switching, while qdiv itself divided with 0.47 V of swing a side. At the locked ss_cold corner (high R and C) the converter gives 50.30 % with 270 ps of delay. Low R lowers the pair's swing into the AC-coupled inverters, whose gain is lowest at ss and cold. The bench feeds a fixed 25 µA, while the bias block's V/R current rises as R falls. At that crossing bias.sp gave 23.66 µA on ib_cp against 20.0 µA at tt, and a probe of c2c.sp there with 29.6 µA into ib_c2c (the same share) switched at all three frequencies, with out and outb at 51.3 and 51.5 % at 2.0 GHz and at 50.1 and 55.0 % at 2.25 GHz. So the failure comes mostly from the bench's fixed current, but the margin at 2.25 GHz is small. With the first inverters of commit c3d6fb4 the same crossing passes with the bench's 25 µA (`python3 benches/crossings.py --blocks c2c dcc --crossings ss_1.71v_-40c_rclow`, schematic). c2c.sp gives 49.20 and 49.44 % on out and outb at 2.0 GHz with 258 ps of delay and switches at 2.25 GHz (49.20 and 49.50 %), and dcc.sp gives 48.66 % at code 16. The crossing table has not been regenerated.
 - qdiv stuck at balance. The first qdiv.sp run at tt with a 0.55 V clock showed 78 mV of output swing, equal waveforms on ip and in, and a ratio of 0.80 at 3.5 GHz. The symmetric loop started at its DC balance point and nothing in a noiseless run moves it off. An .ic on ip, in, qp and qn in the bench fixed it. An earlier run had divided only because its bench clock was 0.88 V per side.
 - qdiv current. With a 1.5 µm bias diode the tails drew 3.8 mA at tt with the oversized bench clock. A 1.6 µm diode and the corrected 0.55 V clock gave 2.96 mA at 4 GHz.
 - c2c delay and duty. The first sizing (0.6 µm first inverters, 0.42 µm keepers, 8.75 µm output pFETs) gave 225 ps of delay and both outputs above 50 % (50.85 and 51.0 %) in c2c.sp at tt, because the small first inverters could not follow the sine-like input and the output pFETs were too strong. Larger first and second inverters and output pFETs at 2.33 times the nFET gave 190 ps and 50.2 and 50.5 %.
