@@ -110,7 +110,7 @@ Both rows stand in signoff/pending with these figures.
 
 ## Dividers and output path
 
-Divider bench under signoff at every corner, in the clean-clone run at commit bf0b4db (schematic, the divider's first sizing with estimated wire loads), and the block benches of benches/blocks (`make block`, outside signoff, on the netlists named in the output-path notes). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner.
+Divider bench under signoff at every corner, in the clean-clone run at commit bf0b4db (schematic, the divider's first sizing with estimated wire loads), and the block benches of benches/blocks (`make block`, outside signoff, on the netlists named in the output-path notes). The block benches feed ib_div with 50 µA and ib_c2c with 25 µA at every corner. The converter and corrector rows come from the converter with its first inverters doubled to 2 µm and 5 µm (commit c3d6fb4), which keeps the duty rows met at ss_cold with mismatch (output-path notes). The corrector row was not rerun at ss and ff.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -119,8 +119,8 @@ Divider bench under signoff at every corner, in the clean-clone run at commit bf
 | delay, buffer input to clk_fb at 4.0 GHz (ps) | | 1002 | 1284 | 786 | 1311 | 953 | divider bench |
 | quadrature divider power behind the buffer (mW) | | 4.40 | 3.26 | 5.70 | 4.15 | 3.70 | divider bench |
 | quadrature divider I to Q error at 4.0 GHz, no mismatch (ps) | | 0.52 | 0.58 | 0.43 | 0.58 | 0.46 | qdiv block bench |
-| converter duty of out and outb at 2.0 GHz (%) | | 50.19, 50.39 | 50.84, 51.38 | 49.59, 49.68 | 50.30, 50.60 | 51.10, 51.10 | c2c block bench |
-| corrector duty of out, code 0 / 16 / 31 (%) | | 40.57 / 49.62 / 56.78 | 36.41 / 49.14 / 60.01 | 42.27 / 49.07 / 53.93 | 35.65 / 49.62 / 59.22 | 42.33 / 50.86 / 58.01 | dcc block bench |
+| converter duty of out and outb at 2.0 GHz (%) | | 49.34, 49.72 | 49.93, 50.66 | 49.17, 49.29 | 48.27, 48.72 | 51.18, 51.23 | c2c block bench, commit c3d6fb4 |
+| corrector duty of out, code 0 / 16 / 31 (%) | | 39.89 / 48.77 / 55.17 | | | 33.02 / 47.63 / 55.81 | 43.13 / 51.25 / 57.68 | dcc block bench, commit c3d6fb4 |
 | duty sensor, average less reference at 49.5 / 50.5 % (mV) | | -8.26 / 9.74 | -8.04 / 9.06 | -8.43 / 10.46 | -7.98 / 9.11 | -7.69 / 9.41 | dsense block bench |
 
 ### Quadrature and duty cycle
