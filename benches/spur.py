@@ -62,12 +62,19 @@ MAX_OFFSET = 200e-12
 # the ripple's cycle-to-cycle change must stay under this share of its peak-to-peak
 REPEAT_LIMIT = 0.1
 
+# a ripple that has not repeated gets the settled run again, longer by SETTLE_CYCLES each time
+LONGER_RUNS = 2
+
 # mean over one tank period, which removes the tank's f0 and 2f0 on vctrl and keeps the reference harmonics
 SMOOTHING = 1 / TARGET_HZ
 
 
 class RippleError(BenchError):
     """A ripple record is too short, garbled or not settled."""
+
+
+class RippleUnsettled(RippleError):
+    """The ripple still changes from one cycle to the next."""
 
 
 # ripple to spur
@@ -181,7 +188,7 @@ def check_settled(ripple, change, limit=REPEAT_LIMIT):
     if not ripple > 0:
         raise RippleError("the ripple is flat")
     if change > limit * ripple:
-        raise RippleError(f"the ripple changed by {change * 1e6:.1f} uV from one cycle to the next, "
+        raise RippleUnsettled(f"the ripple changed by {change * 1e6:.1f} uV from one cycle to the next, "
                           f"more than {limit:.0%} of its {ripple * 1e6:.1f} uV")
 
 
@@ -538,10 +545,20 @@ def main():
         log(f"pump code {found.code}: static Icp {static['icp'][found.code] * 1e6:.1f} uA, "
             f"parked leakage {static['leak'] * 1e9:.3f} nA, loads draw {draw * 1e9:.3f} nA")
         slope, offset, skew = static_offset(site, found, static, draw, args.tank_phase, args.step)
-        result, offset, residual = settled_run(site, found, static, draw, args.tank_phase, slope, offset, skew,
-                                               args.cycles, args.step)
-        figures = ripple_figures(result, found.kvco)
+        cycles = args.cycles
+        for longer in range(LONGER_RUNS + 1):
+            result, offset, residual = settled_run(site, found, static, draw, args.tank_phase, slope, offset, skew,
+                                                   cycles, args.step)
+            try:
+                figures = ripple_figures(result, found.kvco)
+                break
+            except RippleUnsettled as error:
+                if longer == LONGER_RUNS:
+                    raise
+                cycles += SETTLE_CYCLES
+                log(f"{error}: settled run again over {cycles} cycles")
         figures.update({"kvco_hz_per_v": found.kvco, "offset_ps": offset * 1e12, "residual_ps": residual * 1e12,
+                        "settled_cycles": cycles,
                         "pulsed_icp_ua": slope * 1e6, "pump_code": found.code, "band": found.band,
                         "lock_vctrl_v": found.lock_vctrl})
     except (BenchError, calibration.CalibrationError, measure.MeasureError) as error:

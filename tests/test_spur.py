@@ -97,7 +97,7 @@ def test_a_ripple_still_settling_fails():
     time, value = record([1e-3], cycles=3.5, points=3501)
     value = value + 2e-3 * np.exp(-time / 10e-9)
     ripple, change = spur.repetition(time, value, 2 * PERIOD, PERIOD)
-    with pytest.raises(spur.RippleError):
+    with pytest.raises(spur.RippleUnsettled):
         spur.check_settled(ripple, change)
 
 
@@ -109,9 +109,10 @@ def test_the_repetition_check_needs_the_period_before_and_after():
         spur.repetition(time, value, PERIOD, PERIOD)
 
 
-def test_a_flat_ripple_fails():
-    with pytest.raises(spur.RippleError):
+def test_a_flat_ripple_fails_without_a_longer_run():
+    with pytest.raises(spur.RippleError) as raised:
         spur.check_settled(0.0, 0.0)
+    assert not isinstance(raised.value, spur.RippleUnsettled)
 
 
 @pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-3), (-300e6, 1e-3), (300e6, 0.0), (math.nan, 1e-3)])

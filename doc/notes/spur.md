@@ -77,3 +77,5 @@ The supplies are ideal, so spurs carried by the supply (the oscillator's pushing
 The ff run of the first committed bench (20fc23a) failed its settling check: the running mean changed by 70.3 µV from one cycle to the next, more than 10 % of its 632.3 µV. The harmonics of the same record repeated within 0.5 µV, and the record held less than 1 µV at half the reference frequency, so the ripple itself had settled. Plain trapezoids and a linear interpolation of the running integral left up to about 0.1 mV of the tank's 2f0 in the 250 ps mean at 6.25 ps steps. The simulator's steps fall differently in each cycle near the source breakpoints, so that residue changed from cycle to cycle, most of all just before the feedback edge. The integrals now use end-corrected trapezoids and a cubic within each step. On the same record the change fell to 13.1 µV (2.2 %), and V1 moved from 78.5 to 75.9 µV. Three tests on a grid cut short at breakpoints that shift from cycle to cycle cover it, and two of them fail with the earlier integrals. The first runs at tt, ss and ff_hot passed and moved by 0.3 dB or less with the change (-79.33, -76.67 and -74.21 dBc).
 
 The first ss_cold run failed because the search run's operating point came from ngspice's transient fallback, which the bench refuses. A plain operating point of the same deck converged, and so did the transient's operating point once the .ic on vctrl and C1 was removed, with the detector cleared and vctrl at the lock voltage. The .ic beside the clamp that already holds vctrl was the cause. The clamp alone now sets vctrl and C1 in the operating point.
+
+In the clean-clone sign-off run at commit 3a2895c, on the chosen 51 Ω drain resistors, the ss_cold run failed its settling check: the ripple changed by 38.5 µV from one cycle to the next, more than 10 % of its 302.3 µV, at the end of the 7-cycle settled run. Its charge was within 0.05 ps of zero, so the loop state was settled and the ripple was still moving as C2 shared charge with C1. The bench now runs the settled run again, 5 cycles longer each time and at most twice more, while the ripple has not repeated, and the check itself is unchanged. `python3 benches/spur.py --corner ss_cold` then settled over 12 cycles and gave -89.1 dBc in 232 CPU s (schematic, outside signoff).
