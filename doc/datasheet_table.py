@@ -85,7 +85,7 @@ def run_text(row, found):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
 
 
 def table(values):

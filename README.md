@@ -27,52 +27,75 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 ## Results
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
+
+Figures of the clean-clone run of .ci/run at commit 3a2895c; the run column gives each bench's netlist as signoff reported it. Rows with mismatch give the spread of their 8 samples.
+
+| row | limit | unit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|---|
+| quad_spacing | 3 max | ps | 0.154731 to 2.20179 | 0.318562 to 2.48045 | 0.177787 to 1.86358 | 0.0894038 to 2.42562 | 0.338182 to 2.31313 | qdiv: qdiv, extracted layout |
+| tuning_low | 3.9 max | GHz | 3.54896 | 3.39818 | 3.71058 | 3.3897 | 3.74799 | txpll: vco, schematic |
+| tuning_high | 4.1 min | GHz | 4.51152 | 4.35759 | 4.64605 | 4.40586 | 4.65441 | txpll: vco, schematic |
+| band_overlap | 0.25 min | steps | 6.19345 | 4.31675 | 7.56105 | 5.87349 | 5.9753 | txpll: vco, schematic |
+| band_reach | 1 min | steps | 3.14728 | 1.94149 | 3.63647 | 3.29964 | 2.81724 | txpll: vco, schematic |
+| divider_3g90 | 31.99 to 32.01 |  | 31.9995 | 31.9991 | 31.9998 | 31.9995 | 31.9996 | txpll: divider, schematic |
+| divider_4g10 | 31.99 to 32.01 |  | 31.9995 | 31.999 | 31.9998 | 31.9995 | 31.9996 | txpll: divider, schematic |
+| divider_vco_lowest | 31.99 to 32.01 |  | 31.9994 | 31.9974 | 32.0001 | 31.9997 | 32 | txpll: divider, schematic |
+| divider_vco_highest | 31.99 to 32.01 |  | 31.9996 | 31.9964 | 31.9999 | 31.9999 | 31.9992 | txpll: divider, schematic |
+| bandwidth | 2 to 4 | MHz | 3.23427 | 3.23875 | 2.76513 | 3.36247 | 2.62287 | txpll: loop, schematic |
+| peaking | 1.5 max | dB | 0.798152 | 0.666368 | 1.07212 | 0.687835 | 1.0436 | txpll: loop, schematic |
+| coldstart | 1 min |  | 1 | 1 | 1 | 1 | 1 | txpll: loop, schematic |
+| jitter | 1.5 max | ps rms |  | 0.404879 |  | 0.385135 |  | txpll: noise, schematic |
+| phase_noise | -108 max | dBc/Hz | -121.017 | -119.063 | -122.396 | -122.423 | -118.794 | txpll: noise, schematic |
+| pn_10k_vs_twin | -6 max, stretch | dB | -11.8786 | -6.72284 | -16.0913 | -8.33358 | -11.932 | txpll: noise, schematic |
+| pn_1m_vs_twin | -1 to 1, stretch | dB | -0.982179 | -0.054504 | -2.19789 | -0.58722 | -0.890338 | txpll: noise, schematic |
+| ref_spur | -45 max | dBc |  |  |  |  |  | txpll: no figure in this run |
+| quad_spacing | 3 max | ps | 0.154731 to 2.20179 | 0.318562 to 2.48045 | 0.177787 to 1.86358 | 0.0894038 to 2.42562 | 0.338182 to 2.31313 | txpll: qdiv, schematic |
+| duty_i | 49 to 51 | % | 50.3167 to 50.5193 | 49.9427 to 50.438 | 50.2506 to 50.4866 | 50.6158 to 50.8312 | 50.1316 to 50.214 | txpll: dcc, schematic |
+| duty_q | 49 to 51 | % | 50.2925 to 50.5285 | 50.1073 to 50.4356 | 50.2483 to 50.4993 | 50.5214 to 50.817 | 49.9717 to 50.2358 | txpll: dcc, schematic |
+| quad_outputs | 3 max, stretch | ps | 8.64006 to 15.0954 | 9.61445 to 17.9132 | 6.69322 to 11.8234 | 14.5974 to 36.9308 | 7.83108 to 14.3199 | txpll: dcc, schematic |
+| lock_typical | 50 max | ps | 4.38486 |  |  |  |  | txpll: lock, schematic |
+| lock_corners | 50 max | ps | 4.38486 | 6.73286 | 5.53764 | 3.28453 | 21.1832 | txpll: lock, schematic |
+| lock_settled | 2 max | ps | 0.547704 | 1.09655 | 1.1217 | 0.959272 | 0.360334 | txpll: lock, schematic |
+| lock_count | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
+| lock_correction | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
+| model_agreement | 20 max | % | 6.30454 | 6.3478 | 7.17262 | 7.56492 | 6.35385 | txpll: cycles, schematic |
+| power | 36 max | mW | 22.923 |  |  |  |  | txpll: cycles, schematic |
+| logic_bench | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
+| logic_reset | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
+| setup_slack_slow | 0 min | ns | 0.6885 |  |  |  |  | txpll: flow, no netlist |
+| hold_slack_slow | 0 min | ns | 0.3447 |  |  |  |  | txpll: flow, no netlist |
+| setup_slack_fast | 0 min | ns | 1.989 |  |  |  |  | txpll: flow, no netlist |
+| hold_slack_fast | 0 min | ns | 0.0989 |  |  |  |  | txpll: flow, no netlist |
+| route_violations | 0 max |  | 0 |  |  |  |  | txpll: flow, no netlist |
+| pump_gain | 0.85 min |  | 0.80505 | 0.840913 | 0.622208 | 0.842998 | 0.703879 | txpll: pump, schematic |
+| pump_offset | 20 max | ps | 10.7575 | 15.4306 | 5.18581 | 22.0508 | 21.3456 | txpll: pump, schematic |
+
 <!-- end summary -->
 
-Every figure below comes from one clean-clone run of .ci/run at commit 32afd5e (`make check`: `signoff run signoff/qdiv.toml`, then `signoff run signoff/txpll.toml`). The quadrature divider is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic with estimated wire loads. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, 1888.5 µm², and quad_spacing met on the extraction. signoff/txpll.toml ended SIGNOFF OPEN, because the rows and blocks in signoff/pending are not built or not met.
+Both configurations ran in that clean clone (`make check`: `signoff run signoff/qdiv.toml`, then `signoff run signoff/txpll.toml`). signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider. signoff/txpll.toml ended SIGNOFF FAIL, for one reason outside the pending list: the spur bench at ss_cold stopped at its settling check (the ripple changed by 38.5 µV between the last two cycles of its 7-cycle run, more than 10 % of 302.3 µV), so ref_spur has no figure of that run. The bench now runs a settled run again, longer, while its ripple has not repeated (spur notes). On the commit after it, `signoff sim signoff/txpll.toml spur --corner ss_cold` at commit 2545c22 met ref_spur with -89.07 dBc (settled over 12 cycles, 141 CPU s), and the spur bench at the four other corners of the run above gave -81.5 to -74.4 dBc (worst ff_hot). The fix acts only where the check fails, so those runs are unchanged. The whole run has not been repeated on that commit.
 
-| row | limit | tt | ss | ff | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | 3.90 max | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 | vco |
-| tuning_high (GHz) | 4.10 min | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 | vco |
-| band_overlap (steps) | 0.25 min | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 | vco |
-| band_reach (steps) | 1.0 min | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 | vco |
-| divider rows, ratio furthest from 32 | 31.99 to 32.01 | 31.9992 | 31.9974 | 31.9998 | 32.0006 | 31.9994 | divider |
-| quad_spacing, worst of 8 samples (ps) | 3 max | 2.24 | 2.50 | 1.91 | 2.47 | 2.42 | qdiv (extracted divider) |
-| duty_i and duty_q, range over 8 samples (%) | 49 to 51 | 50.38 to 50.61 | 50.17 to 50.49 | 50.19 to 50.54 | 47.76 to 50.84, unmet (sample 7), no figure (sample 2) | 49.91 to 50.26 | dcc |
-| quad_outputs, stretch (ps) | 3 max | 10.9 to 20.3 | 12.3 to 22.9 | 8.5 to 14.3 | 21.2 to 55.4 | 7.0 to 18.2 | dcc |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.69 | 2.84 | 3.24 | 2.41 | loop (model) |
-| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.06 | 0.70 | 1.10 | loop (model) |
-| coldstart | 1 | 1 | 1 | 1 | 1 | 1 | loop (model and logic) |
-| lock_typical, lock_corners (ps) | 50 max | 6.06 | 11.59 | 3.22 | 2.95 | 23.39 | lock |
-| lock_settled (ps) | 2 max | 0.28 | 0.98 | 0.70 | 1.08 | 0.46 | lock |
-| lock_count | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
-| lock_correction | 0 | 0 | 0 | 0 | 0 | 0 | cycles |
-| model_agreement (%) | 20 max | 6.32 | 7.70 | 7.14 | 7.07 | 6.52 | cycles |
-| power (mW) | 36 max at tt | 21.89 | | | | | cycles |
-| pump_gain (own row) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet | pump |
-| pump_offset (own row, ps) | 20 max | 10.76 | 15.43 | 5.19 | 22.05, unmet | 21.35, unmet | pump |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | logic (no corners) |
-
-The faults were caught in the same run: qdiv_clock_track by LVS in signoff/qdiv.toml, cp_up_mirror by bandwidth and kvco_wrong_side by logic_bench in signoff/txpll.toml. Every row that is unmet stands in signoff/pending with its reason and best figure. The block notes in doc/notes/ give the figures behind each row, and doc/datasheet.md the characteristics.
+Every other row passed or failed only where signoff/pending lists it: pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.35 ps at ff_hot against 20 ps max). The stretch rows quad_outputs (6.7 to 36.9 ps against 3 ps) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
-CPU seconds of each bench at each corner in the same run, as each bench prints them (ngspice runs single-threaded, and Icarus for the logic). The qdiv and dcc benches run 8 mismatch samples a corner, and the figure is their sum.
+CPU seconds of each bench at each corner in the same run, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow). The qdiv and dcc benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners.
 
 | bench | tt | ss | ff | ss_cold | ff_hot | sum |
 |---|---|---|---|---|---|---|
-| qdiv (signoff/qdiv.toml) | 265 | 281 | 261 | 249 | 255 | 1312 |
-| vco | 185 | 184 | 187 | 175 | 182 | 912 |
-| divider | 198 | 193 | 211 | 217 | 215 | 1035 |
-| qdiv (signoff/txpll.toml) | 275 | 262 | 267 | 262 | 253 | 1319 |
-| dcc | 642 | 645 | 660 | 545 (7 samples) | 624 | 3116 |
-| pump | 186 | 176 | 184 | 181 | 175 | 901 |
-| loop | 189 | 179 | 187 | 187 | 181 | 923 |
-| lock | 263 | 270 | 290 | 281 | 368 | 1471 |
-| cycles | 747 | 683 | 817 | 699 | 615 | 3562 |
+| vco | 321 | 333 | 350 | 353 | 352 | 1709 |
+| divider | 580 | 546 | 604 | 577 | 563 | 2870 |
+| qdiv | 298 | 230 | 366 | 260 | 312 | 1466 |
+| dcc | 1364 | 1299 | 1246 | 1249 | 1227 | 6385 |
+| pump | 316 | 312 | 324 | 289 | 321 | 1562 |
+| loop | 371 | 364 | 400 | 369 | 347 | 1851 |
+| lock | 696 | 722 | 815 | 709 | 937 | 3879 |
+| cycles | 1633 | 1638 | 1733 | 1493 | 1467 | 7964 |
+| noise | 338 | 387 | 342 | 375 | 288 | 1730 |
+| spur | 110 | 105 | 124 | no figure | 93 | 432 |
+| flow | 1206 | | | | | 1206 |
+| logic | 215 | | | | | 215 |
 
-The logic bench and the two fault runs of signoff/txpll.toml print no CPU figure of their own. The whole of .ci/run took 39 minutes on this machine's eight cores, with 262 minutes of user CPU. That is more than the 240 CPU minutes that two cores give in CI's 120 minutes, so a 2-core machine would not finish in time. The same benches took 25 to 40 % less CPU at each corner in the previous clean-clone run, when fewer ran at once, but the added qdiv and dcc runs (95 CPU minutes) alone take the sum past the budget. This stands in signoff/pending under ci-cpu-budget.
+The benches of signoff/txpll.toml took 31269 CPU seconds (521 minutes), the qdiv configuration 1466 more, and the three fault runs 715 s of wall time beside them. The whole of .ci/run took 89.6 minutes on this machine's eight logical cores, with 601 minutes of user CPU. Each bench took about twice the CPU seconds of the run at commit 32afd5e (the oscillator bench 321 s at tt against 185 s), because all eight logical cores were busy for most of the run. That is far beyond the 240 CPU minutes that two cores give in CI's 120 minutes, and it stands in signoff/pending under ci-cpu-budget.
 
 ## Sign-off
 
