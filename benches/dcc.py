@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider  # noqa: E402
+from benches.loop_setup import ic_lines  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -94,11 +95,6 @@ def chain_netlist():
 def trim_sources(codes, vdd):
     return "\n".join(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 {vdd * ((codes[channel] >> bit) & 1):.4g}"
                      for channel in CHANNELS for bit in range(BITS))
-
-
-def ic_lines(nodes, card=".ic"):
-    items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
-    return "\n".join(f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
 
 
 def chain_deck(site, title, codes, stop, state, clock, data, raw=None, guesses=None):

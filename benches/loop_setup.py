@@ -108,6 +108,12 @@ def ic_line(levels, vdd, prefix=""):
     return ".ic " + " ".join(parts)
 
 
+def ic_lines(nodes, card=".ic"):
+    """.ic (or .nodeset) lines of node voltages given by name, eight to a line."""
+    items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    return "\n".join(f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
+
+
 def code_sources(vdd, band, code, extra=None):
     levels = {"bias_en": 1, "force_en": 0, "force_sel1": 0, "force_sel0": 0}
     levels.update(bits(band, BAND_BITS, "band"))

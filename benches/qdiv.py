@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider  # noqa: E402
-from benches.dcc import ic_lines, last_point  # noqa: E402
+from benches.dcc import last_point  # noqa: E402
+from benches.loop_setup import ic_lines  # noqa: E402
 from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402

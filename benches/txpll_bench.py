@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop_setup as setup  # noqa: E402
-from benches.dcc import ic_lines  # noqa: E402
 from benches.loop_setup import REF_PERIOD, RATIO  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
 from model import loop, measure  # noqa: E402
@@ -240,7 +239,7 @@ def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0, guesses=None):
     lines.append(setup.ic_line(setup.DIVIDER_LATCHES, vdd, "xdut.xanalog."))
     lines.append(f".ic v(vctrl)={found.preset - jump:.6f} v(xdut.xanalog.xlpf.c1_top)={found.preset:.6f}")
     if guesses:
-        lines.append(ic_lines(guesses, ".nodeset"))
+        lines.append(setup.ic_lines(guesses, ".nodeset"))
     return "\n".join(lines + setup.control_lines(WHOLE_SAVED, f"{name}.txt", stop)) + "\n"
 
 
