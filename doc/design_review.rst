@@ -66,7 +66,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The duty cycle of IB and QB is neither sensed, trimmed nor measured. A shared rise and fall imbalance trimmed out of one output moves the complementary output the other way (out at 50.0 %, outb at 51.6 %), outside 49 to 51 %.
      - risks
      - The corrector's two outputs have balanced final stages of their own, and the duty rows must report whichever of out and outb lies further from 50 %. Where that misses, each output gets its own sensor and trim code.
-     - The corrector bench reports the worse of out and outb. With one sensor a channel it missed: outb lay between 49.16 and 53.00 % in the same 17 runs while out was trimmed (output-path notes, failures). Each output now has its own sensor and its own trim code (dcc, txpll_analog, four searches in pll_ctrl, logic bench case duty_trim with four distinct codes), and every output lies between 49.73 and 50.83 % in those runs. In the clean-clone sign-off run at commit 32afd5e, 38 of the 40 corrector runs meet 49 to 51 % (49.91 to 50.84 %). At ss_cold sample 7 the search ended at codes 30, 0, 23 and 1 with clk_ib at 47.76 %, and in ss_cold sample 2 clk_i and clk_q did not switch at code 16, so the rows stay open in signoff/pending. The rising-edge quadrature of the four trimmed outputs (stretch row quad_outputs) is 8.5 to 34.5 ps against 3 ps, because each code moves its own output's rising edge.
+     - The corrector bench reports the worse of out and outb. With one sensor a channel it missed: outb lay between 49.16 and 53.00 % in the same 17 runs while out was trimmed (output-path notes, failures). Each output now has its own sensor and its own trim code (dcc, txpll_analog, four searches in pll_ctrl, logic bench case duty_trim with four distinct codes), and every output lies between 49.73 and 50.83 % in those runs. In the clean-clone sign-off run at commit 32afd5e, 38 of the 40 corrector runs meet 49 to 51 % (49.91 to 50.84 %). At ss_cold sample 7 the search ended at codes 30, 0, 23 and 1 with clk_ib at 47.76 %, and in ss_cold sample 2 clk_i and clk_q did not switch at code 16, so the rows stood open. The converter's first inverters were doubled (output-path notes), and in the clean-clone run at commit 3a2895c every one of the 40 corrector runs met 49 to 51 % (49.94 to 50.83 %). The rising-edge quadrature of the four trimmed outputs (stretch row quad_outputs) is 8.5 to 34.5 ps against 3 ps, because each code moves its own output's rising edge.
    * - 12
      - A band chosen at -40 C and 1.71 V cannot hold lock at 125 C and 1.89 V: the tank's common mode and the coil's loss cost about 35 MHz, more than the 31 MHz left in the weakest band.
      - risks

@@ -168,15 +168,16 @@ Divider bench under signoff at every corner, in the clean-clone run at commit bf
 
 ### Quadrature and duty cycle
 
-From the clean-clone run of .ci/run at commit 32afd5e, under signoff, 8 mismatch samples at each corner. The quadrature divider is its extraction. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose.
+From the clean-clone run of .ci/run at commit 3a2895c, under signoff, 8 mismatch samples at each corner, with the converter's first inverters doubled. The I/Q spacing comes from signoff/qdiv.toml on the extracted divider. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error before trim, worst sample (ps) | 3 max | 2.24 | 2.50 | 1.91 | 2.47 | 2.42 | qdiv bench, extracted |
-| duty cycle after trim, I and Q (%) | 49 to 51 | 50.38 to 50.61 | 50.17 to 50.49 | 50.19 to 50.54 | 47.76 to 50.84, one sample without a figure (unmet) | 49.91 to 50.26 | dcc bench |
-| rising-edge quadrature of the four outputs after trim (ps) | 3 max, stretch | 10.9 to 20.3 | 12.3 to 22.9 | 8.5 to 14.3 | 21.2 to 55.4 | 7.0 to 18.2 | dcc bench |
+| I/Q spacing error before trim, worst sample (ps) | 3 max | 2.20 | 2.48 | 1.86 | 2.43 | 2.31 | qdiv bench, extracted |
+| duty_i after trim (%) | 49 to 51 | 50.32 to 50.52 | 49.94 to 50.44 | 50.25 to 50.49 | 50.62 to 50.83 | 50.13 to 50.21 | dcc bench, schematic |
+| duty_q after trim (%) | 49 to 51 | 50.29 to 50.53 | 50.11 to 50.44 | 50.25 to 50.50 | 50.52 to 50.82 | 49.97 to 50.24 | dcc bench, schematic |
+| rising-edge quadrature of the four outputs after trim (ps) | 3 max, stretch | 8.6 to 15.1 | 9.6 to 17.9 | 6.7 to 11.8 | 14.6 to 36.9 | 7.8 to 14.3 | dcc bench, schematic |
 
-The duty rows are not met at ss_cold (output-path notes). Each output has its own trim code, so the trim moves the rising edges of the four outputs apart, and the quadrature after trim misses its stretch limit.
+The duty rows are met at every corner. In the run at commit 32afd5e, before the converter's first inverters were doubled, two ss_cold samples missed them (output-path notes). Each output has its own trim code, so the trim moves the rising edges of the four outputs apart, and the quadrature after trim misses its stretch limit.
 
 The duty sensor's input-referred offset (`python3 benches/dcc.py --offset`, schematic, commit 6c175ac, seeds 1 to 8) is -0.15 ± 0.63 mV at tt, -0.16 ± 0.61 mV at ss_cold and -0.14 ± 0.70 mV at ff_hot (mean ± σ), 0.035 to 0.041 % of duty cycle σ, against half a trim step of 0.055 to 0.095 % at mid-code. It is 0.37 to 0.75 of half a step, so not yet small against it.
 
