@@ -42,6 +42,9 @@ MIN_AMPLITUDE = 0.1
 PROBE_STEP = 0.025
 PRESET_TRIES = 3
 
+# Kvco runs at most, where the whole deck's frequency moves the band search's choice
+BAND_CHECKS = 2
+
 # reference source
 REFERENCE_EDGE = 100e-12
 REFERENCE_RESISTANCE = 50
@@ -148,12 +151,68 @@ def reference_points(vdd, rising_edges, stop):
     return points
 
 
-def control_lines(saved, data, stop, max_step=MAX_STEP):
+def control_lines(saved, data, stop, max_step=MAX_STEP, timing=False):
     return [".option method=trap", ".control", "set num_threads=1", "set numdgt=12",
             "save " + " ".join(saved), OPERATING_POINT,
-            f"tran {MAX_STEP:.3e} {stop:.9e} 0 {max_step:.3e}",
+            f"tran {MAX_STEP:.3e} {stop:.9e} 0 {max_step:.3e}"] + (["rusage all"] if timing else []) + [
             "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saved),
             "quit", ".endc", ".end"]
+
+
+TIMING_LINES = {"load": "Netlist loading time", "expansion": "Subckt and Param expansion time",
+                "parse": "Netlist parsing time", "analysis": "Total analysis time (seconds)",
+                "transient": "Transient analysis time", "iterations": "Total iterations",
+                "transient_iterations": "Transient iterations"}
+
+
+def run_timing(text):
+    """Netlist, operating point and transient figures from the rusage lines of a log, or {} without them."""
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        for key, label in TIMING_LINES.items():
+            if name.strip() == label:
+                try:
+                    values[key] = float(value)
+                except ValueError:
+                    raise BenchError(f"unreadable timing line: {line.strip()}") from None
+    if values and set(values) != set(TIMING_LINES):
+        raise BenchError(f"timing lines missing: {', '.join(sorted(set(TIMING_LINES) - set(values)))}")
+    return values
+
+
+def initial_solution(text, name):
+    """Node voltages of the operating point from the table that ngspice prints before a transient.
+
+    Found from scratch, the whole deck's operating point takes true gmin stepping, about a tenth of a
+    closed run's CPU. Given these values as .nodeset, a deck that differs only after the start (or by the
+    held run's lower vctrl) converges in a few iterations, within 0.2 mV of its own solution at tt.
+    """
+    lines = text.splitlines()
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise BenchError(f"{name}: ngspice printed no initial transient solution") from None
+    state = {}
+    for line in lines[first + 1:]:
+        fields = line.split()
+        if not fields:
+            if state:
+                break
+            continue
+        if fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
+            continue
+        try:
+            value = float(fields[1]) if len(fields) == 2 else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"{name}: unreadable line in the initial transient solution: {line.strip()}")
+        if "#" not in fields[0]:
+            state[fields[0]] = value
+    if not state:
+        raise BenchError(f"{name}: the initial transient solution holds no node")
+    return state
 
 
 def check_operating_point(site, name):
@@ -166,6 +225,12 @@ def check_operating_point(site, name):
 def run(site, name, deck, data):
     waveform = site.run(name, deck, data=data)
     check_operating_point(site, name)
+    timing = run_timing((site.dir / f"{name}.log").read_text(errors="replace"))
+    if timing:
+        log(f"{name}: netlist {timing['load'] + timing['expansion'] + timing['parse']:.1f} s, "
+            f"operating point {timing['analysis'] - timing['transient']:.1f} s in "
+            f"{timing['iterations'] - timing['transient_iterations']:.0f} iterations, "
+            f"transient {timing['transient']:.1f} s by ngspice's timers")
     return waveform
 
 
@@ -224,6 +289,9 @@ def refbuf_delay(site):
 
 # open loop: oscillator and dividers with vctrl forced through a resistor
 
+# the small deck of the band search leaves these out
+BEYOND_CONVERTERS = ("vload", "xdcc", "xdsense", "xdiv4", "xpfd", "vref", "vclk_ctl", "cw_fb", "cw_div500", "xload_")
+SMALL_SAVED = ["v(tp)", "v(tn)", "v(vctrl)", "i(vprobe)"]
 OPEN_SAVED = ["v(tp)", "v(tn)", "v(vctrl)", "i(vprobe)", "v(vco_p)", "v(vco_n)", "v(i_p)", "v(i_n)",
               "v(cmos_i)", "v(div500)", "v(clk_fb)"]
 
@@ -240,8 +308,11 @@ class Segment:
     current: float = math.nan
 
 
-def open_loop_deck(site, name, band, levels, vdd, start_level):
-    """Oscillator, quadrature path and feedback divider, with vctrl stepped through levels."""
+def open_loop_deck(site, name, band, levels, vdd, start_level, guesses=None, small=False):
+    """Oscillator, quadrature path and feedback divider, with vctrl stepped through levels.
+
+    The small deck ends at the converters, whose outputs carry only their wire loads.
+    """
     segments = []
     time = 0.0
     for index, level in enumerate(levels):
@@ -284,10 +355,17 @@ def open_loop_deck(site, name, band, levels, vdd, start_level):
     ]
     lines += [f"xload_{output} {output} vdd_load 0 clock_load" for output in OUTPUTS]
     lines += [f"ikick 0 tp {KICK}", f"vforce force 0 {pwl(points)}", f"rforce force vctrl {FORCE_RESISTANCE:g}"]
-    lines.append(ic_line(DIVIDER_LATCHES, vdd))
+    latches = DIVIDER_LATCHES
+    if small:
+        lines = [line for line in lines if line != LOAD and not line.startswith(BEYOND_CONVERTERS)]
+        lines += ["cw_cmos_ib cmos_ib 0 12f", "cw_cmos_qb cmos_qb 0 12f"]
+        latches = {node: DIVIDER_LATCHES[node] for node in ("i_p", "i_n", "q_p", "q_n")}
+    lines.append(ic_line(latches, vdd))
     lines.append(f".ic v(vctrl)={start_level:.6f} v(xlpf.c1_top)={start_level:.6f}")
+    if guesses:
+        lines.append(ic_lines(guesses, ".nodeset"))
     data = f"{name}.txt"
-    deck = "\n".join(lines + control_lines(OPEN_SAVED, data, stop)) + "\n"
+    deck = "\n".join(lines + control_lines(SMALL_SAVED if small else OPEN_SAVED, data, stop, timing=True)) + "\n"
     return deck, data, segments
 
 
@@ -419,31 +497,40 @@ def open_loop(site, force=None):
     found = OpenLoop(force=force)
     vdd = site.vdd
     low, mid, high = force
-    band_runs = {}
+    small = {}
 
-    def count_at_band(band):
-        if band not in band_runs:
+    def count_at_band(band, offset=0.0):
+        if band not in small:
             name = f"band{band:02d}"
-            deck, data, segments = open_loop_deck(site, name, band, [mid], vdd, mid)
-            waveform = run(site, name, deck, data)
-            found.runs += 1
-            segment = measure_segments(waveform, segments)[0]
-            band_runs[band] = segment
-            found.points.append((band, segment.vctrl, segment.frequency))
-            log(f"band {band}: {segment.frequency / 1e9:.5f} GHz at {segment.vctrl:.4f} V")
-        count = count_in(band_runs[band].frequency, 1024)
-        found.counts[band] = count
-        return count
+            deck, data, segments = open_loop_deck(site, name, band, [mid], vdd, mid, small=True)
+            segment = measure_segments(run(site, name, deck, data), segments)[0]
+            small[band] = segment.frequency
+            log(f"band {band}, small deck: {segment.frequency / 1e9:.5f} GHz at {segment.vctrl:.4f} V")
+        return count_in(small[band] + offset, 1024)
 
+    # the band search runs on the small deck, and the whole deck's first Kvco segment, which is
+    # the band's own run, checks it: the search is replayed with the small deck's frequencies
+    # shifted by their offset at the chosen band
     found.band = calibration.choose_band(count_at_band)
-    centre = band_runs[found.band]
+    for attempt in range(BAND_CHECKS):
+        side = high if small[found.band] < TARGET_HZ else low
+        guess = mid + (TARGET_HZ - small[found.band]) / 250e6
+        guess = min(max(guess, low), high)
+        levels = [mid, side, guess, guess + PROBE_STEP, guess - PROBE_STEP]
+        name = "kvco" if attempt == 0 else f"kvco{attempt + 1}"
+        segments = probe(site, found, name, levels)
+        guesses = initial_solution((site.dir / f"{name}.log").read_text(errors="replace"), name)
+        offset = segments[0].frequency - small[found.band]
+        checked = calibration.choose_band(lambda band: count_at_band(band, offset))
+        log(f"band {found.band} on the whole deck: {segments[0].frequency / 1e9:.5f} GHz, "
+            f"{offset / 1e3:.0f} kHz from the small deck, replayed search keeps band {checked}")
+        if checked == found.band:
+            break
+        found.band = checked
+    else:
+        raise BenchError(f"the whole deck moved the band search again after {BAND_CHECKS} Kvco runs")
+    found.counts = {band: count_in(frequency + offset, 1024) for band, frequency in small.items()}
 
-    # pump code from the count difference towards the lock point's side
-    side = high if centre.frequency < TARGET_HZ else low
-    guess = mid + (TARGET_HZ - centre.frequency) / 250e6
-    guess = min(max(guess, low), high)
-    levels = [mid, side, guess, guess + PROBE_STEP, guess - PROBE_STEP]
-    segments = probe(site, found, "kvco", levels)
     mid_count = count_in(segments[0].frequency, calibration.KVCO_WINDOW)
     side_count = count_in(segments[1].frequency, calibration.KVCO_WINDOW)
     found.count_difference = side_count - mid_count if side > mid else mid_count - side_count
@@ -462,7 +549,8 @@ def open_loop(site, force=None):
         guess = solve_fit(middle, fit)
         if not low - 0.2 < guess < high + 0.2:
             raise BenchError(f"the lock point {guess:.3f} V lies far outside the force range")
-        lock_segments = probe(site, found, f"preset{attempt + 1}", [guess, guess + PROBE_STEP, guess - PROBE_STEP])
+        lock_segments = probe(site, found, f"preset{attempt + 1}", [guess, guess + PROBE_STEP, guess - PROBE_STEP],
+                              guesses)
     else:
         raise BenchError(f"no preset within {PRESET_TOLERANCE_HZ / 1e6:.0f} MHz of the target "
                          f"after {PRESET_TRIES} tries")
@@ -480,8 +568,8 @@ def open_loop(site, force=None):
     return found
 
 
-def probe(site, found, name, levels):
-    deck, data, segments = open_loop_deck(site, name, found.band, levels, site.vdd, levels[0])
+def probe(site, found, name, levels, guesses=None):
+    deck, data, segments = open_loop_deck(site, name, found.band, levels, site.vdd, levels[0], guesses=guesses)
     waveform = run(site, name, deck, data)
     found.runs += 1
     measure_segments(waveform, segments)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop_setup as setup  # noqa: E402
-from benches.loop_setup import REF_PERIOD, RATIO  # noqa: E402
+from benches.loop_setup import REF_PERIOD, RATIO, initial_solution  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
 from model import loop, measure  # noqa: E402
 from model.calibration import CalibrationError  # noqa: E402
@@ -170,7 +170,8 @@ def settle_deck(site, found, delays, stop):
     lock = found.lock_vctrl
     lines.append(f".ic v(vctrl)={lock:.6f} v(xdut.xanalog.xlpf.c1_top)={lock:.6f} "
                  f"v(xdut.xanalog.xosc.lag)={lock:.6f} v(xdut.xanalog.xosc.phase)=0")
-    return "\n".join(lines + setup.control_lines(SETTLE_SAVED, "settle.txt", stop, SETTLE_MAX_STEP)) + "\n"
+    control = setup.control_lines(SETTLE_SAVED, "settle.txt", stop, SETTLE_MAX_STEP, timing=True)
+    return "\n".join(lines + control) + "\n"
 
 
 def lock(site):
@@ -240,41 +241,7 @@ def whole_deck(site, found, name, edges, pump_on, stop, jump=0.0, guesses=None):
     lines.append(f".ic v(vctrl)={found.preset - jump:.6f} v(xdut.xanalog.xlpf.c1_top)={found.preset:.6f}")
     if guesses:
         lines.append(setup.ic_lines(guesses, ".nodeset"))
-    return "\n".join(lines + setup.control_lines(WHOLE_SAVED, f"{name}.txt", stop)) + "\n"
-
-
-def initial_solution(text, name):
-    """Node voltages of the operating point from the table that ngspice prints before a transient.
-
-    Found from scratch, the whole deck's operating point takes true gmin stepping, about a tenth of a
-    closed run's CPU. Given these values as .nodeset, a deck that differs only after the start (or by the
-    held run's lower vctrl) converges in a few iterations, within 0.2 mV of its own solution at tt.
-    """
-    lines = text.splitlines()
-    try:
-        first = lines.index("Initial Transient Solution")
-    except ValueError:
-        raise BenchError(f"{name}: ngspice printed no initial transient solution") from None
-    state = {}
-    for line in lines[first + 1:]:
-        fields = line.split()
-        if not fields:
-            if state:
-                break
-            continue
-        if fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
-            continue
-        try:
-            value = float(fields[1]) if len(fields) == 2 else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise BenchError(f"{name}: unreadable line in the initial transient solution: {line.strip()}")
-        if "#" not in fields[0]:
-            state[fields[0]] = value
-    if not state:
-        raise BenchError(f"{name}: the initial transient solution holds no node")
-    return state
+    return "\n".join(lines + setup.control_lines(WHOLE_SAVED, f"{name}.txt", stop, timing=True)) + "\n"
 
 
 def start_up(site, found):
@@ -319,15 +286,33 @@ def closed_run(site, found, name, start, error, delay, length, guesses=None):
     return waveform, pulse
 
 
-def ten_cycles(site, waveform, anchor):
+def clocking_edges(waveform, feedback, delay):
+    """Tank crossings of the sign that clocks the divider, those nearest the feedback edges less the delay."""
+    swing = measure.column(waveform, "v(tp)") - measure.column(waveform, "v(tn)")
+    causes = np.asarray(feedback) - delay
+    best = None
+    for rising in (True, False):
+        edges = measure.crossings(waveform["time"], swing, 0.0, rising=rising)
+        if edges.size < 2:
+            raise BenchError("the tank crosses zero fewer than twice")
+        after = np.clip(np.searchsorted(edges, causes), 1, edges.size - 1)
+        distance = np.median(np.minimum(np.abs(edges[after] - causes), np.abs(edges[after - 1] - causes)))
+        if best is None or distance < best[0]:
+            best = (distance, edges)
+    return best[1]
+
+
+def ten_cycles(site, waveform, anchor, delay):
     vdd = site.vdd
     reference, feedback = loop_edges(waveform, vdd, anchor - REF_PERIOD / 4)
     errors = measure.edge_errors(reference[:CYCLES], feedback, REF_PERIOD)
     periods = feedback[:CYCLES + 1]
     if periods.size < CYCLES + 1:
         raise BenchError(f"{periods.size} feedback edges, {CYCLES + 1} needed for {CYCLES} periods")
-    oscillator, _ = setup.tank_edges(waveform)
-    counts = measure.cycle_counts(oscillator, periods)
+    # windows start half a tank period before the crossing that clocked each feedback edge, so
+    # a few ps of drift in the divider's delay cannot move a tank edge across a boundary
+    oscillator = clocking_edges(waveform, periods, delay)
+    counts = measure.cycle_counts(oscillator, periods, delay)
     end = periods[0] + CYCLES * REF_PERIOD
     vctrl = measure.mean_between(waveform["time"], waveform["v(vctrl)"], periods[0], end)
     power = measure.average_power(waveform["time"], waveform["i(vdd)"], vdd, periods[0], end)
@@ -364,7 +349,7 @@ def cycles(site):
     for name, error in (("late", CYCLE_START), ("early", -CYCLE_START)):
         waveform, pulse = closed_run(site, found, name, start, error, delay, CYCLES * REF_PERIOD, guesses)
         guesses = guesses or initial_solution((site.dir / f"{name}.log").read_text(errors="replace"), name)
-        results[name] = (pulse,) + ten_cycles(site, waveform, start.anchor)
+        results[name] = (pulse,) + ten_cycles(site, waveform, start.anchor, found.delay)
         log(f"{name}: first pulse {pulse * 1e12:.1f} ps, errors "
             + " ".join(f"{e * 1e12:.1f}" for e in results[name][1]) + " ps")
 

@@ -254,3 +254,28 @@ def test_initial_solution_missing_or_garbled_fails(text, message):
 def test_guesses_are_written_as_nodeset():
     from benches import dcc
     assert dcc.ic_lines({"vctrl": 0.85}, ".nodeset") == ".nodeset v(vctrl)=0.85"
+
+
+def test_small_deck_ends_at_the_converters():
+    whole, _, _ = loop_setup.open_loop_deck(NoSite(), "test", 14, [0.85], 1.8, 0.85)
+    small, data, segments = loop_setup.open_loop_deck(NoSite(), "test", 14, [0.85], 1.8, 0.85, small=True)
+    assert data == "test.txt" and segments[0].stop == pytest.approx(10e-9)
+    for instance in ("xvco ", "xcoil ", "xqdiv ", "xc2c_i ", "xbias ", "ikick ", "rforce "):
+        assert instance in whole and instance in small
+    for instance in ("xdcc_i ", "xdsense_i ", "xdiv4_tspc ", "xdiv4_static ", "xpfd ", "xload_clk_i "):
+        assert instance in whole and instance not in small
+    assert "xdiv4" not in small.split(".control")[0].split("\n.ic")[1]
+    assert ".nodeset" not in whole
+    guessed, _, _ = loop_setup.open_loop_deck(NoSite(), "test", 14, [0.85], 1.8, 0.85, {"vctrl": 0.85})
+    assert ".nodeset v(vctrl)=0.85" in guessed
+
+
+def test_timing_lines_are_read_or_fail():
+    text = "\n".join(f"{label} = {index + 1}.5" for index, label in enumerate(loop_setup.TIMING_LINES.values()))
+    assert loop_setup.run_timing(text)["expansion"] == 2.5
+    assert loop_setup.run_timing("no timing here") == {}
+    with pytest.raises(BenchError, match="missing"):
+        loop_setup.run_timing(text.split("\n", 1)[1])
+    with pytest.raises(BenchError, match="unreadable"):
+        loop_setup.run_timing(text.replace("2.5", "two"))
+

@@ -18,9 +18,12 @@ vctrl is forced through 500 Ω with the filter in place. The force settles in un
 
 The band and the pump code are chosen by model/calibration.py, as the controller would choose them:
 
-1. `choose_band` asks for 1024-cycle counts at the bias block's mid force voltage. Each count is one 10 ns run of that band, and the count is the measured frequency over 16.384 µs of feedback edges, rounded down.
-2. One run at the chosen band steps vctrl through the mid force voltage, the force voltage on the lock point's side, and a guess of the lock point with 25 mV either side. The 4096-cycle count difference between the first two segments goes to `pump_code`, which fails where no code keeps Icp·Kvco within the loop-gain window.
-3. The guess becomes the preset when its measured frequency lies within 2 MHz of 4.0 GHz. Otherwise the quadratic through the three points gives a new guess, and a run at it and 25 mV either side follows (at most three).
+1. `choose_band` asks for 1024-cycle counts at the bias block's mid force voltage. Each count is one 10 ns run of that band on the small deck, and the count is the measured frequency over 16.384 µs of feedback edges, rounded down.
+2. One run on the whole open-loop deck at the chosen band steps vctrl through the mid force voltage, the force voltage on the lock point's side, and a guess of the lock point with 25 mV either side. The 4096-cycle count difference between the first two segments goes to `pump_code`, which fails where no code keeps Icp·Kvco within the loop-gain window.
+3. The first 10 ns of that run are the chosen band's own run on the whole deck. The search is replayed on the small deck's frequencies shifted by their offset from it, and where the replay keeps another band, step 2 is repeated at that band (at most twice).
+4. The guess becomes the preset when its measured frequency lies within 2 MHz of 4.0 GHz. Otherwise the quadratic through the three points gives a new guess, and a run at it and 25 mV either side follows (at most three). These runs take the operating point of the run in step 2 as .nodeset.
+
+The small deck of the band search ends at the converters: the oscillator with its coil, the filter, the quadrature divider, both converters with wire loads on their outputs, and the bias. At tt it gave the frequency of the whole open-loop deck to within 0.07 MHz in bands 8, 12, 13, 14 and 16, which leaves every count unchanged, and a band's run takes 7 to 8 CPU seconds against 43 to 52 (small-deck runs against the band runs of the former cycles bench, both at tt on the design files of 79365a8). Stepping the band code within one run does not give a fresh run's frequency: after a step from band 16 or 24, bands 8 to 15 read up to 17 MHz away from their own runs within a 7 ns segment (small deck, tt), so every band keeps its own run.
 
 Each segment is read over its last 4 ns, after 3 ns of settling. From the three points around the preset the bench takes the local f(vctrl) as a quadratic, the voltage at which it gives 4.0 GHz, and the oscillator's own load on vctrl. That load is measured by a 0 V probe in series with the oscillator's vctrl pin: the charge it takes at each force step over the voltage step gives its capacitance, and the charge slope over the last window its DC current. The divider delay is taken from tank zero crossing to feedback edge, stage by stage, with each output edge traced to the latest crossing of its input. That holds while every stage is faster than half its input period.
 
@@ -52,7 +55,7 @@ The pump is awake from the operating point because its bank gates charge from ib
 
 Found from scratch, the operating point of the whole deck takes ngspice's true gmin stepping, about 2100 iterations. The held run therefore takes the start run's operating point, and the early run the late run's, as .nodeset, read from the table that ngspice prints before each transient. The operating point is still solved in each run. On 0.1 ns cuts of the decks at tt the held and early runs converged in a few iterations, and the held run to within 0.13 mV of its own gmin-stepped solution (at the pump's dn_src). The analysis of a cut took 1.3 to 1.6 s with the .nodeset against 37 to 39 s without.
 
-The oscillator cycles are counted between successive feedback edges over the ten cycles of both runs. The late run's errors less the early run's cancel a frequency error and a standing charge that both share (finding 23). The correction is right when the ten-cycle mean of vctrl is lower in the late run and the last error difference is smaller than the first. The model (model.loop.simulate) runs both starts from the measured first pulses at the preset, with this corner's Icp and charge at zero error from `pulsed_current` in benches/pump.py, the band's measured points, the divider delay, and R1, C1 and C2 from a small-signal run of the filter with the pump at its code (C2 then includes the pump's output) plus the oscillator's measured load. The parameters are written to loop_params.json in the run folder.
+The oscillator cycles are counted over the ten feedback periods of both runs. Each count window starts half a tank period before the tank crossing that clocked its feedback edge, which lies the open-loop runs' divider delay before that edge, and only crossings of that sign are counted. A drift of the divider's delay by less than a quarter of a tank period moves no crossing across a window boundary, while a swallowed or added tank cycle still changes the count. The late run's errors less the early run's cancel a frequency error and a standing charge that both share (finding 23). The correction is right when the ten-cycle mean of vctrl is lower in the late run and the last error difference is smaller than the first. The model (model.loop.simulate) runs both starts from the measured first pulses at the preset, with this corner's Icp and charge at zero error from `pulsed_current` in benches/pump.py, the band's measured points, the divider delay, and R1, C1 and C2 from a small-signal run of the filter with the pump at its code (C2 then includes the pump's output) plus the oscillator's measured load. The parameters are written to loop_params.json in the run folder.
 
 | figure | meaning |
 |---|---|
@@ -142,20 +145,56 @@ Before the two-run form the lock bench closed the whole loop for 1.5 µs from a 
 
 ## CPU
 
-The sign-off run at commit 32afd5e spent 3562 CPU seconds on the cycles bench over the five corners (712 s a corner). The runs below are `python3 benches/txpll_bench.py cycles --corner <corner>` on the schematic, outside signoff with the kit's ngspice settings, the former bench taken from commit 20fc23a. The machine carried other jobs, which raised every run's CPU by up to a quarter between the two tt runs, so only the share of each part is meaningful.
+Every run of the closed-loop benches prints ngspice's own timers after its transient: netlist loading and expansion, the operating point with its iterations, and the transient. On the loaded machine these timers ran up to half again ahead of the CPU seconds that the bench counts, so they give each run's shares, and cpu_s gives the totals. The runs below are `python3 benches/txpll_bench.py lock --corner C --tag NAME` and `... cycles ...` on the schematic, outside signoff with the kit's ngspice settings. The former benches are those of commit 79365a8, and the present ones are the bench files of the commit that added this table, run on the design files of 79365a8. Both ran side by side on a machine with a load average near 12 on 8 cores.
 
-| part of the bench, tt | runs | former bench (s) | with the .nodeset (s) |
+| run, present cycles bench at tt | netlist (s) | operating point (s, iterations) | transient (s) |
 |---|---|---|---|
-| band search | 5 open-loop runs of 10 ns | 174 | 189 |
-| Kvco and preset | 1 open-loop run of 38 ns | 105 | 122 |
-| pump current, filter, reference buffer | 5 block runs | 56 | 58 |
-| start-up | start (4 ns) and held (21 ns) | 168 | 171 |
-| ten-cycle runs | late and early (93 ns each) | 856 | 846 |
-| total | | 1358 | 1385 |
+| band16, small deck | 1.8 | 0.0, 64 | 6.8 |
+| kvco, whole open-loop deck | 12.5 | 8.2, 302 | 295.0 |
+| start | 17.5 | 83.9, 1992 | 31.6 |
+| held, .nodeset from start | 17.5 | 1.9, 7 | 163.3 |
+| late | 15.1 | 91.0, 2235 | 760.1 |
+| early, .nodeset from late | 8.4 | 1.2, 7 | 591.6 |
 
-The two tt runs gave the same per-cycle errors to 0.1 ps and the same band, code and preset. The figures that moved are model_error_pct (6.34948 and 6.34945 %), end_difference_ps (19.9441 and 19.9420), vctrl_difference_mv (-6.34805 and -6.34817) and start_vctrl_error_mv (4.5754 and 4.5769). At ss, the corner with the least margin on model_agreement, the former bench and the bench with the .nodeset gave the same per-cycle errors, 0 count errors, 0 wrong corrections and 18.19 mW, with model_error_pct 8.0057 and 8.0058 % and start_vctrl_error_mv 1.0108 and 1.0111. They took 1239 and 1332 s, with the unchanged open-loop runs 22 % dearer in the second. Measured directly on the 0.1 ns cuts above, the .nodeset saves about 75 s a corner at this load, 6 % of the bench, and the target of 350 s a corner is not met.
+The whole open-loop deck spends about 10 s on its netlist and 8 s on its operating point, a third of each 10 ns band run. The band search therefore runs on the small deck (Open-loop runs).
 
-The two ten-cycle runs are 63 % of the bench. Each covers the lead-in to the anchor and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both, so the bench cannot reach 350 s a corner by settings alone. Every run also spends about 8 s expanding the netlist. The state of the whole deck cannot be handed from one run to the next through .ic, as the quadrature and corrector benches do, because the coil's inductor current would be lost, so the late and early runs cannot share their lead-in.
+| part of the bench, tt | runs | lock, former (s) | lock, present (s) | cycles, former (s) | cycles, present (s) |
+|---|---|---|---|---|---|
+| band search | 5 runs of 10 ns, whole open-loop deck before and small deck now | 244 | 36 | 240 | 30 |
+| Kvco and preset | 1 whole open-loop run of 38 ns | 134 | 202 | 132 | 180 |
+| block runs | force and reference buffer, with the integrator (lock) or the filter and pump (cycles) | 8 | 7 | 87 | 83 |
+| settling run | 1 µs | 295 | 321 | | |
+| start-up | start (4 ns) and held (21 ns) | | | 204 | 212 |
+| ten-cycle runs | late and early (93 ns each) | | | 1280 | 1203 |
+| total (cpu_s) | | 681 | 566 | 1942 | 1709 |
+
+Only the band search changed. Every other run is the same deck, and its CPU moved by up to half with the machine's load.
+
+| figure | lock tt, former | lock tt, present | lock ff_hot, former | lock ff_hot, present | limit |
+|---|---|---|---|---|---|
+| phase_error_ps | 5.030 | 5.030 | 19.99 | 20.05 | 50 |
+| drift_ps | 0.659 | 0.659 | 0.572 | 0.586 | 2 |
+| final_error_ps | +4.726 | +4.726 | +19.77 | +19.84 | |
+| first_pulse_ps | 139.70 | 139.70 | 139.40 | 139.40 | |
+| band, icp_code | 14, 8 | 14, 8 | 22, 8 | 22, 8 | |
+| preset_vctrl_v | 0.85683 | 0.85686 | 0.80214 | 0.80221 | |
+| run_ns | 1000 | 1000 | 2000 | 2000 | |
+| band search (s) | 244 | 36 | 224 | 29 | |
+| cpu_s | 681 | 566 | 870 | 671 | |
+
+| figure | cycles tt, former | cycles tt, present | cycles ss, present | limit |
+|---|---|---|---|---|
+| count_errors | 0 | 0 | 0 | 0 |
+| wrong_corrections | 0 | 0 | 0 | 0 |
+| model_error_pct | 6.305 | 6.305 | 6.756 | 20 |
+| power_mw | 23.22 | 23.22 | 18.97 | 36 at tt |
+| band, icp_code | 14, 8 | 14, 8 | 8, 7 | |
+| preset_vctrl_v | 0.85683 | 0.85686 | 0.74779 | |
+| cpu_s | 1942 | 1709 | 1640 | |
+
+The former cycles bench was not run at ss. The cpu_s of the lock bench at ff_hot leaves out its first settling run (267 s former, 256 s present), because the 2 µs rerun takes the same run name and the bench keeps one CPU figure a name. At ss the whole deck's frequency at band 8 differed from the small deck's by 1 kHz, at ff_hot at band 22 by 17 kHz, and the replayed search kept the band both times. In the late run at tt (former bench) the tank crossing that clocks each feedback edge lay 3.3 to 3.6 ps from the feedback edge less the divider delay, so every count window now starts about 125 ps from a counted crossing, against 27 ps with the windows on the feedback edges.
+
+The two ten-cycle runs remain the largest part of the cycles bench. Each covers the lead-in to the anchor (12.5 ns at tt) and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both. The late and early runs could share the lead-in only if the state of the whole deck were handed from one run to the next, and .ic cannot do that because the coil's inductor current would be lost. An initial condition on the inductor of the coil's pi model does not help, because ngspice applies an inductor's initial condition only in a transient with uic, which skips the operating point, so every node of the deck, the devices' internal nodes among them, would have to be handed over as well. Such a hand-over was not tried. The late run still finds its operating point from scratch (2235 iterations, about 90 s by ngspice's timers at tt), although its deck differs from the start run's only by the pump enable, the reference and vctrl's start. Giving it the start run's operating point as .nodeset was not tried.
 
 ## Design notes
 
@@ -170,6 +209,10 @@ The first settling run on the reworked oscillator gave a first pulse of -33 ps a
 ### Start-up tail read as a leakage current
 
 The oscillator's DC current on vctrl was first read from a line through the first window's charge and came out near -300 nA at tt, which would have held the settling run about 14 ps off. The tank's common mode was still settling there. The current is now read from the two halves of the last window, after two force steps, and comes out near -10 nA.
+
+### Cycle count read 31 without a divider fault
+
+The count windows first ran from one feedback edge to the next. Where the divider's delay put a feedback edge within a few ps of a tank crossing, a drift of that delay by a few ps moved one crossing across the boundary, and a period read 31 with no divider fault (cycles bench at ss, started 1 ns late: 32, 31, 32, 32). The windows now start half a tank period before the clocking crossing, as described under Ten-cycle runs.
 
 ### Initial conditions on port names were ignored
 
