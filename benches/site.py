@@ -73,7 +73,8 @@ class Site:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
-        self.cpu = {}
+        self.cpu = {}  # CPU seconds by run name, summed where a name runs again
+        self.runs = 0
 
     @staticmethod
     def _sample(seed):
@@ -90,7 +91,7 @@ class Site:
 
         Any ngspice error line, a non-zero exit or a missing data file fails the run.
         """
-        if limit is not None and len(self.cpu) >= limit:
+        if limit is not None and self.runs >= limit:
             raise BenchError(f"{name}: more than {limit} runs")
         path = self.dir / f"{name}.sp"
         path.write_text(deck)
@@ -102,7 +103,9 @@ class Site:
         with open(self.dir / f"{name}.log", "w") as out:
             status = subprocess.run(["ngspice", "-b", str(path)], cwd=self.dir,
                                     stdout=out, stderr=subprocess.STDOUT).returncode
-        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu[name] = self.cpu.get(name, 0.0) + spent
+        self.runs += 1
         text = (self.dir / f"{name}.log").read_text(errors="replace")
         for line in text.splitlines():
             lower = line.lower().strip()
@@ -110,7 +113,7 @@ class Site:
                 raise BenchError(f"{name}: ngspice says: {line.strip()}")
         if status != 0:
             raise BenchError(f"{name}: ngspice exited with {status}")
-        log(f"{name}: {self.cpu[name]:.0f} s CPU")
+        log(f"{name}: {spent:.0f} s CPU")
         if data is None:
             return text
         if not data.is_file():

@@ -155,7 +155,7 @@ Before design work the plan was tested against concrete cases worked by reading 
    * - 29
      - The sign-off run no longer fits CI. A clean-clone run of commit 79365a8 pinned to two cores took 163 minutes against 100, because the closed-loop benches repeat one calibration, the faults rerun long benches and quad_spacing ran in both configurations.
      - blocks
-     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs and the flow pads its cells. The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were. One bench for the lock and cycles rows needs their figures under one bench name in the locked limits.
+     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the lock and cycles benches search the band on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were. One bench for the lock and cycles rows needs their figures under one bench name in the locked limits.
      - The README's ledger and plan of the cuts. The 2-core run of the present tree has not been made, and the item stands in signoff/pending under ci-cpu-budget.
    * - 36
      - Taking the qdiv bench out of the TXPLL configuration while its locked limits still held quad_spacing would fail that configuration.
@@ -171,4 +171,4 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The count of lock_count can read 31 without a divider fault, because its window boundary is the feedback edge and a drift of the divider's delay can move a tank edge across it.
      - risks
      - model.measure.cycle_counts takes the divider delay and starts each window half a tank period before the crossing that clocked the feedback edge.
-     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The cycles bench does not pass the delay yet, so row lock_count is still counted between feedback edges in the sign-off run.
+     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The cycles bench passes the open-loop runs' divider delay, so row lock_count is counted in these windows: 0 count errors at all five corners outside signoff (loop notes, CPU).

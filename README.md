@@ -187,4 +187,6 @@ Every bench calibrates its own band and pump code from open-loop runs of its own
 | tests/ | tests of the measurement code, the model and calibration, with their cases (cases/) and the circuit, logic and layout faults (faults/) |
 | doc/ | design review table, design notes and plots |
 
-Python packages come from PyPI: numpy, pytest and cocotb (requirements.txt), and matplotlib for `make plots` only.
+Python packages come from PyPI: numpy, pytest, cocotb and matplotlib (requirements.txt), which a test imports through the drain-sweep plot module.
+
+The machine needs only the tools of the kit's image: ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Icarus Verilog, the SKY130 kit in $PDK_ROOT, `signoff`, python3 with its venv module, and make and patch. `make check` and `make signoff` install requirements.txt into the python3 on PATH. .ci/run first builds its own environment in build/venv without the system's site-packages, installs iverilog, make, patch and python3-venv from Debian where they are missing, and puts that environment first on PATH, so the benches that signoff starts use it too.

@@ -192,9 +192,21 @@ Only the band search changed. Every other run is the same deck, and its CPU move
 | preset_vctrl_v | 0.85683 | 0.85686 | 0.74779 | |
 | cpu_s | 1942 | 1709 | 1640 | |
 
-The former cycles bench was not run at ss. The cpu_s of the lock bench at ff_hot leaves out its first settling run (267 s former, 256 s present), because the 2 µs rerun takes the same run name and the bench keeps one CPU figure a name. At ss the whole deck's frequency at band 8 differed from the small deck's by 1 kHz, at ff_hot at band 22 by 17 kHz, and the replayed search kept the band both times. In the late run at tt (former bench) the tank crossing that clocks each feedback edge lay 3.3 to 3.6 ps from the feedback edge less the divider delay, so every count window now starts about 125 ps from a counted crossing, against 27 ps with the windows on the feedback edges.
+The former cycles bench was not run at ss. The cpu_s of the lock bench at ff_hot leaves out its first settling run (267 s former, 256 s present), because the 2 µs rerun takes the same run name and the bench then kept one CPU figure a name. benches/site.py now sums the CPU of runs that share a name, so cpu_s counts both settling runs. At ss the whole deck's frequency at band 8 differed from the small deck's by 1 kHz, at ff_hot at band 22 by 17 kHz, and the replayed search kept the band both times. In the late run at tt (former bench) the tank crossing that clocks each feedback edge lay 3.3 to 3.6 ps from the feedback edge less the divider delay, so every count window now starts about 125 ps from a counted crossing, against 27 ps with the windows on the feedback edges.
 
-The two ten-cycle runs remain the largest part of the cycles bench. Each covers the lead-in to the anchor (12.5 ns at tt) and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both. The late and early runs could share the lead-in only if the state of the whole deck were handed from one run to the next, and .ic cannot do that because the coil's inductor current would be lost. An initial condition on the inductor of the coil's pi model does not help, because ngspice applies an inductor's initial condition only in a transient with uic, which skips the operating point, so every node of the deck, the devices' internal nodes among them, would have to be handed over as well. Such a hand-over was not tried. The late run still finds its operating point from scratch (2235 iterations, about 90 s by ngspice's timers at tt), although its deck differs from the start run's only by the pump enable, the reference and vctrl's start. Giving it the start run's operating point as .nodeset was not tried.
+The two ten-cycle runs remain the largest part of the cycles bench. Each covers the lead-in to the anchor (12.5 ns at tt) and 80 ns of measured cycles at the 5 ps step that the oscillator's frequency needs, and the rows fix both. The late and early runs could share the lead-in only if the state of the whole deck were handed from one run to the next, and .ic cannot do that because the coil's inductor current would be lost. An initial condition on the inductor of the coil's pi model does not help, because ngspice applies an inductor's initial condition only in a transient with uic, which skips the operating point, so every node of the deck, the devices' internal nodes among them, would have to be handed over as well. Such a hand-over was not tried. The late run still finds its operating point from scratch (2235 iterations, about 90 s by ngspice's timers at tt), although its deck differs from the start run's only by the pump enable, the reference and vctrl's start. Giving it the start run's operating point as .nodeset was tried at all five corners (the runs below) and left out: Newton still took 1942 to 2543 iterations at tt, ss, ff and ss_cold, about 26 s by ngspice's timers, as from scratch, and 661 at ff_hot. The pump's enable moves too many nodes for the start run's solution to serve as a guess. The figures at tt and ss were the same as without it to the printed digit.
+
+The present benches then ran at every corner on the design files of 4bc5a0a, which are those of 79365a8 but for comments, with the eight runs side by side and two crossing runs beside them (load average near 10 on 8 cores). The machine was lighter and faster than at the runs above, so the CPU seconds are lower throughout.
+
+| corner | lock: band, code | lock: band search replayed on the whole deck | lock phase_error_ps, drift_ps | lock cpu_s | cycles: count_errors, wrong_corrections, model_error_pct, power_mw | cycles cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 14, 8 | | | | 0, 0, 6.3054, 23.222 | 589 |
+| ss | 8, 7 | 1 kHz from the small deck, band kept | 7.723, 1.111 | 201 | 0, 0, 6.7562, 18.971 | 579 |
+| ff | 21, 7 | 45 kHz, band kept | 5.557, 1.126 | 225 | 0, 0, 7.1262, 28.759 | 573 |
+| ss_cold | 9, 6 | 25 kHz, band kept | 3.812, 1.168 | 215 | 0, 0, 8.6010, 18.880 | 576 |
+| ff_hot | 22, 8 | | | | 0, 0, 6.3069, 22.513 | 543 |
+
+The cycles runs of this table carried that .nodeset, which the bench as committed leaves out, so its late run at ff_hot solves its operating point from scratch as at the other corners; the clean-clone sign-off run gives the committed bench's figures. The cycles bench chose the same band and code as the lock bench at each corner, and at tt and ss its figures equal those of the runs above. Of a cycles run's CPU at tt, the five band runs took 15 s, the Kvco and preset run 66 s, the block runs 43 s, start-up 97 s and the late and early runs 367 s; of a lock run at ss, the band runs 16 s, the Kvco run 59 s and the settling run 124 s.
 
 ## Design notes
 
