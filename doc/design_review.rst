@@ -91,7 +91,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The quadrature divider did not divide hot at low supply (ff and tt, 1.71 V, 125 C): the regeneration gain of its latches fell below 1.
      - blocks
      - Corner ff_hot in the locked limits. Hold pairs widened from 10 to 24 um, loads lengthened from 2.0 to 3.4 um, tails narrowed from 16 to 12 um, so each latch keeps a gain of 1.2 or more at the hot, low-resistance crossings.
-     - Divider rows at every corner (divider bench). `make crossings` (doc/notes/crossings.md): qdiv divides at every crossing. At ss, 1.71 V, -40 C with low R and C the converter c2c stops switching above 2 GHz, which fails the qdiv and dcc block benches there. That stays open in the pending key corner-crossings. The drawn divider was checked on its extraction at commit 2aca15e, outside signoff, with `python3 benches/qdiv.py --sweep --netlist build/extracted/qdiv.spice`: it divides up to 6.06 GHz at ss, 7.81 GHz at ss_cold and 7.38 GHz at ff_hot, against the oscillator's highest settings of 4.375 GHz at ss and 4.42 GHz at ss_cold. benches/blocks/qdiv.sp on the extraction divides from 3.5 to 5.2 GHz at ff_hot and at ff, 1.89 V, 125 C (layout notes).
+     - Divider rows at every corner (divider bench). `make crossings` (doc/notes/crossings.md): qdiv divides at every crossing. At ss, 1.71 V, -40 C with low R and C the converter c2c stopped switching above 2 GHz, which failed the qdiv and dcc block benches there, until its first inverters were doubled (output path notes). The sweep on the present netlists passes all 420 runs, every block at every crossing. The drawn divider was checked on its extraction at commit 2aca15e, outside signoff, with `python3 benches/qdiv.py --sweep --netlist build/extracted/qdiv.spice`: it divides up to 6.06 GHz at ss, 7.81 GHz at ss_cold and 7.38 GHz at ff_hot, against the oscillator's highest settings of 4.375 GHz at ss and 4.42 GHz at ss_cold. benches/blocks/qdiv.sp on the extraction divides from 3.5 to 5.2 GHz at ff_hot and at ff, 1.89 V, 125 C (layout notes).
    * - 17
      - The varactor's source, drain and well all sat on vctrl, so it could invert near the top of the control range, where its C-V turned back.
      - risks

@@ -28,13 +28,13 @@ Before the corners count as closed, the shortest bench of every block runs once,
 
 Each run leaves a status file with its exit status, its wall and CPU seconds, the commit it ran at and the command that started it. A commit is marked +local when ip/, benches/blocks/, benches/corner.py or coil/ differ from it. The script rewrites only the text between the table markers below, so a table rebuilt from the logs of several invocations names all of them, and the notes around it are kept.
 
-The pump and oscillator benches dominate the cost. In the present run cp.sp took 168 CPU s a crossing on average and vco_start.sp 130 CPU s, against 57 CPU s for the other eight benches together, so the whole sweep needs about 250 CPU minutes. With two runs at a time on a shared machine whose load stood between 5 and 13, a crossing of the pump and oscillator benches took 2.2 to 4.1 minutes of wall time.
+The pump and oscillator benches dominate the cost. In the present run (below) cp.sp took 52 to 88 CPU s a crossing and vco_start.sp 61 to 76 CPU s, and the 420 runs took 108 CPU minutes of ngspice in all, on an otherwise idle 8-core machine.
 
 ## Results
 
 <!-- begin table: written by benches/crossings.py from the runs' logs -->
 
-Runs: 18 of `python3 benches/crossings.py --jobs 2` at commit c3d6fb4, 48 of `python3 benches/crossings.py --blocks pump vco --crossings NAMES --jobs 2` at commit ccf84a9, 320 of `python3 benches/crossings.py --blocks qdiv c2c dcc dsense div4 bias refbuf lpf --crossings NAMES --jobs 2` at commit ccf84a9. NAMES stands for the crossings that the command was given. 34 runs have no log.
+Runs: 336 of `python3 benches/crossings.py --blocks qdiv c2c dcc dsense div4 bias refbuf lpf --jobs 3` at commit ccf84a9, 50 of `python3 benches/crossings.py --blocks pump vco --crossings NAMES --jobs 3` at commit ccf84a9, 34 of `python3 benches/crossings.py --blocks pump vco --crossings NAMES --jobs 2` at commit ccf84a9. NAMES stands for the crossings that the command was given.
 
 Each block's shortest bench of benches/blocks ran once at every crossing of process, supply and temperature, from the schematic with the kit's ngspice settings. A cell gives the bench's own verdict and its key figure. A bench that crashed, failed a measure or printed no verdict counts as a failure. At ss and ff the resistors and capacitors take both their own corner (rchigh, rclow) with the transistors, as at the locked corners, and the opposite one. A commit marked +local had uncommitted changes in ip/, benches/blocks/, benches/corner.py or coil/, and one marked +changed saw them change during the sweep.
 
@@ -68,58 +68,57 @@ Each block's shortest bench of benches/blocks ran once at every crossing of proc
 | tt_1.71v_-40c | pass 0.6218 | pass 48.82 | pass 48.21 | pass 8.806 | pass 16 | pass 19.55 | pass 62.5 | pass 9.902 | pass 14.58 | pass 1.18 |
 | tt_1.71v_27c | pass 0.5549 | pass 49.29 | pass 48.64 | pass 8.807 | pass 16 | pass 18.99 | pass 62.5 | pass 12.08 | pass 14.99 | pass 1.192 |
 | tt_1.71v_125c | pass 0.4936 | pass 50.64 | pass 49.78 | pass 8.799 | pass 16 | pass 17.88 | pass 62.5 | pass 16.89 | pass 15.87 | pass 1.171 |
-| tt_1.89v_-40c | pass 0.6506 | pass 48.59 | pass 48.09 | pass 9.73 | pass 16 | pass 21.62 | pass 62.5 | FAIL | pass 14.58 | FAIL |
-| tt_1.89v_27c | pass 0.5815 | pass 49.44 | pass 48.92 | pass 9.727 | pass 16 | pass 21 | pass 62.5 | FAIL | pass 14.99 | FAIL |
-| tt_1.89v_125c | pass 0.5188 | pass 50.63 | pass 49.92 | pass 9.715 | pass 16 | pass 19.78 | pass 62.5 | FAIL | pass 15.87 | FAIL |
+| tt_1.89v_-40c | pass 0.6506 | pass 48.59 | pass 48.09 | pass 9.73 | pass 16 | pass 21.62 | pass 62.5 | pass 4.941 | pass 14.58 | pass 1.367 |
+| tt_1.89v_27c | pass 0.5815 | pass 49.44 | pass 48.92 | pass 9.727 | pass 16 | pass 21 | pass 62.5 | pass 7.395 | pass 14.99 | pass 1.355 |
+| tt_1.89v_125c | pass 0.5188 | pass 50.63 | pass 49.92 | pass 9.715 | pass 16 | pass 19.78 | pass 62.5 | pass 13.08 | pass 15.87 | pass 1.312 |
 | ff_1.71v_-40c_rclow | pass 0.5201 | pass 49.24 | pass 48.55 | pass 8.911 | pass 16 | pass 22.14 | pass 62.5 | pass 8.15 | pass 12.87 | pass 1.328 |
-| ff_1.71v_27c_rclow | pass 0.4641 | pass 49.86 | pass 49.05 | pass 8.909 | pass 16 | pass 21.51 | pass 62.5 | FAIL | pass 13.23 | FAIL |
+| ff_1.71v_27c_rclow | pass 0.4641 | pass 49.86 | pass 49.05 | pass 8.909 | pass 16 | pass 21.51 | pass 62.5 | pass 9.099 | pass 13.23 | pass 1.324 |
 | ff_1.71v_125c_rclow | pass 0.4075 | pass 51.18 | pass 51.25 | pass 8.894 | pass 16 | pass 20.23 | pass 62.5 | pass 12.1 | pass 14.01 | pass 1.286 |
 | ff_1.89v_-40c_rclow | pass 0.5415 | pass 49.17 | pass 48.55 | pass 9.849 | pass 16 | pass 24.49 | pass 62.5 | pass 4.192 | pass 12.87 | pass 1.5 |
-| ff_1.89v_27c_rclow | pass 0.4849 | pass 49.95 | pass 49.26 | pass 9.841 | pass 16 | pass 23.79 | pass 62.5 | FAIL | pass 13.23 | FAIL |
+| ff_1.89v_27c_rclow | pass 0.4849 | pass 49.95 | pass 49.26 | pass 9.841 | pass 16 | pass 23.79 | pass 62.5 | pass 5.514 | pass 13.23 | pass 1.48 |
 | ff_1.89v_125c_rclow | pass 0.4292 | pass 50.98 | pass 51.07 | pass 9.822 | pass 16 | pass 22.38 | pass 62.5 | pass 9.104 | pass 14.01 | pass 1.425 |
 | ff_1.71v_-40c_rchigh | pass 0.7573 | pass 48.54 | pass 47.84 | pass 8.7 | pass 16 | pass 16.61 | pass 62.5 | pass 13.46 | pass 17.16 | pass 1.111 |
-| ff_1.71v_27c_rchigh | pass 0.6718 | pass 49.47 | pass 48.66 | pass 8.705 | pass 16 | pass 16.14 | pass 62.5 | FAIL | pass 17.64 | FAIL |
+| ff_1.71v_27c_rchigh | pass 0.6718 | pass 49.47 | pass 48.66 | pass 8.705 | pass 16 | pass 16.14 | pass 62.5 | pass 16.21 | pass 17.64 | pass 1.114 |
 | ff_1.71v_125c_rchigh | pass 0.5862 | pass 50.78 | pass 50.84 | pass 8.702 | pass 16 | pass 15.17 | pass 62.5 | pass 21.7 | pass 18.68 | pass 1.07 |
-| ff_1.89v_-40c_rchigh | pass 0.7935 | pass 48.82 | pass 48.18 | pass 9.61 | pass 16 | pass 18.37 | pass 62.5 | FAIL | pass 17.16 | FAIL |
-| ff_1.89v_27c_rchigh | pass 0.7054 | pass 49.67 | pass 48.96 | pass 9.61 | pass 16 | pass 17.85 | pass 62.5 | FAIL | pass 17.64 | FAIL |
-| ff_1.89v_125c_rchigh | pass 0.6187 | pass 50.71 | pass 50.8 | pass 9.606 | pass 16 | pass 16.78 | pass 62.5 | FAIL | pass 18.68 | FAIL |
+| ff_1.89v_-40c_rchigh | pass 0.7935 | pass 48.82 | pass 48.18 | pass 9.61 | pass 16 | pass 18.37 | pass 62.5 | pass 8.421 | pass 17.16 | pass 1.277 |
+| ff_1.89v_27c_rchigh | pass 0.7054 | pass 49.67 | pass 48.96 | pass 9.61 | pass 16 | pass 17.85 | pass 62.5 | pass 11.8 | pass 17.64 | pass 1.256 |
+| ff_1.89v_125c_rchigh | pass 0.6187 | pass 50.71 | pass 50.8 | pass 9.606 | pass 16 | pass 16.78 | pass 62.5 | pass 18.4 | pass 18.68 | pass 1.191 |
 | sf_1.71v_-40c | pass 0.6205 | pass 48.4 | pass 48.46 | pass 8.809 | pass 16 | pass 19.55 | pass 62.5 | pass 10.45 | pass 14.58 | pass 1.133 |
-| sf_1.71v_27c | pass 0.5599 | pass 48.46 | pass 48.48 | pass 8.81 | pass 16 | pass 19 | pass 62.5 | FAIL | pass 14.99 | FAIL |
+| sf_1.71v_27c | pass 0.5599 | pass 48.46 | pass 48.48 | pass 8.81 | pass 16 | pass 19 | pass 62.5 | pass 12.86 | pass 14.99 | pass 1.167 |
 | sf_1.71v_125c | pass 0.5034 | pass 49.77 | pass 49.53 | pass 8.8 | pass 16 | pass 17.9 | pass 62.5 | pass 17.78 | pass 15.87 | pass 1.161 |
-| sf_1.89v_-40c | pass 0.6474 | pass 47.95 | pass 47.95 | pass 9.736 | pass 16 | pass 21.62 | pass 62.5 | FAIL | pass 14.58 | FAIL |
-| sf_1.89v_27c | pass 0.5847 | pass 48.64 | pass 48.62 | pass 9.731 | pass 16 | pass 21.01 | pass 62.5 | FAIL | pass 14.99 | FAIL |
-| sf_1.89v_125c | pass 0.527 | pass 49.87 | pass 49.64 | pass 9.719 | pass 16 | pass 19.8 | pass 62.5 | FAIL | pass 15.87 | FAIL |
+| sf_1.89v_-40c | pass 0.6474 | pass 47.95 | pass 47.95 | pass 9.736 | pass 16 | pass 21.62 | pass 62.5 | pass 4.855 | pass 14.58 | pass 1.34 |
+| sf_1.89v_27c | pass 0.5847 | pass 48.64 | pass 48.62 | pass 9.731 | pass 16 | pass 21.01 | pass 62.5 | pass 7.258 | pass 14.99 | pass 1.338 |
+| sf_1.89v_125c | pass 0.527 | pass 49.87 | pass 49.64 | pass 9.719 | pass 16 | pass 19.8 | pass 62.5 | pass 12.68 | pass 15.87 | pass 1.304 |
 | fs_1.71v_-40c | pass 0.6166 | pass 49.54 | pass 48.24 | pass 8.804 | pass 16 | pass 19.54 | pass 62.5 | pass 9.825 | pass 14.58 | pass 1.209 |
-| fs_1.71v_27c | pass 0.5458 | pass 50.24 | pass 48.92 | pass 8.806 | pass 16 | pass 18.98 | pass 62.5 | FAIL | pass 14.99 | FAIL |
+| fs_1.71v_27c | pass 0.5458 | pass 50.24 | pass 48.92 | pass 8.806 | pass 16 | pass 18.98 | pass 62.5 | pass 11.78 | pass 14.99 | pass 1.208 |
 | fs_1.71v_125c | pass 0.4814 | pass 51.53 | pass 50.01 | pass 8.798 | pass 16 | pass 17.83 | pass 62.5 | pass 16.59 | pass 15.87 | pass 1.174 |
-| fs_1.89v_-40c | pass 0.6482 | pass 49.44 | pass 48.44 | pass 9.725 | pass 16 | pass 21.62 | pass 62.5 | FAIL | pass 14.58 | FAIL |
-| fs_1.89v_27c | pass 0.5738 | pass 50.26 | pass 49.24 | pass 9.723 | pass 16 | pass 21 | pass 62.5 | FAIL | pass 14.99 | FAIL |
-| fs_1.89v_125c | pass 0.5078 | pass 51.41 | pass 50.2 | pass 9.713 | pass 16 | pass 19.73 | pass 62.5 | FAIL | pass 15.87 | FAIL |
+| fs_1.89v_-40c | pass 0.6482 | pass 49.44 | pass 48.44 | pass 9.725 | pass 16 | pass 21.62 | pass 62.5 | pass 5.174 | pass 14.58 | pass 1.385 |
+| fs_1.89v_27c | pass 0.5738 | pass 50.26 | pass 49.24 | pass 9.723 | pass 16 | pass 21 | pass 62.5 | pass 7.635 | pass 14.99 | pass 1.366 |
+| fs_1.89v_125c | pass 0.5078 | pass 51.41 | pass 50.2 | pass 9.713 | pass 16 | pass 19.73 | pass 62.5 | pass 13.55 | pass 15.87 | pass 1.313 |
 
 Failures:
 
-- pump: not run, at tt_1.89v_-40c, tt_1.89v_27c, tt_1.89v_125c, ff_1.71v_27c_rclow, ff_1.89v_27c_rclow, ff_1.71v_27c_rchigh, ff_1.89v_-40c_rchigh, ff_1.89v_27c_rchigh, ff_1.89v_125c_rchigh, sf_1.71v_27c, sf_1.89v_-40c, sf_1.89v_27c, sf_1.89v_125c, fs_1.71v_27c, fs_1.89v_-40c, fs_1.89v_27c, fs_1.89v_125c
-- vco: not run, at tt_1.89v_-40c, tt_1.89v_27c, tt_1.89v_125c, ff_1.71v_27c_rclow, ff_1.89v_27c_rclow, ff_1.71v_27c_rchigh, ff_1.89v_-40c_rchigh, ff_1.89v_27c_rchigh, ff_1.89v_125c_rchigh, sf_1.71v_27c, sf_1.89v_-40c, sf_1.89v_27c, sf_1.89v_125c, fs_1.71v_27c, fs_1.89v_-40c, fs_1.89v_27c, fs_1.89v_125c
+- none
 
 Each run's log is build/run/crossings/CROSSING/BENCH/run.log.
 
-420 runs, 164 CPU minutes of ngspice and 206 minutes of run time summed over the runs.
+420 runs, 108 CPU minutes of ngspice and 109 minutes of run time summed over the runs.
 
 <!-- end table -->
 
 ## Present run
 
-The present run is from the schematic. It was made in three parts, each with two ngspice runs at a time:
+The present run is from the schematic, on the netlists of commit ccf84a9 (those of the present tree, whose later commits changed no file in ip/, benches/blocks/, benches/corner.py or coil/). It was made in three invocations on an otherwise idle 8-core machine, the first beside eight closed-loop bench runs:
 
-| part | runs | crossings | wall time |
+| part | runs | crossings | ngspice runs at a time |
 |---|---|---|---|
-| every block, `python3 benches/crossings.py --jobs 2`, stopped after the first two crossings | 18 | ss_1.71v_-40c_rchigh (all blocks), ss_1.71v_27c_rchigh (all but pump and vco) | 6 min |
-| the eight shorter benches, `--blocks qdiv c2c dcc dsense div4 bias refbuf lpf` | 320 | the other 40 | 29.4 min |
-| pump and vco, `--blocks pump vco`, two crossings an invocation | 48 | 24, slow and fast at low supply first | 69.2 min |
+| pump and vco, `--blocks pump vco` | 34 | the 17 crossings (tt, ff, sf and fs at 1.89 V, and some at 27 °C) that the sweep before this one had not reached | 2 |
+| the eight shorter benches, `--blocks qdiv c2c dcc dsense div4 bias refbuf lpf` | 336 | all 42 | 3 |
+| pump and vco, `--blocks pump vco` | 50 | the other 25 | 3, beside the previous part |
 
-The 386 runs took 164 CPU minutes of ngspice. The first part was stopped because the pump and oscillator benches would have taken the sweep past three hours at that load, so the remaining time went first to every crossing of the eight shorter benches. The pump and oscillator benches were not run at the 17 crossings that the table lists under its failures as not run, which count as failures until they are run. Every crossing of the slow and cold, fast and hot at low supply, and passives against transistors cases was run for every block. `python3 benches/crossings.py --blocks pump vco --crossings NAMES --jobs 2` completes the table, at about 300 CPU s a crossing.
+All 420 runs were made, and the table above is rebuilt from their logs alone (`python3 benches/crossings.py --from-logs`). The pump and oscillator benches took 52 to 88 CPU s a run on this machine, against 130 to 168 s on the loaded machine of the sweep before.
 
-Every run that was made passed. The worst figures were these:
+Every run passed. The worst figures were these, the same as in the sweep before, which had reached 386 of the 420 runs:
 
 | block | figure | worst crossing |
 |---|---|---|
@@ -129,7 +128,7 @@ Every run that was made passed. The worst figures were these:
 | vco | 0.984 V smallest start-up amplitude, 8.77 ns to 0.3 V | ss_1.71v_-40c_rchigh |
 | pump | 22.96 % current mismatch at code 31 and 1.25 V | ss_1.71v_125c_rchigh |
 
-The pump's mismatch is a figure of the bench and not its verdict. At 0.85 V it stays within 1.4 % at every code at the crossings that were run, and it grows only at the ends of the control range (0.45 and 1.25 V) at code 31 with a 1.71 V supply, where the output devices lose headroom. The pump_gain and pump_offset rows are judged by the pump bench at the locked corners.
+The pump's mismatch is a figure of the bench and not its verdict. At 0.85 V it stays within 1.4 % at every code at every crossing, and it grows only at the ends of the control range (0.45 and 1.25 V) at code 31 with a 1.71 V supply, where the output devices lose headroom. The pump_gain and pump_offset rows are judged by the pump bench at the locked corners.
 
 ## Changes since the previous sweep
 
@@ -138,8 +137,8 @@ The previous sweep ran at commit 4731554. Three of its failures were in the benc
 - refbuf, cp and lpf printed no verdict line at any crossing. Their benches have printed one since commit 80436a3 (divides, pumps and filters), and the present sweep judges them.
 - c2c, and qdiv and dcc behind it, stopped switching at ss, 1.71 V, -40 °C with low R and C. The converter's first inverters were doubled in commit c3d6fb4 (output path notes, Failures met and fixes). At that crossing c2c.sp now gives 49.20 % on out at 2.0 GHz, dcc.sp 48.66 % at code 16 and qdiv.sp 0.481 V of swing on I at 5.2 GHz, all passing.
 
-The first 18 runs were made on the netlists of commit c3d6fb4 and the rest on those of commit ccf84a9, which changed only comments in ip/, so every run of the table simulated the same circuits.
+The sweep before this one ran its first 18 runs on the netlists of commit c3d6fb4 and the rest on those of commit ccf84a9, which changed only comments in ip/.
 
 ## Design failures
 
-No block stopped working or missed its verdict at any crossing that was run. The design failure of the previous sweep, the converter at ss, 1.71 V, -40 °C with low R and C, is fixed (see above, and the output path notes).
+No block stopped working or missed its verdict at any crossing. The design failure of the previous sweep, the converter at ss, 1.71 V, -40 °C with low R and C, is fixed (see above, and the output path notes).
