@@ -28,7 +28,7 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 69c4bed. Rows with mismatch give the spread of their 8 samples.
+Figures of the clean-clone run of .ci/run at commit 52eaf3a pinned to two cores. Rows with mismatch give the spread of their 8 samples.
 
 | row | limit | unit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|---|
@@ -52,12 +52,12 @@ Figures of the clean-clone run of .ci/run at commit 69c4bed. Rows with mismatch 
 | duty_i | 49 to 51 | % | 50.3167 to 50.5193 | 49.9427 to 50.438 | 50.2506 to 50.4866 | 50.6158 to 50.8312 | 50.1316 to 50.214 | txpll: dcc, schematic |
 | duty_q | 49 to 51 | % | 50.2925 to 50.5285 | 50.1073 to 50.4356 | 50.2483 to 50.4993 | 50.5214 to 50.817 | 49.9717 to 50.2358 | txpll: dcc, schematic |
 | quad_outputs | 3 max, stretch | ps | 8.64006 to 15.0954 | 9.61445 to 17.9132 | 6.69322 to 11.8234 | 14.5974 to 36.9308 | 7.83108 to 14.3199 | txpll: dcc, schematic |
-| lock_typical | 50 max | ps | 4.38486 |  |  |  |  | txpll: lock, schematic |
-| lock_corners | 50 max | ps | 4.38486 | 6.73286 | 5.53761 | 3.28453 | 21.1832 | txpll: lock, schematic |
-| lock_settled | 2 max | ps | 0.547705 | 1.09655 | 1.1217 | 0.959272 | 0.360334 | txpll: lock, schematic |
+| lock_typical | 50 max | ps | 4.38897 |  |  |  |  | txpll: lock, schematic |
+| lock_corners | 50 max | ps | 4.38897 | 7.20596 | 5.53541 | 3.20067 | 21.1847 | txpll: lock, schematic |
+| lock_settled | 2 max | ps | 0.547863 | 1.10223 | 1.12221 | 0.92972 | 0.360211 | txpll: lock, schematic |
 | lock_count | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
 | lock_correction | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
-| model_agreement | 20 max | % | 6.30454 | 6.3478 | 7.17262 | 7.56492 | 6.35385 | txpll: cycles, schematic |
+| model_agreement | 20 max | % | 6.30449 | 6.37697 | 7.17205 | 7.57889 | 6.3537 | txpll: cycles, schematic |
 | power | 36 max | mW | 22.923 |  |  |  |  | txpll: cycles, schematic |
 | logic_bench | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | logic_reset | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
@@ -71,48 +71,52 @@ Figures of the clean-clone run of .ci/run at commit 69c4bed. Rows with mismatch 
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 69c4bed with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), on this machine's eight cores. The later commits change only notes, the review table, the pending list and this file. pytest gave 530 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is no longer judged in signoff/txpll.toml, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.35 ps at ff_hot against 20 ps max). ref_spur has a figure at every corner in this run, -89.07 dBc at ss_cold.
+Both configurations ran in a clean clone of commit 52eaf3a with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else on those cores. The later commits change only notes, the review table, the pending list and this file. pytest gave 572 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is no longer judged in signoff/txpll.toml, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.35 ps at ff_hot against 20 ps max). Against the clean-clone run at commit 69c4bed only the lock and cycles figures moved, because those benches now search the band on a small deck and count the cycles in windows placed off the tank crossings (loop notes): they chose the same bands, lock_count and lock_correction stayed 0 at every corner, and every other figure is the same to the printed digit.
 
 The stretch rows quad_outputs (6.7 to 36.9 ps against 3 ps) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The oscillator bench now runs each odd band on from the even band below, which moves its odd-band points by up to 0.1 MHz (oscillator notes). Its clock load is still a copy of the first quadrature divider's input (signoff/pending, vco-bench-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
-CPU seconds of each bench at each corner in the clean-clone run at commit 69c4bed on eight cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow). The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners.
+CPU seconds of each bench at each corner in the clean-clone run at commit 52eaf3a pinned to two cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow), beside the sums of the clean-clone run at commit 3a2895c on eight busy cores. The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners. A fault reruns the bench of its row at every corner in a patched copy of the project.
 
-| bench | tt | ss | ff | ss_cold | ff_hot | sum |
-|---|---|---|---|---|---|---|
-| vco | 334 | 349 | 346 | 337 | 338 | 1704 |
-| divider | 501 | 501 | 544 | 565 | 549 | 2660 |
-| dcc | 1059 | 780 | 763 | 822 | 765 | 4189 |
-| pump | 398 | 422 | 372 | 330 | 317 | 1838 |
-| loop | 335 | 327 | 350 | 367 | 359 | 1737 |
-| lock | 688 | 685 | 845 | 787 | 886 | 3891 |
-| cycles | 1850 | 1833 | 2009 | 1695 | 1632 | 9020 |
-| noise | 413 | 401 | 430 | 408 | 400 | 2052 |
-| spur | 106 | 110 | 129 | 260 | 142 | 747 |
-| qdiv (qdiv configuration) | 412 | 323 | 466 | 293 | 317 | 1812 |
-| flow | 1432 (992 s wall) | | | | | 1432 |
-| logic | 261 | | | | | 261 |
+| bench | tt | ss | ff | ss_cold | ff_hot | sum, 2 cores, 52eaf3a | sum, 8 busy cores, 3a2895c |
+|---|---|---|---|---|---|---|---|
+| qdiv (qdiv configuration) | 145 | 104 | 180 | 105 | 128 | 662 | 1466 |
+| qdiv (TXPLL configuration) | | | | | | left the configuration | 1466 |
+| vco | 152 | 149 | 174 | 163 | 151 | 789 | 1709 |
+| divider | 177 | 170 | 195 | 178 | 171 | 892 | 2870 |
+| dcc | 304 | 280 | 308 | 349 | 328 | 1569 | 6385 |
+| pump | 205 | 191 | 221 | 220 | 210 | 1046 | 1562 |
+| loop | 145 | 144 | 152 | 145 | 144 | 730 | 1851 |
+| lock | 198 | 191 | 207 | 192 | 413 (two settling runs) | 1200 | 3879 |
+| cycles | 682 | 711 | 758 | 776 | 703 | 3630 | 7964 |
+| noise | 175 | 175 | 179 | 176 | 169 | 873 | 1730 |
+| spur | 53 | 53 | 59 | 97 | 51 | 313 | 432 (no figure at ss_cold) |
+| flow | 664 (614 s wall) | | | | | 664 | 1206 |
+| logic | 143 | | | | | 143 | 215 |
+| fault cp_up_mirror (loop bench) | 169 | 162 | 183 | 178 | 170 | 863 | not printed |
+| fault bank_unit_size (vco bench) | 170 | 166 | 191 | 149 | 174 | 851 | not printed |
+| fault kvco_wrong_side (logic bench) | 124 | | | | | 124 | not printed |
 
-The benches of signoff/txpll.toml took 29531 CPU seconds (492 minutes), the qdiv configuration 1812 more, and the three fault runs 961 s of wall time beside them. The whole of .ci/run took 97.0 minutes on eight cores, with 584 minutes of user CPU. The machine was fully loaded for most of the run, so each figure overstates what an idle core needs, as in the run at 3a2895c. Against that run the corrector bench fell from 6385 to 4189 CPU seconds and the qdiv bench left the TXPLL configuration (1466 s), while the other benches stayed within the load's scatter. A run pinned to two cores (`taskset -c 0,1`), the measure of the CPU budget, has not been made on this tree. The clean-clone run of commit 79365a8 pinned that way took 163 minutes against the 100 allowed, and the item stands in signoff/pending under ci-cpu-budget.
+The whole of .ci/run took 124.5 minutes of wall time (2:04:29) and 239.5 minutes of user CPU on the two cores: pytest and the layout about half a minute, signoff/qdiv.toml about 6 minutes (its spec check 350 s), the benches of signoff/txpll.toml 6100 s (101.7 minutes, 11849 CPU seconds) and its three faults 993 s (16.6 minutes, 1838 CPU seconds). The two cores were busy for 97 % of the benches' wall time, so the wall time is the CPU sum over two. The clean-clone run of commit 79365a8 pinned the same way took 163 minutes. The target of 100 minutes is missed by 24.5 minutes, and the item stands in signoff/pending under ci-cpu-budget.
+
+The 3a2895c column was read with all eight cores busy, which inflates each figure, so it compares only roughly. Like for like, the cuts since then are measured bench by bench in the notes: the corrector bench 28 to 37 % less at equal figures (output-path notes), the closed-loop band search on a small deck (lock 681 to 566 CPU s at tt, cycles 1942 to 1709, loop notes), the spur bench's continued settled run (ss_cold 340 to 232 s), the flow's cell padding (1661 to 1117 s), and qdiv out of the TXPLL configuration.
 
 ### Plan of the cuts
 
-A clean-clone run of commit 79365a8 pinned to two cores (`taskset -c 0,1`) took 163 minutes, 141 of them in the benches of signoff/txpll.toml and 16 in its faults. The target is 100 minutes on two cores, so about 200 CPU minutes in all. The idle column below is the busy figure scaled by the ratio of that run to the busy run (about 0.54), an estimate per bench that the 2-core run replaces with measured figures. No row, corner, mismatch sample, counted cycle or fault is dropped, and no time step is lengthened.
+The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run above needed 14370 user CPU seconds, so about 2400 more must go. No row, corner, mismatch sample, counted cycle or fault is dropped, and no time step is lengthened.
 
-| bench | busy CPU s, 3a2895c | idle CPU min, estimate | planned change | planned idle CPU min |
+| bench | 2-core CPU s, 52eaf3a | where it goes | what was done or tried | what is left |
 |---|---|---|---|---|
-| qdiv in txpll | 1466 | 13 | leaves signoff/txpll.toml, since quad_spacing is judged on the extraction in signoff/qdiv.toml alone | 0 |
-| cycles | 7964 | 72 | band search, preset and start-up runs with fewer sessions and operating points | 60 |
-| lock | 3879 | 35 | the same calibration as cycles, made cheaper the same way | 28 |
-| dcc | 6385 | 57 | settling and operating points shared between the trial and decision runs | 35 |
-| divider | 2870 | 26 | one chain for every ratio in place of a chain per ratio | 14 |
-| loop, vco | 3560 | 32 | fewer sessions for the same bands and points, which also shortens the two faults that rerun them | 22 |
-| pump, noise, spur | 3724 | 34 | repeated settling and calibration runs removed | 28 |
-| flow, logic | 1421 | 13 | unchanged | 13 |
-| faults | 715 s wall | 32 | shorter through their benches (loop, vco, logic) | 22 |
+| cycles | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; the start run's operating point as .nodeset for the late run, tried and left out (no fewer Newton iterations, loop notes) | calibrating once for the lock and cycles rows, which needs their figures under one bench name in the locked limits (about 400 s); the runs themselves are fixed by the rows |
+| faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
+| dcc | 1569 | 40 runs of about 40 s: settling runs of the whole output path and the final duty runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %) | little: each sample is its own mismatch draw |
+| lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck | the shared calibration above |
+| pump, loop | 1776 | pulsed sweeps of 30 and 14 reference cycles at the 6.25 ps step | shared skew and static runs in the loop bench; fewer lead steps tried and left out, since they move the pulsed current by up to 2.5 % (loop notes) | none found that keeps the figures |
+| divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run | none found that keeps the figures |
+| qdiv, flow, logic | 1469 | eight extraction samples a corner, the router, Icarus | the flow's cell padding | none planned |
 
-The lock and cycles benches calibrate the same open loop at every corner. One bench that calibrates once and runs both would save about 15 CPU minutes more, but the locked limits name their figures under two benches, so that merge waits for a change of the figure names upstream.
+The rest would need more than the benches can give on their own: the lock and cycles rows under one bench name (an upstream change of the locked figure names) saves about 400 CPU s of the 2400, and no other cut that keeps every figure has been found, since the remaining CPU is in transient steps that the rows fix (each bench's notes). Until one of them lands the 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
 

@@ -208,6 +208,19 @@ The present benches then ran at every corner on the design files of 4bc5a0a, whi
 
 The cycles runs of this table carried that .nodeset, which the bench as committed leaves out, so its late run at ff_hot solves its operating point from scratch as at the other corners; the clean-clone sign-off run gives the committed bench's figures. The cycles bench chose the same band and code as the lock bench at each corner, and at tt and ss its figures equal those of the runs above. Of a cycles run's CPU at tt, the five band runs took 15 s, the Kvco and preset run 66 s, the block runs 43 s, start-up 97 s and the late and early runs 367 s; of a lock run at ss, the band runs 16 s, the Kvco run 59 s and the settling run 124 s.
 
+Fewer lead steps in the pulsed-current runs were tried and not taken. The loop bench sweeps three codes and the cycles bench one, each over 1 settling cycle, 8 lead steps and 5 measured errors (-40 to 40 ps), so the lead is 8 of 14 cycles, and the fault cp_up_mirror reruns the loop bench at every corner. A scratch script that calls benches/pump.py's sweep with the lead changed (not committed) gave at tt and ss_cold, outside signoff on the design files of 52eaf3a:
+
+| corner, code | Icp, lead 8 (µA) | lead 4 | lead 2 | charge at zero, lead 8 / 2 (fC) | sweep CPU, lead 8 / 2 (s) |
+|---|---|---|---|---|---|
+| tt, 0 | 58.366 | 57.742 (-1.1 %) | 56.898 (-2.5 %) | -0.772 / -0.744 | 30 / 20 |
+| tt, 7 | 121.566 | 120.812 (-0.6 %) | 120.040 (-1.3 %) | -0.015 / 0.015 | 30 / 17 |
+| tt, 31 | 323.732 | 324.690 (+0.3 %) | 324.122 (+0.1 %) | 2.086 / 2.264 | 27 / 17 |
+| ss_cold, 0 | 51.542 | | 51.191 (-0.7 %) | -1.267 / -1.186 | 28 / 17 |
+| ss_cold, 6 | 102.264 | | 100.595 (-1.6 %) | -0.367 / -0.337 | 29 / 17 |
+| ss_cold, 31 | 298.590 | | 303.995 (+1.8 %) | 5.496 / 5.083 | 28 / 18 |
+
+A shorter lead would save about 10 s a sweep, some 400 CPU s over the loop bench, its fault and the cycles bench at five corners, but it moves the pulsed current by up to 2.5 %, and so the bandwidth and the model's agreement, because the ramp's shift has not settled after two or four steps.
+
 ## Design notes
 
 ### Feedback edge shape moved the settled error by 25 ps
