@@ -221,6 +221,8 @@ Fewer lead steps in the pulsed-current runs were tried and not taken. The loop b
 
 A shorter lead would save about 10 s a sweep, some 400 CPU s over the loop bench, its fault and the cycles bench at five corners, but it moves the pulsed current by up to 2.5 %, and so the bandwidth and the model's agreement, because the ramp's shift has not settled after two or four steps.
 
+Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores: 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so neither a faster solver nor fewer time points is open. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, outside signoff on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
+
 ## Design notes
 
 ### Feedback edge shape moved the settled error by 25 ps
