@@ -108,7 +108,7 @@ The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run 
 
 | bench | 2-core CPU s, 52eaf3a | where it goes | what was done or tried | what is left |
 |---|---|---|---|---|
-| cycles | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; the start run's operating point as .nodeset for the late run, tried and left out (no fewer Newton iterations, loop notes) | calibrating once for the lock and cycles rows, which needs their figures under one bench name in the locked limits (about 400 s); the runs themselves are fixed by the rows |
+| cycles | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes) | calibrating once for the lock and cycles rows, which needs their figures under one bench name in the locked limits (about 400 s); the runs themselves are fixed by the rows |
 | faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
 | dcc | 1569 | 40 runs of about 40 s: settling runs of the whole output path and the final duty runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %) | little: each sample is its own mismatch draw |
 | lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck | the shared calibration above |
