@@ -71,7 +71,7 @@ Figures of the clean-clone run of .ci/run at commit 52eaf3a pinned to two cores.
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 52eaf3a with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else on those cores. The later commits change only notes, the review table, the pending list and this file. pytest gave 572 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is no longer judged in signoff/txpll.toml, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.35 ps at ff_hot against 20 ps max). Against the clean-clone run at commit 69c4bed only the lock and cycles figures moved, because those benches now search the band on a small deck and count the cycles in windows placed off the tank crossings (loop notes): they chose the same bands, lock_count and lock_correction stayed 0 at every corner, and every other figure is the same to the printed digit.
+Both configurations ran in a clean clone of commit 52eaf3a with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else on those cores. The later commits change only notes, the review table, the pending list and this file. pytest gave 572 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is no longer judged in signoff/txpll.toml, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.35 ps at ff_hot against 20 ps max). Against the clean-clone run at commit 69c4bed only the lock and cycles figures moved, because those benches now search the band on a small deck and count the cycles in windows placed off the tank crossings (loop notes): in both benches at every corner the whole deck's frequency at the chosen band lay 4 to 42 kHz from the small deck's and the replayed search kept the band (14, 8, 21, 9 and 22 at tt, ss, ff, ss_cold and ff_hot), lock_count and lock_correction stayed 0 at every corner, and every other figure is the same to the printed digit.
 
 The stretch rows quad_outputs (6.7 to 36.9 ps against 3 ps) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The oscillator bench now runs each odd band on from the even band below, which moves its odd-band points by up to 0.1 MHz (oscillator notes). Its clock load is still a copy of the first quadrature divider's input (signoff/pending, vco-bench-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
