@@ -116,6 +116,12 @@ The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run 
 | divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run | none found that keeps the figures |
 | qdiv, flow, logic | 1469 | eight extraction samples a corner, the router, Icarus | the flow's cell padding | none planned |
 
+Attempts at the target, each measured:
+
+1. Cuts of the corrector, spur, oscillator, loop and flow benches, and qdiv out of the TXPLL configuration (commit 69c4bed): the clean-clone run on eight cores took 97.0 minutes. No 2-core run was made of that tree.
+2. The closed-loop band search on a small deck and the count windows off the tank crossings (commit 4bc5a0a): the clean-clone run of commit 52eaf3a pinned to two cores took 124.5 minutes, against 163 at commit 79365a8.
+3. Three cuts of the closed-loop and pulsed runs, each tried outside signoff and left out (loop notes): the start run's operating point as .nodeset for the late run (no fewer Newton iterations at four corners), fewer lead steps in the pulsed-current runs (the pulsed current moved by up to 2.5 %), and ngspice's device bypass (vctrl moved by up to 198 mV).
+
 The rest would need more than the benches can give on their own: the lock and cycles rows under one bench name (an upstream change of the locked figure names) saves about 400 CPU s of the 2400, and no other cut that keeps every figure has been found, since the remaining CPU is in transient steps that the rows fix (each bench's notes). Until one of them lands the 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
