@@ -111,7 +111,7 @@ The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run 
 | cycles | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes) | calibrating once for the lock and cycles rows, which needs their figures under one bench name in the locked limits (about 400 s); the runs themselves are fixed by the rows |
 | faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
 | dcc | 1569 | 40 runs of about 40 s: settling runs of the whole output path and the final duty runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %) | little: each sample is its own mismatch draw |
-| lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck | the shared calibration above |
+| lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck | the shared calibration above, and at ff_hot, where the 1 µs run has not settled and the bench reruns 2 µs from the start, a paused session that carries the first run on (about 107 s), as the spur bench does |
 | pump, loop | 1776 | pulsed sweeps of 30 and 14 reference cycles at the 6.25 ps step | shared skew and static runs in the loop bench; fewer lead steps tried and left out, since they move the pulsed current by up to 2.5 % (loop notes) | none found that keeps the figures |
 | divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run | none found that keeps the figures |
 | qdiv, flow, logic | 1469 | eight extraction samples a corner, the router, Icarus | the flow's cell padding | none planned |
@@ -122,7 +122,7 @@ Attempts at the target, each measured:
 2. The closed-loop band search on a small deck and the count windows off the tank crossings (commit 4bc5a0a): the clean-clone run of commit 52eaf3a pinned to two cores took 124.5 minutes, against 163 at commit 79365a8.
 3. Three cuts of the closed-loop and pulsed runs, each tried outside signoff and left out (loop notes): the start run's operating point as .nodeset for the late run (no fewer Newton iterations at four corners), fewer lead steps in the pulsed-current runs (the pulsed current moved by up to 2.5 %), and ngspice's device bypass (vctrl moved by up to 198 mV).
 
-The rest would need more than the benches can give on their own: the lock and cycles rows under one bench name (an upstream change of the locked figure names) saves about 400 CPU s of the 2400, and no other cut that keeps every figure has been found, since the remaining CPU is in transient steps that the rows fix (each bench's notes). Until one of them lands the 2-core run stays over the target, as signoff/pending says.
+The rest would need more than the benches can give on their own: the lock and cycles rows under one bench name (an upstream change of the locked figure names) saves about 400 CPU s of the 2400 and a carried-on settling run at ff_hot about 107 s more, and no other cut that keeps every figure has been found, since the remaining CPU is in transient steps that the rows fix (each bench's notes). Until one of them lands the 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
 
