@@ -427,7 +427,6 @@ class OpenLoop:
     c_osc: float = math.nan
     i_osc: float = math.nan
     delay: float = math.nan
-    runs: int = 0
 
     def frequency(self, vctrl):
         f0, k1, k2 = self.fit
@@ -571,7 +570,6 @@ def open_loop(site, force=None):
 def probe(site, found, name, levels, guesses=None):
     deck, data, segments = open_loop_deck(site, name, found.band, levels, site.vdd, levels[0], guesses=guesses)
     waveform = run(site, name, deck, data)
-    found.runs += 1
     measure_segments(waveform, segments)
     for segment in segments:
         found.points.append((found.band, segment.vctrl, segment.frequency))

@@ -74,7 +74,6 @@ class Site:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.cpu = {}  # CPU seconds by run name, summed where a name runs again
-        self.runs = 0
 
     @staticmethod
     def _sample(seed):
@@ -86,13 +85,11 @@ class Site:
         lines = [f".include {self.header}", f".include {self.netlist}"]
         return lines + [f".include {ROOT / path}" for path in paths]
 
-    def run(self, name, deck, data=None, limit=None):
+    def run(self, name, deck, data=None):
         """Run one deck in the run folder; returns the wrdata columns of data, if given.
 
         Any ngspice error line, a non-zero exit or a missing data file fails the run.
         """
-        if limit is not None and self.runs >= limit:
-            raise BenchError(f"{name}: more than {limit} runs")
         path = self.dir / f"{name}.sp"
         path.write_text(deck)
         if data is not None:
@@ -105,7 +102,6 @@ class Site:
                                     stdout=out, stderr=subprocess.STDOUT).returncode
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.cpu[name] = self.cpu.get(name, 0.0) + spent
-        self.runs += 1
         text = (self.dir / f"{name}.log").read_text(errors="replace")
         for line in text.splitlines():
             lower = line.lower().strip()
