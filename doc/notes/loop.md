@@ -208,7 +208,7 @@ The present benches then ran at every corner on the design files of 4bc5a0a, whi
 
 The cycles runs of this table carried that .nodeset, which the bench as committed leaves out, so its late run at ff_hot solves its operating point from scratch as at the other corners; the clean-clone sign-off run gives the committed bench's figures. The cycles bench chose the same band and code as the lock bench at each corner, and at tt and ss its figures equal those of the runs above. Of a cycles run's CPU at tt, the five band runs took 15 s, the Kvco and preset run 66 s, the block runs 43 s, start-up 97 s and the late and early runs 367 s; of a lock run at ss, the band runs 16 s, the Kvco run 59 s and the settling run 124 s.
 
-Fewer lead steps in the pulsed-current runs were tried and not taken. The loop bench sweeps three codes and the cycles bench one, each over 1 settling cycle, 8 lead steps and 5 measured errors (-40 to 40 ps), so the lead is 8 of 14 cycles, and the fault cp_up_mirror reruns the loop bench at every corner. A scratch script that calls benches/pump.py's sweep with the lead changed (not committed) gave at tt and ss_cold, outside signoff on the design files of 52eaf3a:
+Fewer lead steps in the pulsed-current runs were tried and not taken. The loop bench sweeps three codes and the cycles bench one, each over 1 settling cycle, 8 lead steps and 5 measured errors (-40 to 40 ps), so the lead is 8 of 14 cycles, and the fault cp_up_mirror reruns the loop bench at every corner. A scratch script that calls benches/pump.py's sweep with the lead changed (not committed) gave at tt and ss_cold, outside signoff on the schematic design files of 52eaf3a:
 
 | corner, code | Icp, lead 8 (µA) | lead 4 | lead 2 | charge at zero, lead 8 / 2 (fC) | sweep CPU, lead 8 / 2 (s) |
 |---|---|---|---|---|---|
@@ -221,7 +221,7 @@ Fewer lead steps in the pulsed-current runs were tried and not taken. The loop b
 
 A shorter lead would save about 10 s a sweep, some 400 CPU s over the loop bench, its fault and the cycles bench at five corners, but it moves the pulsed current by up to 2.5 %, and so the bandwidth and the model's agreement, because the ramp's shift has not settled after two or four steps.
 
-Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores: 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so neither a faster solver nor fewer time points is open. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, outside signoff on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
+Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores (signoff's deck: the quadrature divider extracted, the rest schematic): 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so neither a faster solver nor fewer time points is open. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, run by hand with ngspice on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
 
 ## Design notes
 
