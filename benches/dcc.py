@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider  # noqa: E402
 from benches.loop_setup import ic_lines  # noqa: E402
-from benches.site import BenchError, Site, log, report  # noqa: E402
+from benches.site import TRANSIENT, BenchError, Site, log, report  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -198,7 +198,7 @@ def chain_circuit(site, title, codes, state, clock, front=None):
         title,
         *site.includes(),
         divider.AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f"vdd vdd 0 {site.vdd}",
         "vss vss 0 0",
         trim_sources(codes, site.vdd),
@@ -258,7 +258,7 @@ def sensor_deck(site, title, sources, draws, stop, state, guesses, clock, data):
         title,
         *site.includes(),
         divider.AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f"vdd vdd 0 {site.vdd}",
         "vss vss 0 0",
         sources,
@@ -687,7 +687,7 @@ def offset_deck(site, period):
         f"dsense offset, clock period {period * 1e9:.3g} ns",
         *site.includes(),
         divider.AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f".param vin={vdd / 2:.6g}",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",

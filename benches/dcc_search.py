@@ -6,13 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import dcc, divider  # noqa: E402
-from benches.site import ROOT, BenchError, Site, log, report  # noqa: E402
-from model import measure  # noqa: E402
+from benches.site import ROOT, TRANSIENT, BenchError, Site, report  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 CTL_PERIOD = 16e-9
@@ -94,7 +91,7 @@ def deck(site, image, stop):
         "duty trim search in real time",
         *site.includes(),
         divider.AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         divider.source_front(dcc.SOURCE_HZ, vdd),

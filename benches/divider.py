@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.site import BenchError, Site, log, report  # noqa: E402
+from benches.site import TRANSIENT, BenchError, Site, report  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -188,7 +188,7 @@ def deck(site, title, front, runs, extra=""):
         title,
         *site.includes(*extra.split()),
         AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f"vdd vdd 0 {site.vdd}",
         "vss vss 0 0",
         "vmeas_div vdd vdd_div 0",
@@ -410,7 +410,7 @@ def tank_deck(site, settings):
         f"oscillator alone at {settings_title(settings)}",
         *site.includes("ip/vco.sp", "coil/coil.sp"),
         AREAS,
-        ".option method=trap",
+        TRANSIENT,
         f"vdd vdd 0 {site.vdd}",
         "vss vss 0 0",
         vco_front(band, vctrl, site.vdd),

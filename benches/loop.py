@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.site import OPERATING_POINT, BenchError, Site, log, print_figures  # noqa: E402
+from benches.site import OPERATING_POINT, TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import loop as model  # noqa: E402
 from model import measure  # noqa: E402
 from model.loop import LoopParameters, ModelError  # noqa: E402
@@ -227,7 +227,7 @@ def detector_deck(site):
     lines.append(f".ic v(xpfd.qup)=0 v(xpfd.xflop_up.qn)={vdd} v(xpfd.qdn)=0 v(xpfd.xflop_dn.qn)={vdd}")
     data = "detector.txt"
     saved = ["v(fb)", "v(dn)"]
-    lines += [".option method=trap", ".control", "set num_threads=1", "save " + " ".join(saved),
+    lines += [TRANSIENT, ".control", "set num_threads=1", "save " + " ".join(saved),
               OPERATING_POINT, f"tran 2p {DETECTOR_STOP:.3e} 0 2p",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saved),
               "quit", ".endc", ".end"]

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.site import OPERATING_POINT, BenchError, log  # noqa: E402
+from benches.paused import PausedRun  # noqa: E402
+from benches.site import OPERATING_POINT, TRANSIENT, BenchError, log  # noqa: E402
 from model import calibration, measure  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -151,8 +152,16 @@ def reference_points(vdd, rising_edges, stop):
     return points
 
 
+def paused_control_lines(saved, stop, pause, max_step=MAX_STEP):
+    """Control lines of a deck that stops at pause and waits for the session's commands."""
+    return [TRANSIENT, ".control", "set num_threads=1", "set numdgt=12", "set noaskquit",
+            "save " + " ".join(saved), OPERATING_POINT, PausedRun.stop_line(pause),
+            f"tran {MAX_STEP:.3e} {stop:.9e} 0 {max_step:.3e}", "set wr_singlescale", "set wr_vecnames",
+            ".endc", ".end"]
+
+
 def control_lines(saved, data, stop, max_step=MAX_STEP, timing=False):
-    return [".option method=trap", ".control", "set num_threads=1", "set numdgt=12",
+    return [TRANSIENT, ".control", "set num_threads=1", "set numdgt=12",
             "save " + " ".join(saved), OPERATING_POINT,
             f"tran {MAX_STEP:.3e} {stop:.9e} 0 {max_step:.3e}"] + (["rusage all"] if timing else []) + [
             "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saved),

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches import divider, loop_setup  # noqa: E402
 from benches.loop import (bias_lines, borrowed, cpu_seconds, detector_deck, detector_delay, echoed,  # noqa: E402
                           measure_filter, pump_lines, read_columns)
-from benches.site import OPERATING_POINT, BenchError, Site, log, print_figures  # noqa: E402
+from benches.site import OPERATING_POINT, TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import calibration, measure  # noqa: E402
 from model import loop as model  # noqa: E402
 from model import noise  # noqa: E402
@@ -253,7 +253,7 @@ def chain_deck(site, frequency):
         latches.update({f"xdsense_{channel}.q": 0, f"xdsense_{channel}.qb": 1})
         latches.update({f"xdsense_{channel}.{node}": 0.5 for node in ("a1", "avg", "r1", "ref")})
     lines = ["* divider chain, output path and reference buffer edges"] + site.includes()
-    lines += [divider.AREAS, ".option method=trap", f"vdd vdd 0 {vdd}", "vss vss 0 0",
+    lines += [divider.AREAS, TRANSIENT, f"vdd vdd 0 {vdd}", "vss vss 0 0",
               divider.trim_sources(TRIM_CODE, vdd), divider.source_front(frequency, vdd), divider.CHAIN_NETLIST]
 
     # reference through 50 ohm, with the detector's input as its load

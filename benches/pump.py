@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.site import OPERATING_POINT, BenchError, Site, log, print_figures  # noqa: E402
+from benches.site import OPERATING_POINT, TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import measure  # noqa: E402
 
 PERIOD = 8e-9
@@ -153,7 +153,7 @@ def sweep_deck(site, code, schedule, skew, static, ripple_amps=RIPPLE_AMPS, ripp
     lines.append(f".ic v(vctrl)={preset:.5f} v(xlpf.c1_top)={preset - through_r1 * R1_NOMINAL:.5f} "
                  + LATCHES.format(vdd=vdd))
     saved = ["v(ref)", "v(fb)", "i(vmeter)", "v(vctrl)", f"v({PUMP_OUTPUT})"] + list(probes)
-    lines.append(".option method=trap" + (f" trtol={trtol}" if trtol else "") + (f" reltol={reltol}" if reltol else ""))
+    lines.append(TRANSIENT + (f" trtol={trtol}" if trtol else "") + (f" reltol={reltol}" if reltol else ""))
     lines += [".control", "set num_threads=1", "set numdgt=12",
               "save " + " ".join(saved), OPERATING_POINT,
               f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
@@ -170,7 +170,7 @@ def skew_deck(site):
     lines += clock_paths(vdd)
     lines.append(".ic " + LATCHES.format(vdd=vdd))
     stop = START + 2.5 * PERIOD
-    lines += [".option method=trap", ".control", "set num_threads=1", "set numdgt=12", "save v(ref) v(fb)",
+    lines += [TRANSIENT, ".control", "set num_threads=1", "set numdgt=12", "save v(ref) v(fb)",
               OPERATING_POINT, f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
               "wrdata skew.txt v(ref) v(fb)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", "skew.txt"

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import divider  # noqa: E402
 from benches.dcc import last_point  # noqa: E402
 from benches.loop_setup import ic_lines  # noqa: E402
-from benches.site import ROOT, BenchError, Site, log, report  # noqa: E402
+from benches.site import ROOT, TRANSIENT, BenchError, Site, log, report  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -136,7 +136,7 @@ class Bench:
             f"qdiv quadrature, driven at {frequency / 1e9:.3f} GHz through the oscillator buffer",
             *site.includes(*self.extra),
             divider.AREAS,
-            ".option method=trap",
+            TRANSIENT,
             f"vdd vdd 0 {site.vdd}",
             "vss vss 0 0",
             divider.trim_sources(divider.TRIM_CODE, site.vdd),

@@ -6,9 +6,6 @@ The spur of harmonic n of the reference follows from narrowband FM of the oscill
 """
 import argparse
 import math
-import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop_setup, pump, vco  # noqa: E402
-from benches.site import OPERATING_POINT, BenchError, Site, log, print_figures  # noqa: E402
+from benches.paused import PausedRun  # noqa: E402
+from benches.site import OPERATING_POINT, TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import calibration, measure  # noqa: E402
 
 PERIOD = loop_setup.REF_PERIOD
@@ -414,7 +412,7 @@ def closed_deck(site, name, found, errors, phase_deg, max_step=MAX_STEP, paused=
     lines.append(loop_setup.ic_line(loop_setup.LATCHES, vdd))
     saved = list(CLOSED_SAVED)
     data = f"{name}.txt"
-    lines += [f".option method=trap reltol={RELTOL}", ".control", "set num_threads=1", "set numdgt=12"]
+    lines += [TRANSIENT + f" reltol={RELTOL}", ".control", "set num_threads=1", "set numdgt=12"]
     if paused:
         lines += ["set noaskquit", "save " + " ".join(saved), OPERATING_POINT]
         lines += [PausedRun.stop_line(pause)] if pause else []
@@ -427,119 +425,6 @@ def closed_deck(site, name, found, errors, phase_deg, max_step=MAX_STEP, paused=
 
 
 CLOSED_SAVED = ("v(ref)", "v(fb)", "i(vmeter)", "v(vctrl)", f"v({pump.PUMP_OUTPUT})")
-
-
-class PausedRun:
-    """One closed run in an ngspice session that stops at given breakpoints and waits there.
-
-    A longer settled run at the same offset continues the shorter one instead of starting again. Each
-    stop lies on a breakpoint of the deck, so the steps are those of one run without stops, and up to
-    the end of a shorter run they are those of a run that ends there. Each record is cut back to the
-    end of its run before it is measured.
-    """
-
-    MARKER = "stage-written"
-
-    @staticmethod
-    def stop_line(pause):
-        """A stop on time sets a breakpoint there, which would change the steps of the run after it, so the
-        pause is given as the text of a breakpoint the deck has already (a corner of the reference)."""
-        return f"stop when time > {pause}"
-
-    def __init__(self, site, name, deck, offset=None, errors=()):
-        self.site = site
-        self.name = name
-        self.offset = offset
-        self.errors = list(errors)
-        path = site.dir / f"{name}.sp"
-        path.write_text(deck)
-        self.log = open(site.dir / f"{name}.log", "w")
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        # stdbuf keeps ngspice's output line by line, so each stage's marker arrives as it is written
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(path)], cwd=site.dir,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True)
-        self.stage = 0
-
-    def _send(self, commands):
-        try:
-            self.process.stdin.write("\n".join(commands) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"{self.name}: ngspice ended early") from None
-
-    def _wait_for_marker(self):
-        # ngspice reports the pause through doAnalyses, at times with the text of an earlier error such as
-        # the operating point's failed gmin stepping, so the line right after a met stop condition is not
-        # taken as a failure; the record must still reach the stage's end
-        stopped = False
-        # one stage prints a few hundred lines at most, so the count only guards a runaway
-        for _ in range(1_000_000):
-            line = self.process.stdout.readline()
-            if not line:
-                self.close(check=False)
-                raise BenchError(f"{self.name}: ngspice ended before the stage was written")
-            self.log.write(line)
-            lower = re.sub(r"^ngspice \d+ -> ", "", line.lower().strip())
-            if not lower:
-                continue
-            if "condition met: stop" in lower:
-                stopped = True
-                continue
-            if stopped and lower.startswith("doanalyses"):
-                stopped = False
-                continue
-            stopped = False
-            if lower.startswith("error") or "simulation(s) aborted" in lower or "doanalyses" in lower:
-                self.close(check=False)
-                raise BenchError(f"{self.name}: ngspice says: {line.strip()}")
-            if "transient op" in lower:
-                self.close(check=False)
-                raise BenchError(f"{self.name}: the operating point came from the transient fallback")
-            if line.strip() == self.MARKER:
-                self.log.flush()
-                return
-        self.close(check=False)
-        raise BenchError(f"{self.name}: no end of the stage in a million lines")
-
-    def until(self, moment, pause=None):
-        """Waveform from the start to moment, the analysis stopped at pause (a breakpoint after moment) or at its end."""
-        self.stage += 1
-        data = self.site.dir / f"{self.name}_stage{self.stage}.txt"
-        if data.exists():
-            data.unlink()
-        commands = []
-        if self.stage > 1:
-            commands += ["delete all"] + ([self.stop_line(pause)] if pause else []) + ["resume"]
-        commands += [f"wrdata {data.name} " + " ".join(CLOSED_SAVED), f"echo {self.MARKER}"]
-        self._send(commands)
-        self._wait_for_marker()
-        if not data.is_file():
-            self.close(check=False)
-            raise BenchError(f"{self.name}: ngspice wrote no data")
-        wave = measure.read_wrdata(data)
-        if wave["time"][-1] < moment:
-            self.close(check=False)
-            raise BenchError(f"{self.name}: the run ended at {wave['time'][-1]:.4e} s, before {moment:.4e} s")
-        kept = wave["time"] <= moment
-        return {key: np.asarray(values)[kept] for key, values in wave.items()}
-
-    def close(self, check=True):
-        """Quit ngspice and book its CPU; with check, a non-zero exit fails the bench."""
-        if self.process.poll() is None:
-            try:
-                self._send(["quit"])
-            except BenchError:
-                pass
-        for line in self.process.stdout:
-            self.log.write(line)
-        status = self.process.wait()
-        self.log.close()
-        if self.name not in self.site.cpu:
-            self.site.cpu[self.name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
-            log(f"{self.name}: {self.site.cpu[self.name]:.0f} s CPU")
-        if check and status != 0:
-            raise BenchError(f"{self.name}: ngspice exited with {status}")
 
 
 def load_leakage(site, found):
@@ -663,7 +548,7 @@ def settled_run(site, found, static, draw, phase_deg, slope, offset, skew, cycle
             errors = [offset - skew] * longest
             deck, _ = closed_deck(site, name, found, errors, phase_deg, max_step, paused=True,
                                   pause=pause_after(site, errors, cycles))
-            session = PausedRun(site, name, deck, offset, errors)
+            session = PausedRun(site, name, deck, CLOSED_SAVED, offset, errors)
         previous = None
         try:
             wave = session.until(closed_stop(cycles), pause_after(site, session.errors, cycles))

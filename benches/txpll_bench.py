@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import loop_setup as setup  # noqa: E402
 from benches.loop_setup import REF_PERIOD, RATIO, initial_solution  # noqa: E402
+from benches.paused import PausedRun  # noqa: E402
 from benches.site import BenchError, Site, log, print_figures  # noqa: E402
 from model import loop, measure  # noqa: E402
 from model.calibration import CalibrationError  # noqa: E402
@@ -157,7 +158,8 @@ def integrator_delay(site, found):
     return float(np.mean(delays))
 
 
-def settle_deck(site, found, delays, stop):
+def settle_deck(site, found, delays, stop, pause_after):
+    """The settling run over stop, paused at the first reference corner after pause_after."""
     vdd = site.vdd
     reference_delay, integrator = delays
     values = integrator_values(found, -(FIRST_EDGE - integrator) / REF_PERIOD)
@@ -170,8 +172,27 @@ def settle_deck(site, found, delays, stop):
     lock = found.lock_vctrl
     lines.append(f".ic v(vctrl)={lock:.6f} v(xdut.xanalog.xlpf.c1_top)={lock:.6f} "
                  f"v(xdut.xanalog.xosc.lag)={lock:.6f} v(xdut.xanalog.xosc.phase)=0")
-    control = setup.control_lines(SETTLE_SAVED, "settle.txt", stop, SETTLE_MAX_STEP, timing=True)
-    return "\n".join(lines + control) + "\n"
+    control = setup.paused_control_lines(SETTLE_SAVED, stop, reference_corner(site, edges, stop, pause_after),
+                                         SETTLE_MAX_STEP)
+    return "\n".join(lines + control) + "\n", edges
+
+
+def reference_corner(site, edges, stop, after):
+    """Text of the reference's first corner after a time, as the deck prints it, to pause on."""
+    for time, _ in setup.reference_points(site.vdd, edges, stop):
+        if time > after:
+            return f"{time:.9e}"
+    raise BenchError(f"the reference has no corner after {after:.4e} s")
+
+
+def settle_record(site, waveform):
+    """Reference and feedback edges, the edge errors and the first pulse of a settling record."""
+    check_cleared(waveform, site.vdd)
+    pulse = first_pulse(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 2)
+    check_first_pulse(pulse, START_LATE)
+    reference, feedback = loop_edges(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 4)
+    reference = reference[reference < feedback[-1] - REF_PERIOD / 2]
+    return reference, feedback, measure.edge_errors(reference, feedback, REF_PERIOD), pulse
 
 
 def lock(site):
@@ -179,20 +200,25 @@ def lock(site):
     delays = (setup.refbuf_delay(site), integrator_delay(site, found))
     open_cpu = site.cpu_total()
 
-    for length in SETTLE_LENGTHS:
-        stop = FIRST_EDGE + length
-        waveform = setup.run(site, "settle", settle_deck(site, found, delays, stop), "settle.txt")
-        check_cleared(waveform, site.vdd)
-        pulse = first_pulse(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 2)
-        check_first_pulse(pulse, START_LATE)
-        reference, feedback = loop_edges(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 4)
-        reference = reference[reference < feedback[-1] - REF_PERIOD / 2]
-        errors = measure.edge_errors(reference, feedback, REF_PERIOD)
-        means, drift, worst, settle = settling(reference, errors)
-        log(f"settling run of {length * 1e9:.0f} ns: windows " + " ".join(f"{m * 1e12:.2f}" for m in means)
-            + " ps")
-        if drift <= SETTLED_DRIFT:
-            break
+    # a run that has not settled is carried on in the same session, not started again
+    stop = FIRST_EDGE + SETTLE_LENGTHS[-1]
+    deck, edges = settle_deck(site, found, delays, stop, FIRST_EDGE + SETTLE_LENGTHS[0])
+    session = PausedRun(site, "settle", deck, SETTLE_SAVED)
+    try:
+        for length in SETTLE_LENGTHS:
+            last = length == SETTLE_LENGTHS[-1]
+            pause = None if last else reference_corner(site, edges, stop, FIRST_EDGE + length)
+            waveform = session.until(FIRST_EDGE + length, pause)
+            reference, feedback, errors, pulse = settle_record(site, waveform)
+            means, drift, worst, settle = settling(reference, errors)
+            log(f"settling run of {length * 1e9:.0f} ns: windows " + " ".join(f"{m * 1e12:.2f}" for m in means)
+                + " ps")
+            if drift <= SETTLED_DRIFT:
+                break
+    finally:
+        session.close(check=False)
+    if session.process.returncode:
+        raise BenchError(f"settle: ngspice exited with {session.process.returncode}")
 
     write_errors(site.dir / "lock_errors.csv", reference, errors, waveform)
     figures = {

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.site import BenchError, Site, log, print_figures  # noqa: E402
+from benches.site import TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import measure  # noqa: E402
 
 BANDS = tuple(range(32))
@@ -224,7 +224,7 @@ def tuning_curves(site, bands, vctrls):
         lines += oscillator_lines("{vdd}", [f"vstair stair 0 {pwl(vctrl)}",
                                             f"rstair stair vctrl {VCTRL_SOURCE_OHMS}"], band_lines)
         run_name = f"{name}_{index}"
-        lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(tp) v(tn)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                   f"wrdata {run_name}.txt v(tp) v(tn)", "quit", ".endc", ".end"]
         wave = run(site, run_name, "\n".join(lines) + "\n", data=f"{run_name}.txt")
@@ -336,7 +336,7 @@ def static_pushing(site, band, vctrl):
     lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
     lines += oscillator_lines(pwl(points), [f"vforce force 0 {vctrl:.5f}", f"rforce force vctrl {VCTRL_SOURCE_OHMS}"])
     saved = "v(tp) v(tn) i(vdd) v(vdd)"
-    lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               f"wrdata static.txt {saved}", "quit", ".endc", ".end"]
     data = run(site, "static", "\n".join(lines) + "\n", data="static.txt")
@@ -368,7 +368,7 @@ def fast_pushing(site, band, vctrl):
     freqs = []
     for name, step in (("fast_held", 0.0), ("fast_step", PUSH_DELTA)):
         lines, stop = fast_deck(site, band, vctrl, step)
-        lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(tp) v(tn) v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                   f"wrdata {name}.txt v(tp) v(tn) v(vctrl)", "quit", ".endc", ".end"]
         data = run(site, name, "\n".join(lines) + "\n", data=f"{name}.txt")

@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import vco  # noqa: E402
-from benches.site import ROOT, BenchError, Site, log, print_figures  # noqa: E402
+from benches.site import ROOT, TRANSIENT, BenchError, Site, log, print_figures  # noqa: E402
 from model import isf, measure  # noqa: E402
 
 OFFSETS = np.logspace(3, 9, 61)
@@ -278,7 +278,7 @@ def start_up(site, tag, band, vctrl, cells, vco_name):
     """Start the oscillator with a kick, check that it has settled, and keep its last state and its period."""
     lines = oscillator_deck(site, "oscillator start-up", band, vctrl, cells, vco_name,
                             extra=[f"ikick 0 tp {vco.KICK}"])
-    lines += [".option method=trap", ".control", "set num_threads=1", "set filetype=ascii", "save all",
+    lines += [TRANSIENT, ".control", "set num_threads=1", "set filetype=ascii", "save all",
               f"tran {START_UP_STEP:.3e} {START_UP:.4e} {START_UP - START_UP_SAVED:.4e} {START_UP_STEP:.3e}",
               f"write startup_{tag}.raw", "quit", ".endc", ".end"]
     raw = site.dir / f"startup_{tag}.raw"
@@ -329,7 +329,7 @@ def fine_run(site, name, band, vctrl, cells, vco_name, state, step, stop, kick_l
     lines = oscillator_deck(site, f"oscillator kicks, {name}", band, vctrl, cells, vco_name,
                             coil="coil_settled", extra=[f".include {coil_path}", kick_line] + ics)
     columns = " ".join(saved)
-    lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {columns}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e} uic", "linearize",
               f"wrdata {name}.txt {columns}", "quit", ".endc", ".end"]
     return site.run(name, "\n".join(lines) + "\n", data=f"{name}.txt")
