@@ -31,7 +31,7 @@ Each segment is read over its last 4 ns, after 3 ns of settling. From the three 
 
 benches/behavioural/txpll_analog_settle.sp replaces the oscillator and dividers by a phase integrator and keeps the reference buffer, detector, pump, filter and bias on transistors. The integrator charges 1 nF with the fitted f(vctrl) less 4.0 GHz over 32, so its node holds the phase beyond the nominal 125 MHz in reference cycles. A first-order lag of the divider delay stands in for the delay. The feedback edge is a slow tanh of that phase sharpened by two inverters sized like the static divider's output stage, so it gives only the feedback edge and the time step can grow to 20 ps between edges. A capacitor and a current source load vctrl with the oscillator's measured capacitance and DC current.
 
-The run starts with C1, vctrl and the lag at the fitted 4.0 GHz voltage and the detector cleared. The reference reaches the detector 150 ps after the first feedback edge, with the reference buffer's and the integrator's output delays taken from two short runs of their own. The first detector pulse (down width less up width) must lie within 50 ps of the intended 150 ps, and the edge pairing reports a cycle slip as one. The run lasts 1 µs, and 2 µs when the windows have not yet agreed.
+The run starts with C1, vctrl and the lag at the fitted 4.0 GHz voltage and the detector cleared. The reference reaches the detector 150 ps after the first feedback edge, with the reference buffer's and the integrator's output delays taken from two short runs of their own. The first detector pulse (down width less up width) must lie within 50 ps of the intended 150 ps, and the edge pairing reports a cycle slip as one. The run lasts 1 µs, and runs on in the same ngspice session to 2 µs when the windows have not yet agreed.
 
 | figure | meaning |
 |---|---|
@@ -221,7 +221,7 @@ Fewer lead steps in the pulsed-current runs were tried and not taken. The loop b
 
 A shorter lead would save about 10 s a sweep, some 400 CPU s over the loop bench, its fault and the cycles bench at five corners, but it moves the pulsed current by up to 2.5 %, and so the bandwidth and the model's agreement, because the ramp's shift has not settled after two or four steps.
 
-Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores (signoff's deck: the quadrature divider extracted, the rest schematic): 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so neither a faster solver nor fewer time points is open. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, run by hand with ngspice on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
+Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores (signoff's deck: the quadrature divider extracted, the rest schematic): 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so fewer time points are not open, and only the factoring and solving (a fifth of the analysis) could be made cheaper. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, run by hand with ngspice on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
 
 ## Design notes
 
@@ -268,3 +268,17 @@ The varactor wells sit on vctrl, so the tank's common-mode current at 2f0 flows 
 ### Operating point stalled at ff
 
 Under the kit's ngspice settings one open-loop deck at ff failed iteration, gmin and source stepping, and ngspice's fallback (a 10 µs transient in 100 ns steps) ran for more than 15 CPU minutes (first sign-off run in CI). Every deck now bounds that fallback to 1 ns in 10 ps steps, and the held run that needed it at ff put the oscillator 77 MHz below the preset. Decks now give initial conditions to every latch and filter node, and a run that still needs the fallback fails.
+
+Since then every transient deck of the benches is solved with KLU in place of Sparse 1.3 (`.option klu`, benches/site.py), and the .noise decks keep Sparse 1.3 because KLU breaks .noise in this ngspice. On the held deck of the same run, run by hand on one core each, KLU took the same 4217 time points and 16287 iterations and gave every saved node within 4 nV of Sparse 1.3, in 31.8 s of analysis against 34.2 s. Whole benches were then run in pairs side by side outside signoff on the schematic, with `python3 benches/BENCH.py ...` in a work tree of commit 6941087 (Sparse 1.3) beside the same files with KLU, six at a time on six cores:
+
+| bench, corner | CPU s, Sparse 1.3 | CPU s, KLU | figures |
+|---|---|---|---|
+| cycles, tt | 601.5 | 454.2 | the same but icp_ua, 130.318 and 130.328 |
+| lock, ss_cold | 200.3 | 180.1 | phase_error_ps 3.81249 and 3.81253, drift_ps 1.1679 and 1.16791, divider_delay_ps 1017.34 and 1017.35; the rest the same |
+| dcc, ff_hot, seed 3 | 35.2 | 29.9 | the same |
+| divider, ss | 172.1 | 137.2 | the same |
+| loop, ff | 180.6 | 165.9 | the same |
+| noise, tt | 207.9 | 197.5 | the same |
+
+The share of the time spent in the machine's other jobs moved between the pairs, so the savings are read only as a range. The lock bench's settling run now pauses after 1 µs in a session of ngspice (benches/paused.py, the session of the spur bench), and where the windows have not agreed, as at ff_hot, the same session runs on to 2 µs instead of starting again. Both pause and end lie on corners of the reference, so the steps up to 1 µs are those of a run that ends there. At ff_hot, side by side on two cores, the bench with KLU and the carried-on run printed every figure of the bench with KLU and the rerun to the last digit (phase_error_ps 20.0519, drift_ps 0.585969, run_ns 2000), in 271 CPU s against 364 s.
+
