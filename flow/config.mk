@@ -33,3 +33,6 @@ export TNS_END_PERCENT = 100
 # the tree's latency sets the port budgets, so timing is repaired once the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# antenna repair on the global routes
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_global_route.tcl

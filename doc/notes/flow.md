@@ -12,6 +12,7 @@ pll_ctrl is taken from rtl/*.sv to a routed block by the stock OpenROAD flow scr
 | cell padding | one site on either side, in global and detailed placement | pin access costs half and the detailed router starts from fewer violations (Router cost) |
 | slack margins | 0.1 ns setup and hold | margin against the extracted timing, which differs from the flow's estimate |
 | timing repair after the clock tree | flow/post_cts.tcl | the port budgets follow the tree, so the SDC is read again first |
+| antenna repair after global routing | flow/post_global_route.tcl, to 40 % of each ratio limit | a violation left to the post-route repair costs a third pin access and a second routing pass (Router cost) |
 | cores | `NUM_CORES`, 2 by default in the bench | sign-off runs other benches beside it |
 
 The flow unsets SDC_FILE before flow/post_cts.tcl runs, so config.mk also passes the SDC's path as PLL_CTRL_SDC. The make runs in $FLOW_HOME, so run.sh makes the work folder absolute before it is handed over as WORK_HOME.
@@ -79,8 +80,11 @@ A free site on either side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` a
 | 11 | the same with /tmp/flow-run4, 9167b44 | one site of padding (commit 149f667) | 0.6947, 0.3529, 1.9896, 0.0974 | 0 | 652 s, 1117 CPU s |
 | 12 | the same with /tmp/flow-run5, de939fc | none, a repeat of run 7 | 0.6885, 0.3447, 1.989, 0.0989 | 0 | 973 s, 1661 CPU s |
 | 13 | the same with /tmp/flow-run6, on an export of af01527 | two sites of padding and a placement density of 0.60 | 0.6507, 0.3286, 1.9766, 0.0899 | 0 | 592 s, 970 CPU s |
+| 14 | `NUM_CORES=2 SIGNOFF_DIR=/tmp/flow-helper-1 taskset -c 6,7 python3 benches/flow.py`, 7662f1a | one site of padding, and antenna repair after global routing with `-ratio_margin 60` | 0.6722, 0.3508, 1.9886, 0.0965 | 0 | 290 s, 469 CPU s |
+| 15 | the same with /tmp/flow-helper-2, 7662f1a | one site of padding, a repeat of run 11 | 0.6947, 0.3529, 1.9896, 0.0974 | 0 | 326 s, 547 CPU s |
+| 16 | the same with /tmp/flow-helper-3, 7662f1a | as run 14, a repeat | 0.6722, 0.3508, 1.9886, 0.0965 | 0 | 296 s, 479 CPU s |
 
-Every run used `NUM_CORES=2`, one at a time, and went through `python3 benches/flow.py` outside signoff. rtl/, flow/pll_ctrl.sdc and the bench are those of commit 7cf6096 in every run, and the commit given is the one checked out, with the change in flow/config.mk on top (run 12 ran on an export of de939fc). Runs 8 to 10 ran while the machine's load average lay between about 6 and 12, runs 11 and 12 between about 2 and 6 and run 13 below 2, so only runs 11 and 12 compare the padding at the same load. A one-thread pin access session ran beside the start of run 8's global routing.
+Every run used `NUM_CORES=2`, one at a time, and went through `python3 benches/flow.py` outside signoff. rtl/, flow/pll_ctrl.sdc and the bench are those of commit 7cf6096 in every run, and the commit given is the one checked out, with the change in flow/config.mk on top (run 12 ran on an export of de939fc). Runs 8 to 10 ran while the machine's load average lay between about 6 and 12, runs 11 and 12 between about 2 and 6 and run 13 below 2, so only runs 11 and 12 compare the padding at the same load. Runs 14 to 16 ran on two cores of their own (`taskset -c 6,7`) at a load average of about 2, so they compare only with each other, and runs 14 and 16 also have the new flow/post_global_route.tcl on top. A one-thread pin access session ran beside the start of run 8's global routing.
 
 | run | pin access in global routing | pin access in detailed routing | router's first count | iterations to zero | detailed routing |
 |---|---|---|---|---|---|
@@ -91,8 +95,12 @@ Every run used `NUM_CORES=2`, one at a time, and went through `python3 benches/f
 | 11 | 3.1 CPU min | 2.9 CPU min, and 2.5 after the diode | 1030 | 5, and 1 after the diode | 6.0 CPU min, and 0.4 after the diode |
 | 12 | 6.0 CPU min | 6.2 CPU min | 1396 | 7 | 10.7 CPU min |
 | 13 | 3.8 CPU min | 3.4 CPU min | 982 | 5 | 4.4 CPU min |
+| 14 | 1.2 CPU min | 1.3 CPU min | 1067 | 5 | 2.9 CPU min |
+| 15 | 1.2 CPU min | 1.3 CPU min, and 1.4 after the diode | 1030 | 5, and 1 after the diode | 2.8 CPU min, and 0.2 after the diode |
 
 Three other settings were tried and left out. Reusing the global route's pin access in detailed routing (`-no_pin_access`, run 8) routes exactly the wires of run 7 and saves one pin access. The routing that follows a post-route diode then has no pin access for the diode, and the flow stops with DRT-0218 (run 10). Antenna repair must stay, so the router computes its own pin access. An empty ADDER_MAP_FILE (run 9) removes fa_1 and ha_1 and made pin access 0.4 CPU minutes cheaper than in run 7, but the router started from more violations and took longer. Two sites of padding at a placement density of 0.60 (run 13) needed no diode and ran on an idle machine, but each pin access cost more than with one site, and the hold slack at the fast corner fell to 0.090 ns, so one site is kept.
+
+The stock antenna repair on the global routes finds nothing in run 15, yet net349 fails the check after detailed routing, although its worst ratio on the global routes is 42 % of its limit. Its diode costs a third pin access and a second routing pass, so flow/post_global_route.tcl runs the repair once more after global routing with `-ratio_margin 60`, which repairs every net above 40 % of a limit. In run 14 it added 23 jumpers and 5 diodes, the post-route check found nothing and the bench took 469 CPU s against 547 CPU s in run 15. Run 16 repeated run 14 to the same layout in 479 CPU s. The setup slack at the slow corner fell by 0.022 ns and every other slack by less than 0.003 ns.
 
 ## Setup failure at the slow corner
 
