@@ -151,24 +151,24 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A clean clone fails its tests on a machine without matplotlib, because a test imports a plot module whose package requirements.txt did not list, and the developer's machine had it installed by hand.
      - blocks
      - .ci/run builds its own Python environment under build/ without the system's site-packages, installs requirements.txt into it and puts it first on PATH, so the sign-off benches use it too. requirements.txt lists matplotlib.
-     - The clean-clone runs of .ci/run at commits 69c4bed (eight cores) and 52eaf3a (pinned to two cores) with an empty HOME, in its own environment: 572 tests passed and 4 xfailed in the second (README, Results).
+     - The clean-clone runs of .ci/run at commits 69c4bed (eight cores), 52eaf3a and 8abdf53 (pinned to two cores) with an empty HOME, in its own environment: 572 tests passed and 4 xfailed in the last two (README, Results).
    * - 29
      - The sign-off run no longer fits CI. A clean-clone run of commit 79365a8 pinned to two cores took 163 minutes against 100, because the closed-loop benches repeat one calibration, the faults rerun long benches and quad_spacing ran in both configurations.
      - blocks
-     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the lock and cycles benches search the band on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were. One bench for the lock and cycles rows needs their figures under one bench name in the locked limits.
-     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. Unmet, in signoff/pending under ci-cpu-budget.
+     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the lock and cycles benches search the band on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. Every transient deck is solved with KLU, the lock bench carries an unsettled settling run on in the same session, and the flow repairs antennas after global routing so that no diode is inserted after detailed routing. The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were. One bench for the lock and cycles rows needs their figures under one bench name in the locked limits.
+     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. The later cuts measured in pairs outside signoff (loop and flow notes, README attempt 4) give about 108 minutes by estimate, and the run at commit 8abdf53 took 124.7 minutes on a machine whose speed moved by up to a factor of 1.9. Unmet, in signoff/pending under ci-cpu-budget.
    * - 36
      - Taking the qdiv bench out of the TXPLL configuration while its locked limits still held quad_spacing would fail that configuration.
      - blocks
      - quad_spacing left the locked TXPLL limits, and the copy was taken again. The row stays in the divider's own configuration on its extraction, at five corners over 8 samples.
-     - Row quad_spacing of signoff/qdiv.toml in the clean-clone runs at commits 69c4bed and 52eaf3a (SIGNOFF PASS).
+     - Row quad_spacing of signoff/qdiv.toml in the clean-clone runs at commits 69c4bed, 52eaf3a and 8abdf53 (SIGNOFF PASS).
    * - 37
      - A CPU target read on eight busy cores is ambiguous against two idle ones, and the cuts first named would not reach it.
      - blocks
      - The target is the 2-core clean-clone run itself. The cuts were planned bench by bench in the README's ledger before they were built, with each bench's figures compared before and after at two corners.
-     - The README's plan of the cuts, and the before and after runs in the corrector, divider, oscillator, model, pump, noise, spur and flow notes. The 2-core run at commit 52eaf3a measured every bench at every corner and the faults (README, CPU ledger); the target is missed, under ci-cpu-budget.
+     - The README's plan of the cuts, and the before and after runs in the corrector, divider, oscillator, model, pump, noise, spur and flow notes. The 2-core runs at commits 52eaf3a and 8abdf53 measured every bench at every corner and the faults (README, CPU ledger); the target is missed, under ci-cpu-budget.
    * - 38
      - The count of lock_count can read 31 without a divider fault, because its window boundary is the feedback edge and a drift of the divider's delay can move a tank edge across it.
      - risks
      - model.measure.cycle_counts takes the divider delay and starts each window half a tank period before the crossing that clocked the feedback edge.
-     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The cycles bench passes the open-loop runs' divider delay, so row lock_count is counted in these windows: 0 count errors at all five corners outside signoff (loop notes, CPU) and in the clean-clone run at commit 52eaf3a (README, Results).
+     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The cycles bench passes the open-loop runs' divider delay, so row lock_count is counted in these windows: 0 count errors at all five corners outside signoff (loop notes, CPU) and in the clean-clone runs at commits 52eaf3a and 8abdf53 (README, Results).

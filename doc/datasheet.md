@@ -10,7 +10,7 @@ Every row of the specification, with its least, typical (tt) and greatest figure
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 52eaf3a pinned to two cores.
+Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores.
 
 | row | min | typical (tt) | max | limit | unit | corners | conditions | run |
 |---|---|---|---|---|---|---|---|---|
@@ -23,8 +23,8 @@ Figures of the clean-clone run of .ci/run at commit 52eaf3a pinned to two cores.
 | divider_4g10 | 31.999 | 31.9995 | 31.9998 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio of the whole divider chain driven at 4.10 GHz through the oscillator buffer (transistors) | txpll: divider, schematic |
 | divider_vco_lowest | 31.9974 | 31.9994 | 32.0001 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its lowest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
 | divider_vco_highest | 31.9964 | 31.9996 | 31.9999 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its highest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
-| bandwidth | 2.62287 | 3.23427 | 3.36247 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
-| peaking | 0.666368 | 0.798152 | 1.07212 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| bandwidth | 2.62284 | 3.23441 | 3.36225 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| peaking | 0.666371 | 0.798129 | 1.07212 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
 | coldstart | 1 | 1 | 1 | 1 min |  | tt, ss, ff, ss_cold, ff_hot | the control logic, run against the model with this corner's block figures, calibrates and locks from reset (model and logic) | txpll: loop, schematic |
 | jitter | 0.385135 |  | 0.404879 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
 | phase_noise | -122.423 | -121.017 | -118.794 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
@@ -33,23 +33,23 @@ Figures of the clean-clone run of .ci/run at commit 52eaf3a pinned to two cores.
 | ref_spur | -89.0746 | -76.7657 | -74.3636 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
 | duty_i | 49.9427 | 50.3167 to 50.5193 | 50.8312 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
 | duty_q | 49.9717 | 50.2925 to 50.5285 | 50.817 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
-| quad_outputs | 6.69322 | 8.64006 to 15.0954 | 36.9308 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
-| lock_typical | 4.38897 | 4.38897 | 4.38897 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_corners | 3.20067 | 4.38897 | 21.1847 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_settled | 0.360211 | 0.547863 | 1.12221 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
+| quad_outputs | 6.69322 | 8.64006 to 15.0971 | 36.9308 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
+| lock_typical | 4.38893 | 4.38893 | 4.38893 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_corners | 3.20065 | 4.38893 | 21.1847 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_settled | 0.360212 | 0.547008 | 1.12221 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
 | lock_count | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | feedback periods that do not hold exactly 32 oscillator cycles, over ten reference cycles of the whole transistor deck started in lock, once with the reference 25 ps late and once 25 ps early | txpll: cycles, schematic |
 | lock_correction | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | 1 unless, between the ten-cycle run started 25 ps late and the one started 25 ps early (same deck, preset and codes), the difference of the mean control voltages has the correcting sign and the difference of the errors shrinks; the difference cancels a frequency error and a standing charge shared by both runs, and a dead zone or a weak pump counts here | txpll: cycles, schematic |
-| model_agreement | 6.30449 | 6.30449 | 7.57889 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: cycles, schematic |
+| model_agreement | 6.30434 | 6.30434 | 7.57628 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: cycles, schematic |
 | power | 22.923 | 22.923 | 22.923 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: cycles, schematic |
 | logic_bench | 0 | 0 | 0 | 0 max |  | tt | failed cases of the self-checking bench that closes the logic's loops around the model | txpll: logic, no netlist |
 | logic_reset | 0 | 0 | 0 | 0 max |  | tt | outputs that are unknown after reset in Icarus | txpll: logic, no netlist |
-| setup_slack_slow | 0.6947 | 0.6947 | 0.6947 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_slow | 0.3529 | 0.3529 | 0.3529 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| setup_slack_fast | 1.9896 | 1.9896 | 1.9896 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_fast | 0.0974 | 0.0974 | 0.0974 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_slow | 0.6722 | 0.6722 | 0.6722 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_slow | 0.3508 | 0.3508 | 0.3508 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_fast | 1.9886 | 1.9886 | 1.9886 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_fast | 0.0965 | 0.0965 | 0.0965 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
 | route_violations | 0 | 0 | 0 | 0 max |  | tt | violations left by the detailed router | txpll: flow, no netlist |
-| pump_gain | 0.622208 | 0.80505 | 0.842998 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
-| pump_offset | 5.18581 | 10.7575 | 22.0508 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
+| pump_gain | 0.622136 | 0.805055 | 0.842994 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
+| pump_offset | 5.18585 | 10.7583 | 22.0512 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
 
 <!-- end summary -->
 
