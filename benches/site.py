@@ -24,7 +24,7 @@ LEAVES = ["refbuf", "pfd", "cp", "lpf", "vco_core", "vco_bank", "vco_var", "vco_
 # ngspice's default of 10 us in 100 ns steps stalled for over 15 CPU minutes on one ff deck
 OPERATING_POINT = "optran 1 1 1 10p 1n 0"
 
-# klu gives the waveforms of sparse 1.3 to round-off in 7 to 13 % less time on the larger decks;
+# klu gives the waveforms of sparse 1.3 to round-off in less time on the larger decks;
 # the .noise decks keep sparse, because klu breaks .noise in this ngspice
 TRANSIENT = ".option method=trap klu"
 

@@ -186,13 +186,13 @@ def reference_corner(site, edges, stop, after):
 
 
 def settle_record(site, waveform):
-    """Reference and feedback edges, the edge errors and the first pulse of a settling record."""
+    """Reference edges, their errors and the first pulse of a settling record."""
     check_cleared(waveform, site.vdd)
     pulse = first_pulse(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 2)
     check_first_pulse(pulse, START_LATE)
     reference, feedback = loop_edges(waveform, site.vdd, FIRST_EDGE - REF_PERIOD / 4)
     reference = reference[reference < feedback[-1] - REF_PERIOD / 2]
-    return reference, feedback, measure.edge_errors(reference, feedback, REF_PERIOD), pulse
+    return reference, measure.edge_errors(reference, feedback, REF_PERIOD), pulse
 
 
 def lock(site):
@@ -209,16 +209,16 @@ def lock(site):
             last = length == SETTLE_LENGTHS[-1]
             pause = None if last else reference_corner(site, edges, stop, FIRST_EDGE + length)
             waveform = session.until(FIRST_EDGE + length, pause)
-            reference, feedback, errors, pulse = settle_record(site, waveform)
+            reference, errors, pulse = settle_record(site, waveform)
             means, drift, worst, settle = settling(reference, errors)
             log(f"settling run of {length * 1e9:.0f} ns: windows " + " ".join(f"{m * 1e12:.2f}" for m in means)
                 + " ps")
             if drift <= SETTLED_DRIFT:
                 break
-    finally:
+    except BaseException:
         session.close(check=False)
-    if session.process.returncode:
-        raise BenchError(f"settle: ngspice exited with {session.process.returncode}")
+        raise
+    session.close()
 
     write_errors(site.dir / "lock_errors.csv", reference, errors, waveform)
     figures = {
