@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop benches of the TXPLL: the settling run, ten transistor cycles, and the whole transistor loop."""
+"""Closed-loop benches of the TXPLL: the lock bench (one calibration, the settling run and ten transistor cycles), and the whole transistor loop."""
 import argparse
 import math
 import sys
@@ -195,10 +195,9 @@ def settle_record(site, waveform):
     return reference, measure.edge_errors(reference, feedback, REF_PERIOD), pulse
 
 
-def lock(site):
-    found = setup.open_loop(site)
-    delays = (setup.refbuf_delay(site), integrator_delay(site, found))
-    open_cpu = site.cpu_total()
+def settling_figures(site, found, reference_delay):
+    """Figures of the settling run, on the corner's calibration."""
+    delays = (reference_delay, integrator_delay(site, found))
 
     # a run that has not settled is carried on in the same session, not started again
     stop = FIRST_EDGE + SETTLE_LENGTHS[-1]
@@ -236,8 +235,6 @@ def lock(site):
         "osc_vctrl_ff": found.c_osc * 1e15,
         "divider_delay_ps": found.delay * 1e12,
         "run_ns": length * 1e9,
-        "open_loop_cpu_s": open_cpu,
-        "cpu_s": site.cpu_total(),
     }
     if settle is not None:
         figures["settle_ns"] = (settle - reference[0]) * 1e9
@@ -351,18 +348,17 @@ def model_response(site, found, filter_values, pump, pulses):
     params = loop.LoopParameters(
         curves={found.band: setup.band_curve(found)}, icp={found.code: icp}, charge_zero={found.code: charge_zero},
         r1=r1, c1=c1, c2=c2 + found.c_osc, delay=found.delay, vforce=found.force, supply=site.vdd,
-        origin=f"cycles bench at {site.name}")
+        origin=f"lock bench (ten-cycle runs) at {site.name}")
     params.to_json(site.dir / "loop_params.json")
     runs = [loop.simulate(params, found.band, found.code, CYCLES, pulse, found.preset, found.preset)
             for pulse in pulses]
     return runs[0]["error_s"] - runs[1]["error_s"]
 
 
-def cycles(site):
+def ten_cycle_figures(site, found, delay):
+    """Figures of the ten-cycle runs of the whole transistor deck, started late and early, on the corner's calibration."""
     from benches.pump import pulsed_current
 
-    found = setup.open_loop(site)
-    delay = setup.refbuf_delay(site)
     filter_values = setup.filter_values(site, found.code, found.preset)
     pump = pulsed_current(site, found.code)
     log(f"filter R1 {filter_values[0]:.0f} ohm, C1 {filter_values[1] * 1e12:.2f} pF, "
@@ -401,14 +397,27 @@ def cycles(site):
         "start_difference_ps": start_difference * 1e12,
         "end_difference_ps": difference[-1] * 1e12,
         "vctrl_difference_mv": vctrl_difference * 1e3,
-        "band": found.band,
-        "icp_code": found.code,
         "icp_ua": pump[0] * 1e6,
-        "preset_vctrl_v": found.preset,
         "start_vctrl_error_mv": (start.vctrl - found.preset) * 1e3,
-        "kvco_mhz_per_v": found.kvco(found.preset) / 1e6,
-        "cpu_s": site.cpu_total(),
+        "kvco_preset_mhz_per_v": found.kvco(found.preset) / 1e6,
     }
+
+
+def lock(site):
+    """The closed-loop rows of one corner: one open-loop calibration, then the settling run and the ten-cycle runs."""
+    found = setup.open_loop(site)
+    delay = setup.refbuf_delay(site)
+    open_cpu = site.cpu_total()
+    figures = settling_figures(site, found, delay)
+    settle_cpu = site.cpu_total() - open_cpu
+    figures.update(ten_cycle_figures(site, found, delay))
+    figures.update({
+        "open_loop_cpu_s": open_cpu,
+        "settle_cpu_s": settle_cpu,
+        "cycles_cpu_s": site.cpu_total() - open_cpu - settle_cpu,
+        "cpu_s": site.cpu_total(),
+    })
+    return figures
 
 
 def full(site):
@@ -439,7 +448,7 @@ def full(site):
     return figures
 
 
-BENCHES = {"lock": lock, "cycles": cycles, "full": full}
+BENCHES = {"lock": lock, "full": full}
 
 
 def main():
