@@ -30,7 +30,7 @@ check: test signoff
 sim: layout
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
-# the settling run outside signoff: make loop CORNER=tt
+# the lock bench outside signoff (settling run and ten-cycle runs): make loop CORNER=tt
 loop:
 	$(PYTHON) benches/txpll_bench.py lock --corner $(CORNER)
 

@@ -148,7 +148,7 @@ While designing:
 | `make layout` | the drawn divider: layout/qdiv.tcl in Magic, into build/gds/qdiv.gds |
 | `make layout-plot` | doc/plots/qdiv_layout.png from that GDS |
 | `make dcc-search CORNER=tt SEED=1` | the duty trim search with the controller's own timing, the logic in Icarus, about 75 CPU minutes |
-| `make loop CORNER=tt` | the settling run (bench lock) outside signoff |
+| `make loop CORNER=tt` | the lock bench (settling run and ten-cycle runs) outside signoff |
 | `make lock-full CORNER=tt` | the whole transistor loop over 1.5 µs and its error plot, about 60 CPU minutes |
 | `make plots RUN=lock CORNER=tt` | the error plot of the last settling run (RUN=lock) or whole transistor loop (RUN=full) |
 | `make block BLOCK=cp CORNER=tt` | one block bench of benches/blocks/ at one corner |
@@ -173,8 +173,7 @@ Outside signoff a bench writes the corner's header and the kit's spinit with `se
 | divider | the chain from the oscillator buffer at 3.90 and 4.10 GHz and from the oscillator at its extremes (benches/divider.py) | divider_* |
 | pump | detector and pump swept over ±100 ps at codes 0, 16 and 31 (benches/pump.py) | pump_gain, pump_offset (own rows) |
 | loop | block figures into the loop model, and a cold start of the control logic against it (benches/loop.py) | bandwidth, peaking, coldstart |
-| lock | the settling run, with a phase integrator for the oscillator and dividers and the rest on transistors (benches/txpll_bench.py lock) | lock_typical, lock_corners, lock_settled |
-| cycles | ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py cycles) | lock_count, lock_correction, model_agreement, power |
+| lock | one open-loop calibration, then the settling run, with a phase integrator for the oscillator and dividers and the rest on transistors, and ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py lock) | lock_typical, lock_corners, lock_settled, lock_count, lock_correction, model_agreement, power |
 | qdiv | the quadrature divider at 4.0 GHz behind the oscillator buffer, with its converters and loads, 8 mismatch samples (benches/qdiv.py); in both configurations | quad_spacing |
 | dcc | the output path with both correctors and sensors: the controller's trim search decided in short runs, then the duty cycles at the chosen codes, 8 mismatch samples (benches/dcc.py) | duty_i, duty_q, quad_outputs (stretch) |
 | noise | the oscillator's impulse sensitivity from charge kicks and its sources from .noise, with the twin whose drain resistors are shorted, and the loop model's integration of every source at the calibrated codes (benches/noise.py); estimates | phase_noise, jitter, pn_10k_vs_twin and pn_1m_vs_twin (stretch) |
@@ -182,7 +181,7 @@ Outside signoff a bench writes the corner's header and the kit's spinit with `se
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners one session each (benches/flow.py), no corners | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast, route_violations |
 | logic | the control logic around the model, and its reset test (tb/run.py), no corners | logic_bench, logic_reset |
 
-Every bench calibrates its own band and pump code from open-loop runs of its own deck, because benches share no results. The loop notes (doc/notes/loop.md) give the decks, the start states and the figures of the lock and cycles benches. A simulation or a measure that fails, a missing edge or a cycle slip ends a bench with a non-zero exit and no figure.
+Every bench calibrates its own band and pump code from open-loop runs of its own deck, because benches share no results; the lock bench calibrates once a corner for all its runs. The loop notes (doc/notes/loop.md) give the decks, the start states and the figures of the lock bench. A simulation or a measure that fails, a missing edge or a cycle slip ends a bench with a non-zero exit and no figure.
 
 ## Tree
 

@@ -1,18 +1,19 @@
 # Closed loop
 
-The whole transistor loop costs 41 to 45 CPU minutes for 1.5 µs a corner, so the locked rows of the loop take the specification's two-run form (the specification, Verification). benches/txpll_bench.py serves both runs and the long run kept as a make target:
+The whole transistor loop costs 41 to 45 CPU minutes for 1.5 µs a corner, so the locked rows of the loop take the specification's two-run form (the specification, Verification). benches/txpll_bench.py serves both runs, in one bench that calibrates once a corner, and the long run kept as a make target:
 
 | command | bench | what runs | rows |
 |---|---|---|---|
-| `txpll_bench.py lock` | lock | the settling run: a phase integrator for the oscillator and dividers, everything else on transistors | lock_typical, lock_corners, lock_settled |
-| `txpll_bench.py cycles` | cycles | ten reference cycles of the whole transistor deck, started in lock 25 ps late and 25 ps early | lock_count, lock_correction, model_agreement, power |
+| `txpll_bench.py lock` | lock | the open-loop calibration, then the settling run (a phase integrator for the oscillator and dividers, everything else on transistors), then ten reference cycles of the whole transistor deck, started in lock 25 ps late and 25 ps early, on the same band, code, preset, divider delay and reference buffer delay | lock_typical, lock_corners, lock_settled, lock_count, lock_correction, model_agreement, power |
 | `txpll_bench.py full` | `make lock-full` | the whole transistor deck over 1.5 µs from a 150 ps start | none, results recorded here |
+
+Until the locked limits named the ten-cycle figures lock.count_errors, lock.wrong_corrections, lock.model_error_pct and lock.power_mw, the ten-cycle runs were a bench of their own (cycles) with its own open-loop calibration; the runs named cycles bench below are of that bench, whose runs the lock bench now makes after its settling run.
 
 Under signoff each bench reads the corner from the environment. With `--corner` (`make loop`, `make lock-full`) it writes the corner's header and runs with the kit's spinit in build/run/. The measurement code is model/measure.py and the shared deck code is benches/loop_setup.py.
 
 ## Open-loop runs
 
-Every bench begins with its own open-loop runs at the corner. The deck holds the transistor oscillator with its coil, the quadrature divider, both converters and correctors with their sensors and output loads, both TSPC dividers, the static divider, the detector as the feedback load, the bias and the filter. The pump, reference buffer and the rest of the top level are left out, which makes the deck about 2.7 times cheaper per nanosecond than the whole deck. The runs use trap with a 5 ps largest step, like the closed loop, because the step moves the tank frequency (finding 7 of the design review).
+The lock bench and the whole transistor loop begin with their own open-loop runs at the corner. The deck holds the transistor oscillator with its coil, the quadrature divider, both converters and correctors with their sensors and output loads, both TSPC dividers, the static divider, the detector as the feedback load, the bias and the filter. The pump, reference buffer and the rest of the top level are left out, which makes the deck about 2.7 times cheaper per nanosecond than the whole deck. The runs use trap with a 5 ps largest step, like the closed loop, because the step moves the tank frequency (finding 7 of the design review).
 
 vctrl is forced through 500 Ω with the filter in place. The force settles in under a nanosecond, and C2 still takes 96 % of the tank's 2f0 current, as it does in lock. The oscillator is started by the oscillator bench's kick (20 fC into tp), and every latch and filter node has an initial condition. A run whose operating point needed ngspice's transient fallback fails.
 
@@ -41,11 +42,11 @@ The run starts with C1, vctrl and the lag at the fitted 4.0 GHz voltage and the 
 | final_error_ps | mean error of the last window |
 | first_pulse_ps, start_error_ps | first detector pulse and first edge error |
 | band, icp_code, preset_vctrl_v | as calibration chose them, and the measured preset |
-| cpu_s | CPU seconds of every run of the bench, the open-loop runs included |
+| open_loop_cpu_s, settle_cpu_s, cycles_cpu_s, cpu_s | CPU seconds of the open-loop runs with the reference buffer's, of the settling run with the integrator's, of the ten-cycle runs with their filter, pump and start-up runs, and of every run of the bench |
 
 ## Ten-cycle runs
 
-The cycles bench runs the whole transistor deck (ip/txpll.sp with every leaf, the coil and the loaded outputs) at the band, code and preset of its own open-loop runs. Every run starts from the kick with C1 at the preset. Two start-up runs with the pump off and the reference still come before the two runs that count:
+After the settling run, the lock bench runs the whole transistor deck (ip/txpll.sp with every leaf, the coil and the loaded outputs) at the band, code and preset of the same open-loop runs, with the same reference buffer delay. Every run starts from the kick with C1 at the preset. Two start-up runs with the pump off and the reference still come before the two runs that count:
 
 1. A 4 ns run reads the step that the tank's rising common mode couples onto vctrl through the varactors (about 37 mV at tt, decaying over about 25 ns through R1).
 2. The held run starts vctrl that much below the preset, so vctrl sits near the preset once the tank has started, and runs 12 ns and one reference period. Its feedback edges give the lead-in, and its first feedback edge after 12 ns is the anchor.
@@ -222,6 +223,10 @@ Fewer lead steps in the pulsed-current runs were tried and not taken. The loop b
 A shorter lead would save about 10 s a sweep, some 400 CPU s over the loop bench, its fault and the cycles bench at five corners, but it moves the pulsed current by up to 2.5 %, and so the bandwidth and the model's agreement, because the ramp's shift has not settled after two or four steps.
 
 Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run at tt of the clean-clone run at commit 52eaf3a pinned to two cores (signoff's deck: the quadrature divider extracted, the rest schematic): 18909 accepted time points, all at the 5 ps largest step with none rejected, 73666 Newton iterations (3.9 a point), and of 246 s of analysis 179 s in loading the matrix (the device models), 33 s in factoring and 16 s in solving it, on 4762 equations. The step is set by the tank's frequency and the device evaluations by the deck, so fewer time points are not open, and only the factoring and solving (a fifth of the analysis) could be made cheaper. ngspice's device bypass (`.option bypass=1`, off by default here) was tried on a copy of that deck cut to 20 ns, run by hand with ngspice on cores that the CI run did not use: it took 21 % less transient time (21.0 s against 26.5 s, 15342 iterations against 17756), but vctrl moved by up to 198 mV and the tank's zero crossings by up to 96 ps against the default run, so it was not taken.
+
+### One calibration a corner
+
+The lock bench now calibrates once and makes both the settling run and the ten-cycle runs, which removes the second open-loop calibration (band search, Kvco and preset, force and reference buffer runs) at every corner. `signoff sim signoff/txpll.toml lock --corner tt` on commit 6639dde (the quadrature divider extracted, the rest schematic), on an idle machine, printed every closed-loop figure of the clean-clone run at commit 8abdf53 to the printed digit: phase_error_ps 4.38893, drift_ps 0.547008, count_errors 0, wrong_corrections 0, model_error_pct 6.30434, power_mw 22.923, band 14 and code 7. It took 528 CPU s: 68 s of open-loop runs, 98 s of settling run and 361 s of ten-cycle runs with their filter, pump and start-up runs. The machine was much faster than during the runs of the ledger (the Kvco run took 49 s against 59 to 66 s above), so the figure to compare with the ledger is the run that is saved, 68 s a corner here, about 90 s at the ledger's speed.
 
 ## Design notes
 
