@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification". Its rows 30 to 35 concern the output path's quadrature after trim, the loop gain over temperature and the oscillator's supply, which are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and row 41 from its section "Review of the sign-off cuts". Its rows 30 to 35 concern the output path's quadrature after trim, the loop gain over temperature and the oscillator's supply, and its rows 39 and 40 the trims that follow the die's temperature; these are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -151,24 +151,29 @@ Before design work the plan was tested against concrete cases worked by reading 
      - A clean clone fails its tests on a machine without matplotlib, because a test imports a plot module whose package requirements.txt did not list, and the developer's machine had it installed by hand.
      - blocks
      - .ci/run builds its own Python environment under build/ without the system's site-packages, installs requirements.txt into it and puts it first on PATH, so the sign-off benches use it too. requirements.txt lists matplotlib.
-     - The clean-clone runs of .ci/run at commits 69c4bed (eight cores), 52eaf3a and 8abdf53 (pinned to two cores) with an empty HOME, in its own environment: 572 tests passed and 4 xfailed in the last two (README, Results).
+     - The clean-clone runs of .ci/run at commits 69c4bed (eight cores), 52eaf3a, 8abdf53 and 97f7eff (pinned to two cores) with an empty HOME, in its own environment: 572 tests passed and 4 xfailed in the last three (README, Results).
    * - 29
      - The sign-off run no longer fits CI. A clean-clone run of commit 79365a8 pinned to two cores took 163 minutes against 100, because the closed-loop benches repeat one calibration, the faults rerun long benches and quad_spacing ran in both configurations.
      - blocks
-     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the lock and cycles benches search the band on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. Every transient deck is solved with KLU, the lock bench carries an unsettled settling run on in the same session, and the flow repairs antennas after global routing so that no diode is inserted after detailed routing. The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were. One bench for the lock and cycles rows needs their figures under one bench name in the locked limits.
-     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. The later cuts measured in pairs outside signoff (loop and flow notes, README attempt 4) give about 108 minutes by estimate, and the run at commit 8abdf53 took 124.7 minutes on a machine whose speed moved by up to a factor of 1.9. Unmet, in signoff/pending under ci-cpu-budget.
+     - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the closed-loop band search runs on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. Every transient deck is solved with KLU, the lock bench carries an unsettled settling run on in the same session, and the flow repairs antennas after global routing so that no diode is inserted after detailed routing. One lock bench a corner calibrates once for the settling run and the ten-cycle runs (row 41). The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were.
+     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. The later cuts measured in pairs outside signoff (loop and flow notes, README attempt 4) give about 108 minutes by estimate, and the run at commit 8abdf53 took 124.7 minutes on a machine whose speed moved by up to a factor of 1.9. The clean-clone run at commit 97f7eff pinned to two cores, with one calibration a corner, took 111.4 minutes (10387 CPU s in the benches, 1812 in the faults). Unmet, in signoff/pending under ci-cpu-budget.
    * - 36
      - Taking the qdiv bench out of the TXPLL configuration while its locked limits still held quad_spacing would fail that configuration.
      - blocks
      - quad_spacing left the locked TXPLL limits, and the copy was taken again. The row stays in the divider's own configuration on its extraction, at five corners over 8 samples.
-     - Row quad_spacing of signoff/qdiv.toml in the clean-clone runs at commits 69c4bed, 52eaf3a and 8abdf53 (SIGNOFF PASS).
+     - Row quad_spacing of signoff/qdiv.toml in the clean-clone runs at commits 69c4bed, 52eaf3a, 8abdf53 and 97f7eff (SIGNOFF PASS).
    * - 37
      - A CPU target read on eight busy cores is ambiguous against two idle ones, and the cuts first named would not reach it.
      - blocks
      - The target is the 2-core clean-clone run itself. The cuts were planned bench by bench in the README's ledger before they were built, with each bench's figures compared before and after at two corners.
-     - The README's plan of the cuts, and the before and after runs in the corrector, divider, oscillator, model, pump, noise, spur and flow notes. The 2-core runs at commits 52eaf3a and 8abdf53 measured every bench at every corner and the faults (README, CPU ledger); the target is missed, under ci-cpu-budget.
+     - The README's plan of the cuts, and the before and after runs in the corrector, divider, oscillator, model, pump, noise, spur and flow notes. The 2-core runs at commits 52eaf3a, 8abdf53 and 97f7eff measured every bench at every corner and the faults (README, CPU ledger); the target is missed, under ci-cpu-budget.
    * - 38
      - The count of lock_count can read 31 without a divider fault, because its window boundary is the feedback edge and a drift of the divider's delay can move a tank edge across it.
      - risks
      - model.measure.cycle_counts takes the divider delay and starts each window half a tank period before the crossing that clocked the feedback edge.
-     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The cycles bench passes the open-loop runs' divider delay, so row lock_count is counted in these windows: 0 count errors at all five corners outside signoff (loop notes, CPU) and in the clean-clone runs at commits 52eaf3a and 8abdf53 (README, Results).
+     - tests/test_measure.py (a feedback edge 1 ps from a crossing with 3 ps of delay drift counts 32 in every period, one tank cycle removed counts 31, a garbled record fails). The ten-cycle runs, in the cycles bench and now in the lock bench, pass the open-loop runs' divider delay, so row lock_count is counted in these windows: 0 count errors at all five corners outside signoff (loop notes, CPU) and in the clean-clone runs at commits 52eaf3a, 8abdf53 and 97f7eff (README, Results).
+   * - 41
+     - The locked limits named the ten-cycle figures under bench cycles and the settling run's under bench lock, so each of the two benches made its own open-loop calibration at every corner, and the 2-core run stayed over its target after four recorded attempts at the other cuts.
+     - margin
+     - With the ten-cycle figures locked as lock.count_errors, lock.wrong_corrections, lock.model_error_pct and lock.power_mw, one lock bench a corner calibrates once, then makes the settling run and the ten-cycle runs on the same band, code, preset and delays, and prints all their figures. The cycles bench is gone.
+     - `signoff sim signoff/txpll.toml lock --corner tt` at commit 6639dde gave every closed-loop figure of the run at commit 8abdf53 to the printed digit (loop notes, One calibration a corner). The clean-clone run at commit 97f7eff pinned to two cores: every closed-loop row met at each of its corners, the same bands and codes, the ten-cycle figures to the printed digit and the settling figures within the sixth digit of those at 8abdf53, and the calibration once a corner at 418 CPU s over five corners (README, Results and CPU ledger). The run took 111.4 minutes against the target of 100, which stays under ci-cpu-budget in signoff/pending.

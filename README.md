@@ -28,7 +28,7 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores. Rows with mismatch give the spread of their 8 samples.
+Figures of the clean-clone run of .ci/run at commit 97f7eff pinned to two cores. Rows with mismatch give the spread of their 8 samples.
 
 | row | limit | unit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|---|
@@ -52,13 +52,13 @@ Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores.
 | duty_i | 49 to 51 | % | 50.3167 to 50.5193 | 49.9427 to 50.438 | 50.2506 to 50.4866 | 50.6158 to 50.8312 | 50.1316 to 50.214 | txpll: dcc, schematic |
 | duty_q | 49 to 51 | % | 50.2925 to 50.5285 | 50.1073 to 50.4356 | 50.2483 to 50.4993 | 50.5214 to 50.817 | 49.9717 to 50.2358 | txpll: dcc, schematic |
 | quad_outputs | 3 max, stretch | ps | 8.64006 to 15.0971 | 9.61445 to 17.9132 | 6.69322 to 11.8234 | 14.5974 to 36.9308 | 7.83108 to 14.3199 | txpll: dcc, schematic |
-| lock_typical | 50 max | ps | 4.38893 |  |  |  |  | txpll: lock, schematic |
-| lock_corners | 50 max | ps | 4.38893 | 7.20582 | 5.53541 | 3.20065 | 21.1847 | txpll: lock, schematic |
-| lock_settled | 2 max | ps | 0.547008 | 1.10226 | 1.12221 | 0.929718 | 0.360212 | txpll: lock, schematic |
-| lock_count | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
-| lock_correction | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: cycles, schematic |
-| model_agreement | 20 max | % | 6.30434 | 6.37624 | 7.17205 | 7.57628 | 6.35371 | txpll: cycles, schematic |
-| power | 36 max | mW | 22.923 |  |  |  |  | txpll: cycles, schematic |
+| lock_typical | 50 max | ps | 4.38894 |  |  |  |  | txpll: lock, schematic |
+| lock_corners | 50 max | ps | 4.38894 | 7.20581 | 5.53541 | 3.20066 | 21.1847 | txpll: lock, schematic |
+| lock_settled | 2 max | ps | 0.547091 | 1.10227 | 1.12221 | 0.929716 | 0.360211 | txpll: lock, schematic |
+| lock_count | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: lock, schematic |
+| lock_correction | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: lock, schematic |
+| model_agreement | 20 max | % | 6.30434 | 6.37624 | 7.17205 | 7.57628 | 6.35371 | txpll: lock, schematic |
+| power | 36 max | mW | 22.923 |  |  |  |  | txpll: lock, schematic |
 | logic_bench | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | logic_reset | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | setup_slack_slow | 0 min | ns | 0.6722 |  |  |  |  | txpll: flow, no netlist |
@@ -71,49 +71,51 @@ Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores.
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 8abdf53 with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else on those cores. The later commits change only notes, the review table, the pending list, the datasheet and this file. pytest gave 572 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is no longer judged in signoff/txpll.toml, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.34 ps at ff_hot against 20 ps max). Against the clean-clone run at commit 52eaf3a, KLU moved the transistor figures in the fifth or sixth digit at most (lock_corners at ss 7.20596 to 7.20582 ps, model_agreement at ss_cold 7.57889 to 7.57628 %), the lock bench's carried-on settling run gave the figures of the former 2 µs rerun at ff_hot, and the flow's antenna repair after global routing moved the slacks to 0.6722, 0.3508, 1.9886 and 0.0965 ns (flow notes, run 14). The lock and cycles benches chose the bands of that run (14, 8, 21, 9 and 22), lock_count and lock_correction stayed 0, and every other row of the table is the same to the printed digit.
+Both configurations ran in a clean clone of commit 97f7eff with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with nothing else on those cores. The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. The later commits change only notes, the review table, the pending list, the datasheet and this file. pytest gave 572 passed and 4 xfailed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples. quad_spacing is judged only there, so the table gives it once. signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.622 to 0.843 against 0.85 min) and pump_offset (22.05 ps at ss_cold and 21.34 ps at ff_hot against 20 ps max). The closed-loop rows now come from one lock bench a corner, which calibrates once and then makes the settling run and the ten-cycle runs. It chose the bands and codes of the run at commit 8abdf53 (14, 8, 21, 9 and 22), the ten-cycle figures (lock_count, lock_correction, model_agreement and power) are the same to the printed digit, and the settling figures moved in the sixth digit at most (lock_settled at tt 0.547008 to 0.547091 ps, lock_typical 4.38893 to 4.38894 ps). At tt the settling deck differed from that of `signoff sim signoff/txpll.toml lock --corner tt` on the same commit, which gave the old figures to the digit, only in the twelfth digit of the fitted curvature osc_curve, so a difference in the fit's twelfth digit reached the settling figures' sixth (loop notes, One calibration a corner). Every other row of the table is the same to the printed digit as at commit 8abdf53.
 
 The stretch rows quad_outputs (6.7 to 36.9 ps against 3 ps) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The oscillator bench now runs each odd band on from the even band below, which moves its odd-band points by up to 0.1 MHz (oscillator notes). Its clock load is still a copy of the first quadrature divider's input (signoff/pending, vco-bench-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
-CPU seconds of each bench at each corner in the clean-clone run at commit 8abdf53 pinned to two cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow), beside the sums of the same run at commit 52eaf3a and of the clean-clone run at commit 3a2895c on eight busy cores. The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners. A fault reruns the bench of its row at every corner in a patched copy of the project.
+CPU seconds of each bench at each corner in the clean-clone run at commit 97f7eff pinned to two cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow), beside the sums of the same kind of run at commits 8abdf53 and 52eaf3a and of the clean-clone run at commit 3a2895c on eight busy cores. The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners. A fault reruns the bench of its row at every corner in a patched copy of the project. Before commit 6639dde the ten-cycle runs were a bench of their own, cycles, with its own calibration; the lock row's older sums add the two benches.
 
-| bench | tt | ss | ff | ss_cold | ff_hot | sum, 2 cores, 8abdf53 | sum, 2 cores, 52eaf3a | sum, 8 busy cores, 3a2895c |
-|---|---|---|---|---|---|---|---|---|
-| qdiv (qdiv configuration) | 126 | 98 | 159 | 96 | 120 | 599 | 662 | 1466 |
-| qdiv (TXPLL configuration) | | | | | | | left the configuration | 1466 |
-| vco | 180 | 175 | 186 | 183 | 176 | 900 | 789 | 1709 |
-| divider | 181 | 207 | 223 | 214 | 206 | 1030 | 892 | 2870 |
-| dcc | 374 | 323 | 358 | 396 | 378 | 1829 | 1569 | 6385 |
-| pump | 182 | 170 | 183 | 203 | 203 | 941 | 1046 | 1562 |
-| loop | 177 | 174 | 176 | 160 | 155 | 843 | 730 | 1851 |
-| lock | 219 | 229 | 199 | 202 | 359 (carried on to 2 µs) | 1208 | 1200 | 3879 |
-| cycles | 850 | 704 | 651 | 606 | 514 | 3325 | 3630 | 7964 |
-| noise | 231 | 194 | 235 | 228 | 218 | 1106 | 873 | 1730 |
-| spur | 51 | 55 | 68 | 105 | 54 | 333 | 313 | 432 (no figure at ss_cold) |
-| flow | 554 (528 s wall) | | | | | 554 | 664 | 1206 |
-| logic | 128 | | | | | 128 | 143 | 215 |
-| fault cp_up_mirror (loop bench) | 154 | 134 | 164 | 152 | 141 | 746 | 863 | not printed |
-| fault bank_unit_size (vco bench) | 166 | 147 | 164 | 129 | 154 | 760 | 851 | not printed |
-| fault kvco_wrong_side (logic bench) | 118 | | | | | 118 | 124 | not printed |
+| bench | tt | ss | ff | ss_cold | ff_hot | sum, 2 cores, 97f7eff | sum, 2 cores, 8abdf53 | sum, 2 cores, 52eaf3a | sum, 8 busy cores, 3a2895c |
+|---|---|---|---|---|---|---|---|---|---|
+| qdiv (qdiv configuration) | 125 | 107 | 150 | 106 | 113 | 601 | 599 | 662 | 1466 |
+| qdiv (TXPLL configuration) | | | | | | | | left the configuration | 1466 |
+| vco | 174 | 166 | 179 | 169 | 174 | 862 | 900 | 789 | 1709 |
+| divider | 170 | 161 | 179 | 164 | 158 | 832 | 1030 | 892 | 2870 |
+| dcc | 281 | 289 | 326 | 306 | 296 | 1498 | 1829 | 1569 | 6385 |
+| pump | 163 | 167 | 191 | 180 | 183 | 884 | 941 | 1046 | 1562 |
+| loop | 150 | 146 | 156 | 157 | 158 | 767 | 843 | 730 | 1851 |
+| lock (settling and ten-cycle runs on one calibration) | 656 | 681 | 730 | 619 | 837 (settling run carried on to 2 µs) | 3523 | 4533 (lock 1208, cycles 3325) | 4830 (lock 1200, cycles 3630) | 11843 (lock 3879, cycles 7964) |
+| of which the open-loop calibration | 83 | 75 | 79 | 73 | 108 | 418 | twice | twice | twice |
+| noise | 195 | 194 | 186 | 189 | 181 | 945 | 1106 | 873 | 1730 |
+| spur | 59 | 64 | 65 | 99 | 56 | 343 | 333 | 313 | 432 (no figure at ss_cold) |
+| flow | 567 (536 s wall) | | | | | 567 | 554 | 664 | 1206 |
+| logic | 166 | | | | | 166 | 128 | 143 | 215 |
+| fault cp_up_mirror (loop bench) | 177 | 159 | 166 | 167 | 147 | 816 | 746 | 863 | not printed |
+| fault bank_unit_size (vco bench) | 165 | 188 | 176 | 132 | 181 | 842 | 760 | 851 | not printed |
+| fault kvco_wrong_side (logic bench) | 154 | | | | | 154 | 118 | 124 | not printed |
 
-The whole of .ci/run at commit 8abdf53 took 124.7 minutes of wall time (2:04:44) and 240.9 minutes of user CPU on the two cores: pytest, the layout and signoff/qdiv.toml about 11 minutes (its spec check 321 s), the benches of signoff/txpll.toml 6237 s (12197 CPU seconds) and its three faults 896 s (1624 CPU seconds). The run at commit 52eaf3a took 124.5 minutes (2:04:29) and 239.5 minutes of user CPU, and the run of commit 79365a8 pinned the same way 163 minutes. The target of 100 minutes is missed, and the item stands in signoff/pending under ci-cpu-budget.
+The whole of .ci/run at commit 97f7eff took 111.4 minutes of wall time (1:51:25) and 213.6 minutes of user CPU on the two cores: pip, pytest, the layout and signoff/qdiv.toml 343 s (its spec check 320 s), the benches of signoff/txpll.toml 5328 s (10387 CPU seconds) and its three faults 1014 s (1812 CPU seconds). The runs at commits 8abdf53 and 52eaf3a took 124.7 minutes (2:04:44, 240.9 minutes of user CPU) and 124.5 minutes (2:04:29, 239.5), and the run of commit 79365a8 163 minutes. A clean-clone run of 94470df pinned the same way, with the other cores nearly idle, took 105.3 minutes (txpll benches 5130 s, faults 836 s), as the kit and tool notes record (section Kit and flow). That tree differs from 8abdf53 only in the lock bench's tidying, and 97f7eff differs from it by the one lock bench and documents, so the run at 97f7eff, with one calibration a corner fewer, was slower than it by the machine's speed. The target of 100 minutes is missed, and the item stands in signoff/pending under ci-cpu-budget.
+
+The lock bench's parts in the run at 97f7eff, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 83, 75, 79, 73 and 108; the settling run with the integrator's 112, 109, 109, 103 and 256 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 461, 497, 542, 444 and 474. The calibration that the merge removes cost the same again, about 418 CPU s over the five corners at this run's speed.
 
 The machine's speed moved during the run at 8abdf53, so its CPU seconds do not compare with those of the run at 52eaf3a bench by bench. The held deck of the ten-cycle bench at tt, run by hand with Sparse 1.3 on an idle core (4217 time points and 16287 iterations each time), took 34.2 s of analysis two hours before the run, 64.5 s after 58 minutes of it and 51.4 s after 76 minutes. The benches that KLU leaves alone show the same spread: the oscillator bench took 14 % more CPU than at 52eaf3a in the run's first minutes and the pump bench 10 % less near its end, and the cycles bench fell from 850 CPU s at tt to 514 at ff_hot. The cuts are therefore measured by the pairs run side by side outside signoff (Plan of the cuts, attempt 4).
 
-The 3a2895c column was read with all eight cores busy, which inflates each figure, so it compares only roughly. Like for like, the cuts since then are measured bench by bench in the notes: the corrector bench 28 to 37 % less at equal figures (output-path notes), the closed-loop band search on a small deck (lock 681 to 566 CPU s at tt, cycles 1942 to 1709, loop notes), the spur bench's continued settled run (ss_cold 340 to 232 s), the flow's cell padding (1661 to 1117 s), qdiv out of the TXPLL configuration, and KLU, the carried-on settling run and the antenna repair (loop and flow notes).
+The 3a2895c column was read with all eight cores busy, which inflates each figure, so it compares only roughly. Like for like, the cuts since then are measured bench by bench in the notes: the corrector bench 28 to 37 % less at equal figures (output-path notes), the closed-loop band search on a small deck (lock 681 to 566 CPU s at tt, cycles 1942 to 1709, loop notes), the spur bench's continued settled run (ss_cold 340 to 232 s), the flow's cell padding (1661 to 1117 s), qdiv out of the TXPLL configuration, KLU, the carried-on settling run and the antenna repair (loop and flow notes), and the one lock bench a corner (loop notes, One calibration a corner).
 
 ### Plan of the cuts
 
-The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run at 52eaf3a needed 14370 user CPU seconds. No row, corner, mismatch sample, counted cycle or fault is dropped, and no time step is lengthened.
+The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run at 52eaf3a needed 14370 user CPU seconds and the run at 97f7eff 12815. No row, corner, mismatch sample, counted cycle or fault is dropped, and no time step is lengthened.
 
 | bench | 2-core CPU s, 52eaf3a | where it goes | what was done or tried | what is left |
 |---|---|---|---|---|
-| cycles | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; KLU (601 to 454 s at tt, side by side); the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes) | calibrating once for the lock and cycles rows, which needs their figures under one bench name in the locked limits (about 400 s); the runs themselves are fixed by the rows |
+| cycles, now in lock | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; KLU (601 to 454 s at tt, side by side); the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes); one calibration a corner for the lock and ten-cycle rows, built once the locked limits named the ten-cycle figures under lock (commit 6639dde) | none: the runs themselves are fixed by the rows |
 | faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move; KLU in the loop bench | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
 | dcc | 1569 | 40 runs of about 40 s: settling runs of the whole output path and the final duty runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %); KLU (35 to 30 s a sample) | little: each sample is its own mismatch draw |
-| lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck; KLU (200 to 180 s at ss_cold); at ff_hot the unsettled run is carried on in the same session instead of rerun for 2 µs (364 to 271 s) | the shared calibration above |
+| lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck; KLU (200 to 180 s at ss_cold); at ff_hot the unsettled run is carried on in the same session instead of rerun for 2 µs (364 to 271 s); the ten-cycle runs on its calibration | none found that keeps the figures |
 | pump, loop | 1776 | pulsed sweeps of 30 and 14 reference cycles at the 6.25 ps step | shared skew and static runs in the loop bench; KLU (loop at ff 181 to 166 s, the pump's small deck gains nothing); fewer lead steps tried and left out, since they move the pulsed current by up to 2.5 % (loop notes) | none found that keeps the figures |
 | divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run; KLU (divider at ss 172 to 137 s, noise at tt 208 to 198, spur at ss_cold 119 to 108, the oscillator's small deck nothing) | none found that keeps the figures |
 | qdiv, flow, logic | 1469 | eight extraction samples a corner, the router, Icarus | the flow's cell padding; KLU (qdiv at tt, seed 1, 17 to 14 s); antenna repair after global routing, which removes the post-route diode and its third pin access (547 to 469 and 479 s, flow notes) | none planned |
@@ -124,8 +126,9 @@ Attempts at the target, each measured:
 2. The closed-loop band search on a small deck and the count windows off the tank crossings (commit 4bc5a0a): the clean-clone run of commit 52eaf3a pinned to two cores took 124.5 minutes, against 163 at commit 79365a8.
 3. Three cuts of the closed-loop and pulsed runs, each tried outside signoff and left out (loop notes): the start run's operating point as .nodeset for the late run (no fewer Newton iterations at four corners), fewer lead steps in the pulsed-current runs (the pulsed current moved by up to 2.5 %), and ngspice's device bypass (vctrl moved by up to 198 mV).
 4. KLU for every transient deck, the lock bench's settling run carried on at ff_hot, and the flow's antenna repair after global routing (commits 27dd2e3 and 8abdf53). Measured in pairs side by side outside signoff (loop and flow notes), they save 5 to 25 % of each bench that simulates a large deck and nothing in the oscillator and pump benches. Applied to the ledger of the 52eaf3a run bench by bench, the pairs' ratios give about 12500 CPU s, or about 108 minutes at that run's ratio of wall time to CPU. This is an estimate from the pairs, not a run. The clean-clone run of commit 8abdf53 pinned to two cores then took 124.7 minutes, on a machine whose speed moved by up to a factor of 1.9 during the run (CPU ledger), so it neither confirms nor refutes the estimate.
+5. One lock bench a corner that calibrates once and makes the settling run and the ten-cycle runs (commit 6639dde), on the locked limits that name the ten-cycle figures under lock. At tt it gave every closed-loop figure of the run at commit 8abdf53 to the printed digit outside the clean-clone run, and it removes one open-loop calibration a corner, 418 CPU s over the five corners at the speed of the run at commit 97f7eff. That clean-clone run pinned to two cores took 111.4 minutes, against 124.7 at commit 8abdf53 and 105.3 at commit 94470df in the run of the kit and tool notes, so the machine's speed again moved more than the cut.
 
-The rest would need more than the benches can give on their own: the lock and cycles rows under one bench name (an upstream change of the locked figure names) saves about 350 CPU s of what is left after the pairs' ratios, and no other cut that keeps every figure has been found, since the remaining CPU is in transient steps that the rows fix (each bench's notes). Until it lands the 2-core run stays over the target, as signoff/pending says.
+No cut that keeps every figure is left in view. What remains is in transient steps that the rows fix (each bench's notes), in faults that rerun their benches at five corners (1812 CPU s, 14 % of the run's CPU), and in the machine's speed, which made the 2-core runs of commits 8abdf53 and 94470df, whose benches differ only by a tidying of the lock bench, 124.7 and 105.3 minutes. At the speed of the run at commit 97f7eff, 100 minutes would need about 1300 CPU s less. The 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
 

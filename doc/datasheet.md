@@ -10,7 +10,7 @@ Every row of the specification, with its least, typical (tt) and greatest figure
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores.
+Figures of the clean-clone run of .ci/run at commit 97f7eff pinned to two cores.
 
 | row | min | typical (tt) | max | limit | unit | corners | conditions | run |
 |---|---|---|---|---|---|---|---|---|
@@ -34,13 +34,13 @@ Figures of the clean-clone run of .ci/run at commit 8abdf53 pinned to two cores.
 | duty_i | 49.9427 | 50.3167 to 50.5193 | 50.8312 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
 | duty_q | 49.9717 | 50.2925 to 50.5285 | 50.817 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
 | quad_outputs | 6.69322 | 8.64006 to 15.0971 | 36.9308 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
-| lock_typical | 4.38893 | 4.38893 | 4.38893 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_corners | 3.20065 | 4.38893 | 21.1847 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_settled | 0.360212 | 0.547008 | 1.12221 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
-| lock_count | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | feedback periods that do not hold exactly 32 oscillator cycles, over ten reference cycles of the whole transistor deck started in lock, once with the reference 25 ps late and once 25 ps early | txpll: cycles, schematic |
-| lock_correction | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | 1 unless, between the ten-cycle run started 25 ps late and the one started 25 ps early (same deck, preset and codes), the difference of the mean control voltages has the correcting sign and the difference of the errors shrinks; the difference cancels a frequency error and a standing charge shared by both runs, and a dead zone or a weak pump counts here | txpll: cycles, schematic |
-| model_agreement | 6.30434 | 6.30434 | 7.57628 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: cycles, schematic |
-| power | 22.923 | 22.923 | 22.923 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: cycles, schematic |
+| lock_typical | 4.38894 | 4.38894 | 4.38894 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_corners | 3.20066 | 4.38894 | 21.1847 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_settled | 0.360211 | 0.547091 | 1.12221 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
+| lock_count | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | feedback periods that do not hold exactly 32 oscillator cycles, over ten reference cycles of the whole transistor deck started in lock, once with the reference 25 ps late and once 25 ps early | txpll: lock, schematic |
+| lock_correction | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | 1 unless, between the ten-cycle run started 25 ps late and the one started 25 ps early (same deck, preset and codes), the difference of the mean control voltages has the correcting sign and the difference of the errors shrinks; the difference cancels a frequency error and a standing charge shared by both runs, and a dead zone or a weak pump counts here | txpll: lock, schematic |
+| model_agreement | 6.30434 | 6.30434 | 7.57628 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: lock, schematic |
+| power | 22.923 | 22.923 | 22.923 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
 | logic_bench | 0 | 0 | 0 | 0 max |  | tt | failed cases of the self-checking bench that closes the logic's loops around the model | txpll: logic, no netlist |
 | logic_reset | 0 | 0 | 0 | 0 max |  | tt | outputs that are unknown after reset in Icarus | txpll: logic, no netlist |
 | setup_slack_slow | 0.6722 | 0.6722 | 0.6722 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
@@ -87,19 +87,19 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| static phase error, last 20 cycles (ps) | 50 max | 1.06 | 10.03 | 3.36 | 1.64 | 23.06 | lock bench (settling run) |
-| drift over three windows (ps) | 2 max | 0.60 | 0.92 | 0.70 | 1.29 | 0.47 | lock bench |
-| settling to within 5 ps of the final mean (ns) | | 240 | 312 | 224 | 320 | 1032 | lock bench |
-| cycle count errors, ten cycles late and early | 0 | 0 | 0 | 0 | 0 | 0 | cycles bench |
-| wrong corrections | 0 | 0 | 0 | 0 | 0 | 0 | cycles bench |
-| model disagreement, late less early run (%) | 20 max | 6.30 | 7.93 | 7.17 | 6.67 | 6.47 | cycles bench |
-| supply power, whole deck in lock (mW) | 36 max at tt | 21.80 | 18.06 | 26.70 | 17.45 | 21.54 | cycles bench |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.68 | 2.83 | 3.24 | 2.41 | loop bench (model fed by block runs) |
-| peaking (dB) | 1.5 max | 0.80 | 0.62 | 1.05 | 0.70 | 1.10 | loop bench (model) |
+| static phase error, last 20 cycles (ps) | 50 max | 4.39 | 7.21 | 5.54 | 3.20 | 21.18 | lock bench (settling run) |
+| drift over three windows (ps) | 2 max | 0.55 | 1.10 | 1.12 | 0.93 | 0.36 | lock bench (settling run) |
+| settling to within 5 ps of the final mean (ns) | | 264 | 352 | 264 | 320 | 976 | lock bench (settling run, 2 µs at ff_hot) |
+| cycle count errors, ten cycles late and early | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
+| wrong corrections | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
+| model disagreement, late less early run (%) | 20 max | 6.30 | 6.38 | 7.17 | 7.58 | 6.35 | lock bench (ten-cycle runs) |
+| supply power, whole deck in lock (mW) | 36 max at tt | 22.92 | 18.73 | 28.50 | 18.52 | 22.40 | lock bench (ten-cycle runs) |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.24 | 2.77 | 3.36 | 2.62 | loop bench (model fed by block runs) |
+| peaking (dB) | 1.5 max | 0.80 | 0.67 | 1.07 | 0.69 | 1.04 | loop bench (model) |
 | cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
-| band and pump code chosen | | 14, 5 | 9, 11 | 22, 5 | 9, 5 | 23, 7 | lock bench's own calibration |
+| band and pump code chosen | | 14, 7 | 8, 7 | 21, 7 | 9, 6 | 22, 8 | lock bench's own calibration, one for both runs |
 
-The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settles without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles. The settled error at ff_hot leaves less than half of the 50 ps limit as margin. The rows of this table come from the clean-clone run of .ci/run at commit bf0b4db (under signoff, before the divider was drawn, so every block is schematic, with the first drain resistors and the converter's first inverters), except the whole transistor loop. The README gives the same rows from the run at commit 32afd5e, on the extracted divider. The settling run outside signoff gave the same lock figures to the printed digits.
+The rows of this table come from the clean-clone run of .ci/run at commit 97f7eff pinned to two cores, under signoff, with the quadrature divider extracted and every other block schematic. The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settled without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles, on the design of commit b4ca357 (every block schematic, with the first drain resistors and the converter's first inverters, loop notes, Results); it has not been rerun on the present design. The settled error at ff_hot leaves less than half of the 50 ps limit as margin.
 
 Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
 

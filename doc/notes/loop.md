@@ -228,6 +228,17 @@ Where a ten-cycle run's CPU goes was read from ngspice's timers in the late run 
 
 The lock bench now calibrates once and makes both the settling run and the ten-cycle runs, which removes the second open-loop calibration (band search, Kvco and preset, force and reference buffer runs) at every corner. `signoff sim signoff/txpll.toml lock --corner tt` on commit 6639dde (the quadrature divider extracted, the rest schematic), on an idle machine, printed every closed-loop figure of the clean-clone run at commit 8abdf53 to the printed digit: phase_error_ps 4.38893, drift_ps 0.547008, count_errors 0, wrong_corrections 0, model_error_pct 6.30434, power_mw 22.923, band 14 and code 7. It took 528 CPU s: 68 s of open-loop runs, 98 s of settling run and 361 s of ten-cycle runs with their filter, pump and start-up runs. The machine was much faster than during the runs of the ledger (the Kvco run took 49 s against 59 to 66 s above), so the figure to compare with the ledger is the run that is saved, 68 s a corner here, about 90 s at the ledger's speed.
 
+In the clean-clone run of .ci/run at commit 97f7eff pinned to two cores (README, CPU ledger), the lock bench chose band and code 14, 7 at tt, 8, 7 at ss, 21, 7 at ff, 9, 6 at ss_cold and 22, 8 at ff_hot, those of the run at commit 8abdf53. The ten-cycle figures were the same to the printed digit at every corner, and the settling figures moved in the sixth digit at most (drift_ps at tt 0.547008 to 0.547091, phase_error_ps 4.38893 to 4.38894).
+
+| part, CPU s | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| open-loop calibration and reference buffer (open_loop_cpu_s) | 83 | 75 | 79 | 73 | 108 |
+| settling run and integrator (settle_cpu_s) | 112 | 109 | 109 | 103 | 256 (2 µs) |
+| ten-cycle runs with filter, pump and start-up (cycles_cpu_s) | 461 | 497 | 542 | 444 | 474 |
+| whole bench (cpu_s) | 656 | 681 | 730 | 619 | 837 |
+
+The settling deck at tt of that run and of the `signoff sim` run above differ only in the run folder's path and in the twelfth digit of the fitted curvature (osc_curve -123571819.021 against -123571819.024); the Kvco run before it printed the same frequencies. The settling run carries that difference into the sixth digit of its figures, as the kit and tool notes (section ngspice) say of the whole transistor loop's numerical sensitivity. Which step of the fit gave the twelfth digit was not looked into.
+
 ## Design notes
 
 ### Feedback edge shape moved the settled error by 25 ps
