@@ -98,10 +98,24 @@ def test_quadrature_finds_a_late_q():
     assert dcc.quadrature_error(edges, PERIOD, 0.0) == pytest.approx(2e-12, rel=1e-6)
 
 
-def test_quadrature_with_a_missing_edge_raises():
-    edges = {name: np.arange(12) * PERIOD + shift * PERIOD / 4
-             for name, shift in (("clk_i", 0), ("clk_q", 1), ("clk_ib", 2), ("clk_qb", 3))}
-    edges["clk_ib"] = np.delete(edges["clk_ib"], 5)
+def quarter_edges():
+    return {name: np.arange(12) * PERIOD + shift * PERIOD / 4
+            for name, shift in (("clk_i", 0), ("clk_q", 1), ("clk_ib", 2), ("clk_qb", 3))}
+
+
+@pytest.mark.parametrize("output", ["clk_i", "clk_q", "clk_ib", "clk_qb"])
+def test_quadrature_with_a_missing_edge_raises(output):
+    edges = quarter_edges()
+    edges[output] = np.delete(edges[output], 5)
+    with pytest.raises(MeasureError):
+        dcc.quadrature_error(edges, PERIOD, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [("clk_q", "clk_qb"), ("clk_i", "clk_ib"), ("clk_q", "clk_ib"),
+                                           ("clk_i", "clk_q")])
+def test_quadrature_with_two_outputs_swapped_raises(first, second):
+    edges = quarter_edges()
+    edges[first], edges[second] = edges[second], edges[first]
     with pytest.raises(MeasureError):
         dcc.quadrature_error(edges, PERIOD, 0.0)
 

@@ -102,6 +102,8 @@ The whole of .ci/run at commit 97f7eff took 111.4 minutes of wall time (1:51:25)
 
 The lock bench's parts in the run at 97f7eff, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 83, 75, 79, 73 and 108; the settling run with the integrator's 112, 109, 109, 103 and 256 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 461, 497, 542, 444 and 474. The calibration that the merge removes cost the same again, about 418 CPU s over the five corners at this run's speed.
 
+The quadrature trim enters the ledger before it is built. The corrector bench will search the Q delay trim after the duty trims as the controller does: five trials, each a settling run of the output path at the trial code and a decision run of the sensors alone, then the final run. In the run at 97f7eff a duty trial took about 3 CPU s of settling run and 1 s of decision run at tt (35.5 s a sample in all), so the search adds about 20 CPU s a sample, about 800 CPU s over the 40 samples, or about 7 minutes of a 2-core run. A trial after the duty trims changes only the DC-coupled delay and corrector stages, so its settling run is the replay window and one output period (3.0 ns instead of 3.5 ns), which pays about 3 CPU s a sample of it. No other cut in view pays for the rest, and the 2-core run is expected to grow by about 6 minutes. The sensor and the delay stages also enter the whole transistor deck of the lock bench, and their share of its CPU is to be read from the next run.
+
 The machine's speed moved during the run at 8abdf53, so its CPU seconds do not compare with those of the run at 52eaf3a bench by bench. The held deck of the ten-cycle bench at tt, run by hand with Sparse 1.3 on an idle core (4217 time points and 16287 iterations each time), took 34.2 s of analysis two hours before the run, 64.5 s after 58 minutes of it and 51.4 s after 76 minutes. The benches that KLU leaves alone show the same spread: the oscillator bench took 14 % more CPU than at 52eaf3a in the run's first minutes and the pump bench 10 % less near its end, and the cycles bench fell from 850 CPU s at tt to 514 at ff_hot. The cuts are therefore measured by the pairs run side by side outside signoff (Plan of the cuts, attempt 4).
 
 The 3a2895c column was read with all eight cores busy, which inflates each figure, so it compares only roughly. Like for like, the cuts since then are measured bench by bench in the notes: the corrector bench 28 to 37 % less at equal figures (output-path notes), the closed-loop band search on a small deck (lock 681 to 566 CPU s at tt, cycles 1942 to 1709, loop notes), the spur bench's continued settled run (ss_cold 340 to 232 s), the flow's cell padding (1661 to 1117 s), qdiv out of the TXPLL configuration, KLU, the carried-on settling run and the antenna repair (loop and flow notes), and the one lock bench a corner (loop notes, One calibration a corner).
