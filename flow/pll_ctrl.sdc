@@ -16,7 +16,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drive and load inside the IP
-set async_inputs [get_ports {rst_n dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb}]
+set async_inputs [get_ports {rst_n dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb quad_hi}]
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
@@ -29,7 +29,7 @@ set_input_delay {*}$outside -min 0.5 $register_inputs
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# the reset and the duty sensor decisions are asynchronous and each lands on a two-flop
+# the reset and the sensor decisions are asynchronous and each lands on a two-flop
 # synchroniser; the zero delay only gives them a launch for the bound below
 set_input_delay {*}$outside 0.0 $async_inputs
 

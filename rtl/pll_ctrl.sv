@@ -6,6 +6,7 @@ module pll_ctrl (
   input  logic       dc_hi_q,
   input  logic       dc_hi_ib,
   input  logic       dc_hi_qb,
+  input  logic       quad_hi,
   input  logic [4:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
@@ -20,6 +21,7 @@ module pll_ctrl (
   output logic [4:0] trim_q,
   output logic [4:0] trim_ib,
   output logic [4:0] trim_qb,
+  output logic [4:0] qtrim,
   output logic       locked,
   output logic       cal_fail,
   output logic       ready
@@ -34,6 +36,7 @@ module pll_ctrl (
   logic        duty_high_q;
   logic        duty_high_ib;
   logic        duty_high_qb;
+  logic        quad_late;
 
   logic        manual_band;
   logic        manual_icp;
@@ -45,6 +48,7 @@ module pll_ctrl (
   logic [4:0]  trim_q_set;
   logic [4:0]  trim_ib_set;
   logic [4:0]  trim_qb_set;
+  logic [4:0]  qtrim_set;
 
   logic        slip_enable;
   logic        slip_locked;
@@ -54,10 +58,14 @@ module pll_ctrl (
   logic        trim_done_q;
   logic        trim_done_ib;
   logic        trim_done_qb;
+  logic        quad_run;
+  logic        quad_done;
   logic [4:0]  trim_code_i;
   logic [4:0]  trim_code_q;
   logic [4:0]  trim_code_ib;
   logic [4:0]  trim_code_qb;
+  logic [4:0]  qtrim_code;
+  logic        qtrim_at_end;
   logic signed [16:0] kvco_difference;
   logic [4:0]  pump_code;
   logic        pump_in_window;
@@ -99,6 +107,7 @@ module pll_ctrl (
     .d     ({dc_hi_qb, dc_hi_ib, dc_hi_q, dc_hi_i}),
     .q     ({duty_high_qb, duty_high_ib, duty_high_q, duty_high_i})
   );
+  pll_ctrl_sync2 quad_sync (.clk(clk), .rst_n(rst_sync_n), .d(quad_hi), .q(quad_late));
 
   pll_ctrl_registers registers (
     .clk             (clk),
@@ -117,6 +126,7 @@ module pll_ctrl (
     .trim_q_set      (trim_q_set),
     .trim_ib_set     (trim_ib_set),
     .trim_qb_set     (trim_qb_set),
+    .qtrim_set       (qtrim_set),
     .locked          (locked_seen),
     .cal_fail        (cal_fail),
     .ready           (ready_seen),
@@ -129,6 +139,8 @@ module pll_ctrl (
     .trim_q          (trim_q),
     .trim_ib         (trim_ib),
     .trim_qb         (trim_qb),
+    .qtrim           (qtrim),
+    .qtrim_at_end    (qtrim_at_end),
     .last_count      (last_count),
     .kvco_difference (kvco_difference)
   );
@@ -151,11 +163,13 @@ module pll_ctrl (
     .slip_locked     (slip_locked),
     .slip_loss       (slip_loss),
     .trim_done       (trim_done_i && trim_done_q && trim_done_ib && trim_done_qb),
+    .quad_done       (quad_done),
     .pump_code       (pump_code),
     .pump_in_window  (pump_in_window),
     .kvco_difference (kvco_difference),
     .slip_enable     (slip_enable),
     .trim_run        (trim_run),
+    .quad_run        (quad_run),
     .bias_en         (bias_en),
     .cp_en           (cp_en),
     .force_en        (force_en),
@@ -215,6 +229,19 @@ module pll_ctrl (
     .done      (trim_done_qb)
   );
 
+  // the duty search serves the Q delay trim too, a late Q clearing the trial bit
+  pll_ctrl_duty_trim quad_trim (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .run       (quad_run),
+    .duty_high (quad_late),
+    .code      (qtrim_code),
+    .done      (quad_done)
+  );
+
+  // an end code is flagged, because the balance may then lie outside the range
+  assign qtrim_at_end = quad_done && (qtrim_code == 5'd0 || qtrim_code == 5'd31);
+
   // register overrides
   assign band    = manual_band ? band_set    : band_cal;
   assign icp     = manual_icp  ? icp_set     : icp_cal;
@@ -222,6 +249,7 @@ module pll_ctrl (
   assign trim_q  = manual_trim ? trim_q_set  : trim_code_q;
   assign trim_ib = manual_trim ? trim_ib_set : trim_code_ib;
   assign trim_qb = manual_trim ? trim_qb_set : trim_code_qb;
+  assign qtrim   = manual_trim ? qtrim_set   : qtrim_code;
 
   // the watchdog flag gates the status outputs directly, because clk may have stopped
   assign locked = locked_cal && !stale_fb;

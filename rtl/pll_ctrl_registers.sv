@@ -15,6 +15,7 @@ module pll_ctrl_registers (
   output logic [4:0]  trim_q_set,
   output logic [4:0]  trim_ib_set,
   output logic [4:0]  trim_qb_set,
+  output logic [4:0]  qtrim_set,
   input  logic        locked,
   input  logic        cal_fail,
   input  logic        ready,
@@ -27,6 +28,8 @@ module pll_ctrl_registers (
   input  logic [4:0]  trim_q,
   input  logic [4:0]  trim_ib,
   input  logic [4:0]  trim_qb,
+  input  logic [4:0]  qtrim,
+  input  logic        qtrim_at_end,
   input  logic [15:0] last_count,
   input  logic signed [16:0] kvco_difference
 );
@@ -52,6 +55,9 @@ module pll_ctrl_registers (
   localparam logic [4:0] ADDR_TRIM_QB_SET = 5'h11;
   localparam logic [4:0] ADDR_TRIM_IB     = 5'h12;
   localparam logic [4:0] ADDR_TRIM_QB     = 5'h13;
+  localparam logic [4:0] ADDR_QTRIM_SET   = 5'h14;
+  localparam logic [4:0] ADDR_QTRIM       = 5'h15;
+  localparam logic [4:0] ADDR_TRIM_STATUS = 5'h16;
 
   logic [7:0] kvco_byte;
 
@@ -72,6 +78,7 @@ module pll_ctrl_registers (
       trim_q_set  <= 5'd16;
       trim_ib_set <= 5'd16;
       trim_qb_set <= 5'd16;
+      qtrim_set   <= 5'd16;
     end else begin
       restart <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[3];
       if (reg_we)
@@ -83,6 +90,7 @@ module pll_ctrl_registers (
           ADDR_TRIM_Q_SET:  trim_q_set  <= reg_wdata[4:0];
           ADDR_TRIM_IB_SET: trim_ib_set <= reg_wdata[4:0];
           ADDR_TRIM_QB_SET: trim_qb_set <= reg_wdata[4:0];
+          ADDR_QTRIM_SET:   qtrim_set   <= reg_wdata[4:0];
           default: ;
         endcase
     end
@@ -112,6 +120,9 @@ module pll_ctrl_registers (
         ADDR_TRIM_QB_SET: reg_rdata <= {3'd0, trim_qb_set};
         ADDR_TRIM_IB:     reg_rdata <= {3'd0, trim_ib};
         ADDR_TRIM_QB:     reg_rdata <= {3'd0, trim_qb};
+        ADDR_QTRIM_SET:   reg_rdata <= {3'd0, qtrim_set};
+        ADDR_QTRIM:       reg_rdata <= {3'd0, qtrim};
+        ADDR_TRIM_STATUS: reg_rdata <= {7'd0, qtrim_at_end};
         default:          reg_rdata <= '0;
       endcase
     end

@@ -10,11 +10,13 @@ module pll_ctrl_sequencer (
   input  logic        slip_locked,
   input  logic        slip_loss,
   input  logic        trim_done,
+  input  logic        quad_done,
   input  logic [4:0]  pump_code,
   input  logic        pump_in_window,
   output logic signed [16:0] kvco_difference,
   output logic        slip_enable,
   output logic        trim_run,
+  output logic        quad_run,
   output logic        bias_en,
   output logic        cp_en,
   output logic        force_en,
@@ -62,7 +64,8 @@ module pll_ctrl_sequencer (
     S_ACQUIRE   = 4'd8,
     S_TRIM      = 4'd9,
     S_READY     = 4'd10,
-    S_FAIL      = 4'd11
+    S_FAIL      = 4'd11,
+    S_QUAD      = 4'd12
   } state_t;
 
   state_t      state;
@@ -166,6 +169,7 @@ module pll_ctrl_sequencer (
       last_count   <= '0;
       slip_enable  <= 1'b0;
       trim_run     <= 1'b0;
+      quad_run     <= 1'b0;
     end else if (restart) begin
       state        <= S_BIAS;
       timer        <= 13'(BIAS_CYCLES - 1);
@@ -178,6 +182,7 @@ module pll_ctrl_sequencer (
       fail_cause   <= '0;
       slip_enable  <= 1'b0;
       trim_run     <= 1'b0;
+      quad_run     <= 1'b0;
     end else begin
       // window timing shared by the counting states
       if (settling) begin
@@ -315,12 +320,13 @@ module pll_ctrl_sequencer (
             end
           end
 
-        S_TRIM, S_READY:
+        S_TRIM, S_QUAD, S_READY:
           if (slip_loss || stale) begin
             locked_q    <= 1'b0;
             ready_q     <= 1'b0;
             slip_enable <= 1'b0;
             trim_run    <= 1'b0;
+            quad_run    <= 1'b0;
             retried     <= 1'b0;
             if (recal_count == 2'(RECAL_LIMIT)) begin
               state                <= S_FAIL;
@@ -330,7 +336,13 @@ module pll_ctrl_sequencer (
               start_band_search();
             end
           end else if (state == S_TRIM) begin
+            // the duty codes move the rising edges, so the quadrature search follows them
             if (trim_done) begin
+              state    <= S_QUAD;
+              quad_run <= 1'b1;
+            end
+          end else if (state == S_QUAD) begin
+            if (quad_done) begin
               state   <= S_READY;
               ready_q <= 1'b1;
             end
@@ -344,6 +356,7 @@ module pll_ctrl_sequencer (
           cal_fail    <= 1'b1;
           slip_enable <= 1'b0;
           trim_run    <= 1'b0;
+          quad_run    <= 1'b0;
           locked_q    <= 1'b0;
           ready_q     <= 1'b0;
         end
@@ -361,8 +374,8 @@ module pll_ctrl_sequencer (
       force_sel <= 2'd0;
     end else begin
       bias_en   <= 1'b1;
-      cp_en     <= state == S_ACQUIRE || state == S_TRIM || state == S_READY;
-      force_en  <= !(state == S_ACQUIRE || state == S_TRIM || state == S_READY);
+      cp_en     <= state == S_ACQUIRE || state == S_TRIM || state == S_QUAD || state == S_READY;
+      force_en  <= !(state == S_ACQUIRE || state == S_TRIM || state == S_QUAD || state == S_READY);
       force_sel <= state == S_KVCO_SIDE ? (side_high ? FORCE_HIGH : FORCE_LOW) : FORCE_MID;
     end
 

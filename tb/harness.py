@@ -19,11 +19,16 @@ GAIN_WINDOW = (0.75, 1.22)
 NOMINAL_PRODUCT = 200e-6 * 150e6
 
 STATE_ACQUIRE = 8
+STATE_TRIM = 9
 STATE_READY = 10
 STATE_FAIL = 11
+STATE_QUAD = 12
+
+QTRIM_NEUTRAL = 16
+QTRIM_STEP_S = 0.5e-12
 
 TRIMS = tuple(f"trim_{channel}" for channel in DUTY_CHANNELS)
-OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp") + TRIMS
+OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp") + TRIMS + ("qtrim",)
 
 
 def expected_count(params, band, window_cycles=1024, offset_hz=0.0):
@@ -36,10 +41,37 @@ def loop_gain_share(params, band, code, vctrl):
     return pump_current(params, code) * kvco(params, band, vctrl) / NOMINAL_PRODUCT
 
 
+class QuadratureSensor:
+    """Q delay past the midpoint of I and IB, skew_s at code 16 and step_s more a code, high while above 0."""
+
+    def __init__(self, skew_s=0.0, step_s=QTRIM_STEP_S, noise_s=0.0, seed=1):
+        self.skew_s = skew_s
+        self.step_s = step_s
+        self.noise_s = noise_s
+        self.random = random.Random(seed)
+
+    def skew(self, code):
+        return self.skew_s + (code - QTRIM_NEUTRAL) * self.step_s
+
+    def late(self, code):
+        noise = self.random.gauss(0.0, self.noise_s) if self.noise_s else 0.0
+        return self.skew(code) + noise > 0.0
+
+    def expected_code(self):
+        """The code that the successive approximation reaches without noise."""
+        code = 0
+        for bit in range(4, -1, -1):
+            trial = code | 1 << bit
+            if not self.skew(trial) > 0.0:
+                code = trial
+        return code
+
+
 class Harness:
-    def __init__(self, dut, plant, seed=1):
+    def __init__(self, dut, plant, seed=1, quadrature=None):
         self.dut = dut
         self.plant = plant
+        self.quadrature = quadrature or QuadratureSensor()
         self.random = random.Random(seed)
         self.period = 0
         self.fire = 0
@@ -79,6 +111,7 @@ class Harness:
             self.read()
             for channel in DUTY_CHANNELS:
                 getattr(dut, f"dc_hi_{channel}").value = int(self.plant.duty_high(channel))
+            dut.quad_hi.value = int(self.quadrature.late(self.outputs["qtrim"]))
         self.plant.reference_running = self.reference_running
         edges = self.plant.advance()
         if not self.feedback_running:
@@ -134,10 +167,10 @@ class Harness:
         return int(dut.reg_rdata.value)
 
 
-async def cold_start(dut, params, *, seed=1, periods=100_000, **plant_options):
+async def cold_start(dut, params, *, seed=1, periods=100_000, quadrature=None, **plant_options):
     """Reset, then run until ready or cal_fail; returns the harness."""
     plant = Plant(params, **plant_options)
-    harness = Harness(dut, plant, seed)
+    harness = Harness(dut, plant, seed, quadrature)
     await harness.reset()
     await harness.run(periods, until=lambda h: h.status.get("ready") or h.status.get("cal_fail"))
     return harness
@@ -151,6 +184,7 @@ def summary(harness):
         "cal_fail": bool(harness.status.get("cal_fail")),
         "band": harness.outputs.get("band"),
         "icp": harness.outputs.get("icp"),
+        "qtrim": harness.outputs.get("qtrim"),
         "phase_error_s": float(plant.phase_error_s),
         "cycles": harness.period // 2,
     }

@@ -8,6 +8,7 @@ module pll_ctrl_reset_test;
   logic       dc_hi_q = 1'b0;
   logic       dc_hi_ib = 1'b0;
   logic       dc_hi_qb = 1'b0;
+  logic       quad_hi = 1'b0;
   logic [4:0] reg_addr = 5'h00;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
@@ -22,6 +23,7 @@ module pll_ctrl_reset_test;
   logic [4:0] trim_q;
   logic [4:0] trim_ib;
   logic [4:0] trim_qb;
+  logic [4:0] qtrim;
   logic       locked;
   logic       cal_fail;
   logic       ready;
@@ -32,15 +34,15 @@ module pll_ctrl_reset_test;
   always #8000 clk = ~clk;
   always #3700 if (fb_running) clk_fb = ~clk_fb;
 
-  logic [13:0] unknown;
+  logic [14:0] unknown;
   integer      count;
 
   task automatic check(input string moment);
-    logic [13:0] now;
+    logic [14:0] now;
     now = {$isunknown(reg_rdata), $isunknown(bias_en), $isunknown(cp_en), $isunknown(force_en),
            $isunknown(force_sel), $isunknown(band), $isunknown(icp), $isunknown(trim_i),
-           $isunknown(trim_q), $isunknown(trim_ib), $isunknown(trim_qb), $isunknown(locked),
-           $isunknown(cal_fail), $isunknown(ready)};
+           $isunknown(trim_q), $isunknown(trim_ib), $isunknown(trim_qb), $isunknown(qtrim),
+           $isunknown(locked), $isunknown(cal_fail), $isunknown(ready)};
     if (now != '0) $display("unknown outputs %b %s", now, moment);
     unknown = unknown | now;
   endtask

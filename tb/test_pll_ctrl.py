@@ -4,13 +4,29 @@ import math
 import cocotb
 
 import harness
-from harness import Harness, cold_start, loop_gain_share
+from harness import Harness, QuadratureSensor, cold_start, loop_gain_share
 from model import calibration
 from model.loop import DUTY_CHANNELS, LoopParameters, frequency
 from model.plant import Plant
 
 TARGET_HZ = 4.0e9
 SETTLE_PERIODS = 4000
+
+# Q skews at code 16 that end the derived sets' searches on 13, 21 and 6
+DERIVED_SKEWS = {"nominal": 1.3e-12, "slow_derived": -2.8e-12, "fast_derived": 4.6e-12}
+
+# balances midway between codes, 0.25 ps or more from every trial against 0.1 ps of noise
+SEARCH_SKEWS = (-5.25e-12, -1.75e-12, 0.25e-12, 2.25e-12, 6.75e-12)
+SENSOR_NOISE_S = 0.1e-12
+SENSOR_SEED = 7
+
+ADDR_CONTROL = 0x1
+ADDR_QTRIM_SET = 0x14
+ADDR_QTRIM = 0x15
+ADDR_TRIM_STATUS = 0x16
+MANUAL_BAND_ICP = 0x03
+MANUAL_TRIMS = 0x04
+RESTART = 0x08
 
 
 def architecture_parameters(step_hz=28e6, kvco_hz_per_v=150e6, shift_hz=0.0, points=None):
@@ -77,8 +93,9 @@ async def check_lock(dut, bench, label):
                                       f"fail cause {fail_cause(dut):#x}, state {bench.state()})"
     await bench.run(SETTLE_PERIODS)
     error = bench.plant.phase_error_s
-    dut._log.info("%s: band %d, icp %d, vctrl %.3f V, phase error %.1f ps after %d cycles", label,
-                  bench.outputs["band"], bench.outputs["icp"], bench.plant.vctrl, error * 1e12, bench.period // 2)
+    dut._log.info("%s: band %d, icp %d, qtrim %d, vctrl %.3f V, phase error %.1f ps after %d cycles", label,
+                  bench.outputs["band"], bench.outputs["icp"], bench.outputs["qtrim"], bench.plant.vctrl, error * 1e12,
+                  bench.period // 2)
     assert bench.status["locked"] and bench.status["ready"], f"{label}: lock was lost after ready"
     assert not bench.status["cal_fail"], f"{label}: cal_fail with ready"
     assert math.isfinite(error) and abs(error) <= harness.LOCK_ERROR_S, \
@@ -87,12 +104,15 @@ async def check_lock(dut, bench, label):
         trim = bench.outputs[f"trim_{channel}"]
         expected = expected_trim(bench.plant.params, channel)
         assert trim == expected, f"{label}: trim_{channel} {trim}, not {expected}"
+    expected = bench.quadrature.expected_code()
+    assert bench.outputs["qtrim"] == expected, f"{label}: qtrim {bench.outputs['qtrim']}, not {expected}"
 
 
 def coldstart_case(corner, make):
     async def case(dut):
         params = make()
-        bench = await cold_start(dut, params)
+        sensor = QuadratureSensor(DERIVED_SKEWS.get(corner, 0.0))
+        bench = await cold_start(dut, params, quadrature=sensor)
         await check_lock(dut, bench, f"cold start {corner}")
     case.__name__ = case.__qualname__ = f"coldstart_{corner}"
     return cocotb.test(case)
@@ -301,18 +321,112 @@ async def registers(dut):
     assert await bench.read_register(0x0) == 0x32, "identification byte"
     await bench.write_register(0x2, 0x07)
     assert await bench.read_register(0x2) == 0x07, "band override read back"
-    for address in (0x10, 0x11):
+    for address in (0x10, 0x11, ADDR_QTRIM_SET):
         assert await bench.read_register(address) == 16, f"reset value at {address:#x}"
     await bench.write_register(0x11, 0x1B)
     assert await bench.read_register(0x11) == 0x1B, "qb trim setting read back"
     assert await bench.read_register(0x5) == 16, "q trim setting kept apart from qb"
-    for address in (0xF, 0x14, 0x1F):
+    for address in (0xF, 0x17, 0x1F):
         await bench.write_register(address, 0xA5)
         assert await bench.read_register(address) == 0x00, f"unused address {address:#x} reads 0"
     await bench.write_register(0x1, 0x01)
     await bench.run(8)
     assert bench.outputs["band"] == 7, f"manual band gives band {bench.outputs['band']}"
     assert await bench.read_register(0x8) == 7, "applied band register"
+
+
+async def quick_lock(bench, label):
+    """Manual band 16 and pump code 14 skip the searches, so each calibration is short."""
+    await bench.reset()
+    await bench.write_register(0x2, 16)
+    await bench.write_register(0x3, 14)
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP)
+    await until_ready(bench, label)
+
+
+async def until_ready(bench, label):
+    """Runs to ready and returns the state codes passed on the way."""
+    states = [bench.state()]
+
+    def ended(h):
+        if h.state() != states[-1]:
+            states.append(h.state())
+        return h.status["ready"] or h.status["cal_fail"]
+
+    await bench.run(30_000, until=ended, every=1)
+    assert bench.status["ready"] and not bench.status["cal_fail"], \
+        f"{label}: no ready (cal_fail {bench.status['cal_fail']}, states {states})"
+    return states
+
+
+async def recalibrate(bench, skew, label):
+    bench.quadrature.skew_s = skew
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | RESTART)
+    await bench.run(4)
+    assert not bench.status["ready"], f"{label}: the restart left ready high"
+    return await until_ready(bench, label)
+
+
+@cocotb.test()
+async def quad_trim_search(dut):
+    sensor = QuadratureSensor(noise_s=SENSOR_NOISE_S, seed=SENSOR_SEED)
+    bench = Harness(dut, Plant(architecture_parameters()), quadrature=sensor)
+    await quick_lock(bench, "quadrature search")
+    found = {}
+    for skew in SEARCH_SKEWS:
+        label = f"quadrature search at {skew * 1e12:+.2f} ps"
+        states = await recalibrate(bench, skew, label)
+        expected = sensor.expected_code()
+        found[f"{skew * 1e12:+.2f} ps"] = bench.outputs["qtrim"]
+        tail = [state for state in states if state >= harness.STATE_ACQUIRE]
+        assert tail == [harness.STATE_ACQUIRE, harness.STATE_TRIM, harness.STATE_QUAD, harness.STATE_READY], \
+            f"{label}: states {states}"
+        assert bench.outputs["qtrim"] == expected, f"{label}: qtrim {bench.outputs['qtrim']}, not {expected}"
+        assert await bench.read_register(ADDR_QTRIM) == expected, f"{label}: QTRIM register"
+        assert await bench.read_register(ADDR_TRIM_STATUS) == 0, f"{label}: end flag within the range"
+        for channel in DUTY_CHANNELS:
+            trim = bench.outputs[f"trim_{channel}"]
+            assert trim == expected_trim(bench.plant.params, channel), f"{label}: trim_{channel} {trim}"
+    dut._log.info("quadrature search: codes %s", found)
+
+
+@cocotb.test()
+async def quad_trim_out_of_range(dut):
+    # Q still late at code 1, then still early at code 31, and ready follows with the end flag set
+    sensor = QuadratureSensor(noise_s=SENSOR_NOISE_S, seed=SENSOR_SEED)
+    bench = Harness(dut, Plant(architecture_parameters()), quadrature=sensor)
+    await quick_lock(bench, "quadrature out of range")
+    for skew, end in ((9.0e-12, 0), (-9.0e-12, 31)):
+        label = f"quadrature out of range at {skew * 1e12:+.1f} ps"
+        await recalibrate(bench, skew, label)
+        await bench.run(SETTLE_PERIODS)
+        assert bench.outputs["qtrim"] == end, f"{label}: qtrim {bench.outputs['qtrim']}, not {end}"
+        assert bench.status["ready"] and bench.status["locked"], f"{label}: ready or locked fell"
+        assert bench.state() == harness.STATE_READY, f"{label}: state {bench.state()}"
+        assert await bench.read_register(ADDR_TRIM_STATUS) == 1, f"{label}: no end flag"
+        assert await bench.read_register(0x7) == 0, f"{label}: a fail cause"
+    await recalibrate(bench, 2.25e-12, "quadrature back in range")
+    assert bench.outputs["qtrim"] == 11, f"back in range: qtrim {bench.outputs['qtrim']}"
+    assert await bench.read_register(ADDR_TRIM_STATUS) == 0, "the end flag outlived its search"
+
+
+@cocotb.test()
+async def quad_trim_manual(dut):
+    sensor = QuadratureSensor(2.25e-12, noise_s=SENSOR_NOISE_S, seed=SENSOR_SEED)
+    bench = Harness(dut, Plant(architecture_parameters()), quadrature=sensor)
+    await quick_lock(bench, "manual quadrature trim")
+    assert bench.outputs["qtrim"] == 11, f"searched qtrim {bench.outputs['qtrim']}, not 11"
+    await bench.write_register(ADDR_QTRIM_SET, 27)
+    assert bench.outputs["qtrim"] == 11, "the set register acted without the manual bit"
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | MANUAL_TRIMS)
+    await bench.run(8)
+    assert bench.outputs["qtrim"] == 27, f"manual qtrim gives {bench.outputs['qtrim']}"
+    assert await bench.read_register(ADDR_QTRIM_SET) == 27, "QTRIM_SET read back"
+    assert await bench.read_register(ADDR_QTRIM) == 27, "applied qtrim under the manual bit"
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP)
+    await bench.run(8)
+    assert bench.outputs["qtrim"] == 11, f"qtrim {bench.outputs['qtrim']} after the manual bit fell"
+    assert bench.status["ready"], "ready fell with the manual bit"
 
 
 CASE_NAMES = [name for name, value in list(globals().items()) if isinstance(value, type(registers))]

@@ -210,7 +210,7 @@ bias.sp block bench (`make block BLOCK=bias`, outside signoff).
 
 ## Control logic
 
-pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and the pump, searches the band, counts Kvco and sets the pump code, waits for lock, and then trims the four duty cycles (control logic notes). The analog pins of the same names connect to its outputs.
+pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and the pump, searches the band, counts Kvco and sets the pump code, waits for lock, trims the four duty cycles and then trims the delay of the Q channel to quadrature (control logic notes). The analog pins of the same names connect to its outputs.
 
 | port | dir | width | function |
 |---|---|---|---|
@@ -218,6 +218,7 @@ pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and 
 | rst_n | in | 1 | asynchronous reset, active low |
 | clk_fb | in | 1 | divided oscillator |
 | dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | in | 1 | duty sensor decisions of out and outb of each channel, high when that output's duty cycle is above 50 % |
+| quad_hi | in | 1 | quadrature sensor decision, high when Q lies nearer IB than I (Q late) |
 | reg_addr, reg_wdata, reg_we | in | 5, 8, 1 | register write port, synchronous to clk |
 | reg_rdata | out | 8 | read data, one cycle after reg_addr |
 | bias_en, cp_en, force_en | out | 1 | bias, pump and vctrl force enables |
@@ -225,6 +226,7 @@ pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and 
 | band | out | 5 | oscillator band, a higher code being a lower frequency |
 | icp | out | 5 | pump code, Icp = 60 µA + 10 µA × code |
 | trim_i, trim_q, trim_ib, trim_qb | out | 5 | duty trims of out and outb of each channel, offset binary with 16 neutral, a higher code raising the duty cycle of that output |
+| qtrim | out | 5 | Q channel delay trim, offset binary with 16 neutral, a higher code adding delay to Q |
 | locked, cal_fail, ready | out | 1 | status |
 
 ### Registers
@@ -234,7 +236,7 @@ The address is 5 bits wide. Writes to addresses not listed, and to read-only reg
 | address | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x0 | ID | read | identification byte 0x32 | 0x32 |
-| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (all four), 3 restart (write 1, reads 0) | 0x00 |
+| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (the four duty trims and qtrim), 3 restart (write 1, reads 0) | 0x00 |
 | 0x2 | BAND_SET | read, write | 4:0 manual band | 16 |
 | 0x3 | ICP_SET | read, write | 4:0 manual pump code | 14 |
 | 0x4 | TRIM_I_SET | read, write | 4:0 manual I trim | 16 |
@@ -252,8 +254,11 @@ The address is 5 bits wide. Writes to addresses not listed, and to read-only reg
 | 0x11 | TRIM_QB_SET | read, write | 4:0 manual QB trim | 16 |
 | 0x12 | TRIM_IB | read | 4:0 applied IB trim | 16 |
 | 0x13 | TRIM_QB | read | 4:0 applied QB trim | 16 |
+| 0x14 | QTRIM_SET | read, write | 4:0 manual Q delay trim | 16 |
+| 0x15 | QTRIM | read | 4:0 applied Q delay trim | 16 |
+| 0x16 | TRIM_STATUS | read | 0 Q delay search ended at code 0 or 31 | 0x00 |
 
-A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling.
+A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling. TRIM_STATUS bit 0 is set when the last Q delay search ended at code 0 (Q still late at code 1) or at code 31 (Q still early at code 31). It does not stop the sequence, so ready still rises, and it clears when a new calibration begins.
 
 ## Phase noise and jitter
 

@@ -32,7 +32,7 @@ flow/pll_ctrl.sdc is read by the flow and by each timing session. It sources /op
 | drive and load | sky130_fd_sc_hd__buf_4 on every input, 20 fF on every output | |
 | maximum transition | 1.0 ns | |
 
-The crossings follow the scheme of the control logic notes. rst_n and the four duty sensor decisions are asynchronous and land on two-flop synchronisers, so each keeps a 4.0 ns bound (`set_max_delay -ignore_clock_latency`) and loses its hold check. Every path between clk and clk_fb is bounded by one clk_fb period in both directions, which keeps the skew across the Gray count's bits under one count, and the hold checks between the two clocks are removed. Those paths are the Gray count and the watchdog flag into the clk domain, the heartbeat into the clk_fb domain, and the watchdog flag's gating of locked, ready and the status read-back.
+The crossings follow the scheme of the control logic notes. rst_n, the four duty sensor decisions and the quadrature sensor decision are asynchronous and land on two-flop synchronisers, so each keeps a 4.0 ns bound (`set_max_delay -ignore_clock_latency`) and loses its hold check. Every path between clk and clk_fb is bounded by one clk_fb period in both directions, which keeps the skew across the Gray count's bits under one count, and the hold checks between the two clocks are removed. Those paths are the Gray count and the watchdog flag into the clk domain, the heartbeat into the clk_fb domain, and the watchdog flag's gating of locked, ready and the status read-back.
 
 ## Bench
 

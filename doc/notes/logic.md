@@ -8,7 +8,7 @@ pll_ctrl (rtl/) is synthesisable SystemVerilog, one module a file, with no delay
 | pll_ctrl_sequencer | start-up sequence, bank search, Kvco count, acquisition timeout, recalibration |
 | pll_ctrl_pump_table | pump code from the Kvco count difference, and the loop-gain window |
 | pll_ctrl_slip_detector | accumulated cycle slips, lock and loss of lock |
-| pll_ctrl_duty_trim | successive approximation of one duty trim code (four instances, i, q, ib and qb) |
+| pll_ctrl_duty_trim | successive approximation of one trim code (the duty trims i, q, ib and qb, and the Q delay trim) |
 | pll_ctrl_registers | register block |
 | pll_ctrl_fb_counter | feedback edge counter in the clk_fb domain, read in the clk domain |
 | pll_ctrl_watchdog | detects a stopped clk from the clk_fb domain |
@@ -26,6 +26,7 @@ The ports of pll_ctrl are listed in the datasheet (Control logic).
 | heartbeat (clk toggle) | clk | clk_fb | two-flop synchroniser for a level |
 | watchdog flag | clk_fb | clk | two-flop synchroniser for a level |
 | dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | sensor | clk | two-flop synchronisers for levels |
+| quad_hi | sensor | clk | two-flop synchroniser for a level |
 | rst_n | pad | clk, clk_fb | asserted asynchronously, released through two flops in each domain |
 
 The watchdog flag also gates the locked and ready outputs directly, without a synchroniser, because clk has stopped when it matters. The STATUS register reads locked and ready gated by the synchronised flag instead, so that reg_rdata has no path from clk_fb. The converted feedback count is registered before the sequencer uses it, which delays every window count and slip sum by the same clk cycle. Without that register the conversion and the window decisions left -1.804 ns of setup slack at the slow corner (flow notes).
@@ -43,10 +44,11 @@ The watchdog flag also gates the locked and ready outputs directly, without a sy
 | return to mid | 7 | 1, mid | 0 | 256 cycles |
 | acquisition | 8 | 0 | 1 | until lock, at most 32 windows of 256 cycles |
 | duty trim | 9 | 0 | 1 | 5 bits of 64 cycles, until all four trims are done |
+| quadrature trim | 12 | 0 | 1 | 1 + 5 bits of 64 cycles (321 cycles) |
 | ready | 10 | 0 | 1 | until loss of lock |
 | calibration failed | 11 | 1, mid | 0 | until reset or restart |
 
-bias_en is high from the first cycle after reset. The 16 cycles before each counting window let the band or the force voltage settle and cover the synchroniser's latency. The return to the mid force voltage before acquisition brings C1 back from the side voltage of the Kvco count, so that the pump starts near the lock point.
+The quadrature trim was given code 12, so that ready and calibration failed keep codes 10 and 11. With the manual trim bit set, acquisition goes straight to ready and neither trim state runs. bias_en is high from the first cycle after reset. The 16 cycles before each counting window let the band or the force voltage settle and cover the synchroniser's latency. The return to the mid force voltage before acquisition brings C1 back from the side voltage of the Kvco count, so that the pump starts near the lock point.
 
 ## Bank search
 
@@ -74,7 +76,7 @@ model/calibration.py computes the same table and window from these rules, and te
 
 From acquisition on, every cycle adds the feedback edges of that cycle less two to a slip sum. Lock is declared when the sum stays within ±1 for 4096 consecutive cycles (16 windows of 256 cycles, an offset below 0.5 MHz at the oscillator). A cycle that takes it outside ±1 restarts the count from zero with the sum taken as the new reference. Once locked, a sum outside ±2 is a loss of lock. The ±1 absorbs the synchroniser, which sees a feedback edge that coincides with clk either in that cycle or in the next. An increment above 15 edges in one cycle, as after a stopped clk, saturates at 15 and so reads as a loss.
 
-Acquisition that has not locked within 32 windows (8192 cycles) tries the neighbouring band once, on the side where the band search's count lay from the target, with a new Kvco count. A second timeout raises cal_fail (bit 3). A loss of lock, or the watchdog's flag, during the duty trim or in ready clears locked and ready and starts a new bank search. The fourth loss of lock in a row raises cal_fail (bit 4) instead, after three recalibrations. The count of recalibrations is cleared after 65536 cycles (1.05 ms) in ready.
+Acquisition that has not locked within 32 windows (8192 cycles) tries the neighbouring band once, on the side where the band search's count lay from the target, with a new Kvco count. A second timeout raises cal_fail (bit 3). A loss of lock, or the watchdog's flag, during the duty or quadrature trim or in ready clears locked and ready and starts a new bank search. The fourth loss of lock in a row raises cal_fail (bit 4) instead, after three recalibrations. The count of recalibrations is cleared after 65536 cycles (1.05 ms) in ready.
 
 ## Reference watchdog
 
@@ -84,6 +86,12 @@ A heartbeat flop toggles on every clk cycle and is synchronised into clk_fb. Whe
 
 The outputs out and outb of the I and Q channels each have their own sensor and trim, because one code cannot hold both outputs of a channel within 49 to 51 %. The four trims (i, q, ib, qb) run at once after lock, and the duty trim state ends when all four are done. Each trim starts at code 16 and decides one bit a step from the top, from its own sensor only. A step holds its trial code for 64 cycles and takes the majority of the synchronised sensor decision over its last three cycles. A majority above 50 % clears the trial bit. The result is the highest code whose duty cycle the sensor reads at or below 50 %.
 
+## Quadrature trim
+
+The quadrature sensor's decision quad_hi is high when Q lies nearer IB than I, that is when Q is late, and a higher qtrim code adds delay to Q. The search begins when all four duty trims are done, because the present corrector moves each output's rising edge with its duty code (the architecture, Beyond the specification). It is a fifth instance of pll_ctrl_duty_trim (quad_trim) on the synchronised quad_hi, so it follows the duty trims' rules: from code 16, one bit a 64-cycle step from bit 4 down, the trial bit cleared when the majority of the step's last three samples reads Q late. The result is the highest code at which the sensor reads Q not late, and the state lasts 321 cycles (5.1 µs).
+
+A search that ends on code 0 or 31 sets bit 0 of TRIM_STATUS. At 0 the sensor still read Q late at code 1, and at 31 it still read Q early at code 31, so the balance may lie outside the trim's range. The flag does not stop the sequence. Ready rises as after any other search, with qtrim at the end code, because lock and the duty trims are not affected and the end code is the nearest that the trim reaches. The flag clears when a restart or a recalibration stops the search.
+
 ## Registers
 
 The register map is in the datasheet (Control logic, Registers).
@@ -92,11 +100,13 @@ The register map is in the datasheet (Control logic, Registers).
 
 `make logic` (or `python3 tb/run.py`) is the sign-off bench logic. It builds the cocotb bench (tb/test_pll_ctrl.py on Icarus, with tb/pll_ctrl_tb.sv and tb/harness.py) and the reset test (tb/reset_test.sv) under $SIGNOFF_DIR/logic, or build/logic outside signoff. It prints `failures = N`, the cases of the bench that failed or did not run, and `unknown_outputs = N`, the output ports that the reset test found unknown at any of its checks. Each case's result and the CPU seconds go to stderr. A simulation that cannot be built or does not finish ends the bench with a non-zero exit.
 
-The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i, dc_hi_q, dc_hi_ib and dc_hi_qb from the plant's duty sensors, one for each output. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. All four trims must then equal the code that the successive approximation reaches against the plant's duty sensor of that output. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Three more cold starts use sets derived from the architecture, which reach both ends of the Kvco that the pump table serves. All have band 16 at 4.0 GHz at 0.85 V, shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors are set so that no trim ends on 16 and no two trims end on the same code.
+The bench generates the reference as the plant's periods (model.plant.Plant), clk as the reference divided by two, and clk_fb edges at the times that the plant returns. The plant's inputs are set from the controller's outputs after every rising clk, and dc_hi_i, dc_hi_q, dc_hi_ib and dc_hi_qb from the plant's duty sensors, one for each output. A cold start counts as locked when ready has risen and, 2000 cycles later, locked and ready are still high and the plant's phase error is within 50 ps. All four trims must then equal the code that the successive approximation reaches against the plant's duty sensor of that output, and qtrim the code that it reaches against the quadrature sensor below. Once any file tests/cases/loop_params_<corner>.json exists, there is a cold start for each of the five corners, and a missing file fails its case. Three more cold starts use sets derived from the architecture, which reach both ends of the Kvco that the pump table serves. All have band 16 at 4.0 GHz at 0.85 V, shifted as given: nominal (28 MHz steps, 150 MHz/V), slow_derived (31 MHz steps, 117 MHz/V, 100 MHz lower) and fast_derived (25 MHz steps, 443 MHz/V, 150 MHz higher). Their duty sensors are set so that no trim ends on 16 and no two trims end on the same code.
+
+The plant has no quadrature sensor, so the harness models one (QuadratureSensor in tb/harness.py). Q lies skew = s0 + (qtrim − 16) × 0.5 ps behind the midpoint of I and IB, and quad_hi is high while the skew, plus Gaussian noise from a fixed seed where a case asks for it, is above zero. The corner files carry no skew (s0 = 0), so their cold starts end on qtrim 16. The derived sets nominal, slow_derived and fast_derived take s0 = 1.3, -2.8 and 4.6 ps, which end on 13, 21 and 6. The quadrature cases set the manual band 16 and pump code 14, so that each calibration skips the band search and the Kvco count, and restart the controller (CONTROL bit 3) for each new s0. Their sensor adds 0.1 ps rms of noise (seed 7), and every s0 puts the balance midway between two codes, at least 0.25 ps from any trial.
 
 | case | set-up | passes when |
 |---|---|---|
-| coldstart_<set> | each parameter set | ready, locked, within 50 ps, trims as expected |
+| coldstart_<set> | each parameter set | ready, locked, within 50 ps, duty trims and qtrim as expected |
 | cal_fail_no_band_in_reach | every band 600 MHz above its curve | cal_fail with cause bit 1, never locked |
 | cal_fail_no_feedback | no clk_fb edge | cal_fail with cause bit 0 |
 | offset_3p4mhz_no_lock | oscillator 3.4 MHz above 4.0 GHz, pump dead | the first acquisition times out without lock |
@@ -108,7 +118,10 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 | kvco_sets_pump_code | Kvco 406 to 55 MHz/V along vctrl, lock point above the mid voltage | the code of the high side's count (±1 count), Icp·Kvco at the lock point within -25 % to +22 % |
 | recalibration_limit | manual band and code, four feedback edges dropped in ready, four times | cal_fail with cause bit 4 after three recalibrations |
 | duty_trim | cold start on the nominal set | all four searches done at ready, the four codes on the outputs and in the read-back registers, and the four set registers on the outputs under the manual trim bit |
-| registers | identification, read back, unused addresses, manual band | the values written, 16 from the IB and QB set registers after reset, and 0 from addresses 0xF, 0x14 and 0x1F |
+| registers | identification, read back, unused addresses, manual band | the values written, 16 from the IB, QB and Q delay set registers after reset, and 0 from addresses 0xF, 0x17 and 0x1F |
+| quad_trim_search | s0 = -5.25, -1.75, 0.25, 2.25 and 6.75 ps, one calibration each | states 8, 9, 12 and 10 in that order, qtrim and QTRIM at the noise-free code, TRIM_STATUS 0, duty trims as expected |
+| quad_trim_out_of_range | s0 = 9 ps, then -9 ps, then 2.25 ps | qtrim 0, then 31, each with TRIM_STATUS 1, no fail cause, and ready and locked 2000 cycles later, then code 11 with TRIM_STATUS 0 |
+| quad_trim_manual | s0 = 2.25 ps, QTRIM_SET 27 | searched code 11, QTRIM_SET ignored without the manual trim bit, 27 on qtrim and at QTRIM with it, code 11 again once the bit falls, ready held |
 
 | output | sensor at code 16 | change a code | code reached |
 |---|---|---|---|
@@ -119,7 +132,7 @@ The bench generates the reference as the plant's periods (model.plant.Plant), cl
 
 The corner files of tests/cases give every output 50.0 % and 0.4 % a code, the model's default, because the loop bench does not measure the duty cycle. Their cold starts therefore end on 16 for every trim.
 
-tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, the plant's phase error and the cycle count. The seed moves the release of reset by up to seven reference periods.
+tb/coldstart.py gives `run_coldstart(params_path, workdir, seed=1)` to the loop bench. It runs tb/test_coldstart.py from reset until ready, cal_fail or 50000 cycles, then 2000 cycles more after ready, and returns ready, locked, cal_fail, band, icp, qtrim, the plant's phase error and the cycle count. Its quadrature sensor has no skew, so qtrim ends on 16. The seed moves the release of reset by up to seven reference periods.
 
 The fault tests/faults/kvco_wrong_side.patch inverts the comparison that picks the side of the Kvco count. In a patched copy the bench printed `failures = 2` against 0 without the patch. kvco_sets_pump_code failed on the pump code, and drift_loses_lock ended in cal_fail because the low side's chord of its curve is flat. The other cases passed.
 
@@ -151,12 +164,25 @@ The synthesis check `read_slang` and `synth -noabc` in Yosys found no latch at c
 
 From commit 7cf6096 the sequencer starts the bank search from one task (start_band_search), after bias settling and on a recalibration alike. A Yosys equivalence check of that sequencer against the one of its parent commit 3f0c61d (`read_slang`, `equiv_make`, `equiv_simple` and `equiv_induct` over five cycles) proved all 264 equivalence cells. `python3 tb/run.py` outside signoff on commit 7cf6096 printed `failures = 0` and `unknown_outputs = 0` in 228.8 CPU seconds, with all 20 cases passing, as the clean-clone sign-off run at commit 3a2895c had (logic_bench 0, logic_reset 0). The flow's synthesis of the same commit holds no latch cell (flow notes, run 7).
 
-## Design notes
+The quadrature trim was first run on the working tree on 60ef0c7. `python3 tb/run.py` outside signoff printed `failures = 0` and `unknown_outputs = 0` in 184.4 CPU seconds, with all 23 cases passing. Two earlier runs of the same RTL and cases took 167.3 and 152.3 CPU seconds on the shared machine. The cold starts of the corner files and the derived sets, the duty trims and the watchdog, drift and Kvco figures equal those above. The quadrature state adds 321 cycles (5.1 µs) to every calibration.
 
-The first bench cycles read unknown outputs until the first clk edge, because the testbench declared rst_n low from time 0 and the asynchronous reset never saw a falling edge. rst_n now starts high in the testbench and falls under the bench's control. In the chip the reset input must fall after power-up for the same reason.
+| figure | value | run |
+|---|---|---|
+| quadrature search, s0 = -5.25, -1.75, 0.25, 2.25 and 6.75 ps | qtrim 26, 19, 15, 11 and 2, each the noise-free code, TRIM_STATUS 0 | same run |
+| quadrature out of range, s0 = 9 and -9 ps | qtrim 0 and 31, each with TRIM_STATUS 1, ready and locked, no fail cause | same run |
+| qtrim of the cold starts | 16 on every corner file, 13, 21 and 6 on nominal, slow_derived and fast_derived | same run |
+| run_coldstart on tests/cases/loop_params_tt.json | ready and locked, band 15, code 6, qtrim 16, -2.0 ps after 21753 cycles | tb/coldstart.py on the same tree |
+| quadrature state skipped (trim_done leads to ready) | coldstart_nominal, quad_trim_search, quad_trim_out_of_range and quad_trim_manual failed | those four cases on a patched copy of the same tree, not kept |
+| end flag tied to 0 | quad_trim_out_of_range failed (no end flag at 9 ps) | that case on a patched copy of the same tree, not kept |
+| fault kvco_wrong_side | the patch still applies, 8 lines lower (`patch --dry-run`), the fault not rerun | same tree |
+| Yosys `read_slang` and `synth -noabc` | no latch, 430 flip-flops | same tree |
+| flow bench, routed and extracted | setup slack 0.743 ns slow, 2.067 ns fast, hold slack 0.336 ns slow, 0.099 ns fast, 0 router violations, 608 CPU seconds | `python3 benches/flow.py` on the same tree, outside signoff |
 
-The reset test first ran with a time unit of 1 s, because the RTL has no timescale directive and Icarus then takes its default. The test is compiled with a timescale of 1 ps from a command file, as the cocotb build is.
+quad_hi is listed with the duty sensor decisions among the asynchronous inputs of flow/pll_ctrl.sdc, so it keeps their 4.0 ns bound and the flow's check_setup finds no unconstrained input. `signoff sim signoff/txpll.toml logic` was not run on this tree.
 
-Icarus rejects an enum state assigned from a conditional expression without a cast. The sequencer picks the state after the band search in a small combinational block instead.
+## Failures met and fixes
 
-The model's first nominal set put higher band codes higher in frequency, against the bank. With the bands in that order the band search ends on band 31 with cal_fail (run_coldstart on the architecture set with its bands reversed). The bench builds its derived sets from the architecture's values itself, and the model's nominal set has been corrected since.
+- The first bench cycles read unknown outputs until the first clk edge, because the testbench declared rst_n low from time 0 and the asynchronous reset never saw a falling edge. rst_n now starts high in the testbench and falls under the bench's control. In the chip the reset input must fall after power-up for the same reason.
+- The reset test first ran with a time unit of 1 s, because the RTL has no timescale directive and Icarus then takes its default. The test is compiled with a timescale of 1 ps from a command file, as the cocotb build is.
+- Icarus rejects an enum state assigned from a conditional expression without a cast. The sequencer picks the state after the band search in a small combinational block instead.
+- The model's first nominal set put higher band codes higher in frequency, against the bank. With the bands in that order the band search ends on band 31 with cal_fail (run_coldstart on the architecture set with its bands reversed). The bench builds its derived sets from the architecture's values itself, and the model's nominal set has been corrected since.
