@@ -43,8 +43,8 @@ lock-full:
 loop-params:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --params tests/cases/loop_params_$(CORNER).json
 
-# band and pump code calibrated at one temperature and supply extreme and kept at the other, tt, ss and ff,
-# about 11 CPU minutes in three runs at a time
+# band and pump code calibrated at one temperature extreme and kept at the other, one supply at a time, tt, ss and ff,
+# about 23 CPU minutes in two runs at a time
 band-hold:
 	$(PYTHON) benches/band_hold.py
 

@@ -90,12 +90,7 @@ Xsu_off kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
 Xsu_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=1
 + ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
 
-* outputs, cascoded mirror copies
-* 4 units, 20 ua
-Xcp_bot cp_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=1
-+ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
-Xcp_cas ib_cp vbpc cp_src vdd sky130_fd_pr__pfet_01v8 w=32 nf=8 l=0.5
-+ ad={ad_of(32,8)} as={as_of(32,8)} pd={pd_of(32,8)} ps={ps_of(32,8)}
+* v over r outputs, cascoded mirror copies
 * 10 units, 50 ua
 Xbuf_bot buf_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=20 l=1
 + ad={ad_of(80,20)} as={as_of(80,20)} pd={pd_of(80,20)} ps={ps_of(80,20)}
@@ -117,7 +112,88 @@ Xc2c0_bot c2c0_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=1
 Xc2c0_cas ib_c2c0 vbpc c2c0_src vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=0.5
 + ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
 
-* force ladder, 36 equal units in 15, 4, 4 and 13
+* ptat core, delta vbe of 1 and 8 pnps over a resistor, 5 ua a branch at tt
+* mirror units of the v over r core's density, so the shared cascode bias fits both
+Xpt_dbot ptd_src vbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+Xpt_dcas vbt vbpc ptd_src vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+* small, the amplifier output stays under the pair's source when hot
+Xpt_n vbt vgt vss vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1
++ ad={ad_of(4,1)} as={as_of(4,1)} pd={pd_of(4,1)} ps={ps_of(4,1)}
+Xpta_bot pta_src vbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+Xpta_cas ea vbpc pta_src vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+Xptb_bot ptb_src vbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+Xptb_cas eb vbpc ptb_src vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+* largest pnp, the lowest vbe at 5 ua leaves the pair's tail its headroom at ss_cold
+Xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+* eight units, 54 mv of delta vbe at 27 c
+Xq2_0 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_1 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_2 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_3 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_4 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_5 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_6 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xq2_7 vss vss eb_q sky130_fd_pr__pnp_05v5_W3p40L3p40
+* about 10.7 kohm with both heads, sets 5 ua a branch at tt
+Xrptat eb eb_q vss sky130_fd_pr__res_high_po_0p35 l=10.37
+* ptat amplifier, one 5 ua unit of the v over r mirror as tail
+Xpa_tail pa_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+* wide lvt pair in weak inversion, leaves the tail 0.2 v or more at 1.71 v, -40 c
+Xpa_p1 pa_a ea pa_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xpa_p2 vgt eb pa_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+* long load for gain
+Xpa_n1 pa_a pa_a vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=2
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+Xpa_n2 vgt pa_a vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=2
++ ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
+* 1 pf dominant pole on the core gate
+Xpa_cap vgt vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* hold the ptat core off while disabled
+Xoff_vgt vgt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
++ ad={ad_of(0.42,1)} as={as_of(0.42,1)} pd={pd_of(0.42,1)} ps={ps_of(0.42,1)}
+Xoff_vbt vbt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=0.15
++ ad={ad_of(1,1)} as={as_of(1,1)} pd={pd_of(1,1)} ps={ps_of(1,1)}
+
+* blended copies of 20 ua, four v over r and four ptat fingers, ptat half at 27 c
+* ib_cp rises about 19 % from -40 to 125 c against a kvco fall of 8 to 30 % at the lock point
+* pump reference
+Xcp_vbot cp_vsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xcp_vcas ib_cp vbpc cp_vsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xcp_tbot cp_tsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xcp_tcas ib_cp vbpc cp_tsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+* span source into vforce_hi
+Xfh_vbot fh_vsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfh_vcas vforce_hi vbpc fh_vsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfh_tbot fh_tsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfh_tcas vforce_hi vbpc fh_tsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+* span sink reference
+Xfd_vbot fd_vsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfd_vcas span_d vbpc fd_vsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfd_tbot fd_tsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=1
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+Xfd_tcas span_d vbpc fd_tsrc vdd sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.5
++ ad={ad_of(16,4)} as={as_of(16,4)} pd={pd_of(16,4)} ps={ps_of(16,4)}
+
+* mid force voltage, tap 17 of a ladder of 36 equal units
 * about 90 ohm beside 36 kohm
 Xlad_sw lad_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 nf=10 l=0.15
 + ad={ad_of(40,10)} as={as_of(40,10)} pd={pd_of(40,10)} ps={ps_of(40,10)}
@@ -136,16 +212,16 @@ Xlad_r10 lad_10 lad_11 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r11 lad_11 lad_12 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r12 lad_12 lad_13 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r13 lad_13 lad_14 vss sky130_fd_pr__res_high_po_0p69 l=1
-Xlad_r14 lad_14 vforce_hi vss sky130_fd_pr__res_high_po_0p69 l=1
-Xlad_r15 vforce_hi lad_16 vss sky130_fd_pr__res_high_po_0p69 l=1
+Xlad_r14 lad_14 lad_15 vss sky130_fd_pr__res_high_po_0p69 l=1
+Xlad_r15 lad_15 lad_16 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r16 lad_16 lad_17 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r17 lad_17 lad_18 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r18 lad_18 vforce_mid vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r19 vforce_mid lad_20 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r20 lad_20 lad_21 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r21 lad_21 lad_22 vss sky130_fd_pr__res_high_po_0p69 l=1
-Xlad_r22 lad_22 vforce_lo vss sky130_fd_pr__res_high_po_0p69 l=1
-Xlad_r23 vforce_lo lad_24 vss sky130_fd_pr__res_high_po_0p69 l=1
+Xlad_r22 lad_22 lad_23 vss sky130_fd_pr__res_high_po_0p69 l=1
+Xlad_r23 lad_23 lad_24 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r24 lad_24 lad_25 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r25 lad_25 lad_26 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r26 lad_26 lad_27 vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -159,11 +235,25 @@ Xlad_r33 lad_33 lad_34 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r34 lad_34 lad_35 vss sky130_fd_pr__res_high_po_0p69 l=1
 Xlad_r35 lad_35 vss vss sky130_fd_pr__res_high_po_0p69 l=1
 
+* force span, the blended current through two res_high_po units either side of vforce_mid
+* source and sink carry the same current, so vforce_mid sees none
+* diode and sink at one size, their drains both near 0.65 v
+Xfd_n span_d span_d vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+Xfl_n vforce_lo span_d vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=1
++ ad={ad_of(8,2)} as={as_of(8,2)} pd={pd_of(8,2)} ps={ps_of(8,2)}
+* about 9 kohm with both heads, 0.18 v at 20 ua
+* a tenth under 0.2 v to centre the held loop gain, since the pump's pulsed icp lies below its table
+Xrspan_hi vforce_hi vforce_mid vss sky130_fd_pr__res_high_po_0p35 l=8.1
+Xrspan_lo vforce_mid vforce_lo vss sky130_fd_pr__res_high_po_0p35 l=8.1
+
 * wire loads
 C_wire_vbp vbp vss 10f
 C_wire_vbpc vbpc vss 10f
 C_wire_vg vg vss 5f
 C_wire_vref vref vss 5f
+C_wire_vbt vbt vss 10f
+C_wire_vgt vgt vss 5f
 C_wire_ib_cp ib_cp vss 20f
 C_wire_ib_buf ib_buf vss 20f
 C_wire_ib_div ib_div vss 20f

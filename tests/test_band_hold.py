@@ -21,12 +21,17 @@ def condition(centre_hz=4.0e9, slope_low=150e6, slope_high=150e6, bands=range(12
 
 
 def record(cold, hot):
-    def plain(entry):
-        return {**entry, "curves": {str(band): [list(point) for point in points]
-                                    for band, points in entry["curves"].items()},
+    """The same cold and hot conditions at both supplies."""
+    def plain(entry, vdd):
+        return {**entry, "vdd": vdd, "curves": {str(band): [list(point) for point in points]
+                                                for band, points in entry["curves"].items()},
                 "icp": {str(code): value for code, value in entry["icp"].items()}}
+    conditions = {}
+    for vdd in band_hold.SUPPLIES:
+        conditions[band_hold.condition_name("cold", vdd)] = plain(cold, vdd)
+        conditions[band_hold.condition_name("hot", vdd)] = plain(hot, vdd)
     return {"generator": "benches/band_hold.py at test", "process": "tt", "res": "nom", "cap": "nom",
-            "conditions": {"cold": plain(cold), "hot": plain(hot)}}
+            "conditions": conditions}
 
 
 # counts and arithmetic
@@ -74,12 +79,29 @@ def test_held_lock_follows_a_band_beyond_the_range():
     assert voltage > band_hold.CONTROL_HIGH
 
 
-def test_evaluate_gives_both_directions():
+def test_condition_names():
+    assert band_hold.condition_name("cold", 1.71) == "cold_1v71"
+    assert band_hold.condition_name("hot", 1.89) == "hot_1v89"
+    assert set(band_hold.CONDITIONS) == {"cold_1v71", "hot_1v71", "cold_1v89", "hot_1v89"}
+
+
+def test_evaluate_gives_both_directions_at_each_supply():
     rows = band_hold.evaluate(band_hold.read_case_text(json.dumps(record(condition(), condition(centre_hz=3.99e9)))))
-    assert [(row["calibrated"], row["kept"]) for row in rows] == [("cold", "hot"), ("hot", "cold")]
-    assert rows[0]["band"] == 16 and rows[0]["lock_v"] == pytest.approx(0.85 + 10e6 / 150e6, abs=1e-4)
-    assert rows[1]["band"] == 16 and rows[1]["lock_v"] == pytest.approx(0.85, abs=1e-4)
+    assert [(row["vdd"], row["calibrated"], row["kept"]) for row in rows] == [
+        (1.71, "cold", "hot"), (1.71, "hot", "cold"), (1.89, "cold", "hot"), (1.89, "hot", "cold")]
+    for cold_first, hot_first in (rows[0:2], rows[2:4]):
+        assert cold_first["band"] == 16 and cold_first["lock_v"] == pytest.approx(0.85 + 10e6 / 150e6, abs=1e-4)
+        assert hot_first["band"] == 16 and hot_first["lock_v"] == pytest.approx(0.85, abs=1e-4)
     assert all(band_hold.passes(row) for row in rows)
+
+
+def test_a_supply_is_judged_on_its_own_conditions():
+    case = record(condition(), condition())
+    case["conditions"]["hot_1v89"]["icp"] = {"0": 30e-6, "31": 185e-6}
+    rows = band_hold.evaluate(band_hold.read_case_text(json.dumps(case)))
+    assert all(band_hold.passes(row) for row in rows if row["vdd"] == 1.71)
+    held = next(row for row in rows if row["vdd"] == 1.89 and row["kept"] == "hot")
+    assert held["gain_share"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_a_kvco_beyond_the_pump_table_is_a_failed_case():
@@ -87,6 +109,7 @@ def test_a_kvco_beyond_the_pump_table_is_a_failed_case():
     rows = band_hold.evaluate(band_hold.read_case_text(json.dumps(record(steep, condition()))))
     assert "count difference" in rows[0]["error"]
     assert not band_hold.passes(rows[0])
+    assert "count difference" in rows[2]["error"]
 
 
 # missing and garbled input
@@ -111,7 +134,7 @@ def test_garbled_case_fails(tmp_path, text):
 
 def test_case_with_a_bad_point_fails(tmp_path):
     bad = record(condition(), condition())
-    bad["conditions"]["hot"]["curves"]["16"][2][1] = float("nan")
+    bad["conditions"]["hot_1v89"]["curves"]["16"][2][1] = float("nan")
     path = tmp_path / "band_hold_tt.json"
     path.write_text(json.dumps(bad))
     with pytest.raises(BenchError):
@@ -120,31 +143,36 @@ def test_case_with_a_bad_point_fails(tmp_path):
 
 # committed cases
 
-# Kvco at the lock point falls by 27 to 33 % from -40 C, 1.71 V to 125 C, 1.89 V while Icp holds
-MISSES = {
-    ("tt", "cold"): "loop gain -28.7 % at 125 C, 1.89 V with code 5 from -40 C, 1.71 V",
-    ("tt", "hot"): "loop gain +31.8 % at -40 C, 1.71 V with code 9 from 125 C, 1.89 V",
-    ("ss", "cold"): "loop gain -41.0 % at 125 C, 1.89 V with code 4 from -40 C, 1.71 V",
-    ("ss", "hot"): "loop gain +35.0 % at -40 C, 1.71 V with code 9 from 125 C, 1.89 V",
-}
+# listed misses by process, supply and temperature of calibration, with the figure as reason
+MISSES = {}
 
 
-def marks(process, source):
-    if (process, source) not in MISSES:
+def marks(process, vdd, source):
+    if (process, vdd, source) not in MISSES:
         return []
-    return [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[(process, source)])]
+    return [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[(process, vdd, source)])]
 
 
-CASES = [pytest.param(process, source, target, marks=marks(process, source), id=f"{process}-{source}-to-{target}")
-         for process in band_hold.PROCESSES for source, target in band_hold.DIRECTIONS]
+CASES = [pytest.param(process, vdd, source, target, marks=marks(process, vdd, source),
+                      id=f"{process}-{vdd:.2f}v-{source}-to-{target}")
+         for process in band_hold.PROCESSES for vdd in band_hold.SUPPLIES for source, target in band_hold.DIRECTIONS]
 
 
-@pytest.mark.parametrize("process, source, target", CASES)
-def test_band_and_code_hold_at_the_other_extreme(process, source, target):
+def test_committed_cases_say_how_they_were_made():
+    for process in band_hold.PROCESSES:
+        record = json.loads((band_hold.CASES / f"band_hold_{process}.json").read_text())
+        assert list(record)[:2] == ["generator", "generated"]
+        assert "make band-hold" in record["generated"]
+        assert set(record["conditions"]) == set(band_hold.CONDITIONS)
+        for name, entry in record["conditions"].items():
+            assert 5e-6 < entry["ib_cp"] < 60e-6, name
+
+
+@pytest.mark.parametrize("process, vdd, source, target", CASES)
+def test_band_and_code_hold_at_the_other_extreme(process, vdd, source, target):
     path = band_hold.CASES / f"band_hold_{process}.json"
-    assert next(iter(json.loads(path.read_text()))) == "generator"
     rows = band_hold.evaluate(band_hold.read_case(path))
-    row = next(row for row in rows if row["calibrated"] == source)
+    row = next(row for row in rows if row["vdd"] == vdd and row["calibrated"] == source)
     assert "error" not in row, row.get("error")
     assert band_hold.CONTROL_LOW <= row["lock_v"] <= band_hold.CONTROL_HIGH
     assert GAIN_WINDOW[0] <= row["gain_share"] <= GAIN_WINDOW[1]

@@ -1,4 +1,4 @@
-bias block bench: start-up from the enable, output currents, force voltages and settling, supply current
+bias block bench: start-up from the enable, output currents, force voltages, span and settling over temperature, supply current
 .include header.spice
 .include ../../ip/bias.sp
 .include ../../ip/cp.sp
@@ -32,11 +32,12 @@ Xl_div div_l 0 load
 Xl_c2c1 c2c1_l 0 load
 Xl_c2c0 c2c0_l 0 load
 
-* the pump parked on its filter, forced to the mid voltage at 4 us from 0.45 v
+* the pump parked on its filter, forced to the mid voltage at 4 us from 0.45 v and to the high one at 10 us
 iref_pump vdd ib_pump 20u
 vsup_pump vdd vdd_pump 0
 vfen fen 0 pwl(0 0 4u 0 4.001u {vdd})
-Xcp vdd 0 vdd 0 0 0 0 0 0 0 fen vdd 0 flo fmid fhi ib_pump vctrl vdd_pump 0 cp
+vfsel0 fsel0 0 pwl(0 0 10u 0 10.001u {vdd})
+Xcp vdd 0 vdd 0 0 0 0 0 0 0 fen vdd fsel0 flo fmid fhi ib_pump vctrl vdd_pump 0 cp
 Xfilter vctrl 0 lpf
 .ic v(vctrl)=0.45 v(xfilter.c1_top)=0.45
 
@@ -49,7 +50,9 @@ vk_buf k_buf 0 0.7
 vk_div k_div 0 0.7
 vk_c2c1 k_c2c1 0 0.7
 vk_c2c0 k_c2c0 0 0.7
+ik_lo 0 k_lo 0
 ik_mid 0 k_mid 0
+ik_hi 0 k_hi 0
 
 .option method=trap
 
@@ -59,7 +62,7 @@ set failures = 0
 let hi = vsup
 
 * start-up from the enable and force settling
-tran 10n 16u
+tran 10n 20u
 foreach out cp buf div c2c1 c2c0
   let value = -1e30
   meas tran value avg i(vm_$out) from=3u to=4u
@@ -80,7 +83,10 @@ foreach node flo fmid fhi
     set failures = 1
   end
   echo "v$node = $&value"
+  let v$node = value
 end
+let span_mv = (vfhi - vflo) * 500
+echo "force_span_mv = $&span_mv"
 let ifinal = -1
 meas tran ifinal find i(vm_cp) at=3.9u
 let target = 0.99 * ifinal
@@ -116,9 +122,20 @@ meas tran tconst when v(vctrl)=$&target rise=1
 let tconst_us = (tconst - 4u) * 1e6
 echo "force_settle_63pct_us = $&tconst_us"
 let dip = 1
-meas tran dip min v(fmid) from=4u to=16u
+meas tran dip min v(fmid) from=4u to=10u
 let dip_mv = (vmid - dip) * 1e3
 echo "force_mid_dip_mv = $&dip_mv"
+let vhigh = 0
+meas tran vhigh find v(fhi) at=3.9u
+let tsettle = -1
+let target = vhigh - 0.01 * (vhigh - vmid)
+meas tran tsettle when v(vctrl)=$&target rise=1 from=10u
+if tsettle < 0
+  echo "error: vctrl forced high did not reach 1 % of the step"
+  set failures = 1
+end
+let tsettle_us = (tsettle - 10u) * 1e6
+echo "force_hi_settle_1pct_us = $&tsettle_us"
 
 * started when ib_cp settled within 2 us of the enable
 set starts = 1
@@ -145,13 +162,16 @@ foreach level 50 90
     echo "ib_{$out}_ua_at_0v{$level} = $&value"
   end
 end
-let vopen = v(k_mid)
-set vopen_value = $&vopen
-alter ik_mid = 10u
-op
-let rsource = (v(k_mid) - $vopen_value) / 10u
-echo "force_mid_source_ohm = $&rsource"
-alter ik_mid = 0
+foreach node lo mid hi
+  let vopen = v(k_$node)
+  set vopen_value = $&vopen
+  alter ik_$node = 1u
+  op
+  let rsource = (v(k_$node) - $vopen_value) / 1u
+  echo "force_{$node}_source_ohm = $&rsource"
+  alter ik_$node = 0
+  op
+end
 alter ven_chk = 0
 op
 let ioff = abs(i(vk_cp)) + abs(i(vk_buf)) + abs(i(vk_div)) + abs(i(vk_c2c1)) + abs(i(vk_c2c0))
@@ -159,6 +179,37 @@ let ioff_na = ioff * 1e9
 echo "disabled_output_na = $&ioff_na"
 let isup_off = i(vsup_chk) * -1e9
 echo "disabled_supply_na = $&isup_off"
+
+* enabled again, over temperature at the corner's supply, outputs held at 0.9 v
+alter ven_chk = $&hi
+foreach celsius -40 27 125
+  set label = $celsius
+  if $celsius < 0
+    set label = m40
+  end
+  option temp=$celsius
+  op
+  if abs(v(k_cp) - 0.9) > 1e-6
+    echo "error: operating point at $celsius c failed"
+    set failures = 1
+  end
+  let value = i(vk_cp) * 1e6
+  echo "temp_{$label}_ib_cp_ua = $&value"
+  let value = i(vk_buf) * 1e6
+  echo "temp_{$label}_ib_buf_ua = $&value"
+  foreach node lo mid hi
+    let value = v(k_$node)
+    echo "temp_{$label}_vf$node = $&value"
+  end
+  let value = (v(k_hi) - v(k_lo)) * 500
+  echo "temp_{$label}_force_span_mv = $&value"
+  let value = i(vsup_chk) * hi * -1e6
+  echo "temp_{$label}_power_bias_uw = $&value"
+  if i(vk_cp) < 10u or i(vk_cp) > 40u or v(k_lo) < 0.3 or v(k_hi) > hi - 0.3 or v(k_lo) > v(k_mid) or v(k_mid) > v(k_hi)
+    echo "error: bias at $celsius c outside its window"
+    set failures = 1
+  end
+end
 
 if $failures > 0
   quit 1

@@ -14,6 +14,10 @@ The reference buffer (refbuf) is two inverters from the 50 Ω reference input to
 
 Every MOSFET of pfd, cp and refbuf, and of their block benches, is instantiated through a small wrapper subcircuit (for example cp_nfet) that computes ad, as, pd and ps from w and nf, with shared drains between finger pairs. Devices wider than about 5 µm are fingered.
 
+## Bias
+
+ib_cp is not a pure V/R current. The bias block blends two 5 µA units of its V/R mirror with two of a ΔVbe PTAT core, 20 µA at tt and 27 °C, so Icp at a fixed code rises by about 19 % from -40 to 125 °C while Kvco at the lock point falls. The three force voltages take their span from the same blend through res_high_po around the ladder's vforce_mid. The figures and the band-hold cases are in the band and pump code notes (Band and pump code over temperature, sections Bias and Results).
+
 ## Ports
 
 | block | ports, in order |
