@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Output path behind the oscillator buffer: the controller's duty trim search in short runs, one sensor
-and one code for each of the four CMOS outputs, then their duty cycles and quadrature at the chosen codes."""
+and one code for each of the four CMOS outputs, then the Q delay trim's search on the quadrature sensor,
+and the duty cycles and quadrature at the chosen codes."""
 import argparse
 import math
 import re
@@ -28,12 +29,17 @@ PAIRS = (("i", "ib"), ("q", "qb"))
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 START_CODE = 16
 BITS = 5
+# the Q channel's delay trim, searched after the duty trims; a late Q clears the bit
+QUAD = "qd"
 
 # Every run after the first starts from the last state of the one before, taken at a whole number of
 # source periods so the source phase carries over. Only the first run starts from the chain's initial
 # conditions, and its AC-coupled nodes need about 6 ns at tt to bring the duty cycle within 0.01 %.
 START_RUN = 10e-9
 TRIAL_RUN = 3.5e-9
+# a quadrature trial changes only the DC-coupled delay and corrector stages, which settle within a cycle;
+# it runs as long as a duty trial, which leaves the four whole cycles after SETTLE in the stored window
+QUAD_RUN = 3.5e-9
 FINAL_RUN = 6e-9
 SETTLE = 1e-9
 MEAN_CYCLES = 4
@@ -67,7 +73,7 @@ SENSOR_STATE = ("a1", "avg", "xra1.x0.rb", "xra2.x0.rb", "r1", "ref", "t1", "t2"
 DRAW_DEVICE = "sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
 DRAW = "xdraw"
 PROBE = "xprobe"
-DRAW_SEARCH = (1000, 4000)
+DRAW_SEARCH = (1000, 4000, 16000)
 
 # nominal time constant of each averager section (100 kohm, 300 fF), for the ripple at its first node
 AVERAGER_TAU = 30e-9
@@ -87,10 +93,17 @@ cw_clk_ctl clk_ctl vss 30f
 """
 
 
+QUAD_SENSOR = """
+* the quadrature sensor on all four outputs
+xqsense clk_i clk_q clk_ib clk_qb clk_ctl quad_hi vdd vss qsense
+cw_quad_hi quad_hi vss 5f
+"""
+
+
 def sensors(subckt="dsense"):
     return "\n* a duty sensor on every output, with the control clock from a kit inverter\n" + "".join(
         f"xdsense_{name} clk_{name} clk_ctl hi_{name} vdd vss {subckt}\ncw_hi_{name} hi_{name} vss 5f\n"
-        for name in CHANNELS) + CONTROL_CLOCK
+        for name in CHANNELS) + CONTROL_CLOCK + QUAD_SENSOR
 
 
 SENSORS = sensors()
@@ -108,24 +121,65 @@ FRONT = "dsense_front"
 
 # nodes held by sources, and the trim inverters, which follow a changed code
 DRIVEN = ("vdd", "vss", "sp", "sn", "clk_ctl_b")
+CODE_NODES = (".trim_inv", ".trimb_inv", ".trim_buf", ".trimb_buf", "xqdelay_q.code_inv", "xqdelay_q.code_buf")
+
+# the quadrature sensor's two interval latches, each with its averager's nodes from the first on; each
+# latch output is high outside its interval, so quad_hi is high when the average of b is above that of a
+QUAD_LATCHES = {"a": "off_a", "b": "off_b"}
+QUAD_AVERAGERS = {"a": ("a1_a", "avg_a", "xra1_a.x0.rb", "xra2_a.x0.rb"),
+                  "b": ("a1_b", "avg_b", "xra1_b.x0.rb", "xra2_b.x0.rb")}
+QUAD_STATE = tuple(node for nodes in QUAD_AVERAGERS.values() for node in nodes)
+# its edge latches, dummies included, follow the replayed outputs from their state at the end of the
+# settling run, which has the replay's phase; the comparator is solved, as the duty sensors' are
+QUAD_HELD = tuple(f"{node}_{latch}" for latch in "abcd" for node in ("rb", "en", "m", "off", "on"))
 
 DATA_VECTORS = [f"v({name})" for name in OUTPUTS] + [f"v(hi_{name})" for name in CHANNELS] \
-    + [f"v(xdsense_{name}.{node})" for name in CHANNELS for node in ("avg", "ref")]
+    + [f"v(xdsense_{name}.{node})" for name in CHANNELS for node in ("avg", "ref")] \
+    + [f"v(xqsense.{node})" for node in QUAD_LATCHES.values()] \
+    + [f"v(xqsense.{nodes[1]})" for nodes in QUAD_AVERAGERS.values()]
 SENSOR_VECTORS = [f"v(hi_{name})" for name in CHANNELS] \
-    + [f"v(xdsense_{name}.{node})" for name in CHANNELS for node in ("avg", "ref", "pm", "pp")]
+    + [f"v(xdsense_{name}.{node})" for name in CHANNELS for node in ("avg", "ref", "pm", "pp")] \
+    + ["v(quad_hi)"] + [f"v(xqsense.{nodes[1]})" for nodes in QUAD_AVERAGERS.values()]
+
+
+DELAY_TRIMS = """
+* delay trims between the converters and the correctors, the i channel's held at its neutral code
+xqdelay_i cmos_i cmos_ib vdd vss vss vss vss dly_i dly_ib vdd vss qdelay
+xqdelay_q cmos_q cmos_qb qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 dly_q dly_qb vdd vss qdelay
+cw_dly_i dly_i vss 5f
+cw_dly_ib dly_ib vss 5f
+cw_dly_q dly_q vss 5f
+cw_dly_qb dly_qb vss 5f
+"""
 
 
 def chain_netlist(sensor_text=SENSORS):
-    """The divider chain's quadrature path and loads, with a trim code for each output."""
+    """The divider chain's quadrature path and loads, with the delay trims and a trim code for each output."""
     text = divider.CHAIN_NETLIST
     for out, outb in PAIRS:
         old = f"cmos_{out} cmos_{out}b trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 clk_{out}"
-        new = f"cmos_{out} cmos_{out}b " + " ".join(f"trim_{name}{bit}" for name in (out, outb)
-                                                   for bit in range(4, -1, -1)) + f" clk_{out}"
+        new = f"dly_{out} dly_{out}b " + " ".join(f"trim_{name}{bit}" for name in (out, outb)
+                                                 for bit in range(4, -1, -1)) + f" clk_{out}"
         if text.count(old) != 1:
             raise BenchError(f"the chain netlist has no single corrector on channel {out}")
         text = text.replace(old, new)
-    return text + sensor_text
+    return text + DELAY_TRIMS + sensor_text
+
+
+def bias_last(netlist):
+    """The chain without its bias block, and the bias block's card, which goes after the probe.
+
+    The kit's bipolar transistors in the bias block do not take their mismatch from the sequence as the
+    MOSFETs and capacitors do: every draw after one of them differs from the sequence of a deck without
+    it (a deck of one pnp followed by MIM capacitors, seed 1 at ff). Drawn after the probe, they leave
+    the chain's and the sensors' draws as the sensors-alone deck counts them.
+    """
+    chain, bias = [], []
+    for card in cards(netlist):
+        (bias if card.split()[:1] == ["xbias"] else chain).append(card)
+    if len(bias) != 1:
+        raise BenchError(f"the chain netlist has {len(bias)} bias blocks, not one")
+    return "\n".join(chain), bias[0]
 
 
 def cards(text):
@@ -183,17 +237,20 @@ def front_node(node, kept):
     return node.split(".", 1)[1].split(".")[0] in kept
 
 
-def trim_sources(codes, vdd):
-    return "\n".join(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 {vdd * ((codes[channel] >> bit) & 1):.4g}"
-                     for channel in CHANNELS for bit in range(BITS))
+def trim_sources(codes, vdd, quad_code=START_CODE):
+    lines = [f"vtrim_{channel}{bit} trim_{channel}{bit} 0 {vdd * ((codes[channel] >> bit) & 1):.4g}"
+             for channel in CHANNELS for bit in range(BITS)]
+    lines += [f"vqtrim{bit} qtrim{bit} 0 {vdd * ((quad_code >> bit) & 1):.4g}" for bit in range(BITS)]
+    return "\n".join(lines)
 
 
-def chain_circuit(site, title, codes, state, clock, front=None):
+def chain_circuit(site, title, codes, state, clock, front=None, quad_code=START_CODE):
     """Deck lines of the output path with its four sensors and the probe, from a state given by node.
 
     With the text of the sensors' front subcircuit the sensors stop at their preamplifiers.
     """
     sensor_text = SENSORS if front is None else sensors(FRONT) + front
+    chain, bias = bias_last(chain_netlist(sensor_text))
     return [
         title,
         *site.includes(),
@@ -201,20 +258,21 @@ def chain_circuit(site, title, codes, state, clock, front=None):
         TRANSIENT,
         f"vdd vdd 0 {site.vdd}",
         "vss vss 0 0",
-        trim_sources(codes, site.vdd),
+        trim_sources(codes, site.vdd, quad_code),
         divider.source_front(SOURCE_HZ, site.vdd),
-        chain_netlist(sensor_text),
+        chain,
         draw_capacitors(1, PROBE),
+        bias,
         f"vctl clk_ctl_b 0 {clock}",
         divider.bias_nodeset(site.vdd),
         ic_lines(state),
     ]
 
 
-def chain_deck(site, title, codes, stop, state, clock, data, raw=None, front=None, kept=None):
+def chain_deck(site, title, codes, stop, state, clock, data, raw=None, front=None, kept=None, quad_code=START_CODE):
     """One transient of the output path, stored over its last kept seconds or all of it."""
     start = 0 if kept is None else max(stop - kept, 0)
-    lines = chain_circuit(site, title, codes, state, clock, front) + [
+    lines = chain_circuit(site, title, codes, state, clock, front, quad_code) + [
         ".control",
         f"tran {STEP:.4g} {stop:.4g} {start:.4g} {STEP:.4g}",
         "set wr_singlescale",
@@ -334,6 +392,8 @@ def initial_state(site):
     for channel in CHANNELS:
         for node in ("a1", "avg"):
             state[f"xdsense_{channel}.{node}"] = site.vdd / 2
+    for first, average, *_ in QUAD_AVERAGERS.values():
+        state[f"xqsense.{first}"] = state[f"xqsense.{average}"] = 0.75 * site.vdd
     return state
 
 
@@ -376,7 +436,7 @@ def last_point(path, index=-1):
         if kind != "voltage" or "#" in name or not name.startswith("v("):
             continue
         node = name[2:-1]
-        if node in DRIVEN or node.startswith("trim_") or ".trim_inv" in node or ".trimb_inv" in node:
+        if node in DRIVEN or node.startswith(("trim_", "qtrim")) or any(part in node for part in CODE_NODES):
             continue
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {node} is not finite")
@@ -515,17 +575,18 @@ class Chain:
         self.front, self.kept = sensor_front(site.netlist.read_text(errors="replace"))
         self.latch = self.probe = self.draws = None
 
-    def run(self, name, codes, stop, clock, keep_state, kept, front=True):
-        """One chain run; with front the sensors stop at their preamplifiers."""
+    def run(self, name, codes, stop, clock, keep_state, kept, front=True, quad_code=START_CODE):
+        """One chain run; with front the duty sensors stop at their preamplifiers."""
         self.count += 1
         name = f"{self.count:02d}_{name}"
         raw = f"{name}.raw" if keep_state else None
-        title = f"output path, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS)
+        title = f"output path, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS) \
+            + f" {QUAD} {quad_code}"
         state = self.state
         if front:
             state = {node: value for node, value in state.items() if front_node(node, self.kept)}
         text = chain_deck(self.site, title, codes, stop, state, clock, f"{name}.txt", raw,
-                          self.front if front else None, kept)
+                          self.front if front else None, kept, quad_code)
         waves = self.site.run(name, text, data=f"{name}.txt")
         self.check_operating_point(name)
         self.check_probe(name)
@@ -553,12 +614,13 @@ class Chain:
             raise BenchError(f"{name}: the sensors did not draw the mismatch of the whole chain (probe {probe} "
                              f"against {self.probe:.16g} F)")
 
-    def settle(self, name, codes, stop, front=True):
-        """Run at the codes and return each channel's output mean and first-node ripple at the end.
+    def settle(self, name, codes, stop, front=True, quad_code=START_CODE):
+        """Run at the codes and return each averager's mean and first-node ripple at the end.
 
         The first run, with whole sensors, leaves the state of their latches for every decision run.
         """
-        waves = self.run(name, codes, stop, f"{self.site.vdd:.4g}", keep_state=True, kept=SETTLE_KEPT, front=front)
+        waves = self.run(name, codes, stop, f"{self.site.vdd:.4g}", keep_state=True, kept=SETTLE_KEPT, front=front,
+                         quad_code=quad_code)
         if not front:
             self.latch = {node: value for node, value in self.state.items()
                           if node.startswith("hi_") or not front_node(node, self.kept)}
@@ -571,10 +633,17 @@ class Chain:
             rising = whole_cycles(measure.crossings(time, value, level, rising=True), SETTLE, MEAN_CYCLES)
             mean = mean_over_cycles(time, value, rising)
             averages[channel] = (mean, first_node_ripple(time, value, mean, rising))
+        # the interval latches repeat with clk_i
+        rising = whole_cycles(measure.crossings(time, waves["v(clk_i)"], level, rising=True), SETTLE, MEAN_CYCLES)
+        for side, node in QUAD_LATCHES.items():
+            value = waves[f"v(xqsense.{node})"]
+            mean = mean_over_cycles(time, value, rising)
+            averages[f"quad_{side}"] = (mean, first_node_ripple(time, value, mean, rising))
         return waves, averages
 
-    def decide(self, name, codes, waves, stop, averages):
-        """Every sensor from the steady state of the codes; True where the sensor says the duty is high.
+    def decide(self, name, codes, waves, stop, averages, quad_code=START_CODE):
+        """Every sensor from the steady state of the codes; True where a duty sensor says the duty is high,
+        and under the Q trim's name where the quadrature sensor says Q is late.
 
         The sensors run alone on the last outputs of the settling run that ended at stop.
         """
@@ -587,18 +656,31 @@ class Chain:
                     state[node] = value
                 else:
                     guesses[node] = value
-            elif node == "clk_ctl" or node.startswith("hi_"):
+            elif node.startswith("xqsense."):
+                inner = node.split(".", 1)[1]
+                if inner in QUAD_STATE or inner in QUAD_HELD:
+                    state[node] = value
+                else:
+                    guesses[node] = value
+            elif node == "clk_ctl" or node.startswith("hi_") or node == "quad_hi":
                 state[node] = value
-        for channel, (mean, ripple) in averages.items():
+        for channel in CHANNELS:
+            mean, ripple = averages[channel]
             sensor = f"xdsense_{channel}"
             for node in ("avg", "xra2.x0.rb", "xra1.x0.rb"):
                 state[f"{sensor}.{node}"] = mean
             state[f"{sensor}.a1"] = mean + ripple
+        for side, (first, *rest) in QUAD_AVERAGERS.items():
+            mean, ripple = averages[f"quad_{side}"]
+            for node in rest:
+                state[f"xqsense.{node}"] = mean
+            state[f"xqsense.{first}"] = mean + ripple
         vdd = self.site.vdd
         clock = f"pwl(0 {vdd:.4g} {SENSE_FIRST:.4g} {vdd:.4g} {SENSE_FIRST + 50e-12:.4g} 0)"
         self.count += 1
         name = f"{self.count:02d}_{name}"
-        title = f"duty sensors, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS)
+        title = f"sensors, {name}, codes " + " ".join(f"{channel} {codes[channel]}" for channel in CHANNELS) \
+            + f" {QUAD} {quad_code}"
         text = sensor_deck(self.site, title, replay_sources(waves, stop), self.draws, SENSE_WINDOW, state, guesses,
                            clock, f"{name}.txt")
         sensed = self.site.run(name, text, data=f"{name}.txt")
@@ -613,6 +695,12 @@ class Chain:
             decisions[channel] = value > vdd / 2
             log(f"{name}: code {codes[channel]} on {channel}, mean {averages[channel][0]:.5f} V, "
                 f"hi {int(decisions[channel])}")
+        value = float(np.interp(at, sensed["time"], sensed["v(quad_hi)"]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise MeasureError(f"{name}: quad_hi at {value:.3f} V is undecided at {at:.3e} s")
+        decisions[QUAD] = value > vdd / 2
+        log(f"{name}: code {quad_code} on {QUAD}, means {averages['quad_a'][0]:.5f} V and "
+            f"{averages['quad_b'][0]:.5f} V, quad_hi {int(decisions[QUAD])}")
         return decisions
 
 
@@ -632,11 +720,36 @@ def trimmed(site):
         return chain.decide(f"decide{number[0]}", codes, waves, stop, averages)
 
     codes, trials = successive_approximation(decide)
-    waves = chain.run("final", codes, FINAL_RUN, f"{site.vdd:.4g}", keep_state=False, kept=FINAL_KEPT)
-    return codes, trials, waves
+
+    # the Q delay trim after the duty trims, at their codes
+    untrimmed = []
+
+    def decide_quad(quad_codes):
+        number[0] += 1
+        quad_code = quad_codes[QUAD]
+        waves, averages = chain.settle(f"quad{number[0]}", codes, QUAD_RUN, quad_code=quad_code)
+        if not untrimmed:
+            untrimmed.append(quadrature_of(waves, site.vdd))
+        decisions = chain.decide(f"decide{number[0]}", codes, waves, QUAD_RUN, averages, quad_code)
+        return {QUAD: decisions[QUAD]}
+
+    quad_codes, quad_trials = successive_approximation(decide_quad, channels=(QUAD,))
+    codes = {**codes, **quad_codes}
+    waves = chain.run("final", codes, FINAL_RUN, f"{site.vdd:.4g}", keep_state=False, kept=FINAL_KEPT,
+                      quad_code=codes[QUAD])
+    return codes, trials + quad_trials, waves, untrimmed[0]
 
 
-def final_figures(site, codes, waves):
+def quadrature_of(waves, vdd, cycles=MEAN_CYCLES):
+    """Quadrature error in seconds over the last cycles of a run."""
+    time = waves["time"]
+    start = time[-1] - (cycles + 0.5) * OUTPUT_PERIOD
+    rising = {name: measure.crossings(time, waves[f"v({name})"], vdd / 2, rising=True) for name in OUTPUTS}
+    period = 1 / measure.mean_frequency(measure.edges_between(rising["clk_i"], start))
+    return quadrature_error(rising, period, start)
+
+
+def final_figures(site, codes, waves, untrimmed):
     time = waves["time"]
     level = site.vdd / 2
     start = time[-1] - (2 * MEAN_CYCLES + 0.5) * OUTPUT_PERIOD
@@ -648,8 +761,11 @@ def final_figures(site, codes, waves):
         "duty_q_pct": worse_of(duties["clk_q"], duties["clk_qb"]),
         "quad_out_error_ps": quadrature_error(rising, period, start) * 1e12,
     }
-    for channel in CHANNELS:
+    figures["quad_untrimmed_error_ps"] = untrimmed * 1e12
+    for channel in CHANNELS + (QUAD,):
         figures[f"code_{channel}"] = codes[channel]
+    # a search that ends at an end of its range may not have reached the crossing
+    figures["quad_trim_at_end"] = int(codes[QUAD] in (0, 2 ** BITS - 1))
     for name, duty in duties.items():
         figures[f"duty_{name}_pct"] = duty
     return figures
@@ -802,8 +918,8 @@ def main():
             offset_sweep(args.corner.split(","), seeds_of(args.seeds), args.ctl_period)
             return 0
         site = Site("dcc", args.corner, seed=args.seed)
-        codes, trials, waves = trimmed(site)
-        figures = final_figures(site, codes, waves)
+        codes, trials, waves, untrimmed = trimmed(site)
+        figures = final_figures(site, codes, waves, untrimmed)
         figures["cpu_s"] = site.cpu_total()
         return figures
 

@@ -78,7 +78,8 @@ cnext out vss 10f
 PORTS = ("ref_in clk_ctl clk_fb tp tn vctrl band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
          "bias_en cp_en force_en force_sel1 force_sel0 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
          "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 "
-         "trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb clk_i clk_ib clk_q clk_qb vdd 0")
+         "trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 "
+         "dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb quad_hi clk_i clk_ib clk_q clk_qb vdd 0")
 
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 
@@ -124,6 +125,7 @@ def code_sources(vdd, band, code, extra=None):
     levels.update(bits(code, CODE_BITS, "icp"))
     for output in ("i", "ib", "q", "qb"):
         levels.update(bits(TRIM_CODE, 5, f"trim_{output}"))
+    levels.update(bits(TRIM_CODE, 5, "qtrim"))
     levels.update(extra or {})
     return [f"v{pin} {pin} 0 {vdd * level:.6g}" for pin, level in levels.items()]
 
@@ -299,7 +301,8 @@ def refbuf_delay(site):
 # open loop: oscillator and dividers with vctrl forced through a resistor
 
 # the small deck of the band search leaves these out
-BEYOND_CONVERTERS = ("vload", "xdcc", "xdsense", "xdiv4", "xpfd", "vref", "vclk_ctl", "cw_fb", "cw_div500", "xload_")
+BEYOND_CONVERTERS = ("vload", "xqdelay", "cw_dly", "xdcc", "xdsense", "xqsense", "xdiv4", "xpfd", "vref", "vclk_ctl",
+                     "cw_fb", "cw_div500", "xload_")
 SMALL_SAVED = ["v(tp)", "v(tn)", "v(vctrl)", "i(vprobe)"]
 OPEN_SAVED = ["v(tp)", "v(tn)", "v(vctrl)", "i(vprobe)", "v(vco_p)", "v(vco_n)", "v(i_p)", "v(i_n)",
               "v(cmos_i)", "v(div500)", "v(clk_fb)"]
@@ -345,14 +348,18 @@ def open_loop_deck(site, name, band, levels, vdd, start_level, guesses=None, sma
         "xqdiv vco_p vco_n i_p i_n q_p q_n ib_div vdd 0 qdiv",
         "xc2c_i i_p i_n cmos_i cmos_ib ib_c2c0 vdd 0 c2c",
         "xc2c_q q_p q_n cmos_q cmos_qb ib_c2c1 vdd 0 c2c",
-        "xdcc_i cmos_i cmos_ib trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
+        "xqdelay_i cmos_i cmos_ib vdd 0 0 0 0 dly_i dly_ib vdd 0 qdelay",
+        "xqdelay_q cmos_q cmos_qb qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 dly_q dly_qb vdd 0 qdelay",
+        *(f"cw_dly_{name} dly_{name} 0 5f" for name in ("i", "ib", "q", "qb")),
+        "xdcc_i dly_i dly_ib trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 "
         "trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 clk_i clk_ib vdd 0 dcc",
-        "xdcc_q cmos_q cmos_qb trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 "
+        "xdcc_q dly_q dly_qb trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 "
         "trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_q clk_qb vdd 0 dcc",
         "xdsense_i clk_i clk_ctl dc_hi_i vdd 0 dsense",
         "xdsense_ib clk_ib clk_ctl dc_hi_ib vdd 0 dsense",
         "xdsense_q clk_q clk_ctl dc_hi_q vdd 0 dsense",
         "xdsense_qb clk_qb clk_ctl dc_hi_qb vdd 0 dsense",
+        "xqsense clk_i clk_q clk_ib clk_qb clk_ctl quad_hi vdd 0 qsense",
         "xdiv4_tspc cmos_i div500 vdd 0 div4_tspc",
         "xdiv4_dummy cmos_q div500_dummy vdd 0 div4_tspc",
         "xdiv4_static div500 clk_fb vdd 0 div4_static",

@@ -18,7 +18,7 @@ from benches import corner  # noqa: E402
 from model import measure  # noqa: E402
 
 LEAVES = ["refbuf", "pfd", "cp", "lpf", "vco_core", "vco_bank", "vco_var", "vco_buf",
-          "qdiv", "c2c", "dcc", "dsense", "div4_tspc", "div4_static", "bias"]
+          "qdiv", "c2c", "qdelay", "dcc", "dsense", "qsense", "div4_tspc", "div4_static", "bias"]
 
 # where iteration, gmin and source stepping all fail, a 1 ns transient of 100 steps gives the operating point;
 # ngspice's default of 10 us in 100 ns steps stalled for over 15 CPU minutes on one ff deck

@@ -178,12 +178,21 @@ def test_each_output_has_its_own_trim_and_sensor():
     assert "trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_q clk_qb" in text
     for name in ("i", "ib", "q", "qb"):
         assert text.count(f"xdsense_{name} clk_{name} clk_ctl hi_{name} ") == 1
+    assert text.count("xqsense clk_i clk_q clk_ib clk_qb clk_ctl quad_hi ") == 1
+
+
+def test_the_q_channel_alone_has_a_searched_delay_trim():
+    text = dcc.chain_netlist()
+    assert "xqdelay_i cmos_i cmos_ib vdd vss vss vss vss dly_i dly_ib " in text
+    assert "xqdelay_q cmos_q cmos_qb qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 dly_q dly_qb " in text
+    assert "xdcc_i dly_i dly_ib " in text and "xdcc_q dly_q dly_qb " in text
 
 
 def test_trim_sources_set_every_code():
-    text = dcc.trim_sources({"i": 1, "ib": 2, "q": 16, "qb": 31}, VDD)
+    text = dcc.trim_sources({"i": 1, "ib": 2, "q": 16, "qb": 31}, VDD, 5)
     levels = {line.split()[1]: float(line.split()[3]) for line in text.splitlines()}
-    assert len(levels) == 20
+    assert len(levels) == 25
+    assert [levels[f"qtrim{bit}"] for bit in range(5)] == [VDD, 0, VDD, 0, 0]
     assert levels["trim_i0"] == VDD and levels["trim_i1"] == 0
     assert levels["trim_ib1"] == VDD and levels["trim_ib0"] == 0
     assert levels["trim_q4"] == VDD and levels["trim_q3"] == 0
@@ -329,3 +338,14 @@ def test_sensor_front_needs_every_latch_device():
         dcc.sensor_front(netlist.replace("Xbp hi qb", "Xbuf hi qb"))
     with pytest.raises(dcc.BenchError):
         dcc.sensor_front("* no sensor here\n")
+
+
+@pytest.mark.parametrize("skew_ps, chosen", [(0.0, 16), (-3.2, 22), (2.6, 10), (7.4, 1), (-7.3, 30),
+                                             (9.0, 0), (-9.0, 31)])
+def test_quadrature_search_centres_q(skew_ps, chosen):
+    # a Q late by the skew at code 16, each code adding 0.5 ps; a late Q clears the bit
+    late = lambda codes: {dcc.QUAD: skew_ps + 0.5 * (codes[dcc.QUAD] - 16) > 0}  # noqa: E731
+    codes, trials = dcc.successive_approximation(late, channels=(dcc.QUAD,))
+    assert codes == {dcc.QUAD: chosen}
+    assert [trial[0][dcc.QUAD] for trial in trials][0] == 16
+    assert len(trials) == 5

@@ -208,6 +208,92 @@ The script has four searches since commit becec49 and has not been run with them
 
 Q agrees. On I the searches part at one decision, code 26, where the short run's settled mean lay 0.18 mV above the reference (0.01 % of vdd, a tenth of a step) and its single decision read 1. A search that ends at 26 has read 0 at 26 and 1 at 27, so the timed search followed the short runs' path up to code 26. In the last 60 ns of the timed run, at code 26, hi_i was 1 at every edge. Which samples decided step 4 was not recorded: that run kept its event history only from the start of the 60 ns save window, so the code of each step was lost. The script now logs every clock edge from the logic itself (search_steps.txt) and prints the code of each step, which was checked on the logic alone but not yet on a full run. A margin of a tenth of a step is inside the sensor's own spread (0.6 mV σ), so a split there is expected and leaves both codes within one step of the crossing.
 
+## Falling-edge corrector and Q delay trim
+
+qdelay sits between each converter and its corrector and delays both edges of both outputs by a 5-bit code. The I channel's instance is held at code 16 (q4 at vdd, the other bits at vss) and the Q channel's takes the code from the controller, so the two channels match at code 16 and the Q code trims the quadrature. Each path is two equal inverters (4.1 µm nFET, 9.8 µm pFET) with a binary bank of switched MOS capacitors on both the inner node and the output. A set bit pulls the source and drain of its nFET capacitors low (code_inv) and those of its pFET capacitors high (code_buf), so the bank's added capacitance is roughly flat over the swing. Because each edge of the output crosses one rising and one falling loaded node, and the two inverters are equal, both edges move by nearly the same amount and the duty cycle stays put. A switched bank was chosen over a current-starved stage because its delay is linear in the code and does not depend on the n/p ratio, and MOS capacitors over MIM because the unit is about 0.5 fF (0.42 by 0.15 µm), below the smallest practical MIM. The most significant bit is 15.5 units instead of 16, because the full 16 made the step from 15 to 16 about a third larger than the others at tt. The code inverters are 1 µm and 2.4 µm: with minimum inverters the kickback of the banks on the code lines made the delay non-monotonic at tt.
+
+| port | direction | meaning |
+|---|---|---|
+| in, inb | in | CMOS outputs of the converter |
+| q4 .. q0 | in | delay code, offset binary, higher is later |
+| out, outb | out | delayed pair, into the corrector's in and inb |
+| vdd, vss | supply | |
+
+The code inverters' outputs are code_inv4 .. code_inv0 and code_buf4 .. code_buf0. Both sets follow the code and must be left out of any .ic taken from an earlier run.
+
+benches/blocks/qdelay.sp drives qdelay from the converter and the CML source of the other block benches and loads each output with a corrector at code 16 and 5 fF of wire. The code steps from 0 to 31 in one transient, 2 ns a code after 7 ns of settling, and each code is measured on its second cycle with a 1 ps maximum step. Delays are from the converter's output to qdelay's output at vdd/2. The figures below are `make block BLOCK=qdelay CORNER=<corner>` on the working tree on 5ed22e1, schematic, one run a corner.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rising delay at code 0 / 15 / 16 / 17 / 31 (ps) | 76.5 / 85.9 / 86.4 / 87.0 / 95.5 | 96.8 / 109.0 / 109.5 / 110.4 / 121.5 | 61.2 / 68.7 / 69.2 / 69.7 / 76.4 | 95.3 / 105.2 / 105.8 / 106.4 / 115.4 | 75.9 / 85.7 / 86.1 / 86.8 / 95.6 |
+| rising step 15 to 16 / 16 to 17 (ps) | 0.55 / 0.62 | 0.56 / 0.84 | 0.49 / 0.50 | 0.62 / 0.67 | 0.43 / 0.67 |
+| falling step 15 to 16 / 16 to 17 (ps) | 0.37 / 0.63 | 0.46 / 0.82 | 0.28 / 0.53 | 0.36 / 0.67 | 0.46 / 0.70 |
+| smallest / largest rising step (ps) | 0.55 / 0.76 | 0.56 / 0.95 | 0.43 / 0.61 | 0.60 / 0.79 | 0.43 / 0.75 |
+| range below / above code 16, out (ps) | 9.9 / 9.1 | 12.8 / 11.9 | 7.9 / 7.2 | 10.5 / 9.6 | 10.2 / 9.5 |
+| range below / above code 16, outb (ps) | 9.4 / 8.9 | 12.2 / 11.7 | 7.6 / 7.1 | 10.2 / 9.5 | 9.6 / 9.3 |
+| largest change of fall less rise delay (ps) | 0.24 | 0.14 | 0.27 | 0.26 | 0.63 |
+| duty change of out over the code (%) | 0.05 | 0.05 | 0.06 | 0.06 | 0.24 |
+| power at code 16, both paths and code inverters (mW) | 1.24 | 1.13 | 1.36 | 1.08 | 1.18 |
+| CPU (s) | 69 | 71 | 65 | 64 | 62 |
+
+Every edge is monotonic in the code at every corner, and the range is at least ±7.1 ps. The step at mid-code is 0.28 to 0.84 ps, so it is inside 0.4 to 0.7 ps at tt, ff and ss_cold but reaches 0.84 ps at ss and falls to 0.28 ps on one falling step at ff. The step follows the inverters' drive over the corners (1.6 times from ff to ss), and the range of ±7 ps at ff sets its floor, so a single sizing cannot keep 0.4 to 0.7 ps and ±7 ps at every corner. The duty change meets 0.1 % except at ff_hot (0.24 %), where the delay of the falling edge moves 0.63 ps more than that of the rising edge over the code. Part of the duty change in each run is the converter's own drift over the 71 ns transient, which the bench does not separate. The bench takes 62 to 71 CPU s a corner, a little over the 60 s aimed at, because of the 1 ps step. The delay at code 16 is 69 to 110 ps.
+
+The corrector in ip/dcc.sp is the design with a header and a footer bank, whose code moves both edges of its own output. benches/blocks/dcc.sp now counts each code from 0 to 31 in one transient (2 ns a code after 7 ns of settling, 2 ps maximum step), once for trim with trimb at 16 and once for trimb with trim at 16. It measures each code on its second cycle and prints the duty cycle, its steps, the rising-edge delay from the converter's output over the codes and the other output's duty cycle. Each output carries a quadrature sensor's gates (a set stack and a reset inverter, 2.19 µm² in all) as well as the serializer input. The figures below are `make block BLOCK=dcc CORNER=<corner>` on the working tree on 5ed22e1, schematic, one run a corner, and they describe that netlist.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| duty of out, trim 0 / 16 / 31 (%) | 40.19 / 49.16 / 55.61 | 36.90 / 49.15 / 59.39 | 41.69 / 48.51 / 52.67 | 32.59 / 47.67 / 55.94 | 43.58 / 51.80 / 58.28 |
+| step 15 to 16 / 16 to 17 (%) | 0.16 / 0.10 | 0.25 / 0.15 | 0.11 / 0.07 | 0.25 / 0.14 | 0.15 / 0.11 |
+| largest step (%) | 2.67 | 3.74 | 1.98 | 4.71 | 2.58 |
+| rising delay of out, least / most over the code (ps) | 165.9 / 209.3 | 212.6 / 267.9 | 130.2 / 164.5 | 204.4 / 270.6 | 162.3 / 202.2 |
+| movement of the rising edge, out / outb (ps) | 43.3 / 43.4 | 55.4 / 55.4 | 34.3 / 34.4 | 66.2 / 66.4 | 39.9 / 40.0 |
+| movement of the other output's duty (%) | 0.001 | 0.015 | 0.002 | 0.001 | 0.001 |
+| power at code 16 (mW) | 1.75 | 1.60 | 1.91 | 1.52 | 1.64 |
+| CPU (s) | 40 | 42 | 39 | 45 | 53 |
+
+The range at tt (40.19 to 55.61 %) is a little narrower than in the earlier table (40.79 to 56.05 % at 2 GHz with the other code swept separately) because each output now also drives the sensor's gates. The rising edge moves by 34 to 66 ps over the code, which is what spoils the quadrature after trim.
+
+A corrector that moves only the falling edge was built in three forms and is not in the netlist. The last of them is described first, because it came closest.
+
+Two starved stages on the falling edge. The falling edge of out comes from the rise of the first inverter's output and the fall of the second's, and the rising edge from the other two transitions. A header bank on the first stage (fixed 3.6 µm, binary units from 1 µm) and a footer bank on the second (fixed 1.5 µm, binary units from 0.42 µm) therefore move only the falling edge, and the second stage's unstarved pull-up (3.15 µm) sets the duty cycle at code 0. The counting dcc bench (trial decks of this netlist, schematic, one run a corner) gave:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| duty of out, trim 0 / 16 / 31 (%) | 47.18 / 47.83 / 53.54 | 46.68 / 47.65 / 56.07 | 46.59 / 47.03 / 50.91 | 45.33 / 46.22 / 54.03 | 49.29 / 49.91 / 55.51 |
+| step 15 to 16 / 16 to 17 (%) | 0.10 / 0.07 | 0.16 / 0.10 | 0.06 / 0.05 | 0.14 / 0.09 | 0.09 / 0.07 |
+| largest step (%) | 1.35 | 1.93 | 0.92 | 1.77 | 1.42 |
+| movement of the rising edge, out / outb (ps) | 0.72 / 0.69 | 1.15 / 1.17 | 0.77 / 0.77 | 0.44 / 0.43 | 0.74 / 0.71 |
+| power at code 16 (mW) | 1.71 | 1.56 | 1.87 | 1.49 | 1.60 |
+
+The rising edge held within 1.2 ps over the code, against 34 to 66 ps in the present design. But a starved stage's delay goes as one over its bank's strength, so almost all of the range lies in the top eight codes (at tt, codes 0 to 16 cover 0.65 % and codes 24 to 31 cover 4.6 %), and the corners' duty cycles at code 0 spread by 4 % (45.3 % at ss_cold to 49.3 % at ff_hot). The searches at ss_cold therefore ended at codes 25 to 29, where a step is 0.5 to 1.5 %, and at ff at codes 30 and 31, the end of the range. `python3 benches/dcc.py` with this corrector (seeds 1 to 4 at ss_cold and ff, before the reference change below) gave duty_q of 51.00 to 51.18 % at ss_cold in three of four samples, and quadrature after trim of 10.2 to 14.9 ps at ff and 11.0 to 21.1 ps at ss_cold. Larger fixed header and footer parts made the curve no straighter (the ratio of the largest to the smallest step stayed above 30) and shrank the range to 4 to 6 %. Long banks (1 to 6 µm) gave 2 to 5 % of range and a step back at the bit-4 transition.
+
+A linear capacitor trim on one of two lines. The output rose with a NAND of the input and a fixed delayed copy, and fell with a NAND of a copy delayed through a binary MOS-capacitor bank and a guard copy, merged in a stack whose trimmed input only held the node. At tt it gave 43.75 / 48.70 / 52.37 % at codes 0, 16 and 31, at most 0.34 % a step, 0.03 ps of rising-edge movement and 4.5 mW. At ss_cold it gave 40.12 / 45.39 / 48.77 %, which does not reach 50 %. A shorter fixed delay to centre it, or a longer bank or guard for range, closed the window in which the two NAND outputs overlap at ss_cold, where the input is high for about 227 ps, and the top of the range saturated (34.69 / 41.08 / 42.29 % in one such variant).
+
+The three-input candidate, the first form, is described in the paragraphs before this one.
+
+A thick-oxide MOS capacitor bank on the second stage, with a low-threshold third stage so that the capacitor would be off on the rising edge, put the output at 76 to 80 % at code 0 and moved the rising edge by 10 to 12 ps, because the node must still charge the capacitor above its threshold before the next edge. With a larger bank the node no longer swung within the half period.
+
+With each candidate, the quadrature after trim stayed far above 3 ps for a reason that lies outside the corrector. In the final runs read edge by edge (falling-edge corrector, ff and ss_cold, seed 1) the four rising-edge intervals from clk_i were 119.6, 120.2, 123.6 and 136.7 ps at ff and 116.3, 118.0, 119.6 and 146.1 ps at ss_cold. The Q trim had centred Q between I and IB, but I to IB was 239.7 and 234.3 ps and Q to QB 243.8 and 237.6 ps, against 250 ps, short in both channels. The Q trim cannot act on the spacing within a pair, and half of that shortfall stays in each interval. Which stage makes it was not traced: the correctors' own rising edges differ by about 3 ps between out and outb in the block bench at ss_cold, converter included. Meeting 3 ps would take a skew trim and sensor on each complementary pair as well, or a pair spacing within about 4 ps from the stages before the correctors.
+
+## Q delay trim and the duty reference in the output path
+
+ip/dcc.sp stays the header and footer design. qdelay sits between each converter and its corrector with the sizes above, and the controller searches its Q code on the quadrature sensor after the duty trims. The converter now drives qdelay's 13.9 µm of gate instead of the corrector's 3.4 µm, and the duty cycles that reach the correctors dropped: at ss_cold seed 1 the searches ended at codes 29, 24, 29 and 28, where the corrector's steps are large, and clk_qb ended at 51.02 %. A narrower first pFET in qdelay moved the codes but not in one direction over the corners (7 µm: codes 1 to 3 at ff_hot, duty_q 51.41 % at ss_cold; 8.5 µm: codes 25 to 29 at ff), so qdelay was left as it is. The outputs' means also lie further below their duty cycles than before, because each output now drives a quadrature sensor's gates as well, so the search, which ends at the highest code whose mean is not above the reference, left the outputs high: 50.95 to 51.30 % at ss_cold (seeds 1 to 3, with 8.5 µm). dsense's reference is now 0.62 % of vdd below mid-supply (upper divider units 410 long against 400 below). With it, `python3 benches/dcc.py --corner <corner> --seed <seed>` on the committed netlists gave:
+
+| corner, seed | duty_i (%) | duty_q (%) | codes i / ib / q / qb / Q trim | quadrature before / after the Q trim (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt, 1 | 49.59 | 49.90 | 27 / 23 / 27 / 25 / 12 | 10.9 / 13.5 | 128 |
+| ss, 1 | 49.91 | 49.94 | 25 / 18 / 24 / 23 / 13 | 12.4 / 14.7 | 142 |
+| ff, 1 | 49.97 | 49.53 | 30 / 28 / 29 / 29 / 11 | 8.9 / 11.4 | 182 |
+| ss_cold, 1 | 50.36 | 50.29 | 28 / 22 / 29 / 27 / 18 | 20.3 / 18.6 | 134 |
+| ss_cold, 2 | 50.23 | 50.63 | 23 / 27 / 22 / 23 / 1 | 16.8 / 12.8 | 129 |
+| ss_cold, 3 | 50.26 | 50.43 | 23 / 27 / 28 / 22 / 0 | 25.1 / 12.4 | 140 |
+| ff_hot, 1 | 49.58 | 49.61 | 12 / 5 / 9 / 8 / 13 | 6.6 / 8.4 | 143 |
+| ff_hot, 2 | 49.52 | 49.78 | 4 / 10 / 4 / 6 / 7 | 11.8 / 14.8 | 138 |
+
+duty_i and duty_q are inside 49 to 51 % in every one of these runs. The Q trim lowered the quadrature error in the three ss_cold runs and raised it in the other five, because it centres Q between I and IB while the largest interval is set by the pair spacing above; at ss_cold seed 3 it ran to code 0, the end of its range. The runs cover three of eight seeds at ss_cold and one or two elsewhere; the sign-off run covers eight at every corner. A sample now takes 128 to 182 CPU s, against about 37 s before: the Q search adds five chain runs and their decisions, and the delay trims and the bias block add devices to every run.
+
+The dcc bench measures the sensors alone in their own deck, with one draw capacitor for each mismatch draw of the chain before them, and finds that count from a probe capacitor after them. The bias block's bipolar transistors do not draw from the kit's sequence as the MOSFETs and capacitors do (a deck of one pnp followed by MIM capacitors, seed 1 at ff, gave none of the first 2000 values of a deck of MIM capacitors alone), so the chain deck now places the bias block after the probe. Before that change every sample stopped with the probe's value not among the first 16000 draws. The quadrature trials run 3.5 ns like the duty trials: at 3.0 ns the stored window held four rising edges after the first nanosecond, one fewer than the averages need.
+
 ## Integration
 
 - The qdiv loop is symmetric, so a noiseless simulation can hold it at its balance point. Every deck that contains qdiv must start it off balance with an .ic on one latch output pair.
@@ -276,3 +362,8 @@ Q agrees. On I the searches part at one decision, code 26, where the short run's
 - Sensors alone drew other mismatch. The first deck of the sensors alone, fed with the outputs of the tt run with seed 1 at commit 79365a8, decided differently in 2 of its 20 decisions (the third on i and the fifth on qb), although the averages at the clock edge agreed within 0.05 µV. The kit draws each device's mismatch from one random sequence in the order of expansion, so without the chain ahead of them the sensors drew other offsets (the threshold shift of xdsense_i's preamplifier device moved from 0.19 to -0.69 mV). Draw capacitors ahead of the sensors, one for each draw of the chain, restored the chain's draws, and then all 20 decisions agreed, with the preamplifier outputs at the edge within 0.2 µV. A probe capacitor after the sensors now checks the count in every run.
 - Settling runs without the latch's input pair moved the reference. With all 25 latch transistors of each sensor left out, one settling run (the fifth of the same tt run, from the same state) ended with the preamplifier outputs up to 0.41 mV and the references up to 3.3 µV away from those of the whole sensors. The input pair's gates and its floating tail load the preamplifier outputs, and the preamplifier's gate-drain capacitance carries the difference onto the reference, whose state the decision runs take over. Keeping the input pair, its tail switch and the internal precharge brought both within 0.02 µV.
 - Timed search without its steps. The first timed run (tt, seed 1, commit 6c175ac) ended correctly but its script stopped on an unknown code at 0.57 µs. The transient saved only its last 60 ns, to keep the run's memory small, and ngspice then printed the digital nodes' history only from that window. The logic now writes its inputs and outputs at every clock edge to a file, and the script reads the steps from there.
+- Falling edge alone from the starved footer. Removing the header bank and tying the trim stage's pFET to vdd held the rising edge within 0.32 ps over the code in dcc.sp at tt, but the code then moved out only from 50.10 % (code 0) to 50.57 % (16) and 56.01 % (31), 0.04 to 0.06 % a step at mid-code, because a starved stage's delay goes as one over the bank's strength and is steep only at the weak end. Longer and weaker banks (6 µm trim nFET, 2.5 µm fixed footer and 0.42 µm units, all 1 µm long, 2.2 µm pull-up) gave 49.12 / 50.54 / 59.37 % with 0.15 to 0.19 % a step at mid-code, still no range below code 16, and a rising edge that moved 4.0 ps. Of that, 0.5 ps came over codes 0 to 15 and the rest over codes 24 to 31, where the trim node was still at 0.14 to 0.20 V when the next rising edge began. These were trial decks of the corrector with the counting dcc bench, not committed.
+- Resistor chains in the footer. A series chain with binary bypass switches, in parallel with a fixed resistor, would give the missing curvature (steep at low codes), but res_high_po_0p35 measured 1.46 kΩ at 0.5 µm long (about 1 kΩ of it in the ends), so the chain came to tens of kΩ. The trim node then stayed at 0.6 to 0.75 V through the low phase, and the rising edge moved 24 to 48 ps. nFETs as the chain's resistors (0.42 by 2.4 µm for the largest) saturated at about 30 µA with 0.86 V across, so the trim node stalled near 0.9 V and out stayed high from code 16.
+- A clamp on the trim node. A pair of 2 to 4 µm nFETs from the trim node to vss, gated by the third inverter's output and by the input, was meant to finish the slow fall once the output had switched. The rising edge still moved 4.2 to 14 ps, and the clamp's gates added 17 to 52 ps of delay.
+- A capacitor bank that loaded the rising edge. In the three-input candidate the late branch's bank first hung on nFET switches, which pass the low part of the swing, so it slowed the late branch's rise (72 to 124 ps over the code at tt) and left its fall unchanged. pFET switches moved the load to the fall, but the rise still charged the bank above the pFET threshold, and its slow tail kept the NAND's bottom device partly on when the fixed input switched, so the output's rising edge moved 7.7 to 8.1 ps at tt. A series switch driven by the input, with the bank precharged to vdd while the input is high, removed the load from the rising edge, and the movement fell to 0.30 ps with the same branch timing.
+- qdelay with nFET capacitors only. With the banks of nFET gate capacitors alone the falling delay moved 21.3 ps over the code against 16.0 ps for the rising delay at tt, about 1 % of duty cycle, because an nFET capacitor is off below its threshold. Adding an equal pFET capacitor to each unit brought the duty change to 0.05 %. With minimum code inverters (0.42 and 1 µm) the banks' kickback on the code lines made the delay step back by 1.08 ps from code 15 to 16 at tt, and 1 µm and 2.4 µm code inverters made it monotonic at every corner.
