@@ -626,15 +626,16 @@ class Chain:
                           if node.startswith("hi_") or not front_node(node, self.kept)}
         time = waves["time"]
         level = self.site.vdd / 2
-        averages = {}
+        averages, cycles = {}, {}
         for channel in CHANNELS:
             value = waves[f"v(clk_{channel})"]
             settled_duty(time, value, level, stop - (MEAN_CYCLES + 0.5) * OUTPUT_PERIOD, f"{name} clk_{channel}")
-            rising = whole_cycles(measure.crossings(time, value, level, rising=True), SETTLE, MEAN_CYCLES)
+            rising = cycles[channel] = whole_cycles(measure.crossings(time, value, level, rising=True), SETTLE,
+                                                    MEAN_CYCLES)
             mean = mean_over_cycles(time, value, rising)
             averages[channel] = (mean, first_node_ripple(time, value, mean, rising))
         # the interval latches repeat with clk_i
-        rising = whole_cycles(measure.crossings(time, waves["v(clk_i)"], level, rising=True), SETTLE, MEAN_CYCLES)
+        rising = cycles["i"]
         for side, node in QUAD_LATCHES.items():
             value = waves[f"v(xqsense.{node})"]
             mean = mean_over_cycles(time, value, rising)
@@ -754,12 +755,10 @@ def final_figures(site, codes, waves, untrimmed):
     level = site.vdd / 2
     start = time[-1] - (2 * MEAN_CYCLES + 0.5) * OUTPUT_PERIOD
     duties = {name: settled_duty(time, waves[f"v({name})"], level, start, name) for name in OUTPUTS}
-    rising = {name: measure.crossings(time, waves[f"v({name})"], level, rising=True) for name in OUTPUTS}
-    period = 1 / measure.mean_frequency(measure.edges_between(rising["clk_i"], start))
     figures = {
         "duty_i_pct": worse_of(duties["clk_i"], duties["clk_ib"]),
         "duty_q_pct": worse_of(duties["clk_q"], duties["clk_qb"]),
-        "quad_out_error_ps": quadrature_error(rising, period, start) * 1e12,
+        "quad_out_error_ps": quadrature_of(waves, site.vdd, 2 * MEAN_CYCLES) * 1e12,
     }
     figures["quad_untrimmed_error_ps"] = untrimmed * 1e12
     for channel in CHANNELS + (QUAD,):
