@@ -45,7 +45,8 @@ cw_fbb fbb vss 1f
 + bias_en cp_en force_en force_sel1 force_sel0
 + trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
-+ dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb clk_i clk_ib clk_q clk_qb vdd vss
++ qtrim4 qtrim3 qtrim2 qtrim1 qtrim0
++ dc_hi_i dc_hi_q dc_hi_ib dc_hi_qb quad_hi clk_i clk_ib clk_q clk_qb vdd vss
 
 .func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
 .func as_of(w, nf) {0.29*floor(nf/2+1)*w/nf}
@@ -84,6 +85,7 @@ rhi_i dc_hi_i vss 10k
 rhi_q dc_hi_q vss 10k
 rhi_ib dc_hi_ib vss 10k
 rhi_qb dc_hi_qb vss 10k
+rquad_hi quad_hi vss 10k
 
 * wire loads
 cw_ref ref vss 15f

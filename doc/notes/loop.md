@@ -257,6 +257,10 @@ The oscillator's DC current on vctrl was first read from a line through the firs
 
 The count windows first ran from one feedback edge to the next. Where the divider's delay put a feedback edge within a few ps of a tank crossing, a drift of that delay by a few ps moved one crossing across the boundary, and a period read 31 with no divider fault (cycles bench at ss, started 1 ns late: 32, 31, 32, 32). The windows now start half a tank period before the clocking crossing, as described under Ten-cycle runs.
 
+### Settling level without the quadrature trim's ports
+
+When the Q delay trim and the quadrature sensor joined the analog level, ip/txpll_analog.sp and ip/txpll.sp gained the ports qtrim4 to qtrim0 and quad_hi, but the settling run's behavioural level, benches/behavioural/txpll_analog_settle.sp, kept the old port list. ngspice stopped the settling deck with "Too many parameters for subcircuit type txpll_analog", and the lock bench ended without figures at every corner (the clean-clone run of commit 7e5da20 on eight cores). The behavioural level now has the same ports, with quad_hi held by a resistor like the duty sensors' outputs, and tests/test_bench_setup.py compares its port list with that of ip/txpll_analog.sp.
+
 ### Initial conditions on port names were ignored
 
 The first ten-cycle runs with the pump awake from the operating point started with the detector's down output high, and the pump drained vctrl until the first reference edge (cycles bench, tt). The initial condition had been given to the flip-flop's output as named inside its subcircuit (xpfd.xflop_dn.q). A port takes its parent's node name (xpfd.qdn), and ngspice ignores an initial condition on the other name without a warning. Every latch output is now named from the level above, the static divider starts with its output low, and every closed run fails when up or down is high at the start.
