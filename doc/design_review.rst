@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and row 41 from its section "Review of the sign-off cuts". Its rows 30 to 35 concern the output path's quadrature after trim, the loop gain over temperature and the oscillator's supply, and its rows 39 and 40 the trims that follow the die's temperature; these are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and row 41 from its section "Review of the sign-off cuts". Rows 30, 31, 33 and 34 also come from its section "Review of the built specification" and concern the output path's quadrature after trim and the loop gain over temperature. Its rows 32 and 35 (the oscillator's supply) and 39 and 40 (the trims that follow the die's temperature) are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,27 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The sign-off run no longer fits CI. A clean-clone run of commit 79365a8 pinned to two cores took 163 minutes against 100, because the closed-loop benches repeat one calibration, the faults rerun long benches and quad_spacing ran in both configurations.
      - blocks
      - quad_spacing is judged on the drawn divider's configuration alone. The corrector bench decides its trims on the sensors and shortens its settling runs, the spur bench continues its settled run, the oscillator bench runs odd bands on from the even band below, the loop bench shares its pump runs, the flow pads its cells, and the closed-loop band search runs on a small deck that ends at the converters, replayed against the whole deck's run at the chosen band. Every transient deck is solved with KLU, the lock bench carries an unsettled settling run on in the same session, and the flow repairs antennas after global routing so that no diode is inserted after detailed routing. One lock bench a corner calibrates once for the settling run and the ten-cycle runs (row 41). The divider, pump and noise benches spend their CPU in transient steps that the rows fix and stay as they were.
-     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. The later cuts measured in pairs outside signoff (loop and flow notes, README attempt 4) give about 108 minutes by estimate, and the run at commit 8abdf53 took 124.7 minutes on a machine whose speed moved by up to a factor of 1.9. The clean-clone run at commit 97f7eff pinned to two cores, with one calibration a corner, took 111.4 minutes (10387 CPU s in the benches, 1812 in the faults). Unmet, in signoff/pending under ci-cpu-budget.
+     - The README's ledger and plan of the cuts, from the clean-clone run at commit 52eaf3a pinned to two cores: 124.5 minutes against 100 (163 at 79365a8), with 11849 CPU s in the benches and 1838 in the faults. The later cuts measured in pairs outside signoff (loop and flow notes, README attempt 4) give about 108 minutes by estimate, and the run at commit 8abdf53 took 124.7 minutes on a machine whose speed moved by up to a factor of 1.9. The clean-clone run at commit 97f7eff pinned to two cores, with one calibration a corner, took 111.4 minutes (10387 CPU s in the benches, 1812 in the faults). With the Q delay search, the delay trims and the quadrature sensor (rows 30 and 33) the clean-clone run at commit 6566b45 pinned to two cores took 171.6 minutes, over CI's 120 (README, CPU ledger). Unmet, in signoff/pending under ci-cpu-budget.
+   * - 30
+     - The four outputs after trim were 6.7 to 36.9 ps from quadrature (stretch row quad_outputs at commit 3a2895c), because the corrector starves both edges of its trim stage and each output's own code moves its rising edge, by 34 to 66 ps over the code. The divider alone is within 2.5 ps, and a bit at 8 Gb/s is 125 ps.
+     - blocks
+     - A corrector that moves only the falling edge, and a quadrature sensor (row 33) with a delay trim of the Q channel (qdelay, 5 bits, both edges of both outputs, the I channel's instance held at code 16), searched by the controller after the duty trims, with its register, manual override and an out-of-range status.
+     - Three corrector forms that move only the falling edge were built and simulated (output-path notes, Falling-edge corrector and Q delay trim). The best held its rising edge within 1.2 ps over the code but left duty_q at 51.00 to 51.18 % in three of four ss_cold samples, so the header and footer corrector stays. qdelay: `make block BLOCK=qdelay` at every corner, range at least ±7.1 ps, step 0.28 to 0.84 ps at mid-code, every edge monotonic. The logic bench's cases quad_trim_search, quad_trim_out_of_range and quad_trim_manual (row logic_bench). tests/test_dcc.py: the quadrature measure fails on swapped outputs and on a missing edge. Stretch row quad_outputs under signoff in the clean-clone run of .ci/run at commit 6566b45 pinned to two cores: 7.5 to 23.7 ps over the 40 samples, and 6.7 to 33.4 ps with the duty trims before the Q search; the search lowered the error in 6 samples and raised it in 34 (output-path notes, In the sign-off run). Rows duty_i and duty_q stay met in the same run (49.02 to 50.66 %). Not met: after the Q trim the largest error is the spacing within each complementary pair (I to IB and Q to QB 234 to 244 ps against 250 in the two runs read edge by edge), on which no trim acts. It stands in signoff/pending under stretch-quad-outputs with its best figure.
+   * - 31
+     - Kvco at the lock point falls 22 to 33 % from -40 to 125 °C at a fixed band while Icp at a fixed code moved under 5 %, so a band and code calibrated at one extreme left the loop gain at -28.7 % and +31.8 % at tt and -41.0 % and +35.0 % at ss at the other, outside the -25 % to +22 % window.
+     - risks
+     - The pump reference ib_cp blends two units of the V/R current with two of a PTAT current (ΔVbe of one and eight kit pnp devices across res_high_po), 18.38, 20.00 and 21.80 µA at -40, 27 and 125 °C at tt, and the band-hold bench moves only the temperature, one supply at a time.
+     - `make band-hold` (schematic, outside signoff, working tree on commit 5ed22e1) and tests/test_band_hold.py: all 12 cases hold at tt, ss and ff, 1.71 and 1.89 V, with the loop gain at the other temperature between -22.7 % (ss, 1.89 V, calibrated hot) and +18.7 % (ff, 1.89 V, calibrated cold) (band-hold notes). Rows bandwidth, peaking and coldstart from the loop bench at every corner on the new bias, in the clean-clone run of .ci/run at commit 6566b45 pinned to two cores: 2.90 to 3.63 MHz, at most 1.00 dB, and a cold start that locks at every corner.
+   * - 33
+     - An XOR of I and Q as the quadrature sensor centres the middles of the pulses, so each percent of duty difference moves Q by 2.5 ps, and unequal edges put each output's mean 0.45 to 0.73 % from its duty cycle.
+     - risks
+     - qsense: two matched set-reset latches time clk_i to clk_q and clk_q to clk_ib on the rising edges, two dummy latches keep the four loads equal, and a comparator like dsense's decides which average is higher.
+     - `make block BLOCK=qsense` at every corner: every decision right at ±1 and ±3 ps of skew, 6.1 to 8.0 mV a ps, 0.03 to 0.24 ps of crossing moved by 2 % duty differences (qsense notes). `python3 benches/qsense.py` at tt, ss_cold and ff_hot over 8 seeds: the comparator's offset is 0.037 to 0.052 ps σ of skew, under half the trim step, but the latches' is 0.33 to 0.56 ps σ of skew, 0.66 to 1.12 ps of interval difference (largest sample 1.12 ps of skew, 2.24 ps of interval difference), above half the trim step, which is 0.5 ps referred to the interval difference. tests/test_qsense.py: the decision flips with the sign of a known skew. The latches' offset is not met and is recorded in the qsense notes; it is smaller than the pair spacing that keeps quad_outputs open.
+   * - 34
+     - A pump current with a temperature coefficient passes through a code table that assumes 60 + 10 µA a code, so an exact Kvco count at 125 °C would set the loop gain about 20 % high.
+     - risks
+     - The span between the force voltages comes from the same blended current through a res_high_po resistor of about 9 kΩ (0.35 by 8.1 µm), 161.1, 180.1 and 207.4 mV at -40, 27 and 125 °C at tt, so the Kvco count reads Kvco times the pump's temperature factor. A first resistor of about 10 kΩ left one case at -29.2 % and was shortened.
+     - `make block BLOCK=bias` at every corner and over temperature at tt (band-hold notes, Bias). `make band-hold` as in row 31: calibration at its own temperature lands between -24.6 % and +14.1 % of nominal in the 12 cases. Rows bandwidth and peaking as in row 31.
    * - 36
      - Taking the qdiv bench out of the TXPLL configuration while its locked limits still held quad_spacing would fail that configuration.
      - blocks

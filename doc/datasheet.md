@@ -1,6 +1,6 @@
 # TXPLL datasheet
 
-The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GHz CMOS clock phases for a quarter-rate serializer. The oscillator is a tail-less complementary LC core with a res_high_po resistor in series with each drain, tuned by a 5-bit switched MIM bank and pfet_01v8 varactors whose wells sit on vctrl. A CML master-slave divider gives I and Q, and each channel has its own CML-to-CMOS converter, duty-cycle corrector and duty sensor. The coil is a separate cell, connected at tp and tn. The control logic pll_ctrl calibrates the band, the pump code and the duty trims after reset.
+The TXPLL multiplies a 125 MHz reference by 32 to 4.0 GHz and delivers four 2 GHz CMOS clock phases for a quarter-rate serializer. The oscillator is a tail-less complementary LC core with a res_high_po resistor in series with each drain, tuned by a 5-bit switched MIM bank and pfet_01v8 varactors whose wells sit on vctrl. A CML master-slave divider gives I and Q, and each channel has its own CML-to-CMOS converter, delay trim and duty-cycle corrector, with a duty sensor on each of the four outputs and one quadrature sensor on all four. The coil is a separate cell, connected at tp and tn. The control logic pll_ctrl calibrates the band, the pump code, the duty trims and the Q channel's delay trim after reset.
 
 The quadrature divider is drawn (layout/qdiv.tcl) and every sign-off bench simulates its extraction (capacitance only). Every other block is simulated from its schematic with estimated wire loads. Tables that come from runs before the divider was drawn say so. Each table names the run that made its figures. "Under signoff" means `signoff sim signoff/txpll.toml BENCH --corner NAME` or the whole `signoff run`; the other runs used the same kit ngspice settings outside signoff. Only the quadrature and duty-cycle figures include mismatch (8 fixed-seed samples a corner).
 
@@ -10,11 +10,11 @@ Every row of the specification, with its least, typical (tt) and greatest figure
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 97f7eff pinned to two cores.
+Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to two cores..
 
 | row | min | typical (tt) | max | limit | unit | corners | conditions | run |
 |---|---|---|---|---|---|---|---|---|
-| quad_spacing | 0.0894038 | 0.154731 to 2.20179 | 2.48045 | 3 max | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the four I/Q crossing intervals from a quarter period, driven at 4.0 GHz through the oscillator buffer, before trim (extracted layout) | qdiv: qdiv, extracted layout |
+| quad_spacing | 0.104442 | 0.168102 to 2.19569 | 2.47436 | 3 max | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the four I/Q crossing intervals from a quarter period, driven at 4.0 GHz through the oscillator buffer, before trim (extracted layout) | qdiv: qdiv, extracted layout |
 | tuning_low | 3.38969 | 3.54897 | 3.74801 | 3.9 max | GHz | tt, ss, ff, ss_cold, ff_hot | lowest frequency of the lowest band within the control range (transistors) | txpll: vco, schematic |
 | tuning_high | 4.35759 | 4.51152 | 4.65441 | 4.1 min | GHz | tt, ss, ff, ss_cold, ff_hot | highest frequency of the highest band within the control range (transistors) | txpll: vco, schematic |
 | band_overlap | 4.3142 | 6.19065 | 7.5608 | 0.25 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest overlap of two adjacent bands, as a share of the step between them (transistors) | txpll: vco, schematic |
@@ -23,33 +23,33 @@ Figures of the clean-clone run of .ci/run at commit 97f7eff pinned to two cores.
 | divider_4g10 | 31.999 | 31.9995 | 31.9998 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio of the whole divider chain driven at 4.10 GHz through the oscillator buffer (transistors) | txpll: divider, schematic |
 | divider_vco_lowest | 31.9974 | 31.9994 | 32.0001 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its lowest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
 | divider_vco_highest | 31.9964 | 31.9996 | 31.9999 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its highest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
-| bandwidth | 2.62284 | 3.23441 | 3.36225 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
-| peaking | 0.666371 | 0.798129 | 1.07212 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| bandwidth | 2.89546 | 3.48737 | 3.63288 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| peaking | 0.626927 | 0.762205 | 1.00317 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
 | coldstart | 1 | 1 | 1 | 1 min |  | tt, ss, ff, ss_cold, ff_hot | the control logic, run against the model with this corner's block figures, calibrates and locks from reset (model and logic) | txpll: loop, schematic |
-| jitter | 0.385135 |  | 0.404879 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
-| phase_noise | -122.423 | -121.017 | -118.794 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
-| pn_10k_vs_twin | -16.0913 | -11.8786 | -6.72284 | -6 max, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 10 kHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
-| pn_1m_vs_twin | -2.19789 | -0.982179 | -0.054504 | -1 to 1, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 1 MHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
-| ref_spur | -89.0746 | -76.7657 | -74.3636 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
-| duty_i | 49.9427 | 50.3167 to 50.5193 | 50.8312 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
-| duty_q | 49.9717 | 50.2925 to 50.5285 | 50.817 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
-| quad_outputs | 6.69322 | 8.64006 to 15.0971 | 36.9308 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
-| lock_typical | 4.38894 | 4.38894 | 4.38894 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_corners | 3.20066 | 4.38894 | 21.1847 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_settled | 0.360211 | 0.547091 | 1.12221 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
+| jitter | 0.338547 |  | 0.371603 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
+| phase_noise | -122.431 | -121.021 | -118.805 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
+| pn_10k_vs_twin | -16.1149 | -11.9031 | -7.8392 | -6 max, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 10 kHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
+| pn_1m_vs_twin | -2.20167 | -0.984633 | -0.111398 | -1 to 1, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 1 MHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
+| ref_spur | -88.9931 | -76.8731 | -74.4614 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
+| duty_i | 49.0165 | 49.7893 to 50.0537 | 50.5775 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
+| duty_q | 49.3509 | 49.9137 to 50.2054 | 50.662 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
+| quad_outputs | 7.48284 | 12.5016 to 15.7741 | 23.6926 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
+| lock_typical | 5.71811 | 5.71811 | 5.71811 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_corners | 5.28136 | 5.71811 | 21.3448 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_settled | 0.323964 | 0.911504 | 1.63948 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
 | lock_count | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | feedback periods that do not hold exactly 32 oscillator cycles, over ten reference cycles of the whole transistor deck started in lock, once with the reference 25 ps late and once 25 ps early | txpll: lock, schematic |
 | lock_correction | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | 1 unless, between the ten-cycle run started 25 ps late and the one started 25 ps early (same deck, preset and codes), the difference of the mean control voltages has the correcting sign and the difference of the errors shrinks; the difference cancels a frequency error and a standing charge shared by both runs, and a dead zone or a weak pump counts here | txpll: lock, schematic |
-| model_agreement | 6.30434 | 6.30434 | 7.57628 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: lock, schematic |
-| power | 22.923 | 22.923 | 22.923 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
+| model_agreement | 6.25982 | 6.25982 | 7.18147 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: lock, schematic |
+| power | 28.024 | 28.024 | 28.024 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
 | logic_bench | 0 | 0 | 0 | 0 max |  | tt | failed cases of the self-checking bench that closes the logic's loops around the model | txpll: logic, no netlist |
 | logic_reset | 0 | 0 | 0 | 0 max |  | tt | outputs that are unknown after reset in Icarus | txpll: logic, no netlist |
-| setup_slack_slow | 0.6722 | 0.6722 | 0.6722 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_slow | 0.3508 | 0.3508 | 0.3508 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| setup_slack_fast | 1.9886 | 1.9886 | 1.9886 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_fast | 0.0965 | 0.0965 | 0.0965 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_slow | 0.743 | 0.743 | 0.743 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_slow | 0.3359 | 0.3359 | 0.3359 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_fast | 2.0673 | 2.0673 | 2.0673 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_fast | 0.0986 | 0.0986 | 0.0986 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
 | route_violations | 0 | 0 | 0 | 0 max |  | tt | violations left by the detailed router | txpll: flow, no netlist |
-| pump_gain | 0.622136 | 0.805055 | 0.842994 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
-| pump_offset | 5.18585 | 10.7583 | 22.0512 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
+| pump_gain | 0.520353 | 0.805031 | 0.856859 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
+| pump_offset | 4.76965 | 10.7529 | 25.3999 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
 
 <!-- end summary -->
 
@@ -77,9 +77,11 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 | icp4 to icp0 | in | pump current, 60 µA + 10 µA × code (60 to 370 µA) |
 | bias_en | in | bias generator enable |
 | cp_en | in | pump enable |
-| force_en, force_sel1, force_sel0 | in | connect vctrl to the force voltage 0.65 V (1), 0.85 V (2) or 1.05 V (3), each scaled by vdd/1.8. The pump is off while force_en is high |
+| force_en, force_sel1, force_sel0 | in | connect vctrl to the low (1), mid (2) or high (3) force voltage. The mid voltage is a tap of a supply ladder (0.849 V at tt), and the low and high voltages lie a blended bias current times a res_high_po resistor below and above it (180 mV at tt, 161 mV at -40 °C and 207 mV at 125 °C, Bias). The pump is off while force_en is high |
 | trim_i4 to trim_i0, trim_q4 to trim_q0, trim_ib4 to trim_ib0, trim_qb4 to trim_qb0 | in | duty trim of each output, offset binary with 16 neutral. A higher code raises the duty cycle of its own output (clk_i, clk_q, clk_ib or clk_qb) |
-| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | out | duty sensor decisions, one for each output, 1 when that output's duty cycle is above 50 %, updated on the rising edge of clk_ctl |
+| qtrim4 to qtrim0 | in | delay trim of the Q channel (clk_q and clk_qb together), offset binary with 16 neutral, a higher code adding delay |
+| dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | out | duty sensor decisions, one for each output, 1 when that output's average is above the sensor's reference, updated on the rising edge of clk_ctl |
+| quad_hi | out | quadrature sensor decision, 1 when the interval from clk_i to clk_q is longer than that from clk_q to clk_ib (Q late), updated on the rising edge of clk_ctl |
 | clk_i, clk_ib, clk_q, clk_qb | out | 2 GHz output phases |
 | vdd, vss | supply | 1.8 V and ground |
 
@@ -87,21 +89,21 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| static phase error, last 20 cycles (ps) | 50 max | 4.39 | 7.21 | 5.54 | 3.20 | 21.18 | lock bench (settling run) |
-| drift over three windows (ps) | 2 max | 0.55 | 1.10 | 1.12 | 0.93 | 0.36 | lock bench (settling run) |
-| settling to within 5 ps of the final mean (ns) | | 264 | 352 | 264 | 320 | 976 | lock bench (settling run, 2 µs at ff_hot) |
+| static phase error, last 20 cycles (ps) | 50 max | 5.72 | 9.43 | 5.28 | 5.87 | 21.34 | lock bench (settling run) |
+| drift over three windows (ps) | 2 max | 0.91 | 1.07 | 1.11 | 1.64 | 0.32 | lock bench (settling run) |
+| settling to within 5 ps of the final mean (ns) |  | 248 | 328 | 272 | 320 | 880 | lock bench (settling run) |
 | cycle count errors, ten cycles late and early | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
 | wrong corrections | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
-| model disagreement, late less early run (%) | 20 max | 6.30 | 6.38 | 7.17 | 7.58 | 6.35 | lock bench (ten-cycle runs) |
-| supply power, whole deck in lock (mW) | 36 max at tt | 22.92 | 18.73 | 28.50 | 18.52 | 22.40 | lock bench (ten-cycle runs) |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.23 | 3.24 | 2.77 | 3.36 | 2.62 | loop bench (model fed by block runs) |
-| peaking (dB) | 1.5 max | 0.80 | 0.67 | 1.07 | 0.69 | 1.04 | loop bench (model) |
+| model disagreement, late less early run (%) | 20 max | 6.26 | 6.36 | 7.18 | 7.07 | 6.37 | lock bench (ten-cycle runs) |
+| supply power, whole deck in lock (mW) | 36 max at tt | 28.02 | 23.41 | 34.00 | 22.84 | 27.23 | lock bench (ten-cycle runs) |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.49 | 3.63 | 3.06 | 3.59 | 2.90 | loop bench (model fed by block runs) |
+| peaking (dB) | 1.5 max | 0.76 | 0.63 | 1.00 | 0.66 | 0.98 | loop bench (model) |
 | cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
-| band and pump code chosen | | 14, 7 | 8, 7 | 21, 7 | 9, 6 | 22, 8 | lock bench's own calibration, one for both runs |
+| band and pump code chosen | | 14, 9 | 8, 6 | 21, 10 | 9, 8 | 22, 7 | lock bench's own calibration, one for both runs |
 
-The rows of this table come from the clean-clone run of .ci/run at commit 97f7eff pinned to two cores, under signoff, with the quadrature divider extracted and every other block schematic. The whole transistor loop (`make lock-full`, outside signoff) from a 150 ps start settled without a ramp to 2.58 ps at tt and 20.2 ps at ff_hot over the last 20 cycles, on the design of commit b4ca357 (every block schematic, with the first drain resistors and the converter's first inverters, loop notes, Results); it has not been rerun on the present design. The settled error at ff_hot leaves less than half of the 50 ps limit as margin.
+The rows of this table come from the clean-clone run of .ci/run at commit 6566b45 pinned to two cores, under signoff, with the quadrature divider extracted and every other block schematic. The whole transistor loop (`make lock-full CORNER=tt`, outside signoff, schematic, on commit 6566b45 with the Q delay trims, the quadrature sensor and the PTAT-blended bias) from a 150 ps start settled without a ramp to 1.77 ps over the last 20 cycles at tt, with 0.94 ps of drift between windows, band 14, pump code 9 and 28.29 mW, in 4323 CPU s. At ff_hot the whole loop was last run on the design of commit b4ca357 (first drain resistors, the converter's first inverters, the V/R pump reference), where it settled to 20.2 ps; it has not been rerun on the present design. The settled error at ff_hot leaves less than half of the 50 ps limit as margin.
 
-Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply.
+Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply. At tt it rose from 22.92 mW in the run at commit 97f7eff to 28.02 mW with the two delay trims (about 1.2 mW each at tt in their block bench), the quadrature sensor (1.65 mW) and the PTAT share of the bias, which leaves 8 mW, 22 %, under the 36 mW limit.
 
 ![settling run at tt](plots/loop_lock_tt.png)
 
@@ -109,7 +111,24 @@ Power counts the whole deck's supply with the outputs loaded, without the load i
 
 ![whole transistor loop at ff_hot](plots/loop_full_ff_hot.png)
 
-The plots show the phase error of the settling run at tt (lock bench outside signoff, commit f951194) and of the whole transistor loop at tt and ff_hot (`make lock-full`, commit b4ca357), all on the schematic with the first drain resistors (loop notes).
+The plots show the phase error of the settling run at tt (lock bench outside signoff, commit f951194, first drain resistors), of the whole transistor loop at tt (`make lock-full`, commit 6566b45, the present design) and at ff_hot (`make lock-full`, commit b4ca357, first drain resistors), all on the schematic (loop notes).
+
+### Loop gain over temperature
+
+Calibration sets the band and the pump code once, at the temperature the die has when it starts. The pump reference ib_cp blends the V/R current with a PTAT current so that Icp rises as Kvco falls, and the span between the force voltages comes from the same current through res_high_po, so the Kvco count reads Kvco times the pump's temperature factor (Bias, and band-hold notes).
+
+`make band-hold` (schematic, outside signoff, working tree on 5ed22e1 that became commit 14eb9bf; the oscillator, pump and bias netlists have not changed since) calibrates from the controller's counts at one temperature extreme and keeps the band and code at the other, one supply at a time. The share is Icp at the kept code times the local Kvco at the lock point, over the nominal 200 µA × 150 MHz/V; the window is -25 % to +22 %.
+
+| process, supply | calibrated at -40 °C: at calibration, at 125 °C | calibrated at 125 °C: at calibration, at -40 °C |
+|---|---|---|
+| tt, 1.71 V | +4.7 %, -0.6 % | -14.2 %, -9.9 % |
+| tt, 1.89 V | +7.9 %, +3.1 % | +3.1 %, +7.9 % |
+| ss, 1.71 V | +0.5 %, -17.7 % | -6.5 %, +14.5 % |
+| ss, 1.89 V | -3.2 %, -4.5 % | -24.6 %, -22.7 % |
+| ff, 1.71 V | +14.1 %, +3.7 % | -9.3 %, -0.5 % |
+| ff, 1.89 V | +8.3 %, +18.7 % | +12.2 %, +10.5 % |
+
+Every case holds, with the lock voltage at least 0.27 V inside the control range. The smallest margins are 2.3 % (ss, 1.89 V, calibrated hot) and 3.3 % (ff, 1.89 V, calibrated cold). Before the PTAT blend the same bench, with the cold case at 1.71 V and the hot case at 1.89 V, gave -28.7 % and +31.8 % at tt and -41.0 % and +35.0 % at ss. The band-hold run was made before the Q delay trim and the quadrature sensor joined the netlist; neither is in the oscillator or pump decks that it runs.
 
 ## Oscillator
 
@@ -140,15 +159,15 @@ The varactor gates sit at the tank's common mode, which follows the supply, so t
 
 ## Detector and pump
 
-Pump bench under signoff at every corner, in the clean-clone run at commit bf0b4db (schematic), a sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it.
+Pump bench under signoff at every corner, in the clean-clone run of .ci/run at commit 6566b45 pinned to two cores (schematic), a sweep of -100 to +100 ps in 10 ps steps at codes 0, 16 and 31, with vctrl through the filter and the tank's 2f0 current on it, and ib_cp from the PTAT-blended bias at the corner.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| smallest incremental gain, share of Icp (own row pump_gain) | 0.85 min | 0.805, unmet | 0.841, unmet | 0.622, unmet | 0.843, unmet | 0.704, unmet |
-| static phase offset, standing charge over Icp (own row pump_offset, ps) | 20 max | 10.8 | 15.4 | 5.2 | 22.1, unmet | 21.3, unmet |
-| pulsed Icp at code 0, 16, 31 (µA) | | 57.3, 195.9, 318.1 | 46.9, 163.7, 266.7 | 63.3, 222.4, 358.9 | 52.7, 186.9, 297.8 | 53.3, 189.4, 302.9 |
+| smallest incremental gain, share of Icp (own row pump_gain) | 0.85 min | 0.805, unmet | 0.798, unmet | 0.520, unmet | 0.857 | 0.715, unmet |
+| static phase offset, standing charge over Icp (own row pump_offset, ps) | 20 max | 10.8 | 16.7 | 4.8 | 25.4, unmet | 21.1, unmet |
+| pulsed Icp at code 0, 16, 31 (µA) | | 57.3, 195.9, 318.2 | 55.4, 193.3, 311.3 | 56.0, 197.7, 320.6 | 48.2, 170.4, 273.0 | 63.0, 219.8, 346.0 |
 
-Both rows stand in signoff/pending with these figures.
+On the V/R reference (clean-clone run at commit bf0b4db) the gain was 0.622 at ff and 0.843 at ss_cold and the offset 22.1 ps at ss_cold; the blend lowers the current cold and raises it hot, and both rows moved with it (pump notes, On the PTAT-blended reference). Both rows stand in signoff/pending with these figures.
 
 ## Dividers and output path
 
@@ -165,18 +184,44 @@ Divider bench under signoff at every corner, in the clean-clone run at commit bf
 | corrector duty of out, code 0 / 16 / 31 (%) | | 39.89 / 48.77 / 55.17 | | | 33.02 / 47.63 / 55.81 | 43.13 / 51.25 / 57.68 | dcc block bench, commit c3d6fb4 |
 | duty sensor, average less reference at 49.5 / 50.5 % (mV) | | -8.26 / 9.74 | -8.04 / 9.06 | -8.43 / 10.46 | -7.98 / 9.11 | -7.69 / 9.41 | dsense block bench |
 
+### Trims and sensors
+
+Each of the four outputs has a 5-bit duty trim in its corrector (dcc), and the Q channel has a 5-bit delay trim (qdelay) between its converter and its corrector that moves both edges of clk_q and clk_qb. The I channel has the same delay stage held at code 16, so the channels match there. All codes are offset binary with 16 neutral. The figures below are `make block BLOCK=<block> CORNER=<corner>` on the working tree on 5ed22e1 (schematic, one run a corner, output-path notes); ip/dcc.sp and ip/qdelay.sp have not changed since.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| duty trim: duty of out at code 0 / 16 / 31 (%) | 40.19 / 49.16 / 55.61 | 36.90 / 49.15 / 59.39 | 41.69 / 48.51 / 52.67 | 32.59 / 47.67 / 55.94 | 43.58 / 51.80 / 58.28 |
+| duty trim: step 15 to 16 / 16 to 17 (%) | 0.16 / 0.10 | 0.25 / 0.15 | 0.11 / 0.07 | 0.25 / 0.14 | 0.15 / 0.11 |
+| duty trim: largest step (%) | 2.67 | 3.74 | 1.98 | 4.71 | 2.58 |
+| duty trim: movement of its own rising edge over the code (ps) | 43.3 | 55.4 | 34.3 | 66.2 | 39.9 |
+| delay trim: range below / above code 16, rising edge of out (ps) | 9.9 / 9.1 | 12.8 / 11.9 | 7.9 / 7.2 | 10.5 / 9.6 | 10.2 / 9.5 |
+| delay trim: rising step 15 to 16 / 16 to 17 (ps) | 0.55 / 0.62 | 0.56 / 0.84 | 0.49 / 0.50 | 0.62 / 0.67 | 0.43 / 0.67 |
+| delay trim: smallest / largest rising step (ps) | 0.55 / 0.76 | 0.56 / 0.95 | 0.43 / 0.61 | 0.60 / 0.79 | 0.43 / 0.75 |
+| delay trim: duty change of out over the code (%) | 0.05 | 0.05 | 0.06 | 0.06 | 0.24 |
+| delay trim: power at code 16, both paths (mW) | 1.24 | 1.13 | 1.36 | 1.08 | 1.18 |
+
+Every edge of the delay trim is monotonic in the code. Its range is at least ±7.1 ps against the quadrature error before the Q trim of up to 25.1 ps in the corrector bench's runs (next section), so the Q trim reaches an end of its range in some samples.
+
+The quadrature sensor (qsense) times clk_i to clk_q and clk_q to clk_ib on the rising edges with two matched set-reset latches and compares their averages, 6.1 to 8.0 mV per ps of skew (`make block BLOCK=qsense`, every corner, every decision right at ±1 and ±3 ps). Its offset over 8 mismatch seeds (`python3 benches/qsense.py --corner tt,ss_cold,ff_hot --seeds 1-8`, commit ebaa3db's tree) is 0.33 to 0.56 ps σ of skew, largest 1.12 ps, almost all from the latches; the comparator's own share is 0.037 to 0.052 ps σ. Referred to the interval difference (twice the skew) the offset is above half the trim step, so the sensor's offset alone can leave Q a step or two from quadrature (qsense notes). It draws 1.4 to 1.8 mW.
+
+The duty sensors' offset is given under Quadrature and duty cycle.
+
 ### Quadrature and duty cycle
 
-From the clean-clone run of .ci/run at commit 3a2895c, under signoff, 8 mismatch samples at each corner, with the converter's first inverters doubled. The I/Q spacing comes from signoff/qdiv.toml on the extracted divider. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose.
+From the clean-clone run of .ci/run at commit 6566b45 pinned to two cores, under signoff, 8 mismatch samples at each corner (schematic). The I/Q spacing comes from signoff/qdiv.toml on the extracted divider. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error before trim, worst sample (ps) | 3 max | 2.20 | 2.48 | 1.86 | 2.43 | 2.31 | qdiv bench, extracted |
-| duty_i after trim (%) | 49 to 51 | 50.32 to 50.52 | 49.94 to 50.44 | 50.25 to 50.49 | 50.62 to 50.83 | 50.13 to 50.21 | dcc bench, schematic |
-| duty_q after trim (%) | 49 to 51 | 50.29 to 50.53 | 50.11 to 50.44 | 50.25 to 50.50 | 50.52 to 50.82 | 49.97 to 50.24 | dcc bench, schematic |
-| rising-edge quadrature of the four outputs after trim (ps) | 3 max, stretch | 8.6 to 15.1 | 9.6 to 17.9 | 6.7 to 11.8 | 14.6 to 36.9 | 7.8 to 14.3 | dcc bench, schematic |
+| I/Q spacing error before trim, worst sample (ps) | 3 max | 2.20 | 2.47 | 1.86 | 2.42 | 2.31 | qdiv bench, extracted |
+| duty_i after trim (%) | 49 to 51 | 49.79 to 50.05 | 49.63 to 50.03 | 49.36 to 49.89 | 50.17 to 50.58 | 49.02 to 49.61 | dcc bench, schematic |
+| duty_q after trim (%) | 49 to 51 | 49.91 to 50.21 | 50.07 to 50.31 | 49.64 to 50.15 | 50.41 to 50.66 | 49.35 to 49.54 | dcc bench, schematic |
+| quadrature of the four outputs with the duty trims, before the Q trim (ps) | | 7.8 to 14.6 | 9.7 to 17.4 | 6.7 to 11.3 | 13.5 to 33.4 | 7.1 to 13.3 | dcc bench, schematic |
+| quadrature after the Q trim, row quad_outputs (ps) | 3 max, stretch | 12.5 to 15.8 | 15.6 to 18.8 | 10.2 to 13.8 | 13.5 to 23.7 | 7.5 to 16.0 | dcc bench, schematic |
+| Q delay code chosen | | 4 to 17 | 6 to 16 | 5 to 16 | 0 to 31, three samples at an end | 6 to 16 | dcc bench, schematic |
 
-The duty rows are met at every corner. In the run at commit 32afd5e, before the converter's first inverters were doubled, two ss_cold samples missed them (output-path notes). Each output has its own trim code, so the trim moves the rising edges of the four outputs apart, and the quadrature after trim misses its stretch limit.
+The duty rows are met at every corner, with the least margin at ff_hot (49.02 % on clk_ib in sample 5), where every output lies below 50 %. dsense's reference sits 0.62 % of vdd below mid-supply to allow for the outputs' mean lying below their duty cycle (output-path notes), and at ff_hot that allowance is too large by about half a percent.
+
+The quadrature row is missed at every corner. The Q delay search centres Q between I and IB. It lowered the error in 6 of the 40 samples, among them the two ss_cold samples whose error before it was largest (33.3 and 33.4 ps, down to 20.5 and 21.7 ps), and raised it by 0.05 to 6.1 ps in the other 34. The largest interval is set by the spacing within each complementary pair: I to IB and Q to QB were 234 to 244 ps apart against 250 in the runs read edge by edge (output-path notes), and no trim acts on that spacing. With both pairs short by s, centring Q between I and IB leaves an error of about 1.5·s, while Q a quarter period after I would leave s, so the search's aim is not the best for this row once the pairs are short. In three ss_cold samples the search ended at code 0 or 31, the ends of its range, which TRIM_STATUS reports. The stretch row stands in signoff/pending with these figures.
 
 The duty sensor's input-referred offset (`python3 benches/dcc.py --offset`, schematic, commit 6c175ac, seeds 1 to 8) is -0.15 ± 0.63 mV at tt, -0.16 ± 0.61 mV at ss_cold and -0.14 ± 0.70 mV at ff_hot (mean ± σ), 0.035 to 0.041 % of duty cycle σ, against half a trim step of 0.055 to 0.095 % at mid-code. It is 0.37 to 0.75 of half a step, so not yet small against it.
 
@@ -200,13 +245,25 @@ On the present drain resistors the oscillator's highest setting is 4.358 GHz at 
 
 ## Bias
 
-bias.sp block bench (`make block BLOCK=bias`, outside signoff).
+The bias block gives the V/R currents ib_buf, ib_div and ib_c2c (a res_high_po reference), the pump reference ib_cp as two 5 µA units of the V/R mirror and two of a PTAT mirror (ΔVbe of one and eight pnp_05v5_W3p40L3p40 across about 10.7 kΩ of res_high_po), and the three force voltages, each one about 9 kΩ res_high_po resistor from the mid tap of the ladder, carrying the same blended current. bias.sp block bench (`make block BLOCK=bias`, schematic, outside signoff): at tt on commit 7e5da20, at the other corners on the working tree on 5ed22e1 that became commit 14eb9bf (band-hold notes, Bias); the bias netlist and bench have not changed since.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ib_cp, ib_buf, ib_div, ib_c2c (µA) | 20.0, 50.0, 50.0, 25.0 | 16.2, 40.6, 40.6, 20.3 | 24.5, 61.2, 61.2, 30.6 | 17.8, 44.4, 44.4, 22.2 | 20.2, 50.5, 50.5, 25.3 |
-| start-up after enable to 99 % of ib_cp (µs) | 0.66 | 1.09 | 0.05 | 0.98 | 0.55 |
-| force voltages lo, mid, hi (V) | 0.648, 0.848, 1.048 | 0.616, 0.806, 0.995 | 0.681, 0.890, 1.100 | 0.616, 0.806, 0.995 | 0.616, 0.805, 0.995 |
+| ib_cp (µA) | 20.00 | 19.30 | 21.46 | 16.18 | 24.13 |
+| force voltages lo, mid, hi (V) | 0.669, 0.849, 1.029 | 0.606, 0.807, 1.010 | 0.724, 0.891, 1.057 | 0.652, 0.807, 0.964 | 0.605, 0.807, 1.010 |
+| span, hi less lo, halved (mV) | 180.1 | 201.8 | 166.4 | 155.8 | 202.4 |
+| start-up after enable to 99 % of ib_cp (µs) | 0.52 | 1.00 | 0.08 | 0.66 | 0.43 |
+| power (µW) | 585 | 476 | 727 | 479 | 596 |
+
+At tt, 1.8 V, over temperature (operating points of the same bench on commit 7e5da20):
+
+| temperature | ib_cp | ib_buf | span | power |
+|---|---|---|---|---|
+| -40 °C | 18.38 µA | 51.46 µA | 161.1 mV | 583 µW |
+| 27 °C | 20.00 µA | 50.00 µA | 180.1 mV | 585 µW |
+| 125 °C | 21.80 µA | 47.07 µA | 207.4 mV | 578 µW |
+
+ib_div equals ib_buf and each ib_c2c is half of it (50.0 and 25.0 µA at tt with the outputs at 0.5 and 0.9 V). ib_cp rises 18.6 % from -40 to 125 °C and the span 28.8 %, because the span is that current times a resistor whose value rises with temperature.
 
 ## Control logic
 
@@ -284,7 +341,7 @@ The spur bench runs the reference buffer, detector, pump, filter and varactors a
 | reference spur (dBc) | −79.0 | −76.6 | −81.9 | −87.1 | −74.1 | spur bench, schematic, commit ea7f036 (first drain resistors), outside signoff |
 | static offset (ps) | 1.70 | −13.51 | −8.06 | 2.52 | −20.31 | same runs |
 
-In the clean-clone sign-off run at commit 3a2895c, on the chosen drain resistors, ref_spur was −81.5 to −74.4 dBc at tt, ss, ff and ff_hot (worst ff_hot). At ss_cold that run stopped at the bench's settling check. The bench now carries its settled run on while the ripple has not repeated, and the clean-clone run at commit 69c4bed gave −89.07 dBc there, with the other corners unchanged (spur notes).
+In the clean-clone sign-off run at commit 3a2895c, on the chosen drain resistors, ref_spur was −81.5 to −74.4 dBc at tt, ss, ff and ff_hot (worst ff_hot). At ss_cold that run stopped at the bench's settling check. The bench now carries its settled run on while the ripple has not repeated, and the clean-clone run at commit 69c4bed gave −89.07 dBc there, with the other corners unchanged (spur notes). On the PTAT-blended pump reference, in the clean-clone run at commit 6566b45 pinned to two cores, ref_spur was −76.9, −77.8, −81.5, −89.0 and −74.5 dBc at tt, ss, ff, ss_cold and ff_hot, at pump codes 9, 6, 10, 8 and 7.
 
 ## Control logic implementation
 
@@ -292,6 +349,8 @@ pll_ctrl goes through the kit's stock OpenROAD flow on sky130hd (flow/, `make fl
 
 | figure | value | run |
 |---|---|---|
-| worst setup slack, slow / fast (ns) | 0.689 / 1.989 | flow bench, routed and extracted, commit 2c024e5, outside signoff |
-| worst hold slack, slow / fast (ns) | 0.345 / 0.099 | same run |
+| worst setup slack, slow / fast (ns) | 0.743 / 2.067 | flow bench under signoff, routed and extracted, in the clean-clone run of .ci/run at commit 6566b45 pinned to two cores |
+| worst hold slack, slow / fast (ns) | 0.336 / 0.099 | same run |
 | detailed router violations | 0 | same run |
+
+These figures are of pll_ctrl with the quadrature sensor's input, the Q delay search and its registers. Before them, the flow bench at commit 2c024e5 outside signoff gave 0.689 / 1.989 ns of setup slack and 0.345 / 0.099 ns of hold slack.

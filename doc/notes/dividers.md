@@ -97,6 +97,8 @@ The latency is taken stage by stage from the last clocking edge before each outp
 
 bias is a V/R reference. An amplifier forces a fifth of the supply across a res_high_po resistor, and cascoded pFET mirrors copy the current to each output, so every output current follows the supply and 1/R. A long pull-up and a sensing nFET kick the mirror on at enable and leave under 1 µA once it runs. A ladder of 36 equal 1 kΩ units gives the force voltages. bias.sp enables the block 100 ns into a run from its disabled operating point, with each output sunk into a kit diode, then forces the pump's filter from 0.45 V to the mid voltage at 4 µs, and checks the outputs' compliance at 0.5 and 0.9 V. It prints starts = 1 when ib_cp settles to 99 % within 2 µs of the enable. The figures are from one run of bias.sp at each corner on the netlists of commit 9f848c2, with the pump and filter then in the working tree.
 
+The table below is of that V/R block. Since commit 14eb9bf ib_cp and the force voltages' span come from a blend of the V/R current with a PTAT current, and the force voltages sit one res_high_po resistor above and below the ladder's mid tap instead of on taps of the ladder. ib_buf, ib_div and ib_c2c are still V/R currents. The present block's figures at every corner and over temperature are in the band and pump code notes (section Bias) and the datasheet (Bias).
+
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ib_cp, ib_buf, ib_div, ib_c2c (µA) | 20.0, 50.0, 50.0, 25.0 | 16.2, 40.6, 40.6, 20.3 | 24.5, 61.2, 61.2, 30.6 | 17.8, 44.4, 44.4, 22.2 | 20.2, 50.5, 50.5, 25.3 |

@@ -134,6 +134,8 @@ Whole transistor loop (`make lock-full`, kit's spinit, commit b4ca357), from a 1
 | power, last 20 cycles | 21.85 mW | 21.54 mW |
 | CPU of the closed run, of the bench | 3341 s, 3563 s | 3145 s, 3444 s |
 
+The same run at tt on commit 6566b45 (`make lock-full CORNER=tt`, kit's spinit, schematic), with the Q delay trims, the quadrature sensor and the PTAT-blended bias, falls to about -20 ps at 200 ns and settles without a ramp (doc/plots/loop_full_tt.png, now of this run): 1.77 ps over the last 20 cycles, 0.94 ps of drift between windows, +1.47 ps in the last window, within 5 ps of the final mean after 784 ns, first pulse 138.0 ps, band 14, pump code 9, preset 0.8569 V, 28.29 mW, and 4117 CPU s for the closed run and 4323 s for the bench. ff_hot was not rerun.
+
 ### Earlier closed-loop runs
 
 Before the two-run form the lock bench closed the whole loop for 1.5 µs from a 0.5 ns start, with stand-ins for some blocks (lock bench, tt, schematic, first-cut blocks with the 4-bit pump and 120 µA lowest code).

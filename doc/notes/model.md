@@ -145,3 +145,5 @@ The detector delay was first read from the pump's current reaching half its plat
 At ss_cold the load on vctrl first stopped the bench, because its capacitance varied by 22 % over 0.1 to 10 MHz (loop bench, `make loop-params CORNER=ss_cold`, schematic, kit spinit, with the pump as it stood before its 800 Ω output filter). Split runs showed the oscillator's share flat at 0.452 pF, while the idle pump's output admittance has a sharp resonance near 10 MHz (0.455 pF there against 0.713 pF below) and a small negative conductance from 80 kHz to 5 MHz (−0.2 µS at 5 MHz). That is a property of the pump at this corner, probably its replica amplifier's loop, and not something the model can follow. The bench now takes the median over the band and logs any point that departs from it by more than 10 %. With the pump at commit 89b5645 no point departs that far at ss_cold.
 
 The nominal parameters first put higher band codes higher in frequency. The bank switches in capacitance, so a higher code is lower in frequency, as the oscillator bench and the controller's search assume, and the nominal set now does the same.
+
+The pump-code table of model/calibration.py, whose thresholds rtl/pll_ctrl_pump_table.sv repeats, takes the force step as 0.2 V (FORCE_STEP). Since the force voltages' span comes from the blended bias current (commit 14eb9bf) the step is 180.1 mV at tt and 27 °C, 161.1 mV at -40 °C and 207.4 mV at 125 °C (bias block bench). The table was kept and the span resistor chosen so that the codes it gives land inside the loop-gain window at every band-hold case (band and pump code notes); FORCE_STEP is the table's assumption and not a measured span. The oscillator bench (benches/vco.py) still measures Kvco between fixed force voltages, 0.65, 0.85 and 1.05 V scaled by the supply, not the bias block's, so its kvco_min and kvco_max are slopes over a fixed 0.2 V step.

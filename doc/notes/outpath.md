@@ -294,6 +294,12 @@ duty_i and duty_q are inside 49 to 51 % in every one of these runs. The Q trim l
 
 The dcc bench measures the sensors alone in their own deck, with one draw capacitor for each mismatch draw of the chain before them, and finds that count from a probe capacitor after them. The bias block's bipolar transistors do not draw from the kit's sequence as the MOSFETs and capacitors do (a deck of one pnp followed by MIM capacitors, seed 1 at ff, gave none of the first 2000 values of a deck of MIM capacitors alone), so the chain deck now places the bias block after the probe. Before that change every sample stopped with the probe's value not among the first 16000 draws. The quadrature trials run 3.5 ns like the duty trials: at 3.0 ns the stored window held four rising edges after the first nanosecond, one fewer than the averages need.
 
+### In the sign-off run
+
+The clean-clone run of .ci/run at commit 7e5da20 on eight cores ran the corrector bench on all 40 samples (schematic, under signoff), and the run at commit 6566b45 pinned to two cores gave every figure of it again to the printed digit. duty_i and duty_q were met in every sample: 49.02 to 50.58 % and 49.35 to 50.66 %. At ff_hot every output lay below 50 % (49.02 to 49.85 %), so the reference's allowance for the outputs' mean-to-duty gap is about half a percent too large there; the least margin is clk_ib of sample 5 at 49.02 %. quad_outputs was 7.5 to 23.7 ps, and the quadrature before the Q search, with the duty trims applied and Q at code 16, 6.7 to 33.4 ps. The search lowered the error in 6 samples (at ss_cold samples 1 and 2 from 33.3 and 33.4 to 20.5 and 21.7 ps) and raised it in 34, by 0.05 to 6.1 ps. It ended at code 0 in ss_cold samples 1 and 3 and at code 31 in sample 2.
+
+That the search mostly raises the error follows from the pair spacing. Put I at 0 and IB at T/2 − s, Q at q and QB at q + T/2 − s. The four intervals are q, T/2 − s − q, q and T/2 + s − q, so centring Q between I and IB (q = T/4 − s/2) leaves an error of 1.5·s, while q = T/4 leaves s, and no Q position does better than s. The sensor does what row 33 of the design review asks, but once the pairs are short its balance point is not the best for the row. A sensor and trim for the spacing within each pair would remove s itself; that is outside the present architecture.
+
 ## Integration
 
 - The qdiv loop is symmetric, so a noiseless simulation can hold it at its balance point. Every deck that contains qdiv must start it off balance with an .ic on one latch output pair.

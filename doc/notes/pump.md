@@ -94,6 +94,20 @@ The offset row is met at tt, ss and ff, and missed at ss_cold (22.1 ps) and ff_h
 
 The gain row is unmet at every corner. The smallest gains sit at the positive end of the sweep (feedback late, up pulse first), where the gain falls from about 0.95 of the static Icp at zero error to about 0.82 at +100 ps, and at the negative end at the highest code. What remains is the loss through the steering nodes described above, which grows with the one-sided part of the pulse. An earlier pump with Miller capacitors on both output gates gave 0.828, 0.848, 0.648, -0.079 and 0.722 for the gain row and 13.5, 10.5, 3.3, 19.0 and 19.3 ps for the offset row at tt, ss, ff, ss_cold and ff_hot (same bench). Its amplifier rang at ss_cold (runs 18 to 21), which is a fault of the circuit and not of the bench, so the single capacitor was kept although it costs 2 to 5 ps of offset at ss, ss_cold and ff_hot. The attempts on the gain are runs 4, 9, 10, 11, 17, 18, 19 and 21. At ff the gains at code 0 still swing from 47 to 83 µA against 74.7 µA static with a period of about ten points, much as before run 21. The same swing appeared without the 2f0 current (run pump-ff-rc2n), and the amplifier's peak at ff is now 1.08, so its cause at ff is not found. A smaller steering node is the way that remains (a shorter pFET steering gate than the lvt device's 0.35 µm, or switches that see less than the cascode drain), and was not tried.
 
+### On the PTAT-blended reference
+
+The pump bench takes ib_cp from an operating point of ip/bias.sp at the corner, so the PTAT blend moved its figures. In the clean-clone runs of .ci/run at commit 7e5da20 on eight cores and at commit 6566b45 pinned to two cores, which gave the same figures (schematic, under signoff; the pump and its bench unchanged, only the bias block changed since the table above; cpu_s of the first run):
+
+| corner | gain_min_share | static_offset_ps | Icp at code 0, 16, 31, pulsed | cpu_s |
+|---|---|---|---|---|
+| tt | 0.805, unmet | 10.8 | 57.3, 195.9, 318.2 µA | 224 |
+| ss | 0.798, unmet | 16.7 | 55.4, 193.3, 311.3 µA | 224 |
+| ff | 0.520, unmet | 4.8 | 56.0, 197.7, 320.6 µA | 226 |
+| ss_cold | 0.857 | 25.4, unmet | 48.2, 170.4, 273.0 µA | 203 |
+| ff_hot | 0.715, unmet | 21.1, unmet | 63.0, 219.8, 346.0 µA | 201 |
+
+The blend lowers the current cold and raises it hot against the V/R reference. At ff (-40 °C) code 0 fell from 63.3 to 56.0 µA and the gain from 0.622 to 0.520. At ss_cold the current fell by about 8 %, the offset rose from 22.1 to 25.4 ps, and the gain rose to 0.857, which meets its row there. At ss (125 °C) the current rose by about 18 %, the gain fell from 0.841 to 0.798 and the offset rose from 15.4 to 16.7 ps. Which part of the pump makes each change was not traced. Both rows stay in signoff/pending with these figures.
+
 ## CPU
 
 The bench runs five ngspice sessions a corner: the clock skew, the static run and one sweep for each code. Runs of `python3 benches/pump.py --corner C` on the schematic, outside signoff with the kit's spinit, gave the CPU seconds below. Before is commit 79365a8 in its own worktree, after is the working tree of /work/main while it went from commit 16f839d to 56736a8, in which pump.py is the same as at 79365a8. Every printed figure other than cpu_s was the same to the last digit (at tt icp_code0_ua 57.2868, gain_min_share 0.80505, static_offset_ps 10.7575; at ss_cold 52.7361, 0.842998 and 22.0508).

@@ -88,7 +88,7 @@ The figures are from that command on the working tree on ebaa3db. They are skews
 | ss_cold (ps of skew) | −0.09 | 0.13 | 0.02 | −0.03 | 0.61 | 0.22 | −0.79 | 1.12 |
 | ff_hot (ps of skew) | 0.18 | 0.16 | 0.00 | −0.04 | 0.58 | 0.09 | −0.55 | 0.74 |
 
-The requirement is not met. The offset must stay under half the trim step, 0.25 ps referred to the interval difference. The comparator meets it with margin: its σ of 0.037 to 0.052 ps of skew is 0.07 to 0.10 ps of interval difference (0.26 to 0.37 mV). The latches do not. Their σ of 0.33 to 0.56 ps of skew is several times the target, and the largest sample reaches 1.12 ps of skew (ss_cold, seed 8), more than two trim steps.
+The requirement is not met. The offset must stay under half the trim step. A step of about 0.5 ps moves Q by 0.5 ps and the interval difference by 1 ps, so half a step is 0.25 ps of skew, or 0.5 ps referred to the interval difference. The comparator meets it with margin: its σ of 0.037 to 0.052 ps of skew is 0.07 to 0.10 ps of interval difference (0.26 to 0.37 mV). The latches do not. Their σ of 0.33 to 0.56 ps of skew, 0.66 to 1.12 ps of interval difference, is 1.3 to 2.2 times the target, and the largest sample reaches 1.12 ps of skew (ss_cold, seed 8), more than two trim steps.
 
 The cause is the threshold mismatch of the devices that take the clock edges, divided by the edge's slope of about 25 mV/ps. In a sensitivity probe at tt (10 mV on one gate at a time, the front deck of the bench, not kept) the set device moved the crossing by 0.28 ps of skew, the reset inverter's nFET by 0.21 ps and the reset pull-up by 0.14 ps, while the other devices probed (the stack's lower device, the enable inverter and the output inverter) moved it by 0.03 ps or less. A 2 % wider device moved it by 0.12 to 0.16 ps for the set stack, the reset inverter and the pull-up. The threshold spread falls only with the square root of gate area, so halving the latches' share needs about four times the clock-facing gate area, and the load it puts on the outputs. The present 2.19 µm² per output already slows the rise of the corrector's output stage from 35 to 52 ps (above). A sensor that reads the intervals with this accuracy needs its own offset removed, for example by exchanging the two latches' roles between two searches and taking the mean, which needs a control input that the port list does not have.
 
