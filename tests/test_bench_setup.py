@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import corner, loop_setup, txpll_bench
+from benches import corner, loop_setup, qdiv, txpll_bench
 from benches.loop_setup import REF_PERIOD, BenchError
 from benches.site import ROOT as ROOT_DIR
 from model import measure
@@ -281,22 +281,8 @@ def test_timing_lines_are_read_or_fail():
         loop_setup.run_timing(text.replace("2.5", "two"))
 
 
-
-def subckt_ports(path, name):
-    """Port names of one .subckt, continuation lines included."""
-    lines = iter((ROOT_DIR / path).read_text().splitlines())
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            ports = words[2:]
-            for more in lines:
-                if not more.startswith("+"):
-                    return ports
-                ports += more[1:].split()
-    raise AssertionError(f"{path} has no .subckt {name}")
-
-
 def test_settling_level_has_the_analog_level_ports():
     # the settling run's behavioural level stands in for ip/txpll_analog.sp under ip/txpll.sp, port for port
-    assert subckt_ports("benches/behavioural/txpll_analog_settle.sp", "txpll_analog") \
-        == subckt_ports("ip/txpll_analog.sp", "txpll_analog")
+    settle = qdiv.subcircuits((ROOT_DIR / "benches/behavioural/txpll_analog_settle.sp").read_text())
+    analog = qdiv.subcircuits((ROOT_DIR / "ip/txpll_analog.sp").read_text())
+    assert settle["txpll_analog"] == analog["txpll_analog"]
