@@ -73,7 +73,7 @@ Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 6566b45 with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with no other job on those two cores; other cores of the machine ran one whole transistor loop and short runs by hand during it. The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. The later commits change only notes, the review table, the pending list, the datasheet, its plot of the whole transistor loop and this file. pytest gave 603 passed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples (the bias block's bipolar transistors moved the mismatch draws, so its figures differ from the run at 97f7eff in the second digit, worst 2.47 ps at ss). signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold) and pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max). The PTAT-blended pump reference moved both pump rows, the closed-loop rows and power (pump and loop notes): power at tt is 28.02 mW against 22.92 at 97f7eff, with the delay trims and the quadrature sensor in the whole deck. The run at commit 7e5da20 on eight cores, before the settling level had the new ports, gave every figure of the other benches to the printed digit and no lock figures (loop notes, Settling level without the quadrature trim's ports).
+Both configurations ran in a clean clone of commit 6566b45 with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with no other job on those two cores; other cores of the machine ran one whole transistor loop and short runs by hand during it. The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. The later commits change only notes, the review table, the pending list, the datasheet, its plot of the whole transistor loop, this file, and the port test of tests/test_bench_setup.py, which now reads the ports with the quadrature bench's reader (603 passed again, outside the clean clone). pytest gave 603 passed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples (the bias block's bipolar transistors moved the mismatch draws, so its figures differ from the run at 97f7eff in the second digit, worst 2.47 ps at ss). signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold) and pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max). The PTAT-blended pump reference moved both pump rows, the closed-loop rows and power (pump and loop notes): power at tt is 28.02 mW against 22.92 at 97f7eff, with the delay trims and the quadrature sensor in the whole deck. The run at commit 7e5da20 on eight cores, before the settling level had the new ports, gave every figure of the other benches to the printed digit and no lock figures (loop notes, Settling level without the quadrature trim's ports).
 
 The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The oscillator bench's clock load is still a copy of the first quadrature divider's input (signoff/pending, vco-bench-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 

@@ -139,6 +139,12 @@ The previous sweep ran at commit 4731554. Three of its failures were in the benc
 
 The sweep before this one ran its first 18 runs on the netlists of commit c3d6fb4 and the rest on those of commit ccf84a9, which changed only comments in ip/.
 
+## The PTAT-blended bias, and blocks not yet swept
+
+The table above is of the V/R bias block. The bias block with the PTAT blend (commit 14eb9bf, unchanged since) was swept alone with `python3 benches/crossings.py --blocks bias --jobs 6 --out FILE` on the netlists of commit 7e5da20 (schematic, kit spinit, outside signoff; the table was written to a scratch file so that the one above keeps the whole sweep). It started at all 42 crossings, with ib_cp from 15.14 µA (ff, 1.71 V, -40 °C, high R and C) to 27.07 µA (ss, 1.89 V, 125 °C, low R and C); the four locked corners that are crossings (ss, ff, ss_cold and ff_hot) give 16.18 to 24.13 µA, and tt at 1.8 V gives 20.00 µA in the block bench. The sweep took 12 CPU minutes with six runs at a time.
+
+qdelay and qsense are not in the sweep's block list, so neither has been run at the crossings; their block benches have run at the five locked corners only (output-path and qsense notes).
+
 ## Design failures
 
 No block stopped working or missed its verdict at any crossing. The design failure of the previous sweep, the converter at ss, 1.71 V, -40 °C with low R and C, is fixed (see above, and the output path notes).
