@@ -98,12 +98,15 @@ CPU seconds of each bench at each corner in the clean-clone run at commit 6566b4
 | fault cp_up_mirror (loop bench) | 169 | 154 | 166 | 155 | 155 | 798 | 816 | 746 |
 | fault bank_unit_size (vco bench) | 157 | 161 | 166 | 133 | 167 | 783 | 842 | 760 |
 | fault kvco_wrong_side (logic bench) | 177 | | | | | 177 | 154 | 118 |
+| codestep (planned, not built at this run) | about 60 | about 60 | about 60 | about 60 | about 60 | about 300 | | |
 
 The whole of .ci/run at commit 6566b45 took 171.6 minutes of wall time (2:51:36) and 331.8 minutes of user CPU on the two cores: pip, pytest, the layout and signoff/qdiv.toml about 460 s (its spec check 432 s), the benches of signoff/txpll.toml 8849 s and its three faults 978 s. The run at commit 97f7eff took 111.4 minutes and 213.6 minutes of user CPU. The run is over the target of 100 minutes, over the 110 minutes at which a 2-core run is reported, and over CI's 120 minutes, so on a 2-core machine CI would stop it; the item stands in signoff/pending under ci-cpu-budget. Benches whose decks did not change (pump, spur, the faults) took within 13 % of their CPU at 97f7eff, while the qdiv bench took 37 % more with only the bias block's mismatch draws changed, so part of the rise is the machine's speed, as in earlier runs. The rest is the corrector bench (4500 CPU s more) and the lock bench (1539 CPU s more).
 
 The lock bench's parts in the run at 6566b45, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 152, 154, 157, 160 and 139; the settling run with the integrator's 146, 131, 131, 126 and 259 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 813, 787, 626, 654 and 626.
 
 The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand on one idle core outside signoff, give the sensor's share: the start run took 43.6 and 46.4 CPU s with the sensor and 17.2 and 21.2 s with its card commented out, and a duty trial 7.8 and 6.6 s against 5.7 and 6.6 s. The sensor's latches are needed only in the Q search's trials and the final run; the start run and the duty trials need only the load that its clock-facing gates put on the outputs. A sensor front in those runs, as the duty sensors already have one (the clock-facing devices kept, every other device replaced by a draw capacitor so that the mismatch draws stay in place), is the next cut in view, worth about 25 CPU s a sample from the start run alone, about 1000 CPU s over the 40 samples by these decks; the duty trials' share was within the spread of the two pairs. It is not built, and its effect on the chosen codes has not been measured. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
+
+A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. The quadrature sensor's front in the corrector bench's start run and duty trials (about 1000 CPU s by the hand-run decks above) is the cut that pays for it.
 
 The machine's speed moved during the run at 8abdf53, so its CPU seconds do not compare with those of the run at 52eaf3a bench by bench. The held deck of the ten-cycle bench at tt, run by hand with Sparse 1.3 on an idle core (4217 time points and 16287 iterations each time), took 34.2 s of analysis two hours before the run, 64.5 s after 58 minutes of it and 51.4 s after 76 minutes. The benches that KLU leaves alone show the same spread: the oscillator bench took 14 % more CPU than at 52eaf3a in the run's first minutes and the pump bench 10 % less near its end, and the cycles bench fell from 850 CPU s at tt to 514 at ff_hot. The cuts are therefore measured by the pairs run side by side outside signoff (Plan of the cuts, attempt 4).
 
