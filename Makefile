@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PLOT_TITLE_lock = settling run, phase integrator for the oscillator and dividers
 PLOT_TITLE_full = whole transistor loop
 
-.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search spur-plot noise-plot noise-gate drain-sweep flow tuning-curves clean
+.PHONY: deps test signoff check sim loop lock-full loop-params band-hold block plots crossings layout layout-plot dcc-search duty-fit spur-plot noise-plot noise-gate drain-sweep flow tuning-curves clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -73,6 +73,10 @@ layout-plot: layout
 # the trim search with the controller's own timing, the logic in Icarus, about 75 CPU minutes: make dcc-search CORNER=tt SEED=1
 dcc-search:
 	$(PYTHON) benches/dcc_search.py --corner $(CORNER) --seed $(SEED)
+
+# duty cycle and Q delay of every trim code at tt and ff, 1.71 V, -40 and 125 °C, about 9 CPU minutes
+duty-fit:
+	$(PYTHON) benches/duty_fit.py
 
 # the shortest bench of every block at the crossings of the ranges, about 250 CPU minutes at two runs at a time
 crossings:

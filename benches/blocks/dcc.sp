@@ -168,6 +168,7 @@ foreach path 0 1
         set trims = 0
       end
     end
+    echo "code_duty_{$name}_pct_$&c = $&duty"
     if c = 15 or c = 17
       echo "duty_{$name}_pct_$&c = $&duty"
     end

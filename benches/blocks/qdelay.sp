@@ -113,6 +113,10 @@ while c < 32
   let duty[c] = 100*(f0 - r0)/(r1 - r0)
   let riseb[c] = (b0 - bi)*1e12
   let fallb[c] = (b1 - bf)*1e12
+  let delay = rise[c]
+  echo "code_delay_rise_ps_$&c = $&delay"
+  let delay = fall[c]
+  echo "code_delay_fall_ps_$&c = $&delay"
   if c > 0
     if rise[c] < rise[c-1] or fall[c] < fall[c-1] or riseb[c] < riseb[c-1] or fallb[c] < fallb[c-1]
       set monotonic = 0
