@@ -217,7 +217,7 @@ class OpenLoop:
 
 
 def oscillator_deck(site, name, band, levels):
-    """The oscillator with its coil and clock load, vctrl stepped through levels behind the force resistor and the filter."""
+    """The oscillator with its coil and divider, vctrl stepped through levels behind the force resistor and the filter."""
     segments = []
     moment = 0.0
     for index, level in enumerate(levels):
@@ -229,14 +229,14 @@ def oscillator_deck(site, name, band, levels):
         points += [(segment.start, points[-1][1]), (segment.start + 50e-12, segment.level)]
     points.append((moment, levels[-1]))
 
-    lines = vco.deck_head(site, f"* open loop {name}")
+    lines = vco.deck_head(site, f"* open loop {name}", divider=True)
     lines.append(".param " + " ".join(f"b{index}={level}" for index, level in enumerate(vco.band_bits(band))))
     lines += vco.oscillator_lines("{vdd}", [f"vforce force 0 {loop_setup.pwl(points)}",
                                             f"rforce force vctrl {loop_setup.FORCE_RESISTANCE:g}",
-                                            "xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f"])
+                                            "xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f"], divider_vdd=site.vdd)
     lines.append(f".ic v(vctrl)={levels[0]:.6f} v(xlpf.c1_top)={levels[0]:.6f}")
     data = f"{name}.txt"
-    lines += loop_setup.control_lines(["v(tp)", "v(tn)", "v(vctrl)"], data, moment, OPEN_STEP)
+    lines += loop_setup.control_lines([*vco.SAVED.split(), "v(vctrl)"], data, moment, OPEN_STEP)
     return "\n".join(lines) + "\n", data, segments
 
 
@@ -245,7 +245,7 @@ def oscillator_run(site, name, band, levels):
     wave = loop_setup.run(site, name, deck, data)
     for segment in segments:
         window = (segment.stop - (SEGMENT - SEGMENT_SETTLE), segment.stop)
-        segment.frequency, segment.amplitude = vco.window_figures(wave, window)
+        segment.frequency, segment.amplitude = vco.divided_figures(wave, window)
         if segment.amplitude < loop_setup.MIN_AMPLITUDE:
             raise BenchError(f"{name}: the oscillator has not started ({segment.amplitude:.3f} V)")
         segment.vctrl = measure.mean_between(wave["time"], wave["v(vctrl)"], *window)

@@ -44,13 +44,20 @@ FAST_TO = 30e-9
 VCTRL_SOURCE_OHMS = 100
 PUMP_OFF_OHMS = 1e9
 
-# buffer bias, as the bias block gives it
+# buffer and divider bias, as the bias block gives them at tt
 IB_BUF = 50e-6
+IB_DIV = 50e-6
+
+# the quadrature divider's outputs, which must toggle at half the tank frequency in every window
+DIVIDER_OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+DIVIDE_TOLERANCE = 0.01
+SAVED = "v(tp) v(tn) " + " ".join(f"v({node})" for node in DIVIDER_OUTPUTS)
 
 # 20 fC into tp
 KICK = "pulse(0 200u 0 10p 10p 100p 1)"
 
-# the divider's clock input: coupling capacitor, bias feed and the two tails it drives on each side
+# a copy of the first quadrature divider's clock input, which only the phase-noise bench still uses: a divider
+# toggling at f0/2 would break the one-period state that its kicked runs start from
 CLOCK_LOAD = """
 .subckt clock_load cp cn vload vss
 .func ad_of(w, nf) {0.29*floor((nf+1)/2)*w/nf}
@@ -154,23 +161,54 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def oscillator_lines(vdd_source, vctrl_lines, band_lines=None):
-    lines = [f"vdd vdd 0 {vdd_source}",
-             "xvco tp tn vctrl band4 band3 band2 band1 band0 op on ib_buf vdd 0 vco",
-             "xcoil tp tn 0 coil",
-             "vaux aux 0 {vdd}",
-             f"ibuf aux ib_buf {IB_BUF:.3e}",
-             f"ikick 0 tp {KICK}",
-             "xload op on aux 0 clock_load",
-             "cwop op 0 15f",
-             "cwon on 0 15f"]
+def divider_lines(vdd_source, vdd):
+    """The quadrature divider behind the buffer, connected and wired as in the analog level."""
+    # its own supply follows vdd, so the supply steps reach it while power stays that of core and buffer
+    return [f"vdd_div vdd_div 0 {vdd_source}",
+            "xqdiv vco_p vco_n i_p i_n q_p q_n ib_div vdd_div 0 qdiv",
+            f"idiv aux ib_div {IB_DIV:.3e}",
+            "cw_vco_p vco_p 0 15f",
+            "cw_vco_n vco_n 0 15f",
+            "cw_ib_div ib_div 0 20f",
+            *(f"cw_{node} {node} 0 10f" for node in DIVIDER_OUTPUTS),
+            # the converter's input pair, 6.9 fF differential at 2 GHz at tt (ac run of ip/c2c.sp)
+            *(f"cin_{node} {node} 0 7f" for node in DIVIDER_OUTPUTS),
+            # the latch loop is symmetric, so a noiseless run would hold it at balance
+            f".ic v(i_p)={vdd:.4g} v(i_n)={vdd - 0.5:.4g} v(q_p)={vdd:.4g} v(q_n)={vdd - 0.5:.4g}"]
+
+
+def oscillator_lines(vdd_source, vctrl_lines, band_lines=None, divider_vdd=None):
+    """The oscillator with its bias, kick, band and vctrl sources.
+
+    With divider_vdd the buffer drives the quadrature divider, its latches set apart at that
+    supply. Without it the buffer drives the copy of the first divider's clock input.
+    """
+    lines = [f"vdd vdd 0 {vdd_source}"]
+    if divider_vdd is None:
+        lines.append("xvco tp tn vctrl band4 band3 band2 band1 band0 op on ib_buf vdd 0 vco")
+    lines += ["xcoil tp tn 0 coil",
+              "vaux aux 0 {vdd}",
+              f"ibuf aux ib_buf {IB_BUF:.3e}",
+              f"ikick 0 tp {KICK}"]
+    if divider_vdd is None:
+        lines += ["xload op on aux 0 clock_load",
+                  "cwop op 0 15f",
+                  "cwon on 0 15f"]
+    else:
+        lines += ["xvco tp tn vctrl band4 band3 band2 band1 band0 vco_p vco_n ib_buf vdd 0 vco",
+                  *divider_lines(vdd_source, divider_vdd)]
     if band_lines is None:
         band_lines = [f"vband{index} band{index} 0 {{b{index}*vdd}}" for index in range(BAND_BITS)]
     return lines + band_lines + vctrl_lines
 
 
-def deck_head(site, title, extra=()):
-    return [title] + site.includes("coil/coil.sp", "ip/vco.sp", *extra) + [CLOCK_LOAD]
+def deck_head(site, title, extra=(), divider=False):
+    paths = ["coil/coil.sp", "ip/vco.sp", *extra]
+    # the divider is not one of this bench's cells under signoff, so its schematic is included there
+    if divider and ".subckt qdiv " not in site.netlist.read_text().lower():
+        paths.append("ip/qdiv.sp")
+    lines = [title] + site.includes(*paths)
+    return lines if divider else lines + [CLOCK_LOAD]
 
 
 def run(site, name, deck, data=None):
@@ -194,6 +232,28 @@ def window_figures(data, window):
     except measure.MeasureError as error:
         raise BenchError(f"window from {window[0]:.3e} s: {error}") from None
     return frequency, 0.5 * float(np.max(swing) - np.min(swing))
+
+
+def check_division(data, window, tank_hz):
+    """Fails unless both divider outputs toggle at half the tank frequency over the window."""
+    time_axis = data["time"]
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    for output in ("i", "q"):
+        swing = data[f"v({output}_p)"][inside] - data[f"v({output}_n)"][inside]
+        try:
+            frequency = measure.mean_frequency(measure.crossings(time_axis[inside], swing, 0.0))
+        except measure.MeasureError as error:
+            raise BenchError(f"window from {window[0]:.3e} s: divider output {output}: {error}") from None
+        if abs(2 * frequency / tank_hz - 1) > DIVIDE_TOLERANCE:
+            raise BenchError(f"window from {window[0]:.3e} s: divider output {output} runs at "
+                             f"{frequency / 1e9:.4f} GHz behind a {tank_hz / 1e9:.4f} GHz tank")
+
+
+def divided_figures(data, window):
+    """window_figures of a run with the divider, which must divide by two there."""
+    frequency, amplitude = window_figures(data, window)
+    check_division(data, window, frequency)
+    return frequency, amplitude
 
 
 def tuning_curves(site, bands, vctrls):
@@ -220,16 +280,17 @@ def tuning_curves(site, bands, vctrls):
     for index, chain in enumerate(band_chains(bands)):
         vctrl, bits, windows, stop = band_schedule(chain, vctrls, site.vdd)
         band_lines = [f"vband{bit} band{bit} 0 {pwl(points)}" for bit, points in enumerate(bits)]
-        lines = deck_head(site, "oscillator tuning curves")
+        lines = deck_head(site, "oscillator tuning curves", divider=True)
         lines += oscillator_lines("{vdd}", [f"vstair stair 0 {pwl(vctrl)}",
-                                            f"rstair stair vctrl {VCTRL_SOURCE_OHMS}"], band_lines)
+                                            f"rstair stair vctrl {VCTRL_SOURCE_OHMS}"], band_lines,
+                                  divider_vdd=site.vdd)
         run_name = f"{name}_{index}"
         lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "save v(tp) v(tn)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-                  f"wrdata {run_name}.txt v(tp) v(tn)", "quit", ".endc", ".end"]
+                  f"save {SAVED}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                  f"wrdata {run_name}.txt {SAVED}", "quit", ".endc", ".end"]
         wave = run(site, run_name, "\n".join(lines) + "\n", data=f"{run_name}.txt")
         for band in chain:
-            curves[band] = [(level, *window_figures(wave, window)) for level, window in zip(vctrls, windows[band])]
+            curves[band] = [(level, *divided_figures(wave, window)) for level, window in zip(vctrls, windows[band])]
     for band in bands:
         log(f"band {band}: " + ", ".join(f"{freq / 1e9:.4f}" for _, freq, _ in curves[band]) + " GHz")
     return {band: curves[band] for band in bands}
@@ -332,15 +393,16 @@ def static_pushing(site, band, vctrl):
     vdd = site.vdd
     levels = [vdd, vdd - PUSH_DELTA, vdd + PUSH_DELTA]
     points, windows, stop = staircase(levels)
-    lines = deck_head(site, "oscillator static pushing")
+    lines = deck_head(site, "oscillator static pushing", divider=True)
     lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
-    lines += oscillator_lines(pwl(points), [f"vforce force 0 {vctrl:.5f}", f"rforce force vctrl {VCTRL_SOURCE_OHMS}"])
-    saved = "v(tp) v(tn) i(vdd) v(vdd)"
+    lines += oscillator_lines(pwl(points), [f"vforce force 0 {vctrl:.5f}", f"rforce force vctrl {VCTRL_SOURCE_OHMS}"],
+                              divider_vdd=vdd)
+    saved = f"{SAVED} i(vdd) v(vdd)"
     lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               f"wrdata static.txt {saved}", "quit", ".endc", ".end"]
     data = run(site, "static", "\n".join(lines) + "\n", data="static.txt")
-    nominal, lower, upper = (window_figures(data, window)[0] for window in windows)
+    nominal, lower, upper = (divided_figures(data, window)[0] for window in windows)
     try:
         power = measure.average_power(data["time"], data["i(vdd)"], vdd, *windows[0])
     except measure.MeasureError as error:
@@ -354,10 +416,10 @@ def fast_deck(site, band, vctrl, step):
     supply = pwl([(0.0, vdd), (at, vdd), (at + PUSH_EDGE, vdd + step)])
     # the loop filter is not one of this bench's cells under signoff
     has_filter = ".subckt lpf " in site.netlist.read_text().lower()
-    lines = deck_head(site, "oscillator fast pushing", extra=() if has_filter else ("ip/lpf.sp",))
+    lines = deck_head(site, "oscillator fast pushing", extra=() if has_filter else ("ip/lpf.sp",), divider=True)
     lines += [".param " + " ".join(f"b{index}={level}" for index, level in enumerate(band_bits(band)))]
     lines += oscillator_lines(supply, [f"vhold hold 0 {vctrl:.5f}", f"rpump hold vctrl {PUMP_OFF_OHMS:.3e}",
-                                       "xlpf vctrl 0 lpf"])
+                                       "xlpf vctrl 0 lpf"], divider_vdd=vdd)
     lines += [f".ic v(vctrl)={vctrl:.5f} v(xlpf.c1_top)={vctrl:.5f}"]
     return lines, at + FAST_TO
 
@@ -369,10 +431,10 @@ def fast_pushing(site, band, vctrl):
     for name, step in (("fast_held", 0.0), ("fast_step", PUSH_DELTA)):
         lines, stop = fast_deck(site, band, vctrl, step)
         lines += [TRANSIENT, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "save v(tp) v(tn) v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-                  f"wrdata {name}.txt v(tp) v(tn) v(vctrl)", "quit", ".endc", ".end"]
+                  f"save {SAVED} v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                  f"wrdata {name}.txt {SAVED} v(vctrl)", "quit", ".endc", ".end"]
         data = run(site, name, "\n".join(lines) + "\n", data=f"{name}.txt")
-        freqs.append(window_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO))[0])
+        freqs.append(divided_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO))[0])
     return (freqs[1] - freqs[0]) / PUSH_DELTA
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import vco
-from benches.site import BenchError
+from benches.site import ROOT, BenchError
 
 MID = 0.85
 LEVELS = (0.45, 0.65, 0.75, 0.85, 0.95, 1.05, 1.25)
@@ -221,3 +221,62 @@ def test_band_chains_pair_each_even_band_with_the_odd_one_above():
     for chain in chains:
         for lower, upper in zip(chain, chain[1:]):
             assert upper == lower + 1 and lower % 2 == 0
+
+
+def divided(tank_hz, output_hz, amplitude=0.5, stop=10e-9, step=5e-12):
+    data = tank(tank_hz, 1.0, stop, step)
+    time = data["time"]
+    for output, phase in (("i", 0.0), ("q", -np.pi / 2)):
+        swing = amplitude * np.sin(2 * np.pi * output_hz * time + phase)
+        data[f"v({output}_p)"] = 1.5 + swing / 2
+        data[f"v({output}_n)"] = 1.5 - swing / 2
+    return data
+
+
+def test_division_by_two_passes():
+    freq, _ = vco.divided_figures(divided(4.0e9, 2.0e9), (2e-9, 9e-9))
+    assert freq == pytest.approx(4.0e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("output_hz, amplitude", [(4.0e9, 0.05), (1.333e9, 0.5), (2.0e9, 0.0)])
+def test_outputs_that_do_not_divide_by_two_fail(output_hz, amplitude):
+    with pytest.raises(BenchError):
+        vco.divided_figures(divided(4.0e9, output_hz, amplitude), (2e-9, 9e-9))
+
+
+def element_lines(text):
+    return [line.split() for line in text.replace("\n+", " ").splitlines() if line[:1].lower() in ("x", "c")]
+
+
+def test_divider_is_connected_and_wired_as_in_the_analog_level():
+    analog = element_lines((ROOT / "ip" / "txpll_analog.sp").read_text())
+    bench = [line.split() for line in vco.divider_lines("{vdd}", 1.8) if not line.startswith(".")]
+    renamed = [[{"vdd_div": "vdd", "0": "vss"}.get(word, word) for word in line] for line in bench]
+    assert next(line[1:] for line in analog if line[0] == "xqdiv") == next(
+        line[1:] for line in renamed if line[0] == "xqdiv")
+    divider_nets = set(next(line for line in analog if line[0] == "xqdiv")[1:8])
+    wires = {line[1]: line[3] for line in analog if line[0].startswith("cw_") and line[1] in divider_nets}
+    assert wires == {line[1]: line[3] for line in renamed if line[0].startswith("cw_")}
+
+
+def test_divider_starts_with_its_latches_apart():
+    (initial,) = [line for line in vco.divider_lines("{vdd}", 1.8) if line.startswith(".ic")]
+    assert "v(i_p)=1.8" in initial and "v(i_n)=1.3" in initial
+    assert "v(q_p)=1.8" in initial and "v(q_n)=1.3" in initial
+
+
+class NetlistSite:
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+    def includes(self, *paths):
+        return [f".include {path}" for path in ("header", self.netlist, *paths)]
+
+
+@pytest.mark.parametrize("cells, included", [("", True), (".subckt qdiv cp cn ip in qp qn ib_div vdd vss\n", False)])
+def test_divider_schematic_is_included_only_where_the_netlist_has_none(tmp_path, cells, included):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_buf tp tn op on ib_buf vdd vss\n" + cells)
+    lines = vco.deck_head(NetlistSite(netlist), "title", divider=True)
+    assert (".include ip/qdiv.sp" in lines) == included
+    assert vco.CLOCK_LOAD not in lines

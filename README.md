@@ -104,9 +104,9 @@ The whole of .ci/run at commit 6566b45 took 171.6 minutes of wall time (2:51:36)
 
 The lock bench's parts in the run at 6566b45, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 152, 154, 157, 160 and 139; the settling run with the integrator's 146, 131, 131, 126 and 259 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 813, 787, 626, 654 and 626.
 
-The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand on one idle core outside signoff, give the sensor's share: the start run took 43.6 and 46.4 CPU s with the sensor and 17.2 and 21.2 s with its card commented out, and a duty trial 7.8 and 6.6 s against 5.7 and 6.6 s. The sensor's latches are needed only in the Q search's trials and the final run; the start run and the duty trials need only the load that its clock-facing gates put on the outputs. A sensor front in those runs, as the duty sensors already have one (the clock-facing devices kept, every other device replaced by a draw capacitor so that the mismatch draws stay in place), is the next cut in view, worth about 25 CPU s a sample from the start run alone, about 1000 CPU s over the 40 samples by these decks; the duty trials' share was within the spread of the two pairs. It is not built, and its effect on the chosen codes has not been measured. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
+The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand, had given the start run 43.6 and 46.4 CPU s with the quadrature sensor and 17.2 and 21.2 s with its card commented out, which made a front of the sensor (its clock-facing devices kept, the rest replaced by draw capacitors) look worth about 1000 CPU s over the 40 samples. Those short figures came from decks whose operating point failed: with the card commented out, quad_hi is left on its wire capacitor alone, and ngspice stops with no transient. Valid decks of ff_hot sample 5 of the run at 6566b45, run side by side, show that the start run without any sensor is only 2.0 and 2.7 CPU s cheaper, because every variant runs at the 5 ps step limit with nearly the same Newton iterations, and that a front of the clock-facing devices moves the output means by up to 0.43 % (about two codes at ff_hot), while a front that also keeps the stacks and pull-ups moves them by 0.02 % and saves nothing (sensor notes, In the corrector bench). The front was therefore not built. The start run's operating point takes about 2000 Newton iterations with or without the sensor, 41 to 51 % of its analysis time. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
 
-A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. The quadrature sensor's front in the corrector bench's start run and duty trials (about 1000 CPU s by the hand-run decks above) is the cut that pays for it.
+A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. It was first to be paid for by a front of the quadrature sensor in the corrector bench, which turned out to save nothing (above). The cut that now pays for it is the corrector bench's start-run operating point, at most about 40 × 18 CPU s by the same decks.
 
 The machine's speed moved during the run at 8abdf53, so its CPU seconds do not compare with those of the run at 52eaf3a bench by bench. The held deck of the ten-cycle bench at tt, run by hand with Sparse 1.3 on an idle core (4217 time points and 16287 iterations each time), took 34.2 s of analysis two hours before the run, 64.5 s after 58 minutes of it and 51.4 s after 76 minutes. The benches that KLU leaves alone show the same spread: the oscillator bench took 14 % more CPU than at 52eaf3a in the run's first minutes and the pump bench 10 % less near its end, and the cycles bench fell from 850 CPU s at tt to 514 at ff_hot. The cuts are therefore measured by the pairs run side by side outside signoff (Plan of the cuts, attempt 4).
 
@@ -120,7 +120,7 @@ The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run 
 |---|---|---|---|---|
 | cycles, now in lock | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; KLU (601 to 454 s at tt, side by side); the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes); one calibration a corner for the lock and ten-cycle rows, built once the locked limits named the ten-cycle figures under lock (commit 6639dde) | none: the runs themselves are fixed by the rows |
 | faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move; KLU in the loop bench | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
-| dcc | 1569 (5998 at 6566b45) | 40 runs of about 40 s, now 113 to 221 s: settling runs of the whole output path with its delay trims and quadrature sensor, the duty and Q delay trials and the final runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %); KLU (35 to 30 s a sample) | a front of the quadrature sensor in the start run and the duty trials, about 1000 CPU s by hand-run decks (CPU ledger), not built |
+| dcc | 1569 (5998 at 6566b45) | 40 runs of about 40 s, now 113 to 221 s: settling runs of the whole output path with its delay trims and quadrature sensor, the duty and Q delay trials and the final runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %); KLU (35 to 30 s a sample) | the start run's operating point (about 2000 Newton iterations, 41 to 51 % of its analysis time); a front of the quadrature sensor was measured and saves nothing (CPU ledger) |
 | lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck; KLU (200 to 180 s at ss_cold); at ff_hot the unsettled run is carried on in the same session instead of rerun for 2 µs (364 to 271 s); the ten-cycle runs on its calibration | none found that keeps the figures |
 | pump, loop | 1776 | pulsed sweeps of 30 and 14 reference cycles at the 6.25 ps step | shared skew and static runs in the loop bench; KLU (loop at ff 181 to 166 s, the pump's small deck gains nothing); fewer lead steps tried and left out, since they move the pulsed current by up to 2.5 % (loop notes) | none found that keeps the figures |
 | divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run; KLU (divider at ss 172 to 137 s, noise at tt 208 to 198, spur at ss_cold 119 to 108, the oscillator's small deck nothing) | none found that keeps the figures |
@@ -134,7 +134,7 @@ Attempts at the target, each measured:
 4. KLU for every transient deck, the lock bench's settling run carried on at ff_hot, and the flow's antenna repair after global routing (commits 27dd2e3 and 8abdf53). Measured in pairs side by side outside signoff (loop and flow notes), they save 5 to 25 % of each bench that simulates a large deck and nothing in the oscillator and pump benches. Applied to the ledger of the 52eaf3a run bench by bench, the pairs' ratios give about 12500 CPU s, or about 108 minutes at that run's ratio of wall time to CPU. This is an estimate from the pairs, not a run. The clean-clone run of commit 8abdf53 pinned to two cores then took 124.7 minutes, on a machine whose speed moved by up to a factor of 1.9 during the run (CPU ledger), so it neither confirms nor refutes the estimate.
 5. One lock bench a corner that calibrates once and makes the settling run and the ten-cycle runs (commit 6639dde), on the locked limits that name the ten-cycle figures under lock. At tt it gave every closed-loop figure of the run at commit 8abdf53 to the printed digit outside the clean-clone run, and it removes one open-loop calibration a corner, 418 CPU s over the five corners at the speed of the run at commit 97f7eff. That clean-clone run pinned to two cores took 111.4 minutes, against 124.7 at commit 8abdf53 and 105.3 at commit 94470df in the run of the kit and tool notes, so the machine's speed again moved more than the cut.
 
-Before the quadrature trim no cut that kept every figure was left in view. The Q delay search, the delay trims and the quadrature sensor took the corrector bench from 1498 to 5998 CPU s and the lock bench from 3523 to 5062, and the 2-core run from 111.4 to 171.6 minutes, over CI's 120. The sensor front in the corrector bench's start run and duty trials is the one cut in view (about 1000 CPU s); it would not reach 100 minutes alone. What remains is in transient steps that the rows fix (each bench's notes), in faults that rerun their benches at five corners (1758 CPU s in the run at 6566b45), and in the machine's speed. The 2-core run stays over the target, as signoff/pending says.
+Before the quadrature trim no cut that kept every figure was left in view. The Q delay search, the delay trims and the quadrature sensor took the corrector bench from 1498 to 5998 CPU s and the lock bench from 3523 to 5062, and the 2-core run from 111.4 to 171.6 minutes, over CI's 120. The sensor front in the corrector bench's start run and duty trials was measured and saves nothing; the start run's operating point is the one cut in view, at most about 700 CPU s, and would not reach 100 minutes alone. What remains is in transient steps that the rows fix (each bench's notes), in faults that rerun their benches at five corners (1758 CPU s in the run at 6566b45), and in the machine's speed. The 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
 

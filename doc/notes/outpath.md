@@ -373,3 +373,56 @@ That the search mostly raises the error follows from the pair spacing. Put I at 
 - A clamp on the trim node. A pair of 2 to 4 µm nFETs from the trim node to vss, gated by the third inverter's output and by the input, was meant to finish the slow fall once the output had switched. The rising edge still moved 4.2 to 14 ps, and the clamp's gates added 17 to 52 ps of delay.
 - A capacitor bank that loaded the rising edge. In the three-input candidate the late branch's bank first hung on nFET switches, which pass the low part of the swing, so it slowed the late branch's rise (72 to 124 ps over the code at tt) and left its fall unchanged. pFET switches moved the load to the fall, but the rise still charged the bank above the pFET threshold, and its slow tail kept the NAND's bottom device partly on when the fixed input switched, so the output's rising edge moved 7.7 to 8.1 ps at tt. A series switch driven by the input, with the bank precharged to vdd while the input is high, removed the load from the rising edge, and the movement fell to 0.30 ps with the same branch timing.
 - qdelay with nFET capacitors only. With the banks of nFET gate capacitors alone the falling delay moved 21.3 ps over the code against 16.0 ps for the rising delay at tt, about 1 % of duty cycle, because an nFET capacitor is off below its threshold. Adding an equal pFET capacitor to each unit brought the duty change to 0.05 %. With minimum code inverters (0.42 and 1 µm) the banks' kickback on the code lines made the delay step back by 1.08 ps from code 15 to 16 at tt, and 1 µm and 2.4 µm code inverters made it monotonic at every corner.
+
+## Code changes while the clocks run
+
+After the start-up search every duty trim and the Q delay trim track the die temperature, one code at a time, while the 2 GHz outputs run. benches/code_step.py checks that such a change leaves no runt pulse and moves a falling edge by no more than one step. It is a command bench for signoff (`python3 benches/code_step.py`) and runs outside signoff with `python3 benches/code_step.py --corner <corner>`, where `--skew` sets the spread of the bits' arrival in seconds.
+
+### Deck
+
+The circuit is that of benches/blocks/qdelay.sp with the load of benches/blocks/dcc.sp: the CML source at 2 GHz into c2c, c2c into qdelay, qdelay into dcc through 5 fF of wire, and on each corrector output a serializer input inverter, 25 fF and a quadrature sensor's gates. Every trim bit (trim, trimb and the Q code) comes from a PWL source that ramps linearly in 100 ps. One transient of 82 ns a corner runs with the kit's ngspice settings, trap and KLU, and a 2 ps largest step. After 6 ns of settling, the duty codes sit at 15 for four output periods and at 16 for four, and the last two periods at each code give the steady move of each output's falling edge. The changes of the duty codes follow, then the same reference windows and changes for the Q code. trim and trimb change together, because each moves its own output alone, and the Q code is held at 16 meanwhile. The duty codes are held at 16 during the Q changes.
+
+Each change steps 15 to 16 or back, the two directions alternating. The changes of one case start at phases half a period apart in 8 steps for each direction. Because out and outb fall half a period apart, every change lands on the falling edge of out at one phase and on that of outb at the phase half a period later, so both halves of the sweep together cover the whole period of the path in steps of 31 ps, through both edges. Three cases of bit timing are run:
+
+| case | bits | changes | spacing |
+|---|---|---|---|
+| together | all five at once | 8 phases in each direction | 2 periods |
+| msb_first | bit 4, then bits 3 to 0 one skew later | 2 phases in each direction | 4 periods |
+| msb_last | bits 3 to 0, then bit 4 one skew later | 2 phases in each direction | 4 periods |
+
+Between the two groups the code is 31 or 0. The control logic flow notes give no arrival time of the trim outputs at the blocks, and the constraints of the routed logic hold each output only between 0 and 12 ns after clk (output delays of 0.0 ns min and 4.0 ns max in the 16 ns period), so the bits of one code may arrive up to 12 ns apart. The bench takes a skew of two output periods (1 ns). Beyond one period the intermediate code holds over whole cycles and the outputs settle to it, so any longer skew gives the same pulses and edge moves.
+
+| figure | meaning |
+|---|---|
+| pulse_min_pct | narrowest high or low pulse of out and outb at vdd/2 over every case of both trims, as a share of the 500 ps period |
+| edge_step_steps | largest cycle-to-cycle move of the falling edge of out or outb, measured from the converter's falling edge, while the duty codes change, over that output's steady move from 15 to 16 |
+| q_edge_step_steps | the same while the Q code changes, over the Q code's steady move |
+| duty_ and q_ figures by case | the same for each trim and case, the steady moves (duty_step_out_ps and so on), and the time from the start of the change to the falling edge that moved most (worst_lead_ps) |
+| cpu_s | CPU seconds of the ngspice run |
+
+Each output falling edge is paired with a converter falling edge by its count from the first, so a lost or extra edge shows as a move of a whole period. A missing edge, a window without edges, a steady move that is not later at code 16 or a failed simulation ends the bench with a non-zero exit. signoff/txpll.toml judges pulse_min_pct against 45 % (row code_step_pulse) and both edge figures against 1.0 step (code_step_edge and code_step_q_edge) at every corner. tests/test_code_step.py checks the schedule, the sources and the measures on hand-made clocks.
+
+### Results
+
+`taskset -c 5 python3 benches/code_step.py --corner <corner>` (or `-c 6`), schematic, on the working tree with ip/ as in commit 847b367, one run a corner:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| steady move of the falling edge, duty 15 to 16, out / outb (ps) | 0.342 / 0.340 | 0.708 / 0.684 | 0.155 / 0.157 | 0.477 / 0.475 | 0.361 / 0.359 |
+| steady move of the falling edge, Q 15 to 16, out / outb (ps) | 0.409 / 0.316 | 0.501 / 0.323 | 0.328 / 0.244 | 0.484 / 0.423 | 0.446 / 0.351 |
+| narrowest pulse, duty, together / skewed (%) | 43.95 / 39.86 | 42.05 / 36.61 | 45.15 / 41.44 | 36.83 / 31.71 | 44.51 / 41.74 |
+| narrowest pulse, Q, together / skewed (%) | 47.75 / 47.13 | 47.35 / 46.67 | 47.58 / 46.84 | 45.94 / 45.48 | 46.98 / 46.29 |
+| largest edge move, duty, together / skewed (steps) | 72.3 / 90.2 | 38.3 / 65.2 | 112.3 / 127.8 | 75.5 / 81.8 | 54.2 / 86.2 |
+| largest edge move, Q, together / skewed (steps) | 17.6 / 36.8 | 25.9 / 43.6 | 15.4 / 39.0 | 14.1 / 27.8 | 15.9 / 35.9 |
+| pulse_min_pct | 39.86 | 36.61 | 41.44 | 31.71 | 41.74 |
+| edge_step_steps | 90.2 | 65.2 | 127.8 | 81.8 | 86.2 |
+| q_edge_step_steps | 36.8 | 43.6 | 39.0 | 27.8 | 35.9 |
+| CPU (s) | 48 | 57 | 54 | 58 | 59 |
+
+All three rows fail at every corner, with the bits together as well as skewed. The same tt deck at a 1 ps largest step (110 s CPU) gave every figure within 1 % of these (72.4 against 72.3 steps, 43.95 % for both), and in that run the steady cycles at one code repeated their delay to 0.001 ps, so the moves are not numerical. `signoff sim signoff/txpll.toml code_step --corner tt` on the same tree printed the figures of the tt run to its digits at 57 s CPU and reported the three rows missed.
+
+### Failures met
+
+- A change with all bits together moves the edge by tens of steps. Each trim bit of the corrector has a minimum inverter (0.42 and 1 µm) that drives its own header and footer units, 1.42 µm of gate for bit 0 and 22.7 µm for bit 4. In a probe of the same deck at tt with a single change (schematic, not committed), bits 0 to 3 crossed vdd/2 at their inverters 87 to 160 ps after the start of the ramp and bit 4 at 201 ps (15 to 16) and 237 ps (16 to 15). For that time the corrector sits at code 0 (all footers on) or 31 (all footers off), and a falling edge that passes then moves by up to 29 ps at tt. The Q delay trim's code lines are equal inverters (1 and 2.4 µm) on banks from 0.42 to 6.5 µm, and code_buf4 crossed at 264 and 353 ps against 116 to 127 ps for code_buf0. Moves above 1.05 steps were found at changes that start from 20 to 500 ps before the next falling edge, and at ss_cold every phase of a Q change moved the edge by 1.2 to 14 steps, so no fixed phase of the change is safe in the present blocks.
+- A trial with each bit's driver scaled to its bank (corrector trim inverters at 2^k times 0.42 and 1 µm for bit k, Q code inverters and buffers at 0.42/1, 0.5/1.2, 1/2.4, 2/4.8 and 4/9.6 µm for bits 0 to 4), a patched copy of the netlist in the run folder, reduced the moves with the bits together to 11.7 steps (duty) and 6.7 steps (Q) at tt and to 17.9 and 6.6 steps at ss_cold, with the narrowest pulse at 47.64 and 46.42 %. The rows are still missed, so matched drivers are part of a fix but not all of it. The remaining moves are taken to come from code lines that are still moving when the next edge passes, the Q banks' lines coupling into ax and out through the capacitors' channels, but this was not traced.
+- A skew of a period or more holds the code at 0 or 31 for whole cycles, which gives the steady duty cycle of code 0 (31.71 % at ss_cold) and a falling edge 30 ps away at tt. No timing inside the blocks can remove this, so the five bits of each code must reach the block together. A register beside each block, clocked by clk and loading the code one clk period after the logic launched it, would do that, because every output arrives within 12 ns. The change would then also need to start in a window of the output period that the blocks' code lines can finish within, and sized drivers that all bits of a bank share. Neither the register nor that window has been built or simulated.

@@ -109,3 +109,40 @@ The cause is the threshold mismatch of the devices that take the clock edges, di
 - Bench edges slowed by the sensor. With the corrector's output stage as the bench's driver the larger sensor slowed clk_q to 51 ps rising. The bench's drivers were widened to 4.6 and 14 µm to give 42 and 33 ps (see the load figures above).
 - Offset over the mismatch run not met (open). See Offset.
 - Duty cycles leak into the decision at the slow corners (open). 2 % duty differences move the crossing by 0.24 ps at ss_cold and 0.19 ps at ss. A keeper of 0.15 µm length instead of 1 µm reduced this to 0.16 ps at ss_cold in one probe and was not adopted, because the offset runs were made on the 1 µm keeper.
+
+## In the corrector bench
+
+The corrector bench (output-path notes, Corrector bench) simulates the whole sensor in every chain run, the start run and the duty trials included, because the sensor's clock-facing gates are part of the load on the four outputs that the duty search trims. A front of the sensor for the start run and the duty trials, built like the duty sensors' front, was tried and is not used. It moved the outputs' means by about two codes of the duty trim and saved no CPU that stands out from the machine's variance.
+
+Two fronts were tried, each a copy of ip/qsense.sp in which the other transistors became draw capacitors (a MIM capacitor on ground, one mismatch draw) in their own places, so the probe after the sensors took the whole sensor's value in every deck.
+
+| front | kept | replaced by draw capacitors | added |
+|---|---|---|---|
+| clock-facing devices | Xrn, Xrp, Xen, Xep and Xss of each latch (20 transistors), the averagers, the bias and load resistors | the other 53 transistors, and the wire loads Cwo1 and Cwo2, whose nodes had no device left | 1 GΩ from quad_hi to vss, from each off node to vdd and from each stack node m to vss |
+| stacks and pull-ups | as above, and Xse and Xu of each latch (28 transistors) | the keepers and the comparator (45 transistors), Cwo1 and Cwo2 | 1 GΩ from quad_hi to vss |
+
+The decks were the start run and the second duty trial of ff_hot sample 5 from the clean-clone run at commit 6566b45, as signoff wrote them (schematic, with the extracted divider that signoff's netlist holds), with only the qsense subcircuit changed or its card left out. They ran with `ngspice -b` pinned to one core, with the kit's spinit and one thread, on the working tree at commit 9cd7859. The trial decks of every variant start from the whole sensor's state at the end of the start run. The whole deck gave the clean-clone run's means of all four outputs to the printed digit. Duty cycles are over the last four cycles at vdd/2, in percent.
+
+| deck | figure | whole sensor | clock-facing front | stacks and pull-ups | no sensor |
+|---|---|---|---|---|---|
+| start run (10 ns, code 16) | clk_i / clk_ib / clk_q / clk_qb | 50.82 / 52.21 / 50.91 / 51.42 | 50.59 / 52.00 / 50.74 / 51.07 | 50.80 / 52.20 / 50.90 / 51.41 | 50.47 / 51.91 / 50.64 / 50.95 |
+| start run | largest change of a duty cycle / of a mean | | 0.354 % / 6.02 mV | 0.017 % / 0.25 mV | 0.474 % / 5.61 mV |
+| start run | quadrature error (ps) | 11.67 | 11.77 | 11.68 | 11.69 |
+| start run | time points / Newton iterations | 2008 / 9916 | 2008 / 9818 | 2008 / 9884 | 2008 / 9783 |
+| start run | CPU (s), each run | 26.9, 32.3, 33.0, 40.0, 42.8 | 37.3, 38.8 | 30.8, 36.5, 39.9 | 24.9, 29.7 |
+| second duty trial (3.5 ns) | clk_i / clk_ib / clk_q / clk_qb | 49.71 / 51.09 / 49.76 / 50.35 | 49.42 / 50.84 / 49.60 / 49.92 | 49.69 / 51.07 / 49.75 / 50.34 | 49.27 / 50.70 / 49.47 / 49.80 |
+| second duty trial | largest change of a duty cycle / of a mean | | 0.430 % / 7.18 mV | 0.018 % / 0.24 mV | 0.550 % / 6.52 mV |
+| second duty trial | Newton iterations | 2822 | 2786 | 2811 | 2772 |
+| second duty trial | CPU (s), each run | 5.8, 7.0, 7.2 | 6.5, 6.5 | 5.8, 6.5 | 5.1, 5.4, 7.0 |
+
+In that sample one code of the trim moved clk_i's mean by about 3 mV at ff_hot (0.84713 V at code 9 and 0.84409 V at code 8 in the clean-clone run's decisions), so the clock-facing front would have chosen codes for a lighter load than the final run and the serializer see, by about two codes. The set device's channel charge depends on its off and stack nodes, and the reset and enable inverters lose the 8 µm gates that they drive, so no holding of those nodes by resistors gives the real load. The front that keeps the stacks and the pull-ups gives the load within 0.02 %, but it still carries every fast node of the latches and saved nothing measurable.
+
+The time step stays at its 5 ps limit in every variant, so the sensor costs only its device evaluations, not time points. The same deck took 26.9 to 42.8 CPU s over five runs, so only runs made side by side compare. In the two side-by-side pairs the start run took 2.0 and 2.7 s less with no sensor at all, and in the duty trial the pairs differ by -0.1 to 1.9 s. Leaving the sensor out of the start run and the four duty trials would therefore save at most about 10 CPU s a sample (about 400 over the 40 samples), and it moves the duty cycles by up to 0.55 %. The start run's operating point takes about 2000 Newton iterations in every variant, with or without the sensor, and 41 to 51 % of the start run's analysis time by ngspice's rusage.
+
+The full bench was not run at ff_hot or tt with either front, because the start and trial decks already showed the clock-facing front moving the means by about two codes.
+
+Failures met:
+
+- Floating wire loads in the front. Replacing the comparator left Cwo1 and Cwo2 on nodes with no device, and the operating point failed ("Transient solution failed", no time point). The front drops the wire loads of nodes left without a device.
+- A deck with the sensor's card commented out but cw_quad_hi kept leaves quad_hi with a capacitor alone, and its operating point fails in the same way after 13.8 to 19.2 CPU s with no transient. A valid deck without the sensor must leave out cw_quad_hi and the sensor's nodes in .ic and wrdata as well. The figures of 17.2 and 21.2 s for the start run without the sensor (TXPLL, CPU ledger) lie in that range, well below the 24.9 and 29.7 s of the valid deck, and are likely of such failed runs.
+- Clock-facing front moved the load (not adopted). Cause and figures above. The whole sensor stays in every chain run.

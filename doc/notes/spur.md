@@ -12,7 +12,7 @@ benches/spur.py runs under signoff as a command bench (it reads $SIGNOFF_HEADER 
 
 The runs are:
 
-1. Open-loop runs of the oscillator with its coil and clock load, vctrl forced through 500 Ω with the filter in place, as the loop bench makes them (Closed loop, Open-loop runs). model/calibration.py chooses the band from counts at the mid force voltage and the pump code from the count difference. A quadratic through three points within 2 MHz of 4.0 GHz gives the lock voltage and Kvco, its slope there. The same run gives the DC level and the first three harmonics of tp and tn.
+1. Open-loop runs of the oscillator with its coil and the quadrature divider (ip/qdiv.sp, the extraction under signoff) as its clock load, vctrl forced through 500 Ω with the filter in place, as the loop bench makes them (Closed loop, Open-loop runs). model/calibration.py chooses the band from counts at the mid force voltage and the pump code from the count difference. A quadratic through three points within 2 MHz of 4.0 GHz gives the lock voltage and Kvco, its slope there. The same run gives the DC level and the first three harmonics of tp and tn.
 2. An operating point of the pump and bias with vctrl held and both switches parked, for the pump's parked leakage and the capacitance of its output node. Icp at the code comes from the search (run 5), so the static currents at the code are not run.
 3. An operating point of the filter and varactors at the lock voltage, tank at its mean, for the current that they draw from vctrl.
 4. A short run of the clock paths for the skew between the reference and feedback paths at the detector's pins.

@@ -25,7 +25,7 @@ Each varactor has its gate on the tank, its n-well on vctrl, and its p+ source a
 
 ## Sign-off bench
 
-benches/vco.py measures the 32 bands in 16 transients, one for each even band and the odd band above it. vctrl is driven through 100 Ω by a staircase over 0.45 V, the low force voltage, the point halfway to mid, the mid force voltage, the point halfway to high, the high force voltage and 1.25 V. The force voltages are 0.65, 0.85 and 1.05 V scaled by vdd/1.8. The even band's first level lasts 20 ns and includes the start-up from a 20 fC kick into tp, and its window is the last 4 ns. Each later level has a 0.5 ns ramp, 1 ns of settling and a 4 ns window. After the even band's last window, bit 0 of the band code rises and vctrl ramps back to 0.45 V over the same 0.5 ns, so the odd band carries on from the even band's oscillation with one more unit switched on. Its first window follows 4 ns of settling, and its later levels repeat the staircase. A band without its partner in the list, such as the loop bench's bands 0, 8, 16, 24 and 31, runs alone with its own start-up. Only the even bands start from the kick in this bench, so the start-up of every band is shown by the start-up bench below and not by this one. Frequency comes from a least-squares fit of the rising zero crossings of v(tp) − v(tn) in each window, and the amplitude is half the peak-to-peak differential swing there. The buffer drives a copy of the divider's clock input plus 15 fF of wire a side. That copy is still of the first divider (150 fF coupling capacitors, two 16 × 0.15 µm tails a side, a 1.6 µm bias diode and res_high_po_2p85 loads), while ip/qdiv.sp now has 300 fF into 17 × 0.21 µm tails in four fingers, a 2.27 µm diode and res_high_po_5p73 loads. The oscillator bench's figures therefore carry the first divider's load on the buffer. The bench has not yet been moved to the present clock input, and the oscillator-behind-divider runs of the divider bench are the ones with the drawn divider's load. Every run uses trap with a 5 ps maximum step.
+benches/vco.py measures the 32 bands in 16 transients, one for each even band and the odd band above it. vctrl is driven through 100 Ω by a staircase over 0.45 V, the low force voltage, the point halfway to mid, the mid force voltage, the point halfway to high, the high force voltage and 1.25 V. The force voltages are 0.65, 0.85 and 1.05 V scaled by vdd/1.8. The even band's first level lasts 20 ns and includes the start-up from a 20 fC kick into tp, and its window is the last 4 ns. Each later level has a 0.5 ns ramp, 1 ns of settling and a 4 ns window. After the even band's last window, bit 0 of the band code rises and vctrl ramps back to 0.45 V over the same 0.5 ns, so the odd band carries on from the even band's oscillation with one more unit switched on. Its first window follows 4 ns of settling, and its later levels repeat the staircase. A band without its partner in the list, such as the loop bench's bands 0, 8, 16, 24 and 31, runs alone with its own start-up. Only the even bands start from the kick in this bench, so the start-up of every band is shown by the start-up bench below and not by this one. Frequency comes from a least-squares fit of the rising zero crossings of v(tp) − v(tn) in each window, and the amplitude is half the peak-to-peak differential swing there. The buffer drives the quadrature divider of ip/qdiv.sp, connected as the analog level connects it (vco_p and vco_n into cp and cn, outputs i_p, i_n, q_p and q_n), with the analog level's wire loads of 15 fF on each buffer output, 10 fF on each divider output and 20 fF on ib_div. ib_div takes an ideal 50 µA, as ib_buf does. The bias block makes both currents in one V/R mirror, and the bench holds ib_buf at its tt value at every corner, so the divider is held there too. The divider bench runs the same divider on the bias block itself. Each divider output also carries 7 fF for the converter's input pair, which an ac run of ip/c2c.sp at tt gives as 6.9 fF differential at 2 GHz. The converters themselves are left out, because their load reaches the buffer only through the latches' swing (Load on the divider outputs below). The divider has its own supply source with the same waveform as vdd, so a supply step reaches it while the power figure stays that of core and buffer. Its latch loop is symmetric and a noiseless run could stay at the balance point, so its latch pairs start apart (i_p and q_p at vdd, i_n and q_n 0.5 V lower), as in the divider bench. In every window of every run both divider outputs must toggle at half the tank frequency within 1 %, or the bench fails. Under signoff the divider is not one of the bench's cells, so the bench includes ip/qdiv.sp there. The phase-noise bench (benches/vco_noise.py) still builds its oscillator on the copy of the first divider's clock input (150 fF coupling capacitors, two 16 × 0.15 µm tails a side), because its kicked runs start from a state saved over one tank period, which a divider toggling at half the tank frequency would not repeat. Every run uses trap with a 5 ps maximum step.
 
 The lock point is the band whose frequency at the mid force voltage lies nearest 4.0 GHz, and the vctrl that gives 4.0 GHz in it. Static pushing holds vctrl there through 100 Ω and steps the supply by −50 mV and +50 mV. Fast pushing puts vctrl on the loop filter (ip/lpf.sp) with the pump off, modelled as 1 GΩ to the lock voltage, steps the supply by +50 mV with a 1 ns edge and compares the frequency from 5 to 30 ns after the step with an unstepped run of the same deck. Power is the supply power of core and buffer at the lock point.
 
@@ -72,27 +72,34 @@ The even bands' waveforms, and every figure of them, are the same to the last di
 
 ## Results
 
-The figures below come from the sign-off bench run outside signoff with `python3 benches/vco.py --corner NAME`, which applies the kit's spinit, on the schematic with estimated wire loads.
+The figures below come from `python3 benches/vco.py --corner NAME` (outside signoff, kit spinit, schematic with the analog level's wire loads) on the working tree on commit 9cd7859 with the divider load above, one corner at a time on each of two cores.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lowest frequency, f_low_ghz (GHz) | 3.547 | 3.392 | 3.720 | 3.372 | 3.759 |
-| highest frequency, f_high_ghz (GHz) | 4.542 | 4.372 | 4.698 | 4.420 | 4.695 |
-| smallest band overlap, overlap_steps | 6.69 | 4.56 | 8.20 | 6.43 | 6.27 |
-| smallest reach from mid, reach_steps | 3.19 | 1.84 | 3.88 | 3.13 | 2.76 |
-| smallest tank amplitude at 0.45 and 1.25 V (V) | 1.08 | 0.83 | 1.31 | 0.73 | 1.10 |
-| smallest local Kvco, low to high force voltage (MHz/V) | 174 | 95 | 220 | 174 | 138 |
-| largest local Kvco, low to high force voltage (MHz/V) | 380 | 352 | 386 | 402 | 383 |
-| band at 4.0 GHz | 15 | 9 | 22 | 9 | 23 |
-| vctrl at 4.0 GHz (V) | 0.890 | 0.829 | 0.877 | 0.832 | 0.787 |
-| static pushing (MHz/V) | −191 | −163 | −174 | −276 | −139 |
-| fast pushing (MHz/V) | −150 | −136 | −134 | −210 | −117 |
-| core and buffer power (mW) | 9.32 | 8.12 | 11.02 | 6.91 | 9.98 |
-| CPU time of the bench (s) | 200 | 184 | 203 | 196 | 214 |
+| lowest frequency, f_low_ghz (GHz) | 3.54903 | 3.39834 | 3.71064 | 3.38974 | 3.74808 |
+| highest frequency, f_high_ghz (GHz) | 4.51166 | 4.35772 | 4.64607 | 4.40598 | 4.65465 |
+| smallest band overlap, overlap_steps | 6.19118 | 4.31408 | 7.55972 | 5.86402 | 5.97037 |
+| smallest reach from mid, reach_steps | 3.14813 | 1.94151 | 3.63598 | 3.29924 | 2.81579 |
+| smallest tank amplitude at 0.45 and 1.25 V (V) | 1.28138 | 1.0358 | 1.50767 | 0.98664 | 1.28931 |
+| smallest local Kvco, low to high force voltage (MHz/V) | 165.541 | 100.852 | 197.196 | 176.353 | 139.425 |
+| largest local Kvco, low to high force voltage (MHz/V) | 335.511 | 312.91 | 344.323 | 348.812 | 344.238 |
+| band at 4.0 GHz | 14 | 9 | 21 | 9 | 22 |
+| vctrl at 4.0 GHz (V) | 0.849994 | 0.872746 | 0.889375 | 0.846405 | 0.79561 |
+| frequency there (GHz) | 4.00005 | 4.00042 | 4.00006 | 4.00035 | 4.00011 |
+| static pushing (MHz/V) | −216.421 | −180.215 | −213.479 | −267.868 | −170.758 |
+| fast pushing (MHz/V) | −167.772 | −156.784 | −174.273 | −212.357 | −146.226 |
+| core and buffer power (mW) | 10.1408 | 8.75753 | 12.0358 | 7.68792 | 10.6699 |
+| CPU time of the bench (s) | 240 | 237 | 231 | 229 | 223 |
 
-The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner. At tt the bench was also run under signoff (`signoff sim signoff/txpll.toml vco --corner tt`), which gave the same figures to the printed digits in 210 CPU seconds. The other corners have not been run under signoff yet.
+The specification's rows tuning_low (3.90 GHz at most), tuning_high (4.10 GHz at least), band_overlap (0.25 steps) and band_reach (1.0 step) hold at every corner, with margins as before.
 
-At every corner Kvco is highest in band 0 just above the low force voltage and lowest in band 31 just below the high force voltage. The extremes are 402 MHz/V at ss_cold and 95 MHz/V at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
+Against the clean-clone sign-off run at commit 6566b45, whose bench drove the copy of the first divider's clock input, every measured point of every band moved by 0 to +0.3 MHz (at the 0.1 MHz that the bench's band lines print), and the lock band is the same at every corner. The largest changes are +0.24 MHz in f_high_ghz (ff_hot), −0.0013 steps in reach_steps (ff_hot), −0.0012 steps in overlap_steps (ff_hot), −0.27 and +0.30 MHz/V in the smallest Kvco (ff, ff_hot), −0.61 mV in the lock vctrl (ss), −0.31 MHz/V in static and +0.99 MHz/V in fast pushing (ss, tt), and +1.4 µW in power (ff_hot). The bench's CPU time rose from 213, 203, 185, 179 and 178 s to the figures in the table, 13 % to 28 % more, nearly all of it in the tuning transients (223 s against 194 s at tt).
+
+At every corner Kvco is highest in band 0 just above the low force voltage and lowest in band 31 just below the high force voltage. The extremes are 348.8 MHz/V at ss_cold and 100.9 MHz/V at ss. The pump's code range from 60 to 370 µA covers Icp·Kvco = 200 µA × 150 MHz/V for a local Kvco from 81 to 500 MHz/V.
+
+### Load on the divider outputs
+
+Bands 14 and 15 at tt were run twice in one tuning transient, once with the 7 fF capacitors on the divider outputs and once with the two converters of ip/c2c.sp in their place (ideal 25 µA into each ib_c2c, the analog level's wire on their outputs), on the same tree as the table above. The converters moved every point by +15 to +61 kHz, within the bench's 0.1 MHz tolerance, and the slopes by under 0.3 MHz/V, while the run took 20.6 CPU s against 11.9 s. The capacitors are therefore kept.
 
 ## Start-up
 
@@ -204,5 +211,8 @@ The same command on patched worktrees of commit 79365a8 (one transient a band) a
 | tt | ab7a6cb | 0.487058 | 0.355821 | 2.44078 | 0.647085 | 311 |
 | ss | 79365a8 | 0.307067 | 0.229966 | 2.30398 | 0.00827733 | 333 |
 | ss | ab7a6cb | −0.0532645 | −0.743053 | 2.32768 | 0.0161845 | 272 |
+| tt | 9cd7859, divider load | 0.487043 | 0.355696 | 2.44081 | 0.647011 | 217 |
+
+The last row is the same command on a patched copy of the working tree on commit 9cd7859 with the divider load, made outside the tree without build/ (schematic). Its divider divided in every window. The other corners were not run on that copy.
 
 band_reach fails at both corners with either bench. At ss the faulted bank's bands 26 to 31 are still starting up through their windows when each starts on its own (8 mV at band 31's first point). In the later bench the odd bands among them carry on from the even band's oscillation, so band 31 reads 0.19 V there. The faulted unit is four times the capacitance on the same 81 kΩ feeds, so an odd band has not settled after its 6 ns. At tt band 31 reads 7 MHz high at 0.45 V, and at ss band 1 reads 4.0909 GHz at 0.45 V, above its 4.0832 GHz at the low force voltage, with a slope of −28 MHz/V between the next two points. A unit that switches on lowers the frequency as it settles, so this part of the error raises f_low and lowers overlap and reach, which errs toward failing those rows rather than passing them.
