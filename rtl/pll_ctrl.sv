@@ -60,12 +60,21 @@ module pll_ctrl (
   logic        trim_done_qb;
   logic        quad_run;
   logic        quad_done;
+  logic        trim_track;
+  logic        track_allowed;
+  logic        track_enable;
+  logic        trim_set_held;
+  logic        trim_manual;
   logic [4:0]  trim_code_i;
   logic [4:0]  trim_code_q;
   logic [4:0]  trim_code_ib;
   logic [4:0]  trim_code_qb;
   logic [4:0]  qtrim_code;
-  logic        qtrim_at_end;
+  logic        trim_end_i;
+  logic        trim_end_q;
+  logic        trim_end_ib;
+  logic        trim_end_qb;
+  logic        qtrim_end;
   logic signed [16:0] kvco_difference;
   logic [4:0]  pump_code;
   logic        pump_in_window;
@@ -120,6 +129,7 @@ module pll_ctrl (
     .manual_icp      (manual_icp),
     .manual_trim     (manual_trim),
     .restart         (restart),
+    .track_enable    (track_enable),
     .band_set        (band_set),
     .icp_set         (icp_set),
     .trim_i_set      (trim_i_set),
@@ -140,7 +150,7 @@ module pll_ctrl (
     .trim_ib         (trim_ib),
     .trim_qb         (trim_qb),
     .qtrim           (qtrim),
-    .qtrim_at_end    (qtrim_at_end),
+    .trim_status     ({trim_end_qb, trim_end_ib, trim_end_q, trim_end_i, qtrim_end}),
     .last_count      (last_count),
     .kvco_difference (kvco_difference)
   );
@@ -170,6 +180,8 @@ module pll_ctrl (
     .slip_enable     (slip_enable),
     .trim_run        (trim_run),
     .quad_run        (quad_run),
+    .trim_track      (track_allowed),
+    .trim_set_held   (trim_set_held),
     .bias_en         (bias_en),
     .cp_en           (cp_en),
     .force_en        (force_en),
@@ -197,36 +209,44 @@ module pll_ctrl (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .run       (trim_run),
+    .track     (trim_track),
     .duty_high (duty_high_i),
     .code      (trim_code_i),
-    .done      (trim_done_i)
+    .done      (trim_done_i),
+    .at_end    (trim_end_i)
   );
 
   pll_ctrl_duty_trim duty_trim_q (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .run       (trim_run),
+    .track     (trim_track),
     .duty_high (duty_high_q),
     .code      (trim_code_q),
-    .done      (trim_done_q)
+    .done      (trim_done_q),
+    .at_end    (trim_end_q)
   );
 
   pll_ctrl_duty_trim duty_trim_ib (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .run       (trim_run),
+    .track     (trim_track),
     .duty_high (duty_high_ib),
     .code      (trim_code_ib),
-    .done      (trim_done_ib)
+    .done      (trim_done_ib),
+    .at_end    (trim_end_ib)
   );
 
   pll_ctrl_duty_trim duty_trim_qb (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .run       (trim_run),
+    .track     (trim_track),
     .duty_high (duty_high_qb),
     .code      (trim_code_qb),
-    .done      (trim_done_qb)
+    .done      (trim_done_qb),
+    .at_end    (trim_end_qb)
   );
 
   // the duty search serves the Q delay trim too, a late Q clearing the trial bit
@@ -234,22 +254,26 @@ module pll_ctrl (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .run       (quad_run),
+    .track     (trim_track),
     .duty_high (quad_late),
     .code      (qtrim_code),
-    .done      (quad_done)
+    .done      (quad_done),
+    .at_end    (qtrim_end)
   );
 
-  // an end code is flagged, because the balance may then lie outside the range
-  assign qtrim_at_end = quad_done && (qtrim_code == 5'd0 || qtrim_code == 5'd31);
+  // tracking waits for its CONTROL bit, because a code change while the clocks run can leave a runt pulse at the outputs
+  assign trim_track = track_allowed && track_enable;
 
   // register overrides
+  assign trim_manual = manual_trim || trim_set_held;
+
   assign band    = manual_band ? band_set    : band_cal;
   assign icp     = manual_icp  ? icp_set     : icp_cal;
-  assign trim_i  = manual_trim ? trim_i_set  : trim_code_i;
-  assign trim_q  = manual_trim ? trim_q_set  : trim_code_q;
-  assign trim_ib = manual_trim ? trim_ib_set : trim_code_ib;
-  assign trim_qb = manual_trim ? trim_qb_set : trim_code_qb;
-  assign qtrim   = manual_trim ? qtrim_set   : qtrim_code;
+  assign trim_i  = trim_manual ? trim_i_set  : trim_code_i;
+  assign trim_q  = trim_manual ? trim_q_set  : trim_code_q;
+  assign trim_ib = trim_manual ? trim_ib_set : trim_code_ib;
+  assign trim_qb = trim_manual ? trim_qb_set : trim_code_qb;
+  assign qtrim   = trim_manual ? qtrim_set   : qtrim_code;
 
   // the watchdog flag gates the status outputs directly, because clk may have stopped
   assign locked = locked_cal && !stale_fb;

@@ -9,6 +9,7 @@ module pll_ctrl_registers (
   output logic        manual_icp,
   output logic        manual_trim,
   output logic        restart,
+  output logic        track_enable,
   output logic [4:0]  band_set,
   output logic [4:0]  icp_set,
   output logic [4:0]  trim_i_set,
@@ -29,7 +30,7 @@ module pll_ctrl_registers (
   input  logic [4:0]  trim_ib,
   input  logic [4:0]  trim_qb,
   input  logic [4:0]  qtrim,
-  input  logic        qtrim_at_end,
+  input  logic [4:0]  trim_status,
   input  logic [15:0] last_count,
   input  logic signed [16:0] kvco_difference
 );
@@ -72,6 +73,7 @@ module pll_ctrl_registers (
       manual_icp  <= 1'b0;
       manual_trim <= 1'b0;
       restart     <= 1'b0;
+      track_enable <= 1'b0;
       band_set    <= 5'd16;
       icp_set     <= 5'd14;
       trim_i_set  <= 5'd16;
@@ -83,7 +85,7 @@ module pll_ctrl_registers (
       restart <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[3];
       if (reg_we)
         case (reg_addr)
-          ADDR_CONTROL:     {manual_trim, manual_icp, manual_band} <= reg_wdata[2:0];
+          ADDR_CONTROL:     {track_enable, manual_trim, manual_icp, manual_band} <= {reg_wdata[4], reg_wdata[2:0]};
           ADDR_BAND_SET:    band_set    <= reg_wdata[4:0];
           ADDR_ICP_SET:     icp_set     <= reg_wdata[4:0];
           ADDR_TRIM_I_SET:  trim_i_set  <= reg_wdata[4:0];
@@ -102,7 +104,7 @@ module pll_ctrl_registers (
     end else begin
       case (reg_addr)
         ADDR_ID:          reg_rdata <= IDENTIFICATION;
-        ADDR_CONTROL:     reg_rdata <= {5'd0, manual_trim, manual_icp, manual_band};
+        ADDR_CONTROL:     reg_rdata <= {3'd0, track_enable, 1'b0, manual_trim, manual_icp, manual_band};
         ADDR_BAND_SET:    reg_rdata <= {3'd0, band_set};
         ADDR_ICP_SET:     reg_rdata <= {3'd0, icp_set};
         ADDR_TRIM_I_SET:  reg_rdata <= {3'd0, trim_i_set};
@@ -122,7 +124,7 @@ module pll_ctrl_registers (
         ADDR_TRIM_QB:     reg_rdata <= {3'd0, trim_qb};
         ADDR_QTRIM_SET:   reg_rdata <= {3'd0, qtrim_set};
         ADDR_QTRIM:       reg_rdata <= {3'd0, qtrim};
-        ADDR_TRIM_STATUS: reg_rdata <= {7'd0, qtrim_at_end};
+        ADDR_TRIM_STATUS: reg_rdata <= {3'd0, trim_status};
         default:          reg_rdata <= '0;
       endcase
     end

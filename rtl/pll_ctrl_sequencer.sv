@@ -17,6 +17,8 @@ module pll_ctrl_sequencer (
   output logic        slip_enable,
   output logic        trim_run,
   output logic        quad_run,
+  output logic        trim_track,
+  output logic        trim_set_held,
   output logic        bias_en,
   output logic        cp_en,
   output logic        force_en,
@@ -335,6 +337,12 @@ module pll_ctrl_sequencer (
               recal_count <= recal_count + 2'd1;
               start_band_search();
             end
+          end else if (state != S_READY && manual_trim) begin
+            // the set registers drive the trims, so the searches stop as after acquisition
+            state    <= S_READY;
+            ready_q  <= 1'b1;
+            trim_run <= 1'b0;
+            quad_run <= 1'b0;
           end else if (state == S_TRIM) begin
             // the duty codes move the rising edges, so the quadrature search follows them
             if (trim_done) begin
@@ -350,6 +358,16 @@ module pll_ctrl_sequencer (
             // a long lock ends a run of recalibrations
             held_cycles <= held_cycles + 16'd1;
             if (held_cycles == 16'hffff) recal_count <= '0;
+
+            // the trims hold under the manual bit, and no search has set their codes once it falls
+            if (manual_trim) begin
+              trim_run <= 1'b0;
+              quad_run <= 1'b0;
+            end else if (!trim_run) begin
+              state    <= S_TRIM;
+              ready_q  <= 1'b0;
+              trim_run <= 1'b1;
+            end
           end
 
         S_FAIL: begin
@@ -364,6 +382,11 @@ module pll_ctrl_sequencer (
         default: state <= S_FAIL;
       endcase
     end
+
+  // the set registers keep the trims until ready has fallen with the manual bit
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) trim_set_held <= 1'b0;
+    else        trim_set_held <= manual_trim;
 
   // analog controls, registered
   always_ff @(posedge clk or negedge rst_n)
@@ -383,6 +406,7 @@ module pll_ctrl_sequencer (
   assign icp        = icp_q;
   assign locked     = locked_q;
   assign ready      = ready_q;
+  assign trim_track = state == S_READY && trim_run;
   assign state_code = state;
 
 endmodule

@@ -8,10 +8,12 @@ from cocotb.triggers import Timer
 
 from model.loop import DUTY_CHANNELS, frequency, kvco, pump_current
 from model.plant import Plant
+from model.trims import TrimTable
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+TRIM_TABLE = CASES / "duty_temperature.json"
 
 REFERENCE_PS = 8000
 LOCK_ERROR_S = 50e-12
@@ -28,6 +30,8 @@ QTRIM_NEUTRAL = 16
 QTRIM_STEP_S = 0.5e-12
 
 TRIMS = tuple(f"trim_{channel}" for channel in DUTY_CHANNELS)
+TABLE_OUTPUT = {"i": "out", "q": "out", "ib": "outb", "qb": "outb"}
+ROOM_C = 25.0
 OUTPUTS = ("bias_en", "cp_en", "force_en", "force_sel", "band", "icp") + TRIMS + ("qtrim",)
 
 
@@ -41,37 +45,80 @@ def loop_gain_share(params, band, code, vctrl):
     return pump_current(params, code) * kvco(params, band, vctrl) / NOMINAL_PRODUCT
 
 
-class QuadratureSensor:
-    """Q delay past the midpoint of I and IB, skew_s at code 16 and step_s more a code, high while above 0."""
+def searched_code(high):
+    """The code that a successive approximation from bit 4 reaches, a high decision clearing the trial bit."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        if not high(trial):
+            code = trial
+    return code
 
-    def __init__(self, skew_s=0.0, step_s=QTRIM_STEP_S, noise_s=0.0, seed=1):
+
+def load_trim_table():
+    return TrimTable.load(TRIM_TABLE)
+
+
+def linear_duty(pairs):
+    """Duty of each channel from its (duty at code 16, change a code), at any temperature."""
+    return lambda channel, code, temp_c: pairs[channel][0] + pairs[channel][1] * (code - 16)
+
+
+def table_duty(table, corner, offsets_pct):
+    """Duty of each channel from its output's row of the trim table, plus an offset of its own."""
+    return lambda channel, code, temp_c: (table.duty_pct(corner, TABLE_OUTPUT[channel], code, temp_c)
+                                          + offsets_pct[channel])
+
+
+class DutySensor:
+    """dc_hi of each channel, high while its duty plus Gaussian noise from a fixed seed is above 50 %."""
+
+    def __init__(self, duty_of, noise_pct=0.0, seed=1):
+        self.duty = duty_of
+        self.noise_pct = noise_pct
+        self.random = random.Random(seed)
+
+    def high(self, channel, code, temp_c):
+        noise = self.random.gauss(0.0, self.noise_pct) if self.noise_pct else 0.0
+        return self.duty(channel, code, temp_c) + noise > 50.0
+
+    def expected_code(self, channel, temp_c=ROOM_C):
+        return searched_code(lambda code: self.duty(channel, code, temp_c) > 50.0)
+
+
+class QuadratureSensor:
+    """Q delay past the midpoint of I and IB, skew_s at code 16 and step_s or delay_of's change a code."""
+
+    def __init__(self, skew_s=0.0, step_s=QTRIM_STEP_S, noise_s=0.0, seed=1, delay_of=None):
         self.skew_s = skew_s
         self.step_s = step_s
         self.noise_s = noise_s
+        self.delay_of = delay_of
         self.random = random.Random(seed)
 
-    def skew(self, code):
-        return self.skew_s + (code - QTRIM_NEUTRAL) * self.step_s
+    def skew(self, code, temp_c=ROOM_C):
+        if self.delay_of is None:
+            return self.skew_s + (code - QTRIM_NEUTRAL) * self.step_s
+        # the I path's own delay trim stays at 16, so only the change from 16 moves Q against I
+        return self.skew_s + (self.delay_of(code, temp_c) - self.delay_of(QTRIM_NEUTRAL, temp_c)) * 1e-12
 
-    def late(self, code):
+    def late(self, code, temp_c=ROOM_C):
         noise = self.random.gauss(0.0, self.noise_s) if self.noise_s else 0.0
-        return self.skew(code) + noise > 0.0
+        return self.skew(code, temp_c) + noise > 0.0
 
-    def expected_code(self):
+    def expected_code(self, temp_c=ROOM_C):
         """The code that the successive approximation reaches without noise."""
-        code = 0
-        for bit in range(4, -1, -1):
-            trial = code | 1 << bit
-            if not self.skew(trial) > 0.0:
-                code = trial
-        return code
+        return searched_code(lambda code: self.skew(code, temp_c) > 0.0)
 
 
 class Harness:
-    def __init__(self, dut, plant, seed=1, quadrature=None):
+    def __init__(self, dut, plant, seed=1, quadrature=None, duty=None):
         self.dut = dut
         self.plant = plant
         self.quadrature = quadrature or QuadratureSensor()
+        self.duty = duty
+        self.temp_c = ROOM_C
+        self.watchers = []
         self.random = random.Random(seed)
         self.period = 0
         self.fire = 0
@@ -101,6 +148,8 @@ class Harness:
         plant.icp = self.outputs["icp"]
         for name in TRIMS:
             setattr(plant, name, self.outputs[name])
+        for watch in self.watchers:
+            watch(self)
 
     def state(self):
         return int(self.dut.dut.sequencer.state.value)
@@ -110,8 +159,12 @@ class Harness:
         if read:
             self.read()
             for channel in DUTY_CHANNELS:
-                getattr(dut, f"dc_hi_{channel}").value = int(self.plant.duty_high(channel))
-            dut.quad_hi.value = int(self.quadrature.late(self.outputs["qtrim"]))
+                if self.duty is None:
+                    high = self.plant.duty_high(channel)
+                else:
+                    high = self.duty.high(channel, self.outputs[f"trim_{channel}"], self.temp_c)
+                getattr(dut, f"dc_hi_{channel}").value = int(high)
+            dut.quad_hi.value = int(self.quadrature.late(self.outputs["qtrim"], self.temp_c))
         self.plant.reference_running = self.reference_running
         edges = self.plant.advance()
         if not self.feedback_running:

@@ -4,12 +4,13 @@ import math
 import cocotb
 
 import harness
-from harness import Harness, QuadratureSensor, cold_start, loop_gain_share
+from harness import DutySensor, Harness, QuadratureSensor, cold_start, loop_gain_share
 from model import calibration
 from model.loop import DUTY_CHANNELS, LoopParameters, frequency
 from model.plant import Plant
 
 TARGET_HZ = 4.0e9
+REFERENCE_US = harness.REFERENCE_PS * 1e-6
 SETTLE_PERIODS = 4000
 
 # Q skews at code 16 that end the derived sets' searches on 13, 21 and 6
@@ -27,6 +28,25 @@ ADDR_TRIM_STATUS = 0x16
 MANUAL_BAND_ICP = 0x03
 MANUAL_TRIMS = 0x04
 RESTART = 0x08
+TRACK = 0x10
+
+CODE_NAMES = harness.TRIMS + ("qtrim",)
+SET_ADDRESSES = {"trim_i": 0x4, "trim_q": 0x5, "trim_ib": 0x10, "trim_qb": 0x11, "qtrim": ADDR_QTRIM_SET}
+END_BITS = {"qtrim": 0, "trim_i": 1, "trim_q": 2, "trim_ib": 3, "trim_qb": 4}
+STEP_PERIODS = 128
+
+# the ramp's offsets keep the four duty trims apart on the trim table
+COLD_C = -40.0
+HOT_C = 125.0
+RAMP_WINDOWS = 240
+RAMP_OFFSETS = {"i": -0.2, "q": 0.9, "ib": -1.2, "qb": 1.9}
+RAMP_SKEW_S = 1.3e-12
+DUTY_WINDOW = (49.0, 51.0)
+
+# balances exactly on a code, where only the sensor's noise decides
+DITHER_STEPS = 300
+DITHER_BALANCE = {"trim_i": 16, "trim_q": 12, "trim_ib": 19, "trim_qb": 22, "qtrim": 19}
+DUTY_NOISE_PCT = 0.1
 
 
 def architecture_parameters(step_hz=28e6, kvco_hz_per_v=150e6, shift_hz=0.0, points=None):
@@ -75,22 +95,28 @@ def expected_band(params, offset_hz=0.0):
 def expected_trim(params, channel):
     """The code that a successive approximation from the top bit reaches against the plant's sensor."""
     neutral, step = params.duty[channel]
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        if not neutral + step * (trial - 16) > 50.0:
-            code = trial
-    return code
+    return harness.searched_code(lambda code: neutral + step * (code - 16) > 50.0)
 
 
 def fail_cause(dut):
     return int(dut.dut.sequencer.fail_cause.value)
 
 
+def expected_codes(bench):
+    codes = {f"trim_{channel}": expected_trim(bench.plant.params, channel) for channel in DUTY_CHANNELS}
+    codes["qtrim"] = bench.quadrature.expected_code()
+    return codes
+
+
 async def check_lock(dut, bench, label):
     """Runs on after ready and checks that lock holds with the true phase error inside 50 ps."""
     assert bench.status.get("ready"), f"{label}: ready never rose (cal_fail {bench.status.get('cal_fail')}, " \
                                       f"fail cause {fail_cause(dut):#x}, state {bench.state()})"
+
+    # tracking is off at reset, so the searched codes hold
+    expected = expected_codes(bench)
+    for name, code in expected.items():
+        assert bench.outputs[name] == code, f"{label}: {name} {bench.outputs[name]} at ready, not {code}"
     await bench.run(SETTLE_PERIODS)
     error = bench.plant.phase_error_s
     dut._log.info("%s: band %d, icp %d, qtrim %d, vctrl %.3f V, phase error %.1f ps after %d cycles", label,
@@ -100,12 +126,8 @@ async def check_lock(dut, bench, label):
     assert not bench.status["cal_fail"], f"{label}: cal_fail with ready"
     assert math.isfinite(error) and abs(error) <= harness.LOCK_ERROR_S, \
         f"{label}: phase error {error * 1e12:.1f} ps is beyond 50 ps"
-    for channel in DUTY_CHANNELS:
-        trim = bench.outputs[f"trim_{channel}"]
-        expected = expected_trim(bench.plant.params, channel)
-        assert trim == expected, f"{label}: trim_{channel} {trim}, not {expected}"
-    expected = bench.quadrature.expected_code()
-    assert bench.outputs["qtrim"] == expected, f"{label}: qtrim {bench.outputs['qtrim']}, not {expected}"
+    for name, code in expected.items():
+        assert bench.outputs[name] == code, f"{label}: {name} {bench.outputs[name]} moved from {code} with tracking off"
 
 
 def coldstart_case(corner, make):
@@ -292,13 +314,14 @@ async def duty_trim(dut):
     assert bench.status.get("ready"), f"ready never rose (state {bench.state()})"
     for channel in DUTY_CHANNELS:
         assert int(getattr(dut.dut, f"duty_trim_{channel}").done.value), f"ready before the {channel} trim was done"
-    await check_lock(dut, bench, "duty trim")
     dut._log.info("duty trim: codes %s", {channel: bench.outputs[f"trim_{channel}"] for channel in DUTY_CHANNELS})
 
+    # read back before the first tracking step can move a code
     applied = {"i": 0xA, "q": 0xB, "ib": 0x12, "qb": 0x13}
     for channel, address in applied.items():
         value = await bench.read_register(address)
         assert value == expected[channel], f"trim_{channel} reads {value}, not {expected[channel]}"
+    await check_lock(dut, bench, "duty trim")
 
     # one manual bit hands all four trims to their set registers
     manual = {"i": 3, "q": 29, "ib": 7, "qb": 24}
@@ -335,12 +358,12 @@ async def registers(dut):
     assert await bench.read_register(0x8) == 7, "applied band register"
 
 
-async def quick_lock(bench, label):
+async def quick_lock(bench, label, control=MANUAL_BAND_ICP):
     """Manual band 16 and pump code 14 skip the searches, so each calibration is short."""
     await bench.reset()
     await bench.write_register(0x2, 16)
     await bench.write_register(0x3, 14)
-    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP)
+    await bench.write_register(ADDR_CONTROL, control)
     await until_ready(bench, label)
 
 
@@ -423,10 +446,231 @@ async def quad_trim_manual(dut):
     assert bench.outputs["qtrim"] == 27, f"manual qtrim gives {bench.outputs['qtrim']}"
     assert await bench.read_register(ADDR_QTRIM_SET) == 27, "QTRIM_SET read back"
     assert await bench.read_register(ADDR_QTRIM) == 27, "applied qtrim under the manual bit"
+
+    # the falling bit runs the searches again before ready
     await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP)
     await bench.run(8)
+    assert not bench.status["ready"], "ready held through the falling manual bit"
+    await until_ready(bench, "manual quadrature trim released")
     assert bench.outputs["qtrim"] == 11, f"qtrim {bench.outputs['qtrim']} after the manual bit fell"
-    assert bench.status["ready"], "ready fell with the manual bit"
+
+
+class CodeRecord:
+    """Each code's range and number of changes, each duty's range, and the reads with ready low."""
+
+    def __init__(self, duty=None):
+        self.duty = duty
+        self.low = {}
+        self.high = {}
+        self.changes = dict.fromkeys(CODE_NAMES, 0)
+        self.last = {}
+        self.duty_low = {}
+        self.duty_high = {}
+        self.ready_low = 0
+        self.reads = 0
+
+    def __call__(self, bench):
+        self.reads += 1
+        if not bench.status["ready"]:
+            self.ready_low += 1
+        for name in CODE_NAMES:
+            code = bench.outputs[name]
+            self.low[name] = min(code, self.low.get(name, code))
+            self.high[name] = max(code, self.high.get(name, code))
+            if name in self.last and self.last[name] != code:
+                self.changes[name] += 1
+            self.last[name] = code
+        if self.duty is not None:
+            for channel in DUTY_CHANNELS:
+                value = self.duty.duty(channel, bench.outputs[f"trim_{channel}"], bench.temp_c)
+                self.duty_low[channel] = min(value, self.duty_low.get(channel, value))
+                self.duty_high[channel] = max(value, self.duty_high.get(channel, value))
+
+    def ranges(self):
+        return {name: f"{self.low[name]} to {self.high[name]}" for name in CODE_NAMES}
+
+
+def ramp_case(corner):
+    async def case(dut):
+        label = f"temperature ramp {corner}"
+        table = harness.load_trim_table()
+        duty = DutySensor(harness.table_duty(table, corner, RAMP_OFFSETS))
+        sensor = QuadratureSensor(RAMP_SKEW_S, delay_of=lambda code, temp_c: table.qdelay_ps(corner, code, temp_c))
+        bench = Harness(dut, Plant(architecture_parameters()), quadrature=sensor, duty=duty)
+        bench.temp_c = COLD_C
+        await quick_lock(bench, label, MANUAL_BAND_ICP | TRACK)
+        searched = {f"trim_{channel}": duty.expected_code(channel, COLD_C) for channel in DUTY_CHANNELS}
+        searched["qtrim"] = sensor.expected_code(COLD_C)
+        for name, code in searched.items():
+            assert bench.outputs[name] == code, f"{label}: {name} {bench.outputs[name]} at -40 C, not {code}"
+        duty_codes = [searched[name] for name in harness.TRIMS]
+        assert len(set(duty_codes)) == len(duty_codes), f"{label}: the offsets leave trims on one code {searched}"
+
+        # up to 125 C and back, one temperature a 64-cycle step
+        record = CodeRecord(duty)
+        bench.watchers.append(record)
+        record(bench)
+        rise = [COLD_C + (HOT_C - COLD_C) * step / RAMP_WINDOWS for step in range(RAMP_WINDOWS + 1)]
+        for temp_c in rise + rise[-2::-1]:
+            bench.temp_c = temp_c
+            await bench.run(STEP_PERIODS)
+
+        worst = max((abs(value - 50.0), channel, value) for extreme in (record.duty_low, record.duty_high)
+                    for channel, value in extreme.items())
+        dut._log.info("%s: duty %s, worst %.2f %% on %s, codes %s, %d changes of qtrim", label,
+                      {channel: f"{record.duty_low[channel]:.2f} to {record.duty_high[channel]:.2f}"
+                       for channel in DUTY_CHANNELS}, worst[2], worst[1], record.ranges(), record.changes["qtrim"])
+        assert record.ready_low == 0, f"{label}: ready low at {record.ready_low} of {record.reads} reads"
+        for channel in DUTY_CHANNELS:
+            low, high = record.duty_low[channel], record.duty_high[channel]
+            assert DUTY_WINDOW[0] <= low and high <= DUTY_WINDOW[1], \
+                f"{label}: {channel} duty {low:.2f} to {high:.2f} %"
+    case.__name__ = case.__qualname__ = f"track_temperature_{corner}"
+    return cocotb.test(case)
+
+
+track_temperature_tt = ramp_case("tt")
+track_temperature_ff = ramp_case("ff")
+
+
+@cocotb.test()
+async def track_dither(dut):
+    pairs = {channel: (50.0 - 0.4 * (DITHER_BALANCE[f"trim_{channel}"] - 16), 0.4) for channel in DUTY_CHANNELS}
+    duty = DutySensor(harness.linear_duty(pairs), noise_pct=DUTY_NOISE_PCT, seed=SENSOR_SEED)
+    skew = -(DITHER_BALANCE["qtrim"] - harness.QTRIM_NEUTRAL) * harness.QTRIM_STEP_S
+    sensor = QuadratureSensor(skew, noise_s=SENSOR_NOISE_S, seed=SENSOR_SEED)
+    bench = Harness(dut, Plant(architecture_parameters()), quadrature=sensor, duty=duty)
+    await quick_lock(bench, "dither", MANUAL_BAND_ICP | TRACK)
+    record = CodeRecord()
+    bench.watchers.append(record)
+    record(bench)
+    await bench.run(DITHER_STEPS * STEP_PERIODS)
+    dut._log.info("dither: codes %s over %d steps, changes %s", record.ranges(), DITHER_STEPS, record.changes)
+    assert record.ready_low == 0, "dither: ready fell"
+    for name, balance in DITHER_BALANCE.items():
+        assert balance - 1 <= record.low[name] and record.high[name] <= balance + 1, \
+            f"dither: {name} {record.ranges()[name]} around {balance}"
+
+
+@cocotb.test()
+async def manual_trim_handover(dut):
+    manual = {"trim_i": 3, "trim_q": 29, "trim_ib": 7, "trim_qb": 24, "qtrim": 27}
+    bench = Harness(dut, Plant(architecture_parameters()), quadrature=QuadratureSensor(2.25e-12))
+    searched = expected_codes(bench)
+    assert 16 not in searched.values() and 16 not in manual.values()
+    reset_code_reads = []
+
+    def watch(h):
+        if h.status["ready"] and 16 in (h.outputs[name] for name in CODE_NAMES):
+            reset_code_reads.append(h.period)
+
+    bench.watchers.append(watch)
+
+    # manual trims from reset go from acquisition straight to ready
+    await bench.reset()
+    await bench.run(8)
+    for name, address in SET_ADDRESSES.items():
+        await bench.write_register(address, manual[name])
+    await bench.write_register(0x2, 16)
+    await bench.write_register(0x3, 14)
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | MANUAL_TRIMS)
+    states = await until_ready(bench, "manual trims")
+    assert harness.STATE_TRIM not in states and harness.STATE_QUAD not in states, f"manual trims: states {states}"
+    assert {name: bench.outputs[name] for name in CODE_NAMES} == manual
+
+    # released once with no search run yet, then once more after a search
+    for label in ("release before any search", "release after a search"):
+        await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP)
+        await bench.run(8)
+        assert not bench.status["ready"], f"{label}: ready held through the falling manual bit"
+        states = await until_ready(bench, label)
+        assert states == [harness.STATE_TRIM, harness.STATE_QUAD, harness.STATE_READY], f"{label}: states {states}"
+        codes = {name: bench.outputs[name] for name in CODE_NAMES}
+        assert codes == searched, f"{label}: codes {codes}, not {searched}"
+
+        # set while ready, the bit keeps ready and puts the set registers on the trims
+        await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | MANUAL_TRIMS)
+        await bench.run(2 * STEP_PERIODS)
+        assert bench.status["ready"], f"{label}: ready fell with the rising manual bit"
+        assert {name: bench.outputs[name] for name in CODE_NAMES} == manual, f"{label}: set registers not applied"
+    assert not reset_code_reads, f"a trim on code 16 with ready high at period {reset_code_reads[0]}"
+
+
+@cocotb.test()
+async def trim_end_status(dut):
+    params = architecture_parameters()
+    pairs = dict(params.duty)
+    bench = Harness(dut, Plant(params), quadrature=QuadratureSensor(2.25e-12),
+                    duty=DutySensor(harness.linear_duty(pairs)))
+    searched = expected_codes(bench)
+    ends = {"trim_i": 31, "trim_qb": 0}
+    bits = sum(1 << END_BITS[name] for name in ends)
+    await quick_lock(bench, "end status", MANUAL_BAND_ICP | TRACK)
+    assert await bench.read_register(ADDR_TRIM_STATUS) == 0, "end status within the range"
+
+    # i's duty falls and qb's rises by 8 %, beyond what codes 31 and 0 correct
+    pairs["i"] = (params.duty["i"][0] - 8.0, params.duty["i"][1])
+    pairs["qb"] = (params.duty["qb"][0] + 8.0, params.duty["qb"][1])
+    start = bench.period
+    reached = await bench.run(64 * STEP_PERIODS, every=1,
+                              until=lambda h: all(h.outputs[name] == code for name, code in ends.items()))
+    assert reached, f"end status: no end reached, codes {bench.outputs}"
+    moved = abs(searched["trim_qb"] - ends["trim_qb"])
+    microseconds = (bench.period - start) * REFERENCE_US
+    dut._log.info("end status: trim_qb moved %d codes in %.2f us, %.3f codes/us", moved, microseconds,
+                  moved / microseconds)
+    record = CodeRecord()
+    bench.watchers.append(record)
+    await bench.run(32 * STEP_PERIODS)
+    bench.watchers.remove(record)
+    for name, code in ends.items():
+        assert record.low[name] == record.high[name] == code, f"end status: {name} {record.ranges()[name]}"
+    assert record.ready_low == 0, "end status: ready fell at an end"
+    status = await bench.read_register(ADDR_TRIM_STATUS)
+    assert status == bits, f"end status: TRIM_STATUS {status:#04x}, not {bits:#04x}"
+
+    # a restart clears the bits, and its searches end on the same ends
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | TRACK | RESTART)
+    assert await bench.run(30_000, until=lambda h: h.state() == harness.STATE_TRIM, every=1), "no search"
+    status = await bench.read_register(ADDR_TRIM_STATUS)
+    assert status == 0, f"end status: TRIM_STATUS {status:#04x} during the search"
+    await until_ready(bench, "end status searched again")
+    status = await bench.read_register(ADDR_TRIM_STATUS)
+    assert status == bits, f"end status: TRIM_STATUS {status:#04x} after the search, not {bits:#04x}"
+
+    pairs.update(params.duty)
+    await recalibrate(bench, bench.quadrature.skew_s, "end status back in range")
+    codes = {name: bench.outputs[name] for name in CODE_NAMES}
+    assert codes == searched, f"end status: codes {codes} back in range, not {searched}"
+    status = await bench.read_register(ADDR_TRIM_STATUS)
+    assert status == 0, f"end status: TRIM_STATUS {status:#04x} back in range"
+
+
+@cocotb.test()
+async def tracking_off_at_reset(dut):
+    params = architecture_parameters()
+    pairs = dict(params.duty)
+    bench = Harness(dut, Plant(params), quadrature=QuadratureSensor(2.25e-12),
+                    duty=DutySensor(harness.linear_duty(pairs)))
+    searched = expected_codes(bench)
+    await quick_lock(bench, "tracking off")
+    control = await bench.read_register(ADDR_CONTROL)
+    assert control == MANUAL_BAND_ICP, f"tracking off: CONTROL {control:#04x} after reset and the manual bits"
+
+    # every sensor far off balance, and no code may move until TRACK is set
+    for channel in DUTY_CHANNELS:
+        pairs[channel] = (params.duty[channel][0] + 3.0, params.duty[channel][1])
+    record = CodeRecord()
+    bench.watchers.append(record)
+    await bench.run(16 * STEP_PERIODS)
+    for name, code in searched.items():
+        assert record.low[name] == record.high[name] == code, f"tracking off: {name} {record.ranges()[name]}"
+    await bench.write_register(ADDR_CONTROL, MANUAL_BAND_ICP | TRACK)
+    await bench.run(4 * STEP_PERIODS)
+    bench.watchers.remove(record)
+    moved = [name for name in harness.TRIMS if bench.outputs[name] < searched[name]]
+    assert moved == list(harness.TRIMS), f"tracking on: codes {bench.outputs} from {searched}"
+    assert record.ready_low == 0, "tracking off: ready fell"
 
 
 CASE_NAMES = [name for name, value in list(globals().items()) if isinstance(value, type(registers))]

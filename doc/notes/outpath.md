@@ -426,3 +426,39 @@ All three rows fail at every corner, with the bits together as well as skewed. T
 - A change with all bits together moves the edge by tens of steps. Each trim bit of the corrector has a minimum inverter (0.42 and 1 µm) that drives its own header and footer units, 1.42 µm of gate for bit 0 and 22.7 µm for bit 4. In a probe of the same deck at tt with a single change (schematic, not committed), bits 0 to 3 crossed vdd/2 at their inverters 87 to 160 ps after the start of the ramp and bit 4 at 201 ps (15 to 16) and 237 ps (16 to 15). For that time the corrector sits at code 0 (all footers on) or 31 (all footers off), and a falling edge that passes then moves by up to 29 ps at tt. The Q delay trim's code lines are equal inverters (1 and 2.4 µm) on banks from 0.42 to 6.5 µm, and code_buf4 crossed at 264 and 353 ps against 116 to 127 ps for code_buf0. Moves above 1.05 steps were found at changes that start from 20 to 500 ps before the next falling edge, and at ss_cold every phase of a Q change moved the edge by 1.2 to 14 steps, so no fixed phase of the change is safe in the present blocks.
 - A trial with each bit's driver scaled to its bank (corrector trim inverters at 2^k times 0.42 and 1 µm for bit k, Q code inverters and buffers at 0.42/1, 0.5/1.2, 1/2.4, 2/4.8 and 4/9.6 µm for bits 0 to 4), a patched copy of the netlist in the run folder, reduced the moves with the bits together to 11.7 steps (duty) and 6.7 steps (Q) at tt and to 17.9 and 6.6 steps at ss_cold, with the narrowest pulse at 47.64 and 46.42 %. The rows are still missed, so matched drivers are part of a fix but not all of it. The remaining moves are taken to come from code lines that are still moving when the next edge passes, the Q banks' lines coupling into ax and out through the capacitors' channels, but this was not traced.
 - A skew of a period or more holds the code at 0 or 31 for whole cycles, which gives the steady duty cycle of code 0 (31.71 % at ss_cold) and a falling edge 30 ps away at tt. No timing inside the blocks can remove this, so the five bits of each code must reach the block together. A register beside each block, clocked by clk and loading the code one clk period after the logic launched it, would do that, because every output arrives within 12 ns. The change would then also need to start in a window of the output period that the blocks' code lines can finish within, and sized drivers that all bits of a bank share. Neither the register nor that window has been built or simulated.
+
+## Operating point of the start run
+
+The start run is the only chain run of the corrector bench that starts from the chain's initial conditions alone. ngspice's first Newton attempt from its zero guess does not converge on that deck, and the operating point then comes from gmin stepping. In the 40 start runs of the clean-clone run at commit 6566b45, 37 ended with true gmin stepping after dynamic gmin stepping failed, and ss_cold samples 6 to 8 ended with dynamic gmin stepping. Every later chain run starts from a stored state and converges at the first attempt.
+
+`.option noopiter` on the start deck alone skips the first attempt. Dynamic gmin stepping starts again from zero, so the operating point does not depend on the skipped attempt. The option saved about 100 of the operating point's 2000 to 2500 Newton iterations, under 1 CPU s in a start run of 33 to 46 s, which is smaller than the spread between runs of the same deck, so it was left out of the bench. The runs below were made with it on the working tree on commit 82bf40b.
+
+### Check against the clean-clone run
+
+The whole bench with the option ran on ff_hot sample 5 and tt sample 1 of the clean-clone run (schematic with the extracted qdiv that signoff's netlist holds, that run's header), through the bench's signoff mode, with the committed and the changed benches/dcc.py one after the other on the same cores (`taskset -c 2,7`, the kit's spinit, one thread). The committed bench reproduced the clean-clone run's log line for line. With the change, every line of the log (each decision's output means to five digits, hi and quad_hi), every stored column of all 21 runs, every deck after the start run, the printed operating point of the start run (551 nodes) and the figures were the same as without it.
+
+| sample | codes i / ib / q / qb / qd | start run CPU (s), without / with | bench CPU (s), without / with |
+|---|---|---|---|
+| ff_hot 5 | 8 / 3 / 8 / 5 / 16 | 40 / 35 | 144.0 / 131.1 |
+| tt 1 | 23 / 25 / 23 / 23 / 4 | 46 / 36 | 145.8 / 125.9 |
+
+The start deck of ff_hot sample 5 alone, with ngspice's rusage, took 32.85 s without and 33.41 s with the option, at 9916 and 9815 Newton iterations, so the differences in the table are the machine's variance and not the option.
+
+With the change, `python3 benches/dcc.py --corner tt` (schematic qdiv) ran without failure at seeds 1 to 5, through the same signoff mode with a run folder of its own, and took 617 CPU s. Seeds 6 to 8 and the same seeds without the change were not run.
+
+### Other cuts tried
+
+Each variant ran on the start deck of ff_hot sample 5 from the clean-clone run, stopped after 10 ps, so that the operating point dominates. Iterations are those of the operating point, and the operating point is compared node by node with the clean-clone run's.
+
+| variant | iterations | analysis (s) | operating point |
+|---|---|---|---|
+| as committed | 2002 | 14.2 | |
+| itl1 = 500 / 1000 | 2801 / 3801 | 23.4 / 32.2 | the same |
+| noopiter | 1900 | 14.6 | the same |
+| source stepping alone (gminsteps = 0) | 501 | 4.3 | quadrature sensor's off_b at 1.58 V instead of 0.18 V |
+| nodeset of every node from the clean-clone operating point | 7 | 0.6 | |
+| nodeset of the bias block alone, or of both sensors alone | 2003 | 16.4 / 17.7 | |
+| nodeset of the sensors' latches in a decided state | 2002 | 15.7 | |
+| nodeset of the bias block and the duty sensors' preamplifiers (nb, pt, pm, pp), 60 nodes | 31 | 0.6 | 27 latch nodes differ |
+
+A guess converged at the first attempt only when it held both the bias block and the duty sensors' preamplifiers, and a guess for either alone did not help. Such a guess is not usable in the bench for two reasons. The 60 values of ff_hot sample 5 gave no first-attempt convergence on the start decks of tt sample 1 and ss_cold sample 1 (2510 and 2470 iterations), so every corner would need its own table. Gmin stepping also leaves many of the sensors' output latches, which are precharged and undecided in the start run, at their unstable midpoint (q and qb near 0.88 V at ff_hot, 111 of the 200 latches of the duty and quadrature sensors in the 40 start runs), and a converging guess resolves them, so that operating point is not the same. Source stepping fails at tt sample 1 and ss_cold sample 1 and falls back to ngspice's transient operating point, which the bench rejects.
