@@ -206,6 +206,30 @@ The quadrature sensor (qsense) times clk_i to clk_q and clk_q to clk_ib on the r
 
 The duty sensors' offset is given under Quadrature and duty cycle.
 
+### Trims over temperature
+
+At a fixed code the duty cycle of each output drifts with the die temperature. The trim table (`make duty-fit`, the corrector and Q delay block decks at 1.71 V with low R and C, schematic, model notes, Trim table) gives at code 16:
+
+| figure | tt, -40 °C | tt, 125 °C | ff, -40 °C | ff, 125 °C |
+|---|---|---|---|---|
+| duty of out / outb (%) | 48.72 / 49.06 | 50.46 / 50.51 | 48.47 / 48.75 | 51.80 / 51.88 |
+| duty step 15 to 16, out (%) | 0.178 | 0.191 | 0.134 | 0.146 |
+| Q delay (ps) | 92.35 | 96.66 | 81.26 | 86.12 |
+
+That is 0.009 to 0.011 % of duty per °C at tt and 0.019 to 0.020 % per °C at ff at code 16, and 0.026 to 0.029 ps per °C of Q delay, so a code held from -40 to 125 °C moves an output by 1.5 to 3.3 % of duty.
+
+With TRACK set each trim follows its sensor in ready at one code at most every 64 clk cycles (0.98 codes a µs at 62.5 MHz), and only when two successive decisions agree. A trim in balance alternates between two neighbouring codes, two steps on each. In the control logic's bench on this table (`python3 tb/run.py`, model, control logic notes, Results), a search at -40 °C followed by a ramp to 125 °C and back over 480 steps of 64 cycles kept every output within 49.54 to 50.70 % on the tt rows and 49.05 to 50.75 % on the ff rows with ready high, against 49 to 51 %. The ff figure at 49.05 % is a trim balanced on codes 2 and 3, where one code is 0.9 to 1.0 % of duty.
+
+TRACK is 0 after reset, and tracking should stay off. The trim codes reach the corrector and the Q delay trim straight from the logic's flops, and each bit's inverter settles its bank at its own pace, so a code that changes while the clocks run passes through codes far from both ends of the change. The code-step bench (`python3 benches/code_step.py`, schematic, every corner, output-path notes, Code changes while the clocks run) steps each code between 15 and 16 at phases over the whole period:
+
+| figure | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| narrowest output pulse, bits together / bit 4 apart (% of the period) | 45 min | 43.95 / 39.86 | 42.05 / 36.61 | 45.15 / 41.44 | 36.83 / 31.71 | 44.51 / 41.74 |
+| largest falling-edge move of a duty change (steps of 15 to 16) | 1.0 max | 90.2 | 65.2 | 127.8 | 81.8 | 86.2 |
+| largest falling-edge move of a Q delay change (steps) | 1.0 max | 36.8 | 43.6 | 39.0 | 27.8 | 35.9 |
+
+A balanced trim changes its code about once every two steps (142 to 153 changes in 300 steps in the logic bench's dither case), so with TRACK set the present blocks would put a runt pulse on the outputs every few microseconds. The three rows stand unmet in signoff/pending. A register at the blocks that loads all bits of a stable code on one edge of its own channel's clock, with drivers sized to the banks, is the planned fix and is not built.
+
 ### Quadrature and duty cycle
 
 From the clean-clone run of .ci/run at commit 6566b45 pinned to two cores, under signoff, 8 mismatch samples at each corner (schematic). The I/Q spacing comes from signoff/qdiv.toml on the extracted divider. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
@@ -267,7 +291,7 @@ ib_div equals ib_buf and each ib_c2c is half of it (50.0 and 25.0 µA at tt with
 
 ## Control logic
 
-pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and the pump, searches the band, counts Kvco and sets the pump code, waits for lock, trims the four duty cycles and then trims the delay of the Q channel to quadrature (control logic notes). The analog pins of the same names connect to its outputs.
+pll_ctrl (rtl/) runs on clk_ctl (62.5 MHz). After reset it enables the bias and the pump, searches the band, counts Kvco and sets the pump code, waits for lock, trims the four duty cycles and then trims the delay of the Q channel to quadrature (control logic notes). With TRACK set in CONTROL it then keeps every trim following its sensor while ready is high (Trims over temperature). The analog pins of the same names connect to its outputs.
 
 | port | dir | width | function |
 |---|---|---|---|
@@ -293,7 +317,7 @@ The address is 5 bits wide. Writes to addresses not listed, and to read-only reg
 | address | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x0 | ID | read | identification byte 0x32 | 0x32 |
-| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (the four duty trims and qtrim), 3 restart (write 1, reads 0) | 0x00 |
+| 0x1 | CONTROL | read, write | 0 manual band, 1 manual pump code, 2 manual trims (the four duty trims and qtrim), 3 restart (write 1, reads 0), 4 TRACK (background tracking of every trim in ready) | 0x00 |
 | 0x2 | BAND_SET | read, write | 4:0 manual band | 16 |
 | 0x3 | ICP_SET | read, write | 4:0 manual pump code | 14 |
 | 0x4 | TRIM_I_SET | read, write | 4:0 manual I trim | 16 |
@@ -313,9 +337,9 @@ The address is 5 bits wide. Writes to addresses not listed, and to read-only reg
 | 0x13 | TRIM_QB | read | 4:0 applied QB trim | 16 |
 | 0x14 | QTRIM_SET | read, write | 4:0 manual Q delay trim | 16 |
 | 0x15 | QTRIM | read | 4:0 applied Q delay trim | 16 |
-| 0x16 | TRIM_STATUS | read | 0 Q delay search ended at code 0 or 31 | 0x00 |
+| 0x16 | TRIM_STATUS | read | 0 qtrim, 1 trim_i, 2 trim_q, 3 trim_ib, 4 trim_qb at an end of its range | 0x00 |
 
-A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling. TRIM_STATUS bit 0 is set when the last Q delay search ended at code 0 (Q still late at code 1) or at code 31 (Q still early at code 31). It does not stop the sequence, so ready still rises, and it clears when a new calibration begins.
+A restart clears cal_fail, the fail cause and the recalibration count and begins again at bias settling. A bit of TRIM_STATUS is set when that trim's search ends at code 0 or 31, or when, while tracking, two agreeing decisions ask for a code beyond the end. At code 0 the sensor still read high (duty above 50 %, or Q late) at code 1, and at 31 it still read low, so the balance may lie outside the trim's range. A bit does not stop the sequence, so ready still rises. It clears when the code moves off the end, and when a restart, a recalibration or the manual trim bit stops the trim. A manual trim bit that falls while ready is high clears ready and runs the duty and quadrature searches again before ready rises.
 
 ## Phase noise and jitter
 
