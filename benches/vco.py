@@ -249,14 +249,24 @@ def check_division(data, window, tank_hz):
                              f"{frequency / 1e9:.4f} GHz behind a {tank_hz / 1e9:.4f} GHz tank")
 
 
-def divided_figures(data, window):
-    """window_figures of a run with the divider, which must divide by two there."""
+def divided_figures(data, window, misses=None):
+    """window_figures of a run with the divider, which must divide by two there.
+
+    With a list for misses, a window where the divider does not divide is logged and added to it
+    instead of failing, so that a tank far outside the divider's range still gives its figures.
+    """
     frequency, amplitude = window_figures(data, window)
-    check_division(data, window, frequency)
+    try:
+        check_division(data, window, frequency)
+    except BenchError as error:
+        if misses is None:
+            raise
+        log(f"not divided: {error}")
+        misses.append(str(error))
     return frequency, amplitude
 
 
-def tuning_curves(site, bands, vctrls):
+def tuning_curves(site, bands, vctrls, misses=None):
     """Frequency and tank amplitude of each band at each vctrl, in one transient for each chain of bands.
 
     vctrl steps through vctrls in the order given in each band, and the first level of
@@ -290,7 +300,8 @@ def tuning_curves(site, bands, vctrls):
                   f"wrdata {run_name}.txt {SAVED}", "quit", ".endc", ".end"]
         wave = run(site, run_name, "\n".join(lines) + "\n", data=f"{run_name}.txt")
         for band in chain:
-            curves[band] = [(level, *divided_figures(wave, window)) for level, window in zip(vctrls, windows[band])]
+            curves[band] = [(level, *divided_figures(wave, window, misses))
+                            for level, window in zip(vctrls, windows[band])]
     for band in bands:
         log(f"band {band}: " + ", ".join(f"{freq / 1e9:.4f}" for _, freq, _ in curves[band]) + " GHz")
     return {band: curves[band] for band in bands}
@@ -388,7 +399,7 @@ def lock_point(curves, mid, target=TARGET_HZ):
 
 # supply pushing and power at the lock point
 
-def static_pushing(site, band, vctrl):
+def static_pushing(site, band, vctrl, misses=None):
     """Frequency at the supply less and plus PUSH_DELTA with vctrl forced, and the power at the supply itself."""
     vdd = site.vdd
     levels = [vdd, vdd - PUSH_DELTA, vdd + PUSH_DELTA]
@@ -402,7 +413,7 @@ def static_pushing(site, band, vctrl):
               f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               f"wrdata static.txt {saved}", "quit", ".endc", ".end"]
     data = run(site, "static", "\n".join(lines) + "\n", data="static.txt")
-    nominal, lower, upper = (divided_figures(data, window)[0] for window in windows)
+    nominal, lower, upper = (divided_figures(data, window, misses)[0] for window in windows)
     try:
         power = measure.average_power(data["time"], data["i(vdd)"], vdd, *windows[0])
     except measure.MeasureError as error:
@@ -424,7 +435,7 @@ def fast_deck(site, band, vctrl, step):
     return lines, at + FAST_TO
 
 
-def fast_pushing(site, band, vctrl):
+def fast_pushing(site, band, vctrl, misses=None):
     """Frequency 5 to 30 ns after a PUSH_DELTA supply step with 1 ns edges, vctrl on the filter and the pump off,
     against the same deck without the step."""
     freqs = []
@@ -434,7 +445,7 @@ def fast_pushing(site, band, vctrl):
                   f"save {SAVED} v(vctrl)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                   f"wrdata {name}.txt {SAVED} v(vctrl)", "quit", ".endc", ".end"]
         data = run(site, name, "\n".join(lines) + "\n", data=f"{name}.txt")
-        freqs.append(divided_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO))[0])
+        freqs.append(divided_figures(data, (START_UP + FAST_FROM, START_UP + FAST_TO), misses)[0])
     return (freqs[1] - freqs[0]) / PUSH_DELTA
 
 
@@ -447,15 +458,17 @@ def main():
     try:
         site = Site("vco", args.corner)
         low, mid, high = force_voltages(site.vdd)
-        curves = tuning_curves(site, args.bands, control_points(site.vdd))
+        # division over the oscillator's range is judged by the divider bench, so here it is counted
+        misses = []
+        curves = tuning_curves(site, args.bands, control_points(site.vdd), misses)
 
         amplitudes = [point[2] for curve in curves.values() for point in (curve[0], curve[-1])]
         slopes = [slope for curve in curves.values() for slope in local_kvco(curve, low, high)]
         freqs = [point[1] for curve in curves.values() for point in curve]
         band, vctrl = lock_point(curves, mid)
         log(f"lock point near {TARGET_HZ / 1e9:.1f} GHz: band {band}, vctrl {vctrl:.4f} V")
-        nominal, static, power = static_pushing(site, band, vctrl)
-        fast = fast_pushing(site, band, vctrl)
+        nominal, static, power = static_pushing(site, band, vctrl, misses)
+        fast = fast_pushing(site, band, vctrl, misses)
         figures = {
             "f_low_ghz": min(freqs) / 1e9,
             "f_high_ghz": max(freqs) / 1e9,
@@ -470,6 +483,7 @@ def main():
             "pushing_static_mhz_per_v": static / 1e6,
             "pushing_fast_mhz_per_v": fast / 1e6,
             "power_mw": power * 1e3,
+            "undivided_windows": len(misses),
             "cpu_s": site.cpu_total(),
         }
     except (BenchError, measure.MeasureError) as error:

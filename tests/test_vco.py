@@ -244,6 +244,15 @@ def test_outputs_that_do_not_divide_by_two_fail(output_hz, amplitude):
         vco.divided_figures(divided(4.0e9, output_hz, amplitude), (2e-9, 9e-9))
 
 
+def test_a_window_that_does_not_divide_is_counted_when_asked():
+    misses = []
+    freq, _ = vco.divided_figures(divided(2.4e9, 0.93e9), (2e-9, 9e-9), misses)
+    assert freq == pytest.approx(2.4e9, rel=1e-4)
+    assert len(misses) == 1 and "divider output i" in misses[0]
+    vco.divided_figures(divided(4.0e9, 2.0e9), (2e-9, 9e-9), misses)
+    assert len(misses) == 1
+
+
 def element_lines(text):
     return [line.split() for line in text.replace("\n+", " ").splitlines() if line[:1].lower() in ("x", "c")]
 

@@ -10,7 +10,7 @@ benches/vco_noise.py estimates the free-running oscillator at one band and contr
 
 The oscillator starts from a current kick and runs 30 ns with trap at 5 ps. The run must have settled (amplitude within 0.5 % between the halves of its last 5 ns), and its last state becomes the initial condition of every later run, with the coil's current set through its own `ic`. Each later run uses trap at a fixed step of 1/200 of the period and is linearized onto that grid, so the unkicked and kicked records share their time points exactly. The step is shorter than in the start-up run, so the period on the fine grid is corrected for trap's frequency error, (ωh)²/12.
 
-One unkicked run and one kicked run for each node give the ISF at that node. A run carries 24 kicks, 6 1/24 cycles apart after 8 lead cycles, so that their phases cover the cycle once. Each kick is a trapezoid of current lasting four steps. Its phase shift is the mean phase difference of the zero crossings (kicked less unkicked) over the two cycles before the next kick, less the same over the two cycles before the kick. A kick must have settled at the end of its window: its shift may move by at most 5 % of the second largest shift of the run between the halves of the window, and the amplitude must be back within 1 % of the unkicked one. Γ = Δφ · qmax / Δq, where qmax = A / (ω0² L) is the charge swing of the tank capacitance that resonates with the 1.5 nH coil at the measured frequency and A is the differential amplitude. The samples are fitted with a Fourier series of seven harmonics.
+One unkicked run and one kicked run for each node give the ISF at that node. A run carries 24 kicks, 8 1/24 cycles apart after 8 lead cycles, so that their phases cover the cycle once. Each kick is a trapezoid of current lasting four steps. Its phase shift is the mean phase difference of the zero crossings (kicked less unkicked) over the two cycles before the next kick, less the same over the two cycles before the kick. A kick must have settled at the end of its window: its shift may move by at most 5 % of the second largest shift of the run between the halves of the window, and the amplitude must be back within 1 % of the unkicked one. Γ = Δφ · qmax / Δq, where qmax = A / (ω0² L) is the charge swing of the tank capacitance that resonates with the 1.5 nH coil at the measured frequency and A is the differential amplitude. The samples are fitted with a Fourier series of seven harmonics.
 
 | node | kick charge | reason |
 |---|---|---|
@@ -190,6 +190,7 @@ At ff the oscillator is 2.18 dB below its twin at 1 MHz, outside the window of �
 | The first gate-offset run stopped with "unknown subckt" for the core copy named with −20mv. | ngspice reads a sign in a subcircuit name as part of an expression. | The run names spell the sign (down20mv, up20mv). |
 | A missing noise spectrum ended the bench with a Python traceback instead of a bench failure. | The reader opened the file without checking it. | The bench fails with the file's name (tests/test_noise.py). |
 | The settling check of the kicks let a slow first kick (time constant of ten cycles) pass where the same kick last in the run failed (tests/test_isf.py). | The threshold was 5 % of the largest shift, and the unsettled part of a slow kick adds to the next kick's shift and so raised that largest shift. | The threshold is 5 % of the second largest shift, which one slow kick cannot raise. A threshold scaled by the median shift was not taken, because the twin's vssl kicks drift by 9 % of their median shift at ss. Read from the saved records of the runs of Results, the worst drift is 2.8 % of the second largest shift (twin, vssl, ss), and 1.4 % on the oscillator's own nodes. |
+| In the clean-clone run at commit 4a207c7 (six cores), the twin's kick at tp at 8.09 ns at ss_cold still moved by 0.000215 rad against a second largest shift of 0.00389 rad (5.5 %), and the bench stopped, so phase_noise and jitter had no value there. | The oscillator and spur benches had just taken the quadrature divider as their load, which moved the noise bench's own lock point at ss_cold from 0.8456 to 0.8445 V. The twin's kicks settle slowly, and 6 cycles between kicks left this one at the edge of the settling check. | The kicks are 8 1/24 cycles apart, so each kick has two more cycles to settle before its window, and the kicks keep their phases. `python3 benches/noise.py --corner ss_cold` then passed, with phase noise, jitter and the twin rows within 0.05 dB and 0.001 ps of the run at commit 6566b45 (-122.44 dBc/Hz, 0.371 ps). |
 
 ## Not covered
 
