@@ -333,13 +333,19 @@ def band_order(curves):
 
 
 def steps(curves, mid):
-    """Step from each band to the next code at the mid force voltage, which must be positive."""
+    """Step from each band to the next code at the mid force voltage, positive in a working bank.
+
+    A band above its lower neighbour gives a negative step, and so a negative overlap and reach,
+    which fail their rows; only a zero step, which leaves no share, stops the bench.
+    """
     bands = band_order(curves)
     result = {}
     for upper, lower in zip(bands, bands[1:]):
         step = frequency_at(curves[upper], mid) - frequency_at(curves[lower], mid)
-        if step <= 0:
-            raise BenchError(f"band {lower} is not below band {upper} at {mid:.3f} V")
+        if step == 0:
+            raise BenchError(f"band {lower} and band {upper} meet at {mid:.3f} V")
+        if step < 0:
+            log(f"band {lower} is not below band {upper} at {mid:.3f} V")
         result[upper] = step
     return result
 

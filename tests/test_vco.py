@@ -85,9 +85,17 @@ def test_overlap_can_be_negative():
     assert vco.overlap_steps(curves, MID) == pytest.approx(-14 / 30)
 
 
-def test_bands_out_of_order_fail():
+def test_bands_out_of_order_give_failing_reach_and_overlap():
     curves = linear_curves()
     curves[1], curves[2] = curves[2], curves[1]
+    assert vco.steps(curves, MID)[1] < 0
+    assert vco.reach_steps(curves, MID) < 0
+    assert vco.overlap_steps(curves, MID) < 0.25
+
+
+def test_bands_that_meet_fail():
+    curves = linear_curves()
+    curves[2] = list(curves[1])
     with pytest.raises(BenchError):
         vco.steps(curves, MID)
 
