@@ -596,13 +596,18 @@ async def manual_trim_handover(dut):
     assert not reset_code_reads, f"a trim on code 16 with ready high at period {reset_code_reads[0]}"
 
 
-@cocotb.test()
-async def trim_end_status(dut):
+def sensor_bench(dut):
+    """The architecture set with duty sensors on a table that a case may change in place, and its searched codes."""
     params = architecture_parameters()
     pairs = dict(params.duty)
     bench = Harness(dut, Plant(params), quadrature=QuadratureSensor(2.25e-12),
                     duty=DutySensor(harness.linear_duty(pairs)))
-    searched = expected_codes(bench)
+    return params, pairs, bench, expected_codes(bench)
+
+
+@cocotb.test()
+async def trim_end_status(dut):
+    params, pairs, bench, searched = sensor_bench(dut)
     ends = {"trim_i": 31, "trim_qb": 0}
     bits = sum(1 << END_BITS[name] for name in ends)
     await quick_lock(bench, "end status", MANUAL_BAND_ICP | TRACK)
@@ -648,11 +653,7 @@ async def trim_end_status(dut):
 
 @cocotb.test()
 async def tracking_off_at_reset(dut):
-    params = architecture_parameters()
-    pairs = dict(params.duty)
-    bench = Harness(dut, Plant(params), quadrature=QuadratureSensor(2.25e-12),
-                    duty=DutySensor(harness.linear_duty(pairs)))
-    searched = expected_codes(bench)
+    params, pairs, bench, searched = sensor_bench(dut)
     await quick_lock(bench, "tracking off")
     control = await bench.read_register(ADDR_CONTROL)
     assert control == MANUAL_BAND_ICP, f"tracking off: CONTROL {control:#04x} after reset and the manual bits"

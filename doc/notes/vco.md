@@ -214,7 +214,8 @@ The same command on patched worktrees of commit 79365a8 (one transient a band) a
 | ss | ab7a6cb | −0.0532645 | −0.743053 | 2.32768 | 0.0161845 | 272 |
 | tt | 9cd7859, divider load | 0.487043 | 0.355696 | 2.44081 | 0.647011 | 217 |
 | ss | 4a207c7, divider load, division counted | −0.0530874 | −0.743079 | 2.32772 | 0.0161468 | 200 |
+| ss_cold | e6a9b9a, divider load, signed steps | −2537.93 | −2453.69 | 2.79832 | 3.0e-06 | 200 |
 
-The last two rows are the same command on patched copies made outside the tree without build/ (schematic), of the working tree on commit 9cd7859 with the divider load and of commit 4a207c7 with the division counted. At tt the divider divided in every window. In the clean-clone run at commit 4a207c7 the fault went uncaught at ss and ff, because the faulted tank ran at 2.38 GHz, far below the divider's range, the divider did not divide, and the bench stopped with no figures, so band_reach had no value to fail. Division over the oscillator's range is judged by the divider bench's rows divider_vco_lowest and divider_vco_highest, so the oscillator bench now counts a window where its divider load does not divide (figure undivided_windows, logged with the window) instead of stopping. The other benches that call tuning_curves still stop on such a window. On the patched copy at ss seven windows went undivided and band_reach read −0.053. The unpatched bench at ss on the same tree gave the figures of the table above and undivided_windows = 0.
+The last two rows are the same command on patched copies made outside the tree without build/ (schematic), of the working tree on commit 9cd7859 with the divider load and of commit 4a207c7 with the division counted. At tt the divider divided in every window. In the clean-clone run at commit 4a207c7 the fault went uncaught at ss and ff, because the faulted tank ran at 2.38 GHz, far below the divider's range, the divider did not divide, and the bench stopped with no figures, so band_reach had no value to fail. Division over the oscillator's range is judged by the divider bench's rows divider_vco_lowest and divider_vco_highest, so the oscillator bench now counts a window where its divider load does not divide (figure undivided_windows, logged with the window) instead of stopping. The other benches that call tuning_curves still stop on such a window. On the patched copy at ss seven windows went undivided and band_reach read −0.053. The unpatched bench at ss on the same tree gave the figures of the table above and undivided_windows = 0. In the clean-clone run at commit 57e46fc the fault still went uncaught at ss_cold: the faulted bank does not start there (3 µV), the zero crossings of each window came from the divider's own oscillation coupled back through the buffer, and the bench stopped on a band that read above its lower neighbour. A band above its lower neighbour now gives a negative step, and so a negative overlap and reach, which fail their rows; only bands that meet exactly stop the bench (tests/test_vco.py). On a patched copy of the working tree on commit 57e46fc with that change, the bench at ss_cold read band_reach −2538 with 62 windows undivided (last row). Its frequencies are not those of a tank and mean only that the bank failed. For a working bank every step is positive and the figures are unchanged.
 
 band_reach fails at both corners with either bench. At ss the faulted bank's bands 26 to 31 are still starting up through their windows when each starts on its own (8 mV at band 31's first point). In the later bench the odd bands among them carry on from the even band's oscillation, so band 31 reads 0.19 V there. The faulted unit is four times the capacitance on the same 81 kΩ feeds, so an odd band has not settled after its 6 ns. At tt band 31 reads 7 MHz high at 0.45 V, and at ss band 1 reads 4.0909 GHz at 0.45 V, above its 4.0832 GHz at the low force voltage, with a slope of −28 MHz/V between the next two points. A unit that switches on lowers the frequency as it settles, so this part of the error raises f_low and lowers overlap and reach, which errs toward failing those rows rather than passing them.
