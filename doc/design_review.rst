@@ -195,7 +195,7 @@ Before design work the plan was tested against concrete cases worked by reading 
    * - 39
      - The duty trims ran once, at calibration, and then held their codes while the sensors kept deciding. At a fixed code the converter and corrector drift by 0.009 to 0.020 % of duty per °C at code 16, so a part trimmed cold leaves 49 to 51 % after 40 to 60 °C of warming while ready is high.
      - blocks
-     - After its search every trim (the four duty trims and the Q delay trim) can follow its sensor in ready, one code at most a 64-cycle step and only on two agreeing majorities, saturating at 0 and 31 with an end bit for each trim in TRIM_STATUS. A code change while the clocks run must leave no runt pulse, so tracking is enabled by CONTROL bit 4 (TRACK), which is 0 after reset, until the codes reach the blocks through a register that loads them between output edges. That register is not built.
+     - After its search every trim (the four duty trims and the Q delay trim) can follow its sensor in ready, one code at most a 64-cycle step and only on two agreeing majorities, saturating at 0 and 31 with an end bit for each trim in TRIM_STATUS. A code change while the clocks run must leave no runt pulse, so tracking is enabled by CONTROL bit 4 (TRACK), which is 0 after reset, until the codes reach the blocks through a register that loads them between output edges. A block-level study of that register still missed the edge rows (output-path notes), and it is not in the product.
      - `make duty-fit` (tests/cases/duty_temperature.json, the corrector and Q delay block decks at tt and ff, 1.71 V, low R and C, -40 and 125 °C, schematic; model notes, Trim table). The logic bench on the trim table with TRACK set (control logic notes, Results): a search at -40 °C and a ramp to 125 °C and back over 480 steps keeps every output within 49.54 to 50.70 % on the tt rows and 49.05 to 50.75 % on the ff rows with ready high; a sensor that flips near balance keeps every code within one of its balance; the cases tracking_off_at_reset and trim_end_status. The code-step bench (`python3 benches/code_step.py`, every corner, schematic; output-path notes, Code changes while the clocks run): with the present code drivers a change of 15 to 16 leaves pulses of 31.7 to 45.2 % and moves an edge by up to 128 steps, so rows code_step_pulse, code_step_edge and code_step_q_edge stand unmet in signoff/pending, and the default stays off.
    * - 40
      - With the manual-trim bit set before lock the sequence went from acquisition straight to ready and never ran a trim. Clearing the bit later switched the outputs to the trims' reset code 16, which no search had chosen, with ready high.

@@ -30,27 +30,27 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to two cores.. Rows with mismatch give the spread of their 8 samples.
+Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores. Rows with mismatch give the spread of their 8 samples.
 
 | row | limit | unit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|---|
 | quad_spacing | 3 max | ps | 0.168102 to 2.19569 | 0.31987 to 2.47436 | 0.169884 to 1.85858 | 0.104442 to 2.4189 | 0.329825 to 2.30869 | qdiv: qdiv, extracted layout |
-| tuning_low | 3.9 max | GHz | 3.54897 | 3.39827 | 3.7106 | 3.38969 | 3.74801 | txpll: vco, schematic |
-| tuning_high | 4.1 min | GHz | 4.51152 | 4.35759 | 4.64605 | 4.40586 | 4.65441 | txpll: vco, schematic |
-| band_overlap | 0.25 min | steps | 6.19065 | 4.3142 | 7.5608 | 5.8631 | 5.97155 | txpll: vco, schematic |
-| band_reach | 1 min | steps | 3.14713 | 1.9417 | 3.63649 | 3.29929 | 2.81713 | txpll: vco, schematic |
+| tuning_low | 3.9 max | GHz | 3.54913 | 3.39846 | 3.7107 | 3.38985 | 3.74816 | txpll: vco, schematic |
+| tuning_high | 4.1 min | GHz | 4.51187 | 4.35802 | 4.64619 | 4.40627 | 4.65483 | txpll: vco, schematic |
+| band_overlap | 0.25 min | steps | 6.19394 | 4.3125 | 7.55063 | 5.86424 | 5.97379 | txpll: vco, schematic |
+| band_reach | 1 min | steps | 3.14476 | 1.94165 | 3.63129 | 3.29902 | 2.81356 | txpll: vco, schematic |
 | divider_3g90 | 31.99 to 32.01 |  | 31.9995 | 31.9991 | 31.9998 | 31.9995 | 31.9996 | txpll: divider, schematic |
 | divider_4g10 | 31.99 to 32.01 |  | 31.9995 | 31.999 | 31.9998 | 31.9995 | 31.9996 | txpll: divider, schematic |
 | divider_vco_lowest | 31.99 to 32.01 |  | 31.9994 | 31.9974 | 32.0001 | 31.9997 | 32 | txpll: divider, schematic |
 | divider_vco_highest | 31.99 to 32.01 |  | 31.9996 | 31.9964 | 31.9999 | 31.9999 | 31.9992 | txpll: divider, schematic |
-| bandwidth | 2 to 4 | MHz | 3.48737 | 3.63288 | 3.06188 | 3.58771 | 2.89546 | txpll: loop, schematic |
-| peaking | 1.5 max | dB | 0.762205 | 0.626927 | 1.00317 | 0.662872 | 0.978572 | txpll: loop, schematic |
+| bandwidth | 2 to 4 | MHz | 3.49059 | 3.64531 | 2.84289 | 3.59269 | 2.89976 | txpll: loop, schematic |
+| peaking | 1.5 max | dB | 0.761779 | 0.625916 | 1.05276 | 0.662363 | 0.977638 | txpll: loop, schematic |
 | coldstart | 1 min |  | 1 | 1 | 1 | 1 | 1 | txpll: loop, schematic |
-| jitter | 1.5 max | ps rms |  | 0.338547 |  | 0.371603 |  | txpll: noise, schematic |
-| phase_noise | -108 max | dBc/Hz | -121.021 | -119.135 | -122.4 | -122.431 | -118.805 | txpll: noise, schematic |
-| pn_10k_vs_twin | -6 max, stretch | dB | -11.9031 | -7.8392 | -16.1149 | -8.32311 | -11.8317 | txpll: noise, schematic |
-| pn_1m_vs_twin | -1 to 1, stretch | dB | -0.984633 | -0.111398 | -2.20167 | -0.583649 | -0.878687 | txpll: noise, schematic |
-| ref_spur | -45 max | dBc | -76.8731 | -77.8284 | -81.4532 | -88.9931 | -74.4614 | txpll: spur, schematic |
+| jitter | 1.5 max | ps rms |  | 0.33904 |  | 0.371705 |  | txpll: noise, schematic |
+| phase_noise | -108 max | dBc/Hz | -120.984 | -119.127 | -122.394 | -122.458 | -118.787 | txpll: noise, schematic |
+| pn_10k_vs_twin | -6 max, stretch | dB | -11.8337 | -7.65453 | -16.0805 | -8.07547 | -11.8806 | txpll: noise, schematic |
+| pn_1m_vs_twin | -1 to 1, stretch | dB | -0.930769 | -0.076033 | -2.18488 | -0.593162 | -0.857829 | txpll: noise, schematic |
+| ref_spur | -45 max | dBc | -76.8963 | -77.7109 | -81.5088 | -89.1935 | -74.4422 | txpll: spur, schematic |
 | duty_i | 49 to 51 | % | 49.7893 to 50.0537 | 49.6278 to 50.0305 | 49.36 to 49.8941 | 50.1699 to 50.5775 | 49.0165 to 49.6133 | txpll: dcc, schematic |
 | duty_q | 49 to 51 | % | 49.9137 to 50.2054 | 50.0714 to 50.3115 | 49.6367 to 50.1544 | 50.4075 to 50.662 | 49.3509 to 49.5423 | txpll: dcc, schematic |
 | quad_outputs | 3 max, stretch | ps | 12.5016 to 15.7741 | 15.6308 to 18.8176 | 10.1598 to 13.8126 | 13.455 to 23.6926 | 7.48284 to 15.9868 | txpll: dcc, schematic |
@@ -63,19 +63,24 @@ Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to
 | power | 36 max | mW | 28.024 |  |  |  |  | txpll: lock, schematic |
 | logic_bench | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | logic_reset | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
-| setup_slack_slow | 0 min | ns | 0.743 |  |  |  |  | txpll: flow, no netlist |
-| hold_slack_slow | 0 min | ns | 0.3359 |  |  |  |  | txpll: flow, no netlist |
-| setup_slack_fast | 0 min | ns | 2.0673 |  |  |  |  | txpll: flow, no netlist |
-| hold_slack_fast | 0 min | ns | 0.0986 |  |  |  |  | txpll: flow, no netlist |
+| setup_slack_slow | 0 min | ns | 0.674 |  |  |  |  | txpll: flow, no netlist |
+| hold_slack_slow | 0 min | ns | 0.3486 |  |  |  |  | txpll: flow, no netlist |
+| setup_slack_fast | 0 min | ns | 1.9832 |  |  |  |  | txpll: flow, no netlist |
+| hold_slack_fast | 0 min | ns | 0.0958 |  |  |  |  | txpll: flow, no netlist |
 | route_violations | 0 max |  | 0 |  |  |  |  | txpll: flow, no netlist |
 | pump_gain | 0.85 min |  | 0.805031 | 0.798214 | 0.520353 | 0.856859 | 0.714581 | txpll: pump, schematic |
 | pump_offset | 20 max | ps | 10.7529 | 16.6983 | 4.76965 | 25.3999 | 21.1074 | txpll: pump, schematic |
+| code_step_pulse | 45 min | % | 39.8639 | 36.6118 | 41.4415 | 31.7139 | 41.741 | txpll: code_step, schematic |
+| code_step_edge | 1 max | steps | 90.2107 | 65.234 | 127.755 | 81.781 | 86.1926 | txpll: code_step, schematic |
+| code_step_q_edge | 1 max | steps | 36.8442 | 43.6075 | 39.0258 | 27.7928 | 35.893 | txpll: code_step, schematic |
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 6566b45 with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`) with no other job on those two cores; other cores of the machine ran one whole transistor loop and short runs by hand during it. The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. The later commits change only notes, the review table, the pending list, the datasheet, its plot of the whole transistor loop, this file, and the port test of tests/test_bench_setup.py, which now reads the ports with the quadrature bench's reader (603 passed again, outside the clean clone). pytest gave 603 passed. signoff/qdiv.toml ended SIGNOFF PASS: zero DRC errors, an LVS match and quad_spacing met on the extracted divider at every corner over 8 samples (the bias block's bipolar transistors moved the mismatch draws, so its figures differ from the run at 97f7eff in the second digit, worst 2.47 ps at ss). signoff/txpll.toml ended SIGNOFF OPEN: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold) and pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max). The PTAT-blended pump reference moved both pump rows, the closed-loop rows and power (pump and loop notes): power at tt is 28.02 mW against 22.92 at 97f7eff, with the delay trims and the quadrature sensor in the whole deck. The run at commit 7e5da20 on eight cores, before the settling level had the new ports, gave every figure of the other benches to the printed digit and no lock figures (loop notes, Settling level without the quadrature trim's ports).
+Both configurations ran in a clean clone of commit 57e46fc with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to six cores (`taskset -c 0-5 bash .ci/run`), while two other cores ran block runs by hand. It is not the 2-core run of the target (CPU ledger). The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. pytest gave 646 passed. signoff/qdiv.toml ended SIGNOFF PASS. signoff/txpll.toml ended SIGNOFF FAIL. Its spec check was open: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold), pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max) and the three rows of the code-step bench (narrowest pulse 31.7 to 41.7 % against 45 %, edge moves of 65 to 128 and 28 to 44 steps against 1). Under signoff every bench whose cells include qdiv simulates the divider's extraction, although the values' netlist column reads schematic.
 
-The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.20 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror, kvco_wrong_side and bank_unit_size were caught in signoff/txpll.toml and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The oscillator bench's clock load is still a copy of the first quadrature divider's input (signoff/pending, vco-bench-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
+Against the two-core run at commit 6566b45, the oscillator and spur benches now carry the quadrature divider as their load, and the loop and noise benches take their tuning curves through it: the tuning rows moved in the fourth digit, bandwidth at ff from 3.06 to 2.84 MHz with peaking 1.05 dB, phase noise by at most 0.04 dB, and ref_spur by at most 0.2 dB. The phase-noise kicks are now 8 cycles apart (noise notes, Failures and fixes). The control logic's flow has 0.674 ns of setup slack at the slow corner (0.743 before) with the trims' tracking. The first clean-clone run of this work, at commit 4a207c7, stopped the noise bench at ss_cold and left the bank fault uncaught (noise and oscillator notes); both were mended in commit 57e46fc.
+
+The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.18 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror and kvco_wrong_side were caught in that run, and qdiv_clock_track in signoff/qdiv.toml. The fault bank_unit_size was not counted as caught, because at ss_cold the faulted bank did not start, the oscillator bench stopped on a band that read above its lower neighbour, and band_reach had no value there (oscillator notes). Commit e6a9b9a gives such a bank a negative reach, which fails the row. `signoff run signoff/txpll.toml --only faults` on a clean clone of that commit, with the project's venv and an empty HOME, then gave band_reach 0.487, -0.053, 0.761, -57.4 and 0.460 at tt, ss, ff, ss_cold and ff_hot on the faulted bank, bandwidth 4.08 to 5.51 MHz under cp_up_mirror and failures = 2 under kvco_wrong_side, each against a met row without the fault. The run was still making its baseline of the unfaulted benches when these figures were read, so its last line is not given here. The later commits change only the failing-bank path of the oscillator bench, a shared set-up in the logic bench's cases (29 cases passed again) and documents, so the figures above stand for the final tree. Phase noise, jitter and the twin rows are estimates (noise notes). The phase-noise runs still load the buffer with a copy of the first divider's clock input (signoff/pending, vco-noise-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
@@ -106,7 +111,9 @@ The lock bench's parts in the run at 6566b45, in CPU seconds at tt, ss, ff, ss_c
 
 The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand, had given the start run 43.6 and 46.4 CPU s with the quadrature sensor and 17.2 and 21.2 s with its card commented out, which made a front of the sensor (its clock-facing devices kept, the rest replaced by draw capacitors) look worth about 1000 CPU s over the 40 samples. Those short figures came from decks whose operating point failed: with the card commented out, quad_hi is left on its wire capacitor alone, and ngspice stops with no transient. Valid decks of ff_hot sample 5 of the run at 6566b45, run side by side, show that the start run without any sensor is only 2.0 and 2.7 CPU s cheaper, because every variant runs at the 5 ps step limit with nearly the same Newton iterations, and that a front of the clock-facing devices moves the output means by up to 0.43 % (about two codes at ff_hot), while a front that also keeps the stacks and pull-ups moves them by 0.02 % and saves nothing (sensor notes, In the corrector bench). The front was therefore not built. The start run's operating point takes about 2000 Newton iterations with or without the sensor, 41 to 51 % of its analysis time. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
 
-A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. It was first to be paid for by a front of the quadrature sensor in the corrector bench, which turned out to save nothing (above). The cut that now pays for it is the corrector bench's start-run operating point, at most about 40 × 18 CPU s by the same decks.
+A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. It was first to be paid for by a front of the quadrature sensor in the corrector bench, which turned out to save nothing (above). The corrector bench's start-run operating point was tried next: `.option noopiter` gave the same operating point but saved under 1 CPU s a sample, and a guess that converged at once resolved the sensors' undecided latches differently, so neither was kept (output-path notes, Operating point of the start run). No cut pays for the bench, and the run stays over its target.
+
+The clean-clone run at commit 57e46fc ran on six cores, not two, with two more cores busy with block runs, so its CPU seconds are higher than an idle machine's and do not compare with the table bench by bench. Its benches took, summed over the five corners: lock 6310, dcc 5918, vco 1784, divider 1399, noise 1381, loop 1097, pump 945, flow 875, spur 352, logic 239 and code_step 236 (45 to 49 a corner, against about 60 entered above). The oscillator bench rose from 958 to 1784 with the divider as its load (240 a corner on an idle core, oscillator notes), and the noise bench from 1124 to 1381 with the kicks 8 cycles apart. The run took 79.5 minutes of wall time and 411 minutes (24682 s) of user CPU, which puts a 2-core run near three hours. No 2-core run was made of this tree.
 
 The machine's speed moved during the run at 8abdf53, so its CPU seconds do not compare with those of the run at 52eaf3a bench by bench. The held deck of the ten-cycle bench at tt, run by hand with Sparse 1.3 on an idle core (4217 time points and 16287 iterations each time), took 34.2 s of analysis two hours before the run, 64.5 s after 58 minutes of it and 51.4 s after 76 minutes. The benches that KLU leaves alone show the same spread: the oscillator bench took 14 % more CPU than at 52eaf3a in the run's first minutes and the pump bench 10 % less near its end, and the cycles bench fell from 850 CPU s at tt to 514 at ff_hot. The cuts are therefore measured by the pairs run side by side outside signoff (Plan of the cuts, attempt 4).
 
@@ -120,7 +127,7 @@ The target is 100 minutes on two cores, about 12000 CPU seconds in all. The run 
 |---|---|---|---|---|
 | cycles, now in lock | 3630 | the late and early ten-cycle runs, about 370 s a corner at the 5 ps step that the tank's frequency needs; Kvco and preset 66 s, start-up 97 s | band search on a small deck; KLU (601 to 454 s at tt, side by side); the start run's operating point as .nodeset for the late run, and ngspice's device bypass, both tried and left out (no fewer Newton iterations; vctrl moved by up to 198 mV, loop notes); one calibration a corner for the lock and ten-cycle rows, built once the locked limits named the ten-cycle figures under lock (commit 6639dde) | none: the runs themselves are fixed by the rows |
 | faults | 1838 | cp_up_mirror and bank_unit_size rerun the loop and oscillator benches at all five corners | the faults were aimed at the shortest benches that carry a row they move; KLU in the loop bench | none: the fault check reruns each fault's bench at every corner, so a fault costs what its bench costs over the five corners |
-| dcc | 1569 (5998 at 6566b45) | 40 runs of about 40 s, now 113 to 221 s: settling runs of the whole output path with its delay trims and quadrature sensor, the duty and Q delay trials and the final runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %); KLU (35 to 30 s a sample) | the start run's operating point (about 2000 Newton iterations, 41 to 51 % of its analysis time); a front of the quadrature sensor was measured and saves nothing (CPU ledger) |
+| dcc | 1569 (5998 at 6566b45) | 40 runs of about 40 s, now 113 to 221 s: settling runs of the whole output path with its delay trims and quadrature sensor, the duty and Q delay trials and the final runs | decisions on the sensors alone, replayed outputs, shorter settling (28 to 37 %); KLU (35 to 30 s a sample) | none found: a front of the quadrature sensor and a cheaper start-run operating point were measured and save nothing (CPU ledger) |
 | lock | 1200 | the 1 µs settling run, about 125 s a corner, and its Kvco run | band search on a small deck; KLU (200 to 180 s at ss_cold); at ff_hot the unsettled run is carried on in the same session instead of rerun for 2 µs (364 to 271 s); the ten-cycle runs on its calibration | none found that keeps the figures |
 | pump, loop | 1776 | pulsed sweeps of 30 and 14 reference cycles at the 6.25 ps step | shared skew and static runs in the loop bench; KLU (loop at ff 181 to 166 s, the pump's small deck gains nothing); fewer lead steps tried and left out, since they move the pulsed current by up to 2.5 % (loop notes) | none found that keeps the figures |
 | divider, vco, noise, spur | 2867 | transient steps of each ratio, band and kick run | shared sessions, odd bands run on, continued spur run; KLU (divider at ss 172 to 137 s, noise at tt 208 to 198, spur at ss_cold 119 to 108, the oscillator's small deck nothing) | none found that keeps the figures |
@@ -134,7 +141,7 @@ Attempts at the target, each measured:
 4. KLU for every transient deck, the lock bench's settling run carried on at ff_hot, and the flow's antenna repair after global routing (commits 27dd2e3 and 8abdf53). Measured in pairs side by side outside signoff (loop and flow notes), they save 5 to 25 % of each bench that simulates a large deck and nothing in the oscillator and pump benches. Applied to the ledger of the 52eaf3a run bench by bench, the pairs' ratios give about 12500 CPU s, or about 108 minutes at that run's ratio of wall time to CPU. This is an estimate from the pairs, not a run. The clean-clone run of commit 8abdf53 pinned to two cores then took 124.7 minutes, on a machine whose speed moved by up to a factor of 1.9 during the run (CPU ledger), so it neither confirms nor refutes the estimate.
 5. One lock bench a corner that calibrates once and makes the settling run and the ten-cycle runs (commit 6639dde), on the locked limits that name the ten-cycle figures under lock. At tt it gave every closed-loop figure of the run at commit 8abdf53 to the printed digit outside the clean-clone run, and it removes one open-loop calibration a corner, 418 CPU s over the five corners at the speed of the run at commit 97f7eff. That clean-clone run pinned to two cores took 111.4 minutes, against 124.7 at commit 8abdf53 and 105.3 at commit 94470df in the run of the kit and tool notes, so the machine's speed again moved more than the cut.
 
-Before the quadrature trim no cut that kept every figure was left in view. The Q delay search, the delay trims and the quadrature sensor took the corrector bench from 1498 to 5998 CPU s and the lock bench from 3523 to 5062, and the 2-core run from 111.4 to 171.6 minutes, over CI's 120. The sensor front in the corrector bench's start run and duty trials was measured and saves nothing; the start run's operating point is the one cut in view, at most about 700 CPU s, and would not reach 100 minutes alone. What remains is in transient steps that the rows fix (each bench's notes), in faults that rerun their benches at five corners (1758 CPU s in the run at 6566b45), and in the machine's speed. The 2-core run stays over the target, as signoff/pending says.
+Before the quadrature trim no cut that kept every figure was left in view. The Q delay search, the delay trims and the quadrature sensor took the corrector bench from 1498 to 5998 CPU s and the lock bench from 3523 to 5062, and the 2-core run from 111.4 to 171.6 minutes, over CI's 120. The sensor front in the corrector bench's start run and duty trials and a cheaper operating point of its start run were measured and save nothing, so no cut is left in view. What remains is in transient steps that the rows fix (each bench's notes), in faults that rerun their benches at five corners (1758 CPU s in the run at 6566b45), and in the machine's speed. The 2-core run stays over the target, as signoff/pending says.
 
 ## Sign-off
 

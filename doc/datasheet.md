@@ -10,27 +10,27 @@ Every row of the specification, with its least, typical (tt) and greatest figure
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to two cores..
+Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores.
 
 | row | min | typical (tt) | max | limit | unit | corners | conditions | run |
 |---|---|---|---|---|---|---|---|---|
 | quad_spacing | 0.104442 | 0.168102 to 2.19569 | 2.47436 | 3 max | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the four I/Q crossing intervals from a quarter period, driven at 4.0 GHz through the oscillator buffer, before trim (extracted layout) | qdiv: qdiv, extracted layout |
-| tuning_low | 3.38969 | 3.54897 | 3.74801 | 3.9 max | GHz | tt, ss, ff, ss_cold, ff_hot | lowest frequency of the lowest band within the control range (transistors) | txpll: vco, schematic |
-| tuning_high | 4.35759 | 4.51152 | 4.65441 | 4.1 min | GHz | tt, ss, ff, ss_cold, ff_hot | highest frequency of the highest band within the control range (transistors) | txpll: vco, schematic |
-| band_overlap | 4.3142 | 6.19065 | 7.5608 | 0.25 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest overlap of two adjacent bands, as a share of the step between them (transistors) | txpll: vco, schematic |
-| band_reach | 1.9417 | 3.14713 | 3.63649 | 1 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest reach of any band from the mid force voltage to either end of the control range, as a share of the step to its neighbour (transistors) | txpll: vco, schematic |
+| tuning_low | 3.38985 | 3.54913 | 3.74816 | 3.9 max | GHz | tt, ss, ff, ss_cold, ff_hot | lowest frequency of the lowest band within the control range (transistors) | txpll: vco, schematic |
+| tuning_high | 4.35802 | 4.51187 | 4.65483 | 4.1 min | GHz | tt, ss, ff, ss_cold, ff_hot | highest frequency of the highest band within the control range (transistors) | txpll: vco, schematic |
+| band_overlap | 4.3125 | 6.19394 | 7.55063 | 0.25 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest overlap of two adjacent bands, as a share of the step between them (transistors) | txpll: vco, schematic |
+| band_reach | 1.94165 | 3.14476 | 3.63129 | 1 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest reach of any band from the mid force voltage to either end of the control range, as a share of the step to its neighbour (transistors) | txpll: vco, schematic |
 | divider_3g90 | 31.9991 | 31.9995 | 31.9998 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio of the whole divider chain driven at 3.90 GHz through the oscillator buffer (transistors) | txpll: divider, schematic |
 | divider_4g10 | 31.999 | 31.9995 | 31.9998 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio of the whole divider chain driven at 4.10 GHz through the oscillator buffer (transistors) | txpll: divider, schematic |
 | divider_vco_lowest | 31.9974 | 31.9994 | 32.0001 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its lowest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
 | divider_vco_highest | 31.9964 | 31.9996 | 31.9999 | 31.99 to 32.01 |  | tt, ss, ff, ss_cold, ff_hot | ratio with the oscillator at its highest setting, so that bank search counts true in every band (transistors) | txpll: divider, schematic |
-| bandwidth | 2.89546 | 3.48737 | 3.63288 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
-| peaking | 0.626927 | 0.762205 | 1.00317 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| bandwidth | 2.84289 | 3.49059 | 3.64531 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
+| peaking | 0.625916 | 0.761779 | 1.05276 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
 | coldstart | 1 | 1 | 1 | 1 min |  | tt, ss, ff, ss_cold, ff_hot | the control logic, run against the model with this corner's block figures, calibrates and locks from reset (model and logic) | txpll: loop, schematic |
-| jitter | 0.338547 |  | 0.371603 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
-| phase_noise | -122.431 | -121.021 | -118.805 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
-| pn_10k_vs_twin | -16.1149 | -11.9031 | -7.8392 | -6 max, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 10 kHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
-| pn_1m_vs_twin | -2.20167 | -0.984633 | -0.111398 | -1 to 1, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 1 MHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
-| ref_spur | -88.9931 | -76.8731 | -74.4614 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
+| jitter | 0.33904 |  | 0.371705 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
+| phase_noise | -122.458 | -120.984 | -118.787 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
+| pn_10k_vs_twin | -16.0805 | -11.8337 | -7.65453 | -6 max, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 10 kHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
+| pn_1m_vs_twin | -2.18488 | -0.930769 | -0.076033 | -1 to 1, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 1 MHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
+| ref_spur | -89.1935 | -76.8963 | -74.4422 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
 | duty_i | 49.0165 | 49.7893 to 50.0537 | 50.5775 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
 | duty_q | 49.3509 | 49.9137 to 50.2054 | 50.662 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
 | quad_outputs | 7.48284 | 12.5016 to 15.7741 | 23.6926 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
@@ -43,13 +43,16 @@ Figures of Figures of the clean-clone run of .ci/run at commit 6566b45 pinned to
 | power | 28.024 | 28.024 | 28.024 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
 | logic_bench | 0 | 0 | 0 | 0 max |  | tt | failed cases of the self-checking bench that closes the logic's loops around the model | txpll: logic, no netlist |
 | logic_reset | 0 | 0 | 0 | 0 max |  | tt | outputs that are unknown after reset in Icarus | txpll: logic, no netlist |
-| setup_slack_slow | 0.743 | 0.743 | 0.743 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_slow | 0.3359 | 0.3359 | 0.3359 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
-| setup_slack_fast | 2.0673 | 2.0673 | 2.0673 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
-| hold_slack_fast | 0.0986 | 0.0986 | 0.0986 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_slow | 0.674 | 0.674 | 0.674 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_slow | 0.3486 | 0.3486 | 0.3486 | 0 min | ns | tt | worst hold slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
+| setup_slack_fast | 1.9832 | 1.9832 | 1.9832 | 0 min | ns | tt | worst setup slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
+| hold_slack_fast | 0.0958 | 0.0958 | 0.0958 | 0 min | ns | tt | worst hold slack at the fast corner with a 5 % derate, routed | txpll: flow, no netlist |
 | route_violations | 0 | 0 | 0 | 0 max |  | tt | violations left by the detailed router | txpll: flow, no netlist |
 | pump_gain | 0.520353 | 0.805031 | 0.856859 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
 | pump_offset | 4.76965 | 10.7529 | 25.3999 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
+| code_step_pulse | 31.7139 | 39.8639 | 41.741 | 45 min | % | tt, ss, ff, ss_cold, ff_hot | narrowest high or low pulse of out and outb, as a share of the output period, while the duty codes (trim and trimb) and then the Q delay code step between 15 and 16 at phases over the whole period, with the five bits together and with bit 4 two output periods before or after the others (transistors) | txpll: code_step, schematic |
+| code_step_edge | 65.234 | 90.2107 | 127.755 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the duty codes step between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
+| code_step_q_edge | 27.7928 | 36.8442 | 43.6075 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the Q delay code steps between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
 
 <!-- end summary -->
 
@@ -228,7 +231,7 @@ TRACK is 0 after reset, and tracking should stay off. The trim codes reach the c
 | largest falling-edge move of a duty change (steps of 15 to 16) | 1.0 max | 90.2 | 65.2 | 127.8 | 81.8 | 86.2 |
 | largest falling-edge move of a Q delay change (steps) | 1.0 max | 36.8 | 43.6 | 39.0 | 27.8 | 35.9 |
 
-A balanced trim changes its code about once every two steps (142 to 153 changes in 300 steps in the logic bench's dither case), so with TRACK set the present blocks would put a runt pulse on the outputs every few microseconds. The three rows stand unmet in signoff/pending. A register at the blocks that loads all bits of a stable code on one edge of its own channel's clock, with drivers sized to the banks, is the planned fix and is not built.
+A balanced trim changes its code about once every two steps (142 to 153 changes in 300 steps in the logic bench's dither case), so with TRACK set the present blocks would put a runt pulse on the outputs every few microseconds. The three rows stand unmet in signoff/pending. A register at the blocks that loads all bits of a stable code on one edge of its own channel's clock, with drivers sized to the banks, was simulated at block level: it kept every pulse above 46 % at four corners but still moved an edge by up to 78.5 steps, because its fixed delay lands in the blocks' sensitive windows differently at each corner (output-path notes). It is not in the product.
 
 ### Quadrature and duty cycle
 

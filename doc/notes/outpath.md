@@ -426,6 +426,7 @@ All three rows fail at every corner, with the bits together as well as skewed. T
 - A change with all bits together moves the edge by tens of steps. Each trim bit of the corrector has a minimum inverter (0.42 and 1 µm) that drives its own header and footer units, 1.42 µm of gate for bit 0 and 22.7 µm for bit 4. In a probe of the same deck at tt with a single change (schematic, not committed), bits 0 to 3 crossed vdd/2 at their inverters 87 to 160 ps after the start of the ramp and bit 4 at 201 ps (15 to 16) and 237 ps (16 to 15). For that time the corrector sits at code 0 (all footers on) or 31 (all footers off), and a falling edge that passes then moves by up to 29 ps at tt. The Q delay trim's code lines are equal inverters (1 and 2.4 µm) on banks from 0.42 to 6.5 µm, and code_buf4 crossed at 264 and 353 ps against 116 to 127 ps for code_buf0. Moves above 1.05 steps were found at changes that start from 20 to 500 ps before the next falling edge, and at ss_cold every phase of a Q change moved the edge by 1.2 to 14 steps, so no fixed phase of the change is safe in the present blocks.
 - A trial with each bit's driver scaled to its bank (corrector trim inverters at 2^k times 0.42 and 1 µm for bit k, Q code inverters and buffers at 0.42/1, 0.5/1.2, 1/2.4, 2/4.8 and 4/9.6 µm for bits 0 to 4), a patched copy of the netlist in the run folder, reduced the moves with the bits together to 11.7 steps (duty) and 6.7 steps (Q) at tt and to 17.9 and 6.6 steps at ss_cold, with the narrowest pulse at 47.64 and 46.42 %. The rows are still missed, so matched drivers are part of a fix but not all of it. The remaining moves are taken to come from code lines that are still moving when the next edge passes, the Q banks' lines coupling into ax and out through the capacitors' channels, but this was not traced.
 - A skew of a period or more holds the code at 0 or 31 for whole cycles, which gives the steady duty cycle of code 0 (31.71 % at ss_cold) and a falling edge 30 ps away at tt. No timing inside the blocks can remove this, so the five bits of each code must reach the block together. A register beside each block, clocked by clk and loading the code one clk period after the logic launched it, would do that, because every output arrives within 12 ns. The change would then also need to start in a window of the output period that the blocks' code lines can finish within, and sized drivers that all bits of a bank share. Neither the register nor that window has been built or simulated.
+- A second attempt gave each channel a register at the blocks, studied at block level and not taken into the product: the I channel's ten duty bits and the Q channel's ten duty bits and five Q delay bits load on the channel's own converter output (a 0.84/2 µm inverter, 3.8 fF on the clock at tt) only after a hold signal from the logic, synchronised by two TSPC flops, has fallen, so every bit of a stable code moves on one edge. The logic raises that hold over the clk cycle before and after every code change. The corrector's trim inverters were scaled 2^k and the Q delay trim's upper code drivers 2, 4 and 8 times, which moved the static duty by 0.011 % at most at tt. Run on the code-step deck with the logic's bits up to 12 ns apart, the narrowest pulse was 48.25, 46.23, 47.97 and 47.85 % at tt, ss, ff and ff_hot, but the edge moved 5.35, 35.3, 78.5 and 1.54 steps and the Q edge 19.5, 5.32, 2.21 and 7.62 steps. At ss_cold one corrector bit did not take its code and the run is not valid. The register's fixed delay of about 400 ps at tt, from its clock to the banks, scales with the corner while the 250 ps between a channel's edges does not, and a phase probe found the window in which a duty change moves the next edge by one step at most to be 180 to 305 ps after a falling edge of the converter's output at tt but only 22 to 85 ps at ss_cold. The two registers drew 1.02 mW at tt. A load timed by a replica of the path to the trim stage, bits that switch within about 20 ps of each other and faster Q code lines would be needed, and none of these has been built.
 
 ## Operating point of the start run
 
