@@ -80,7 +80,7 @@ Both configurations ran in a clean clone of commit 57e46fc with an empty HOME, i
 
 Against the two-core run at commit 6566b45, the oscillator and spur benches now carry the quadrature divider as their load, and the loop and noise benches take their tuning curves through it: the tuning rows moved in the fourth digit, bandwidth at ff from 3.06 to 2.84 MHz with peaking 1.05 dB, phase noise by at most 0.04 dB, and ref_spur by at most 0.2 dB. The phase-noise kicks are now 8 cycles apart (noise notes, Failures and fixes). The control logic's flow has 0.674 ns of setup slack at the slow corner (0.743 before) with the trims' tracking. The first clean-clone run of this work, at commit 4a207c7, stopped the noise bench at ss_cold and left the bank fault uncaught (noise and oscillator notes); both were mended in commit 57e46fc.
 
-The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.18 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror and kvco_wrong_side were caught in that run, and qdiv_clock_track in signoff/qdiv.toml. The fault bank_unit_size was not counted as caught, because at ss_cold the faulted bank did not start, the oscillator bench stopped on a band that read above its lower neighbour, and band_reach had no value there (oscillator notes). Commit e6a9b9a gives such a bank a negative reach, which fails the row. `signoff run signoff/txpll.toml --only faults` on a clean clone of that commit, with the project's venv and an empty HOME, then gave band_reach 0.487, -0.053, 0.761, -57.4 and 0.460 at tt, ss, ff, ss_cold and ff_hot on the faulted bank, bandwidth 4.08 to 5.51 MHz under cp_up_mirror and failures = 2 under kvco_wrong_side, each against a met row without the fault. The run was still making its baseline of the unfaulted benches when these figures were read, so its last line is not given here. The later commits change only the failing-bank path of the oscillator bench, a shared set-up in the logic bench's cases (29 cases passed again) and documents, so the figures above stand for the final tree. Phase noise, jitter and the twin rows are estimates (noise notes). The phase-noise runs still load the buffer with a copy of the first divider's clock input (signoff/pending, vco-noise-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
+The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.18 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror and kvco_wrong_side were caught in that run, and qdiv_clock_track in signoff/qdiv.toml. The fault bank_unit_size was not counted as caught, because at ss_cold the faulted bank did not start, the oscillator bench stopped on a band that read above its lower neighbour, and band_reach had no value there (oscillator notes). Commit e6a9b9a gives such a bank a negative reach, which fails the row. `signoff run signoff/txpll.toml --only faults` on a clean clone of that commit, with the project's venv and an empty HOME, then gave band_reach 0.487, -0.053, 0.761, -57.4 and 0.460 at tt, ss, ff, ss_cold and ff_hot on the faulted bank, bandwidth 4.08 to 5.51 MHz under cp_up_mirror and failures = 2 under kvco_wrong_side, each against a met row without the fault. That run then ended SIGNOFF FAIL, because its baseline of the unfaulted benches, run two at a time, had not finished after signoff's 60 minutes, so no fault was judged there; the fault check is judged again only by a whole clean-clone run, which was not made of the final tree. The later commits change only the failing-bank path of the oscillator bench, a shared set-up in the logic bench's cases (29 cases passed again) and documents, so the figures above stand for the final tree. Phase noise, jitter and the twin rows are estimates (noise notes). The phase-noise runs still load the buffer with a copy of the first divider's clock input (signoff/pending, vco-noise-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
