@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and rows 39 to 41 from its section "Review of the sign-off cuts". Rows 30, 31, 33 and 34 also come from its section "Review of the built specification" and concern the output path's quadrature after trim and the loop gain over temperature. Its rows 32 and 35 (the oscillator's supply) are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and rows 39 to 41 from its section "Review of the sign-off cuts". Row 42 comes from a reading of the datasheet against the output path's runs. Rows 30, 31, 33 and 34 also come from its section "Review of the built specification" and concern the output path's quadrature after trim and the loop gain over temperature. Its rows 32 and 35 (the oscillator's supply) are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Before design work the plan was tested against concrete cases worked by reading 
      - margin
      - With the ten-cycle figures locked as lock.count_errors, lock.wrong_corrections, lock.model_error_pct and lock.power_mw, one lock bench a corner calibrates once, then makes the settling run and the ten-cycle runs on the same band, code, preset and delays, and prints all their figures. The cycles bench is gone.
      - `signoff sim signoff/txpll.toml lock --corner tt` at commit 6639dde gave every closed-loop figure of the run at commit 8abdf53 to the printed digit (loop notes, One calibration a corner). The clean-clone run at commit 97f7eff pinned to two cores: every closed-loop row met at each of its corners, the same bands and codes, the ten-cycle figures to the printed digit and the settling figures within the sixth digit of those at 8abdf53, and the calibration once a corner at 418 CPU s over five corners (README, Results and CPU ledger). The run took 111.4 minutes against the target of 100, which stays under ci-cpu-budget in signoff/pending.
+   * - 42
+     - The datasheet named no load on the clock outputs, and gave the block decks' drift at code 16 as the whole path's.
+     - risks
+     - Pins names the benches' load; Trims over temperature states the drift's conditions.
+     - The datasheet, Pins and Trims over temperature.

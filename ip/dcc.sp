@@ -92,7 +92,7 @@ Xan3 az ay vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
 + ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 Xap3 az ay vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=1 l=0.15
 + ad={ad_of(4.8,1)} as={as_of(4.8,1)} pd={pd_of(4.8,1)} ps={ps_of(4.8,1)}
-* drives two serializer inputs with wire, about 100 fF
+* drives one serializer clock input with 25 fF of wire
 Xan4 out az vss vss sky130_fd_pr__nfet_01v8 w=5 nf=1 l=0.15
 + ad={ad_of(5,1)} as={as_of(5,1)} pd={pd_of(5,1)} ps={ps_of(5,1)}
 * 2.3x the nfet, out and outb duty sum to 100 % at tt

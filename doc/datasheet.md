@@ -85,7 +85,7 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 | qtrim4 to qtrim0 | in | delay trim of the Q channel (clk_q and clk_qb together), offset binary with 16 neutral, a higher code adding delay |
 | dc_hi_i, dc_hi_q, dc_hi_ib, dc_hi_qb | out | duty sensor decisions, one for each output, 1 when that output's average is above the sensor's reference, updated on the rising edge of clk_ctl |
 | quad_hi | out | quadrature sensor decision, 1 when the interval from clk_i to clk_q is longer than that from clk_q to clk_ib (Q late), updated on the rising edge of clk_ctl |
-| clk_i, clk_ib, clk_q, clk_qb | out | 2 GHz output phases |
+| clk_i, clk_ib, clk_q, clk_qb | out | 2 GHz output phases. Each output drives one serializer clock input (a kit inverter of 4 µm and 8 µm) with 25 fF of wire, and every duty and quadrature figure of this datasheet assumes that load. A heavier load, such as two such inputs with about 80 fF of wire, leaves the trimmed duty cycle above 51 % at ss_cold |
 | vdd, vss | supply | 1.8 V and ground |
 
 ## Loop
@@ -219,7 +219,7 @@ At a fixed code the duty cycle of each output drifts with the die temperature. T
 | duty step 15 to 16, out (%) | 0.178 | 0.191 | 0.134 | 0.146 |
 | Q delay (ps) | 92.35 | 96.66 | 81.26 | 86.12 |
 
-That is 0.009 to 0.011 % of duty per °C at tt and 0.019 to 0.020 % per °C at ff at code 16, and 0.026 to 0.029 ps per °C of Q delay, so a code held from -40 to 125 °C moves an output by 1.5 to 3.3 % of duty.
+That is 0.009 to 0.011 % of duty per °C at tt and 0.019 to 0.020 % per °C at ff, and 0.026 to 0.029 ps per °C of Q delay, so in these block decks, at code 16 and with fixed bias currents, a code held from -40 to 125 °C moves an output by 1.5 to 3.3 % of duty. The whole output path, with the bias block and at the codes that the search chooses, moves further at ff, so a held code leaves 49 to 51 % after a smaller change of temperature than these figures give.
 
 With TRACK set each trim follows its sensor in ready at one code at most every 64 clk cycles (0.98 codes a µs at 62.5 MHz), and only when two successive decisions agree. A trim in balance alternates between two neighbouring codes, two steps on each. In the control logic's bench on this table (`python3 tb/run.py`, model, control logic notes, Results), a search at -40 °C followed by a ramp to 125 °C and back over 480 steps of 64 cycles kept every output within 49.54 to 50.70 % on the tt rows and 49.05 to 50.75 % on the ff rows with ready high, against 49 to 51 %. The ff figure at 49.05 % is a trim balanced on codes 2 and 3, where one code is 0.9 to 1.0 % of duty.
 
