@@ -92,12 +92,13 @@ Xan3 az ay vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
 + ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 Xap3 az ay vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=1 l=0.15
 + ad={ad_of(4.8,1)} as={as_of(4.8,1)} pd={pd_of(4.8,1)} ps={ps_of(4.8,1)}
-* drives one serializer clock input with 25 fF of wire
-Xan4 out az vss vss sky130_fd_pr__nfet_01v8 w=5 nf=1 l=0.15
-+ ad={ad_of(5,1)} as={as_of(5,1)} pd={pd_of(5,1)} ps={ps_of(5,1)}
-* 2.3x the nfet, out and outb duty sum to 100 % at tt
-Xap4 out az vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 nf=3 l=0.15
-+ ad={ad_of(11.5,3)} as={as_of(11.5,3)} pd={pd_of(11.5,3)} ps={ps_of(11.5,3)}
+* drives one serializer clock input with 25 fF of wire and the quadrature sensor's gates, strong
+* enough that the output's mean lies 0.2 to 0.55 % below its duty cycle over the corners
+Xan4 out az vss vss sky130_fd_pr__nfet_01v8 w=7.5 nf=2 l=0.15
++ ad={ad_of(7.5,2)} as={as_of(7.5,2)} pd={pd_of(7.5,2)} ps={ps_of(7.5,2)}
+* 2.3x the nfet, as in the 5 um stage whose out and outb duty summed to 100 % at tt
+Xap4 out az vdd vdd sky130_fd_pr__pfet_01v8 w=17.25 nf=4 l=0.15
++ ad={ad_of(17.25,4)} as={as_of(17.25,4)} pd={pd_of(17.25,4)} ps={ps_of(17.25,4)}
 
 * path b, inb to outb, sized as path a
 Xbn1 bx inb vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.15
@@ -136,10 +137,10 @@ Xbn3 bz by vss vss sky130_fd_pr__nfet_01v8 w=2 nf=1 l=0.15
 + ad={ad_of(2,1)} as={as_of(2,1)} pd={pd_of(2,1)} ps={ps_of(2,1)}
 Xbp3 bz by vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=1 l=0.15
 + ad={ad_of(4.8,1)} as={as_of(4.8,1)} pd={pd_of(4.8,1)} ps={ps_of(4.8,1)}
-Xbn4 outb bz vss vss sky130_fd_pr__nfet_01v8 w=5 nf=1 l=0.15
-+ ad={ad_of(5,1)} as={as_of(5,1)} pd={pd_of(5,1)} ps={ps_of(5,1)}
-Xbp4 outb bz vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 nf=3 l=0.15
-+ ad={ad_of(11.5,3)} as={as_of(11.5,3)} pd={pd_of(11.5,3)} ps={ps_of(11.5,3)}
+Xbn4 outb bz vss vss sky130_fd_pr__nfet_01v8 w=7.5 nf=2 l=0.15
++ ad={ad_of(7.5,2)} as={as_of(7.5,2)} pd={pd_of(7.5,2)} ps={ps_of(7.5,2)}
+Xbp4 outb bz vdd vdd sky130_fd_pr__pfet_01v8 w=17.25 nf=4 l=0.15
++ ad={ad_of(17.25,4)} as={as_of(17.25,4)} pd={pd_of(17.25,4)} ps={ps_of(17.25,4)}
 
 * No keepers tie az and bz into antiphase, because each path now has its own code. Keepers of a
 * quarter of the third inverter took 17 % of one path's trim onto the other output and cut the

@@ -13,15 +13,15 @@ Xca1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 Xra2 a1 avg vss sky130_fd_pr__res_high_po_0p35 l=100
 Xca2 avg vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* reference 0.62 % of vdd below mid-supply, two units a side so its source resistance equals the
-* averager. An output's mean lies below its duty cycle at vdd/2 (unequal edges into the serializer
-* load: 0.15 to 0.73 % before the quadrature sensor's gates were added), and with those gates a
-* mid-supply reference left the trimmed outputs up to 51.3 % at ss_cold; the upper units are 410
-* long against 400 for that.
+* reference 0.25 % of vdd below mid-supply, two units a side so its source resistance equals the
+* averager. An output's mean lies below its duty cycle at vdd/2 by 0.2 to 0.55 % over the corners
+* (unequal edges into the serializer load and the quadrature sensor's gates), and the search ends up
+* to one step below its balance; the upper units are 404 long against 400 so that the trimmed
+* outputs centre on 50 % over the corners (output-path notes, Corrector bench)
 * 100 kohm units 1.41 um wide, 16 times the area of the averager's, because their ratio sets
 * the reference and the narrow units gave 1.6 mV sigma
-Xrt1 vdd t1 vss sky130_fd_pr__res_high_po_1p41 l=410
-Xrt2 t1 r1 vss sky130_fd_pr__res_high_po_1p41 l=410
+Xrt1 vdd t1 vss sky130_fd_pr__res_high_po_1p41 l=404
+Xrt2 t1 r1 vss sky130_fd_pr__res_high_po_1p41 l=404
 Xrb1 r1 t2 vss sky130_fd_pr__res_high_po_1p41 l=400
 Xrb2 t2 vss vss sky130_fd_pr__res_high_po_1p41 l=400
 Xcr1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
