@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and rows 39 to 41 from its section "Review of the sign-off cuts". Row 42 comes from a reading of the datasheet against the output path's runs. Rows 30, 31, 33 and 34 also come from its section "Review of the built specification" and concern the output path's quadrature after trim and the loop gain over temperature. Its rows 32 and 35 (the oscillator's supply) are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
+Before design work the plan was tested against concrete cases worked by reading and arithmetic, without simulation (rows 1 to 12, of which a second reading of the plan and the specification added rows 11 and 12). Rows 13 to 22 come from the review of the first closed loop and rows 23 to 27 from the review of the revised plan (the design review of the TXPLL plan, sections "Review of the first closed loop" and "Review of the revised plan"). Rows 28, 29 and 36 to 38 come from its section "Review of the built specification", and rows 39 to 41 from its section "Review of the sign-off cuts". Row 42 comes from a reading of the datasheet against the output path's runs, and row 43 from a mismatch run of the output path at ff_hot. Rows 30, 31, 33 and 34 also come from its section "Review of the built specification" and concern the output path's quadrature after trim and the loop gain over temperature. Its rows 32 and 35 (the oscillator's supply) are not built yet, and are not listed here. Each row gives the failing case, its severity, the fix taken into the plan or the design, and the test or run that covers it. A run named "under signoff" is `signoff sim` or `signoff run`. The others ran outside signoff with the kit's ngspice settings. Figures of rows 1 to 15 and 17 to 27 are from the schematic with estimated wire loads. The quadrature divider is drawn, and the figures of rows 9 and 16 that say so come from its extraction. "Not built yet" means the part that would carry the test does not exist, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ Before design work the plan was tested against concrete cases worked by reading 
      - The duty trims ran once, at calibration, and then held their codes while the sensors kept deciding. At a fixed code the converter and corrector drift by 0.009 to 0.020 % of duty per °C at code 16, so a part trimmed cold leaves 49 to 51 % after 40 to 60 °C of warming while ready is high.
      - blocks
      - After its search every trim (the four duty trims and the Q delay trim) can follow its sensor in ready, one code at most a 64-cycle step and only on two agreeing majorities, saturating at 0 and 31 with an end bit for each trim in TRIM_STATUS. A code change while the clocks run must leave no runt pulse, so tracking is enabled by CONTROL bit 4 (TRACK), which is 0 after reset, until the codes reach the blocks through a register that loads them between output edges. A block-level study of that register still missed the edge rows (output-path notes), and it is not in the product.
-     - `make duty-fit` (tests/cases/duty_temperature.json, the corrector and Q delay block decks at tt and ff, 1.71 V, low R and C, -40 and 125 °C, schematic; model notes, Trim table). The logic bench on the trim table with TRACK set (control logic notes, Results): a search at -40 °C and a ramp to 125 °C and back over 480 steps keeps every output within 49.54 to 50.70 % on the tt rows and 49.05 to 50.75 % on the ff rows with ready high; a sensor that flips near balance keeps every code within one of its balance; the cases tracking_off_at_reset and trim_end_status. The code-step bench (`python3 benches/code_step.py`, every corner, schematic; output-path notes, Code changes while the clocks run): with the present code drivers a change of 15 to 16 leaves pulses of 31.7 to 45.2 % and moves an edge by up to 128 steps, so rows code_step_pulse, code_step_edge and code_step_q_edge stand unmet in signoff/pending, and the default stays off.
+     - `make duty-fit` (tests/cases/duty_temperature.json, the corrector and Q delay block decks at tt and ff, 1.71 V, low R and C, -40 and 125 °C, schematic; model notes, Trim table). The logic bench on the trim table with TRACK set (control logic notes, Results): a search at -40 °C and a ramp to 125 °C and back over 480 steps keeps every output within 49.64 to 50.25 % on the tt rows and 49.14 to 50.65 % on the ff rows with ready high; a sensor that flips near balance keeps every code within one of its balance; the cases tracking_off_at_reset and trim_end_status. The code-step bench (`python3 benches/code_step.py`, every corner, schematic; output-path notes, Code changes while the clocks run): with the present code drivers a change of 15 to 16 leaves pulses of 32.8 to 46.2 % and moves an edge by up to 133 steps, so rows code_step_pulse, code_step_edge and code_step_q_edge stand unmet in signoff/pending, and the default stays off.
    * - 40
      - With the manual-trim bit set before lock the sequence went from acquisition straight to ready and never ran a trim. Clearing the bit later switched the outputs to the trims' reset code 16, which no search had chosen, with ready high.
      - risks
@@ -212,3 +212,8 @@ Before design work the plan was tested against concrete cases worked by reading 
      - risks
      - Pins names the benches' load; Trims over temperature states the drift's conditions.
      - The datasheet, Pins and Trims over temperature.
+   * - 43
+     - At ff_hot duty_i's mean less three sigma was 48.67 %: dsense's fixed allowance missed a mean-to-duty gap of 0.3 to 1.3 % over corners.
+     - margin
+     - Output inverter 1.5 times wider; reference 0.25 % below mid-supply.
+     - Rows duty_i_3sigma and duty_q_3sigma.

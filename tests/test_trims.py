@@ -11,7 +11,9 @@ from model.trims import CODES, TrimTable
 TABLE = Path(__file__).resolve().parent / "cases" / "duty_temperature.json"
 
 # dcc at code 16 on out in the crossing sweep at 1.71 V, nominal R and C at tt and low at ff
-CROSSING_DUTY_16 = {("tt", -40): 48.21, ("tt", 125): 49.78, ("ff", -40): 48.55, ("ff", 125): 51.25}
+# duty_out_pct_16 of the dcc block at tt_1.71v_-40c, tt_1.71v_125c, ff_1.71v_-40c_rclow and ff_1.71v_125c_rclow,
+# from `python3 benches/crossings.py --blocks dcc dsense --jobs 6` at commit 085e1f8 (crossing notes)
+CROSSING_DUTY_16 = {("tt", -40): 49.91, ("tt", 125): 50.50, ("ff", -40): 50.09, ("ff", 125): 51.41}
 
 
 def small_record():
@@ -112,8 +114,8 @@ def test_committed_table_loads_and_names_its_generator():
 
 
 def test_committed_table_is_near_the_crossing_sweep_at_code_16():
-    # 1 % is allowed because the sweep ran the corrector bench before each output carried the quadrature
-    # sensor's gates, at tt with nominal R and C, and on out alone, while outb's own offset is a few tenths.
+    # 1 % is allowed because the sweep runs tt with nominal R and C, where the table has low R and C, and
+    # reads out alone, while outb's own offset from out is a few tenths.
     table = TrimTable.load(TABLE)
     for (corner, temperature), duty in CROSSING_DUTY_16.items():
         for output in ("out", "outb"):

@@ -111,6 +111,8 @@ The lock bench's parts in the run at 6566b45, in CPU seconds at tt, ss, ff, ss_c
 
 The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand, had given the start run 43.6 and 46.4 CPU s with the quadrature sensor and 17.2 and 21.2 s with its card commented out, which made a front of the sensor (its clock-facing devices kept, the rest replaced by draw capacitors) look worth about 1000 CPU s over the 40 samples. Those short figures came from decks whose operating point failed: with the card commented out, quad_hi is left on its wire capacitor alone, and ngspice stops with no transient. Valid decks of ff_hot sample 5 of the run at 6566b45, run side by side, show that the start run without any sensor is only 2.0 and 2.7 CPU s cheaper, because every variant runs at the 5 ps step limit with nearly the same Newton iterations, and that a front of the clock-facing devices moves the output means by up to 0.43 % (about two codes at ff_hot), while a front that also keeps the stacks and pull-ups moves them by 0.02 % and saves nothing (sensor notes, In the corrector bench). The front was therefore not built. The start run's operating point takes about 2000 Newton iterations with or without the sensor, 41 to 51 % of its analysis time. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
 
+Rows duty_i_3sigma and duty_q_3sigma judge the corrector bench's 40 samples a second time, as each corner's mean and three standard deviations; they add no run. The wider output inverter of the corrector adds devices to no deck and widens six of them, so no bench's CPU is expected to change for it.
+
 A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. It was first to be paid for by a front of the quadrature sensor in the corrector bench, which turned out to save nothing (above). The corrector bench's start-run operating point was tried next: `.option noopiter` gave the same operating point but saved under 1 CPU s a sample, and a guess that converged at once resolved the sensors' undecided latches differently, so neither was kept (output-path notes, Operating point of the start run). No cut pays for the bench, and the run stays over its target.
 
 The clean-clone run at commit 57e46fc ran on six cores, not two, with two more cores busy with block runs, so its CPU seconds are higher than an idle machine's and do not compare with the table bench by bench. Its benches took, summed over the five corners: lock 6310, dcc 5918, vco 1784, divider 1399, noise 1381, loop 1097, pump 945, flow 875, spur 352, logic 239 and code_step 236 (45 to 49 a corner, against about 60 entered above). The oscillator bench rose from 958 to 1784 with the divider as its load (240 a corner on an idle core, oscillator notes), and the noise bench from 1124 to 1381 with the kicks 8 cycles apart. The run took 79.5 minutes of wall time and 411 minutes (24682 s) of user CPU, which puts a 2-core run near three hours. No 2-core run was made of this tree.
@@ -191,7 +193,7 @@ Outside signoff a bench writes the corner's header and the kit's spinit with `se
 | loop | block figures into the loop model, and a cold start of the control logic against it (benches/loop.py) | bandwidth, peaking, coldstart |
 | lock | one open-loop calibration, then the settling run, with a phase integrator for the oscillator and dividers and the rest on transistors, and ten reference cycles of the whole transistor deck, started 25 ps late and 25 ps early (benches/txpll_bench.py lock) | lock_typical, lock_corners, lock_settled, lock_count, lock_correction, model_agreement, power |
 | qdiv | the quadrature divider at 4.0 GHz behind the oscillator buffer, with its converters and loads, 8 mismatch samples (benches/qdiv.py); in both configurations | quad_spacing |
-| dcc | the output path with its delay trims, correctors, duty sensors and quadrature sensor: the controller's four duty searches and then its Q delay search, each decided in short runs, then the duty cycles and the quadrature at the chosen codes, 8 mismatch samples (benches/dcc.py) | duty_i, duty_q, quad_outputs (stretch) |
+| dcc | the output path with its delay trims, correctors, duty sensors and quadrature sensor: the controller's four duty searches and then its Q delay search, each decided in short runs, then the duty cycles and the quadrature at the chosen codes, 8 mismatch samples (benches/dcc.py) | duty_i, duty_q, quad_outputs (stretch); duty_i_3sigma and duty_q_3sigma (own rows, the mean and three standard deviations of the same samples) |
 | noise | the oscillator's impulse sensitivity from charge kicks and its sources from .noise, with the twin whose drain resistors are shorted, and the loop model's integration of every source at the calibrated codes (benches/noise.py); estimates | phase_noise, jitter, pn_10k_vs_twin and pn_1m_vs_twin (stretch) |
 | spur | reference buffer, detector, pump, filter and varactors at the static phase offset and pump code, with the measured Kvco (benches/spur.py) | ref_spur |
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners one session each (benches/flow.py), no corners | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast, route_violations |

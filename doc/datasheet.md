@@ -215,40 +215,42 @@ At a fixed code the duty cycle of each output drifts with the die temperature. T
 
 | figure | tt, -40 °C | tt, 125 °C | ff, -40 °C | ff, 125 °C |
 |---|---|---|---|---|
-| duty of out / outb (%) | 48.72 / 49.06 | 50.46 / 50.51 | 48.47 / 48.75 | 51.80 / 51.88 |
-| duty step 15 to 16, out (%) | 0.178 | 0.191 | 0.134 | 0.146 |
-| Q delay (ps) | 92.35 | 96.66 | 81.26 | 86.12 |
+| duty of out / outb (%) | 50.39 / 50.73 | 50.51 / 50.56 | 50.09 / 50.37 | 51.41 / 51.49 |
+| duty step 15 to 16, out (%) | 0.184 | 0.200 | 0.142 | 0.153 |
+| Q delay (ps) | 92.35 | 96.67 | 81.26 | 86.12 |
 
-That is 0.009 to 0.011 % of duty per °C at tt and 0.019 to 0.020 % per °C at ff, and 0.026 to 0.029 ps per °C of Q delay, so in these block decks, at code 16 and with fixed bias currents, a code held from -40 to 125 °C moves an output by 1.5 to 3.3 % of duty. The whole output path, with the bias block and at the codes that the search chooses, moves further at ff, so a held code leaves 49 to 51 % after a smaller change of temperature than these figures give.
+That is -0.001 to 0.001 % of duty per °C at tt and 0.007 to 0.008 % per °C at ff, and 0.026 to 0.029 ps per °C of Q delay, so in these block decks, at code 16 and with fixed bias currents, a code held from -40 to 125 °C moves an output by 0.1 to 1.3 % of duty. The whole output path, with the bias block and at the codes that the search chooses, moves further at ff, so a held code leaves 49 to 51 % after a smaller change of temperature than these figures give.
 
-With TRACK set each trim follows its sensor in ready at one code at most every 64 clk cycles (0.98 codes a µs at 62.5 MHz), and only when two successive decisions agree. A trim in balance alternates between two neighbouring codes, two steps on each. In the control logic's bench on this table (`python3 tb/run.py`, model, control logic notes, Results), a search at -40 °C followed by a ramp to 125 °C and back over 480 steps of 64 cycles kept every output within 49.54 to 50.70 % on the tt rows and 49.05 to 50.75 % on the ff rows with ready high, against 49 to 51 %. The ff figure at 49.05 % is a trim balanced on codes 2 and 3, where one code is 0.9 to 1.0 % of duty.
+With TRACK set each trim follows its sensor in ready at one code at most every 64 clk cycles (0.98 codes a µs at 62.5 MHz), and only when two successive decisions agree. A trim in balance alternates between two neighbouring codes, two steps on each. In the control logic's bench on this table (`python3 tb/run.py`, model, control logic notes, Results), a search at -40 °C followed by a ramp to 125 °C and back over 480 steps of 64 cycles kept every output within 49.64 to 50.25 % on the tt rows and 49.14 to 50.65 % on the ff rows with ready high, against 49 to 51 %. The ff figure at 49.14 % is clk_qb, whose offset in the bench puts its balance on codes 3 to 6 of the ff rows, where one code is 0.4 to 1.0 % of duty.
 
-TRACK is 0 after reset, and tracking should stay off. The trim codes reach the corrector and the Q delay trim straight from the logic's flops, and each bit's inverter settles its bank at its own pace, so a code that changes while the clocks run passes through codes far from both ends of the change. The code-step bench (`python3 benches/code_step.py`, schematic, every corner, output-path notes, Code changes while the clocks run) steps each code between 15 and 16 at phases over the whole period:
+TRACK is 0 after reset, and tracking should stay off. The trim codes reach the corrector and the Q delay trim straight from the logic's flops, and each bit's inverter settles its bank at its own pace, so a code that changes while the clocks run passes through codes far from both ends of the change. The code-step bench (`python3 benches/code_step.py --corner <corner>` at commit 085e1f8, schematic, every corner, output-path notes, Code changes while the clocks run) steps each code between 15 and 16 at phases over the whole period:
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| narrowest output pulse, bits together / bit 4 apart (% of the period) | 45 min | 43.95 / 39.86 | 42.05 / 36.61 | 45.15 / 41.44 | 36.83 / 31.71 | 44.51 / 41.74 |
-| largest falling-edge move of a duty change (steps of 15 to 16) | 1.0 max | 90.2 | 65.2 | 127.8 | 81.8 | 86.2 |
-| largest falling-edge move of a Q delay change (steps) | 1.0 max | 36.8 | 43.6 | 39.0 | 27.8 | 35.9 |
+| narrowest output pulse, bits together / bit 4 apart (% of the period) | 45 min | 44.43 / 39.85 | 41.96 / 35.75 | 46.16 / 42.08 | 38.43 / 32.76 | 44.79 / 41.72 |
+| largest falling-edge move of a duty change (steps of 15 to 16) | 1.0 max | 93.6 | 67.2 | 132.6 | 83.9 | 88.8 |
+| largest falling-edge move of a Q delay change (steps) | 1.0 max | 37.4 | 43.3 | 39.1 | 27.8 | 35.9 |
 
 A balanced trim changes its code about once every two steps (142 to 153 changes in 300 steps in the logic bench's dither case), so with TRACK set the present blocks would put a runt pulse on the outputs every few microseconds. The three rows stand unmet in signoff/pending. A register at the blocks that loads all bits of a stable code on one edge of its own channel's clock, with drivers sized to the banks, was simulated at block level: it kept every pulse above 46 % at four corners but still moved an edge by up to 78.5 steps, because its fixed delay lands in the blocks' sensitive windows differently at each corner (output-path notes). It is not in the product.
 
 ### Quadrature and duty cycle
 
-From the clean-clone run of .ci/run at commit 6566b45 pinned to two cores, under signoff, 8 mismatch samples at each corner (schematic). The I/Q spacing comes from signoff/qdiv.toml on the extracted divider. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
+From `signoff sim signoff/txpll.toml dcc` at commit 085e1f8, 8 mismatch samples at each corner (schematic); the I/Q spacing comes from signoff/qdiv.toml on the extracted divider in the clean-clone run of .ci/run at commit 6566b45. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
 | I/Q spacing error before trim, worst sample (ps) | 3 max | 2.20 | 2.47 | 1.86 | 2.42 | 2.31 | qdiv bench, extracted |
-| duty_i after trim (%) | 49 to 51 | 49.79 to 50.05 | 49.63 to 50.03 | 49.36 to 49.89 | 50.17 to 50.58 | 49.02 to 49.61 | dcc bench, schematic |
-| duty_q after trim (%) | 49 to 51 | 49.91 to 50.21 | 50.07 to 50.31 | 49.64 to 50.15 | 50.41 to 50.66 | 49.35 to 49.54 | dcc bench, schematic |
-| quadrature of the four outputs with the duty trims, before the Q trim (ps) | | 7.8 to 14.6 | 9.7 to 17.4 | 6.7 to 11.3 | 13.5 to 33.4 | 7.1 to 13.3 | dcc bench, schematic |
-| quadrature after the Q trim, row quad_outputs (ps) | 3 max, stretch | 12.5 to 15.8 | 15.6 to 18.8 | 10.2 to 13.8 | 13.5 to 23.7 | 7.5 to 16.0 | dcc bench, schematic |
-| Q delay code chosen | | 4 to 17 | 6 to 16 | 5 to 16 | 0 to 31, three samples at an end | 6 to 16 | dcc bench, schematic |
+| duty_i after trim (%) | 49 to 51 | 49.88 to 50.11 | 49.60 to 49.90 | 49.84 to 50.20 | 49.81 to 50.31 | 49.73 to 49.93 | dcc bench, schematic |
+| duty_q after trim (%) | 49 to 51 | 49.94 to 50.19 | 49.86 to 50.14 | 49.97 to 50.15 | 49.92 to 50.59 | 49.66 to 49.96 | dcc bench, schematic |
+| duty_i, mean less and plus three standard deviations (%) | 49 to 51 | 49.76 to 50.30 | 49.50 to 50.01 | 49.77 to 50.38 | 49.55 to 50.54 | 49.63 to 50.05 | dcc bench, schematic |
+| duty_q, mean less and plus three standard deviations (%) | 49 to 51 | 49.87 to 50.33 | 49.68 to 50.25 | 49.90 to 50.26 | 49.66 to 50.84 | 49.48 to 50.18 | dcc bench, schematic |
+| quadrature of the four outputs with the duty trims, before the Q trim (ps) | | 8.1 to 15.5 | 9.9 to 18.1 | 6.4 to 11.6 | 14.7 to 38.5 | 7.6 to 13.4 | dcc bench, schematic |
+| quadrature after the Q trim, row quad_outputs (ps) | 3 max, stretch | 12.8 to 15.8 | 15.2 to 18.5 | 10.6 to 12.9 | 11.3 to 26.7 | 11.6 to 14.6 | dcc bench, schematic |
+| Q delay code chosen | | 4 to 17 | 6 to 16 | 4 to 16 | 0 to 31, three samples at an end | 5 to 14 | dcc bench, schematic |
 
-The duty rows are met at every corner, with the least margin at ff_hot (49.02 % on clk_ib in sample 5), where every output lies below 50 %. dsense's reference sits 0.62 % of vdd below mid-supply to allow for the outputs' mean lying below their duty cycle (output-path notes), and at ff_hot that allowance is too large by about half a percent.
+The duty rows are met at every corner, from 49.60 % (ss) to 50.59 % (ss_cold). Over each corner's eight samples the mean less and plus three standard deviations (rows duty_i_3sigma and duty_q_3sigma) lies within 49.48 to 50.84 %, the upper end at ss_cold. dsense's reference sits 0.25 % of vdd below mid-supply, because an output's mean lies 0.2 to 0.55 % below its duty cycle over the corners and the search ends up to one step below its balance (output-path notes).
 
-The quadrature row is missed at every corner. The Q delay search centres Q between I and IB. It lowered the error in 6 of the 40 samples, among them the two ss_cold samples whose error before it was largest (33.3 and 33.4 ps, down to 20.5 and 21.7 ps), and raised it by 0.05 to 6.1 ps in the other 34. The largest interval is set by the spacing within each complementary pair: I to IB and Q to QB were 234 to 244 ps apart against 250 in the runs read edge by edge (output-path notes), and no trim acts on that spacing. With both pairs short by s, centring Q between I and IB leaves an error of about 1.5·s, while Q a quarter period after I would leave s, so the search's aim is not the best for this row once the pairs are short. In three ss_cold samples the search ended at code 0 or 31, the ends of its range, which TRIM_STATUS reports. The stretch row stands in signoff/pending with these figures.
+The quadrature row is missed at every corner. The Q delay search centres Q between I and IB. It lowered the error in 6 of the 40 samples, among them the two ss_cold samples whose error before it was largest (36.0 and 38.5 ps, down to 23.1 and 26.7 ps), and raised it by 0.05 to 5.5 ps in the other 34. The largest interval is set by the spacing within each complementary pair: I to IB and Q to QB were 234 to 244 ps apart against 250 in the runs read edge by edge (output-path notes), and no trim acts on that spacing. With both pairs short by s, centring Q between I and IB leaves an error of about 1.5·s, while Q a quarter period after I would leave s, so the search's aim is not the best for this row once the pairs are short. In three ss_cold samples the search ended at code 0 or 31, the ends of its range, which TRIM_STATUS reports. The stretch row stands in signoff/pending with these figures.
 
 The duty sensor's input-referred offset (`python3 benches/dcc.py --offset`, schematic, commit 6c175ac, seeds 1 to 8) is -0.15 ± 0.63 mV at tt, -0.16 ± 0.61 mV at ss_cold and -0.14 ± 0.70 mV at ff_hot (mean ± σ), 0.035 to 0.041 % of duty cycle σ, against half a trim step of 0.055 to 0.095 % at mid-code. It is 0.37 to 0.75 of half a step, so not yet small against it.
 

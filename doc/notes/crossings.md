@@ -128,6 +128,8 @@ Every run passed. The worst figures were these, the same as in the sweep before,
 | vco | 0.984 V smallest start-up amplitude, 8.77 ns to 0.3 V | ss_1.71v_-40c_rchigh |
 | pump | 22.96 % current mismatch at code 31 and 1.25 V | ss_1.71v_125c_rchigh |
 
+The corrector's output inverter and dsense's reference have changed since that sweep (output-path notes, Failures met and fixes, Trimmed outputs low at ff_hot), so the dcc and dsense columns above are of the earlier netlists. `python3 benches/crossings.py --blocks dcc dsense --jobs 6 --out FILE`, with FILE outside the tree, at commit 085e1f8 passed both blocks at all 42 crossings: dcc gave 48.99 % (ss_1.89v_-40c_rchigh) to 51.41 % (ff_1.71v_125c_rclow and _rchigh) at code 16, and dsense 8.84 to 10.23 mV, in 41 CPU minutes over the 84 runs. The table above was not rebuilt, because a sweep of two blocks writes a table of those two alone.
+
 The pump's mismatch is a figure of the bench and not its verdict. At 0.85 V it stays within 1.4 % at every code at every crossing, and it grows only at the ends of the control range (0.45 and 1.25 V) at code 31 with a 1.71 V supply, where the output devices lose headroom. The pump_gain and pump_offset rows are judged by the pump bench at the locked corners.
 
 ## Changes since the previous sweep

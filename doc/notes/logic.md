@@ -226,6 +226,16 @@ The worst duty of the ff ramp, 49.05 % on qb, is the dither across codes 2 and 3
 
 TRACK was then added to CONTROL, with tracking off after reset, and the case tracking_off_at_reset with it. The cold starts again require the searched codes 2000 cycles after ready. `python3 tb/run.py` outside signoff on that tree printed `failures = 0` and `unknown_outputs = 0` in 213.2 CPU seconds, with all 29 cases passing, and Yosys `read_slang` and `synth -noabc` found no latch and 447 flip-flops. The flow bench was not rerun for the one added flip-flop.
 
+The trim table was then made again from the corrector with its wider output inverter (commit 9710ad0). `python3 tb/run.py` outside signoff on that tree, pinned to two cores, printed `failures = 0` and `unknown_outputs = 0` in 253.2 CPU seconds, with all 29 cases passing. Only the cases on the trim table moved:
+
+| figure | value |
+|---|---|
+| temperature ramp, tt table | duty i 49.87 to 50.11 %, q 49.74 to 50.25 %, ib 49.82 to 50.14 %, qb 49.64 to 50.24 %, worst 49.64 % on qb; codes i 14 to 15, q 8 to 10, ib 19 to 21, qb 5 to 6, qtrim 13 to 14; ready high throughout |
+| temperature ramp, ff table | duty i 49.79 to 50.18 %, q 49.49 to 50.38 %, ib 49.85 to 50.19 %, qb 49.14 to 50.65 %, worst 49.14 % on qb; codes i 8 to 18, q 4 to 10, ib 13 to 24, qb 3 to 6, qtrim 13 to 14; ready high throughout |
+| dither, 300 steps | every code within one of its balance (i 15 to 17, q 11 to 13, ib 18 to 20, qb 21 to 23, qtrim 18 to 20), 142 to 153 changes a trim |
+
+The ramps' codes move less than on the earlier table, because at code 16 the new table drifts by 0.001 % per °C at tt and 0.007 to 0.008 % per °C at ff (model notes, Trim table). The worst ff figure is again qb, whose offset in the bench puts its balance on codes 3 to 6, where a step of the ff table is 0.4 to 1.0 % of duty.
+
 ## Failures met and fixes
 
 - The first bench cycles read unknown outputs until the first clk edge, because the testbench declared rst_n low from time 0 and the asynchronous reset never saw a falling edge. rst_n now starts high in the testbench and falls under the bench's control. In the chip the reset input must fall after power-up for the same reason.

@@ -75,21 +75,21 @@ model/trims.py gives the duty cycle of the corrector's out and outb and the Q de
 
 The duty rows come from benches/blocks/dcc.sp, where out is swept with trim while trimb stays at 16, and outb with trimb while trim stays at 16. The delay row comes from benches/blocks/qdelay.sp. Each code is measured on its second cycle. Both decks print every code's figure (code_duty_out_pct_<code>, code_duty_outb_pct_<code>, code_delay_rise_ps_<code> and code_delay_fall_ps_<code>). benches/duty_fit.py reads these lines and stops on a failed run, an error line, or a missing or non-finite figure. dcc.sp makes both sweeps in one run, so the table takes eight runs. Duty cycles are printed to 0.001 % and delays to 0.01 ps.
 
-The figures below come from `make duty-fit` pinned to one core, from the schematic with the kit spinit, at 1.71 V with low R and C, one run at a time. The tree was commit 9cd7859 plus the decks' per-code print lines, which were not committed. The eight runs took 522 CPU s (dcc.sp 43 to 53 s, qdelay.sp 71 to 96 s). The mean step is the range over the code divided by 31.
+The figures below come from the eight runs of benches/duty_fit.py at commit 085e1f8, from the schematic with the kit spinit, at 1.71 V with low R and C, six at a time on six cores (the script's run function called from a process pool, then `python3 benches/duty_fit.py --from-logs` wrote the table). They took 588.5 CPU s (dcc.sp 53 to 57 s, qdelay.sp 88 to 97 s). The corrector's output inverter is the 7.5 µm and 17.25 µm one; with the earlier 5 µm and 11.5 µm inverter (commit 9cd7859) out at code 16 drifted by 0.0106 % per °C at tt and 0.0202 % per °C at ff. The mean step is the range over the code divided by 31.
 
 | corner, temperature | out at 16 (%) | out step 15 to 16 / 16 to 17 (%) | out mean step (%) | outb at 16 (%) | outb step 15 to 16 / 16 to 17 (%) | outb mean step (%) | Q delay at 16 (ps) | Q step 15 to 16 / 16 to 17 (ps) | Q mean step (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 °C | 48.72 | 0.178 / 0.116 | 0.579 | 49.06 | 0.182 / 0.114 | 0.579 | 92.35 | 0.53 / 0.60 | 0.578 |
-| tt, 125 °C | 50.46 | 0.191 / 0.125 | 0.576 | 50.51 | 0.192 / 0.124 | 0.577 | 96.66 | 0.48 / 0.75 | 0.709 |
-| ff, -40 °C | 48.47 | 0.134 / 0.094 | 0.463 | 48.75 | 0.134 / 0.094 | 0.464 | 81.26 | 0.49 / 0.55 | 0.520 |
-| ff, 125 °C | 51.80 | 0.146 / 0.106 | 0.474 | 51.88 | 0.148 / 0.104 | 0.475 | 86.12 | 0.43 / 0.67 | 0.635 |
+| tt, -40 °C | 50.39 | 0.184 / 0.120 | 0.606 | 50.73 | 0.188 / 0.118 | 0.607 | 92.35 | 0.53 / 0.60 | 0.578 |
+| tt, 125 °C | 50.51 | 0.200 / 0.130 | 0.617 | 50.56 | 0.203 / 0.127 | 0.618 | 96.67 | 0.49 / 0.74 | 0.709 |
+| ff, -40 °C | 50.09 | 0.142 / 0.096 | 0.488 | 50.37 | 0.140 / 0.098 | 0.489 | 81.26 | 0.49 / 0.55 | 0.520 |
+| ff, 125 °C | 51.41 | 0.153 / 0.109 | 0.507 | 51.49 | 0.156 / 0.110 | 0.508 | 86.12 | 0.43 / 0.67 | 0.635 |
 
 | corner | out at 16 (% per °C) | outb at 16 (% per °C) | out and outb at 0 and 31 (% per °C) | Q delay at 16 (ps per °C) |
 |---|---|---|---|---|
-| tt | 0.0106 | 0.0088 | 0.018 to 0.020 | 0.026 |
-| ff | 0.0202 | 0.0190 | 0.025 to 0.028 | 0.029 |
+| tt | 0.0008 | -0.0010 | 0.008 to 0.012 | 0.026 |
+| ff | 0.0080 | 0.0068 | 0.012 to 0.017 | 0.029 |
 
-Every duty and delay row rises with the code at both corners and temperatures. The duty steps are far from even. They are 0.09 to 0.19 % around code 16 and largest at the ends, 2.6 to 3.5 % from code 0 to 1 and 1.6 to 2.4 % from 30 to 31, so the mean step overstates the resolution near the codes that the searches reach. The loop model's duty parameter (0.4 % a code, Parameters) is not taken from this table. Code 16 lies within 0.85 % of the crossing sweep's dcc figures at the same supply and temperatures (Block benches at the crossings of the ranges, Results), which came from the deck before each output carried the quadrature sensor's gates, and at tt with nominal R and C.
+Every duty and delay row rises with the code at both corners and temperatures. The duty steps are far from even. They are 0.10 to 0.20 % around code 16 and largest at the ends, 2.8 to 3.7 % from code 0 to 1 and 1.7 to 2.6 % from 30 to 31, so the mean step overstates the resolution near the codes that the searches reach. The loop model's duty parameter (0.4 % a code, Parameters) is not taken from this table. Code 16 lies within 0.82 % of the dcc block's figure at the same supply and temperatures in the sweep of dcc and dsense at commit 085e1f8 (crossing notes), which runs tt with nominal R and C and reads out alone.
 
 Only the two ends of the temperature range were run, so the linear reading at 27 °C is not checked by these runs. In the crossing sweep code 16 at 27 °C lay 0.21 % (tt) and 0.60 % (ff) below the straight line through its -40 and 125 °C figures, and a reading at mid-range can be expected to err by about that much.
 

@@ -8,9 +8,9 @@ qdiv is a master-slave pair of CML latches with res_high_po_5p73 loads of about 
 
 c2c is an nFET pair with a tail mirrored eight times from ib_c2c and 3 kΩ loads, AC coupled into two inverters that are held at their own trip point by 40 kΩ feedback resistors. Two inverter stages with cross-coupled keepers follow. out follows inp.
 
-dcc has one path from in to out and a mirror path from inb to outb. Each path has an input inverter, a trim stage whose nFET is starved by a footer bank and whose pFET is starved by a header bank, a third inverter and the output inverter. trim[4:0] sets path a and trimb[4:0] sets path b, each in offset binary with 16 as the neutral code, and each code raises the duty cycle of its own output. No keepers tie the paths together, so each code moves its own output alone (see the failures below).
+dcc has one path from in to out and a mirror path from inb to outb. Each path has an input inverter, a trim stage whose nFET is starved by a footer bank and whose pFET is starved by a header bank, a third inverter and the output inverter. trim[4:0] sets path a and trimb[4:0] sets path b, each in offset binary with 16 as the neutral code, and each code raises the duty cycle of its own output. No keepers tie the paths together, so each code moves its own output alone (see the failures below). The output inverter, a 7.5 µm nFET and a 17.25 µm pFET, drives one serializer clock input (a kit inverter of 4 µm and 8 µm) with 25 fF of wire and the quadrature sensor's gates.
 
-dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each). The mid-supply reference comes from a divider of four 100 kΩ units followed by the same RC section as the averager, so both sides see the same source resistance. The divider units are 1.41 µm wide, 16 times the area of the averager's, because their ratio sets the reference. A resistively loaded nFET preamplifier (32 µm by 4 µm pair, 120 kΩ loads, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high. Each latch output drives an inverter, and the two inverters set a NOR set-reset latch that holds the decision through the precharge. hi is 1 when the average of out is above the reference. Every one of the four outputs (clk_i, clk_ib, clk_q, clk_qb) has its own sensor, so all four carry the same load.
+dsense averages the output through two RC sections of 100 kΩ and 300 fF (30 ns each). The reference, 0.25 % of vdd below mid-supply, comes from a divider of four 100 kΩ units (the upper two 404 µm long, the lower two 400 µm) followed by the same RC section as the averager, so both sides see the same source resistance. It allows for the outputs' mean lying 0.2 to 0.55 % below their duty cycle over the corners, less the half step by which the search ends below its balance on average (Failures met and fixes, Trimmed outputs low at ff_hot). The divider units are 1.41 µm wide, 16 times the area of the averager's, because their ratio sets the reference. A resistively loaded nFET preamplifier (32 µm by 4 µm pair, 120 kΩ loads, 10 µA tail from a 200 kΩ bias resistor) drives a clocked latch that evaluates while clk is high. Each latch output drives an inverter, and the two inverters set a NOR set-reset latch that holds the decision through the precharge. hi is 1 when the average of out is above the reference. Every one of the four outputs (clk_i, clk_ib, clk_q, clk_qb) has its own sensor, so all four carry the same load.
 
 ## Ports
 
@@ -277,7 +277,7 @@ With each candidate, the quadrature after trim stayed far above 3 ps for a reaso
 
 ## Q delay trim and the duty reference in the output path
 
-ip/dcc.sp stays the header and footer design. qdelay sits between each converter and its corrector with the sizes above, and the controller searches its Q code on the quadrature sensor after the duty trims. The converter now drives qdelay's 13.9 µm of gate instead of the corrector's 3.4 µm, and the duty cycles that reach the correctors dropped: at ss_cold seed 1 the searches ended at codes 29, 24, 29 and 28, where the corrector's steps are large, and clk_qb ended at 51.02 %. A narrower first pFET in qdelay moved the codes but not in one direction over the corners (7 µm: codes 1 to 3 at ff_hot, duty_q 51.41 % at ss_cold; 8.5 µm: codes 25 to 29 at ff), so qdelay was left as it is. The outputs' means also lie further below their duty cycles than before, because each output now drives a quadrature sensor's gates as well, so the search, which ends at the highest code whose mean is not above the reference, left the outputs high: 50.95 to 51.30 % at ss_cold (seeds 1 to 3, with 8.5 µm). dsense's reference is now 0.62 % of vdd below mid-supply (upper divider units 410 long against 400 below). With it, `python3 benches/dcc.py --corner <corner> --seed <seed>` on the committed netlists gave:
+ip/dcc.sp stays the header and footer design. qdelay sits between each converter and its corrector with the sizes above, and the controller searches its Q code on the quadrature sensor after the duty trims. The converter now drives qdelay's 13.9 µm of gate instead of the corrector's 3.4 µm, and the duty cycles that reach the correctors dropped: at ss_cold seed 1 the searches ended at codes 29, 24, 29 and 28, where the corrector's steps are large, and clk_qb ended at 51.02 %. A narrower first pFET in qdelay moved the codes but not in one direction over the corners (7 µm: codes 1 to 3 at ff_hot, duty_q 51.41 % at ss_cold; 8.5 µm: codes 25 to 29 at ff), so qdelay was left as it is. The outputs' means also lie further below their duty cycles than before, because each output now drives a quadrature sensor's gates as well, so the search, which ends at the highest code whose mean is not above the reference, left the outputs high: 50.95 to 51.30 % at ss_cold (seeds 1 to 3, with 8.5 µm). dsense's reference was then set 0.62 % of vdd below mid-supply (upper divider units 410 long against 400 below), with the earlier output inverter of 5 µm and 11.5 µm; both have changed since (Failures met and fixes, Trimmed outputs low at ff_hot). With it, `python3 benches/dcc.py --corner <corner> --seed <seed>` on the committed netlists gave:
 
 | corner, seed | duty_i (%) | duty_q (%) | codes i / ib / q / qb / Q trim | quadrature before / after the Q trim (ps) | CPU (s) |
 |---|---|---|---|---|---|
@@ -296,7 +296,7 @@ The dcc bench measures the sensors alone in their own deck, with one draw capaci
 
 ### In the sign-off run
 
-The clean-clone run of .ci/run at commit 7e5da20 on eight cores ran the corrector bench on all 40 samples (schematic, under signoff), and the run at commit 6566b45 pinned to two cores gave every figure of it again to the printed digit. duty_i and duty_q were met in every sample: 49.02 to 50.58 % and 49.35 to 50.66 %. At ff_hot every output lay below 50 % (49.02 to 49.85 %), so the reference's allowance for the outputs' mean-to-duty gap is about half a percent too large there; the least margin is clk_ib of sample 5 at 49.02 %. quad_outputs was 7.5 to 23.7 ps, and the quadrature before the Q search, with the duty trims applied and Q at code 16, 6.7 to 33.4 ps. The search lowered the error in 6 samples (at ss_cold samples 1 and 2 from 33.3 and 33.4 to 20.5 and 21.7 ps) and raised it in 34, by 0.05 to 6.1 ps. It ended at code 0 in ss_cold samples 1 and 3 and at code 31 in sample 2.
+`signoff sim signoff/txpll.toml dcc` at commit 085e1f8 ran the corrector bench on all 40 samples (schematic). duty_i and duty_q were met in every sample: 49.60 to 50.31 % and 49.66 to 50.59 %, the lowest at ss and ff_hot and the highest at ss_cold. Rows duty_i_3sigma and duty_q_3sigma, the mean of each corner's eight samples less and plus three standard deviations, gave 49.50 to 50.54 % and 49.48 to 50.84 %, the upper ends at ss_cold. The searches ended on codes 14 to 26 at tt, 10 to 24 at ss, 18 to 27 at ff, 6 to 25 at ss_cold and 6 to 16 at ff_hot. quad_outputs was 10.6 to 26.7 ps, and the quadrature before the Q search, with the duty trims applied and Q at code 16, 6.4 to 38.5 ps. The search lowered the error in 6 samples (at ss_cold samples 1 and 2 from 36.0 and 38.5 to 23.1 and 26.7 ps) and raised it in 34, by 0.05 to 5.5 ps. It ended at code 0 in ss_cold samples 1 and 4 and at code 31 in sample 2.
 
 That the search mostly raises the error follows from the pair spacing. Put I at 0 and IB at T/2 − s, Q at q and QB at q + T/2 − s. The four intervals are q, T/2 − s − q, q and T/2 + s − q, so centring Q between I and IB (q = T/4 − s/2) leaves an error of 1.5·s, while q = T/4 leaves s, and no Q position does better than s. The sensor does what row 33 of the design review asks, but once the pairs are short its balance point is not the best for the row. A sensor and trim for the spacing within each pair would remove s itself; that is outside the present architecture.
 
@@ -373,6 +373,18 @@ That the search mostly raises the error follows from the pair spacing. Put I at 
 - A clamp on the trim node. A pair of 2 to 4 µm nFETs from the trim node to vss, gated by the third inverter's output and by the input, was meant to finish the slow fall once the output had switched. The rising edge still moved 4.2 to 14 ps, and the clamp's gates added 17 to 52 ps of delay.
 - A capacitor bank that loaded the rising edge. In the three-input candidate the late branch's bank first hung on nFET switches, which pass the low part of the swing, so it slowed the late branch's rise (72 to 124 ps over the code at tt) and left its fall unchanged. pFET switches moved the load to the fall, but the rise still charged the bank above the pFET threshold, and its slow tail kept the NAND's bottom device partly on when the fixed input switched, so the output's rising edge moved 7.7 to 8.1 ps at tt. A series switch driven by the input, with the bank precharged to vdd while the input is high, removed the load from the rising edge, and the movement fell to 0.30 ps with the same branch timing.
 - qdelay with nFET capacitors only. With the banks of nFET gate capacitors alone the falling delay moved 21.3 ps over the code against 16.0 ps for the rising delay at tt, about 1 % of duty cycle, because an nFET capacitor is off below its threshold. Adding an equal pFET capacitor to each unit brought the duty change to 0.05 %. With minimum code inverters (0.42 and 1 µm) the banks' kickback on the code lines made the delay step back by 1.08 ps from code 15 to 16 at tt, and 1 µm and 2.4 µm code inverters made it monotonic at every corner.
+- Trimmed outputs low at ff_hot. With the reference 0.62 % of vdd below mid-supply and the output inverter at 5 µm and 11.5 µm, every trimmed output at ff_hot lay below 50 %: `signoff sim signoff/txpll.toml dcc --corner ff_hot --samples 16` (commit 08c9c4a, schematic) gave duty_i 49.02 to 49.71 % and duty_q 49.21 to 49.64 %, and the eight samples of the sign-off set gave a mean less three standard deviations of 48.67 % for duty_i. The reference allowed for the gap between an output's mean and its duty cycle at vdd/2, but that gap moves with the corner. On the assembled path (`python3 benches/dcc.py --corner <corner> --seed <seed>`, duty at the chosen code less the sensor's mean there) it was 0.74 to 0.79 % at tt and 1.03 to 1.31 % at ss_cold with seed 1, and 0.28 to 0.40 % at ff_hot over seeds 5 and 9 to 19, where the searches ended on codes 3 to 10, on which one step is 0.2 to 0.8 % in the block deck below. The search ends on the highest code whose mean is not above the reference, so at ff_hot the outputs balanced near 49.6 % and ended up to one step lower (49.10 % in seed 9). In the corrector's block deck (benches/blocks/dcc.sp with each output's mean measured over a cycle, every corner, schematic, decks not kept) the gap at code 16 follows the output's unequal edges, 20 to 80 %:
+
+| output inverter | figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 5 and 11.5 µm | rise / fall (ps) | 55.6 / 41.2 | 66.6 / 53.7 | 46.9 / 32.1 | 69.5 / 42.8 | 54.6 / 51.1 |
+| | gap at code 16 (%) | 0.99 | 0.91 | 0.88 | 1.42 | 0.54 |
+| | duty at code 16 (%) | 49.16 | 49.15 | 48.51 | 47.67 | 51.80 |
+| 7.5 and 17.25 µm | rise / fall (ps) | 42.8 / 34.3 | 53.1 / 44.3 | 35.1 / 27.8 | 50.8 / 36.0 | 43.9 / 37.0 |
+| | gap at code 16 (%) | 0.57 | 0.50 | 0.50 | 0.85 | 0.40 |
+| | duty at code 16 (%) | 49.81 | 49.47 | 49.71 | 49.51 | 51.41 |
+
+  The wider output inverter halves the gap's spread from ss_cold to ff_hot (0.46 % against 0.89 %) and the spread of the duty cycle at code 16 (1.9 % against 4.1 %), so the searches end nearer mid-code, where the steps are finer. Three other changes were tried in the same deck and dropped. Twice the width gave the same gap spread (0.56 % at ss_cold, 0.11 % at ff_hot) and 2.5 % of spread at code 16. The wider inverter with the third inverter also 1.5 times wider brought the spread at code 16 back to 3.8 %. A fixed header of twice the width made the low codes' steps finer (0.21 to 0.40 % over codes 2 to 6 at ff_hot against 0.41 to 0.82 %) but left the gap as it was. A reference from an inverter's own trip point was also looked at, since a weak pFET both lowers the trip point and slows the rising edge: an operating point of shorted inverters at the five corners put the trip point 2.9 % of vdd lower at -40 °C than at 125 °C but only 0.5 % lower at ss than at ff, against a gap that moves as much with the process as with the temperature, so scaled to the temperature it would have left the balance about 0.3 % off at ss and ff. It was not built. With the wider inverter and a mid-supply reference the assembled path gave a gap of 0.34 to 0.39 % at tt (seeds 1 and 2), 0.21 to 0.35 % at ss, 0.40 to 0.41 % at ff, 0.40 to 0.54 % at ss_cold (seeds 1 and 2) and 0.19 to 0.24 % at ff_hot (seeds 1, 9, 12 and 19), and trimmed outputs of 49.82 to 50.66 %. The reference now sits 0.25 % below mid-supply to centre them (In the sign-off run). The code-step figures moved by at most 3.8 % at any corner (Code changes while the clocks run), and the corrector draws about 0.17 mW more at tt in its block deck (1.92 against 1.75 mW for both paths).
 
 ## Code changes while the clocks run
 
@@ -420,6 +432,20 @@ Each output falling edge is paired with a converter falling edge by its count fr
 | CPU (s) | 48 | 57 | 54 | 58 | 59 |
 
 All three rows fail at every corner, with the bits together as well as skewed. The same tt deck at a 1 ps largest step (110 s CPU) gave every figure within 1 % of these (72.4 against 72.3 steps, 43.95 % for both), and in that run the steady cycles at one code repeated their delay to 0.001 ps, so the moves are not numerical. `signoff sim signoff/txpll.toml code_step --corner tt` on the same tree printed the figures of the tt run to its digits at 57 s CPU and reported the three rows missed.
+
+With the corrector's output inverter at 7.5 µm and 17.25 µm (commit 085e1f8; Failures met and fixes, Trimmed outputs low at ff_hot), `python3 benches/code_step.py --corner <corner>` on that tree's netlists, one run a corner, six runs at a time on six cores, gave:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| steady move of the falling edge, duty 15 to 16, out / outb (ps) | 0.343 / 0.339 | 0.727 / 0.697 | 0.156 / 0.156 | 0.470 / 0.468 | 0.370 / 0.368 |
+| steady move of the falling edge, Q 15 to 16, out / outb (ps) | 0.411 / 0.312 | 0.502 / 0.326 | 0.328 / 0.244 | 0.483 / 0.420 | 0.445 / 0.351 |
+| narrowest pulse, duty, together / skewed (%) | 44.43 / 39.85 | 41.96 / 35.75 | 46.16 / 42.08 | 38.43 / 32.76 | 44.79 / 41.72 |
+| narrowest pulse, Q, together / skewed (%) | 48.40 / 47.78 | 47.65 / 46.98 | 48.79 / 48.05 | 47.78 / 47.34 | 47.36 / 46.68 |
+| largest edge move, duty, together / skewed (steps) | 73.4 / 93.6 | 38.3 / 67.2 | 114.8 / 132.6 | 77.4 / 83.9 | 54.2 / 88.8 |
+| largest edge move, Q, together / skewed (steps) | 17.8 / 37.4 | 25.9 / 43.3 | 15.5 / 39.1 | 14.1 / 27.8 | 15.9 / 35.9 |
+| CPU (s) | 52 | 47 | 57 | 57 | 45 |
+
+Against the table above, pulse_min_pct moved by -2.4 to +3.3 %, edge_step_steps rose by 2.6 to 3.8 % and q_edge_step_steps by at most 1.6 %, so the three rows stay failing at every corner by about as much as before.
 
 ### Failures met
 

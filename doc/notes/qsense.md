@@ -62,7 +62,7 @@ Every decision is right at every corner. The systematic offset is the skew at wh
 
 Most of the power is the switching of the four latches at 2 GHz, of which the two dummies are half. dsense, with the same comparator bias, draws about 50 µW.
 
-The sensor loads each output with 2.19 µm² of gate. With the corrector's output stage (5 µm nFET, 11.5 µm pFET) in the block bench's place, clk_q rose in 51.7 ps and fell in 30.5 ps at tt with the sensor, and in 34.7 and 23.6 ps without it (a probe of the same deck, one run, not kept). The corrector's output stage must be sized for the added load.
+The sensor loads each output with 2.19 µm² of gate. With the corrector's output stage (5 µm nFET, 11.5 µm pFET) in the block bench's place, clk_q rose in 51.7 ps and fell in 30.5 ps at tt with the sensor, and in 34.7 and 23.6 ps without it (a probe of the same deck, one run, not kept). The corrector's output stage is now a 7.5 µm nFET and a 17.25 µm pFET, sized with this load on its output (output-path notes).
 
 ## Offset
 
