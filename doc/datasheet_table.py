@@ -35,9 +35,10 @@ def rows_of(config):
 
 
 def corner_of(where):
-    """The corner of a value's place: 'ss_cold', or 'ss_cold seed 3' and the like for a mismatch sample."""
+    """The corner of a value's place: 'ss_cold', 'ss_cold seed 3' and the like for a mismatch sample, or
+    'ss_cold, 3sigma of 8 samples' for a row judged on the statistic of its samples."""
     for name in sorted(CORNERS, key=len, reverse=True):
-        if where == name or where.startswith(name + " ") or where.startswith(name + "/") or where.startswith(name + ":"):
+        if where == name or any(where.startswith(name + mark) for mark in (" ", "/", ":", ",")):
             return name
     raise TableError(f"unknown place {where!r}")
 

@@ -30,6 +30,15 @@ def test_samples_and_corners_are_told_apart(table, tmp_path):
                                                          ("ss_cold", 2.5, "layout")]
 
 
+def test_a_statistic_of_the_samples_takes_its_corner(table, tmp_path):
+    path = values_file(tmp_path, 'duty_i_3sigma,"ss_cold, 3sigma of 8 samples",49.55,%,schematic\n'
+                                 'duty_i_3sigma,"ss_cold, 3sigma of 8 samples",50.54,%,schematic\n'
+                                 'duty_i_3sigma,"ss, 3sigma of 8 samples",49.50,%,schematic\n')
+    values = table.read_values([path])
+    assert sorted(values[("txpll", "duty_i_3sigma")]) == [("ss", 49.5, "schematic"), ("ss_cold", 49.55, "schematic"),
+                                                          ("ss_cold", 50.54, "schematic")]
+
+
 def test_least_and_greatest_do_not_depend_on_order(table, tmp_path):
     rows = ["ref_spur,tt,-79.0,dBc,schematic\n", "ref_spur,ff_hot,-74.1,dBc,schematic\n",
             "ref_spur,ss_cold,-87.1,dBc,schematic\n"]

@@ -30,11 +30,11 @@ The control logic pll_ctrl (rtl/, SystemVerilog, clocked by clk_ctl) drives the 
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores. Rows with mismatch give the spread of their 8 samples.
+Figures of the clean-clone run of .ci/run at commit 3bb77af pinned to two cores. Rows with mismatch give the spread of their 8 samples.
 
 | row | limit | unit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|---|
-| quad_spacing | 3 max | ps | 0.168102 to 2.19569 | 0.31987 to 2.47436 | 0.169884 to 1.85858 | 0.104442 to 2.4189 | 0.329825 to 2.30869 | qdiv: qdiv, extracted layout |
+| quad_spacing | 3 max | ps | 0.168101 to 2.19569 | 0.319868 to 2.47437 | 0.169884 to 1.85858 | 0.104445 to 2.4189 | 0.329825 to 2.30869 | qdiv: qdiv, extracted layout |
 | tuning_low | 3.9 max | GHz | 3.54913 | 3.39846 | 3.7107 | 3.38985 | 3.74816 | txpll: vco, schematic |
 | tuning_high | 4.1 min | GHz | 4.51187 | 4.35802 | 4.64619 | 4.40627 | 4.65483 | txpll: vco, schematic |
 | band_overlap | 0.25 min | steps | 6.19394 | 4.3125 | 7.55063 | 5.86424 | 5.97379 | txpll: vco, schematic |
@@ -46,21 +46,21 @@ Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores. Rows w
 | bandwidth | 2 to 4 | MHz | 3.49059 | 3.64531 | 2.84289 | 3.59269 | 2.89976 | txpll: loop, schematic |
 | peaking | 1.5 max | dB | 0.761779 | 0.625916 | 1.05276 | 0.662363 | 0.977638 | txpll: loop, schematic |
 | coldstart | 1 min |  | 1 | 1 | 1 | 1 | 1 | txpll: loop, schematic |
-| jitter | 1.5 max | ps rms |  | 0.33904 |  | 0.371705 |  | txpll: noise, schematic |
+| jitter | 1.5 max | ps rms |  | 0.338952 |  | 0.371649 |  | txpll: noise, schematic |
 | phase_noise | -108 max | dBc/Hz | -120.984 | -119.127 | -122.394 | -122.458 | -118.787 | txpll: noise, schematic |
 | pn_10k_vs_twin | -6 max, stretch | dB | -11.8337 | -7.65453 | -16.0805 | -8.07547 | -11.8806 | txpll: noise, schematic |
 | pn_1m_vs_twin | -1 to 1, stretch | dB | -0.930769 | -0.076033 | -2.18488 | -0.593162 | -0.857829 | txpll: noise, schematic |
 | ref_spur | -45 max | dBc | -76.8963 | -77.7109 | -81.5088 | -89.1935 | -74.4422 | txpll: spur, schematic |
-| duty_i | 49 to 51 | % | 49.7893 to 50.0537 | 49.6278 to 50.0305 | 49.36 to 49.8941 | 50.1699 to 50.5775 | 49.0165 to 49.6133 | txpll: dcc, schematic |
-| duty_q | 49 to 51 | % | 49.9137 to 50.2054 | 50.0714 to 50.3115 | 49.6367 to 50.1544 | 50.4075 to 50.662 | 49.3509 to 49.5423 | txpll: dcc, schematic |
-| quad_outputs | 3 max, stretch | ps | 12.5016 to 15.7741 | 15.6308 to 18.8176 | 10.1598 to 13.8126 | 13.455 to 23.6926 | 7.48284 to 15.9868 | txpll: dcc, schematic |
-| lock_typical | 50 max | ps | 5.71811 |  |  |  |  | txpll: lock, schematic |
-| lock_corners | 50 max | ps | 5.71811 | 9.43479 | 5.28136 | 5.87036 | 21.3448 | txpll: lock, schematic |
-| lock_settled | 2 max | ps | 0.911504 | 1.06772 | 1.10887 | 1.63948 | 0.323964 | txpll: lock, schematic |
+| duty_i | 49 to 51 | % | 49.8828 to 50.1053 | 49.5955 to 49.8945 | 49.8433 to 50.1986 | 49.8143 to 50.3118 | 49.7308 to 49.9272 | txpll: dcc, schematic |
+| duty_q | 49 to 51 | % | 49.9416 to 50.1876 | 49.8618 to 50.1384 | 49.9654 to 50.145 | 49.9187 to 50.5853 | 49.6612 to 49.9638 | txpll: dcc, schematic |
+| quad_outputs | 3 max, stretch | ps | 12.7897 to 15.7518 | 15.1947 to 18.5415 | 10.6143 to 12.8932 | 11.2503 to 26.6946 | 11.5989 to 14.6105 | txpll: dcc, schematic |
+| lock_typical | 50 max | ps | 5.71816 |  |  |  |  | txpll: lock, schematic |
+| lock_corners | 50 max | ps | 5.71816 | 9.86249 | 5.28614 | 5.93869 | 21.4111 | txpll: lock, schematic |
+| lock_settled | 2 max | ps | 0.91151 | 1.07078 | 1.13002 | 1.64515 | 0.334199 | txpll: lock, schematic |
 | lock_count | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: lock, schematic |
 | lock_correction | 0 max |  | 0 | 0 | 0 | 0 | 0 | txpll: lock, schematic |
-| model_agreement | 20 max | % | 6.25982 | 6.35608 | 7.18147 | 7.06699 | 6.37103 | txpll: lock, schematic |
-| power | 36 max | mW | 28.024 |  |  |  |  | txpll: lock, schematic |
+| model_agreement | 20 max | % | 6.25991 | 6.24393 | 7.18147 | 6.94213 | 6.36985 | txpll: lock, schematic |
+| power | 36 max | mW | 28.3413 |  |  |  |  | txpll: lock, schematic |
 | logic_bench | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | logic_reset | 0 max |  | 0 |  |  |  |  | txpll: logic, no netlist |
 | setup_slack_slow | 0 min | ns | 0.674 |  |  |  |  | txpll: flow, no netlist |
@@ -70,48 +70,50 @@ Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores. Rows w
 | route_violations | 0 max |  | 0 |  |  |  |  | txpll: flow, no netlist |
 | pump_gain | 0.85 min |  | 0.805031 | 0.798214 | 0.520353 | 0.856859 | 0.714581 | txpll: pump, schematic |
 | pump_offset | 20 max | ps | 10.7529 | 16.6983 | 4.76965 | 25.3999 | 21.1074 | txpll: pump, schematic |
-| code_step_pulse | 45 min | % | 39.8639 | 36.6118 | 41.4415 | 31.7139 | 41.741 | txpll: code_step, schematic |
-| code_step_edge | 1 max | steps | 90.2107 | 65.234 | 127.755 | 81.781 | 86.1926 | txpll: code_step, schematic |
-| code_step_q_edge | 1 max | steps | 36.8442 | 43.6075 | 39.0258 | 27.7928 | 35.893 | txpll: code_step, schematic |
+| code_step_pulse | 45 min | % | 39.8545 | 35.7521 | 42.0825 | 32.7631 | 41.7178 | txpll: code_step, schematic |
+| code_step_edge | 1 max | steps | 93.5805 | 67.2025 | 132.583 | 83.9064 | 88.7605 | txpll: code_step, schematic |
+| code_step_q_edge | 1 max | steps | 37.3932 | 43.3458 | 39.1332 | 27.8085 | 35.879 | txpll: code_step, schematic |
+| duty_i_3sigma | 49 to 51 | % | 49.7608 to 50.3014 | 49.5033 to 50.01 | 49.7656 to 50.3841 | 49.551 to 50.5394 | 49.6285 to 50.0518 | txpll: dcc, schematic |
+| duty_q_3sigma | 49 to 51 | % | 49.8685 to 50.3291 | 49.6838 to 50.249 | 49.9034 to 50.2637 | 49.6555 to 50.8365 | 49.4805 to 50.1792 | txpll: dcc, schematic |
 
 <!-- end summary -->
 
-Both configurations ran in a clean clone of commit 57e46fc with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to six cores (`taskset -c 0-5 bash .ci/run`), while two other cores ran block runs by hand. It is not the 2-core run of the target (CPU ledger). The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. pytest gave 646 passed. signoff/qdiv.toml ended SIGNOFF PASS. signoff/txpll.toml ended SIGNOFF FAIL. Its spec check was open: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold), pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max) and the three rows of the code-step bench (narrowest pulse 31.7 to 41.7 % against 45 %, edge moves of 65 to 128 and 28 to 44 steps against 1). Under signoff every bench whose cells include qdiv simulates the divider's extraction, although the values' netlist column reads schematic.
+Both configurations ran in a clean clone of commit 3bb77af with an empty HOME, in .ci/run's own Python environment (`make check`: pytest, then `signoff run signoff/qdiv.toml` and `signoff run signoff/txpll.toml`), pinned to two cores (`taskset -c 0,1 bash .ci/run`); the other six cores were idle for most of the run and ran five corrector samples by hand in its first half hour. The clone had no ../shared beside it, so signoff's lock check printed N/A there; `signoff lock` in the working tree gave LOCK PASS on the same copies. pytest gave 647 passed. signoff/qdiv.toml ended SIGNOFF PASS. signoff/txpll.toml ended SIGNOFF OPEN (not signed off), and .ci/run exited 0. Its spec check was open: every row passed or failed only where signoff/pending lists it, pump_gain (0.520 to 0.805 at four corners against 0.85 min, met at ss_cold), pump_offset (25.40 ps at ss_cold and 21.11 ps at ff_hot against 20 ps max) and the three rows of the code-step bench (narrowest pulse 32.8 to 42.1 % against 45 %, edge moves of 67 to 133 and 28 to 43 steps against 1). Under signoff every bench whose cells include qdiv simulates the divider's extraction, although the values' netlist column reads schematic.
 
-Against the two-core run at commit 6566b45, the oscillator and spur benches now carry the quadrature divider as their load, and the loop and noise benches take their tuning curves through it: the tuning rows moved in the fourth digit, bandwidth at ff from 3.06 to 2.84 MHz with peaking 1.05 dB, phase noise by at most 0.04 dB, and ref_spur by at most 0.2 dB. The phase-noise kicks are now 8 cycles apart (noise notes, Failures and fixes). The control logic's flow has 0.674 ns of setup slack at the slow corner (0.743 before) with the trims' tracking. The first clean-clone run of this work, at commit 4a207c7, stopped the noise bench at ss_cold and left the bank fault uncaught (noise and oscillator notes); both were mended in commit 57e46fc.
+Against the six-core run at commit 57e46fc, the corrector's output inverters are 1.5 times wider and dsense's reference sits 0.25 % of vdd below mid-supply, from 0.62 % (output-path notes, Trimmed outputs low at ff_hot). duty_i and duty_q lie within 49.60 to 50.59 % at every corner, from 49.02 to 50.66 %, and at ff_hot within 49.66 to 49.96 %, from 49.02 to 49.61 %. The own rows duty_i_3sigma and duty_q_3sigma, each corner's mean and three standard deviations of the same eight samples, lie within 49.48 to 50.84 %. The whole deck in lock draws 28.34 mW at tt (28.02 before), lock_corners rose by at most 0.43 ps (9.86 ps at ss), lock_settled by at most 0.02 ps, and model_agreement moved by at most 0.13 % (6.24 to 7.18 %). The code-step rows moved by at most 3.8 %, all still failing.
 
-The stretch rows quad_outputs (7.5 to 23.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.18 dB against -1 to 1 dB) were missed and gate nothing. The faults cp_up_mirror and kvco_wrong_side were caught in that run, and qdiv_clock_track in signoff/qdiv.toml. The fault bank_unit_size was not counted as caught, because at ss_cold the faulted bank did not start, the oscillator bench stopped on a band that read above its lower neighbour, and band_reach had no value there (oscillator notes). Commit e6a9b9a gives such a bank a negative reach, which fails the row. `signoff run signoff/txpll.toml --only faults` on a clean clone of that commit, with the project's venv and an empty HOME, then gave band_reach 0.487, -0.053, 0.761, -57.4 and 0.460 at tt, ss, ff, ss_cold and ff_hot on the faulted bank, bandwidth 4.08 to 5.51 MHz under cp_up_mirror and failures = 2 under kvco_wrong_side, each against a met row without the fault. That run then ended SIGNOFF FAIL, because its baseline of the unfaulted benches, run two at a time, had not finished after signoff's 60 minutes, so no fault was judged there; the fault check is judged again only by a whole clean-clone run, which was not made of the final tree. The later commits change only the failing-bank path of the oscillator bench, a shared set-up in the logic bench's cases (29 cases passed again) and documents, so the figures above stand for the final tree. Phase noise, jitter and the twin rows are estimates (noise notes). The phase-noise runs still load the buffer with a copy of the first divider's clock input (signoff/pending, vco-noise-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
+The stretch rows quad_outputs (10.6 to 26.7 ps against 3 ps, after the Q delay search; output-path notes, In the sign-off run) and pn_1m_vs_twin at ff (-2.18 dB against -1 to 1 dB) were missed and gate nothing. The three faults cp_up_mirror, bank_unit_size and kvco_wrong_side were caught (faults, 3 of 3), and qdiv_clock_track in signoff/qdiv.toml. Phase noise, jitter and the twin rows are estimates (noise notes). The phase-noise runs still load the buffer with a copy of the first divider's clock input (signoff/pending, vco-noise-clock-load). doc/datasheet.md gives the same run as least, typical and greatest figures.
 
 ### CPU ledger
 
-CPU seconds of each bench at each corner in the clean-clone run at commit 6566b45 pinned to two cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow), beside the sums of the same kind of run at commits 97f7eff and 8abdf53. The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners. A fault reruns the bench of its row at every corner in a patched copy of the project. Before commit 6639dde the ten-cycle runs were a bench of their own, cycles, with its own calibration; the lock row's older sum adds the two benches.
+CPU seconds of each bench at each corner in the clean-clone run at commit 3bb77af pinned to two cores, as each bench prints them (ngspice single-threaded, Icarus for the logic, OpenROAD on two threads for the flow), beside the sums of the same kind of run at commits 6566b45 and 97f7eff. The dcc and qdiv benches run 8 mismatch samples a corner, and the figure is their sum. The flow and logic benches have no corners. A fault reruns the bench of its row at every corner in a patched copy of the project.
 
-| bench | tt | ss | ff | ss_cold | ff_hot | sum, 2 cores, 6566b45 | sum, 2 cores, 97f7eff | sum, 2 cores, 8abdf53 |
+| bench | tt | ss | ff | ss_cold | ff_hot | sum, 2 cores, 3bb77af | sum, 2 cores, 6566b45 | sum, 2 cores, 97f7eff |
 |---|---|---|---|---|---|---|---|---|
-| qdiv (qdiv configuration) | 167 | 139 | 214 | 137 | 168 | 825 | 601 | 599 |
-| vco | 213 | 203 | 185 | 179 | 178 | 958 | 862 | 900 |
-| divider | 238 | 256 | 249 | 234 | 198 | 1176 | 832 | 1030 |
-| dcc (with the Q delay search since b248388) | 1065 | 1080 | 1653 | 1033 | 1166 | 5998 | 1498 | 1829 |
-| pump | 188 | 167 | 170 | 175 | 176 | 876 | 884 | 941 |
-| loop | 185 | 182 | 179 | 169 | 182 | 896 | 767 | 843 |
-| lock (settling and ten-cycle runs on one calibration) | 1110 | 1072 | 915 | 940 | 1025 (settling run carried on to 2 µs) | 5062 | 3523 | 4533 (lock 1208, cycles 3325) |
-| of which the open-loop calibration | 152 | 154 | 157 | 160 | 139 | 761 | 418 | twice |
-| noise | 220 | 230 | 217 | 234 | 223 | 1124 | 945 | 1106 |
-| spur | 59 | 58 | 69 | 76 | 67 | 329 | 343 | 333 |
-| flow | 662 (630 s wall) | | | | | 662 | 567 | 554 |
-| logic | 206 | | | | | 206 | 166 | 128 |
-| fault cp_up_mirror (loop bench) | 169 | 154 | 166 | 155 | 155 | 798 | 816 | 746 |
-| fault bank_unit_size (vco bench) | 157 | 161 | 166 | 133 | 167 | 783 | 842 | 760 |
-| fault kvco_wrong_side (logic bench) | 177 | | | | | 177 | 154 | 118 |
-| codestep (planned, not built at this run) | about 60 | about 60 | about 60 | about 60 | about 60 | about 300 | | |
+| qdiv (qdiv configuration) | 217 | 149 | 266 | 161 | 188 | 981 | 825 | 601 |
+| vco (with qdiv as its load since 82bf40b) | 382 | 381 | 302 | 302 | 358 | 1724 | 958 | 862 |
+| divider | 274 | 304 | 301 | 285 | 265 | 1429 | 1176 | 832 |
+| dcc | 931 | 939 | 1605 | 962 | 960 | 5396 | 5998 | 1498 |
+| code_step (since c14284a) | 42 | 39 | 41 | 37 | 40 | 197 | | |
+| pump | 155 | 153 | 161 | 164 | 165 | 799 | 876 | 884 |
+| loop | 241 | 277 | 232 | 205 | 194 | 1149 | 896 | 767 |
+| lock (settling and ten-cycle runs on one calibration) | 855 | 850 | 895 | 878 | 943 (settling run carried on to 2 µs) | 4421 | 5062 | 3523 |
+| of which the open-loop calibration | 113 | 107 | 140 | 116 | 122 | 598 | 761 | 418 |
+| noise | 261 | 268 | 245 | 257 | 268 | 1298 | 1124 | 945 |
+| spur | 77 | 73 | 69 | 65 | 72 | 356 | 329 | 343 |
+| flow | 787 (746 s wall) | | | | | 787 | 662 | 567 |
+| logic | 211 | | | | | 211 | 206 | 166 |
+| fault cp_up_mirror (loop bench) | 190 | 175 | 209 | 184 | 203 | 961 | 798 | 816 |
+| fault bank_unit_size (vco bench) | 289 | 308 | 296 | 257 | 274 | 1424 | 783 | 842 |
+| fault kvco_wrong_side (logic bench) | 201 | | | | | 201 | 177 | 154 |
 
-The whole of .ci/run at commit 6566b45 took 171.6 minutes of wall time (2:51:36) and 331.8 minutes of user CPU on the two cores: pip, pytest, the layout and signoff/qdiv.toml about 460 s (its spec check 432 s), the benches of signoff/txpll.toml 8849 s and its three faults 978 s. The run at commit 97f7eff took 111.4 minutes and 213.6 minutes of user CPU. The run is over the target of 100 minutes, over the 110 minutes at which a 2-core run is reported, and over CI's 120 minutes, so on a 2-core machine CI would stop it; the item stands in signoff/pending under ci-cpu-budget. Benches whose decks did not change (pump, spur, the faults) took within 13 % of their CPU at 97f7eff, while the qdiv bench took 37 % more with only the bias block's mismatch draws changed, so part of the rise is the machine's speed, as in earlier runs. The rest is the corrector bench (4500 CPU s more) and the lock bench (1539 CPU s more).
+The whole of .ci/run at commit 3bb77af took 188.2 minutes of wall time (3:08:11) and 356.3 minutes of user CPU on the two cores: pip, pytest and signoff/qdiv.toml with its layout about 15 minutes (its spec check 510 s), the benches of signoff/txpll.toml 9091 s and its three faults 1648 s. The run at commit 6566b45 took 171.6 minutes and the run at commit 97f7eff 111.4. The run is over the target of 100 minutes, over the 110 minutes at which a 2-core run is reported, and over CI's 120 minutes, so on a 2-core machine CI would stop it; the item stands in signoff/pending under ci-cpu-budget. Against 6566b45 the added CPU is the oscillator bench with the quadrature divider as its load (1724 against 958 CPU s), its fault (1424 against 783), the code-step bench (197) and the loop bench (1149 against 896), while the corrector bench took 5396 CPU s against 5998 and the lock bench 4421 against 5062 with decks that grew, so part of each change is the machine's speed, as in earlier runs.
 
-The lock bench's parts in the run at 6566b45, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 152, 154, 157, 160 and 139; the settling run with the integrator's 146, 131, 131, 126 and 259 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 813, 787, 626, 654 and 626.
+The lock bench's parts in the run at 3bb77af, in CPU seconds at tt, ss, ff, ss_cold and ff_hot: the open-loop calibration with the reference buffer's run 113, 107, 140, 116 and 122; the settling run with the integrator's 122, 129, 117, 113 and 237 (carried on to 2 µs at ff_hot); the ten-cycle runs with their filter, pump and start-up runs 620, 615, 637, 648 and 584 (152 to 160, 126 to 259 and 626 to 813 at 6566b45).
 
 The quadrature trim was entered here before it was built, at about 20 CPU s a sample (about 800 CPU s over the 40 samples). Built, it cost far more. In the run at 6566b45 the corrector bench took 5998 CPU s over the 40 samples against 1498 at 97f7eff, 113 to 221 CPU s a sample against about 37. Three things add to every run of the output path, not only to the Q search: the two delay trims, the quadrature sensor's four edge latches, which switch at 2 GHz with set windows of 52 to 74 ps and so hold the time step down, and the bias block's bipolar transistors. The Q search then adds five trial runs and their decisions, and the final run reads the quadrature as well as the duty cycles. Decks of tt sample 1 of the 7e5da20 run, run by hand, had given the start run 43.6 and 46.4 CPU s with the quadrature sensor and 17.2 and 21.2 s with its card commented out, which made a front of the sensor (its clock-facing devices kept, the rest replaced by draw capacitors) look worth about 1000 CPU s over the 40 samples. Those short figures came from decks whose operating point failed: with the card commented out, quad_hi is left on its wire capacitor alone, and ngspice stops with no transient. Valid decks of ff_hot sample 5 of the run at 6566b45, run side by side, show that the start run without any sensor is only 2.0 and 2.7 CPU s cheaper, because every variant runs at the 5 ps step limit with nearly the same Newton iterations, and that a front of the clock-facing devices moves the output means by up to 0.43 % (about two codes at ff_hot), while a front that also keeps the stacks and pull-ups moves them by 0.02 % and saves nothing (sensor notes, In the corrector bench). The front was therefore not built. The start run's operating point takes about 2000 Newton iterations with or without the sensor, 41 to 51 % of its analysis time. The sensor and the delay stages also entered the whole transistor deck, and the lock bench's ten-cycle runs took 813, 787, 626, 654 and 626 CPU s at tt, ss, ff, ss_cold and ff_hot against 461, 497, 542, 444 and 474 at 97f7eff.
 
-Rows duty_i_3sigma and duty_q_3sigma judge the corrector bench's 40 samples a second time, as each corner's mean and three standard deviations; they add no run. The wider output inverter of the corrector adds devices to no deck and widens six of them, so no bench's CPU is expected to change for it.
+Rows duty_i_3sigma and duty_q_3sigma judge the corrector bench's 40 samples a second time, as each corner's mean and three standard deviations; they add no run. The wider output inverter of the corrector adds no device to any deck and widens four devices of each corrector, so no bench's CPU was expected to change for it.
 
 A code-change bench (codestep) is entered here before it is built: one or a few short transients a corner of the converter, the Q delay trim and the corrector with the serializer load, the duty and Q delay codes stepping 15 to 16 and back at phases across the output period, about 60 CPU s a corner and 300 over the five corners. It was first to be paid for by a front of the quadrature sensor in the corrector bench, which turned out to save nothing (above). The corrector bench's start-run operating point was tried next: `.option noopiter` gave the same operating point but saved under 1 CPU s a sample, and a guess that converged at once resolved the sensors' undecided latches differently, so neither was kept (output-path notes, Operating point of the start run). No cut pays for the bench, and the run stays over its target.
 

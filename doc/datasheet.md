@@ -10,11 +10,11 @@ Every row of the specification, with its least, typical (tt) and greatest figure
 
 <!-- begin summary: written by doc/datasheet_table.py from a sign-off run's values.csv -->
 
-Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores.
+Figures of the clean-clone run of .ci/run at commit 3bb77af pinned to two cores.
 
 | row | min | typical (tt) | max | limit | unit | corners | conditions | run |
 |---|---|---|---|---|---|---|---|---|
-| quad_spacing | 0.104442 | 0.168102 to 2.19569 | 2.47436 | 3 max | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the four I/Q crossing intervals from a quarter period, driven at 4.0 GHz through the oscillator buffer, before trim (extracted layout) | qdiv: qdiv, extracted layout |
+| quad_spacing | 0.104445 | 0.168101 to 2.19569 | 2.47437 | 3 max | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the four I/Q crossing intervals from a quarter period, driven at 4.0 GHz through the oscillator buffer, before trim (extracted layout) | qdiv: qdiv, extracted layout |
 | tuning_low | 3.38985 | 3.54913 | 3.74816 | 3.9 max | GHz | tt, ss, ff, ss_cold, ff_hot | lowest frequency of the lowest band within the control range (transistors) | txpll: vco, schematic |
 | tuning_high | 4.35802 | 4.51187 | 4.65483 | 4.1 min | GHz | tt, ss, ff, ss_cold, ff_hot | highest frequency of the highest band within the control range (transistors) | txpll: vco, schematic |
 | band_overlap | 4.3125 | 6.19394 | 7.55063 | 0.25 min | steps | tt, ss, ff, ss_cold, ff_hot | smallest overlap of two adjacent bands, as a share of the step between them (transistors) | txpll: vco, schematic |
@@ -26,21 +26,21 @@ Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores.
 | bandwidth | 2.84289 | 3.49059 | 3.64531 | 2 to 4 | MHz | tt, ss, ff, ss_cold, ff_hot | closed-loop -3 dB bandwidth at the band and pump code that calibration chose (model) | txpll: loop, schematic |
 | peaking | 0.625916 | 0.761779 | 1.05276 | 1.5 max | dB | tt, ss, ff, ss_cold, ff_hot | closed-loop peaking at the band and pump code that calibration chose (model) | txpll: loop, schematic |
 | coldstart | 1 | 1 | 1 | 1 min |  | tt, ss, ff, ss_cold, ff_hot | the control logic, run against the model with this corner's block figures, calibrates and locks from reset (model and logic) | txpll: loop, schematic |
-| jitter | 0.33904 |  | 0.371705 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
+| jitter | 0.338952 |  | 0.371649 | 1.5 max | ps rms | ss, ss_cold | integrated jitter at the I/Q outputs, 10 kHz to 100 MHz (model, from simulated oscillator, pump and divider noise) | txpll: noise, schematic |
 | phase_noise | -122.458 | -120.984 | -118.787 | -108 max | dBc/Hz | tt, ss, ff, ss_cold, ff_hot | oscillator phase noise at 1 MHz offset, estimated from the impulse sensitivity function and .noise (transistors) | txpll: noise, schematic |
 | pn_10k_vs_twin | -16.0805 | -11.8337 | -7.65453 | -6 max, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 10 kHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
 | pn_1m_vs_twin | -2.18488 | -0.930769 | -0.076033 | -1 to 1, stretch | dB | tt, ss, ff, ss_cold, ff_hot | phase noise at 1 MHz less that of the twin with shorted drain resistors (transistors, estimate) | txpll: noise, schematic |
 | ref_spur | -89.1935 | -76.8963 | -74.4422 | -45 max | dBc | tt, ss, ff, ss_cold, ff_hot | reference spur from the control-voltage ripple at the static phase offset and the measured Kvco (transistors) | txpll: spur, schematic |
-| duty_i | 49.0165 | 49.7893 to 50.0537 | 50.5775 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
-| duty_q | 49.3509 | 49.9137 to 50.2054 | 50.662 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
-| quad_outputs | 7.48284 | 12.5016 to 15.7741 | 23.6926 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
-| lock_typical | 5.71811 | 5.71811 | 5.71811 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_corners | 5.28136 | 5.71811 | 21.3448 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
-| lock_settled | 0.323964 | 0.911504 | 1.63948 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
+| duty_i | 49.5955 | 49.8828 to 50.1053 | 50.3118 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the I output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
+| duty_q | 49.6612 | 49.9416 to 50.1876 | 50.5853 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | duty cycle of the Q output at the code that the trim search chose (transistors) | txpll: dcc, schematic |
+| quad_outputs | 10.6143 | 12.7897 to 15.7518 | 26.6946 | 3 max, stretch | ps | tt, ss, ff, ss_cold, ff_hot | largest error of the rising-edge intervals of the four CMOS outputs from a quarter period, after trim (transistors) | txpll: dcc, schematic |
+| lock_typical | 5.71816 | 5.71816 | 5.71816 | 50 max | ps | tt | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_corners | 5.28614 | 5.71816 | 21.4111 | 50 max | ps | tt, ss, ff, ss_cold, ff_hot | largest reference-to-feedback phase error over the last 20 reference cycles of the settling run, once settled: behavioural oscillator and dividers fitted to this corner's transistor runs, detector, pump, filter, bias and reference buffer as transistors | txpll: lock, schematic |
+| lock_settled | 0.334199 | 0.91151 | 1.64515 | 2 max | ps | tt, ss, ff, ss_cold, ff_hot | the larger of the last two absolute changes of the mean reference-to-feedback phase error between successive windows of 20 reference cycles (three windows) of the settling run: the run goes on until the error has settled, and a turning point of the error cannot pass for it | txpll: lock, schematic |
 | lock_count | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | feedback periods that do not hold exactly 32 oscillator cycles, over ten reference cycles of the whole transistor deck started in lock, once with the reference 25 ps late and once 25 ps early | txpll: lock, schematic |
 | lock_correction | 0 | 0 | 0 | 0 max |  | tt, ss, ff, ss_cold, ff_hot | 1 unless, between the ten-cycle run started 25 ps late and the one started 25 ps early (same deck, preset and codes), the difference of the mean control voltages has the correcting sign and the difference of the errors shrinks; the difference cancels a frequency error and a standing charge shared by both runs, and a dead zone or a weak pump counts here | txpll: lock, schematic |
-| model_agreement | 6.25982 | 6.25982 | 7.18147 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: lock, schematic |
-| power | 28.024 | 28.024 | 28.024 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
+| model_agreement | 6.24393 | 6.25991 | 7.18147 | 20 max | % | tt, ss, ff, ss_cold, ff_hot | largest difference between the transistors' late-less-early phase-error response over the ten cycles and the model's response to the same difference of first pulses, as a share of the starting difference; the model takes its parameters from this corner's block runs | txpll: lock, schematic |
+| power | 28.3413 | 28.3413 | 28.3413 | 36 max | mW | tt | supply power of the whole transistor deck in lock with loaded outputs (transistors) | txpll: lock, schematic |
 | logic_bench | 0 | 0 | 0 | 0 max |  | tt | failed cases of the self-checking bench that closes the logic's loops around the model | txpll: logic, no netlist |
 | logic_reset | 0 | 0 | 0 | 0 max |  | tt | outputs that are unknown after reset in Icarus | txpll: logic, no netlist |
 | setup_slack_slow | 0.674 | 0.674 | 0.674 | 0 min | ns | tt | worst setup slack at the slow corner with a 5 % derate, routed | txpll: flow, no netlist |
@@ -50,9 +50,11 @@ Figures of the clean-clone run of .ci/run at commit 57e46fc on six cores.
 | route_violations | 0 | 0 | 0 | 0 max |  | tt | violations left by the detailed router | txpll: flow, no netlist |
 | pump_gain | 0.520353 | 0.805031 | 0.856859 | 0.85 min |  | tt, ss, ff, ss_cold, ff_hot | smallest incremental gain of the detector and pump over -100 to 100 ps of phase error in 10 ps steps, at the lowest, middle and highest pump codes, as a share of Icp at the code, with vctrl through the filter and the tank's 2f0 current on it (transistors) | txpll: pump, schematic |
 | pump_offset | 4.76965 | 10.7529 | 25.3999 | 20 max | ps | tt, ss, ff, ss_cold, ff_hot | largest static phase offset at the lowest, middle and highest pump codes: standing charge per reference cycle at zero phase error over Icp at the code, leakage included (transistors) | txpll: pump, schematic |
-| code_step_pulse | 31.7139 | 39.8639 | 41.741 | 45 min | % | tt, ss, ff, ss_cold, ff_hot | narrowest high or low pulse of out and outb, as a share of the output period, while the duty codes (trim and trimb) and then the Q delay code step between 15 and 16 at phases over the whole period, with the five bits together and with bit 4 two output periods before or after the others (transistors) | txpll: code_step, schematic |
-| code_step_edge | 65.234 | 90.2107 | 127.755 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the duty codes step between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
-| code_step_q_edge | 27.7928 | 36.8442 | 43.6075 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the Q delay code steps between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
+| code_step_pulse | 32.7631 | 39.8545 | 42.0825 | 45 min | % | tt, ss, ff, ss_cold, ff_hot | narrowest high or low pulse of out and outb, as a share of the output period, while the duty codes (trim and trimb) and then the Q delay code step between 15 and 16 at phases over the whole period, with the five bits together and with bit 4 two output periods before or after the others (transistors) | txpll: code_step, schematic |
+| code_step_edge | 67.2025 | 93.5805 | 132.583 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the duty codes step between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
+| code_step_q_edge | 27.8085 | 37.3932 | 43.3458 | 1 max | steps | tt, ss, ff, ss_cold, ff_hot | largest cycle-to-cycle move of the falling edge of out or outb from the converter's falling edge while the Q delay code steps between 15 and 16, over the steady move between the two codes, in the same sweep of phases and bit timing (transistors) | txpll: code_step, schematic |
+| duty_i_3sigma | 49.5033 | 49.7608 to 50.3014 | 50.5394 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | mean and three standard deviations of the I output's duty cycle at the code that the trim search chose, over the samples (transistors) | txpll: dcc, schematic |
+| duty_q_3sigma | 49.4805 | 49.8685 to 50.3291 | 50.8365 | 49 to 51 | % | tt, ss, ff, ss_cold, ff_hot | mean and three standard deviations of the Q output's duty cycle at the code that the trim search chose, over the samples (transistors) | txpll: dcc, schematic |
 
 <!-- end summary -->
 
@@ -92,21 +94,21 @@ The corners of the figures are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R a
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| static phase error, last 20 cycles (ps) | 50 max | 5.72 | 9.43 | 5.28 | 5.87 | 21.34 | lock bench (settling run) |
-| drift over three windows (ps) | 2 max | 0.91 | 1.07 | 1.11 | 1.64 | 0.32 | lock bench (settling run) |
+| static phase error, last 20 cycles (ps) | 50 max | 5.72 | 9.86 | 5.29 | 5.94 | 21.41 | lock bench (settling run) |
+| drift over three windows (ps) | 2 max | 0.91 | 1.07 | 1.13 | 1.65 | 0.33 | lock bench (settling run) |
 | settling to within 5 ps of the final mean (ns) |  | 248 | 328 | 272 | 320 | 880 | lock bench (settling run) |
 | cycle count errors, ten cycles late and early | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
 | wrong corrections | 0 | 0 | 0 | 0 | 0 | 0 | lock bench (ten-cycle runs) |
-| model disagreement, late less early run (%) | 20 max | 6.26 | 6.36 | 7.18 | 7.07 | 6.37 | lock bench (ten-cycle runs) |
-| supply power, whole deck in lock (mW) | 36 max at tt | 28.02 | 23.41 | 34.00 | 22.84 | 27.23 | lock bench (ten-cycle runs) |
-| bandwidth (MHz) | 2.0 to 4.0 | 3.49 | 3.63 | 3.06 | 3.59 | 2.90 | loop bench (model fed by block runs) |
-| peaking (dB) | 1.5 max | 0.76 | 0.63 | 1.00 | 0.66 | 0.98 | loop bench (model) |
+| model disagreement, late less early run (%) | 20 max | 6.26 | 6.24 | 7.18 | 6.94 | 6.37 | lock bench (ten-cycle runs) |
+| supply power, whole deck in lock (mW) | 36 max at tt | 28.34 | 23.72 | 34.37 | 23.16 | 27.57 | lock bench (ten-cycle runs) |
+| bandwidth (MHz) | 2.0 to 4.0 | 3.49 | 3.65 | 2.84 | 3.59 | 2.90 | loop bench (model fed by block runs) |
+| peaking (dB) | 1.5 max | 0.76 | 0.63 | 1.05 | 0.66 | 0.98 | loop bench (model) |
 | cold start of the control logic against the model | locks | yes | yes | yes | yes | yes | loop bench (model and logic) |
 | band and pump code chosen | | 14, 9 | 8, 6 | 21, 10 | 9, 8 | 22, 7 | lock bench's own calibration, one for both runs |
 
-The rows of this table come from the clean-clone run of .ci/run at commit 6566b45 pinned to two cores, under signoff, with the quadrature divider extracted and every other block schematic. The whole transistor loop (`make lock-full CORNER=tt`, outside signoff, schematic, on commit 6566b45 with the Q delay trims, the quadrature sensor and the PTAT-blended bias) from a 150 ps start settled without a ramp to 1.77 ps over the last 20 cycles at tt, with 0.94 ps of drift between windows, band 14, pump code 9 and 28.29 mW, in 4323 CPU s. At ff_hot the whole loop was last run on the design of commit b4ca357 (first drain resistors, the converter's first inverters, the V/R pump reference), where it settled to 20.2 ps; it has not been rerun on the present design. The settled error at ff_hot leaves less than half of the 50 ps limit as margin.
+The rows of this table come from the clean-clone run of .ci/run at commit 3bb77af pinned to two cores, under signoff, with the quadrature divider extracted and every other block schematic. The whole transistor loop (`make lock-full CORNER=tt`, outside signoff, schematic, on commit 6566b45 with the Q delay trims, the quadrature sensor and the PTAT-blended bias) from a 150 ps start settled without a ramp to 1.77 ps over the last 20 cycles at tt, with 0.94 ps of drift between windows, band 14, pump code 9 and 28.29 mW, in 4323 CPU s. At ff_hot the whole loop was last run on the design of commit b4ca357 (first drain resistors, the converter's first inverters, the V/R pump reference), where it settled to 20.2 ps; it has not been rerun on the present design. The settled error at ff_hot leaves less than half of the 50 ps limit as margin.
 
-Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply. At tt it rose from 22.92 mW in the run at commit 97f7eff to 28.02 mW with the two delay trims (about 1.2 mW each at tt in their block bench), the quadrature sensor (1.65 mW) and the PTAT share of the bias, which leaves 8 mW, 22 %, under the 36 mW limit.
+Power counts the whole deck's supply with the outputs loaded, without the load inverters' own supply. At tt it rose from 22.92 mW in the run at commit 97f7eff to 28.02 mW at commit 6566b45 with the two delay trims (about 1.2 mW each at tt in their block bench), the quadrature sensor (1.65 mW) and the PTAT share of the bias, and to 28.34 mW with the correctors' wider output inverters, which leaves 7.7 mW, 21 %, under the 36 mW limit.
 
 ![settling run at tt](plots/loop_lock_tt.png)
 
@@ -235,7 +237,7 @@ A balanced trim changes its code about once every two steps (142 to 153 changes 
 
 ### Quadrature and duty cycle
 
-From `signoff sim signoff/txpll.toml dcc` at commit 085e1f8, 8 mismatch samples at each corner (schematic); the I/Q spacing comes from signoff/qdiv.toml on the extracted divider in the clean-clone run of .ci/run at commit 6566b45. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
+From the clean-clone run of .ci/run at commit 3bb77af pinned to two cores, under signoff, 8 mismatch samples at each corner (schematic), which gave every figure of `signoff sim signoff/txpll.toml dcc` at commit 085e1f8 to the printed digit. The I/Q spacing comes from signoff/qdiv.toml on the extracted divider in the same run. The duty-cycle figures are the worse of out and outb of each channel at the codes that the trim search chose. The quadrature figures are the largest error of the four rising-edge intervals from a quarter period, before the Q delay search (duty trims applied, Q trim at 16) and after it.
 
 | figure | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|

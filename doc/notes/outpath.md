@@ -386,6 +386,8 @@ That the search mostly raises the error follows from the pair spacing. Put I at 
 
   The wider output inverter halves the gap's spread from ss_cold to ff_hot (0.46 % against 0.89 %) and the spread of the duty cycle at code 16 (1.9 % against 4.1 %), so the searches end nearer mid-code, where the steps are finer. Three other changes were tried in the same deck and dropped. Twice the width gave the same gap spread (0.56 % at ss_cold, 0.11 % at ff_hot) and 2.5 % of spread at code 16. The wider inverter with the third inverter also 1.5 times wider brought the spread at code 16 back to 3.8 %. A fixed header of twice the width made the low codes' steps finer (0.21 to 0.40 % over codes 2 to 6 at ff_hot against 0.41 to 0.82 %) but left the gap as it was. A reference from an inverter's own trip point was also looked at, since a weak pFET both lowers the trip point and slows the rising edge: an operating point of shorted inverters at the five corners put the trip point 2.9 % of vdd lower at -40 °C than at 125 °C but only 0.5 % lower at ss than at ff, against a gap that moves as much with the process as with the temperature, so scaled to the temperature it would have left the balance about 0.3 % off at ss and ff. It was not built. With the wider inverter and a mid-supply reference the assembled path gave a gap of 0.34 to 0.39 % at tt (seeds 1 and 2), 0.21 to 0.35 % at ss, 0.40 to 0.41 % at ff, 0.40 to 0.54 % at ss_cold (seeds 1 and 2) and 0.19 to 0.24 % at ff_hot (seeds 1, 9, 12 and 19), and trimmed outputs of 49.82 to 50.66 %. The reference now sits 0.25 % below mid-supply to centre them (In the sign-off run). The code-step figures moved by at most 3.8 % at any corner (Code changes while the clocks run), and the corrector draws about 0.17 mW more at tt in its block deck (1.92 against 1.75 mW for both paths).
 
+  Every duty figure assumes the load of the benches, one serializer clock input with 25 fF of wire, and the datasheet's Pins table names it. With two kit inverters of 4 and 8 µm and 80 fF of wire on each output instead (a copy of benches/divider.py, not kept), `python3 benches/dcc.py --corner ss_cold --seed <seed>` at commit 3bb77af put the mean 1.50 to 1.76 % below the duty cycle, and the worst trimmed output of each seed was 51.23, 51.20, 51.09 and 51.38 % (seeds 1, 2, 4 and 5); seed 3 stopped on its start run, whose operating point came from ngspice's transient fallback.
+
 ## Code changes while the clocks run
 
 After the start-up search every duty trim and the Q delay trim track the die temperature, one code at a time, while the 2 GHz outputs run. benches/code_step.py checks that such a change leaves no runt pulse and moves a falling edge by no more than one step. It is a command bench for signoff (`python3 benches/code_step.py`) and runs outside signoff with `python3 benches/code_step.py --corner <corner>`, where `--skew` sets the spread of the bits' arrival in seconds.
