@@ -10,9 +10,9 @@ from model.trims import CODES, TrimTable
 
 TABLE = Path(__file__).resolve().parent / "cases" / "duty_temperature.json"
 
-# dcc at code 16 on out in the crossing sweep at 1.71 V, nominal R and C at tt and low at ff
-# duty_out_pct_16 of the dcc block at tt_1.71v_-40c, tt_1.71v_125c, ff_1.71v_-40c_rclow and ff_1.71v_125c_rclow,
-# from `python3 benches/crossings.py --blocks dcc dsense --jobs 6` at commit 085e1f8 (crossing notes)
+# dcc at code 16 on out in the crossing sweep at 1.71 V, nominal R and C at tt and low at ff (duty_out_pct_16 at
+# tt_1.71v_-40c, tt_1.71v_125c, ff_1.71v_-40c_rclow and ff_1.71v_125c_rclow), from
+# `python3 benches/crossings.py --blocks dcc dsense --jobs 6` at commit 085e1f8 (crossing notes)
 CROSSING_DUTY_16 = {("tt", -40): 49.91, ("tt", 125): 50.50, ("ff", -40): 50.09, ("ff", 125): 51.41}
 
 
